@@ -1,0 +1,52 @@
+# ustslew: builds, the whole circuit at typical, and the project's own tests.
+#   make cosim   the logic (rtl/) as the Verilator library that d_cosim loads
+#   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
+#   make test    the project's own tests
+#   make signoff every check of signoff/ustslew.toml (tens of minutes)
+# Built files go to build/.
+
+PYTHON ?= python3
+COSIM  := build/cosim/ustslew_cosim.so
+RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
+
+.PHONY: all cosim sim test signoff generated check-kit clean
+all: cosim
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the first .v file and lists ports in the
+# order Verilator declares them; d_cosim's node order in cells/logic.spice
+# rests on that order, so it is checked here.
+$(COSIM): $(RTL)
+	@command -v ngspice >/dev/null || { echo "Error: ngspice is not on PATH" >&2; exit 1; }
+	@command -v verilator >/dev/null || { echo "Error: verilator is not on PATH" >&2; exit 1; }
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/ustslew_cosim.v ../../rtl/ustslew_logic.sv > vlnggen.log 2>&1 || true
+	@test -f $(COSIM) || { cat build/cosim/vlnggen.log >&2; echo "Error: vlnggen made no $(COSIM)" >&2; exit 1; }
+	@grep -o 'VL_DATA([0-9]*,[a-z]*,[0-9]*,[0-9]*)' build/cosim/ustslew_cosim_obj_dir/inputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ' \
+	  | grep -qx 'ctl,10,0) thn,27,0) thp,27,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's input order is not ctl, thn, thp" >&2; exit 1; }
+	@grep -o 'VL_DATA([0-9]*,[a-z]*,[0-9]*,[0-9]*)' build/cosim/ustslew_cosim_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ' \
+	  | grep -qx 'dout,19,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's output is not dout[19:0]" >&2; exit 1; }
+
+check-kit:
+	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "Error: no ihp-sg13g2 models under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "Error: the signoff command is not on PATH" >&2; exit 1; }
+
+# The whole circuit at typical: reset, count, latch, then the patterns.
+sim: cosim check-kit
+	@$(PYTHON) benches/run_sim.py top tt
+
+# Generated files equal what their generators write now.
+generated:
+	@$(PYTHON) rtl/gen_logic_spice.py | cmp -s - cells/logic.spice || { echo "Error: cells/logic.spice is not what rtl/gen_logic_spice.py writes" >&2; exit 1; }
+	@$(PYTHON) benches/gen_thresholds.py | cmp -s - benches/thresholds.spice || { echo "Error: benches/thresholds.spice is not what benches/gen_thresholds.py writes" >&2; exit 1; }
+
+test: cosim generated
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim check-kit
+	signoff run signoff/ustslew.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+detector bench: det_n and det_p clocked by nol_gen at 20 MHz, counting to the reference law
+* The architecture plan, Technique and budgets. VDDIO ramps in through a package
+* estimate; nol_gen's input is a 20 MHz VDDIO-level clock behind 200 ohm with
+* 0.3 ns edges; rst is held high until the supplies are up and released at 302 ns,
+* 3 ns before the first phi1. Each detector output carries a comparator input
+* (hv NMOS gate 4u x 0.45u); cmp_clk carries two StrongARM clock gates.
+* Share k happens in the phi2 that starts near 330 + 50(k-1) ns; vn and vp are
+* sampled 10 ns into the following phi1, where the comparator decides.
+.include ../cells/nol_gen.spice
+.include ../cells/det_n.spice
+.include ../cells/det_p.spice
+
+* reference law, VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one per detector
+.param vref0_n=0.845 c_n=0.28 k_n=0.8m
+.param vref0_p=0.885 c_p=0.36 k_p=1.6m
+
+* supplies: VDDIO from 0 in 100 ns through 0.5 ohm (package estimate)
+Vio vio0 0 PWL(0 0 100n {vddio})
+Rpk vio0 vddio 0.5
+Vss vss 0 0
+
+* clock: 20 MHz, 50% duty, 0.3 ns edges, behind 200 ohm
+Vck ck0 vss PULSE(0 {vddio} 5n 0.3n 0.3n 24.7n 50n)
+Rck ck0 in 200
+* reset: follows VDDIO up, released at 302 ns with a 0.3 ns edge, behind 200 ohm
+Vrst rst0 vss PWL(0 0 100n {vddio} 302n {vddio} 302.3n 0)
+Rrst rst0 rst 200
+
+* references generated from the law with temper, behind 10 kohm and 10 pF (the
+* pin's filter); the source starts at its value, so it is settled from t = 0
+BRN vrn0 vss V = {vref0_n + c_n*(vddio-3.3)} + k_n*(temper-27)
+RRN vrn0 vrefn 10k
+CRN vrefn vss 10p
+BRP vrp0 vss V = {vref0_p + c_p*(vddio-3.3)} + k_p*(temper-27)
+RRP vrp0 vrefp 10k
+CRP vrefp vss 10p
+
+XNOL vddio vss in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
+XDN vddio vss phi1 phi1b phi2 phi2b rst vn det_n
+XDP vddio vss phi1 phi1b phi2 phi2b rst vp det_p
+
+* next stages: comparator input devices on vn and vp, two comparator clock gates
+* (and their precharge devices, est. 2u hv PMOS) on cmp_clk
+XLN vss vn vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLP vss vp vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLK1 vss cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLK2 vss cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLK3 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLK4 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+.save v(vn) v(vp) v(vrefn) v(vrefp) v(xdn.cp) v(xdp.cp) i(vio)
+.tran 0.1n 1335n
+
+* samples 10 ns into phi1 after shares 1 to 4
+.meas tran vn1 find v(vn) at=365n
+.meas tran vn2 find v(vn) at=415n
+.meas tran vn3 find v(vn) at=465n
+.meas tran vn4 find v(vn) at=515n
+.meas tran vp1 find v(vp) at=365n
+.meas tran vp2 find v(vp) at=415n
+.meas tran vp3 find v(vp) at=465n
+.meas tran vp4 find v(vp) at=515n
+* share fraction from the ratio of successive steps (shares 3 and 4 over 2 and 3)
+.meas tran a_n param='1 - (vn4-vn3)/(vn3-vn2)'
+.meas tran a_p param='1 - (vp4-vp3)/(vp3-vp2)'
+* the level each output approaches (A_n, A_p; ngspice's measure names ignore
+* case, so they print as amp_n, amp_p), from the same steps: v3 + (v4 - v3)/a.
+* Cp's top at the end of the 21st phi1 (cptop_*) is where the pump ends once vn
+* is near it; Cp's end level rises with its start, so it lies above amp_*.
+.meas tran amp_n param='vn3 + (vn4-vn3)/a_n'
+.meas tran amp_p param='vp3 + (vp4-vp3)/a_p'
+.meas tran cptop_n find v(xdn.cp) at=1329n
+.meas tran cptop_p find v(xdp.cp) at=1329n
+.meas tran vn_step1_mv param='1000*vn1'
+.meas tran vp_step1_mv param='1000*vp1'
+* count: shares completed when the output first lies above its reference at the
+* comparator's sample; the crossing happens inside share k's phi2 (330 + 50(k-1) ns on)
+.meas tran tx_n when v(vn)=v(vrefn) cross=1
+.meas tran tx_p when v(vp)=v(vrefp) cross=1
+.meas tran n_count param='floor((tx_n-330n)/50n) + 1'
+.meas tran p_count param='floor((tx_p-330n)/50n) + 1'
+.meas tran vrefn_v find v(vrefn) at=1329n
+.meas tran vrefp_v find v(vrefp) at=1329n
+* VDDIO power of both detectors, phases and the clock loads over 20 cycles
+.meas tran i_io avg i(vio) from=305n to=1305n
+.meas tran det_power_uw param='-1e6*i_io*vddio'
+
+.end

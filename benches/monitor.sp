@@ -1,0 +1,96 @@
+ustslew monitor: monitor, logic and clock gates; reset mid-count, a full detection, idle
+* The architecture plan, Benches and figures, bench `monitor`. Figures come
+* from benches/figures.py (post), which reads the timeline printed below as
+* tl_* and the waveforms written to monitor.dat.
+* Sequence: supplies ramp through a package estimate; rst_n released; a few
+* cycles; reset again mid-count; released mid-cycle for a full detection;
+* then at least 115 ns after the latest possible done, the idle window.
+* The monitor's own supplies (Vmon_vdd: level shifters, level-downs, clock
+* gates, the logic's output inverters; Vmon_vddio: everything at VDDIO) are
+* measured; leg_gate, the codes' load, has a supply of its own. d_cosim draws
+* no supply current: the logic's own switching is estimated from the flow.
+.include ../cells/logic.spice
+.include ../cells/monitor.spice
+.include refs.spice
+.include thresholds.spice
+
+.param tramp=100n tedge=0.3n period=50n
+.param trst1=335n tassert=485n trst2=585n tread=1450n tidle0=1550n tidle1=1750n tstop=1750n
+
+* Supplies: package estimate a pin (1 nH, 0.2 ohm) and 200 pF of on-die
+* decoupling with 1 ohm in series, 0 to full in tramp.
+Vmon_vdd svdd 0 pwl(0 0 {tramp} {vdd})
+Vmon_vddio svddio 0 pwl(0 0 {tramp} {vddio})
+Vload_vdd svddl 0 pwl(0 0 {tramp} {vdd})
+Lvdd svdd lvdd 1n
+Rvdd lvdd vdd 0.2
+Cdvdd vdd dvdd 200p
+Rdvdd dvdd 0 1
+Lvddio svddio lvddio 1n
+Rvddio lvddio vddio 0.2
+Cdvddio vddio dvddio 200p
+Rdvddio dvddio 0 1
+Lvss 0 lvss 1n
+Rvss lvss vss 0.2
+Rvddl svddl vddl 0.2
+
+* Clock and reset from sources behind 100 ohm with 0.3 ns edges.
+Vsclk sclk 0 pulse(0 {vdd} 10n {tedge} {tedge} {period/2-tedge} {period})
+Rclk sclk clk 100
+Vsrst srst 0 pwl(0 0 {trst1} 0 {trst1+tedge} {vdd} {tassert} {vdd} {tassert+tedge} 0 {trst2} 0 {trst2+tedge} {vdd})
+Rrst srst rst_n 100
+Vovr ovr 0 0
+
+Xref vss vrefn vrefp refs
+Xthr vdd vss thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0 thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0 novr2 novr1 novr0 povr2 povr1 povr0 thr_ties
+
+Xcgl gclk_l clk clk_en vdd vss sg13g2_lgcp_1
+Xcgm gclk clk clk_en vdd vss sg13g2_lgcp_1
+Xlogic vdd vss gclk_l rst_n cmp_n cmp_p ovr novr0 novr1 novr2 povr0 povr1 povr2
++ thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0
++ thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0
++ p_ok n_ok p_cnt3 p_cnt2 p_cnt1 p_cnt0 n_cnt3 n_cnt2 n_cnt1 n_cnt0 miss clk_en det_rst done
++ pcode2 pcode1 pcode0 ncode2 ncode1 ncode0 logic
+Xmon vdd vddio vss gclk det_rst vrefn vrefp cmp_n cmp_p vdd_ok vn vp monitor
+* The codes' load: the driver's leg_gate, with DOUT held low.
+Xlg vddl vss 0 ncode2 ncode1 ncode0 pcode2 pcode1 pcode0 pu_main pd_main pu2 pu1 pu0 pd2 pd1 pd0 leg_gate
+* and leg_gate's own loads, one level-shifter input each (~5 fF)
+Cl1 pu_main vss 5f
+Cl2 pd_main vss 5f
+Cl3 pu2 vss 5f
+Cl4 pu1 vss 5f
+Cl5 pu0 vss 5f
+Cl6 pd2 vss 5f
+Cl7 pd1 vss 5f
+Cl8 pd0 vss 5f
+XCW1 ncode2 vss cparasitic c=10f
+XCW2 ncode1 vss cparasitic c=10f
+XCW3 ncode0 vss cparasitic c=10f
+XCW4 pcode2 vss cparasitic c=10f
+XCW5 pcode1 vss cparasitic c=10f
+XCW6 pcode0 vss cparasitic c=10f
+
+.option reltol=1e-3
+* tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
+.tran 20p {tstop} 0 1n
+.save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
++ v(n_ok) v(p_ok) v(n_cnt0) v(n_cnt1) v(n_cnt2) v(n_cnt3) v(p_cnt0) v(p_cnt1) v(p_cnt2) v(p_cnt3)
++ v(cmp_n) v(cmp_p) v(vn) v(vp) i(vmon_vdd) i(vmon_vddio)
+
+* The timeline, for benches/figures.py.
+.meas tran tl_vdd param='vdd'
+.meas tran tl_vddio param='vddio'
+.meas tran tl_rst2 param='trst2'
+.meas tran tl_read param='tread'
+.meas tran tl_idle0 param='tidle0'
+.meas tran tl_idle1 param='tidle1'
+
+.control
+* run once here and quit: batch mode would otherwise run the analysis again
+run
+set wr_singlescale
+set wr_vecnames
+wrdata monitor.dat clk gclk done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 cmp_n cmp_p vn vp i(vmon_vdd) i(vmon_vddio)
+quit
+.endc
+.end

@@ -1,0 +1,64 @@
+* out_stage: the driver's sg13_hv output devices, a main leg plus three
+* binary-weighted trim legs on each side (the architecture plan, Blocks and ports).
+* Each weight is built from repeated unit devices, one instance a unit.
+*
+* Sizes come from the driver bench's uncompensated slew (benches/drv.sp, 10 pF,
+* 20-80 %): a unit alone gives, per um, about 0.049 V/ns (NMOS) and 0.018 V/ns
+* (PMOS) at tt; the slow corner (ss, 3.0 V, 125 C) / fast corner (ff, 3.6 V,
+* -40 C) spread of the bare devices is about 2.2 (NMOS) and 2.7 (PMOS).
+* The main leg M and the trim unit L are set so that code 7 at the slow corner
+* and code 0 at the fast corner both land near 1.3 V/ns:
+*   PMOS: unit 11 um, M = 4 units, L = 1 unit, (M+7L)/M = 2.75 (M = 4L, the limit)
+*   NMOS: unit 3.2 um, M = 6 units, L = 1 unit, (M+7L)/M = 2.17 (M = 6L)
+* so one code step moves drive by at most 1/4 (PMOS) and 1/6 (NMOS).
+* Measured on the driver bench with the pre-drivers: at code 3, slow 0.82 (rise)
+* and 0.86 (fall) V/ns against fast 2.19 and 1.93 (spread 2.66 and 2.24); slow
+* at code 7 gives 1.27 and 1.24 V/ns, fast at code 0 1.29 and 1.29 V/ns.
+* gp_* low = PMOS leg on; gn_* high = NMOS leg on. Bulks: PMOS n-well at vddio,
+* NMOS at vss.
+.subckt out_stage vddio vss gp_main gp2 gp1 gp0 gn_main gn2 gn1 gn0 pad
+
+* PMOS M: 4 unit(s) of 11 um (2 fingers of 5.5 um, l = 0.4 um, the hv PMOS minimum). M = 4L: fast corner at code 0 near 1.3 V/ns.
+XPM_0 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPM_1 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPM_2 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPM_3 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+* PMOS T2: 4 unit(s) of 11 um (2 fingers of 5.5 um, l = 0.4 um, the hv PMOS minimum). trim bit 2, 4L
+XPT2_0 pad gp2 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPT2_1 pad gp2 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPT2_2 pad gp2 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPT2_3 pad gp2 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+* PMOS T1: 2 unit(s) of 11 um (2 fingers of 5.5 um, l = 0.4 um, the hv PMOS minimum). trim bit 1, 2L
+XPT1_0 pad gp1 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+XPT1_1 pad gp1 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+* PMOS T0: 1 unit(s) of 11 um (2 fingers of 5.5 um, l = 0.4 um, the hv PMOS minimum). trim bit 0, 1L
+XPT0_0 pad gp0 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+* NMOS M: 6 unit(s) of 3.2 um (l = 0.45 um, the hv NMOS minimum). M = 6L: fast corner at code 0 near 1.3 V/ns.
+XNM_0 pad gn_main vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNM_1 pad gn_main vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNM_2 pad gn_main vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNM_3 pad gn_main vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNM_4 pad gn_main vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNM_5 pad gn_main vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+* NMOS T2: 4 unit(s) of 3.2 um (l = 0.45 um, the hv NMOS minimum). trim bit 2, 4L
+XNT2_0 pad gn2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNT2_1 pad gn2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNT2_2 pad gn2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNT2_3 pad gn2 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+* NMOS T1: 2 unit(s) of 3.2 um (l = 0.45 um, the hv NMOS minimum). trim bit 1, 2L
+XNT1_0 pad gn1 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XNT1_1 pad gn1 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+* NMOS T0: 1 unit(s) of 3.2 um (l = 0.45 um, the hv NMOS minimum). trim bit 0, 1L
+XNT0_0 pad gn0 vss vss sg13_hv_nmos w=3.2u l=0.45u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+* estimated wire loads: the pad bus along 30 unit drains (about 150 um of wide
+* metal) and each gate line along its leg's units (10 to 60 um)
+XCW_pad pad vss cparasitic c=30f
+XCW_gpm gp_main vss cparasitic c=6f
+XCW_gp2 gp2 vss cparasitic c=6f
+XCW_gp1 gp1 vss cparasitic c=3f
+XCW_gp0 gp0 vss cparasitic c=2f
+XCW_gnm gn_main vss cparasitic c=4f
+XCW_gn2 gn2 vss cparasitic c=3f
+XCW_gn1 gn1 vss cparasitic c=2f
+XCW_gn0 gn0 vss cparasitic c=1f
+.ends out_stage
