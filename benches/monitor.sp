@@ -70,7 +70,8 @@ XCW4 pcode2 vss cparasitic c=10f
 XCW5 pcode1 vss cparasitic c=10f
 XCW6 pcode0 vss cparasitic c=10f
 
-.option reltol=1e-3
+* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold
+.option reltol=1e-3 klu
 * tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
 .tran 20p {tstop} 0 1n
 .save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)

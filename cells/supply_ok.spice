@@ -39,11 +39,12 @@ XMPW15 w14 vdd w15 vddio sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1
 XMPW16 w15 vdd vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * power-up: a fast VDDIO ramp must not find sn low and n1 high (a vdd_ok
 * glitch with VDD absent), and the weak pull-up alone is too slow to follow
-* it. An hv PMOS gate capacitor (about 20 fF) ties sn to vddio and an hv NMOS
-* one (about 10 fF) ties n1 to vss, so the ramp carries sn up and holds n1
-* down until the strong pull-up takes over
-XCP1 vddio sn vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCN1 vss n1 vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* it. An hv PMOS gate capacitor (4u x 4u, about 80 fF, four times what sn
+* has to vss) ties sn to vddio and an hv NMOS one (2u x 2u, about 20 fF) ties
+* n1 to vss, so the ramp carries sn up and holds n1 down until the strong
+* pull-up takes over
+XCP1 vddio sn vddio vddio sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCN1 vss n1 vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * first inverter: long devices, since sn moves as slowly as VDD does
 XMP1 n1 sn vddio vddio sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN2 n1 sn vss vss sg13_hv_nmos w=0.6u l=2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u

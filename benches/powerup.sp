@@ -1,0 +1,84 @@
+ustslew powerup: whole circuit, VDDIO before VDD (order 1) or VDD before VDDIO (order 2)
+* The architecture plan, Benches and figures, bench `powerup` (F6 of the
+* design review). order 1: VDDIO is up from the start with the driver's main
+* level shifters set in opposed states (pull-up and pull-down both asking for
+* their leg), and VDD ramps slowly; order 2: VDD comes up first and VDDIO
+* ramps slowly. Both supplies are full by tup + tslow; rst_n is released
+* after that, as a core power-on reset that waits for both supplies would.
+* The clock starts only shortly before the reset release (a static circuit
+* during the ramps keeps the run short); DOUT is held low.
+* A ramp of 4 us stands in for the 1 ms of a real supply: the shifters and
+* supply_ok hold static states, so the ramp's speed moves little but the
+* charge, which scales with the time spent in any bad state.
+* Figures: i_io_peak_ma, the most current into the IP's VDDIO pin during the
+* ramps (a crowbar shows as mA; charging the pin's capacitance takes tens of uA);
+* q_io_pc, the charge into that pin over the ramps; pad_max_v, the pad's
+* highest level until both supplies are up (the pad must not be driven high);
+* after the first detection: ncode, pcode, miss.
+.include ../cells/ustslew.spice
+.include ../cells/logic.spice
+.include ../cells/monitor.spice
+.include ../cells/driver.spice
+.include refs.spice
+.include thresholds.spice
+
+.param order=1
+.param tup=0.5u tslow=4u tfast=0.2u tedge=0.3n period=50n
+.param tclk=4.7u trst=4.835u tread=5.7u tstop=5.75u
+
+* Supplies through a package estimate a pin (1 nH, 0.2 ohm) and 200 pF of
+* on-die decoupling with 1 ohm in series.
+Vsvdd svdd 0 pwl(0 0 {order==1 ? tup : 0} 0 {order==1 ? tup+tslow : tfast} {vdd})
+Vsvddio svddio 0 pwl(0 {order==1 ? vddio : 0} {tup} {order==1 ? vddio : 0} {tup+tslow} {vddio})
+Lvdd svdd lvdd 1n
+Rvdd lvdd vdd 0.2
+Cdvdd vdd dvdd 200p
+Rdvdd dvdd 0 1
+Lvddio svddio lvddio 1n
+Rvddio lvddio vddio 0.2
+Cdvddio vddio dvddio 200p
+Rdvddio dvddio 0 1
+Lvss 0 lvss 1n
+Rvss lvss vss 0.2
+Lvssio 0 lvssio 1n
+Rvssio lvssio vssio 0.2
+* the IP's VDDIO pin current
+Vamm_io vddio vddio_ip 0
+
+* Clock from a kit buffer on the core supply, so it follows VDD; reset and
+* data from sources behind 100 ohm.
+Vsclk sclk 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {period/2-tedge} {period})
+Xclkbuf clk sclk vdd vss sg13g2_buf_1
+Vsrst srst 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+Rrst srst rst_n 100
+Rdout dout vss 100
+Rovr ovr vss 100
+
+Xref vss vrefn vrefp refs
+Xthr vdd vss thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0 thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0 novr2 novr1 novr0 povr2 povr1 povr0 thr_ties
+
+Xdut vdd vss vddio_ip vssio clk rst_n dout vrefn vrefp
++ thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0
++ thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0
++ ovr novr2 novr1 novr0 povr2 povr1 povr0 pad ncode2 ncode1 ncode0 pcode2 pcode1 pcode0 done miss ustslew
+Cload pad 0 10p
+
+* Order 1: the main legs' shifters start opposed, each output high (leg on).
+* The pad starts at 0 V: left to the operating point, a pad that nothing
+* drives settles at whatever its leakage gives.
+.ic v(pad)=0 v(xdut.xdrv.xlpm.nb)=0 v(xdut.xdrv.xlpm.na)={order==1 ? vddio : 0}
++ v(xdut.xdrv.xlnm.nb)=0 v(xdut.xdrv.xlnm.na)={order==1 ? vddio : 0}
+
+* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold
+.option reltol=1e-3 klu
+.tran 20p {tstop} 0 2n
+.save v(pad) i(vamm_io) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
+
+.meas tran i_io_peak_ma max par('i(vamm_io)*1e3') from=10n to={tup+tslow}
+.meas tran q_io_pc integ par('i(vamm_io)*1e12') from=10n to={tup+tslow}
+.meas tran pad_max_v max v(pad) from=0 to={tup+tslow}
+.meas tran ncode find par('u(v(ncode0)-0.5*vdd) + 2*u(v(ncode1)-0.5*vdd) + 4*u(v(ncode2)-0.5*vdd)') at={tread}
+.meas tran pcode find par('u(v(pcode0)-0.5*vdd) + 2*u(v(pcode1)-0.5*vdd) + 4*u(v(pcode2)-0.5*vdd)') at={tread}
+.meas tran miss find par('u(v(miss)-0.5*vdd)') at={tread}
+.meas tran done find par('u(v(done)-0.5*vdd)') at={tread}
+.end

@@ -23,3 +23,7 @@ rises. Offset and delay barely moved (delay 0.77 to 0.86 ns at tt).
 Left open: the peak is 18 to 22 mV at the fast corner with Vcm 0.6 V (largest
 overdrive). Timing the copies' turn-off to the tail's rise (a separate,
 slower driver) would lower it; not tried.
+
+
+Later, with the cross-coupled devices lengthened (see cmp-offset): kick at the
+decision 4.3 mV, peak 14.4 mV, at tt.
