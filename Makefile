@@ -9,7 +9,7 @@ PYTHON ?= python3
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim sim test signoff generated check-kit clean
+.PHONY: all cosim sim test signoff generated check-kit clean plots
 all: cosim
 
 cosim: $(COSIM)
@@ -41,6 +41,7 @@ sim: cosim check-kit
 generated:
 	@$(PYTHON) rtl/gen_logic_spice.py | cmp -s - cells/logic.spice || { echo "Error: cells/logic.spice is not what rtl/gen_logic_spice.py writes" >&2; exit 1; }
 	@$(PYTHON) benches/gen_thresholds.py | cmp -s - benches/thresholds.spice || { echo "Error: benches/thresholds.spice is not what benches/gen_thresholds.py writes" >&2; exit 1; }
+	@$(PYTHON) model/count_table.py | cmp -s - doc/count_table.md || { echo "Error: doc/count_table.md is not what model/count_table.py writes" >&2; exit 1; }
 
 test: cosim generated
 	$(PYTHON) -m pytest -q tests
@@ -50,3 +51,8 @@ signoff: cosim check-kit
 
 clean:
 	rm -rf build
+
+# The datasheet's curves, from the last whole signoff run's values.
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py build/signoff/ustslew/spec/values.csv
