@@ -1,10 +1,13 @@
-ustslew powerup: whole circuit, VDDIO before VDD (order 1) or VDD before VDDIO (order 2)
+ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (order 2), early reset (order 3)
 * The architecture plan, Benches and figures, bench `powerup` (F6 of the
 * design review). order 1: VDDIO is up from the start with the driver's main
 * level shifters set in opposed states (pull-up and pull-down both asking for
 * their leg), and VDD ramps slowly; order 2: VDD comes up first and VDDIO
 * ramps slowly. Both supplies are full by tup + tslow; rst_n is released
 * after that, as a core power-on reset that waits for both supplies would.
+* order 3: as order 2, but rst_n is released while VDDIO is still ramping
+* (at about 0.4 V), which the datasheet forbids: no comparator can fire, the
+* codes stay 7 and miss must rise with done, so the system sees it.
 * The clock starts only shortly before the reset release (a static circuit
 * during the ramps keeps the run short); DOUT is held low.
 * A ramp of 4 us stands in for the 1 ms of a real supply: the shifters and
@@ -14,7 +17,7 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1) or VDD before VDDIO (
 * ramps (a crowbar shows as mA; charging the pin's capacitance takes tens of uA);
 * q_io_pc, the charge into that pin over the ramps; pad_max_v, the pad's
 * highest level until both supplies are up (the pad must not be driven high);
-* after the first detection: ncode, pcode, miss.
+* after the first detection: ncode, pcode, miss, done.
 .include ../cells/ustslew.spice
 .include ../cells/logic.spice
 .include ../cells/monitor.spice
@@ -24,7 +27,7 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1) or VDD before VDDIO (
 
 .param order=1
 .param tup=0.5u tslow=4u tfast=0.2u tedge=0.3n period=50n
-.param tclk=4.7u trst=4.835u tread=5.7u tstop=5.75u
+.param tclk={order==3 ? 0.9u : 4.7u} trst={order==3 ? 1.035u : 4.835u} tread=5.7u tstop=5.75u
 
 * Supplies through a package estimate a pin (1 nH, 0.2 ohm) and 200 pF of
 * on-die decoupling with 1 ohm in series.

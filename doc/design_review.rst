@@ -18,8 +18,11 @@ What the design does: the top ports and the datasheet state that ``rst_n``
 must stay low until VDD, VDDIO, VREFN and VREFP are in range, and the logic has
 a ``miss`` output, high once ``done`` is high without a valid report from both
 comparators (never, or before count 2), so the system sees that the codes are
-no measurement. Shown by: the logic's miss rule in rtl/ustslew_logic.sv; the
-``powerup`` bench (VDD first) reads ``miss`` after the first detection.
+no measurement. Shown by: the ``powerup`` bench, order 3 (VDD up, ``rst_n``
+released while VDDIO is at about 0.4 V and still ramping), at tt on the
+schematic: ``done`` 1, both codes 7, ``miss`` 1, kept as the project's row
+``powerup_early_reset``. The case held for the plan; a detection run without
+VDDIO still ends with all legs on, but no longer silently.
 
 2. vdd_ok may enable the pre-drivers before the level shifters work
 ------------------------------------------------------------------
@@ -31,6 +34,13 @@ with ``pu_main`` and ``pd_main`` possibly both on, and the output stage shorts
 VDDIO for the rest of the ramp.
 
 What the design does: ``supply_ok`` trips only above the VDD at which every
-``lvl_up`` follows its input, and below 1.08 V, at every corner (its bench
-prints both levels); the ``powerup`` bench ramps VDD slowly with the shifters
-started in opposed states and prints the crowbar charge against a limit.
+``lvl_up`` follows its input, and below 1.08 V, at every corner: its bench
+gave trips of 0.80 to 0.98 V at the five corners and both temperature ends,
+at least 0.14 V above the level where a shifter follows (rows
+``supply_ok_trip`` and ``supply_ok_margin``). The ``powerup`` bench, order 1,
+holds VDDIO up, starts the driver's main pull-up and pull-down shifters in
+opposed states and ramps VDD over 4 us (a 1 ms ramp was not run): the pad
+stays under 7 mV and the VDDIO pin takes at most 128 pC over the ramp at the
+five corners (rows ``powerup_pad`` and ``powerup_charge``, limit 300 pC). The
+case held for the plan, which gave supply_ok no trip level; the built design
+does not show it.

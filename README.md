@@ -71,7 +71,9 @@ comparator decision 2.1 ns at slow, 125 C (25 ns); level shifter delay
 (1.08 V), trip at least 0.14 V above the VDD at which a level shifter follows
 (0.05 V); shoot-through 0.89 pC per edge at the typical code (3.0 pC); power-up
 in both supply orders: pad under 7 mV until both supplies are up (0.3 V),
-128 pC into the VDDIO pin over the ramps (300 pC), first detection valid.
+128 pC into the VDDIO pin over the ramps (300 pC), first detection valid;
+rst_n released while VDDIO still ramps (bench powerup, order 3, tt, a run of
+`signoff sim` outside the whole run above): done 1, codes 7 and 7, miss 1.
 Detector levels A at ss and ff (27 C, 3.3 V): det_n 1.09 V and 1.28 V,
 det_p 1.42 V and 1.70 V (bench det).
 
@@ -115,7 +117,7 @@ benches/gen_thresholds.py): Ncode 6, 7, 7, 8, 9, 11, 13; Pcode 6, 7, 7, 8, 9,
 |---|---|---|
 | top | whole circuit, 1.6 us | 2 min 29 s (budget 4 min) |
 | monitor | monitor, logic, clock gates, 1.75 us | 1 min 30 s (budget 1.5 min) |
-| powerup | whole circuit, 5.75 us, each supply order | about 40 s each |
+| powerup | whole circuit, 5.75 us, each supply order | about 40 s each (orders 1, 2); order 3, clock running from 0.9 us: 5 min 54 s, measured while CI ran beside it |
 | det | both detectors and nol_gen | 14 s |
 | nol | nol_gen running, then stopped in either state | 10 s |
 | cmp | comparator offset, delay, kickback | 45 s |
