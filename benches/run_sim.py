@@ -3,6 +3,8 @@
 
     python3 benches/run_sim.py BENCH CORNER
 
+It runs the corner at its own temperature only, with no mismatch samples.
+
 `make sim` runs the whole circuit at typical with it. The run fails (exit 1)
 with a clear message if signoff fails, or if the bench printed none of the
 figures that its table row names: a run that stopped is never reported as done.
@@ -22,7 +24,7 @@ WANTED = {
 
 def figures_of(text, bench, corner):
     """The `BENCH CORNER: a=1, b=2` line that signoff sim prints, as a dict."""
-    line = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}\S*: (.*)$", text)
+    line = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}(?: temp=\S+)?: (.*)$", text)
     if not line:
         return {}
     return dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line[1]))
@@ -33,7 +35,8 @@ def main(argv):
         print(f"usage: run_sim.py {{{'|'.join(WANTED)}}} CORNER", file=sys.stderr)
         return 2
     bench, corner = argv[1], argv[2]
-    command = ["signoff", "sim", "signoff/ustslew.toml", bench, "--corner", corner]
+    temp = {"slow": 125, "fast": -40}.get(corner, 27)
+    command = ["signoff", "sim", "signoff/ustslew.toml", bench, "--corner", corner, "--samples", "0", "--at", f"temp={temp}"]
     print("running:", " ".join(command), flush=True)
     try:
         done = subprocess.run(command, capture_output=True, text=True)

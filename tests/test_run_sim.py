@@ -13,8 +13,13 @@ def test_reads_the_bench_line():
     assert run_sim.figures_of(text, "top", "tt") == {"function_ok": "1", "n_count": "7", "slew_min_vns": "1.23"}
 
 
+def test_reads_the_line_with_its_temperature():
+    text = "top tt temp=27.0: function_ok=1, n_count=7\n"
+    assert run_sim.figures_of(text, "top", "tt") == {"function_ok": "1", "n_count": "7"}
+
+
 def test_other_bench_or_corner_is_not_read():
-    text = "monitor tt: n_count=7\ntop slow: n_count=12\n"
+    text = "monitor tt: n_count=7\ntop slow: n_count=12\ntop tt_x temp=27.0: n_count=1\n"
     assert run_sim.figures_of(text, "top", "tt") == {}
 
 

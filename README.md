@@ -86,7 +86,7 @@ met or not built stands in `signoff/pending`, which CI prints.
 Two commands set up and check a fresh machine (the kit under `$PDK_ROOT`,
 ngspice 45, Verilator and `signoff` on PATH):
 
-    make sim     # the whole circuit at typical: prints counts, codes and slews (about 2.5 min)
+    make sim     # the whole circuit at typical (tt, 27 C): prints counts, codes and slews (about 3 min)
     make test    # builds the logic library and runs the project's own tests
 
 `make signoff` runs every check (about 17 minutes on 8 cores); `make plots`
