@@ -72,8 +72,8 @@ comparator decision 2.1 ns at slow, 125 C (25 ns); level shifter delay
 (0.05 V); shoot-through 0.89 pC per edge at the typical code (3.0 pC); power-up
 in both supply orders: pad under 7 mV until both supplies are up (0.3 V),
 128 pC into the VDDIO pin over the ramps (300 pC), first detection valid;
-rst_n released while VDDIO still ramps (bench powerup, order 3, tt, a run of
-`signoff sim` outside the whole run above): done 1, codes 7 and 7, miss 1.
+rst_n released while VDDIO still ramps (bench powerup, order 3, tt): done 1,
+codes 7 and 7, miss 1.
 Detector levels A at ss and ff (27 C, 3.3 V): det_n 1.09 V and 1.28 V,
 det_p 1.42 V and 1.70 V (bench det).
 
@@ -89,7 +89,7 @@ ngspice 45, Verilator and `signoff` on PATH):
     make sim     # the whole circuit at typical (tt, 27 C): prints counts, codes and slews (about 3 min)
     make test    # builds the logic library and runs the project's own tests
 
-`make signoff` runs every check (about 17 minutes on 8 cores); `make plots`
+`make signoff` runs every check (about 22 minutes on 8 cores); `make plots`
 redraws the datasheet's curves from that run.
 
 The project needs the `signoff` command: it is the project's sign-off, and
