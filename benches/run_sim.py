@@ -13,6 +13,9 @@ figures that its table row names: a run that stopped is never reported as done.
 import re
 import subprocess
 import sys
+import tomllib
+
+CORNERS = "signoff/corners.limits.toml"
 
 WANTED = {
     "top": ["function_ok", "latch_cycles", "n_count", "p_count", "ncode", "pcode", "slew_min_vns", "slew_max_vns",
@@ -30,12 +33,22 @@ def figures_of(text, bench, corner):
     return dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line[1]))
 
 
+def corner_temp(corner, path=CORNERS):
+    """The corner's own temperature, from the locked corners; None for a corner not there."""
+    with open(path, "rb") as handle:
+        found = [entry["temp"] for entry in tomllib.load(handle).get("corner", []) if entry.get("name") == corner]
+    return found[0] if found else None
+
+
 def main(argv):
     if len(argv) != 3 or argv[1] not in WANTED:
         print(f"usage: run_sim.py {{{'|'.join(WANTED)}}} CORNER", file=sys.stderr)
         return 2
     bench, corner = argv[1], argv[2]
-    temp = {"slow": 125, "fast": -40}.get(corner, 27)
+    temp = corner_temp(corner)
+    if temp is None:
+        print(f"Error: no corner {corner!r} in {CORNERS}", file=sys.stderr)
+        return 1
     command = ["signoff", "sim", "signoff/ustslew.toml", bench, "--corner", corner, "--samples", "0", "--at", f"temp={temp}"]
     print("running:", " ".join(command), flush=True)
     try:

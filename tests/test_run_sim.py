@@ -40,3 +40,11 @@ def test_signoff_failure_fails(monkeypatch):
         stderr = ""
     monkeypatch.setattr(run_sim.subprocess, "run", lambda *a, **k: Done())
     assert run_sim.main(["run_sim.py", "top", "tt"]) == 1
+
+
+def test_corner_temperature_comes_from_the_locked_corners():
+    path = os.path.join(HERE, "..", "signoff", "corners.limits.toml")
+    assert run_sim.corner_temp("slow", path) == 125
+    assert run_sim.corner_temp("fast", path) == -40
+    assert run_sim.corner_temp("tt", path) == 27
+    assert run_sim.corner_temp("nocorner", path) is None
