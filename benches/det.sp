@@ -5,14 +5,15 @@ detector bench: det_n and det_p clocked by nol_gen at 20 MHz, counting to the re
 * 3 ns before the first phi1. Each detector output carries a comparator input
 * (hv NMOS gate 4u x 0.45u); cmp_clk carries two StrongARM clock gates.
 * Share k happens in the phi2 that starts near 330 + 50(k-1) ns; vn and vp are
-* sampled 10 ns into the following phi1, where the comparator decides.
+* sampled 10 ns into the following phi1, where the comparator decides, after
+* each of 20 shares (vn1..vn20, vp1..vp20).
 .include ../cells/nol_gen.spice
 .include ../cells/det_n.spice
 .include ../cells/det_p.spice
 
 * reference law, VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one per detector
-.param vref0_n=0.845 c_n=0.28 k_n=0.8m
-.param vref0_p=0.885 c_p=0.36 k_p=1.6m
+.param vref0_n=1.095 c_n=0.63 k_n=0.8m
+.param vref0_p=1.40 c_p=0.79 k_p=2.3m
 
 * supplies: VDDIO from 0 in 100 ns through 0.5 ohm (package estimate)
 Vio vio0 0 PWL(0 0 100n {vddio})
@@ -51,15 +52,47 @@ XLK4 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p p
 .save v(vn) v(vp) v(vrefn) v(vrefp) v(xdn.cp) v(xdp.cp) i(vio)
 .tran 0.1n 1335n
 
-* samples 10 ns into phi1 after shares 1 to 4
+* samples 10 ns into phi1 after shares 1 to 20 (the count table's data, model/det_samples.py)
 .meas tran vn1 find v(vn) at=365n
 .meas tran vn2 find v(vn) at=415n
 .meas tran vn3 find v(vn) at=465n
 .meas tran vn4 find v(vn) at=515n
+.meas tran vn5 find v(vn) at=565n
+.meas tran vn6 find v(vn) at=615n
+.meas tran vn7 find v(vn) at=665n
+.meas tran vn8 find v(vn) at=715n
+.meas tran vn9 find v(vn) at=765n
+.meas tran vn10 find v(vn) at=815n
+.meas tran vn11 find v(vn) at=865n
+.meas tran vn12 find v(vn) at=915n
+.meas tran vn13 find v(vn) at=965n
+.meas tran vn14 find v(vn) at=1015n
+.meas tran vn15 find v(vn) at=1065n
+.meas tran vn16 find v(vn) at=1115n
+.meas tran vn17 find v(vn) at=1165n
+.meas tran vn18 find v(vn) at=1215n
+.meas tran vn19 find v(vn) at=1265n
+.meas tran vn20 find v(vn) at=1315n
 .meas tran vp1 find v(vp) at=365n
 .meas tran vp2 find v(vp) at=415n
 .meas tran vp3 find v(vp) at=465n
 .meas tran vp4 find v(vp) at=515n
+.meas tran vp5 find v(vp) at=565n
+.meas tran vp6 find v(vp) at=615n
+.meas tran vp7 find v(vp) at=665n
+.meas tran vp8 find v(vp) at=715n
+.meas tran vp9 find v(vp) at=765n
+.meas tran vp10 find v(vp) at=815n
+.meas tran vp11 find v(vp) at=865n
+.meas tran vp12 find v(vp) at=915n
+.meas tran vp13 find v(vp) at=965n
+.meas tran vp14 find v(vp) at=1015n
+.meas tran vp15 find v(vp) at=1065n
+.meas tran vp16 find v(vp) at=1115n
+.meas tran vp17 find v(vp) at=1165n
+.meas tran vp18 find v(vp) at=1215n
+.meas tran vp19 find v(vp) at=1265n
+.meas tran vp20 find v(vp) at=1315n
 * share fraction from the ratio of successive steps (shares 3 and 4 over 2 and 3)
 .meas tran a_n param='1 - (vn4-vn3)/(vn3-vn2)'
 .meas tran a_p param='1 - (vp4-vp3)/(vp3-vp2)'

@@ -12,6 +12,18 @@ toward its rail in % of VDDIO (a one: 100 Vmax/VDDIO; a zero:
 100 (VDDIO - Vmin)/VDDIO); the worst bit is printed. Slew: 20-80% of VDDIO on
 an edge after a run of three, in V/ns.
 
+Shares (the design review, D2 and D5): each rising edge of cmp_clk within a
+detection starts one evaluation, and the detector output and its reference
+are sampled there. The first evaluation after release sees no share yet (its
+sample must lie under 50 mV); the k-th after it sees k shares. The analog
+count is where the samples pass the reference, interpolated linearly between
+the shares on either side: (k - 1) + (VREF - v(k-1)) / (v(k) - v(k-1)), so the
+whole count is that number rounded up. At the logic's whole count N the firing
+step is v(N) - v(N-1), the margin over the reference v(N) - VREF, and the
+margin under it VREF - v(N-1), all in mV. Where the logic has no valid count
+(or no detection ended), the analog count prints 99 and the step and margins
+print 0, so that each fails a row that bounds it.
+
 Anything missing or unreadable (a vector, a timeline entry, a number, an edge
 that the figure rests on) stops the script with an error and a non-zero exit:
 a figure is never made up.
@@ -160,6 +172,43 @@ def detection(time, columns, line, start, read_at):
     return figures
 
 
+def shares(time, columns, line, side, start, stop, count):
+    """Analog count, firing step and margins of one detector from its samples at each evaluation."""
+    vddio = need(line, "vddio", "the timeline")
+    node, ref = ("vn", "vrefn") if side == "n" else ("vp", "vrefp")
+    wave, vref = need(columns, node, "the waveform file"), need(columns, ref, "the waveform file")
+    edges = crossings(time, need(columns, "cmp_clk", "the waveform file"), vddio / 2, True, start, stop)
+    if len(edges) < 2:
+        raise FigureError(f"det_{side}: fewer than two evaluations between {start:g} and {stop:g} s")
+    samples = [value_at(time, wave, moment) for moment in edges]
+    refs = [value_at(time, vref, moment) for moment in edges]
+    if samples[0] > 0.05:
+        raise FigureError(f"det_{side}: the first evaluation after release sees {samples[0]:.3f} V, not a detector in reset")
+    figures = {f"{side}_count_analog": MISS}
+    for k in range(1, len(samples)):
+        if samples[k] > refs[k]:
+            figures[f"{side}_count_analog"] = (k - 1) + (refs[k] - samples[k - 1]) / (samples[k] - samples[k - 1])
+            break
+    valid = count != MISS and 1 <= count < len(samples)
+    figures[f"{node}_step_mv"] = (samples[count] - samples[count - 1]) * 1e3 if valid else 0.0
+    figures[f"{node}_over_mv"] = (samples[count] - refs[count]) * 1e3 if valid else 0.0
+    figures[f"{node}_under_mv"] = (refs[count] - samples[count - 1]) * 1e3 if valid else 0.0
+    return figures
+
+
+def share_figures(time, columns, line, figures, start):
+    """Both detectors' share figures for the detection released at `start` and ended at done."""
+    stop = figures["_done"]
+    if stop is None:
+        found = {name: 0.0 for name in ("vn_step_mv", "vp_step_mv", "vn_over_mv", "vp_over_mv",
+                                        "vn_under_mv", "vp_under_mv", "firing_step_mv")}
+        return {"n_count_analog": MISS, "p_count_analog": MISS, **found}
+    found = shares(time, columns, line, "n", start, stop, figures["n_count"])
+    found.update(shares(time, columns, line, "p", start, stop, figures["p_count"]))
+    found["firing_step_mv"] = min(found["vn_step_mv"], found["vp_step_mv"])
+    return found
+
+
 def slew(time, pad, vddio, start, stop, rising):
     """20-80% slew in V/ns of the first edge of one direction within [start, stop].
 
@@ -219,6 +268,7 @@ def monitor(time, columns, line):
     vdd, vddio = need(line, "vdd", "the timeline"), need(line, "vddio", "the timeline")
     start, read_at = need(line, "rst2", "the timeline"), need(line, "read", "the timeline")
     figures = detection(time, columns, line, start, read_at)
+    figures.update(share_figures(time, columns, line, figures, start))
     done = figures["_done"]
     i_vdd, i_vddio = need(columns, "i(vmon_vdd)", "the waveform file"), need(columns, "i(vmon_vddio)", "the waveform file")
     # ngspice gives a source's current into its + node: the supply delivers the negative of it.

@@ -2,17 +2,20 @@
 """Writes benches/thresholds.spice: the default count thresholds and the typical code.
 
 The defaults are the one place where the count-to-code map is set (the
-architecture plan, Logic). They are made by hand from monitor runs for now;
-the model's trim search will write them once it exists. A code is how many
-thresholds the count reaches, so each list must rise. TYPICAL is the code that
-`ovr` applies for the uncompensated runs: the code that tt gives.
+architecture plan, Logic). They come from the search of attempt 2 of the count
+table (doc/notes/r1-sf-fs.md) on the detectors' sampled outputs and the driver
+bench's slew at each code; the model's trim search will write them once it
+exists. A code is how many thresholds the count reaches, so each list must
+rise, and strictly (the design review, D3: at most one code step per count).
+TYPICAL is the code that `ovr` applies for the uncompensated runs: the code
+that tt gives (count 8 on both detectors).
 Run: python3 benches/gen_thresholds.py > benches/thresholds.spice
 """
 
 # Seven 4-bit thresholds each, threshold 0 first.
-THR_N = [6, 7, 7, 8, 9, 11, 13]
-THR_P = [6, 7, 7, 8, 9, 10, 11]
-TYPICAL = {"n": 3, "p": 3}
+THR_N = [7, 8, 9, 10, 11, 12, 13]
+THR_P = [7, 8, 9, 10, 11, 12, 13]
+TYPICAL = {"n": 2, "p": 2}
 TIE_OHMS = 10e3  # pins strapped to a rail through 10 kohm, as a pad or fuse would
 
 
@@ -20,8 +23,8 @@ def bits(values):
     for value in values:
         if not 0 <= value <= 15:
             raise SystemExit(f"threshold {value} is not a 4-bit count")
-    if any(b < a for a, b in zip(values, values[1:])):
-        raise SystemExit("thresholds must not fall")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise SystemExit("thresholds must rise strictly: at most one code step per count")
     return [(value >> bit) & 1 for value in values for bit in range(4)]
 
 

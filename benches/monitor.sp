@@ -70,13 +70,15 @@ XCW4 pcode2 vss cparasitic c=10f
 XCW5 pcode1 vss cparasitic c=10f
 XCW6 pcode0 vss cparasitic c=10f
 
-* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold
-.option reltol=1e-3 klu
+* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
+* gear: with trap the monitor bench stopped at tt, -40 C with "timestep too
+* small" (doc/notes/monitor-timestep.md)
+.option reltol=1e-3 klu method=gear
 * tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
 .tran 20p {tstop} 0 1n
 .save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(n_ok) v(p_ok) v(n_cnt0) v(n_cnt1) v(n_cnt2) v(n_cnt3) v(p_cnt0) v(p_cnt1) v(p_cnt2) v(p_cnt3)
-+ v(cmp_n) v(cmp_p) v(vn) v(vp) i(vmon_vdd) i(vmon_vddio)
++ v(cmp_n) v(cmp_p) v(vn) v(vp) v(vrefn) v(vrefp) v(xmon.cmp_clk) i(vmon_vdd) i(vmon_vddio)
 
 * The timeline, for benches/figures.py.
 .meas tran tl_vdd param='vdd'
@@ -89,9 +91,10 @@ XCW6 pcode0 vss cparasitic c=10f
 .control
 * run once here and quit: batch mode would otherwise run the analysis again
 run
+let cmp_clk = v(xmon.cmp_clk)
 set wr_singlescale
 set wr_vecnames
-wrdata monitor.dat clk gclk done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 cmp_n cmp_p vn vp i(vmon_vdd) i(vmon_vddio)
+wrdata monitor.dat clk gclk done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 cmp_n cmp_p vn vp vrefn vrefp cmp_clk i(vmon_vdd) i(vmon_vddio)
 quit
 .endc
 .end

@@ -38,15 +38,23 @@ XLK4 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p p
 .save v(phi1) v(phi2) v(phi1b) v(phi2b) v(cmp_clk) i(vio)
 .tran 0.05n 900n
 
-* non-overlap while running (third cycle): phi1 falls to phi2 rises, phi2 falls to phi1 rises
-.meas tran t1f when v(phi1)={vddio/2} fall=3
-.meas tran t2r when v(phi2)={vddio/2} rise=3
-.meas tran t2f when v(phi2)={vddio/2} fall=3
-.meas tran t1r when v(phi1)={vddio/2} rise=4
+* non-overlap while running, around the clock's rise at 205 ns (phi2 is high
+* at 200 ns): phi2 falls to phi1 rises (gap21), phi1 falls to phi2 rises
+* (gap12); phi1's and cmp_clk's high times are the comparator's evaluation
+* window
+.meas tran t1r when v(phi1)={vddio/2} rise=1 td=200n
+.meas tran t1f when v(phi1)={vddio/2} fall=1 td=200n
+.meas tran t2r when v(phi2)={vddio/2} rise=1 td=200n
+.meas tran t2f when v(phi2)={vddio/2} fall=1 td=200n
+.meas tran tkr when v(cmp_clk)={vddio/2} rise=1 td=200n
+.meas tran tkf when v(cmp_clk)={vddio/2} fall=1 td=200n
 .meas tran gap12_ns param='(t2r-t1f)*1e9'
 .meas tran gap21_ns param='(t1r-t2f)*1e9'
+.meas tran gap_min_ns param='min(gap12_ns, gap21_ns)'
+.meas tran gap_max_ns param='max(gap12_ns, gap21_ns)'
+.meas tran phi1_ns param='(t1f-t1r)*1e9'
+.meas tran window_ns param='(tkf-tkr)*1e9'
 * cmp_clk rises with phi1 (delay from phi1's rise, ns)
-.meas tran tkr when v(cmp_clk)={vddio/2} rise=4
 .meas tran cmp_clk_lead_ns param='(t1r-tkr)*1e9'
 * running supply current (average over cycles 2 to 5, uA)
 .meas tran i_run avg i(vio) from=55n to=255n

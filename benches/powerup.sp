@@ -1,4 +1,4 @@
-ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (order 2), early reset (order 3)
+ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (order 2), early reset (order 3), VDD down (order 4)
 * The architecture plan, Benches and figures, bench `powerup` (F6 of the
 * design review). order 1: VDDIO is up from the start with the driver's main
 * level shifters set in opposed states (pull-up and pull-down both asking for
@@ -8,6 +8,11 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 * order 3: as order 2, but rst_n is released while VDDIO is still ramping
 * (at about 0.4 V), which the datasheet forbids: no comparator can fire, the
 * codes stay 7 and miss must rise with done, so the system sees it.
+* order 4 (power-down, the design review, D6): both supplies up, rst_n held
+* low (both codes 7: every leg selected, the most drive that can overlap),
+* DOUT toggling at 5 MHz from 0.2 us, then VDD falls to 0 V over tslow from
+* tdown while VDDIO stays up. Level shifters stop following their inputs as
+* VDD falls; supply_ok must disable the pre-drivers first.
 * The clock starts only shortly before the reset release (a static circuit
 * during the ramps keeps the run short); DOUT is held low.
 * A ramp of 4 us stands in for the 1 ms of a real supply: the shifters and
@@ -18,6 +23,17 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 * q_io_pc, the charge into that pin over the ramps; pad_max_v, the pad's
 * highest level until both supplies are up (the pad must not be driven high);
 * after the first detection: ncode, pcode, miss, done.
+* Power-down figures (order 4; the other orders have no edges there and print
+* about 0), over [tdown, tstop]: both_on_ns, the time per DOUT period that both
+* main legs' gates are driven at least 1 V past the rail they leave (PMOS:
+* VDDIO - gp_main, NMOS: gn_main), that is both legs conducting together, and
+* beside it both_on_run_ns, the same per period while both supplies are up
+* (the edges' own break-before-make); pd_q_io_pc, the charge
+* into the VDDIO pin; pd_q_pad_pc, the charge that went into the pad's 10 pF
+* on its rising edges; pd_extra_pc_per_edge, what VDDIO delivered beyond the
+* pad's charge (pre-drivers, gate charge and any crowbar), per DOUT period;
+* pd_pad_end_v, the pad once VDD is gone (high impedance: it keeps its last
+* level).
 .include ../cells/ustslew.spice
 .include ../cells/logic.spice
 .include ../cells/monitor.spice
@@ -27,12 +43,14 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 
 .param order=1
 .param tup=0.5u tslow=4u tfast=0.2u tedge=0.3n period=50n
-.param tclk={order==3 ? 0.9u : 4.7u} trst={order==3 ? 1.035u : 4.835u} tread=5.7u tstop=5.75u
+.param tclk={order==3 ? 0.9u : (order==4 ? 9u : 4.7u)} trst={order==3 ? 1.035u : (order==4 ? 9u : 4.835u)}
+.param tread=5.7u tstop=5.75u tdown=1.2u tdout=0.2u tdp=200n
 
 * Supplies through a package estimate a pin (1 nH, 0.2 ohm) and 200 pF of
 * on-die decoupling with 1 ohm in series.
-Vsvdd svdd 0 pwl(0 0 {order==1 ? tup : 0} 0 {order==1 ? tup+tslow : tfast} {vdd})
-Vsvddio svddio 0 pwl(0 {order==1 ? vddio : 0} {tup} {order==1 ? vddio : 0} {tup+tslow} {vddio})
+Vsvdd svdd 0 pwl(0 0 {order==1 ? tup : 0} 0 {order==1 ? tup+tslow : tfast} {vdd}
++ {order==4 ? tdown : tstop} {vdd} {order==4 ? tdown+tslow : tstop+1u} {order==4 ? 0 : vdd})
+Vsvddio svddio 0 pwl(0 {order==1 || order==4 ? vddio : 0} {tup} {order==1 || order==4 ? vddio : 0} {tup+tslow} {vddio})
 Lvdd svdd lvdd 1n
 Rvdd lvdd vdd 0.2
 Cdvdd vdd dvdd 200p
@@ -54,7 +72,9 @@ Vsclk sclk 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {period/2-tedge} {period})
 Xclkbuf clk sclk vdd vss sg13g2_buf_1
 Vsrst srst 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 Rrst srst rst_n 100
-Rdout dout vss 100
+* DOUT: held low, or (order 4) a 5 MHz square on the core supply's level
+Vsdout sdout 0 pulse(0 {order==4 ? vdd : 0} {tdout} {tedge} {tedge} {tdp/2-tedge} {tdp})
+Rdout sdout dout 100
 Rovr ovr vss 100
 
 Xref vss vrefn vrefp refs
@@ -64,18 +84,22 @@ Xdut vdd vss vddio_ip vssio clk rst_n dout vrefn vrefp
 + thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0
 + thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0
 + ovr novr2 novr1 novr0 povr2 povr1 povr0 pad ncode2 ncode1 ncode0 pcode2 pcode1 pcode0 done miss ustslew
-Cload pad 0 10p
+* the load, through a 0 V source that measures the pad's charging current
+Vpadsense pad padc 0
+Cload padc 0 10p
 
 * Order 1: the main legs' shifters start opposed, each output high (leg on).
 * The pad starts at 0 V: left to the operating point, a pad that nothing
 * drives settles at whatever its leakage gives.
-.ic v(pad)=0 v(xdut.xdrv.xlpm.nb)=0 v(xdut.xdrv.xlpm.na)={order==1 ? vddio : 0}
+.ic v(padc)=0 v(xdut.xdrv.xlpm.nb)=0 v(xdut.xdrv.xlpm.na)={order==1 ? vddio : 0}
 + v(xdut.xdrv.xlnm.nb)=0 v(xdut.xdrv.xlnm.na)={order==1 ? vddio : 0}
 
-* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold
-.option reltol=1e-3 klu
+* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
+* gear: with trap the monitor bench stopped at tt, -40 C with "timestep too
+* small" (doc/notes/monitor-timestep.md)
+.option reltol=1e-3 klu method=gear
 .tran 20p {tstop} 0 2n
-.save v(pad) i(vamm_io) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
+.save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 
 .meas tran i_io_peak_ma max par('i(vamm_io)*1e3') from=10n to={tup+tslow}
 .meas tran q_io_pc integ par('i(vamm_io)*1e12') from=10n to={tup+tslow}
@@ -84,4 +108,13 @@ Cload pad 0 10p
 .meas tran pcode find par('u(v(pcode0)-0.5*vdd) + 2*u(v(pcode1)-0.5*vdd) + 4*u(v(pcode2)-0.5*vdd)') at={tread}
 .meas tran miss find par('u(v(miss)-0.5*vdd)') at={tread}
 .meas tran done find par('u(v(done)-0.5*vdd)') at={tread}
+* power-down (order 4)
+.meas tran on_run integ par('u(v(vddio_ip)-v(xdut.xdrv.gp_main)-1)*u(v(xdut.xdrv.gn_main)-1)*1e9') from={tdout} to={tdown}
+.meas tran on_down integ par('u(v(vddio_ip)-v(xdut.xdrv.gp_main)-1)*u(v(xdut.xdrv.gn_main)-1)*1e9') from={tdown} to={tstop}
+.meas tran both_on_run_ns param='on_run/((tdown-tdout)/tdp)'
+.meas tran both_on_ns param='on_down/((tstop-tdown)/tdp)'
+.meas tran pd_q_io_pc integ par('i(vamm_io)*1e12') from={tdown} to={tstop}
+.meas tran pd_q_pad_pc integ par('i(vpadsense)*u(i(vpadsense))*1e12') from={tdown} to={tstop}
+.meas tran pd_extra_pc_per_edge param='(pd_q_io_pc-pd_q_pad_pc)/((tstop-tdown)/tdp)'
+.meas tran pd_pad_end_v find v(pad) at={tstop-1n}
 .end

@@ -4,12 +4,17 @@
 * VDDIO is the corner's supply setting (param vddio), T the simulation
 * temperature. Each reference is delivered through 10 kohm with 10 pF to ground,
 * a stated source impedance (a resistor string's tap with its filter capacitor).
-* First values, fitted on detector bench runs (doc/count_table.md).
-.param vref0n=0.845 cvn=0.28 kvn=0.8m
-.param vref0p=0.885 cvp=0.36 kvp=1.6m
+* Values of attempt 2 of the count table (doc/notes/r1-sf-fs.md), searched on
+* the detectors' outputs after each share over the corner grid (doc/count_table.md).
+.param vref0n=1.095 cvn=0.63 kvn=0.8m
+.param vref0p=1.40 cvp=0.79 kvp=2.3m
+* dvref raises both references alike (a bench parameter, 0 unless a row sets
+* it): the latch time with each reference raised by the comparator's 3-sigma
+* offset (the design review, D1) is run as at = {dvref = ...}
+.param dvref=0
 .subckt refs vss vrefn vrefp
-Blawn lawn vss V = {vref0n} + {cvn}*({vddio}-3.3) + {kvn}*(temper-27)
-Blawp lawp vss V = {vref0p} + {cvp}*({vddio}-3.3) + {kvp}*(temper-27)
+Blawn lawn vss V = {vref0n + dvref} + {cvn}*({vddio}-3.3) + {kvn}*(temper-27)
+Blawp lawp vss V = {vref0p + dvref} + {cvp}*({vddio}-3.3) + {kvp}*(temper-27)
 Rsn lawn vrefn 10k
 Csn vrefn vss 10p
 Rsp lawp vrefp 10k

@@ -54,8 +54,10 @@ Xdut vdd vss vddio vssio clk rst_n dout vrefn vrefp
 * The load: 10 pF at the pad.
 Cload pad 0 10p
 
-* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold
-.option reltol=1e-3 klu
+* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
+* gear: with trap the monitor bench stopped at tt, -40 C with "timestep too
+* small" (doc/notes/monitor-timestep.md)
+.option reltol=1e-3 klu method=gear
 * tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
 .tran 20p {tstop} 0 1n
 .save v(clk) v(dout) v(pad) v(done) v(miss) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)

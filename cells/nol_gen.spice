@@ -1,7 +1,7 @@
 * nol_gen: non-overlapping phase generator for the detectors and comparators
 * (the architecture plan, Blocks and ports). All VDDIO level, sg13_hv only.
 * phi1 follows in high, phi2 follows in low; each phase may rise only after the
-* other has fallen and passed a long-channel delay line (about 2 ns gap at tt).
+* other has fallen and passed a short delay chain (a gap of about 2 ns).
 * cmp_clk is a separately buffered copy of phi1's set signal: high (comparator
 * evaluates) only in phi1, rising at phi1's start. rst (high) is a third input of
 * both set NORs, so it forces phi1 = phi2 = 0, phi1b = phi2b = 1 and cmp_clk = 0
@@ -41,23 +41,19 @@ XK1P kb x1 vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XK1N kb x1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK2P cmp_clk kb vddio vddio sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XK2N cmp_clk kb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* delay lines, phi1 -> d1 and phi2 -> d2: four long-channel inverters each
-* (0.3u x 3u, about 0.5 ns a stage at tt) set the non-overlap gap, taken from
-* the driven phase so that the gap covers the drivers' own delay
-XL11P l11 phi1 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL11N l11 phi1 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL12P l12 l11 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL12N l12 l11 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL13P l13 l12 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL13N l13 l12 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL14P d1 l13 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL14N d1 l13 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL21P l21 phi2 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL21N l21 phi2 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL22P l22 l21 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL22N l22 l21 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL23P l23 l22 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL23N l23 l22 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XL24P d2 l23 vddio vddio sg13_hv_pmos w=0.6u l=3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XL24N d2 l23 vss vss sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* delay lines, phi1 -> d1 and phi2 -> d2: two inverters each (0.6u/0.3u at
+* l = 2.2u) set the non-overlap gap, taken from the driven phase so that the
+* gap covers the drivers' own delay. With the set NOR and the phase drivers the
+* gap is 1.3 ns at the fast corner (-40 C) and 3.0 ns at the slow corner
+* (125 C) on benches/nol.sp (the architecture plan, Phases: about 2 ns at every
+* corner), so phi1, the comparator's evaluation window, stays 22.2 to 23.8 ns
+* of the 25 ns half period
+XL11P l11 phi1 vddio vddio sg13_hv_pmos w=0.6u l=2.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XL11N l11 phi1 vss vss sg13_hv_nmos w=0.3u l=2.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL12P d1 l11 vddio vddio sg13_hv_pmos w=0.6u l=2.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XL12N d1 l11 vss vss sg13_hv_nmos w=0.3u l=2.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL21P l21 phi2 vddio vddio sg13_hv_pmos w=0.6u l=2.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XL21N l21 phi2 vss vss sg13_hv_nmos w=0.3u l=2.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL22P d2 l21 vddio vddio sg13_hv_pmos w=0.6u l=2.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XL22N d2 l21 vss vss sg13_hv_nmos w=0.3u l=2.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends nol_gen

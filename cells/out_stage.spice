@@ -8,9 +8,11 @@
 * -40 C) spread of the bare devices is about 2.2 (NMOS) and 2.7 (PMOS).
 * The main leg M and the trim unit L are set so that code 7 at the slow corner
 * and code 0 at the fast corner both land near 1.3 V/ns:
-*   PMOS: unit 11 um, M = 4 units, L = 1 unit, (M+7L)/M = 2.75 (M = 4L, the limit)
+*   PMOS: unit 11 um, L = 1 unit; M = 4 units of 12.1 um = 4.4 L, so the largest
+*   code step (0 to 1) is 1/4.4 = 22.7% of drive, 10% inside the 25% of the
+*   specification; (M+7L)/M = 2.59
 *   NMOS: unit 3.2 um, M = 6 units, L = 1 unit, (M+7L)/M = 2.17 (M = 6L)
-* so one code step moves drive by at most 1/4 (PMOS) and 1/6 (NMOS).
+* so one code step moves drive by at most 1/4.4 (PMOS) and 1/6 (NMOS).
 * Measured on the driver bench with the pre-drivers: at code 3, slow 0.82 (rise)
 * and 0.86 (fall) V/ns against fast 2.19 and 1.93 (spread 2.66 and 2.24); slow
 * at code 7 gives 1.27 and 1.24 V/ns, fast at code 0 1.29 and 1.29 V/ns.
@@ -18,11 +20,11 @@
 * NMOS at vss.
 .subckt out_stage vddio vss gp_main gp2 gp1 gp0 gn_main gn2 gn1 gn0 pad
 
-* PMOS M: 4 unit(s) of 11 um (2 fingers of 5.5 um, l = 0.4 um, the hv PMOS minimum). M = 4L: fast corner at code 0 near 1.3 V/ns.
-XPM_0 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
-XPM_1 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
-XPM_2 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
-XPM_3 pad gp_main vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
+* PMOS M: 4 unit(s) of 12.1 um (2 fingers of 6.05 um, l = 0.4 um, the hv PMOS minimum). M = 4.4L: the code step 0 to 1 is 22.7% of drive.
+XPM_0 pad gp_main vddio vddio sg13_hv_pmos w=12.1u l=0.4u ng=2 ad=2.057p as=4.114p pd=12.78u ps=25.56u
+XPM_1 pad gp_main vddio vddio sg13_hv_pmos w=12.1u l=0.4u ng=2 ad=2.057p as=4.114p pd=12.78u ps=25.56u
+XPM_2 pad gp_main vddio vddio sg13_hv_pmos w=12.1u l=0.4u ng=2 ad=2.057p as=4.114p pd=12.78u ps=25.56u
+XPM_3 pad gp_main vddio vddio sg13_hv_pmos w=12.1u l=0.4u ng=2 ad=2.057p as=4.114p pd=12.78u ps=25.56u
 * PMOS T2: 4 unit(s) of 11 um (2 fingers of 5.5 um, l = 0.4 um, the hv PMOS minimum). trim bit 2, 4L
 XPT2_0 pad gp2 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u
 XPT2_1 pad gp2 vddio vddio sg13_hv_pmos w=11u l=0.4u ng=2 ad=1.87p as=3.74p pd=11.7u ps=23.4u

@@ -6,7 +6,7 @@
 * scale with the leg's weight, so all PMOS legs switch together. Turn-on pulls
 * out low through rsil (about 300 ohm, near a quarter of the gate's RC: the
 * detectors do not see rsil); turn-off pulls out to vddio with no resistor.
-* Gate load: about 16 fF a unit, 64 fF here, plus wire.
+* Gate load: about 17.6 fF a unit of 12.1 um, 70 fF here, plus wire.
 .subckt predrv_pm vddio vss in en out
 * stage 1: NAND2(in, en), identical in all eight pre-drivers so that every
 * level shifter sees the same load (about 7 fF). Its rise (parallel PMOS) is

@@ -4,13 +4,23 @@
 // - rst_n low (asynchronous): counter 0, fired flags and done clear, both
 //   codes 7 (all legs: an edge may be too fast, never too slow), det_rst high.
 //   Release passes a two-flop synchroniser on the gated clock.
-// - Counting: det_rst low; the counter counts gated-clock edges and saturates
-//   at 15. The comparators evaluate early in phi1 and hold their decision in an
-//   SR latch, so the sample taken at a rising edge reports the comparison made
-//   after `cnt` completed shares, where `cnt` is the count before that edge's
-//   increment. On a comparator's first report its code latches enc(cnt, thr).
-//   A first report before count 2 is a miss (stale or broken comparator): the
-//   code stays 7. Later reports are ignored.
+// - Start latency (the architecture plan, Logic; paid out of R2's 16 cycles):
+//   det_rst falls after the first synchroniser edge (sync1), so the first
+//   share happens in that cycle; the counter counts from the same flop; the
+//   comparators' reports are taken once the second flop (run) is set. A report
+//   of count N is therefore sampled at the (N + 2)th edge after release: one
+//   edge to start, N shares, one sampling edge. det_rst rests on sync1 alone:
+//   were sync1 metastable past a few ns of its 50 ns cycle (a chance of about
+//   e^-30 a reset with flop resolution near 30 ps), the first share could be
+//   partial, which moves the count by at most one, toward fewer legs; the
+//   counter and the reports, both behind sync1 and run, stay aligned.
+// - Counting: det_rst low; the counter counts gated-clock edges from sync1 and
+//   saturates at 15. The comparators evaluate early in phi1 and hold their
+//   decision in an SR latch, so the sample taken at a rising edge reports the
+//   comparison made after `cnt` completed shares, where `cnt` is the count
+//   before that edge's increment. On a comparator's first report its code
+//   latches enc(cnt, thr). A first report before count 2 is a miss (stale or
+//   broken comparator): the code stays 7. Later reports are ignored.
 // - Encoder: the code is how many of the seven 4-bit thresholds the count
 //   reaches, so a larger count (slower silicon) gives more legs, and any
 //   threshold pins give a code in 0..7.
@@ -83,7 +93,7 @@ module ustslew_logic (
       ncode_q <= 3'd7;
       pcode_q <= 3'd7;
       done_q  <= 1'b0;
-    end else if (run && !done_q) begin
+    end else if (sync1 && !done_q) begin
       if (cnt != 4'd15) cnt <= cnt + 4'd1;
       if (n_fire) begin
         n_fired <= 1'b1;
@@ -105,7 +115,7 @@ module ustslew_logic (
     end
 
   assign done    = done_q;
-  assign det_rst = !run || done_q;
+  assign det_rst = !sync1 || done_q;
   assign clk_en  = !done_q;
   assign miss    = done_q && !(n_ok && p_ok);
   assign ncode   = ovr ? novr : ncode_q;

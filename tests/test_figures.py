@@ -155,9 +155,25 @@ def test_top_miss_prints_99(tmp_path):
     assert got["function_ok"] == 0
 
 
-def monitor_folder(tmp_path, done_at=166e-9, i_vdd=-10e-6, i_vddio=-20e-6, idle=-0.2e-6):
+def staircase(first_eval, period, steps):
+    """A detector output that is 0 until the first evaluation and then gains steps[k] after evaluation k."""
+    def value(t):
+        level = 0.0
+        for k, rise in enumerate(steps):
+            if t >= first_eval + (k + 0.5) * period:
+                level += rise
+        return level
+    return value
+
+
+def monitor_folder(tmp_path, done_at=166e-9, i_vdd=-10e-6, i_vddio=-20e-6, idle=-0.2e-6,
+                   n_steps=None, p_steps=None, vrefn=0.43, vrefp=0.75, n_cnt=8, p_cnt=12, first=0.0):
     def current(active):
         return lambda t: active if t < done_at + 20e-9 else idle
+    # shares of 100 mV (det_n) and 70 mV (det_p); n passes 0.43 V at share 5 (analog 4.3),
+    # p passes 0.75 V at share 11 (analog 10.71)
+    vn = staircase(27e-9, 10e-9, n_steps or [0.1] * 14)
+    vp = staircase(27e-9, 10e-9, p_steps or [0.07] * 14)
     signals = {
         "v(clk)": clock(10e-9, 5e-9),
         "v(gclk)": lambda t: clock(10e-9, 5e-9)(t) if t < done_at else 0.0,
@@ -166,13 +182,17 @@ def monitor_folder(tmp_path, done_at=166e-9, i_vdd=-10e-6, i_vddio=-20e-6, idle=
         "v(p_ok)": step(0),
         "v(cmp_n)": step(120e-9),
         "v(cmp_p)": step(160e-9),
-        "v(vn)": lambda t: 1.5 if t >= 100e-9 else 0.2,
-        "v(vp)": lambda t: 1.9 if t >= 150e-9 else 0.1,
+        "v(vn)": lambda t: vn(t) + first,
+        "v(vp)": vp,
+        "v(vrefn)": step(0, vrefn),
+        "v(vrefp)": step(0, vrefp),
+        # evaluations start 2 ns after each clock rise from 27 ns (the first after release at 22 ns)
+        "v(cmp_clk)": lambda t: VDDIO if t >= 27e-9 and ((t - 27e-9) % 10e-9) < 5e-9 else 0.0,
         "i(vmon_vdd)": current(i_vdd),
         "i(vmon_vddio)": current(i_vddio),
     }
-    signals.update(bits_of(8, 4, "n_cnt"))
-    signals.update(bits_of(12, 4, "p_cnt"))
+    signals.update(bits_of(n_cnt, 4, "n_cnt"))
+    signals.update(bits_of(p_cnt, 4, "p_cnt"))
     signals.update(bits_of(4, 3, "ncode"))
     signals.update(bits_of(6, 3, "pcode"))
     timeline = {"vdd": VDD, "vddio": VDDIO, "rst2": 22e-9, "read": 280e-9, "idle0": 230e-9, "idle1": 290e-9}
@@ -186,10 +206,63 @@ def test_monitor_known_answer(tmp_path):
     assert got["detect_power_mw"] == pytest.approx((VDD * 10e-6 + VDDIO * 20e-6) * 1e3, rel=0.01)
     assert got["idle_current_ua"] == pytest.approx(0.4, rel=0.01)
     assert got["n_count"] == 8 and got["p_count"] == 12 and got["ncode"] == 4 and got["pcode"] == 6
-    assert got["vn_fire_mv"] == pytest.approx(1500, rel=0.001)
-    assert got["vp_fire_mv"] == pytest.approx(1900, rel=0.001)
     assert got["latch_cycles"] == 15
     assert got["clock_edges_after_done"] == 0
+
+
+def test_monitor_shares_known_answer(tmp_path):
+    """Steps of 100 mV against 0.43 V: analog count 4.3, over 70 mV and under 30 mV at the logic's count 5."""
+    got = figures.run("monitor", monitor_folder(tmp_path, n_cnt=5, p_cnt=11))
+    assert got["n_count_analog"] == pytest.approx(4.3, abs=0.01)
+    assert got["vn_step_mv"] == pytest.approx(100, abs=0.5)
+    assert got["vn_over_mv"] == pytest.approx(70, abs=0.5)
+    assert got["vn_under_mv"] == pytest.approx(30, abs=0.5)
+    assert got["p_count_analog"] == pytest.approx(10 + 0.05 / 0.07, abs=0.01)
+    assert got["vp_step_mv"] == pytest.approx(70, abs=0.5)
+    assert got["firing_step_mv"] == pytest.approx(70, abs=0.5)
+
+
+def test_monitor_firing_step_either_order(tmp_path):
+    """The smaller step is det_n's here: the firing step follows the values, not the detector."""
+    got = figures.run("monitor", monitor_folder(tmp_path, n_steps=[0.05] * 14, p_steps=[0.2] * 14,
+                                                 vrefn=0.43, vrefp=0.75, n_cnt=9, p_cnt=4))
+    assert got["vn_step_mv"] == pytest.approx(50, abs=0.5)
+    assert got["vp_step_mv"] == pytest.approx(200, abs=0.5)
+    assert got["firing_step_mv"] == pytest.approx(50, abs=0.5)
+    assert got["n_count_analog"] == pytest.approx(8.6, abs=0.01)
+
+
+def test_monitor_detector_not_in_reset_fails(tmp_path):
+    """A detector already charged at the first evaluation after release is no detection: it fails."""
+    with pytest.raises(figures.FigureError, match="not a detector in reset"):
+        figures.run("monitor", monitor_folder(tmp_path, first=0.3))
+
+
+def test_monitor_missing_count_gives_failing_step(tmp_path):
+    """No detection ended, or no valid N count: analog count 99 or a step of 0, so rows bounding either fail."""
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    got = figures.run("monitor", monitor_folder(tmp_path / "a", n_cnt=5, p_cnt=11, done_at=400e-9))
+    assert got["n_count_analog"] == 99 and got["p_count_analog"] == 99 and got["firing_step_mv"] == 0.0
+    folder = monitor_folder(tmp_path / "b", n_cnt=5, p_cnt=11)
+    text = open(os.path.join(folder, "monitor.dat")).read().splitlines()
+    header = text[0].split()
+    col = header.index("v(n_ok)")
+    text[1:] = [" ".join(w if k != col else "0.0" for k, w in enumerate(line.split())) for line in text[1:]]
+    open(os.path.join(folder, "monitor.dat"), "w").write("\n".join(text) + "\n")
+    got = figures.run("monitor", folder)
+    assert got["n_count"] == 99 and got["vn_step_mv"] == 0.0 and got["firing_step_mv"] == 0.0
+
+
+def test_monitor_missing_cmp_clk_fails(tmp_path):
+    folder = monitor_folder(tmp_path)
+    path = os.path.join(folder, "monitor.dat")
+    lines = open(path).read().splitlines()
+    drop = lines[0].split().index("v(cmp_clk)")
+    cut = [" ".join(w for k, w in enumerate(line.split()) if k != drop) for line in lines]
+    open(path, "w").write("\n".join(cut) + "\n")
+    with pytest.raises(figures.FigureError, match="no cmp_clk"):
+        figures.run("monitor", folder)
 
 
 def test_monitor_power_sign(tmp_path):

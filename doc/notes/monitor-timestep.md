@@ -1,0 +1,16 @@
+# Monitor bench: "timestep too small" at tt, -40 C
+
+Failure: with the detectors of attempt 2 (doc/notes/r1-sf-fs.md) the monitor
+bench at tt, -40 C stopped at 935 ns (in the second detection) with
+"Timestep too small ... trouble with node lvddio", the package inductor's node
+on the VDDIO supply. The same deck at tt 27 C, 125 C and at the slow corner
+ran through.
+
+Cause: trapezoidal integration ringing on the supply's package inductor
+against the on-die decoupling while the detectors' larger capacitors (Cp of
+495 and 660 fF) switch; KLU alone did not stop it, nor did reltol 1e-4.
+
+Fix: `method=gear` beside `klu` and reltol 1e-3 in the top, monitor and
+powerup decks. Run on a copy of the failing deck: gear with KLU ran through
+in 140 s; trap without KLU also ran through but took 160 s on the same loaded
+machine, so gear with KLU stays.
