@@ -3,13 +3,18 @@
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
 #   make test    the project's own tests
 #   make signoff every check of signoff/ustslew.toml (tens of minutes)
+# Outside CI (results recorded in model/ and doc/, misses too):
+#   make det-samples   the detectors after each share over the grid, then the count table
+#   make vddio-sweep   compensated slew at tt, -40 C, VDDIO 3.0 to 3.6 V (doc/vddio_sweep.md)
+#   make crossings     each block's shortest bench at the crossings (doc/crossings.md)
 # Built files go to build/.
 
 PYTHON ?= python3
+JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim sim test signoff generated check-kit clean plots
+.PHONY: all cosim sim test signoff generated check-kit clean plots det-samples vddio-sweep crossings
 all: cosim
 
 cosim: $(COSIM)
@@ -48,6 +53,23 @@ test: cosim generated
 
 signoff: cosim check-kit
 	signoff run signoff/ustslew.toml
+
+# det-samples writes model/det_samples.csv whole or not at all (a failed run
+# leaves the committed file and stops make); the sweep and the crossings record
+# their misses in doc/ too, then make stops with their exit status.
+det-samples: check-kit
+	@mkdir -p build
+	$(PYTHON) model/det_samples.py run $(JOBS) > build/det_samples.csv
+	mv build/det_samples.csv model/det_samples.csv
+	$(PYTHON) model/count_table.py > doc/count_table.md
+
+vddio-sweep: cosim check-kit
+	@mkdir -p build
+	$(PYTHON) benches/vddio_sweep.py $(JOBS) > build/vddio_sweep.md; status=$$?; mv build/vddio_sweep.md doc/vddio_sweep.md; exit $$status
+
+crossings: cosim check-kit
+	@mkdir -p build
+	$(PYTHON) benches/crossings.py $(JOBS) > build/crossings.md; status=$$?; mv build/crossings.md doc/crossings.md; exit $$status
 
 clean:
 	rm -rf build

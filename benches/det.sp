@@ -49,7 +49,17 @@ XLK2 vss cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.6
 XLK3 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XLK4 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-.save v(vn) v(vp) v(vrefn) v(vrefp) v(xdn.cp) v(xdp.cp) i(vio)
+* the count table's paper A: VDDIO minus the drop of a copy of each diode pair
+* (the cells' sizes) at 1 uA, about the current left at the end of phi1 with
+* Cp (Cp n Ut / t, est.), from the kit's models at this corner
+XQN1 qnm vddio vddio vss sg13_hv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XQN2 qnt qnm qnm vss sg13_hv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+IQN qnt vss 1u
+XQP1 qpm qpm vddio vddio sg13_hv_pmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u
+XQP2 qpt qpt qpm vddio sg13_hv_pmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps=42.72u
+IQP qpt vss 1u
+
+.save v(vn) v(vp) v(vrefn) v(vrefp) v(xdn.cp) v(xdp.cp) i(vio) v(qnt) v(qpt)
 .tran 0.1n 1335n
 
 * samples 10 ns into phi1 after shares 1 to 20 (the count table's data, model/det_samples.py)
@@ -112,6 +122,8 @@ XLK4 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p p
 .meas tran tx_p when v(vp)=v(vrefp) cross=1
 .meas tran n_count param='floor((tx_n-330n)/50n) + 1'
 .meas tran p_count param='floor((tx_p-330n)/50n) + 1'
+.meas tran adc_n find v(qnt) at=1329n
+.meas tran adc_p find v(qpt) at=1329n
 .meas tran vrefn_v find v(vrefn) at=1329n
 .meas tran vrefp_v find v(vrefp) at=1329n
 * VDDIO power of both detectors, phases and the clock loads over 20 cycles

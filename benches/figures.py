@@ -250,15 +250,19 @@ def pattern(time, columns, line, index):
     if not rises or not falls:
         raise FigureError(f"pattern {index} has no rising and falling edge after a run of three")
     edges = rises + falls
-    return {"swing": min(swings), "follows": follows, "slew_min": min(edges), "slew_max": max(edges)}
+    return {"swing": min(swings), "follows": follows, "slew_min": min(edges), "slew_max": max(edges),
+            "rise": min(rises), "fall": min(falls)}
 
 
 def top(time, columns, line):
-    figures = detection(time, columns, line, need(line, "rst", "the timeline"), need(line, "read", "the timeline"))
+    start = need(line, "rst", "the timeline")
+    figures = detection(time, columns, line, start, need(line, "read", "the timeline"))
+    figures.update(share_figures(time, columns, line, figures, start))
     comp, fast, uncomp = (pattern(time, columns, line, index) for index in (1, 2, 3))
     fired = figures["n_count"] != MISS and figures["p_count"] != MISS
     figures["function_ok"] = int(fired and comp["follows"] and comp["swing"] >= 90)
     figures.update(slew_min_vns=comp["slew_min"], slew_max_vns=comp["slew_max"],
+                   slew_rise_vns=comp["rise"], slew_fall_vns=comp["fall"],
                    uncomp_slew_min_vns=uncomp["slew_min"], uncomp_slew_max_vns=uncomp["slew_max"],
                    swing_100m_pct=comp["swing"], swing_150m_pct=fast["swing"])
     return figures

@@ -33,7 +33,8 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 * on its rising edges; pd_extra_pc_per_edge, what VDDIO delivered beyond the
 * pad's charge (pre-drivers, gate charge and any crowbar), per DOUT period;
 * pd_pad_end_v, the pad once VDD is gone (high impedance: it keeps its last
-* level).
+* level), and pd_pad_mid_pct, how far that level lies from the nearer rail, in
+* % of VDDIO (a pad left between the rails would read tens of %).
 .include ../cells/ustslew.spice
 .include ../cells/logic.spice
 .include ../cells/monitor.spice
@@ -95,9 +96,9 @@ Cload padc 0 10p
 + v(xdut.xdrv.xlnm.nb)=0 v(xdut.xdrv.xlnm.na)={order==1 ? vddio : 0}
 
 * KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
-* gear: with trap the monitor bench stopped at tt, -40 C with "timestep too
-* small" (doc/notes/monitor-timestep.md)
-.option reltol=1e-3 klu method=gear
+* trap: gear stopped this deck with "timestep too small" on the driver's edges
+* (doc/notes/monitor-timestep.md)
+.option reltol=1e-3 klu
 .tran 20p {tstop} 0 2n
 .save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 
@@ -117,4 +118,5 @@ Cload padc 0 10p
 .meas tran pd_q_pad_pc integ par('i(vpadsense)*u(i(vpadsense))*1e12') from={tdown} to={tstop}
 .meas tran pd_extra_pc_per_edge param='(pd_q_io_pc-pd_q_pad_pc)/((tstop-tdown)/tdp)'
 .meas tran pd_pad_end_v find v(pad) at={tstop-1n}
+.meas tran pd_pad_mid_pct param='100*min(pd_pad_end_v, vddio-pd_pad_end_v)/vddio'
 .end

@@ -55,14 +55,15 @@ Xdut vdd vss vddio vssio clk rst_n dout vrefn vrefp
 Cload pad 0 10p
 
 * KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
-* gear: with trap the monitor bench stopped at tt, -40 C with "timestep too
-* small" (doc/notes/monitor-timestep.md)
-.option reltol=1e-3 klu method=gear
+* trap: gear stopped this deck with "timestep too small" on the driver's edges
+* (doc/notes/monitor-timestep.md)
+.option reltol=1e-3 klu
 * tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
 .tran 20p {tstop} 0 1n
 .save v(clk) v(dout) v(pad) v(done) v(miss) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(xdut.n_ok) v(xdut.p_ok) v(xdut.n_cnt0) v(xdut.n_cnt1) v(xdut.n_cnt2) v(xdut.n_cnt3)
 + v(xdut.p_cnt0) v(xdut.p_cnt1) v(xdut.p_cnt2) v(xdut.p_cnt3)
++ v(xdut.vn) v(xdut.vp) v(vrefn) v(vrefp) v(xdut.xmon.cmp_clk)
 
 * The timeline, for benches/figures.py.
 .meas tran tl_vdd param='vdd'
@@ -90,9 +91,12 @@ let p_cnt0 = v(xdut.p_cnt0)
 let p_cnt1 = v(xdut.p_cnt1)
 let p_cnt2 = v(xdut.p_cnt2)
 let p_cnt3 = v(xdut.p_cnt3)
+let vn = v(xdut.vn)
+let vp = v(xdut.vp)
+let cmp_clk = v(xdut.xmon.cmp_clk)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat clk dout pad done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3
+wrdata top.dat clk dout pad done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 vn vp vrefn vrefp cmp_clk
 quit
 .endc
 .end

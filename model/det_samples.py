@@ -7,8 +7,9 @@ passives, fast = ff with bcs, sf, fs) at -40, 27 and 125 C and VDDIO 3.0, 3.3
 and 3.6 V, and at the passives-against-transistors crossings of
 benches/crossings.toml (ss with bcs passives, ff with wcs) at 27 C and 3.3 V,
 then writes one CSV row a point and detector: process, temperature, VDDIO,
-passives corner, detector, and the output after shares 1 to 20 (V), sampled
-10 ns into the phi1 that follows each share, where the comparator decides.
+passives corner, detector, the paper's A (VDDIO minus the drop of a copy of the
+diode pair at 1 uA, DC), and the output after shares 1 to 20 (V), sampled 10 ns
+into the phi1 that follows each share, where the comparator decides.
 
     python3 model/det_samples.py run [JOBS]    simulate (build/det_samples), then print the CSV
     python3 model/det_samples.py parse FOLDER  print the CSV from an earlier run's folder
@@ -26,7 +27,7 @@ import sys
 SHARES = 20
 GRID = ("--corner", "tt,slow,fast,sf,fs", "--at", "temp=-40,27,125", "--at", "vddio=3.0,3.3,3.6")
 CROSSINGS = ("--corner", "ss_bcs,ff_wcs", "--at", "temp=27", "--at", "vddio=3.3")
-HEADER = ["process", "temp", "vddio", "passives", "detector"] + [f"v{k}" for k in range(1, SHARES + 1)]
+HEADER = ["process", "temp", "vddio", "passives", "detector", "a_dc"] + [f"v{k}" for k in range(1, SHARES + 1)]
 
 
 class SampleError(Exception):
@@ -46,17 +47,17 @@ def point(run_sp):
 
 
 def samples(log, name):
-    """vNAME1..vNAME20 from a run log, as floats."""
-    found = dict(re.findall(rf"^\s*(v{name}\d+)\s*=\s*(\S+)", log, re.M))
+    """adc_NAME, then vNAME1..vNAME20, from a run log, as floats."""
+    found = dict(re.findall(rf"^\s*((?:v{name}\d+)|(?:adc_{name}))\s*=\s*(\S+)", log, re.M))
     values = []
-    for k in range(1, SHARES + 1):
-        word = found.get(f"v{name}{k}")
+    for key in [f"adc_{name}"] + [f"v{name}{k}" for k in range(1, SHARES + 1)]:
+        word = found.get(key)
         if word is None:
-            raise SampleError(f"v{name}{k} is missing")
+            raise SampleError(f"{key} is missing")
         try:
             values.append(float(word))
         except ValueError:
-            raise SampleError(f"v{name}{k} = {word} is not a number") from None
+            raise SampleError(f"{key} = {word} is not a number") from None
     return values
 
 

@@ -71,6 +71,17 @@ def bits_of(value, count, prefix):
     return {f"v({prefix}{bit})": step(0, VDD if (value >> bit) & 1 else 0.0) for bit in range(count)}
 
 
+def staircase(first_eval, period, steps):
+    """A detector output that is 0 until the first evaluation and then gains steps[k] after evaluation k."""
+    def value(t):
+        level = 0.0
+        for k, rise in enumerate(steps):
+            if t >= first_eval + (k + 0.5) * period:
+                level += rise
+        return level
+    return value
+
+
 def top_folder(tmp_path, rise_vns=1.2, fall_vns=0.6, n_ok=True, weak=None, weak_level=None, n_cnt=7, p_cnt=6):
     ui1, ui2, ui3 = 10e-9, 6.6667e-9, 10e-9
     p1, p2, p3 = 300e-9, 440e-9, 540e-9
@@ -95,6 +106,13 @@ def top_folder(tmp_path, rise_vns=1.2, fall_vns=0.6, n_ok=True, weak=None, weak_
     # so 15 clock edges (25, 35, ... 165) lie between release and done.
     signals = {
         "v(clk)": clock(10e-9, 5e-9),
+        # shares of 100 mV from the first evaluation at 27 ns: 0.65 V passed at share 7 (analog 6.5),
+        # 0.55 V at share 6 (analog 5.5)
+        "v(vn)": staircase(27e-9, 10e-9, [0.1] * 14),
+        "v(vp)": staircase(27e-9, 10e-9, [0.1] * 14),
+        "v(vrefn)": step(0, 0.65),
+        "v(vrefp)": step(0, 0.55),
+        "v(cmp_clk)": lambda t: VDDIO if 27e-9 <= t < 170e-9 and ((t - 27e-9) % 10e-9) < 5e-9 else 0.0,
         "v(done)": step(166e-9),
         "v(n_ok)": step(0, VDD if n_ok else 0.0),
         "v(p_ok)": step(0, VDD),
@@ -116,8 +134,12 @@ def test_top_known_answer(tmp_path):
     got = figures.run("top", top_folder(tmp_path))
     assert got["slew_max_vns"] == pytest.approx(1.2, rel=0.02)
     assert got["slew_min_vns"] == pytest.approx(0.6, rel=0.02)
+    assert got["slew_rise_vns"] == pytest.approx(1.2, rel=0.02)
+    assert got["slew_fall_vns"] == pytest.approx(0.6, rel=0.02)
     assert got["uncomp_slew_max_vns"] == pytest.approx(1.2, rel=0.02)
     assert got["n_count"] == 7 and got["p_count"] == 6
+    assert got["n_count_analog"] == pytest.approx(6.5, abs=0.01)
+    assert got["p_count_analog"] == pytest.approx(5.5, abs=0.01)
     assert got["ncode"] == 3 and got["pcode"] == 5
     assert got["latch_cycles"] == 15
     assert got["function_ok"] == 1
@@ -129,6 +151,8 @@ def test_top_slew_min_max_either_order(tmp_path):
     got = figures.run("top", top_folder(tmp_path, rise_vns=0.7, fall_vns=1.4))
     assert got["slew_min_vns"] == pytest.approx(0.7, rel=0.02)
     assert got["slew_max_vns"] == pytest.approx(1.4, rel=0.02)
+    assert got["slew_rise_vns"] == pytest.approx(0.7, rel=0.02)
+    assert got["slew_fall_vns"] == pytest.approx(1.4, rel=0.02)
 
 
 @pytest.mark.parametrize("weak,level,expected", [(9, 0.8 * VDDIO, 80.0), (4, 0.25 * VDDIO, 75.0)])
@@ -153,17 +177,6 @@ def test_top_miss_prints_99(tmp_path):
     assert got["n_count"] == 99 and got["ncode"] == 99 and got["latch_cycles"] == 99
     assert got["p_count"] == 6
     assert got["function_ok"] == 0
-
-
-def staircase(first_eval, period, steps):
-    """A detector output that is 0 until the first evaluation and then gains steps[k] after evaluation k."""
-    def value(t):
-        level = 0.0
-        for k, rise in enumerate(steps):
-            if t >= first_eval + (k + 0.5) * period:
-                level += rise
-        return level
-    return value
 
 
 def monitor_folder(tmp_path, done_at=166e-9, i_vdd=-10e-6, i_vddio=-20e-6, idle=-0.2e-6,

@@ -14,3 +14,10 @@ Fix: `method=gear` beside `klu` and reltol 1e-3 in the top, monitor and
 powerup decks. Run on a copy of the failing deck: gear with KLU ran through
 in 140 s; trap without KLU also ran through but took 160 s on the same loaded
 machine, so gear with KLU stays.
+
+Later: gear is not a cure for every deck. The powerup bench's power-down
+order (DOUT toggling at 5 MHz) stopped with "timestep too small" under gear at
+all five corners, on the driver's edges (fast at 0.59 us, fs at 0.34 us, before
+VDD falls), and reltol 1e-4 with gear stopped too; trap with KLU ran it
+through (198 s at the fast corner). So the monitor deck, which has no driver,
+keeps gear, and the top and powerup decks, which drive the pad, keep trap.
