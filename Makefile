@@ -1,6 +1,7 @@
 # ustslew: builds, the whole circuit at typical, and the project's own tests.
 #   make cosim   the logic (rtl/) as the Verilator library that d_cosim loads
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
+#   make layout  the drawn blocks' GDS (det_n, det_p) from layout/draw.py
 #   make test    the project's own tests
 #   make signoff every check of signoff/ustslew.toml (tens of minutes)
 # Outside CI (results recorded in model/ and doc/, misses too):
@@ -14,7 +15,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim sim test signoff generated check-kit clean plots det-samples vddio-sweep crossings
+.PHONY: all cosim sim test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout
 all: cosim
 
 cosim: $(COSIM)
@@ -33,13 +34,23 @@ $(COSIM): $(RTL)
 	@grep -o 'VL_DATA([0-9]*,[a-z]*,[0-9]*,[0-9]*)' build/cosim/ustslew_cosim_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ' \
 	  | grep -qx 'dout,19,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's output is not dout[19:0]" >&2; exit 1; }
 
+# The drawn blocks (the architecture plan, Layout): KLayout runs the kit's
+# PCells of SG13_dev, which it finds through KLAYOUT_PATH.
+LAYOUT_GDS := build/layout/det_n.gds build/layout/det_p.gds
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/draw.py
+	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "Error: klayout is not on PATH" >&2; exit 1; }
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
 check-kit:
 	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "Error: no ihp-sg13g2 models under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "Error: the signoff command is not on PATH" >&2; exit 1; }
 
 # The whole circuit at typical: reset, count, latch, then the patterns.
-sim: cosim check-kit
+sim: cosim layout check-kit
 	@$(PYTHON) benches/run_sim.py top tt
 
 # Generated files equal what their generators write now.
@@ -51,23 +62,23 @@ generated:
 test: cosim generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim check-kit
+signoff: cosim layout check-kit
 	signoff run signoff/ustslew.toml
 
 # det-samples writes model/det_samples.csv whole or not at all (a failed run
 # leaves the committed file and stops make); the sweep and the crossings record
 # their misses in doc/ too, then make stops with their exit status.
-det-samples: check-kit
+det-samples: layout check-kit
 	@mkdir -p build
 	$(PYTHON) model/det_samples.py run $(JOBS) > build/det_samples.csv
 	mv build/det_samples.csv model/det_samples.csv
 	$(PYTHON) model/count_table.py > doc/count_table.md
 
-vddio-sweep: cosim check-kit
+vddio-sweep: cosim layout check-kit
 	@mkdir -p build
 	$(PYTHON) benches/vddio_sweep.py $(JOBS) > build/vddio_sweep.md; status=$$?; mv build/vddio_sweep.md doc/vddio_sweep.md; exit $$status
 
-crossings: cosim check-kit
+crossings: cosim layout check-kit
 	@mkdir -p build
 	$(PYTHON) benches/crossings.py $(JOBS) > build/crossings.md; status=$$?; mv build/crossings.md doc/crossings.md; exit $$status
 

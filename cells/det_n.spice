@@ -10,6 +10,8 @@
 * count most per volt of A while the slow corner still counts 11 at most.
 * Capacitors are 10.5u x 10.5u cmim units (about 165 fF each at typical), so
 * Cp and Co are drawn as one common-centroid array: Cp 4 units, Co 10 units.
+* Drawn by layout/draw.py (the architecture plan, Layout); its wiring comes
+* from extraction, so the schematic carries no estimated wire loads.
 .subckt det_n vddio vss phi1 phi1b phi2 phi2b rst vn
 * diode pair: 8u x 1u each, two fingers of 4u: W/L = 8 charges Cp (660 fF) to
 * within subthreshold of its end level in one 22 ns phi1, so A follows Vth more
@@ -45,9 +47,4 @@ XCO7 vn vss cap_cmim w=10.5u l=10.5u
 XCO8 vn vss cap_cmim w=10.5u l=10.5u
 XCO9 vn vss cap_cmim w=10.5u l=10.5u
 XCO10 vn vss cap_cmim w=10.5u l=10.5u
-* wire loads (est.): diode-to-switch 10 um, Cp routing 40 um, Co array and
-* the run to the comparator 100 um, at about 0.1 fF/um
-XCW1 dt vss cparasitic c=1f
-XCW2 cp vss cparasitic c=4f
-XCW3 vn vss cparasitic c=10f
 .ends det_n

@@ -10,6 +10,8 @@
 * count most per volt of A while the slow corner still counts 12 at most.
 * Capacitors are 10.5u x 10.5u cmim units (about 165 fF each at typical):
 * Cp 3 units, Co 9 units, one common-centroid array.
+* Drawn by layout/draw.py (the architecture plan, Layout); its wiring comes
+* from extraction, so the schematic carries no estimated wire loads.
 .subckt det_p vddio vss phi1 phi1b phi2 phi2b rst vp
 * diode pair: 30u x 1u each, six fingers of 5u: the hv PMOS carries about a
 * third of the NMOS current per um, so W/L = 30 charges Cp (495 fF) as far in
@@ -43,9 +45,4 @@ XCO6 vp vss cap_cmim w=10.5u l=10.5u
 XCO7 vp vss cap_cmim w=10.5u l=10.5u
 XCO8 vp vss cap_cmim w=10.5u l=10.5u
 XCO9 vp vss cap_cmim w=10.5u l=10.5u
-* wire loads (est.): diode-to-switch 10 um, Cp routing 40 um, Co array and
-* the run to the comparator 100 um, at about 0.1 fF/um
-XCW1 dt vss cparasitic c=1f
-XCW2 cp vss cparasitic c=4f
-XCW3 vp vss cparasitic c=10f
 .ends det_p
