@@ -2,14 +2,15 @@ detector bench: det_n and det_p clocked by nol_gen at 20 MHz, counting to the re
 * The architecture plan, Technique and budgets. VDDIO ramps in through a package
 * estimate; nol_gen's input is a 20 MHz VDDIO-level clock behind 200 ohm with
 * 0.3 ns edges; rst is held high until the supplies are up and released at 302 ns,
-* 3 ns before the first phi1. Each detector output carries a comparator input
-* (hv NMOS gate 4u x 0.45u); cmp_clk carries two StrongARM clock gates.
+* 3 ns before the first phi1. Each detector output drives its comparator
+* against its reference, as in the monitor.
 * Share k happens in the phi2 that starts near 330 + 50(k-1) ns; vn and vp are
 * sampled 10 ns into the following phi1, where the comparator decides, after
 * each of 20 shares (vn1..vn20, vp1..vp20).
 .include ../cells/nol_gen.spice
 .include ../cells/det_n.spice
 .include ../cells/det_p.spice
+.include ../cells/cmp.spice
 
 * reference law, VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one per detector
 .param vref0_n=1.095 c_n=0.63 k_n=0.8m
@@ -40,14 +41,12 @@ XNOL vddio vss in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
 XDN vddio vss phi1 phi1b phi2 phi2b rst vn det_n
 XDP vddio vss phi1 phi1b phi2 phi2b rst vp det_p
 
-* next stages: comparator input devices on vn and vp, two comparator clock gates
-* (and their precharge devices, est. 2u hv PMOS) on cmp_clk
-XLN vss vn vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLP vss vp vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLK1 vss cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLK2 vss cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLK3 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XLK4 vddio cmp_clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* next stages: the two comparators, as in the monitor (clocked by cmp_clk,
+* cleared by rst, each output loaded by about 5 fF of a level-down's input)
+XCN vddio vss cmp_clk rst vn vrefn cn cmp
+XCP vddio vss cmp_clk rst vp vrefp cp cmp
+CCN cn vss 5f
+CCP cp vss 5f
 
 * the count table's paper A: VDDIO minus the drop of a copy of each diode pair
 * (the cells' sizes) at 1 uA, about the current left at the end of phi1 with
@@ -126,7 +125,7 @@ IQP qpt vss 1u
 .meas tran adc_p find v(qpt) at=1329n
 .meas tran vrefn_v find v(vrefn) at=1329n
 .meas tran vrefp_v find v(vrefp) at=1329n
-* VDDIO power of both detectors, phases and the clock loads over 20 cycles
+* VDDIO power of both detectors, nol_gen and the two comparators over 20 cycles
 .meas tran i_io avg i(vio) from=305n to=1305n
 .meas tran det_power_uw param='-1e6*i_io*vddio'
 

@@ -118,5 +118,5 @@ Cload padc 0 10p
 .meas tran pd_q_pad_pc integ par('i(vpadsense)*u(i(vpadsense))*1e12') from={tdown} to={tstop}
 .meas tran pd_extra_pc_per_edge param='(pd_q_io_pc-pd_q_pad_pc)/((tstop-tdown)/tdp)'
 .meas tran pd_pad_end_v find v(pad) at={tstop-1n}
-.meas tran pd_pad_mid_pct param='100*min(pd_pad_end_v, vddio-pd_pad_end_v)/vddio'
+.meas tran pd_pad_mid_pct param='100*min(abs(pd_pad_end_v), abs(vddio-pd_pad_end_v))/vddio'
 .end

@@ -1,76 +1,186 @@
-* cmp: clocked StrongARM comparator on VDDIO with an SR latch that holds the
-* decision while the StrongARM precharges (the architecture plan, Blocks and
-* ports). clk high = evaluate, low = precharge. out = 1 when inp > inn at the
+* cmp: clocked comparator on VDDIO with an SR latch that holds the decision
+* while the comparator precharges (the architecture plan, Blocks and ports).
+* clk high = evaluate, low = precharge. out = 1 when inp > inn at the
 * evaluation. rst (high) clears the latch: out = 0.
 *
-* Input pair: sg13_hv_pmos. The inputs (a detector output against its
-* reference) sit between about 0.6 V and A = VDDIO - 2 Vth, so VDDIO - Vcm is
-* never less than 2 Vth: a PMOS pair still has about one Vth of overdrive at
-* the top, where an NMOS pair would be off at 0.6 V (hv Vthn 0.55 to 0.69 V,
-* ff to ss at -40 C, 100 nA/um). The pair's n-well sits on its common source,
-* so the top of the range carries no body effect. Measured range: 0.6 V to
-* about VDDIO - 0.9 V (ss, -40 C, VDDIO 3.0 V: 2.1 V decides in 8.6 ns).
-* Precharge pulls every internal node to vss; in evaluation the outputs rise
-* from vss and the cross-coupled pair regenerates. Neither state leaves a
-* DC path: precharge has the tail off, and after the decision the low side's
-* NMOS holds its node at vss while the high side's NMOS is off.
+* Two stages (a double-tail comparator), both clocked, neither with a static
+* bias:
+* - Stage 1 integrates: a current-limited PMOS tail (XMT) feeds the input
+*   pair, and each side's current charges its node d1, d2 (reset to vss)
+*   through a PMOS cascode whose gate is on vss. The pair runs near threshold
+*   with its drains held by the cascodes, so the gain to d1 - d2 is about 20
+*   (10 mV on a stage-2 input device moved the input offset by 0.37 to
+*   0.56 mV at tt, slow and fast) and the input devices' gate charge moves
+*   little (kickback).
+* - Stage 2 is an NMOS latch whose input devices (XMI) take d1, d2: it starts
+*   when d1, d2 pass Vthn and regenerates p, q (precharged high); one of them
+*   falls.
+* - As soon as p or q falls past its buffer's threshold, the tail switch
+*   turns off and d1, d2 are reset (tg high): stage 1 draws no more charge
+*   from VDDIO and its gates go back toward their precharge state.
+* Offset (benches/cmp.sp, 20 mismatch samples at tt and at the slow corner,
+* both ends of the input range): sigma 1.05 to 1.11 mV; the pair's share is
+* about 1.0 mV, stage 2's 0.4 mV, the cascodes' 0.2 mV (12 samples with only
+* that group mismatched).
+* Kickback: without compensation the pair's channel, overlaps and tail swing
+* move a 1 pF input behind 10 kohm by 5.0 mV at the decision (slow corner, top
+* of the range) to 16.8 mV (fast corner, Vcm 0.6 V), nearly all of it in the
+* first 2 ns of evaluation. Two elements on each input give that charge back
+* as clk rises: a PMOS copy (XMD) that is inverted in precharge and empties as
+* clk rises, whose charge grows with VDDIO - Vcm as the pair's kick does, and
+* a PMOS capacitor (XVC) on clkb whose charge does not depend on Vcm. Sizes
+* from a least-worst fit over the five corners, both temperature ends and
+* both ends of the input range (the note "cmp: kickback at the decision"); what is left
+* at the decision is 1.1 mV at most.
+* Input range: 0.6 V to VDDIO - 0.9 V (at the slow corner a 1 mV decision at
+* Vcm = VDDIO - 0.9 V takes 43% of the evaluation window, at VDDIO - 0.8 V
+* 49% hot and 67% cold). The pair's n-well is on vddio, so the tail's swing
+* does not reach the gates through the depletion capacitance.
+* Input capacitance (tt, clk held low): 62 fF at Vcm 0.6 V, 70 fF at 2.1 V;
+* with the pair on it reaches about 0.2 to 0.25 pF.
+* No DC path in either clock state or after a decision: in precharge the tail
+* switch is off and every node is a CMOS level; after a decision the tail is
+* off, d1, d2 are held at vss and the side of p, q that fell rests at vss.
 *
 * Ports: vddio vss clk rst inp inn out
 .subckt cmp vddio vss clk rst inp inn out
-* clock and reset inverters: clkb drives the tail, the four precharge switches
-* and the two compensation copies (about 50 fF), rstb the latch
+* clock inverter: clkb drives the two compensation copies' drains and the two
+* PMOS capacitors (about 20 fF with wire)
 XMPCK clkb clk vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMNCK clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPRS rstb rst vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMNRS rstb rst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* tail switch: on in evaluation; 4u/0.4u gives some hundreds of uA peak, so
-* the decision comes in about a ns even at ss cold
-XMT tail clkb vddio vddio sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* input pair: 4u x 0.75u = 3 um2 each (offset budget, the architecture plan,
-* Technique and budgets); L above minimum for matching; body on the source
-XM1 x1 inp tail tail sg13_hv_pmos w=4u l=0.75u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM2 x2 inn tail tail sg13_hv_pmos w=4u l=0.75u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* charge compensation: a copy of each input device, its source and drain on
-* clkb. It is inverted in precharge, when the pair is off, and off in
-* evaluation, when the pair is on, so each input's gate charge stays nearly
-* constant and the common-mode kick on the detector's capacitor cancels
-XMD1 clkb inp clkb vddio sg13_hv_pmos w=4u l=0.75u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMD2 clkb inn clkb vddio sg13_hv_pmos w=4u l=0.75u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* cross-coupled PMOS: half the pair's width; L at twice minimum (1.6 um2),
-* for matching
-XM3 o1 o2 x1 vddio sg13_hv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM4 o2 o1 x2 vddio sg13_hv_pmos w=2u l=0.8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* cross-coupled NMOS: regenerate once the outputs pass Vthn; 1.5u/0.9u
-* (1.35 um2) for matching, 25 ns of evaluation leaves room for the speed
-XM5 o1 o2 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XM6 o2 o1 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* precharge switches to vss: near-minimum, 25 ns of precharge is long
-XMR1 x1 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMR2 x2 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMR3 o1 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMR4 o2 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* output inverters: equal loads on o1 and o2, and active-low set and reset.
-* Strong PMOS puts the threshold near VDDIO/2, well above the common-mode
-* level (about Vthn) that o1 and o2 reach together before they split
-XMPI1 rb o1 vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNI1 rb o1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMPI2 sb o2 vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNI2 sb o2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* SR latch of two hv NANDs: out = NAND(sb, outb); outb = NAND(rb, out, rstb)
-XMPA1 out sb vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPA2 out outb vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNA1 out sb na vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNA2 na outb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPB1 outb rb vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMPB2 outb out vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMPB3 outb rstb vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMNB1 outb rb nb1 vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNB2 nb1 out nb2 vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNB3 nb2 rstb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* estimated wire loads (compact cell, about 10 to 20 um runs)
-XCW1 o1 vss cparasitic c=1f
-XCW2 o2 vss cparasitic c=1f
-XCW3 clkb vss cparasitic c=2f
-XCW4 tail vss cparasitic c=1f
-XCW5 out vss cparasitic c=2f
+*
+* ---- stage 1 ----
+* tail switch: 0.6u/1.5u, about 30 to 100 uA at its peak (slow to fast
+* corner), so the pair runs near threshold (gain) and the decision at 1 mV
+* still comes in 7.1 ns at the slow corner, Vcm 1.8 V (0.5u/2u took 9.4 ns
+* there at 5 mV)
+XMT tail tg vddio vddio sg13_hv_pmos w=0.6u l=1.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* input pair: 8 units of 5u x 1u a side, 40 um2 (hv PMOS Vth mismatch
+* 4.5 mV um: 1.0 mV sigma for the pair); separate units so that they can be
+* drawn common-centroid with dummies, and so that each unit draws its own
+* length mismatch (as one 40u device the whole side takes one 3 nm length
+* error: offset sigma 1.42 mV against 1.10 mV as units); L = 1u: at this area
+* 0.6u raises the overlap charge and 2u the channel charge (kick 14.9 and
+* 15.4 mV against 13.3 mV, uncompensated, no cascode). n-well on vddio.
+XM1A e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1B e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1C e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1D e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1E e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1F e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1G e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1H e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2A e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2B e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2C e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2D e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2E e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2F e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2G e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM2H e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* cascodes, gate on vss: hold e1, e2 near |Vthp| while d1, d2 rise by about
+* 1 V, so the pair's drain overlap (7 fF a side) does not carry d's swing to
+* the inputs (the kick fell from 13.3 to 6.9 mV at tt); 3u/0.5u keeps d's
+* capacitance small (speed)
+XK1 d1 vss e1 vddio sg13_hv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XK2 d2 vss e2 vddio sg13_hv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* d reset: on in precharge and again once stage 2 has decided (tg high)
+XMR1 d1 tg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMR2 d2 tg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+*
+* ---- kickback compensation (the note "cmp: kickback at the decision") ----
+* copies: 1.05u x 1u, source and n-well on ctail, drain on clkb. In precharge
+* ctail and clkb are at VDDIO and the copy is inverted; as clk rises, clkb
+* falls and ctail (released) drains through the copy to about Vcm + |Vth|, so
+* the copy gives back Cox W L (VDDIO - Vcm - |Vth|), which follows the pair's
+* kick over the input range
+XMCT ctail clk vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMD1 clkb inp ctail ctail sg13_hv_pmos w=1.05u l=1u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+XMD2 clkb inn ctail ctail sg13_hv_pmos w=1.05u l=1u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+* PMOS capacitors, gate on clkb, source, drain and n-well on the input (a well
+* of its own): accumulated in precharge, inverted in evaluation, so the charge
+* they give back as clkb falls, Cox W L (VDDIO - |Vth| - Vfb), does not depend
+* on Vcm
+XVC1 inp clkb inp inp sg13_hv_pmos w=1.7u l=0.4u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+XVC2 inn clkb inn inn sg13_hv_pmos w=1.7u l=0.4u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+*
+* ---- stage 2: NMOS latch on d1, d2 ----
+* inputs 2u x 1u: their 7 mV Vth sigma is divided by stage 1's gain (about
+* 20): 0.4 mV at the input
+XMI1 m1 d1 vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMI2 m2 d2 vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* cross-coupled NMOS and PMOS: small, their offset is divided by both stages
+XMN1 p q m1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN2 q p m2 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP1 p q vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP2 q p vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* precharge of p, q to VDDIO. m1, m2 need no switch of their own: with p, q
+* high in precharge, XMN1, XMN2 charge them to about VDDIO - Vthn (without
+* switches the hysteresis, on a ramp of 0.5 mV a cycle, was 0.95 mV with the
+* quantisation); switches of their own (0.5u PMOS) pushed these small nodes
+* 0.4 V above VDDIO as clk rose
+XRP1 p clk vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRP2 q clk vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* buffers: p and q each see one equal inverter and nothing else, whose input
+* is in the same state at every evaluation (a latch input there held the last
+* decision and gave 3 mV of hysteresis)
+XIP1 pb p vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIN1 pb p vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIP2 qb q vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIN2 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* tail control: y = NOR(pb, qb) (high until a side has decided),
+* tg = NAND(clk, y) (low only while evaluating and undecided)
+XYP1 y1 pb vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XYP2 y qb y1 vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XYN1 y pb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XYN2 y qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XGP1 tg clk vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XGP2 tg y vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XGN1 tg clk g2 vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XGN2 g2 y vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+*
+* ---- SR latch of hv NORs: out = NOR(pb, rs, outb), outb = NOR(qb, out) ----
+* q falling (inp > inn) sets out, p falling or rst clears it. rst is buffered
+* by two small inverters (rs = rst), so the reset line sees one small gate
+* whose drain does not move with out
+XRSP1 rsb rst vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRSN1 rsb rst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRSP2 rs rsb vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XRSN2 rs rsb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XLP1 l1 pb vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLP2 l2 rs l1 vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLP3 out outb l2 vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLN1 out pb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XLN2 out rs vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XLN3 out outb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKP1 k1 qb vddio vddio sg13_hv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XKP2 outb out k1 vddio sg13_hv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XKN1 outb qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKN2 outb out vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+*
+* estimated wire loads (the pair's 16 units span about 40 um; the rest is a
+* compact cell with 5 to 20 um runs)
+XCW1 tail vss cparasitic c=3f
+XCW2 e1 vss cparasitic c=2f
+XCW3 e2 vss cparasitic c=2f
+XCW4 d1 vss cparasitic c=1f
+XCW5 d2 vss cparasitic c=1f
+XCW6 p vss cparasitic c=1f
+XCW7 q vss cparasitic c=1f
+XCW8 clkb vss cparasitic c=2f
+XCW9 ctail vss cparasitic c=0.5f
+XCW10 tg vss cparasitic c=1f
+XCW11 y vss cparasitic c=0.5f
+XCW12 pb vss cparasitic c=0.5f
+XCW13 qb vss cparasitic c=0.5f
+XCW14 out vss cparasitic c=2f
+XCW15 m1 vss cparasitic c=0.5f
+XCW16 m2 vss cparasitic c=0.5f
+XCW17 outb vss cparasitic c=0.5f
+XCW18 y1 vss cparasitic c=0.2f
+XCW19 g2 vss cparasitic c=0.2f
+XCW20 l1 vss cparasitic c=0.2f
+XCW21 l2 vss cparasitic c=0.2f
+XCW22 k1 vss cparasitic c=0.2f
+XCW23 rs vss cparasitic c=0.5f
 .ends cmp

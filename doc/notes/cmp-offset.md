@@ -1,22 +1,59 @@
-# cmp: offset under mismatch, and a bench ramp too narrow for it
+# cmp: input offset under mismatch
 
-Failure: the first mismatch run (20 fixed-seed samples at tt, benches/cmp.sp
-with the ramp at vcm +- 12 mV) lost 4 of 20 samples: their offset lay outside
-the ramp, so out never flipped and offset_mv was not measured. The 16 that
-measured spread from -11 to +10 mV.
+## First cut: 8.5 mV sigma (superseded)
 
-Cause: the offset sigma is near 8 mV, several times the estimate from the pair
-alone; the ramp had been sized for the nominal offset.
+Failure: the first cut (one-stage PMOS StrongARM, pair 4u x 0.75u) had an
+offset sigma of 8.5 mV over 20 fixed-seed samples at tt (benches/cmp.sp),
+3 sigma about 25 mV, against a budget of a third of the smallest firing step:
+about 8 mV at the slow corner (the design review, D2).
 
-Fix: the ramp now spans vcm +- 36 mV (more than 4 sigma) at 1 mV a clock
-cycle; up and down trips are averaged, so the quantisation cancels. The
-cross-coupled devices were lengthened at the same time (PMOS 2u/0.4u to
-2u/0.8u, NMOS 1u/0.45u to 1.5u/0.9u); nominal delay at tt went from 0.86 to
-1.36 ns. Measured, 20 samples at tt: offset -14.5 to +18.5 mV, sigma 8.5 mV,
-3 sigma about 25 mV, under a third of a 100 mV step (33 mV) but with little
-margin there; over half the budget is the input pair itself (3 um2 each).
+Cause: the pair's source is pulled to VDDIO as evaluation starts, so the pair
+runs at 1 to 2 V of overdrive and its integration gain (gm/I times the
+threshold that ends each phase) is about 1. The cross-coupled devices' Vth
+mismatch then reaches the input almost undivided: a 10 mV shift on the NMOS
+latch moved the trip point by 6.4 mV and one on the PMOS latch by 5.3 mV at
+Vcm 1.2 V (tt), by more than 12 mV at Vcm 0.6 V. Making them large enough
+(est. 60 um2 and 30 um2 each) would load the outputs several times over.
 
-Known limit of the bench under mismatch: delay_ns and kick_dec_mv come from
-the first evaluation at 10 mV overdrive, so a sample whose offset exceeds
-+10 mV has no flip there, and delay_ns then reads a later flip (up to
-2.9 us in one sample). Those two figures mean something at nominal only.
+Fix: a double-tail comparator (cells/cmp.spice). Stage 1, a current-limited
+PMOS tail, the pair and cascodes, integrates onto two small nodes with the pair
+near threshold (gain about 20); stage 2, an NMOS latch, starts from those
+nodes. A 10 mV shift on a stage-2 input device now moves the trip point by
+0.37 to 0.56 mV, on a stage-2 cross-coupled device by about 0.2 mV.
+
+## One instance a side carries one length error
+
+Failure: with the pair as one 40u x 1u instance a side (ng = 8), 20 samples at
+tt gave 1.42 mV sigma, against about 1.1 mV summed from the parts.
+
+Cause: the kit's mismatch model draws the Vth error from the device's area but
+the length error (3 nm) once an instance, whatever its width: one 40u
+instance carries a 0.3% current error, about 0.5 mV at the input.
+
+Fix: eight separate 5u x 1u units a side, as they will be drawn (common
+centroid with dummies): 1.10 mV over the same 20 seeds.
+
+## Hysteresis from the latch's memory
+
+Failure: with p and q (stage 2's outputs) driving the SR latch's NAND inputs
+directly, the trip point moved by 3.5 mV between the up and the down ramp; it
+did not move with the input source impedance (1 ohm gave the same).
+
+Cause: the latch's internal nodes hold the last decision through the
+precharge, so the gate capacitance that p and q see, and with it stage 2's
+balance, depended on the last decision.
+
+Fix: p and q each drive one equal inverter and nothing else; the latch, the
+tail control and the reset take the inverters' outputs. Hysteresis fell to
+the ramp's quantisation (0.9 mV with 0.4 mV a cycle).
+
+## Result
+
+benches/cmp.sp, 20 fixed-seed samples (`signoff sim signoff/ustslew.toml cmp
+--corner tt,slow --samples 20`), Vcm 0.6 V and VDDIO - 1.2 V: sigma 1.05 to
+1.11 mV; mean 0.34 to 0.45 mV (these seeds; nominal -0.1 mV); mean plus
+3 sigma at most 3.77 mV (tt, Vcm 0.6 V). With the 1.1 mV kick left at the
+decision that is about 4.9 mV, under a third of a 20 to 25 mV firing step
+(7 mV). The same seeds at -40 C and 125 C, and at the fast corner, gave
+sigma 1.04 to 1.20 mV with the cell before its last two changes (m1, m2
+switches removed, rst buffered).
