@@ -6,8 +6,8 @@
 * a stated source impedance (a resistor string's tap with its filter capacitor).
 * Values of attempt 2 of the count table (doc/notes/r1-sf-fs.md), searched on
 * the detectors' outputs after each share over the corner grid (doc/count_table.md).
-.param vref0n=1.095 cvn=0.63 kvn=0.8m
-.param vref0p=1.40 cvp=0.79 kvp=2.3m
+.param vref0n=1.085 cvn=0.62 kvn=0.8m
+.param vref0p=1.3825 cvp=0.77 kvp=2.2m
 * dvref raises both references alike (a bench parameter, 0 unless a row sets
 * it): the latch time with each reference raised by the comparator's 3-sigma
 * offset (the design review, D1) is run as at = {dvref = ...}

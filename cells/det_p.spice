@@ -5,8 +5,8 @@
 * so vp rises by a = Cp/(Cp+Co) of (A - vp) each share. rst (VDDIO level, high =
 * reset) holds Cp and Co at vss; nol_gen holds both phases off meanwhile.
 * Sizes are attempt 2 of the count table (doc/notes/r1-sf-fs.md): a share
-* fraction near 0.25 with the reference law VREFP = 1.40 V + 0.79 (VDDIO - 3.3 V)
-* + 2.3 mV/K (T - 27 C) puts tt near 7.5 counts, where the process moves the
+* fraction near 0.25 with the reference law VREFP = 1.3825 V + 0.77 (VDDIO - 3.3 V)
+* + 2.2 mV/K (T - 27 C) puts tt near 7.5 counts, where the process moves the
 * count most per volt of A while the slow corner still counts 12 at most.
 * Capacitors are 10.5u x 10.5u cmim units (about 165 fF each at typical):
 * Cp 3 units, Co 9 units, one common-centroid array.

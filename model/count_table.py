@@ -202,12 +202,20 @@ def document(table, laws, a_drawn, thresholds):
     w("(`make det-samples`); do not edit by hand. Paper columns: the count law of the")
     w("architecture plan, Technique and budgets, N = ln(1 - r)/ln(1 - a), r = VREF/A, with a as")
     w("drawn and A the DC level of a copy of the diode pair at 1 uA. Transistor columns: the")
-    w("cells clocked by nol_gen on the schematic, sampled after every share where the comparator")
-    w("decides; analog count in brackets (linear between the shares either side of VREF), the")
+    w("cells as signoff simulates them (a drawn block's extracted layout), clocked by nol_gen and")
+    w("loaded by the comparators, sampled after every share where the comparator decides;")
+    w("analog count in brackets (linear between the shares either side of VREF), the")
     w("whole count (what the logic latches) that number rounded up, and the firing step, the")
     w("output's move in the share that passes VREF. The whole circuit's monitor bench, with the")
     w("comparator's offset and kickback, may latch one count more where a sample passes VREF by")
     w("under a mV.")
+    w("")
+    a_tt = {det: fit(table[("tt", 27, 3.3, "typ")][det][1]) for det in DETS}
+    w("The paper's A (DC, 1 uA) lies above the level the early shares head for (at tt "
+      + ", ".join(f"det_{det} {table[('tt', 27, 3.3, 'typ')][det][0]:.3f} V against {a_tt[det][1]:.3f} V" for det in DETS)
+      + "; the last table):")
+    w("Cp's end level in a phi1 rises with its start, so the paper counts run low, by two or")
+    w("more at tt. The design is judged on the transistor columns.")
     w("")
     w("## Law, share fraction and thresholds")
     w("")
@@ -215,7 +223,7 @@ def document(table, laws, a_drawn, thresholds):
     w("|---|---|---|---|---|---|")
     for det in DETS:
         law = laws[det]
-        w(f"| det_{det} | {a_drawn[det]:.3f} | {law['vref0']:.3f} | {law['c']:.2f} | {law['k'] * 1e3:.1f} | "
+        w(f"| det_{det} | {a_drawn[det]:.3f} | {law['vref0']:.4g} | {law['c']:.2f} | {law['k'] * 1e3:.1f} | "
           + ", ".join(map(str, thresholds[det])) + " |")
     w("")
     w("## Counts")
