@@ -41,7 +41,9 @@ Vsrst srst 0 pwl(0 0 {trst1} 0 {trst1+tedge} {vdd} {tassert} {vdd} {tassert+tedg
 Rrst srst rst_n 100
 Vovr ovr 0 0
 
-Xref vss vrefn vrefp refs
+* dvref: both references raised by this much (0 unless a row sets it)
+.param dvref=0
+Xref vss vrefn vrefp refs dvr={dvref}
 Xthr vdd vss thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0 thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0 novr2 novr1 novr0 povr2 povr1 povr0 thr_ties
 
 Xcgl gclk_l clk clk_en vdd vss sg13g2_lgcp_1

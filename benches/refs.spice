@@ -6,15 +6,15 @@
 * a stated source impedance (a resistor string's tap with its filter capacitor).
 * Values of attempt 2 of the count table (doc/notes/r1-sf-fs.md), searched on
 * the detectors' outputs after each share over the corner grid (doc/count_table.md).
-.param vref0n=1.085 cvn=0.62 kvn=0.8m
+.param vref0n=1.094 cvn=0.62 kvn=0.8m
 .param vref0p=1.3825 cvp=0.77 kvp=2.2m
-* dvref raises both references alike (a bench parameter, 0 unless a row sets
-* it): the latch time with each reference raised by the comparator's 3-sigma
-* offset (the design review, D1) is run as at = {dvref = ...}
-.param dvref=0
-.subckt refs vss vrefn vrefp
-Blawn lawn vss V = {vref0n + dvref} + {cvn}*({vddio}-3.3) + {kvn}*(temper-27)
-Blawp lawp vss V = {vref0p + dvref} + {cvp}*({vddio}-3.3) + {kvp}*(temper-27)
+* dvr raises both references alike (0 unless the instance sets it): the
+* monitor bench passes its parameter dvref, so that the latch time with each
+* reference raised by the comparator's 3-sigma offset (the design review, D1)
+* is run as at = {dvref = ...}
+.subckt refs vss vrefn vrefp dvr=0
+Blawn lawn vss V = {vref0n + dvr} + {cvn}*({vddio}-3.3) + {kvn}*(temper-27)
+Blawp lawp vss V = {vref0p + dvr} + {cvp}*({vddio}-3.3) + {kvp}*(temper-27)
 Rsn lawn vrefn 10k
 Csn vrefn vss 10p
 Rsp lawp vrefp 10k

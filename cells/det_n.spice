@@ -5,7 +5,7 @@
 * rst (VDDIO level, high = reset) holds Cp and Co at vss; nol_gen holds both
 * phases off meanwhile, so reset draws no DC current.
 * Sizes are attempt 2 of the count table (doc/notes/r1-sf-fs.md): a share
-* fraction near 0.28 with the reference law VREFN = 1.085 V + 0.62 (VDDIO - 3.3 V)
+* fraction near 0.28 with the reference law VREFN = 1.094 V + 0.62 (VDDIO - 3.3 V)
 * + 0.8 mV/K (T - 27 C) puts tt near 7.3 counts, where the process moves the
 * count most per volt of A while the slow corner still counts 11 at most.
 * Capacitors are 10.5u x 10.5u cmim units (about 165 fF each at typical), so

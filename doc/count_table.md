@@ -21,44 +21,44 @@ more at tt. The design is judged on the transistor columns.
 
 | Detector | a drawn (Cp/(Cp+Co)) | VREF0 (V) | c (V/V) | k (mV/K) | thresholds |
 |---|---|---|---|---|---|
-| det_n | 0.286 | 1.085 | 0.62 | 0.8 | 7, 8, 9, 10, 11, 12, 13 |
+| det_n | 0.286 | 1.094 | 0.62 | 0.8 | 7, 8, 9, 10, 11, 12, 13 |
 | det_p | 0.250 | 1.383 | 0.77 | 2.2 | 7, 8, 9, 10, 11, 12, 13 |
 
 ## Counts
 
 | Point | Group | VREFN (V) | N_n paper | N_n transistors | step n (mV) | VREFP (V) | N_p paper | N_p transistors | step p (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 27 | R1 | 1.085 | 5.28 | 8 (7.35) | 43.9 | 1.383 | 5.09 | 8 (7.51) | 69.5 |
-| ss 27 3.3 V | R1 | 1.085 | 6.58 | 10 (9.98) | 28.0 | 1.383 | 6.18 | 11 (10.00) | 39.5 |
-| ff 27 3.3 V | R1 | 1.085 | 4.45 | 6 (5.75) | 77.0 | 1.383 | 4.37 | 6 (5.94) | 113.6 |
-| sf 27 | R1 | 1.085 | 5.84 | 9 (8.34) | 34.4 | 1.383 | 4.70 | 7 (6.77) | 87.9 |
-| fs 27 | R1 | 1.085 | 4.82 | 7 (6.55) | 57.5 | 1.383 | 5.57 | 9 (8.41) | 55.9 |
-| tt -40 | locked | 1.031 | 5.20 | 7 (6.73) | 52.6 | 1.235 | 5.02 | 7 (6.78) | 76.2 |
-| tt 125 | locked | 1.163 | 5.19 | 9 (8.11) | 40.4 | 1.598 | 4.83 | 9 (8.02) | 69.7 |
-| slow -40 | locked | 0.845 | 6.63 | 10 (9.50) | 21.9 | 1.004 | 6.62 | 11 (10.13) | 28.9 |
-| slow 125 | locked | 0.977 | 6.25 | 12 (11.23) | 21.2 | 1.367 | 5.69 | 12 (11.05) | 39.1 |
-| fast -40 | locked | 1.217 | 4.49 | 6 (5.39) | 84.8 | 1.466 | 4.36 | 6 (5.40) | 120.4 |
-| fast 125 | locked | 1.349 | 4.56 | 7 (6.36) | 73.1 | 1.829 | 4.36 | 7 (6.42) | 118.6 |
-| sf -40 | locked | 1.031 | 5.77 | 8 (7.64) | 39.7 | 1.235 | 4.59 | 7 (6.07) | 78.9 |
-| sf 125 | locked | 1.163 | 5.67 | 10 (9.13) | 32.8 | 1.598 | 4.53 | 8 (7.38) | 85.4 |
-| fs -40 | locked | 1.031 | 4.73 | 6 (5.98) | 71.2 | 1.235 | 5.55 | 8 (7.68) | 59.4 |
-| fs 125 | locked | 1.163 | 4.78 | 8 (7.27) | 50.7 | 1.598 | 5.18 | 9 (8.81) | 68.7 |
-| ss 27 3.3 V, bcs passives | crossing | 1.085 | 6.58 | 10 (9.26) | 27.1 | 1.383 | 6.18 | 10 (9.31) | 45.7 |
-| ff 27 3.3 V, wcs passives | crossing | 1.085 | 4.45 | 7 (6.04) | 59.3 | 1.383 | 4.37 | 7 (6.28) | 90.2 |
-| ss -40 3.6 V | crossing | 1.217 | 6.42 | 9 (8.76) | 35.4 | 1.466 | 6.03 | 9 (8.55) | 55.1 |
-| ff 125 3.0 V | crossing | 0.977 | 4.25 | 7 (6.24) | 56.7 | 1.367 | 4.16 | 7 (6.59) | 93.3 |
+| tt 27 | R1 | 1.094 | 5.41 | 8 (7.56) | 43.9 | 1.383 | 5.09 | 8 (7.51) | 69.5 |
+| ss 27 3.3 V | R1 | 1.094 | 6.79 | 11 (10.37) | 23.2 | 1.383 | 6.18 | 11 (10.00) | 39.5 |
+| ff 27 3.3 V | R1 | 1.094 | 4.54 | 6 (5.87) | 77.0 | 1.383 | 4.37 | 6 (5.94) | 113.6 |
+| sf 27 | R1 | 1.094 | 6.00 | 9 (8.61) | 34.4 | 1.383 | 4.70 | 7 (6.77) | 87.9 |
+| fs 27 | R1 | 1.094 | 4.93 | 7 (6.71) | 57.5 | 1.383 | 5.57 | 9 (8.41) | 55.9 |
+| tt -40 | locked | 1.040 | 5.33 | 7 (6.90) | 52.6 | 1.235 | 5.02 | 7 (6.78) | 76.2 |
+| tt 125 | locked | 1.172 | 5.30 | 9 (8.33) | 40.4 | 1.598 | 4.83 | 9 (8.02) | 69.7 |
+| slow -40 | locked | 0.854 | 6.90 | 10 (9.91) | 21.9 | 1.004 | 6.62 | 11 (10.13) | 28.9 |
+| slow 125 | locked | 0.986 | 6.46 | 12 (11.65) | 21.2 | 1.367 | 5.69 | 12 (11.05) | 39.1 |
+| fast -40 | locked | 1.226 | 4.57 | 6 (5.50) | 84.8 | 1.466 | 4.36 | 6 (5.40) | 120.4 |
+| fast 125 | locked | 1.358 | 4.64 | 7 (6.49) | 73.1 | 1.829 | 4.36 | 7 (6.42) | 118.6 |
+| sf -40 | locked | 1.040 | 5.93 | 8 (7.87) | 39.7 | 1.235 | 4.59 | 7 (6.07) | 78.9 |
+| sf 125 | locked | 1.172 | 5.81 | 10 (9.41) | 32.8 | 1.598 | 4.53 | 8 (7.38) | 85.4 |
+| fs -40 | locked | 1.040 | 4.84 | 7 (6.13) | 54.1 | 1.235 | 5.55 | 8 (7.68) | 59.4 |
+| fs 125 | locked | 1.172 | 4.87 | 8 (7.44) | 50.7 | 1.598 | 5.18 | 9 (8.81) | 68.7 |
+| ss 27 3.3 V, bcs passives | crossing | 1.094 | 6.79 | 10 (9.60) | 27.1 | 1.383 | 6.18 | 10 (9.31) | 45.7 |
+| ff 27 3.3 V, wcs passives | crossing | 1.094 | 4.54 | 7 (6.20) | 59.3 | 1.383 | 4.37 | 7 (6.28) | 90.2 |
+| ss -40 3.6 V | crossing | 1.226 | 6.59 | 10 (9.02) | 28.4 | 1.466 | 6.03 | 9 (8.55) | 55.1 |
+| ff 125 3.0 V | crossing | 0.986 | 4.34 | 7 (6.40) | 56.7 | 1.367 | 4.16 | 7 (6.59) | 93.3 |
 
 ## Budget checks (paper / transistors)
 
 | Check | Budget | det_n | det_p |
 |---|---|---|---|
-| count, tt 27 C 3.3 V | 6 to 8 | 5.28 / 8 (7.35) | 5.09 / 8 (7.51) |
-| least count, locked points and crossings | at least 3 | 4.25 / 5.39 | 4.16 / 5.40 |
-| greatest count, locked points and crossings | at most 13 | 6.63 / 11.23 | 6.62 / 11.05 |
-| ss minus ff, 27 C 3.3 V (analog) | at least 2.5 | 2.13 / 4.24 | 1.80 / 4.06 |
-| the same with the passives crossed (ss bcs, ff wcs) | at least 2.5 | 2.13 / 3.22 | 1.80 / 3.02 |
-| slower one-sided corner past tt's whole count (transistors) | above 0 | +0.34 | +0.41 |
-| faster one-sided corner under tt's whole count less one (transistors) | above 0 | +0.45 | +0.23 |
+| count, tt 27 C 3.3 V | 6 to 8 | 5.41 / 8 (7.56) | 5.09 / 8 (7.51) |
+| least count, locked points and crossings | at least 3 | 4.34 / 5.50 | 4.16 / 5.40 |
+| greatest count, locked points and crossings | at most 13 | 6.90 / 11.65 | 6.62 / 11.05 |
+| ss minus ff, 27 C 3.3 V (analog) | at least 2.5 | 2.25 / 4.50 | 1.80 / 4.06 |
+| the same with the passives crossed (ss bcs, ff wcs) | at least 2.5 | 2.25 / 3.40 | 1.80 / 3.02 |
+| slower one-sided corner past tt's whole count (transistors) | above 0 | +0.61 | +0.41 |
+| faster one-sided corner under tt's whole count less one (transistors) | above 0 | +0.29 | +0.23 |
 | smallest firing step, locked points (transistors, mV) | over 3 x (3-sigma offset + kick) | 21.2 | 28.9 |
 
 The slower one-sided corner is sf for det_n (slow NMOS) and fs for det_p; each must count
@@ -77,7 +77,7 @@ the whole count plus 2 (one synchroniser edge to start, one sampling edge).
 | fast 125 | 7 | 1 | 7 | 1 |
 | sf -40 | 8 | 2 | 7 | 1 |
 | sf 125 | 10 | 4 | 8 | 2 |
-| fs -40 | 6 | 0 | 8 | 2 |
+| fs -40 | 7 | 1 | 8 | 2 |
 | fs 125 | 8 | 2 | 9 | 3 |
 | tt 27 | 8 | 2 | 8 | 2 |
 
@@ -85,9 +85,9 @@ the whole count plus 2 (one synchroniser edge to start, one sampling edge).
 
 | Temperature | det_n | det_p |
 |---|---|---|
-| -40 C | 6.73 / 6.73 / 6.67 | 6.98 / 6.78 / 6.61 |
-| 27 C | 7.38 / 7.35 / 7.25 | 7.80 / 7.51 / 7.24 |
-| 125 C | 8.15 / 8.11 / 7.99 | 8.35 / 8.02 / 7.76 |
+| -40 C | 6.93 / 6.90 / 6.82 | 6.98 / 6.78 / 6.61 |
+| 27 C | 7.62 / 7.56 / 7.43 | 7.80 / 7.51 / 7.24 |
+| 125 C | 8.40 / 8.33 / 8.18 | 8.35 / 8.02 / 7.76 |
 
 ## a and A on transistors
 
