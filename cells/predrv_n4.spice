@@ -7,7 +7,7 @@
 * with the leg's weight, so all NMOS legs switch together. Turn-on pulls out
 * high through rsil (about 450 ohm, near a quarter of the gate's RC: the
 * detectors do not see rsil); turn-off pulls out to vss with no resistor.
-* Gate load: about 6.3 fF a unit, 25 fF here, plus wire.
+* Gate load: about 6.7 fF a unit of 3.4 um, 27 fF here, plus wire.
 .subckt predrv_n4 vddio vss in en out
 * stage 1: NAND2(in, en), identical in all eight pre-drivers so that every
 * level shifter sees the same load (about 7 fF). Its rise (parallel PMOS) is
