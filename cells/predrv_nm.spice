@@ -1,4 +1,4 @@
-* predrv_nm: pre-driver of the NMOS main leg of out_stage (weight 6 x 3.2 um).
+* predrv_nm: pre-driver of the NMOS main leg of out_stage (weight 6 x 3.4 um).
 * in (VDDIO level, from the leg's level shifter) high and en high = leg on =
 * out (gn) high. en low forces out low (leg off) whatever in holds.
 * Four stages, NAND2 -> inverter -> inverter -> output stage (the PMOS side has
