@@ -1,4 +1,4 @@
-* predrv_pm: pre-driver of the PMOS main leg of out_stage (weight 4 x 11 um).
+* predrv_pm: pre-driver of the PMOS main leg of out_stage (weight 4 x 12.1 um).
 * in (VDDIO level, from the leg's level shifter) high and en high = leg on =
 * out (gp) low. en low forces out high (leg off) whatever in holds.
 * Three stages, NAND2 -> inverter -> output stage; every stage is skewed so that
