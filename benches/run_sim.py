@@ -18,10 +18,11 @@ import tomllib
 CORNERS = "signoff/corners.limits.toml"
 
 WANTED = {
-    "top": ["function_ok", "latch_cycles", "n_count", "p_count", "ncode", "pcode", "slew_min_vns", "slew_max_vns",
+    "top": ["function_ok", "latch_cycles", "n_count", "n_count_analog", "p_count", "p_count_analog", "ncode", "pcode",
+            "slew_rise_vns", "slew_fall_vns", "slew_min_vns", "slew_max_vns",
             "uncomp_slew_min_vns", "uncomp_slew_max_vns", "swing_100m_pct", "swing_150m_pct"],
-    "monitor": ["n_count", "p_count", "ncode", "pcode", "latch_cycles", "detect_power_mw", "idle_current_ua",
-                "vn_fire_mv", "vp_fire_mv", "clock_edges_after_done"],
+    "monitor": ["n_count", "n_count_analog", "p_count", "p_count_analog", "ncode", "pcode", "latch_cycles",
+                "firing_step_mv", "detect_power_mw", "idle_current_ua", "vn_fire_mv", "vp_fire_mv", "clock_edges_after_done"],
 }
 
 
