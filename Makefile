@@ -1,7 +1,7 @@
 # ustslew: builds, the whole circuit at typical, and the project's own tests.
 #   make cosim   the logic (rtl/) as the Verilator library that d_cosim loads
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
-#   make layout  the drawn blocks' GDS (det_n, det_p) from layout/draw.py
+#   make layout  the drawn blocks' GDS (det_n, det_p, cmp) from layout/draw.py
 #   make test    the project's own tests
 #   make signoff every check of signoff/ustslew.toml (tens of minutes)
 # Outside CI (results recorded in model/ and doc/, misses too):
@@ -36,7 +36,7 @@ $(COSIM): $(RTL)
 
 # The drawn blocks (the architecture plan, Layout): KLayout runs the kit's
 # PCells of SG13_dev, which it finds through KLAYOUT_PATH.
-LAYOUT_GDS := build/layout/det_n.gds build/layout/det_p.gds
+LAYOUT_GDS := build/layout/det_n.gds build/layout/det_p.gds build/layout/cmp.gds
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/draw.py

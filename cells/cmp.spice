@@ -42,6 +42,8 @@
 * switch is off and every node is a CMOS level; after a decision the tail is
 * off, d1, d2 are held at vss and the side of p, q that fell rests at vss.
 *
+* Drawn by layout/draw.py (the architecture plan, Layout); its wiring comes
+* from extraction, so the schematic carries no estimated wire loads.
 * Ports: vddio vss clk rst inp inn out
 .subckt cmp vddio vss clk rst inp inn out
 * clock inverter: clkb drives the two compensation copies' drains and the two
@@ -157,30 +159,4 @@ XKP1 k1 qb vddio vddio sg13_hv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68
 XKP2 outb out k1 vddio sg13_hv_pmos w=1.5u l=0.4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XKN1 outb qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XKN2 outb out vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-*
-* estimated wire loads (the pair's 16 units span about 40 um; the rest is a
-* compact cell with 5 to 20 um runs)
-XCW1 tail vss cparasitic c=3f
-XCW2 e1 vss cparasitic c=2f
-XCW3 e2 vss cparasitic c=2f
-XCW4 d1 vss cparasitic c=1f
-XCW5 d2 vss cparasitic c=1f
-XCW6 p vss cparasitic c=1f
-XCW7 q vss cparasitic c=1f
-XCW8 clkb vss cparasitic c=2f
-XCW9 ctail vss cparasitic c=0.5f
-XCW10 tg vss cparasitic c=1f
-XCW11 y vss cparasitic c=0.5f
-XCW12 pb vss cparasitic c=0.5f
-XCW13 qb vss cparasitic c=0.5f
-XCW14 out vss cparasitic c=2f
-XCW15 m1 vss cparasitic c=0.5f
-XCW16 m2 vss cparasitic c=0.5f
-XCW17 outb vss cparasitic c=0.5f
-XCW18 y1 vss cparasitic c=0.2f
-XCW19 g2 vss cparasitic c=0.2f
-XCW20 l1 vss cparasitic c=0.2f
-XCW21 l2 vss cparasitic c=0.2f
-XCW22 k1 vss cparasitic c=0.2f
-XCW23 rs vss cparasitic c=0.5f
 .ends cmp
