@@ -17,21 +17,22 @@ ustslew monitor: monitor, logic and clock gates; reset mid-count, a full detecti
 .param tramp=100n tedge=0.3n period=50n
 .param trst1=335n tassert=485n trst2=585n tread=1450n tidle0=1550n tidle1=1750n tstop=1750n
 
-* Supplies: package estimate a pin (1 nH, 0.2 ohm) and 200 pF of on-die
-* decoupling with 1 ohm in series, 0 to full in tramp.
+* Supplies: package estimate a pin (0.2 ohm) and 200 pF of on-die
+* decoupling with 1 ohm in series, 0 to full in tramp. The pins' 1 nH is
+* left to the top bench, where the driver's 10 mA edges go through it: here
+* the monitor's own edges rang in it and tripled the run (19063 against 7031
+* time points at tt) while the analog counts moved by 0.006 and the margins
+* at the firing share by 0.3 mV (doc/notes/bench-runtime.md).
 Vmon_vdd svdd 0 pwl(0 0 {tramp} {vdd})
 Vmon_vddio svddio 0 pwl(0 0 {tramp} {vddio})
 Vload_vdd svddl 0 pwl(0 0 {tramp} {vdd})
-Lvdd svdd lvdd 1n
-Rvdd lvdd vdd 0.2
+Rvdd svdd vdd 0.2
 Cdvdd vdd dvdd 200p
 Rdvdd dvdd 0 1
-Lvddio svddio lvddio 1n
-Rvddio lvddio vddio 0.2
+Rvddio svddio vddio 0.2
 Cdvddio vddio dvddio 200p
 Rdvddio dvddio 0 1
-Lvss 0 lvss 1n
-Rvss lvss vss 0.2
+Rvss 0 vss 0.2
 Rvddl svddl vddl 0.2
 
 * Clock and reset from sources behind 100 ohm with 0.3 ns edges.

@@ -47,23 +47,23 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 .param tclk={order==3 ? 0.9u : (order==4 ? 9u : 4.7u)} trst={order==3 ? 1.035u : (order==4 ? 9u : 4.835u)}
 .param tread=5.7u tstop=5.75u tdown=1.2u tdout=0.2u tdp=200n
 
-* Supplies through a package estimate a pin (1 nH, 0.2 ohm) and 200 pF of
-* on-die decoupling with 1 ohm in series.
+* Supplies through a package estimate a pin (0.2 ohm) and 200 pF of on-die
+* decoupling with 1 ohm in series. The pins' 1 nH is left to the top bench,
+* where the driver's edges at 100 and 150 Mb/s go through it: here it rang
+* on every clock edge and took more than half of the run (175 s against
+* 82 s at tt, order 1), while the figures moved by under 0.1 pC and 1.2 mV
+* (doc/notes/bench-runtime.md).
 Vsvdd svdd 0 pwl(0 0 {order==1 ? tup : 0} 0 {order==1 ? tup+tslow : tfast} {vdd}
 + {order==4 ? tdown : tstop} {vdd} {order==4 ? tdown+tslow : tstop+1u} {order==4 ? 0 : vdd})
 Vsvddio svddio 0 pwl(0 {order==1 || order==4 ? vddio : 0} {tup} {order==1 || order==4 ? vddio : 0} {tup+tslow} {vddio})
-Lvdd svdd lvdd 1n
-Rvdd lvdd vdd 0.2
+Rvdd svdd vdd 0.2
 Cdvdd vdd dvdd 200p
 Rdvdd dvdd 0 1
-Lvddio svddio lvddio 1n
-Rvddio lvddio vddio 0.2
+Rvddio svddio vddio 0.2
 Cdvddio vddio dvddio 200p
 Rdvddio dvddio 0 1
-Lvss 0 lvss 1n
-Rvss lvss vss 0.2
-Lvssio 0 lvssio 1n
-Rvssio lvssio vssio 0.2
+Rvss 0 vss 0.2
+Rvssio 0 vssio 0.2
 * the IP's VDDIO pin current
 Vamm_io vddio vddio_ip 0
 
@@ -97,8 +97,11 @@ Cload padc 0 10p
 
 * KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
 * trap: gear stopped this deck with "timestep too small" on the driver's edges
-* (doc/notes/monitor-timestep.md)
-.option reltol=1e-3 klu
+* (doc/notes/monitor-timestep.md). rshunt: a 1 Tohm shunt on every node
+* (3 pA each): without it the operating point at t = 0 (VDDIO up, VDD at
+* 0 V) found a singular matrix at the drawn comparator's input devices,
+* whose nodes all float there, and the run stopped
+.option reltol=1e-3 klu rshunt=1e12
 .tran 20p {tstop} 0 2n
 .save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 

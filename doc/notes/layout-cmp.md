@@ -1,0 +1,156 @@
+# cmp layout: the kit's rules, the matched nets and the wiring load
+
+The comparator drawn by layout/draw.py (the architecture plan, Layout),
+checked with signoff's DRC (the kit's KLayout decks), LVS (Magic and netgen)
+and extraction, and simulated alone with benches/cmp_alone.sp (decision delay
+at 10 mV overdrive, Vcm 0.6 V) at the five corners.
+
+## DRC of the first cut
+
+- TGO.a (8): one ThickGateOx box over the whole block took in the ptap ring,
+  whose Activ it must overlap by 0.27 um. Fix: the box stops 0.3 um inside the
+  ring; every device and tap inside it.
+- M1.d (2): a via stack on a 0.3u finger (the rst buffer's NMOS) left its
+  stripe under 0.09 um2 of Metal1. Fix: on fingers under 0.6u the stack gets
+  a 0.3 x 0.34 um Metal1 pad.
+- Pin.f_M3 (4): 0.3 um pin shapes of clk and rst on 0.28 um Metal3 lines.
+  Fix: 0.2 um pins.
+- Off-grid (98 shapes on Metal1, Metal2, Via1, Via2): vias placed midway
+  between a PMOS and an NMOS pad 25 or 37.5 nm apart. Fix: midpoints snapped
+  to the 5 nm grid.
+- NW.e1 (1, later cut): the n-well tap strip's width, written by the tap
+  helper to 10 nm, was rounded 5 nm up and came 0.615 um from the well's edge.
+  Fix: the strip ends on the 10 nm grid.
+- M3.b (1, later cut): a 0.15 um notch where the vddio line met a via pad.
+  Fix: the line joins at the via's height.
+
+LVS matched at the first run and every cut since: 55 devices on both sides
+after merging, every dummy (gate, source and drain on vss or vddio) dropped
+as shorted, so the schematic carries no dummies.
+
+## The extracted comparator decided the wrong way
+
+Failure: the first cut, extracted, let p fall (the decision for inp below inn)
+at +10 mV at every corner; the schematic decided correctly.
+
+Cause: the clk track ran beside q's track in the channel over stage 2: 3.04 fF
+from clk to q against 0.30 fF to p. clk's rising edge lifted q above p at the
+start of every evaluation. The same cut had tg beside d2's track (1.63 fF to d2,
+0.29 fF to d1) and e2's link beside tail's, e1's not (e2 to tail 5.44 fF, e1
+to tail 3.53 fF).
+
+Fix: vss shields in the channel, so that q and p, d1 and d2 each lie between
+the same neighbours (clk; vss; q, p; vss; d1, d2; vss; tg); stubs and risers
+of a matched pair each run to the farther of the pair's two tracks, so that
+every one passes its twin's track once; the links ordered e1, tail, e2 with a
+vddio line left of e1's as the riser is right of e2's; tg's track runs on
+across the whole XMI group as a dead end, so that d1's and d2's lines all
+cross it (ending at the reset it gave tg 0.10 fF to d1 and 0.30 fF to d2). Now
+clk to p 0.31 fF, to q 0.28 fF; tg to d1 0.26 fF, to d2 0.21 fF.
+
+## Tracks of unequal length
+
+Failure: with the shields, m1 carried 6.53 fF against m2's 4.75 fF and d1
+6.93 fF against d2's 5.80 fF.
+
+Cause: m1's track reached 5.5 um further than m2's, d1's 3 um further than
+d2's.
+
+Fix: the tracks of each matched pair (m1 and m2, d1 and d2, p and q, e1 and
+e2, inp and inn) run over the same x range. Extracted now: inp 19.08 and inn
+19.09 fF, e1 10.83 and e2 10.89 fF, d1 4.21 and d2 4.18 fF, p 9.33 and q
+9.34 fF, m1 5.90 and m2 6.40 fF (see below).
+
+## Wiring load: 22% slower than the schematic
+
+Failure: the first cut that decided correctly took 5.29 ns at the slow corner
+against the schematic's 4.34 ns (22% more; tt 3.36 against 2.81 ns), beyond
+the 10% that the alone row allows.
+
+Cause: wiring much above the schematic's old estimates (about 1 fF on d, p, q):
+p and q 18 fF each (the precharge at the far left, XMP above XMI and XMN
+10 um to its right, the buffers beyond), d1 and d2 7 fF (the cascodes under
+the pair, 14 um risers down to stage 2), e1 and e2 17 fF, tail 19 fF (tracks
+0.6 um apart), tg 10 fF (the NAND 25 um from the reset it drives). Setting
+each net's extracted capacitance to zero in turn in a slow-corner netlist of
+a later cut put d1, d2 first (about 0.1 ns per fF), then p, q and tg (about
+0.035 ns per fF).
+
+Fix: XMP as four single units each over its XMN twin, one gate line and one
+drain line across the channel per unit, the precharge at the row's ends, and
+XMN lifted to just under the d tracks (the channel's lower tracks end before
+the latch), which cut those lines from 7 to 4 um; the d reset between the two
+XMI islands; the cascodes (two fingers of 1.5u around the drain) and the tail
+switch in the PMOS row over XMI, their sources and drain taken up to the pair
+on short risers; the NAND and the tail switch at the left end, XMI next to the
+latch (m1's and m2's tracks 22 um instead of 25), y back to the NAND on Metal4;
+the SR latch beside the NOR; 0.9 um between the tracks of a pair and their
+shields, 1.0 um between the pair rows' tracks, 1.2 um between the links.
+Slow corner 4.72 ns (8.7% over the schematic's 4.34 ns), tt 3.02 ns (7.3%),
+fast 2.10 ns (5.7%), sf 2.95 ns (7.5%), fs 3.08 ns (6.8%).
+
+## m1 and m2 carried each decision into the next
+
+Failure: on the project's comparator bench (tt, -40 C, Vcm 0.6 V) the
+extracted block gave an offset of -1.25 mV and a hysteresis of -1.99 mV
+(schematic -0.13 and +1.47 mV, the ramp's quantisation); out toggled at every
+evaluation of the +-5 mV ramp whatever the input, and the 1 mV tests found no
+crossing. At +-10 mV (the alone bench) it decided correctly.
+
+Cause: m1 and m2 are not driven in precharge (XMN charges them from p and q),
+and their tracks ran side by side under the NMOS row for 25 um, 3.93 fF
+apart. As one side's m node recharged after a decision, it lifted the other
+above its precharge level, where nothing pulls it back: at the start of each
+evaluation m1 and m2 stood 0.15 V apart (the schematic: both 2.392 V), which
+favoured the other decision. Moving the other couplings to ground in the
+extracted netlist changed nothing; moving the schematic's nodes' extracted
+capacitance to ground, net by net, showed no memory either.
+
+Fix: a vss shield between the m1 and m2 tracks (0.18 fF left between them),
+0.9 um apart. Hysteresis 0.76 to 1.52 mV since, as the schematic's. The alone
+bench now holds each input level for two evaluations and fails a block that
+leaves its level in the second (a comparator that remembers its last decision
+flips there).
+
+## Offset from the ends of the latch group
+
+Failure: with XMN lifted, the extracted block's offset was -0.8 to -1.9 mV
+(tt and slow, both ends of the input range; the schematic -0.09 to -0.13 mV).
+
+Cause: m1 carried 0.63 fF more than m2. With XMI and XMN both A B B A, m1's
+units stood at the ends of both groups, and their long source stubs (XMN's run
+6 um down to the tracks) stand free, while the two inner units' stubs of m2
+run side by side on one net.
+
+Fix: XMN and XMP as B A A B, so that m2 has the ends of the latch group as m1
+has those of XMI: m1 5.90 against m2 6.40 fF, offset -0.47 to +0.25 mV at tt
+(a dummy's supply stub moved to its outer stripe changed nothing).
+
+## Kick at the decision and power on the drawn block (not met)
+
+Measured with the alone bench before its row was chosen (the deviation of inn
+from vcm as out crosses VDDIO/2, 10 mV overdrive, Vcm 0.6 V): the schematic
+gives 0.28 to 1.02 mV over the five corners, the extracted block (a cut before
+the last three) 1.19 to 1.54 mV. The residual is what the compensation leaves
+at the instant of the decision, and that instant moves with the wiring load
+(p's and q's wiring cut to 30% in a slow-corner netlist moved the kick from
+0.64 to 1.37 mV), so the alone row bounds the delay, not the kick.
+
+The project's comparator bench (signoff/ustslew.toml with the layout listed,
+tt and slow, -40 and 125 C, both ends of the input range) on the extracted
+block against the schematic without wire loads:
+- kick_dec_mv 1.16 to 2.39 mV against 0.40 to 0.98 mV; over the 1.5 mV bound
+  at 5 of 8 points (worst tt, -40 C, Vcm VDDIO - 1.2 V). The compensation
+  (XMD, XVC) was sized on the schematic's timing.
+- power_uw at tt 29.2 uW (Vcm 0.6 V) and 25.4 uW (VDDIO - 1.2 V) against 20.3
+  and 17.3 uW; over the 25 uW bound at both. About 9 uW is the wiring that
+  switches each cycle (p or q 9.3 fF, y 5.6 fF, tg 6.0 fF, clkb 6.8 fF, m1 and
+  m2 6 fF each, tail 13.9 fF).
+- delay_ns 2.45 to 6.76 ns against 2.32 to 6.29 ns, decide_pct 11.0 to 31.9%
+  against 10.2 to 29.3%, idle currents 3.6 to 7.7 nA; all within their rows.
+- offset under mismatch (20 samples at tt, mean -+ 3 sigma): -4.05 to +4.02 mV
+  at Vcm 0.6 V and -3.84 to +3.27 mV at VDDIO - 1.2 V (sigma about 1.35 and
+  1.18 mV) against -2.98 to +3.81 and -2.83 to +3.50 mV (1.13 and 1.05 mV);
+  within the 4.2 mV bound. The extracted netlist numbers its devices
+  otherwise, so the same seeds draw other errors; 20 samples leave about 16%
+  of uncertainty on each sigma.
