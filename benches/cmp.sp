@@ -122,16 +122,16 @@ Cinp inp 0 1p
 * with out on the up ramp, hd until fd rises with out falling on the down
 * ramp (each within about 1 ns of out's crossing); trip is their mean. The
 * flags follow out through a tanh, so that no source of the bench jumps.
-Bfu 0 fu I=1m*max(0, ((time > t0) && (time < tb) ? 1 : 0)*0.5*(1 + tanh(20*(v(out) - vddio/2))) - v(fu))
+Bfu 0 fu I=1m*0.01*ln(1 + exp((((time > t0) && (time < tb) ? 1 : 0)*0.5*(1 + tanh(20*(v(out) - vddio/2))) - v(fu))/0.01))
 Cfu fu 0 1p
 Rfu fu 0 1G
-Bfd 0 fd I=1m*max(0, ((time > tb) && (time < tt0) ? 1 : 0)*0.5*(1 - tanh(20*(v(out) - vddio/2))) - v(fd))
+Bfd 0 fd I=1m*0.01*ln(1 + exp((((time > tb) && (time < tt0) ? 1 : 0)*0.5*(1 - tanh(20*(v(out) - vddio/2))) - v(fd))/0.01))
 Cfd fd 0 1p
 Rfd fd 0 1G
-Bhu 0 hu I=1e-3*(v(inps) - v(inns) - v(hu))*max(0, 1 - 2*v(fu))
+Bhu 0 hu I=1e-3*(v(inps) - v(inns) - v(hu))*0.5*(1 - tanh(20*(v(fu) - 0.5)))
 Chu hu 0 1p
 Rhu hu 0 1G
-Bhd 0 hd I=1e-3*(v(inps) - v(inns) - v(hd))*max(0, 1 - 2*v(fd))
+Bhd 0 hd I=1e-3*(v(inps) - v(inns) - v(hd))*0.5*(1 - tanh(20*(v(fd) - 0.5)))
 Chd hd 0 1p
 Rhd hd 0 1G
 Btrip trip 0 V=0.5*(v(hu) + v(hd))

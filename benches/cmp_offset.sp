@@ -79,10 +79,10 @@ Cinp inp 0 1p
 * the bench's track-and-hold (ideal): hu follows inps - inns until fu rises
 * with out on the up ramp (within about 1 ns of out's crossing). The flag
 * follows out through a tanh, so that no source of the bench jumps.
-Bfu 0 fu I=1m*max(0, ((time > t0) && (time < tb) ? 1 : 0)*0.5*(1 + tanh(20*(v(out) - vddio/2))) - v(fu))
+Bfu 0 fu I=1m*0.01*ln(1 + exp((((time > t0) && (time < tb) ? 1 : 0)*0.5*(1 + tanh(20*(v(out) - vddio/2))) - v(fu))/0.01))
 Cfu fu 0 1p
 Rfu fu 0 1G
-Bhu 0 hu I=1e-3*(v(inps) - v(inns) - v(hu))*max(0, 1 - 2*v(fu))
+Bhu 0 hu I=1e-3*(v(inps) - v(inns) - v(hu))*0.5*(1 - tanh(20*(v(fu) - 0.5)))
 Chu hu 0 1p
 Rhu hu 0 1G
 

@@ -30,8 +30,12 @@
 * clk rises, whose charge grows with VDDIO - Vcm as the pair's kick does, and
 * a PMOS capacitor (XVC) on clkb whose charge does not depend on Vcm. Sizes
 * from a least-worst fit over the five corners, both temperature ends and
-* both ends of the input range (the note "cmp: kickback at the decision"); what is left
-* at the decision is 1.1 mV at most.
+* both ends of the input range, made on the extracted block (its wiring
+* couples clkb and ctail to the inputs as well; the note "cmp: kickback at
+* the decision"): XMD 1.3u, XVC 1.1u leave 2.03 mV at most at the decision
+* (fast corner, 125 C, Vcm 0.6 V), against 2.66 mV with the schematic's fit
+* (1.05u, 1.7u). The rising and the falling decisions there differ by 3.2 mV,
+* so no pair of sizes brings every decision under 1.6 mV.
 * Input range: 0.6 V to VDDIO - 0.9 V (at the slow corner a 1 mV decision at
 * Vcm = VDDIO - 0.9 V takes 43% of the evaluation window, at VDDIO - 0.8 V
 * 49% hot and 67% cold). The pair's n-well is on vddio, so the tail's swing
@@ -91,20 +95,20 @@ XMR1 d1 tg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XMR2 d2 tg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 *
 * ---- kickback compensation (the note "cmp: kickback at the decision") ----
-* copies: 1.05u x 1u, source and n-well on ctail, drain on clkb. In precharge
+* copies: 1.3u x 1u, source and n-well on ctail, drain on clkb. In precharge
 * ctail and clkb are at VDDIO and the copy is inverted; as clk rises, clkb
 * falls and ctail (released) drains through the copy to about Vcm + |Vth|, so
 * the copy gives back Cox W L (VDDIO - Vcm - |Vth|), which follows the pair's
 * kick over the input range
 XMCT ctail clk vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMD1 clkb inp ctail ctail sg13_hv_pmos w=1.05u l=1u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
-XMD2 clkb inn ctail ctail sg13_hv_pmos w=1.05u l=1u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+XMD1 clkb inp ctail ctail sg13_hv_pmos w=1.3u l=1u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+XMD2 clkb inn ctail ctail sg13_hv_pmos w=1.3u l=1u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
 * PMOS capacitors, gate on clkb, source, drain and n-well on the input (a well
 * of its own): accumulated in precharge, inverted in evaluation, so the charge
 * they give back as clkb falls, Cox W L (VDDIO - |Vth| - Vfb), does not depend
 * on Vcm
-XVC1 inp clkb inp inp sg13_hv_pmos w=1.7u l=0.4u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
-XVC2 inn clkb inn inn sg13_hv_pmos w=1.7u l=0.4u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+XVC1 inp clkb inp inp sg13_hv_pmos w=1.1u l=0.4u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XVC2 inn clkb inn inn sg13_hv_pmos w=1.1u l=0.4u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
 *
 * ---- stage 2: NMOS latch on d1, d2 ----
 * inputs 2u x 1u: their 7 mV Vth sigma is divided by stage 1's gain (about

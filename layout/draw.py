@@ -491,6 +491,8 @@ def comparator():
     compensation on Metal3 and Metal4. One ThickGateOx covers the block."""
     b = Block("cmp")
     M1, M2, M3, M4 = METALS[:4]
+    MD_W = 1.3                          # XMD1, XMD2 width (cells/cmp.spice)
+    VC_W = 1.1                          # XVC1, XVC2 width (cells/cmp.spice)
 
     def grid(v):
         """v on the 5 nm drawing grid."""
@@ -882,8 +884,8 @@ def comparator():
 
     # ---- compensation, right of stage 1, each well of its own 2.6 um from the next
     xw = tr + 1.62 + 2.6                             # ctail well's left edge
-    md1 = b.mos("pmosHV", 1.05, 1, 1, xw + 0.62, YR2 + 5 - 1.05, "top")   # XMD1: ctail | inp | clkb
-    md2 = b.mos("pmosHV", 1.05, 1, 1, md1.x2 + 0.6, md1.y, "top")         # XMD2: ctail | inn | clkb
+    md1 = b.mos("pmosHV", MD_W, 1, 1, xw + 0.62, YR2 + 5 - MD_W, "top")   # XMD1: ctail | inp | clkb
+    md2 = b.mos("pmosHV", MD_W, 1, 1, md1.x2 + 0.6, md1.y, "top")         # XMD2: ctail | inn | clkb
     b.box("pSD", md1.x - 0.18, md1.y - 0.4, md2.x2 + 0.18, md1.y2 + 0.4)
     # both gate stubs reach the inp track, each past the other input's track
     touch(YA, "inp", md1.gstub(0, YA, M2))
@@ -904,10 +906,10 @@ def comparator():
     ym = (YA + YB) / 2
     for net, s, yt, gate in (("inp", 1, YA, "top"), ("inn", -1, YB, "bottom")):
         edge = ym + s * 1.3                           # well edge facing the tracks
-        y0 = edge + 0.62 if s > 0 else edge - 0.62 - 1.7
-        v = b.mos("pmosHV", 1.7, 0.4, 1, xv, y0, gate)   # XVC1 / XVC2: net | clkb | net
+        y0 = edge + 0.62 if s > 0 else edge - 0.62 - VC_W
+        v = b.mos("pmosHV", VC_W, 0.4, 1, xv, y0, gate)   # XVC1 / XVC2: net | clkb | net
         tx = v.x2 + 0.6
-        b.tap("ntap1", tx, y0, tx + 1.0, y0 + 1.7)
+        b.tap("ntap1", tx, y0, tx + 1.0, y0 + VC_W)
         b.box(M1, v.stripes[1], y0 + 0.7, tx + 0.5, y0 + 1.0)
         for i in (0, 1):
             touch(yt, net, v.stub(i, yt, M2))
@@ -915,7 +917,7 @@ def comparator():
         v.gstub(0, yc, M2)
         touch(yc, "clkb", v.gx[0], xcv)
         b.via(M2, M3, xcv, yc)
-        b.box("NWell", xv - 0.62, min(edge, edge + s * 2.94), tx + 1.62, max(edge, edge + s * 2.94))
+        b.box("NWell", xv - 0.62, min(edge, edge + s * (VC_W + 1.24)), tx + 1.62, max(edge, edge + s * (VC_W + 1.24)))
         if s > 0:
             yc_top = yc                               # the clkb line over XVC1
     b.via(M2, M3, xcv, CLKB_D)
