@@ -74,6 +74,9 @@ Vvdd vdd 0 pwl(0 0 0.2u {vdd})
 * one reset source for nol_gen and the comparator: high until 0.3 us
 Vrst rsts 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
 Rrst rsts rst 200
+* the reset line's wire to nol_gen and the comparator (without it one run in
+* about a hundred stopped with "timestep too small" at node rst)
+Crst rst 0 20f
 
 * 20 MHz clock, first rising edge at 0.35 us; frh forces it high (stopped
 * after a decision, from 1.81 us, while it is high anyway), frl forces it low

@@ -43,6 +43,9 @@ Vvdd vdd 0 pwl(0 0 0.1u {vdd})
 * one reset source for nol_gen and the comparator: high until 0.15 us
 Vrst rsts 0 pwl(0 0 0.1u {vddio} 0.15u {vddio} 0.1503u 0)
 Rrst rsts rst 200
+* the reset line's wire to nol_gen and the comparator (without it one run in
+* about a hundred stopped with "timestep too small" at node rst)
+Crst rst 0 20f
 
 * 20 MHz clock, first rising edge at 0.2 us
 Vckp ckp 0 pulse(0 {vddio} 0.2u 0.3n 0.3n 24.7n 50n)

@@ -96,12 +96,14 @@ Cload padc 0 10p
 + v(xdut.xdrv.xlnm.nb)=0 v(xdut.xdrv.xlnm.na)={order==1 ? vddio : 0}
 
 * KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
-* trap: gear stopped this deck with "timestep too small" on the driver's edges
-* (doc/notes/monitor-timestep.md). rshunt: a 1 Tohm shunt on every node
+* gear: with the pins' 1 nH, gear stopped this deck with "timestep too small"
+* on the driver's edges (doc/notes/monitor-timestep.md); without it, trap
+* stopped there instead (fast, order 1 at 2.65 us; tt, order 4 at the first
+* DOUT edge) and gear ran both. rshunt: a 1 Tohm shunt on every node
 * (3 pA each): without it the operating point at t = 0 (VDDIO up, VDD at
 * 0 V) found a singular matrix at the drawn comparator's input devices,
 * whose nodes all float there, and the run stopped
-.option reltol=1e-3 klu rshunt=1e12
+.option reltol=1e-3 klu rshunt=1e12 method=gear
 .tran 20p {tstop} 0 2n
 .save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 

@@ -1,46 +1,344 @@
-ustslew: cases of the plan's second review
-==========================================
+ustslew: design review table
+============================
 
-Cases found by reading the plan and the specification in a second review of
-the plan. Each entry says what the case is, in this project's words, what the
-design now does about it, and which run shows it.
+The project's one review table. It holds every case of the ustslew design
+review of the plan (F1 to F9), the two cases of the plan's second review, the
+review of the built circuit (D1 to D6), and the cases found while building
+(B1 to B6). For each: the failing case, its severity, the fix or the reason
+there is none, the test or run that covers it, and its state at this commit.
 
-1. Reset released before VDDIO is up
-------------------------------------
+Severity: **high**, a locked requirement of the specification fails in the
+product; **medium**, a budget of the architecture plan or a margin fails, or
+a requirement holds with no margin; **low**, a figure or a document is wrong
+but the product is not.
 
-With VDD up and VDDIO still at 0 V, a core power-on reset that releases
-``rst_n`` lets the counter run to 15 with neither comparator able to fire:
-``done`` rises, both codes stay 7 and both clocks stop, so the pad later drives
-with every leg until the next reset. Fast silicon then has up to 2.75 times its
-intended drive. The same happens with late references.
+"The signoff run" is ``signoff run signoff/ustslew.toml`` of this commit (the
+README's table gives its figures and says which are schematic and which
+extracted layout). Rows still unmet stand in ``signoff/pending`` with their
+reasons; CI prints it.
 
-What the design does: the top ports and the datasheet state that ``rst_n``
-must stay low until VDD, VDDIO, VREFN and VREFP are in range, and the logic has
-a ``miss`` output, high once ``done`` is high without a valid report from both
-comparators (never, or before count 2), so the system sees that the codes are
-no measurement. Shown by: the ``powerup`` bench, order 3 (VDD up, ``rst_n``
-released while VDDIO is at about 0.4 V and still ramping), at tt on the
-schematic: ``done`` 1, both codes 7, ``miss`` 1, kept as the project's row
-``powerup_early_reset``. The case held for the plan; a detection run without
-VDDIO still ends with all legs on, but no longer silently.
+The plan's review (F1 to F9)
+----------------------------
 
-2. vdd_ok may enable the pre-drivers before the level shifters work
-------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 24 14
 
-With VDDIO up and VDD ramping slowly, each cross-coupled shifter's state is
-arbitrary at low VDD. If ``vdd_ok`` rises at about one hv threshold while a
-shifter still needs more VDD to overpower its PMOS, pre-drivers are enabled
-with ``pu_main`` and ``pd_main`` possibly both on, and the output stage shorts
-VDDIO for the rest of the ramp.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - F1
+     - The slow corner runs out of counts (ss, 3.0 V, 125 C): the count
+       reaches 15, no comparator fires.
+     - high (R2)
+     - Reference law with a VDDIO and a temperature term, VREF = VREF0 +
+       c (VDDIO - 3.3 V) + k (T - 27 C), fitted on the detector bench's
+       sampled runs of the drawn detectors; counts 3 to 13 everywhere; the
+       start latency cut to 2 cycles (D1).
+     - Locked ``latch`` row and the project's ``latch_margin``,
+       ``n_count_range``, ``p_count_range`` (monitor bench, every corner,
+       -40 and 125 C); the count table (made by model/count_table.py); the
+       crossings (the crossings record, made by ``make crossings``).
+     - met (signoff run)
+   * - F2
+     - det_p's ss-ff spread too small for R1 (wells on the sources).
+     - high (R1)
+     - det_p's n-wells on vddio, wide diodes (30u/1u, ng 6), Cp:Co 3:9.
+     - Locked goals ``n_count_spread``, ``p_count_spread``; the project's
+       analog-count rows (monitor bench, ss and ff at 27 C, 3.3 V); the
+       ``det_level_p`` row (det bench, A at ss and ff).
+     - met (signoff run)
+   * - F3
+     - The logic keeps clocking after latch, unseen by the idle figure.
+     - high (R6)
+     - Both clocks through the kit's sg13g2_lgcp_1 as transistors, enable
+       = !done.
+     - Locked ``idle_current``; the project's ``clock_edges_after_done``
+       (monitor bench, tt). The logic's own switching from the flow is not
+       built (pending ``flow``).
+     - met; the flow's estimate pending
+   * - F4
+     - Reset leaves codes unknown and the comparators' latches stale.
+     - high (R2, logic)
+     - Codes 7 at reset, fired flags and done cleared, a report before count
+       2 is a miss, the counter saturates at 15, done sticky; det_rst clears
+       each comparator's SR latch.
+     - Monitor bench (a second detection after a reset mid-count); top bench
+       (the first after power-up); locked ``logic_reset`` (Icarus) not built.
+     - met on transistors; ``logic_reset`` pending
+   * - F5
+     - A stopped clock parks in phi1 with a DC path through the detectors.
+     - medium (R6)
+     - nol_gen's rst forces phi1 = phi2 = 0 and cmp_clk to precharge.
+     - The project's ``nol_stopped_high``, ``nol_stopped_low`` (nol bench,
+       every corner); locked ``idle_current``.
+     - met (signoff run)
+   * - F6
+     - Power-up in either supply order: every level shifter undefined with
+       VDD at 0 (crowbar, pad at mid-level).
+     - high (pad, VDDIO current)
+     - supply_ok on VDDIO holds every pre-driver off and, through rst_hold,
+       the detectors in reset while VDD is absent.
+     - The project's ``powerup_pad``, ``powerup_charge``, ``powerup_valid``
+       (powerup bench, orders 1 and 2, every corner); ``supply_ok_trip``,
+       ``supply_ok_margin``, ``supply_ok_current`` (supok bench).
+     - met (signoff run)
+   * - F7
+     - Quantisation and rsil use up the 1.6 window.
+     - high (R4)
+     - rsil only in the turn-on path; M = 4 L from this driver's own
+       uncompensated spread; code steps at most 25% (D3); the fast end at
+       counts 3 or more.
+     - Locked ``slew_ratio`` goal, ``slowest_edge``, ``fastest_edge`` (top
+       bench, every corner, -40 and 125 C); the printed uncompensated ratio;
+       the driver bench.
+     - met (signoff run)
+   * - F8
+     - Shoot-through with rsil at the pre-driver output.
+     - medium (F8 budget 3.3 pC)
+     - Asymmetric pre-drivers at VDDIO, strong turn-off, rsil in the turn-on
+       path only.
+     - The project's ``driver_crowbar`` (drv bench, every corner, -40 and
+       125 C).
+     - met (signoff run)
+   * - F9
+     - CI time had no budget.
+     - medium (F9 budget 30 min)
+     - One thread a run; 12-bit patterns; bench run times recorded; the
+       monitor and powerup benches without the pins' 1 nH (B6); the
+       comparator's mismatch runs on a bench of their own.
+     - .ci/run prints each configuration's wall time and the total; the
+       README's bench run times.
+     - see the README (CI wall time)
 
-What the design does: ``supply_ok`` trips only above the VDD at which every
-``lvl_up`` follows its input, and below 1.08 V, at every corner: its bench
-gave trips of 0.80 to 0.98 V at the five corners and both temperature ends,
-at least 0.14 V above the level where a shifter follows (rows
-``supply_ok_trip`` and ``supply_ok_margin``). The ``powerup`` bench, order 1,
-holds VDDIO up, starts the driver's main pull-up and pull-down shifters in
-opposed states and ramps VDD over 4 us (a 1 ms ramp was not run): the pad
-stays under 7 mV and the VDDIO pin takes at most 128 pC over the ramp at the
-five corners (rows ``powerup_pad`` and ``powerup_charge``, limit 300 pC). The
-case held for the plan, which gave supply_ok no trip level; the built design
-does not show it.
+The plan's second review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 24 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - rst_n released before VDDIO is up (VDD up first): the plan expected
+       a time-out, codes 7 and 7, with nothing to tell the system.
+     - medium (a use the datasheet forbids)
+     - The datasheet: rst_n low until VDD, VDDIO, VREFN and VREFP are in
+       range; the logic's ``miss`` output. On the first-cut comparator the
+       powerup bench (order 3, tt) gave done 1, codes 7 and 7, miss 1. The
+       two-stage comparator fires on the VDDIO ramp instead (B5).
+     - The project's ``powerup_early_reset`` (powerup bench, order 3, tt).
+     - unmet (pending): see B5
+   * - S2
+     - vdd_ok may enable the pre-drivers before the level shifters follow
+       their inputs.
+     - high (crowbar)
+     - supply_ok trips above the VDD at which every lvl_up follows, and
+       below 1.08 V, at every corner.
+     - The project's ``supply_ok_trip``, ``supply_ok_margin`` (supok bench,
+       every corner, -40 and 125 C); ``powerup_pad``, ``powerup_charge``
+       (powerup bench, order 1).
+     - met (signoff run)
+
+The review of the built circuit (D1 to D6)
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 24 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - R2 at its limit: the slow corner at 125 C latched in 16 cycles; a
+       reference 21 mV higher gave 17.
+     - high (R2, no margin)
+     - Start latency from 3 to 2 cycles (det_rst = !sync1 || done, the
+       counter counts from sync1); the law's slope and the slow end's count
+       from the detectors of attempt 2 (the note "R1: sf and fs against tt", Attempt 2); reference
+       tolerance in the datasheet.
+     - The project's ``latch_margin`` (at most 15, monitor bench, every
+       corner, -40 and 125 C) and ``latch_offset`` (at most 16 with both
+       references raised by the comparator's 3-sigma bound, 4.2 mV, slow
+       corner, -40 and 125 C, the bench parameter dvref).
+     - met (signoff run)
+   * - D2
+     - The comparator's offset budget was checked against a 100 mV step; the
+       firing step is 25 mV at slow, 125 C.
+     - high (R3)
+     - Budget: 3-sigma offset plus kick under a third of the smallest firing
+       step. A two-stage comparator (integrating PMOS preamplifier of 8 units
+       of 5u/1u a side, StrongARM-type NMOS latch, tail cut after the
+       decision, kick compensation): offset sigma about 1.35 mV. The
+       specification names StrongARM comparators: the latch stage is one,
+       the preamplifier is added (B1).
+     - The project's ``cmp_offset_3sigma`` (cmp_offset bench, 20 mismatch
+       samples at tt and slow, both ends of the input range, at most
+       4.2 mV), ``cmp_kick_dec`` (cmp bench, at most 1.5 mV) and
+       ``firing_step`` (monitor bench, at least 3 x (4.2 + 1.5) = 17.1 mV,
+       every corner, -40 and 125 C); the monitor prints the firing step
+       beside each count.
+     - offset and firing step met; kick unmet on the extracted block (B2)
+   * - D3
+     - Thresholds 6, 7, 7, 8, ... gave two code steps to one count (40% in
+       PMOS drive); compensated slew jumped 30% for 0.1 V of VDDIO at tt,
+       -40 C.
+     - high (R4)
+     - Strictly rising thresholds 7 to 13 on both sides (one code step a
+       count; benches/gen_thresholds.py refuses a repeat); PMOS main leg
+       4.4 L so that each code step is at most 22.7% of drive; NMOS unit
+       3.4 um.
+     - ``make vddio-sweep`` (tt, -40 C, VDDIO 3.0 to 3.6 V in 0.1 V steps,
+       top bench), recorded in the VDDIO sweep record (made by ``make vddio-sweep``); gen_thresholds' test.
+     - see the VDDIO sweep record
+   * - D4
+     - nol_gen's gaps 6 to 10 ns; the comparator's row allowed 25 ns against
+       a 15 ns window.
+     - medium (R2 margin)
+     - Delay lines of two inverters (0.6u/0.3u, L 2.2u): gaps 1.3 to 3.0 ns,
+       window 22.2 to 23.8 ns. The comparator's decision is judged against
+       the window nol_gen gives in the same run.
+     - The project's ``nol_gap_min`` (at least 1.0 ns), ``nol_gap_max`` (at
+       most 3.5 ns) (nol bench, every corner, -40 and 125 C); ``cmp_decide``
+       (decision at 1 mV at most 50% of the window, cmp bench, every corner,
+       -40 and 125 C, both ends of the input range); the count table refitted.
+     - met (signoff run)
+   * - D5
+     - R1's spread of 3 rested on sub-millivolt margins; analog spreads 2.08
+       and 1.97.
+     - high (R1, no margin)
+     - Detectors of attempt 2 (det_n 8u/1u diodes, Cp:Co 4:10; det_p 30u/1u,
+       3:9), the law refitted, VREF0 placing tt between whole counts; the
+       analog count printed beside each whole count.
+     - The project's ``n_count_analog_*``, ``p_count_analog_*`` rows and the
+       goals ``n_count_spread_analog``, ``p_count_spread_analog`` (at least
+       2.5, monitor bench, extracted detectors); the monitor at the two
+       passives-against-transistors crossings (the crossings record, made by ``make crossings``).
+     - met (signoff run); crossings in the crossings record
+   * - D6
+     - Power-down of VDD with VDDIO up not shown.
+     - high (pad, crowbar)
+     - None needed in the circuit: supply_ok disables the pre-drivers before
+       the level shifters stop following.
+     - powerup bench order 4 (VDD falls 1.2 V to 0 over 4 us, DOUT at
+       5 MHz, rst_n low so that every leg is selected): the project's
+       ``powerdown_overlap`` (both main legs on together, at most 0.2 ns a
+       period), ``powerdown_charge`` (at most 3.0 pC a period beyond the
+       pad's charge), ``powerdown_pad`` (pad within 10% of a rail once VDD is
+       gone), every corner.
+     - met (signoff run)
+
+Cases found while building (B1 to B6)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 24 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - A one-stage StrongARM meeting D2's offset (40 um2 pair a side) kicked
+       its inputs by 40 to 200 mV and drew 60 to 160 uW.
+     - high (R3, R6)
+     - The two-stage comparator above (the notes "cmp: power of a large input
+       pair", "cmp: kickback at the decision", "cmp: input offset under mismatch"). This departs from the
+       specification's "StrongARM comparators": the decision is a
+       StrongARM-type latch behind a clocked preamplifier. Open question
+       for the specification's owner.
+     - The cmp rows; signoff/cmp.toml (DRC, LVS, ``cmp_alone_delay``).
+     - built; the wording is for the specification's owner
+   * - B2
+     - Extracted, the comparator's kick at the decision is 2.03 mV at
+       most (fast, 125 C, Vcm 0.6 V) against the 1.5 mV row.
+     - medium (the D2 budget holds: 3 x (4.05 + 2.03) = 18.2 mV under the
+       smallest firing step, but the row does not)
+     - Three attempts (the note "cmp layout", Kick at the decision on the drawn block): the schematic's sizes
+       2.66 mV, neutralising capacitors 2.55 mV, sizes fitted on the
+       extracted block 2.03 mV (in the design). The rising and falling
+       decisions differ by up to 3.2 mV: out of reach by sizing.
+     - ``cmp_kick_dec`` (cmp bench).
+     - unmet (pending)
+   * - B3
+     - Extracted, the comparator draws 28.8 uW at tt (Vcm 0.6 V) against the
+       25 uW row; the monitor's detect power is 0.153 mW against the plan's
+       0.15 mW (the locked row, 0.3 mW, is met).
+     - medium (a budget)
+     - None yet: about 9 uW is wiring that switches each cycle; a compacted
+       layout is the lever (attempt 1 of 3).
+     - ``cmp_power`` (cmp bench, tt); locked ``detect_power`` (monitor).
+     - unmet (pending)
+   * - B4
+     - Extracted, the comparator's m1 and m2 carried each decision into the
+       next (hysteresis -2 mV, out toggling on a slow ramp); the first cut
+       decided the wrong way (clk beside q).
+     - high (R3)
+     - vss shields between matched tracks, matched track lengths
+       (the note "cmp layout").
+     - signoff/cmp.toml ``cmp_alone_delay`` (each input level held for two
+       evaluations); the cmp rows on the extracted block.
+     - met
+   * - B5
+     - rst_n released at VDDIO 0.44 V (VDD up): the two-stage comparators
+       fire on the ramp, codes 1 and 1 latch with miss low.
+     - medium (a use the datasheet forbids; the system does not see it)
+     - Not built: a VDDIO-good condition on det_rst, as supply_ok gives for
+       VDD.
+     - ``powerup_early_reset`` (powerup bench, order 3, tt).
+     - unmet (pending)
+   * - B6
+     - With the drawn blocks extracted, one monitor run took 211 s and one
+       powerup run 175 s; the rows' 38 and 16 runs did not fit CI.
+     - medium (F9)
+     - The pins' 1 nH left to the top bench (the note "Monitor bench: 300 ns took 112 s", The package inductance):
+       68 s and 82 s, counts moved by 0.006.
+     - The README's bench run times; .ci/run's wall time.
+     - built
+   * - B7
+     - The tt count is 8 on both detectors (analog 7.18 and 7.41 on the
+       schematic comparator), the top of the plan's 6 to 8 budget.
+     - medium (a budget at its limit)
+     - None: the search of attempt 2 found no law with tt at 7 or less that
+       keeps both of det_p's one-sided margins above zero (best -0.03 count);
+       the analog counts sit 0.6 count inside the budget.
+     - The project's ``n_count_tt``, ``p_count_tt`` and the analog rows at tt
+       (monitor bench).
+     - at the limit, recorded
+
+Planted faults
+--------------
+
+Each is a patch that signoff applies to a copy of the project; its first
+lines say it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - What it breaks
+     - Caught by
+   * - tests/faults/det_n_one_diode.patch
+     - det_n's diode pair reduced to one diode, in the layout script and the
+       schematic alike (LVS still matches): A rises by one threshold
+     - signoff/ustslew.toml, ``n_count_tt`` (count 3 against 6 to 8)
+   * - tests/faults/cmp_input_unit_swapped.patch
+     - two inp units of the comparator's pair drain into e2, in the layout
+       script and the schematic alike
+     - signoff/cmp.toml, ``cmp_alone_delay``
