@@ -181,7 +181,7 @@ The review of the built circuit (D1 to D6)
      - Budget: 3-sigma offset plus kick under a third of the smallest firing
        step. A two-stage comparator (integrating PMOS preamplifier of 8 units
        of 5u/1u a side, StrongARM-type NMOS latch, tail cut after the
-       decision, kick compensation): offset sigma about 1.35 mV. The
+       decision, kick compensation): offset sigma 1.33 to 1.47 mV extracted. The
        specification names StrongARM comparators: the latch stage is one,
        the preamplifier is added (B1).
      - The project's ``cmp_offset_3sigma`` (cmp_offset bench, 20 mismatch
@@ -190,7 +190,7 @@ The review of the built circuit (D1 to D6)
        ``firing_step`` (monitor bench, at least 3 x (4.2 + 1.5) = 17.1 mV,
        every corner, -40 and 125 C); the monitor prints the firing step
        beside each count.
-     - offset and firing step met; kick unmet on the extracted block (B2)
+     - firing step met; kick and offset unmet on the extracted block (B2)
    * - D3
      - Thresholds 6, 7, 7, 8, ... gave two code steps to one count (40% in
        PMOS drive); compensated slew jumped 30% for 0.1 V of VDDIO at tt,
@@ -265,18 +265,21 @@ Cases found while building (B1 to B6)
      - The cmp rows; signoff/cmp.toml (DRC, LVS, ``cmp_alone_delay``).
      - built; the wording is for the specification's owner
    * - B2
-     - Extracted, the comparator's kick at the decision is 2.03 mV at
-       most (fast, 125 C, Vcm 0.6 V) against the 1.5 mV row.
-     - medium (the D2 budget holds: 3 x (4.05 + 2.03) = 18.2 mV under the
-       smallest firing step, but the row does not)
+     - Extracted, the comparator's kick at the decision is 2.15 mV at
+       most (fast, 125 C, Vcm 0.6 V; signoff run) against the 1.5 mV row,
+       and its 3-sigma offset 4.0 to 4.4 mV against 4.2 mV.
+     - medium (the D2 budget holds: 3 x (4.4 + 2.15) = 19.7 mV under the
+       smallest firing step of 21.3 mV, 8% inside; the rows do not)
      - Three attempts (the note "cmp layout", Kick at the decision on the drawn block): the schematic's sizes
        2.66 mV, neutralising capacitors 2.55 mV, sizes fitted on the
-       extracted block 2.03 mV (in the design). The rising and falling
-       decisions differ by up to 3.2 mV: out of reach by sizing.
-     - ``cmp_kick_dec`` (cmp bench).
+       extracted block 2.03 mV in scratch, 2.15 mV in the signoff run (in the
+       design). The rising and falling decisions differ by up to 3.2 mV:
+       out of reach by sizing. The offset: attempt 1 of 3.
+     - ``cmp_kick_dec`` (cmp bench); ``cmp_offset_3sigma`` (cmp_offset
+       bench).
      - unmet (pending)
    * - B3
-     - Extracted, the comparator draws 28.8 uW at tt (Vcm 0.6 V) against the
+     - Extracted, the comparator draws 29.2 uW at tt (Vcm 0.6 V) against the
        25 uW row; the monitor's detect power is 0.153 mW against the plan's
        0.15 mW (the locked row, 0.3 mW, is met).
      - medium (a budget)

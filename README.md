@@ -2,8 +2,8 @@
 
 ustslew is a self-calibrating 3.3 V output driver for IHP SG13G2, for an
 automotive sensor interface. A process monitor (an NMOS and a PMOS threshold
-detector, two StrongARM comparators, and a counter and encoder in
-SystemVerilog) counts how many clock cycles each detector needs to reach a
+detector, two clocked comparators, each a StrongARM-type latch behind an
+integrating PMOS preamplifier, and a counter and encoder in SystemVerilog) counts how many clock cycles each detector needs to reach a
 reference, and turns the counts into an NMOS and a PMOS code that switch
 binary-weighted trim legs into the output stage, so that edges into 10 pF stay
 within 1.6 to 1 over process, supply (core 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V)
@@ -22,7 +22,7 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
    |                                           |   lvl_up(det_rst) + rst_hold (det_rst or !vdd_ok)
    v                                           |                         |
  +--------------------+  cmp_n, cmp_p <-- lvl_down <-- cmp x2 <-- vn <-- det_n <-- VDDIO
- | ustslew_logic (SV, |                        |   (StrongARM+SR) vp <-- det_p
+ | ustslew_logic (SV, |                        |   (preamp+latch+SR) vp <-- det_p
  | d_cosim/Verilator) |                        |   vrefn, vrefp (reference law, from outside)
  | count, encode,     |                        |
  | latch, override    |                        |
@@ -34,96 +34,125 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
 
 ## Results
 
-All figures below come from the schematic of each leaf block with its junction
-areas and estimated wire loads (the kit's `cparasitic`); no layout is drawn
-yet, so nothing here is from an extracted layout, and no figure comes from the
-model (not built yet). Unless a row says otherwise, each is the worst over
-the run `signoff run signoff/ustslew.toml` of this commit (SIGNOFF OPEN: every
-failure is on the pending list), at the five locked corners and, where the row
-asks, both temperature ends.
+Every figure below is from the run `signoff run signoff/ustslew.toml` (`make
+signoff`) of this commit's design, on the **extracted layout** of det_n,
+det_p and cmp (layout/draw.py, `make layout`) and the schematic of every
+other block with its junction areas and estimated wire loads (the kit's
+`cparasitic`); signoff's table labels a run with any schematic block "on the
+schematic". No figure comes from the model (not built yet). Each is the worst
+over the five locked corners and, where the row asks, -40 and 125 C. The
+analog (interpolated) count stands beside each whole count, and the margin to
+the limit beside each figure.
 
-| Row | Limit | Result | Where (worst) | Run, source |
+| Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
-| function_tt: whole circuit at typical | 1 | 1 (met) | tt | bench top, schematic |
-| function: every corner, -40 and 125 C | 1 | 1 (met) | all 10 points | bench top, schematic |
-| R1 ss minus ff count, N / P (27 C, 3.3 V) | at least 2 | 3 / 3 (met) | ss 9, ff 6 (both) | bench monitor, schematic |
-| R1 Ncode sf slower / fs faster than tt | at least 1 | 1 (met) / 0 (unmet, pending) | sf 4, tt 3, fs 3 | bench monitor, schematic |
-| R1 Pcode sf faster / fs slower than tt | at least 1 | 0 (unmet, pending) / 1 (met) | sf 3, tt 3, fs 4 | bench monitor, schematic |
-| R2 latch cycles | at most 16 | 16 (met) | slow, 125 C | bench monitor, schematic |
-| R3 codes over 20 mismatch samples, from nominal | at most 1 step | +1 / 0 for both (met) | tt | bench monitor, schematic |
-| R4 compensated slew max/min | at most 1.6 | 1.41 (met) | 1.58 (tt, -40 C) / 1.12 (fast, 125 C) | bench top, schematic |
-| R4 (printed) uncompensated max/min | none | 2.69 | 2.22 (fast, -40 C) / 0.83 (slow, 125 C) | bench top, schematic |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.12 V/ns (met) | fast, 125 C | bench top, schematic |
-| R5 100 Mb/s swing, worst bit | at least 90% | 99.998% (met) | fast, 125 C | bench top, schematic |
-| Stretch: 150 Mb/s swing | at least 90% | 99.85% (met) | fast, 125 C | bench top, schematic |
-| Stretch: fastest compensated edge (ratio 1.3 window) | at most 1.6 V/ns | 1.58 V/ns | tt, -40 C | bench top, schematic |
-| R6 monitor power while detecting | at most 0.3 mW | 0.127 mW (met) | tt | bench monitor, schematic |
-| R6 monitor current after latch | at most 1 uA | 0.54 uA (met) | tt | bench monitor, schematic |
-| R7 model against transistors | at most 10% | not built (pending) | | |
-| Logic bench, reset test, flow | | not built (pending) | | |
+| function_tt / function | 1 | 1 at all 11 points (met) | all | top, extracted det/cmp |
+| R1 ss minus ff count, N | at least 2 | 11 (10.14) - 6 (5.77) = 5, analog 4.37 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 ss minus ff count, P | at least 2 | 10 (9.90) - 6 (5.89) = 4, analog 4.02 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.40) / 8 (7.40) / 7 (6.60) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.71) / 8 (7.42) / 9 (8.31) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
+| D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
+| D1 latch cycles, both references raised by 4.2 mV | at most 16 | 14 | slow, 125 C | monitor, extracted det/cmp |
+| R3 codes over 20 mismatch samples | at most one step from nominal | 2 and 2 in all 20 (met, 0 steps) | tt | monitor, extracted det/cmp |
+| D2 smallest firing step | at least 17.1 mV | 21.3 mV (25% inside) | slow, 125 C | monitor, extracted det/cmp |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.427 / 1.126 V/ns = 1.27 (21% inside) | fast -40 C / fs 125 C | top, extracted det/cmp |
+| R4 (printed) uncompensated | none | 2.05 / 0.756 V/ns = 2.71 | fast -40 C / slow 125 C | top |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.126 V/ns (12.6% inside) | fs, 125 C | top |
+| R5 100 Mb/s, worst bit | at least 90% | 99.999% | fs, 125 C | top |
+| Stretch: 150 Mb/s, worst bit | at least 90% | 99.90% | fast, 125 C | top |
+| R6 monitor power detecting | at most 0.3 mW | 0.153 mW (the plan's budget 0.15 mW: 2% over) | tt | monitor, extracted det/cmp |
+| R6 monitor current after latch | at most 1 uA | 0.53 uA | tt | monitor, extracted det/cmp |
+| R7 model, logic bench, reset test, flow | | not built (pending) | | |
 
-The project's own rows (budgets of the architecture plan) in the same run:
-count at tt 7 and 7 (6 to 8); clock edges after done 0; phase generator
-current in reset with its clock stopped high or low under 0.6 nA (0.01 uA);
-comparator decision 2.1 ns at slow, 125 C (25 ns); level shifter delay
-0.73 ns and duty error 0.01 ns at ss, -40 C, 1.08 V core, 3.6 V VDDIO (1 ns,
-0.3 ns); supply_ok static current 0.11 uA (0.2 uA), trip 0.98 V at most
-(1.08 V), trip at least 0.14 V above the VDD at which a level shifter follows
-(0.05 V); shoot-through 0.89 pC per edge at the typical code (3.0 pC); power-up
-in both supply orders: pad under 7 mV until both supplies are up (0.3 V),
-128 pC into the VDDIO pin over the ramps (300 pC), first detection valid;
-rst_n released while VDDIO still ramps (bench powerup, order 3, tt): done 1,
-codes 7 and 7, miss 1.
-Detector levels A at ss and ff (27 C, 3.3 V): det_n 1.09 V and 1.28 V,
-det_p 1.42 V and 1.70 V (bench det).
+The project's own rows (budgets of the architecture plan), same run:
 
-The full table of that run is `build/signoff/ustslew/spec/table.md` after
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| count at tt, N and P | 6 to 8 | 8 (7.40) and 8 (7.42): at the budget's top, analog 0.6 inside (review table, B7) | tt |
+| counts at every corner and temperature end | 3 to 13 | 6 to 12 | fast / slow 125 C |
+| detector level A at ss / ff (det bench) | | det_n 1.118 / 1.310 V, det_p 1.477 / 1.765 V | 27 C, 3.3 V |
+| nol_gen gaps | 1.0 to 3.5 ns | 1.27 to 2.99 ns; evaluation window 22.2 to 23.8 ns | fast -40 C / slow 125 C |
+| comparator decision at 10 mV | at most 25 ns | 6.77 ns | slow 125 C, Vcm VDDIO - 1.2 V |
+| comparator decision at 1 mV, share of the window | at most 50% | 31.9% | slow 125 C, Vcm VDDIO - 1.2 V |
+| comparator kick at the decision | at most 1.5 mV | **2.15 mV, unmet** (pending; three attempts) | fast 125 C, Vcm 0.6 V |
+| comparator 3-sigma offset, 20 samples | at most 4.2 mV | **4.0 to 4.4 mV, unmet** (pending) | tt and slow, both ends |
+| comparator power | at most 25 uW | **29.2 uW, unmet** (pending) | tt, Vcm 0.6 V |
+| comparator idle current, decided / precharge | at most 10 nA | 5.3 / 3.7 nA | tt |
+| nol_gen current stopped high / low | at most 0.01 uA | 0.6 nA | slow |
+| clock edges after done | 0 | 0 | tt |
+| level shifter delay / duty error | 1 / 0.3 ns | 0.729 / 0.010 ns | ss -40 C, 1.08 V, 3.6 V |
+| supply_ok current / trip / margin | 0.2 uA / 1.08 V / 0.05 V | 0.109 uA / 0.985 V / 0.140 V | fast / sf -40 C / slow -40 C |
+| shoot-through per edge | at most 3.0 pC | 0.94 pC | fast 125 C |
+| power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 87.8 pC / miss 0 (9 of 10 runs; fast, order 1 stopped on trap, rerun on gear in scratch only) | slow / sf |
+| power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.038 to 0.055 ns (normal edges 0.24 to 0.38 ns) (4 of 5 runs; tt stopped on trap) | slow |
+| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 0.73 pC / 0.40% | slow / fast |
+| early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | **0, unmet** (pending): codes 1 and 1 latch silently | tt, order 3 |
+
+The two runs that stopped with "timestep too small" led to the powerup deck's
+move to gear (both ran there, in scratch copies) and a 20 fF reset wire in the
+comparator benches; the figures above come from the runs that finished.
+The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
-met or not built stands in `signoff/pending`, which CI prints.
+met or not built stands in `signoff/pending`, which CI prints; the project's
+review table is doc/design_review.rst.
+
+## Sign-off
+
+The project needs the `signoff` command: it is the project's sign-off, and
+only its last line SIGNOFF PASS means signed off. signoff/det_n.toml,
+signoff/det_p.toml and signoff/cmp.toml each end in SIGNOFF PASS (DRC, LVS,
+extraction, their row and, for cmp, the planted layout fault).
+signoff/ustslew.toml ends in SIGNOFF OPEN at best: every failure is on the
+pending list.
+
+## Stability and start-up
+
+The design has no feedback amplifier and no self-biased block: the
+detectors are switched-capacitor pumps driven by the clock, the comparators
+are clocked with no static bias, the references come from outside, and
+supply_ok is a static CMOS detector whose hysteresis is a logic feedback
+with a defined state at power-up (shown by the powerup bench). So no
+stability or start-up row applies.
 
 ## Using it
 
 Two commands set up and check a fresh machine (the kit under `$PDK_ROOT`,
-ngspice 45, Verilator and `signoff` on PATH):
+ngspice 45, Verilator, KLayout and `signoff` on PATH):
 
-    make sim     # the whole circuit at typical (tt, 27 C): prints counts, codes and slews (about 3 min)
+    make sim     # draws the monitor's core, then the whole circuit at typical (tt, 27 C): counts, codes, slews (about 4 min)
     make test    # builds the logic library and runs the project's own tests
 
-`make signoff` runs every check (about 22 minutes on 8 cores); `make plots`
-redraws the datasheet's curves from that run.
-
-The project needs the `signoff` command: it is the project's sign-off, and
-only its last line SIGNOFF PASS means signed off. At this commit it ends in
-SIGNOFF OPEN: every failure is on the pending list (`signoff/pending`).
+`make signoff` runs every check of signoff/ustslew.toml (27 minutes on 8
+cores, one thread a run); `make plots` redraws the datasheet's curves from
+that run. Outside CI: `make det-samples` (the count table's transistor runs),
+`make crossings` and `make vddio-sweep` (not run at this commit).
 
 ## Reference law and thresholds
 
 The benches generate VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C) behind
-10 kohm with 10 pF (benches/refs.spice), first values fitted on detector bench
-runs (doc/count_table.md):
+10 kohm with 10 pF (benches/refs.spice), fitted on the detector bench's
+sampled runs of the drawn detectors (the count table):
 
 | Detector | VREF0 | c | k |
 |---|---|---|---|
-| det_n (VREFN) | 0.845 V | 0.28 V/V | 0.8 mV/K |
-| det_p (VREFP) | 0.885 V | 0.36 V/V | 1.6 mV/K |
+| det_n (VREFN) | 1.094 V | 0.62 V/V | 0.8 mV/K |
+| det_p (VREFP) | 1.3825 V | 0.77 V/V | 2.2 mV/K |
 
 Default count thresholds (benches/thresholds.spice, generated by
-benches/gen_thresholds.py): Ncode 6, 7, 7, 8, 9, 11, 13; Pcode 6, 7, 7, 8, 9,
-10, 11; typical override code 3 and 3.
+benches/gen_thresholds.py): 7, 8, 9, 10, 11, 12, 13 on both sides, one code
+step a count; typical override code 2 and 2.
 
-## Bench run times at tt (one thread each)
+## Bench run times (one thread each)
 
-| Bench | What | Time at tt |
+| Bench | What | Time |
 |---|---|---|
-| top | whole circuit, 1.6 us | 2 min 29 s (budget 4 min) |
-| monitor | monitor, logic, clock gates, 1.75 us | 1 min 30 s (budget 1.5 min) |
-| powerup | whole circuit, 5.75 us, each supply order | about 40 s each (orders 1, 2); order 3, clock running from 0.9 us: 5 min 54 s, measured while CI ran beside it |
-| det | both detectors and nol_gen | 14 s |
-| nol | nol_gen running, then stopped in either state | 10 s |
-| cmp | comparator offset, delay, kickback | 45 s |
-| lvl | level shifters at 150 Mb/s | 26 s |
-| supok | supply_ok trip and the shifters' follow level | 5 s |
-| drv | pre-drivers and output stage at one code | 23 s |
+| top | whole circuit, 1.6 us, pins with 1 nH | 3 min 46 s at tt (budget 4 min) |
+| monitor | monitor, logic, clock gates, 1.75 us | 68 s at tt (budget 1.5 min) |
+| powerup | whole circuit, 5.75 us, one supply order | 77 to 82 s at tt on trap, 92 to 99 s on gear (fast order 1, tt order 4) |
+| cmp | comparator delay, kick, power, idle | 31 s at tt |
+| cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
+| det, nol, lvl, supok, drv | block benches | 14, 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
 
 ## Layout of the project
 
@@ -136,13 +165,31 @@ script; `signoff/` the configuration, the copies of the locked limits and the
 pending list; `tests/` the project's tests, cases and planted faults; `doc/`
 datasheet, count table, review tables, design notes and plots.
 
+## Layout of the monitor's core
+
+det_n, det_p and cmp are drawn by one short KLayout script,
+layout/draw.py, from the kit's device PCells with explicit placement and
+wires (Cp and Co units common-centroid with dummy units, the diode pairs side
+by side, the comparator's input pair interdigitated and each cross-coupled
+pair common-centroid with dummies, taps around each block, ports labelled in
+the top cell). `make layout` writes build/layout/*.gds; GDS is not committed.
+Pictures (layout/png.py): doc/det_n_layout.png, doc/det_p_layout.png,
+doc/cmp_layout.png.
+
+![det_n](doc/det_n_layout.png) ![det_p](doc/det_p_layout.png) ![cmp](doc/cmp_layout.png)
+
 ## What was run and what was not
 
-Run: the whole `signoff run` above; each block bench at the corners its rows
-name; the count table's points (doc/count_table.md says which came from
-signoff and which from direct ngspice runs). Not run yet: any layout or
-extraction (R1 to R3 ask for extracted transistors: they are judged on the
-schematic until the layouts exist, see pending); the model, the logic's Icarus
-bench and the flow; the crossings with rsil at its far corners against the
-opposite MOS corner; comparator offset under mismatch at the input range's
-ends.
+Run: `make signoff` on the design of this commit before its last two bench
+fixes (the powerup deck's gear, the comparator benches' reset wire), whose
+figures are above; the two runs that had stopped, rerun alone in scratch on
+the fixed decks; `signoff run` on signoff/cmp.toml after the last layout
+change (SIGNOFF PASS); the comparator's kick at 20 points for each of nine
+size pairs, in scratch copies of the signoff run folders; `.ci/run` on a
+clean clone (its verdict is CI's). Not run at this commit: `make crossings`
+(doc/crossings.md does not exist yet), `make vddio-sweep` (D3's record),
+`make det-samples` after the comparator's last change (the count table's
+transistor runs used the comparator drawn before its compensation was
+resized), `make plots` (the PNG curves are of an earlier run). Not built:
+the model, the logic's Icarus bench and the flow (listed in
+signoff/pending).

@@ -1,9 +1,10 @@
-# ustslew datasheet (first cut)
+# ustslew datasheet
 
 Self-calibrating 3.3 V output driver with process monitor, IHP SG13G2.
-Every figure here is from the schematic with estimated wire loads, from the
-run `signoff run signoff/ustslew.toml` named in the README, unless it says
-otherwise. No figure is from an extracted layout or from the model yet.
+Every figure here is from the run `signoff run signoff/ustslew.toml` named in
+the README, on the extracted layout of det_n, det_p and cmp and the schematic
+(with estimated wire loads) of every other block, unless it says otherwise.
+No figure is from the model (not built yet).
 
 ## Operating range
 
@@ -34,26 +35,29 @@ otherwise. No figure is from an extracted layout or from the model yet.
 
 ## Operation
 
-After rst_n rises, two clock edges synchronise the release; the detectors then
-pump one share a cycle, and each comparator reports the first cycle its
-detector's output passes its reference. The count at that report becomes the
-code through the thresholds: the code is how many thresholds the count
-reaches. Both codes latch at the latest 16 cycles after reset release (R2,
-worst 16 at the slow corner, 125 C). After done, no clock edge reaches the
-logic or the monitor and the monitor draws 0.54 uA at tt.
+After rst_n rises, two clock edges synchronise the release (start latency 2
+cycles); the detectors then pump one share a cycle, and each comparator
+reports the first cycle its detector's output passes its reference. The count
+at that report becomes the code through the thresholds: the code is how many
+thresholds the count reaches. Both codes latch at the latest 16 cycles after
+reset release (R2); the worst here is 14 (slow corner, 125 C), also with both
+references raised by 4.2 mV. After done, no clock edge reaches the logic or
+the monitor and the monitor draws 0.53 uA at tt.
 
-A slower silicon (higher thresholds, lower VDDIO, hotter) counts more and
-gets more legs. Counts at the corners (bench monitor, schematic):
+Slower silicon (higher thresholds, lower VDDIO, hotter) counts more and gets
+more legs. Counts (bench monitor; analog count in brackets where printed):
 
-| Point | N count / Ncode | P count / Pcode |
-|---|---|---|
-| fast (ff, 3.6 V, -40 C) | 5 / 0 | 5 / 0 |
-| fast, 125 C | 6 / 1 | 6 / 1 |
-| tt, 27 C | 7 / 3 | 7 / 3 |
-| tt, 125 C | 8 / 4 | 8 / 4 |
-| slow (ss, 3.0 V), -40 C | 10 / 5 | 9 / 5 |
-| slow (ss, 3.0 V, 125 C) | 13 / 7 | 11 / 7 |
-| sf, 27 C / fs, 27 C | 8 / 4, 7 / 3 | 7 / 3, 8 / 4 |
+| Point | N count / Ncode | P count / Pcode | smaller firing step |
+|---|---|---|---|
+| fast (ff, 1.32 V, 3.6 V, -40 C) | 6 / 0 | 6 / 0 | 85.3 mV |
+| fast, 125 C | 7 / 1 | 7 / 1 | 73.4 mV |
+| tt, 27 C | 8 (7.40) / 2 | 8 (7.42) / 2 | |
+| tt, -40 C / 125 C | 7 / 1, 9 / 3 | 7 / 1, 9 / 3 | 52.7 / 40.5 mV |
+| sf, 27 C | 9 (8.40) / 3 | 7 (6.71) / 1 | |
+| fs, 27 C | 7 (6.60) / 1 | 9 (8.31) / 3 | |
+| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 11 (10.14) / 6 (5.77) | 10 (9.90) / 6 (5.89) | |
+| slow (ss, 1.08 V, 3.0 V), -40 C | 10 / 4 | 11 / 5 | 21.9 mV |
+| slow, 125 C | 12 / 6 | 12 / 6 | 21.3 mV |
 
 ## Reference law
 
@@ -62,29 +66,40 @@ delivered through 10 kohm with 10 pF in the benches:
 
 | Reference | VREF0 | c | k |
 |---|---|---|---|
-| VREFN | 0.845 V | 0.28 V/V | +0.8 mV/K |
-| VREFP | 0.885 V | 0.36 V/V | +1.6 mV/K |
+| VREFN | 1.094 V | 0.62 V/V | +0.8 mV/K |
+| VREFP | 1.3825 V | 0.77 V/V | +2.2 mV/K |
 
 k is positive so that hot silicon, whose thresholds drop while its drive
-weakens, counts more and selects more legs. The values were fitted on detector
-bench runs (doc/count_table.md, which also gives the counts on paper).
+weakens, counts more and selects more legs. The values were fitted on the
+detector bench's sampled runs of the drawn detectors (the count table, which
+also gives the counts on paper).
+
+Reference tolerance: each reference within +-4.2 mV of its law (the
+comparator's 3-sigma offset bound). With both references 4.2 mV high the slow
+corner latches in 14 cycles at -40 and 125 C (row latch_offset, at most 16),
+and the smallest firing step, 21.3 mV, leaves the comparator's own 3-sigma
+offset and kick inside a third of it. A reference error moves the count by
+about (error / firing step): 4.2 mV is 0.2 count at the slow corner.
 
 ## Code table (default thresholds)
 
-| Count | 5 or less | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 or more |
-|---|---|---|---|---|---|---|---|---|---|
-| Ncode (thresholds 6, 7, 7, 8, 9, 11, 13) | 0 | 1 | 3 | 4 | 5 | 5 | 6 | 6 | 7 |
-| Pcode (thresholds 6, 7, 7, 8, 9, 10, 11) | 0 | 1 | 3 | 4 | 5 | 6 | 7 | 7 | 7 |
+| Count | 6 or less | 7 | 8 | 9 | 10 | 11 | 12 | 13 or more |
+|---|---|---|---|---|---|---|---|---|
+| Ncode, Pcode (thresholds 7, 8, 9, 10, 11, 12, 13) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 
-Legs on each side: a main leg M and trim legs 1, 2 and 4 L, trim leg i on when
-code bit i is 1. PMOS: M = 4 units of 11 um, L = 11 um ((M + 7L)/M = 2.75);
-NMOS: M = 6 units of 3.2 um, L = 3.2 um ((M + 7L)/M = 2.17).
+One code step a count. Legs on each side: a main leg M and trim legs 1, 2 and
+4 L, trim leg i on when code bit i is 1. PMOS: L = 11 um, M = 4 units
+of 12.1 um = 4.4 L (each code step at most 22.7% of drive); NMOS: L = 3.4 um,
+M = 6 L ((M + 7L)/M = 2.17).
 
 ## Trim procedure
 
 1. Hold rst_n low until both supplies and both references are in range.
 2. Release rst_n with CLK running; wait for done (at most 16 cycles).
 3. If miss is high, the run was invalid: assert and release rst_n again.
+   (A release while VDDIO still ramps is not always seen: at 0.44 V the
+   comparators fire on the ramp and latch codes 1 and 1 with miss low; step 1
+   is required.)
 4. For production trim, run with ovr high and each novr/povr code on a tester
    measuring slew, and set the threshold straps so that the count at that
    part's test point selects the code that lands nearest 1.3 V/ns.
@@ -93,28 +108,42 @@ NMOS: M = 6 units of 3.2 um, L = 3.2 um ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
+(The curves are from an earlier run of the design, before the comparator
+and the detectors were drawn; the table is from this run.)
+
 | Figure | Value | Where |
 |---|---|---|
-| Compensated 20-80% slew into 10 pF | 1.12 to 1.58 V/ns (ratio 1.41) | fast 125 C to tt -40 C |
-| Uncompensated (codes held at 3, 3) | 0.83 to 2.22 V/ns (ratio 2.69) | slow 125 C to fast -40 C |
-| 100 Mb/s, worst bit | 99.998% of VDDIO | fast 125 C |
-| 150 Mb/s, worst bit | 99.85% of VDDIO | fast 125 C |
-| Shoot-through charge per edge (driver bench, code 3) | at most 0.89 pC | fast 125 C |
+| Compensated 20-80% slew into 10 pF | 1.126 to 1.427 V/ns (ratio 1.27) | fs 125 C to fast -40 C |
+| Uncompensated (codes held at 2, 2) | 0.756 to 2.05 V/ns (ratio 2.71) | slow 125 C to fast -40 C |
+| 100 Mb/s, worst bit | 99.999% of VDDIO | fs 125 C |
+| 150 Mb/s, worst bit | 99.90% of VDDIO | fast 125 C |
+| Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
 
 ![Latch cycles at each corner](latch_corners.png)
+
+## Comparator
+
+Two stages: a clocked PMOS preamplifier (8 units of 5u/1u a side, current
+limited tail) integrates onto d1, d2; a StrongARM-type NMOS latch decides;
+the tail is cut once it has decided; an SR latch holds the result. Extracted
+block: decision at 10 mV within 6.8 ns, at 1 mV within 32% of the 22.2 to
+23.8 ns evaluation window nol_gen gives; 3-sigma offset 4.0 to 4.4 mV (20
+samples at tt and slow, both ends of the input range); kick at the decision
+at most 2.15 mV on a 1 pF input behind 10 kohm; 29.2 uW at 20 MHz (tt);
+under 6 nA idle. Input range 0.6 V to VDDIO - 0.9 V.
 
 ## Power
 
 | Figure | Value | Where |
 |---|---|---|
-| Monitor power while detecting (both supplies) | 0.127 mW | tt |
-| Monitor current after latch | 0.54 uA | tt |
-| supply_ok static current | at most 0.11 uA | all corners |
+| Monitor power while detecting (both supplies) | 0.153 mW | tt |
+| Monitor current after latch | 0.53 uA | tt |
+| supply_ok static current | at most 0.109 uA | all corners |
 
 The logic's own switching is not in these figures (d_cosim draws no supply
 current); its estimate from the flow is pending with the flow.
 
-## Power-up
+## Power-up and power-down
 
 supply_ok senses VDD from the VDDIO side; while VDD is absent or below its trip
 (0.80 to 0.98 V over corners and temperature), every pre-driver holds its leg
@@ -122,5 +151,11 @@ off (pad high-impedance) and the detectors are held in reset. The trip lies at
 least 0.14 V above the VDD at which the level shifters follow their inputs.
 In both supply orders (bench powerup, VDD or VDDIO ramped over 4 us, the
 driver's main shifters started in opposed states) the pad stays under 7 mV
-until both supplies are up, the VDDIO pin takes at most 128 pC over the ramps,
-and the first detection is valid.
+until both supplies are up, the VDDIO pin takes at most 88 pC over the ramps,
+and the first detection is valid. With VDD falling to 0 V over 4 us while
+VDDIO stays up and DOUT toggles at 5 MHz, the two main legs conduct together
+for 0.038 to 0.055 ns a period (ordinary edges: 0.24 to 0.38 ns), VDDIO
+delivers at most 0.73 pC a period beyond the pad's charge, and the pad keeps a
+rail level (within 0.4% of VDDIO) once VDD is gone. (Powerup figures: 9 of
+10 and 4 of 5 runs of the signoff run; the other two stopped on the deck's
+earlier integration method.)

@@ -196,7 +196,10 @@ a pair whose kick does not depend on which side wins would be the next
 lever.
 
 Against the review's budget itself (3-sigma offset plus kick under a third
-of the smallest firing step): 3 x (4.05 + 2.03) = 18.2 mV against the
-monitor's smallest firing step of 21.3 mV on the schematic comparator
-(signoff run of the previous cut), 15% inside. The row stays unmet in
-signoff/pending with its best figure.
+of the smallest firing step), in the signoff run of this design: the kick
+there is 2.15 mV (fast, 125 C, Vcm 0.6 V; the extraction of the resized
+block differs a little from the scratch netlists), the 3-sigma offset 4.0 to
+4.4 mV over 20 samples (sigma 1.33 to 1.47 mV, up from about 1.2 to 1.35 mV
+with the earlier compensation; also over its 4.2 mV row), and the smallest
+firing step 21.3 mV (slow, 125 C): 3 x (4.4 + 2.15) = 19.7 mV, 8% inside.
+Both comparator rows stay unmet in signoff/pending with their best figures.

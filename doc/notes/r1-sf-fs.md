@@ -80,3 +80,12 @@ analog margins past the whole counts 0.17 (det_n, sf) and 0.55 (det_n, fs),
 0.29 (det_p, sf) and 0.35 (det_p, fs); ss-ff analog spreads 4.2 and 4.1.
 Attempt 3 was not needed. The figures of the signed-off run (extracted
 detectors and comparator) are in the README's table.
+
+## Result on the extracted blocks (signoff run of this design)
+
+Monitor bench with det_n, det_p and cmp extracted: Ncode 3 / 2 / 1 at sf / tt
+/ fs (counts 9 (8.40), 8 (7.40), 7 (6.60)), Pcode 1 / 2 / 3 (counts
+7 (6.71), 8 (7.42), 9 (8.31)); all four one-sided goals met, margins past
+the whole counts 0.40 and 0.40 (det_n), 0.29 and 0.31 (det_p). ss-ff analog
+spreads 4.37 (det_n) and 4.02 (det_p). Attempt 2 meets both goals, so no
+third attempt was made.
