@@ -4,7 +4,7 @@ cmp bench: comparator offset, hysteresis, decision delays at 10 mV and 1 mV from
 * clock behind 200 ohm with 0.3 ns edges into nol_gen's in; nol_gen's cmp_clk
 * drives the comparator's clk and, as in the product, the clock gates of a
 * second comparator (lumped gate load); its phases carry two detectors' switch
-* gates. One reset source (behind 200 ohm) drives nol_gen's rst and the
+* gates. One reset source (no series resistance, see below) drives nol_gen's rst and the
 * comparator's rst. inn is the reference, vcm behind 10 kohm with 1 pF (a
 * detector's output impedance); inp comes the same way. out drives a
 * lvl_down on {vdd} and 5 fF (a d_cosim input bridge and wire).
@@ -72,11 +72,10 @@ Vvnol vnol 0 pwl(0 0 0.2u {vddio})
 Vvdd vdd 0 pwl(0 0 0.2u {vdd})
 
 * one reset source for nol_gen and the comparator: high until 0.3 us
-Vrst rsts 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
-Rrst rsts rst 200
-* the reset line's wire to nol_gen and the comparator (without it one run in
-* about a hundred stopped with "timestep too small" at node rst)
-Crst rst 0 20f
+Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
+* the source drives the reset line directly: behind 200 ohm, with or without
+* 20 fF of wire, about one run in a hundred stopped with "timestep too small"
+* at node rst
 
 * 20 MHz clock, first rising edge at 0.35 us; frh forces it high (stopped
 * after a decision, from 1.81 us, while it is high anyway), frl forces it low

@@ -3,7 +3,7 @@ cmp_offset bench: comparator input offset and hysteresis from a slow ramp, one m
 * 20-sample mismatch runs at tt and at the slow corner, both ends of the input
 * range, take about half of that bench's time each. The circuit around the
 * comparator is the cmp bench's: nol_gen clocked at 20 MHz from a VDDIO-level
-* source behind 200 ohm, its other loads, one reset source behind 200 ohm,
+* source behind 200 ohm, its other loads, one reset source (no series resistance),
 * inn = vcm behind 10 kohm with 1 pF, inp the same way, out into a lvl_down.
 * vcmsel picks the end of the input range: 0 gives Vcm = 0.6 V, 1 gives
 * Vcm = VDDIO - 1.2 V.
@@ -41,11 +41,10 @@ Vvnol vnol 0 pwl(0 0 0.1u {vddio})
 Vvdd vdd 0 pwl(0 0 0.1u {vdd})
 
 * one reset source for nol_gen and the comparator: high until 0.15 us
-Vrst rsts 0 pwl(0 0 0.1u {vddio} 0.15u {vddio} 0.1503u 0)
-Rrst rsts rst 200
-* the reset line's wire to nol_gen and the comparator (without it one run in
-* about a hundred stopped with "timestep too small" at node rst)
-Crst rst 0 20f
+Vrst rst 0 pwl(0 0 0.1u {vddio} 0.15u {vddio} 0.1503u 0)
+* the source drives the reset line directly: behind 200 ohm, with or without
+* 20 fF of wire, about one run in a hundred stopped with "timestep too small"
+* at node rst
 
 * 20 MHz clock, first rising edge at 0.2 us
 Vckp ckp 0 pulse(0 {vddio} 0.2u 0.3n 0.3n 24.7n 50n)

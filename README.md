@@ -181,7 +181,7 @@ doc/cmp_layout.png.
 ## What was run and what was not
 
 Run: `make signoff` on the design of this commit before its last two bench
-fixes (the powerup deck's gear, the comparator benches' reset wire), whose
+fixes (the powerup deck's gear, the comparator benches' reset line driven directly), whose
 figures are above; the two runs that had stopped, rerun alone in scratch on
 the fixed decks; `signoff run` on signoff/cmp.toml after the last layout
 change (SIGNOFF PASS); the comparator's kick at 20 points for each of nine
