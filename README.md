@@ -90,8 +90,12 @@ The project's own rows (budgets of the architecture plan), same run:
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | **0, unmet** (pending): codes 1 and 1 latch silently | tt, order 3 |
 
 The two runs that stopped with "timestep too small" led to the powerup deck's
-move to gear (both ran there, in scratch copies) and a 20 fF reset wire in the
-comparator benches; the figures above come from the runs that finished.
+move to gear (both ran there, in scratch copies) and to the comparator
+benches' reset line driven by its source directly; the figures above come
+from the runs that finished. A `.ci/run` on a clean clone of the commit
+before that last bench fix took 1698 s in all (the signoff run of
+signoff/ustslew.toml 1652 s) and was red only because one comparator-bench
+run (sf, -40 C, Vcm VDDIO - 1.2 V) stopped at node rst.
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's
