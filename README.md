@@ -95,7 +95,12 @@ benches' reset line driven by its source directly; the figures above come
 from the runs that finished. A `.ci/run` on a clean clone of the commit
 before that last bench fix took 1698 s in all (the signoff run of
 signoff/ustslew.toml 1652 s) and was red only because one comparator-bench
-run (sf, -40 C, Vcm VDDIO - 1.2 V) stopped at node rst.
+run (sf, -40 C, Vcm VDDIO - 1.2 V) stopped at node rst. A second `.ci/run`
+with the reset line driven directly took 1383 s (signoff run 1337 s) and was
+red for the same kind of stop in one comparator-bench run (tt, -40 C, Vcm
+VDDIO - 1.2 V), now reported at node in: about one run in a hundred of the
+comparator benches stops with "timestep too small", wherever the node, and
+the cause is not found yet. Until it is, CI is not green.
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's

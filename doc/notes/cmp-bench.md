@@ -69,3 +69,22 @@ Cause: the tool reads the text after "=" up to the first blank as the
 expression, here "{0.6".
 
 Fix: `.param vcm={vcmsel*(vddio-1.8)+0.6}`.
+
+## About one run in a hundred stops with "timestep too small" (open)
+
+Failure: with the extracted comparator, the cmp and cmp_offset benches (102
+runs a signoff run) stopped once or twice a run with "timestep too small"
+(timestep 1.25e-21), reported at node rst (behind 200 ohm; also with 20 fF
+on it) and, once the reset line was driven by its source directly, at node
+in (the clock input behind 200 ohm): slow, vcmsel 1, sample 3 at 0.46 us;
+sf, -40 C, vcmsel 1 at 1.36 us; tt, -40 C, vcmsel 1 at 0.61 us.
+
+Tried: smooth track-and-hold flags in place of max() (no change to the
+figures, 2 uV); any small change of options (tmax 0.5 ns, trtol, abstol,
+vntol, KLU, chgtol) lets the failing run finish, and so does each fix above
+on its own case, but a whole run then stops elsewhere. The node named is the
+one with the largest error, not the cause.
+
+Not found yet: the cause. Next: the rate over a few hundred runs against
+gear's order and reltol, and the extracted comparator's smallest nodes (dummy
+diffusions on vss and vddio, the 0.17 fF couplings of the reset buffer).
