@@ -73,9 +73,10 @@ Vvdd vdd 0 pwl(0 0 0.2u {vdd})
 
 * one reset source for nol_gen and the comparator: high until 0.3 us
 Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
-* the source drives the reset line directly: behind 200 ohm, with or without
+* the source drives the reset line directly. Behind 200 ohm, with or without
 * 20 fF of wire, about one run in a hundred stopped with "timestep too small"
-* at node rst
+* at node rst; driven directly, such a stop came at node in instead: the
+* cause is open (the note "cmp: the comparator bench under mismatch")
 
 * 20 MHz clock, first rising edge at 0.35 us; frh forces it high (stopped
 * after a decision, from 1.81 us, while it is high anyway), frl forces it low

@@ -42,9 +42,10 @@ Vvdd vdd 0 pwl(0 0 0.1u {vdd})
 
 * one reset source for nol_gen and the comparator: high until 0.15 us
 Vrst rst 0 pwl(0 0 0.1u {vddio} 0.15u {vddio} 0.1503u 0)
-* the source drives the reset line directly: behind 200 ohm, with or without
+* the source drives the reset line directly. Behind 200 ohm, with or without
 * 20 fF of wire, about one run in a hundred stopped with "timestep too small"
-* at node rst
+* at node rst; driven directly, such a stop came at node in instead: the
+* cause is open (the note "cmp: the comparator bench under mismatch")
 
 * 20 MHz clock, first rising edge at 0.2 us
 Vckp ckp 0 pulse(0 {vddio} 0.2u 0.3n 0.3n 24.7n 50n)

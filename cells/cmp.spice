@@ -33,7 +33,8 @@
 * both ends of the input range, made on the extracted block (its wiring
 * couples clkb and ctail to the inputs as well; the note "cmp: kickback at
 * the decision"): XMD 1.3u, XVC 1.1u leave 2.03 mV at most at the decision
-* (fast corner, 125 C, Vcm 0.6 V), against 2.66 mV with the schematic's fit
+* in the fit's runs and 2.15 mV in the signoff run of this design (fast
+* corner, 125 C, Vcm 0.6 V), against 2.66 mV with the schematic's fit
 * (1.05u, 1.7u). The rising and the falling decisions there differ by 3.2 mV,
 * so no pair of sizes brings every decision under 1.6 mV.
 * Input range: 0.6 V to VDDIO - 0.9 V (at the slow corner a 1 mV decision at

@@ -267,9 +267,10 @@ Cases found while building (B1 to B6)
    * - B2
      - Extracted, the comparator's kick at the decision is 2.15 mV at
        most (fast, 125 C, Vcm 0.6 V; signoff run) against the 1.5 mV row,
-       and its 3-sigma offset 4.0 to 4.4 mV against 4.2 mV.
-     - medium (the D2 budget holds: 3 x (4.4 + 2.15) = 19.7 mV under the
-       smallest firing step of 21.3 mV, 8% inside; the rows do not)
+       and its 3-sigma offset 4.60 mV (about the mean; 4.68 mV in CI) against
+       4.2 mV.
+     - medium (the D2 budget holds: 3 x (4.68 + 2.15) = 20.5 mV under the
+       smallest firing step of 21.3 mV, 4% inside; the rows do not)
      - Three attempts (the note "cmp layout", Kick at the decision on the drawn block): the schematic's sizes
        2.66 mV, neutralising capacitors 2.55 mV, sizes fitted on the
        extracted block 2.03 mV in scratch, 2.15 mV in the signoff run (in the

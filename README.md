@@ -76,7 +76,7 @@ The project's own rows (budgets of the architecture plan), same run:
 | comparator decision at 10 mV | at most 25 ns | 6.77 ns | slow 125 C, Vcm VDDIO - 1.2 V |
 | comparator decision at 1 mV, share of the window | at most 50% | 31.9% | slow 125 C, Vcm VDDIO - 1.2 V |
 | comparator kick at the decision | at most 1.5 mV | **2.15 mV, unmet** (pending; three attempts) | fast 125 C, Vcm 0.6 V |
-| comparator 3-sigma offset, 20 samples | at most 4.2 mV | **4.0 to 4.4 mV, unmet** (pending) | tt and slow, both ends |
+| comparator 3-sigma offset, 20 samples | at most 4.2 mV | **4.60 mV (signoff's 3sigma about the mean; CI 4.68), unmet** (pending); sigma alone 1.33 to 1.47 mV | slow, Vcm 0.6 V |
 | comparator power | at most 25 uW | **29.2 uW, unmet** (pending) | tt, Vcm 0.6 V |
 | comparator idle current, decided / precharge | at most 10 nA | 5.3 / 3.7 nA | tt |
 | nol_gen current stopped high / low | at most 0.01 uA | 0.6 nA | slow |

@@ -127,7 +127,7 @@ Two stages: a clocked PMOS preamplifier (8 units of 5u/1u a side, current
 limited tail) integrates onto d1, d2; a StrongARM-type NMOS latch decides;
 the tail is cut once it has decided; an SR latch holds the result. Extracted
 block: decision at 10 mV within 6.8 ns, at 1 mV within 32% of the 22.2 to
-23.8 ns evaluation window nol_gen gives; 3-sigma offset 4.0 to 4.4 mV (20
+23.8 ns evaluation window nol_gen gives; 3-sigma offset up to 4.60 mV about the mean (sigma 1.33 to 1.47 mV; 20
 samples at tt and slow, both ends of the input range); kick at the decision
 at most 2.15 mV on a 1 pF input behind 10 kohm; 29.2 uW at 20 MHz (tt);
 under 6 nA idle. Input range 0.6 V to VDDIO - 0.9 V.

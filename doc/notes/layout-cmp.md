@@ -201,5 +201,7 @@ there is 2.15 mV (fast, 125 C, Vcm 0.6 V; the extraction of the resized
 block differs a little from the scratch netlists), the 3-sigma offset 4.0 to
 4.4 mV over 20 samples (sigma 1.33 to 1.47 mV, up from about 1.2 to 1.35 mV
 with the earlier compensation; also over its 4.2 mV row), and the smallest
-firing step 21.3 mV (slow, 125 C): 3 x (4.4 + 2.15) = 19.7 mV, 8% inside.
+firing step 21.3 mV (slow, 125 C): 3 x (4.4 + 2.15) = 19.7 mV, 8% inside; with signoff's 3sigma
+statistic taken about the mean (4.60 mV, and 4.68 mV in a CI run), 20.5 mV,
+4% inside.
 Both comparator rows stay unmet in signoff/pending with their best figures.
