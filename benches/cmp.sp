@@ -4,7 +4,7 @@ cmp bench: comparator offset, hysteresis, decision delays at 10 mV and 1 mV from
 * clock behind 200 ohm with 0.3 ns edges into nol_gen's in; nol_gen's cmp_clk
 * drives the comparator's clk and, as in the product, the clock gates of a
 * second comparator (lumped gate load); its phases carry two detectors' switch
-* gates. One reset source (no series resistance, see below) drives nol_gen's rst and the
+* gates. One reset source (no series resistance) drives nol_gen's rst and the
 * comparator's rst. inn is the reference, vcm behind 10 kohm with 1 pF (a
 * detector's output impedance); inp comes the same way. out drives a
 * lvl_down on {vdd} and 5 fF (a d_cosim input bridge and wire).
@@ -73,10 +73,8 @@ Vvdd vdd 0 pwl(0 0 0.2u {vdd})
 
 * one reset source for nol_gen and the comparator: high until 0.3 us
 Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
-* the source drives the reset line directly. Behind 200 ohm, with or without
-* 20 fF of wire, about one run in a hundred stopped with "timestep too small"
-* at node rst; driven directly, such a stop came at node in instead: the
-* cause is open (the note "cmp: the comparator bench under mismatch")
+* the source drives the reset line directly: the reset ends before the first
+* clock edge, so its source impedance enters no figure
 
 * 20 MHz clock, first rising edge at 0.35 us; frh forces it high (stopped
 * after a decision, from 1.81 us, while it is high anyway), frl forces it low
@@ -146,10 +144,14 @@ CLD outc 0 5f
 
 * gear, reltol 1e-4, at most 1 ns a step. abstol 1e-11 (10 pA against nA
 * idle figures) and a 1 Tohm shunt on every node (3 pA each, about 0.6 nA
-* in all, counted in iq_dec_na and iq_pre_na): without them about one run in
-* twenty stopped at a decision with "timestep too small" (reported at node
-* rst, which is not where it starts: any small change moved or removed it)
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
+* in all, counted in iq_dec_na and iq_pre_na). KLU solves the matrix: with
+* ngspice's default solver (Sparse 1.3) the Newton iteration at a step in
+* which the output latch flips sometimes diverged, the next tries started
+* from its last iterate, PSP returned NaN there and the run stopped with
+* "timestep too small" (about one run in a hundred; 19 of 140 runs of a
+* stress set with the clock shifted by 0.13 ps steps, none of 140 with
+* KLU; the note "cmp: the comparator bench under mismatch")
+.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
 .tran 0.1n 2.43u 0 1n
 .save v(cmp_clk) v(out) v(inn) v(inns) v(inps) v(trip) i(Vvddio)
 

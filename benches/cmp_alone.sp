@@ -46,10 +46,11 @@ Cout out 0 5f
 Blo lo 0 V=0.5*(1 - tanh(40*(v(out) - vddio/2)))
 Bhi hi 0 V=1 - v(lo)
 
-* gear, reltol 1e-4, abstol 1e-11 and a 1 Tohm shunt on every node, as the
-* comparator bench needs (the note "cmp: the comparator bench under mismatch,
-* its run time and its idle figures": timestep too small at a decision)
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
+* gear, reltol 1e-4, abstol 1e-11, a 1 Tohm shunt on every node and KLU, as
+* in the comparator bench (the note "cmp: the comparator bench under mismatch,
+* its run time and its idle figures": with the default solver a diverged
+* Newton iteration at an output flip stopped about one run in a hundred)
+.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
 .tran 0.1n 0.7u 0 1n
 .save v(clk) v(out) v(lo) v(hi)
 

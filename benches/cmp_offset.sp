@@ -42,10 +42,8 @@ Vvdd vdd 0 pwl(0 0 0.1u {vdd})
 
 * one reset source for nol_gen and the comparator: high until 0.15 us
 Vrst rst 0 pwl(0 0 0.1u {vddio} 0.15u {vddio} 0.1503u 0)
-* the source drives the reset line directly. Behind 200 ohm, with or without
-* 20 fF of wire, about one run in a hundred stopped with "timestep too small"
-* at node rst; driven directly, such a stop came at node in instead: the
-* cause is open (the note "cmp: the comparator bench under mismatch")
+* the source drives the reset line directly: the reset ends before the first
+* clock edge, so its source impedance enters no figure
 
 * 20 MHz clock, first rising edge at 0.2 us
 Vckp ckp 0 pulse(0 {vddio} 0.2u 0.3n 0.3n 24.7n 50n)
@@ -95,9 +93,10 @@ XLD vdd 0 out outc lvl_down
 CLD outc 0 5f
 
 * as in the cmp bench: gear, reltol 1e-4, at most 1 ns a step, abstol
-* 1e-11 and a 1 Tohm shunt on every node (without them about one run in
-* twenty stopped at a decision with "timestep too small")
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
+* 1e-11, a 1 Tohm shunt on every node, and KLU (with the default solver
+* a diverged Newton iteration at an output flip stopped about one run in
+* a hundred with "timestep too small")
+.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
 .tran 0.1n {tend} 0 1n
 .save v(out) v(inns) v(inps)
 

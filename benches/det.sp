@@ -59,6 +59,10 @@ XQP2 qpt qpt qpm vddio sg13_hv_pmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps
 IQP qpt vss 1u
 
 .save v(vn) v(vp) v(vrefn) v(vrefp) v(xdn.cp) v(xdp.cp) i(vio) v(qnt) v(qpt)
+* KLU: with ngspice's default solver a Newton iteration at a comparator's
+* output flip can run away (the note "cmp: the comparator bench under
+* mismatch, its run time and its idle figures"); the figures are the same
+.options klu
 .tran 0.1n 1335n
 
 * samples 10 ns into phi1 after shares 1 to 20 (the count table's data, model/det_samples.py)

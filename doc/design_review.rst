@@ -4,7 +4,7 @@ ustslew: design review table
 The project's one review table. It holds every case of the ustslew design
 review of the plan (F1 to F9), the two cases of the plan's second review, the
 review of the built circuit (D1 to D6), and the cases found while building
-(B1 to B6). For each: the failing case, its severity, the fix or the reason
+(B1 to B8). For each: the failing case, its severity, the fix or the reason
 there is none, the test or run that covers it, and its state at this commit.
 
 Severity: **high**, a locked requirement of the specification fails in the
@@ -240,7 +240,7 @@ The review of the built circuit (D1 to D6)
        gone), every corner.
      - met (signoff run)
 
-Cases found while building (B1 to B6)
+Cases found while building (B1 to B8)
 -------------------------------------
 
 .. list-table::
@@ -324,6 +324,20 @@ Cases found while building (B1 to B6)
      - The project's ``n_count_tt``, ``p_count_tt`` and the analog rows at tt
        (monitor bench).
      - at the limit, recorded
+   * - B8
+     - About one comparator-bench run in a hundred (with the extracted
+       comparator) stopped with "timestep too small": at a step in which the
+       output latch flips, the Newton iteration with ngspice's default
+       solver ran away, the next tries started from its last iterate, and
+       the kit's PSP model returned NaN there. CI was red for it twice.
+     - high (CI red; rows without a value)
+     - KLU as the solver in the cmp, cmp_offset and cmp_alone benches (the
+       note "cmp: the comparator bench under mismatch, its run time and its
+       idle figures", last section): 0 of 140 stress runs stopped against
+       19 of 140, and 0 of 264 across all 22 cmp cases (2 of 264 with the default
+       solver).
+     - The stress sets in that note; .ci/run on a clean clone.
+     - built
 
 Planted faults
 --------------

@@ -70,21 +70,49 @@ expression, here "{0.6".
 
 Fix: `.param vcm={vcmsel*(vddio-1.8)+0.6}`.
 
-## About one run in a hundred stops with "timestep too small" (open)
+## About one run in a hundred stopped with "timestep too small" (fixed)
 
 Failure: with the extracted comparator, the cmp and cmp_offset benches (102
-runs a signoff run) stopped once or twice a run with "timestep too small"
-(timestep 1.25e-21), reported at node rst (behind 200 ohm; also with 20 fF
-on it) and, once the reset line was driven by its source directly, at node
-in (the clock input behind 200 ohm): slow, vcmsel 1, sample 3 at 0.46 us;
-sf, -40 C, vcmsel 1 at 1.36 us; tt, -40 C, vcmsel 1 at 0.61 us.
+runs a signoff run) stopped once or twice a signoff run with "timestep too
+small" (timestep 1.25e-21), reported at node rst (behind 200 ohm; also with
+20 fF on it) and, once the reset line was driven by its source directly, at
+node in (the clock input behind 200 ohm): slow, vcmsel 1, sample 3 at
+0.46 us; sf, -40 C, vcmsel 1 at 1.36 us; tt, -40 C, vcmsel 1 at 0.61 us.
 
-Tried: smooth track-and-hold flags in place of max() (no change to the
-figures, 2 uV); any small change of options (tmax 0.5 ns, trtol, abstol,
-vntol, KLU, chgtol) lets the failing run finish, and so does each fix above
-on its own case, but a whole run then stops elsewhere. The node named is the
-one with the largest error, not the cause.
+Tried first: smooth track-and-hold flags in place of max() (no change to the
+figures, 2 uV); a 20 fF wire on rst; rst driven directly. Each small change
+of options let the one failing case finish, which proved nothing.
 
-Not found yet: the cause. Next: the rate over a few hundred runs against
-gear's order and reltol, and the extracted comparator's smallest nodes (dummy
-diffusions on vss and vddio, the 0.17 fF couplings of the reset buffer).
+Cause, found on the CI run's own deck of tt, -40 C, vcmsel 1 (it stops at the
+same point each time it is run alone with the signoff run's start-up file):
+
+- with `set ngdebug`, ngspice says "non-convergence, node in is nan": the
+  whole solution is NaN; the node named is only the first node that is not a
+  source (rst, before it was made a source).
+- the first invalid operation of the run (the run under gdb, invalid
+  operations unmasked from 0.6056 us on): log() of -12.9 inside the kit's
+  PSP103 model, for nol_gen's XL22P, at 0.60593 us.
+- the bias it saw: cmp_clk 6764 V, out 29215 V. Printing the iterates of that
+  step (0.27 ns, from 0.60566 us): the first stage is settled (p 1.524 V) while
+  out swings between 1.7 and 3.8 V for 80 iterations (the output latch flips
+  within the step), then runs away to 1e6 V at the 100th. The step is cut by
+  8, but the next tries start from that last iterate: PSP gives NaN there,
+  and each smaller step fails the same way down to 1.25e-21 s.
+
+Fix: KLU as the matrix solver in the comparator benches (cmp, cmp_offset,
+cmp_alone; monitor, top and powerup used it already). A stress set made from
+the failing deck, cut at 0.7 us, with the source clock shifted by k x 0.13 ps
+(k = 0..139), one run each: 19 of 140 stopped with ngspice's default solver
+(Sparse 1.3), none of 140 with KLU. A second set, every case of the cmp bench (22
+corner, temperature and input-level cases) with 12 clock shifts of 0.17 ps
+each, cut at 0.7 us: 2 of 264 stopped with the default solver, none of 264
+with KLU. Also tried on the same set: tmax 0.25 ns
+8 of 140, trap 8 of 140, reltol 1e-3 23 of 140. On the full deck KLU gives
+the same figures to 0.1% (offset -0.1138 against -0.1138 mV, kick_dec 1.579
+against 1.581 mV, power 24.71 against 24.70 uW) and ran in 31.7 s against
+35.2 s (two runs side by side).
+
+The det bench (the two comparators behind the detectors; 2 runs a signoff
+run, never stopped) moved to KLU as well: at fast and slow, 27 C, every
+share's voltage is the same to five digits and the run time the same (36.4
+against 36.7 s, 35.9 against 37.3 s, four runs side by side).
