@@ -85,7 +85,9 @@ crossings: cosim layout check-kit
 clean:
 	rm -rf build
 
-# The datasheet's curves, from the last whole signoff run's values.
+# The datasheet's curves, from the last whole signoff run's values; RUN names
+# that run in the captions (make plots RUN="the .ci/run of commit 9801a20").
+RUN ?= make signoff in this tree
 plots:
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plots.py build/signoff/ustslew/spec/values.csv
+	$(PYTHON) doc/plots.py build/signoff/ustslew/spec/values.csv "$(RUN)"

@@ -38,6 +38,10 @@ BENCHES = [
     ("supok", "supply_ok, lvl_up, rst_hold"),
     ("drv", "pre-drivers, out_stage, leg_gate"),
 ]
+# benches whose blocks are on VDDIO alone: the core supply does not reach them,
+# so a crossing's core voltage is left out of their command (the tool refuses
+# a parameter that the deck never uses)
+VDDIO_ONLY = {"det", "nol"}
 R1_AT = ["--at", "temp=27", "--at", "vdd=1.2", "--at", "vddio=3.3"]
 EXTRA = [("monitor", "monitor, logic, clock gates (R1 point, 27 C, 1.2 V, 3.3 V)", name, args + R1_AT)
          for name, args in CROSSINGS[3:]]
@@ -50,8 +54,18 @@ def jobs():
     yield from EXTRA
 
 
+def without_vdd(args):
+    out = []
+    for flag, value in zip(args[::2], args[1::2]):
+        if not (flag == "--at" and value.startswith("vdd=")):
+            out += [flag, value]
+    return out
+
+
 def run(item):
     bench, blocks, crossing, args = item
+    if bench in VDDIO_ONLY:
+        args = without_vdd(args)
     command = ["signoff", "sim", "benches/crossings.toml", bench, *args, "--samples", "0", "-j", "1",
                "--out", f"build/crossings/{bench}_{re.sub(r'[^a-z0-9]+', '_', crossing)}"]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -63,10 +77,20 @@ def report(item, command, done):
     lines = done.stdout.splitlines()
     rows = [line for line in lines if line.startswith("row ")]
     figures = [line for line in lines if line.startswith(f"{bench} ")]
-    failed = done.returncode != 0 or not figures or any("not measured" in line or "gave no value" in line for line in rows)
+    # exit 1 with figures: the runs finished and some row missed at this point
+    # (listed below as the tool judged it); any other exit, no figures or a
+    # row without its value is a failed run
+    failed = (done.returncode not in (0, 1) or not figures
+              or any("not measured" in line or "gave no value" in line for line in rows))
     out = [f"### {bench} ({blocks}), {crossing}", "", "    " + " ".join(command[:-2]), ""]
+    if bench in VDDIO_ONLY and "vdd=" in " ".join(item[3]):
+        out += ["(The blocks are on VDDIO alone, so the crossing's core voltage is left out.)", ""]
     if failed:
-        out += [f"Run failed or gave no figures (exit {done.returncode}): " + (done.stderr.strip()[-300:] or "no output"), ""]
+        text = (done.stderr.strip() + "\n" + done.stdout.strip()).strip()
+        out += [f"Run failed or gave no figures (exit {done.returncode}): " + (text[-300:] or "no output"), ""]
+    elif done.returncode == 1:
+        missed = sum("missed" in line for line in rows)
+        out += [f"Runs finished; {missed} row(s) missed at this point (below).", ""]
     for line in rows:
         out.append("- " + line[4:])
     if rows:

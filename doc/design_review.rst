@@ -4,7 +4,7 @@ ustslew: design review table
 The project's one review table. It holds every case of the ustslew design
 review of the plan (F1 to F9), the two cases of the plan's second review, the
 review of the built circuit (D1 to D6), and the cases found while building
-(B1 to B8). For each: the failing case, its severity, the fix or the reason
+(B1 to B9). For each: the failing case, its severity, the fix or the reason
 there is none, the test or run that covers it, and its state at this commit.
 
 Severity: **high**, a locked requirement of the specification fails in the
@@ -202,7 +202,11 @@ The review of the built circuit (D1 to D6)
        3.4 um.
      - ``make vddio-sweep`` (tt, -40 C, VDDIO 3.0 to 3.6 V in 0.1 V steps,
        top bench), recorded in the VDDIO sweep record (made by ``make vddio-sweep``); gen_thresholds' test.
-     - see the VDDIO sweep record
+     - met: one code (1 and 1, counts 7 and 7, analog 6.72 to 6.80 and 6.55
+       to 6.90) at every VDDIO from 3.0 to 3.6 V; the compensated rise moves
+       5.2 to 6.4% and the fall 3.9 to 5.0% a 0.1 V step, VDDIO's own effect
+       on the driver (the VDDIO sweep record, ``make vddio-sweep`` at commit
+       9801a20's design)
    * - D4
      - nol_gen's gaps 6 to 10 ns; the comparator's row allowed 25 ns against
        a 15 ns window.
@@ -226,7 +230,10 @@ The review of the built circuit (D1 to D6)
        goals ``n_count_spread_analog``, ``p_count_spread_analog`` (at least
        2.5, monitor bench, extracted detectors); the monitor at the two
        passives-against-transistors crossings (the crossings record, made by ``make crossings``).
-     - met (signoff run); crossings in the crossings record
+     - met (signoff run); at the crossings (``make crossings``), 27 C,
+       3.3 V: ss with bcs passives counts 10 and 10 (analog 9.36 to 9.51
+       and 9.18 to 9.27), ff with wcs passives 7 and 7 (6.09 to 6.16 and
+       6.22 to 6.27): spread 3, analog 3.2 and 2.9
    * - D6
      - Power-down of VDD with VDDIO up not shown.
      - high (pad, crowbar)
@@ -240,7 +247,7 @@ The review of the built circuit (D1 to D6)
        gone), every corner.
      - met (signoff run)
 
-Cases found while building (B1 to B8)
+Cases found while building (B1 to B9)
 -------------------------------------
 
 .. list-table::
@@ -331,13 +338,26 @@ Cases found while building (B1 to B8)
        solver ran away, the next tries started from its last iterate, and
        the kit's PSP model returned NaN there. CI was red for it twice.
      - high (CI red; rows without a value)
-     - KLU as the solver in the cmp, cmp_offset and cmp_alone benches (the
+     - KLU as the solver in the cmp, cmp_offset, cmp_alone and det benches (the
        note "cmp: the comparator bench under mismatch, its run time and its
        idle figures", last section): 0 of 140 stress runs stopped against
        19 of 140, and 0 of 264 across all 22 cmp cases (2 of 264 with the default
        solver).
      - The stress sets in that note; .ci/run on a clean clone.
      - built
+   * - B9
+     - The crossings (``make crossings``: each block's shortest bench once at
+       ss -40 C with core 1.08 V and VDDIO 3.0 V; ff 125 C, 1.08 V, 3.0 V; ss
+       -40 C, 1.08 V, 3.6 V; ss with bcs passives; ff with wcs passives):
+       every run finished and every block works. Rows missed there: the
+       comparator's power (25.3 to 36.7 uW) and its decided idle current
+       (10.9 nA at ff 125 C, 3.0 V), both rows the specification states at
+       typical; ``cmp_kick_dec`` (1.63 to 2.13 mV, unmet everywhere, B2); the
+       tt-only count rows at other corners.
+     - low (no row applies there beyond B2 and B3)
+     - None beyond B2 and B3; the record keeps each figure.
+     - The crossings record (made by ``make crossings``).
+     - recorded
 
 Planted faults
 --------------

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Draws the datasheet's curves from a signoff run's values (spec/values.csv).
 
-    python3 doc/plots.py build/signoff/ustslew/spec/values.csv
+    python3 doc/plots.py build/signoff/ustslew/spec/values.csv "RUN"
 
 Writes doc/slew_corners.png (compensated and uncompensated 20-80% slew at each
 corner and temperature end, top bench) and doc/latch_corners.png (cycles from
-reset release to both codes latched, monitor bench). Every figure is from the schematic with estimated wire
-loads; the caption names the run. Needs matplotlib (`make plots` installs it).
+reset release to both codes latched, monitor bench). det_n, det_p and cmp are
+their extracted layouts, the other blocks schematics with estimated wire
+loads; the caption names the run (RUN, for example "the .ci/run of commit
+9801a20"). Needs matplotlib (`make plots` installs it).
 """
 
 import csv
@@ -35,18 +37,19 @@ def label(point):
     return f"{corner}\n{temp} C"
 
 
-def main(path):
+def main(path, run):
     values = read(path)
     missing = [row for row in ("slowest_edge", "fastest_edge", "uncompensated_slowest_edge",
                                "uncompensated_fastest_edge") if set(POINTS) - set(values[row])]
     if missing:
         raise SystemExit(f"Error: {path} lacks {', '.join(missing)} at some corner")
-    caption = "signoff run of signoff/ustslew.toml, bench top, schematic with estimated wire loads"
+    caption = (f"signoff run of signoff/ustslew.toml ({run}), bench top;\n"
+               "det_n, det_p, cmp extracted, other blocks schematic with estimated wire loads")
     x = range(len(POINTS))
     fig, ax = plt.subplots(figsize=(8, 3.6), dpi=90)
     for (low, high, name, colour, shift) in (("slowest_edge", "fastest_edge", "compensated", "tab:blue", -0.12),
                                             ("uncompensated_slowest_edge", "uncompensated_fastest_edge",
-                                             "code held at typical (3, 3)", "tab:gray", 0.12)):
+                                             "codes held at typical (2, 2)", "tab:gray", 0.12)):
         lows = [values[low][p] for p in POINTS]
         highs = [values[high][p] for p in POINTS]
         ax.vlines([i + shift for i in x], lows, highs, colors=colour, linewidth=5, label=name)
@@ -56,7 +59,7 @@ def main(path):
     ax.set_title("Rise and fall slew, each bar from the slower to the faster edge", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     fig.text(0.01, 0.01, caption, fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig("doc/slew_corners.png")
 
     fig, ax = plt.subplots(figsize=(8, 3.2), dpi=90)
@@ -68,12 +71,12 @@ def main(path):
     ax.set_title("Reset release to both codes latched", fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     fig.text(0.01, 0.01, caption.replace("bench top", "bench monitor"), fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig("doc/latch_corners.png")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) != 3:
         raise SystemExit(__doc__.strip().splitlines()[2].strip())
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(sys.argv[1], sys.argv[2]))

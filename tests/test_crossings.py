@@ -1,0 +1,58 @@
+"""Tests of benches/crossings.py's judgement of one signoff sim run."""
+
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import crossings  # noqa: E402
+
+ITEM = ("cmp", "cmp, lvl_down, nol_gen", "slow and cold", ["--corner", "slow", "--at", "temp=-40"])
+COMMAND = ["signoff", "sim", "benches/crossings.toml", "cmp", "--out", "x"]
+
+
+class Done:
+    def __init__(self, returncode, stdout, stderr=""):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+FIGURES = "cmp slow temp=-40.0 vcmsel=0: offset_mv=0.25, delay_ns=3.9\n"
+MET = "row cmp_delay, met on the schematic: 3.9 ns (at most 25) at slow temp=-40.0\n"
+MISSED = "row cmp_power, missed on the schematic: 34.3 uW (at most 25) at slow temp=-40.0\n"
+
+
+def test_all_met_is_not_a_failure():
+    lines, failed = crossings.report(ITEM, COMMAND, Done(0, FIGURES + MET))
+    assert not failed
+    assert "- cmp_delay, met on the schematic: 3.9 ns (at most 25) at slow temp=-40.0" in lines
+    assert any(line.startswith("Figures: offset_mv=0.25") for line in lines)
+
+
+def test_missed_row_is_recorded_not_failed():
+    lines, failed = crossings.report(ITEM, COMMAND, Done(1, FIGURES + MET + MISSED))
+    assert not failed
+    assert "Runs finished; 1 row(s) missed at this point (below)." in lines
+    assert any("cmp_power, missed" in line for line in lines)
+
+
+def test_configuration_error_fails():
+    lines, failed = crossings.report(ITEM, COMMAND, Done(2, "", "SIGNOFF ERROR: the deck of bench det never uses {vdd}"))
+    assert failed
+    assert any("never uses {vdd}" in line for line in lines)
+
+
+def test_no_figures_fail_even_with_exit_0():
+    _, failed = crossings.report(ITEM, COMMAND, Done(0, MET))
+    assert failed
+
+
+def test_row_without_value_fails():
+    broken = "row cmp_kick_dec, error: 1 of 2 runs gave no value: timestep too small\n"
+    _, failed = crossings.report(ITEM, COMMAND, Done(1, FIGURES + broken))
+    assert failed
+
+
+def test_core_voltage_left_out_for_vddio_blocks():
+    args = ["--corner", "fast", "--at", "temp=125", "--at", "vdd=1.08", "--at", "vddio=3.0"]
+    assert crossings.without_vdd(args) == ["--corner", "fast", "--at", "temp=125", "--at", "vddio=3.0"]
+    assert crossings.without_vdd(["--corner", "tt"]) == ["--corner", "tt"]

@@ -134,8 +134,11 @@ ngspice 45, Verilator, KLayout and `signoff` on PATH):
 
 `make signoff` runs every check of signoff/ustslew.toml (27 minutes on 8
 cores, one thread a run); `make plots` redraws the datasheet's curves from
-that run. Outside CI: `make det-samples` (the count table's transistor runs),
-`make crossings` and `make vddio-sweep` (not run at this commit).
+that run (`make plots RUN="..."` names the run in the captions). Outside CI:
+`make det-samples` (the count table's transistor runs, about 15 minutes with
+JOBS=4 beside another job), `make crossings` (32 runs, the crossings record)
+and `make vddio-sweep` (7 top-bench runs, the VDDIO sweep record); all three
+were run at commit 9801a20's design.
 
 ## Reference law and thresholds
 

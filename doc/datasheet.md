@@ -108,8 +108,9 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves are from an earlier run of the design, before the comparator
-and the detectors were drawn; the table is from this run.)
+(The curves and the table are from the same run, `make signoff` at commit
+9beaf47, the design of this version: det_n, det_p and cmp extracted, the
+other blocks schematic with estimated wire loads.)
 
 | Figure | Value | Where |
 |---|---|---|
@@ -118,6 +119,15 @@ and the detectors were drawn; the table is from this run.)
 | 100 Mb/s, worst bit | 99.999% of VDDIO | fs 125 C |
 | 150 Mb/s, worst bit | 99.90% of VDDIO | fast 125 C |
 | Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
+
+Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` at
+commit 9801a20's design, outside CI): the codes stay 1 and 1 (counts 7 and 7)
+from 3.0 to 3.6 V, so the slew moves only with VDDIO's own drive.
+
+| VDDIO (V) | 3.0 | 3.1 | 3.2 | 3.3 | 3.4 | 3.5 | 3.6 |
+|---|---|---|---|---|---|---|---|
+| rise (V/ns) | 1.025 | 1.091 | 1.157 | 1.225 | 1.294 | 1.362 | 1.433 |
+| fall (V/ns) | 1.099 | 1.154 | 1.208 | 1.261 | 1.315 | 1.368 | 1.421 |
 
 ![Latch cycles at each corner](latch_corners.png)
 
