@@ -84,23 +84,23 @@ The project's own rows (budgets of the architecture plan), same run:
 | level shifter delay / duty error | 1 / 0.3 ns | 0.729 / 0.010 ns | ss -40 C, 1.08 V, 3.6 V |
 | supply_ok current / trip / margin | 0.2 uA / 1.08 V / 0.05 V | 0.109 uA / 0.985 V / 0.140 V | fast / sf -40 C / slow -40 C |
 | shoot-through per edge | at most 3.0 pC | 0.94 pC | fast 125 C |
-| power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 87.8 pC / miss 0 (9 of 10 runs; fast, order 1 stopped on trap, rerun on gear in scratch only) | slow / sf |
-| power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.038 to 0.055 ns (normal edges 0.24 to 0.38 ns) (4 of 5 runs; tt stopped on trap) | slow |
-| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 0.73 pC / 0.40% | slow / fast |
+| power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 131 pC (56% inside) / miss 0, all 10 runs on gear (CI run of cbf324d; 87.8 pC over 9 runs on trap in the 9beaf47 run) | slow / fast |
+| power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.037 to 0.056 ns (normal edges 0.24 to 0.38 ns), all 5 runs on gear (CI run of cbf324d) | slow |
+| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.22 pC (26% inside) / 0.40% (CI run of cbf324d, gear; 0.73 pC over 4 runs on trap in the 9beaf47 run) | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | **0, unmet** (pending): codes 1 and 1 latch silently | tt, order 3 |
 
-The two runs that stopped with "timestep too small" led to the powerup deck's
-move to gear (both ran there, in scratch copies) and to the comparator
-benches' reset line driven by its source directly; the figures above come
-from the runs that finished. A `.ci/run` on a clean clone of the commit
-before that last bench fix took 1698 s in all (the signoff run of
-signoff/ustslew.toml 1652 s) and was red only because one comparator-bench
-run (sf, -40 C, Vcm VDDIO - 1.2 V) stopped at node rst. A second `.ci/run`
-with the reset line driven directly took 1383 s (signoff run 1337 s) and was
-red for the same kind of stop in one comparator-bench run (tt, -40 C, Vcm
-VDDIO - 1.2 V), now reported at node in: about one run in a hundred of the
-comparator benches stops with "timestep too small", wherever the node, and
-the cause is not found yet. Until it is, CI is not green.
+The two powerup runs that stopped with "timestep too small" led to the
+powerup deck's move to gear (both ran there, in scratch copies); the figures
+above come from the runs that finished. About one comparator-bench run in a
+hundred also stopped so (CI was red for it twice): at a step in which the
+comparator's output latch flips, the Newton iteration with ngspice's default
+solver ran away, and the kit's PSP model returned NaN at its last iterate.
+The comparator and detector benches now solve with KLU (review row B8; a
+stress set of 140 runs stopped 19 times before, none after). The last
+`.ci/run` on a clean clone (commit cbf324d) passed: 1537 s in all, the
+signoff run of signoff/ustslew.toml 1491 s, SIGNOFF OPEN with only the
+pending rows failing, and the same figures as the table above (kick 2.147
+mV, offset 3 sigma 4.68 mV, comparator power 29.20 uW).
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's
@@ -192,16 +192,16 @@ doc/cmp_layout.png.
 
 ## What was run and what was not
 
-Run: `make signoff` on the design of this commit before its last two bench
-fixes (the powerup deck's gear, the comparator benches' reset line driven directly), whose
-figures are above; the two runs that had stopped, rerun alone in scratch on
-the fixed decks; `signoff run` on signoff/cmp.toml after the last layout
-change (SIGNOFF PASS); the comparator's kick at 20 points for each of nine
-size pairs, in scratch copies of the signoff run folders; `.ci/run` on a
-clean clone (its verdict is CI's). Not run at this commit: `make crossings`
-(doc/crossings.md does not exist yet), `make vddio-sweep` (D3's record),
-`make det-samples` after the comparator's last change (the count table's
-transistor runs used the comparator drawn before its compensation was
-resized), `make plots` (the PNG curves are of an earlier run). Not built:
-the model, the logic's Icarus bench and the flow (listed in
-signoff/pending).
+Run: `make signoff` at commit 9beaf47 (this design; the benches' solver and
+the powerup deck's method changed since), whose figures are above; the two
+powerup runs that had stopped, rerun alone in scratch on the fixed deck;
+`signoff run` on signoff/cmp.toml after the last layout change (SIGNOFF
+PASS); the comparator's kick at 20 points for each of nine size pairs, in
+scratch copies of the signoff run folders; the comparator stress sets of the
+note "cmp: the comparator bench under mismatch" (140 and 264 short runs with
+each solver); `make crossings`, `make vddio-sweep` and `make det-samples` at
+commit 9801a20's design; `make plots` from the 9beaf47 run; `.ci/run` on a
+clean clone of commit cbf324d (green; its verdict is CI's). The powerup
+cases that had stopped ran again inside that CI signoff run, which finished
+every run. Not built: the model, the logic's Icarus bench and the flow
+(listed in signoff/pending).

@@ -161,11 +161,12 @@ off (pad high-impedance) and the detectors are held in reset. The trip lies at
 least 0.14 V above the VDD at which the level shifters follow their inputs.
 In both supply orders (bench powerup, VDD or VDDIO ramped over 4 us, the
 driver's main shifters started in opposed states) the pad stays under 7 mV
-until both supplies are up, the VDDIO pin takes at most 88 pC over the ramps,
-and the first detection is valid. With VDD falling to 0 V over 4 us while
-VDDIO stays up and DOUT toggles at 5 MHz, the two main legs conduct together
-for 0.038 to 0.055 ns a period (ordinary edges: 0.24 to 0.38 ns), VDDIO
-delivers at most 0.73 pC a period beyond the pad's charge, and the pad keeps a
-rail level (within 0.4% of VDDIO) once VDD is gone. (Powerup figures: 9 of
-10 and 4 of 5 runs of the signoff run; the other two stopped on the deck's
-earlier integration method.)
+until both supplies are up, the VDDIO pin takes at most 131 pC over the
+ramps (fast, VDDIO first), and the first detection is valid. With VDD falling
+to 0 V over 4 us while VDDIO stays up and DOUT toggles at 5 MHz, the two main
+legs conduct together for 0.037 to 0.056 ns a period (ordinary edges: 0.24 to
+0.38 ns), VDDIO delivers at most 2.22 pC a period beyond the pad's charge,
+and the pad keeps a rail level (within 0.4% of VDDIO) once VDD is gone.
+(Power-up and power-down figures: all 15 runs of the `.ci/run` of commit
+cbf324d, on the deck's gear integration; in the 9beaf47 run 13 of them finished on
+trap, with 88 pC and 0.73 pC, and two stopped.)
