@@ -205,3 +205,40 @@ firing step 21.3 mV (slow, 125 C): 3 x (4.4 + 2.15) = 19.7 mV, 8% inside; with s
 statistic taken about the mean (4.60 mV, and 4.68 mV in a CI run), 20.5 mV,
 4% inside.
 Both comparator rows stay unmet in signoff/pending with their best figures.
+
+## Offset under mismatch on the drawn block: where the sigma comes from (analysis, no attempt)
+
+The 3-sigma offset is 4.68 mV (CI) against 4.2 mV; over the same 20 seeds the
+schematic gave a sigma of 1.05 to 1.11 mV and the extracted block 1.33 to
+1.47 mV. To find what to enlarge, each of the 70 devices of the extracted
+cmp (dummies left out) got a source in series with its gate, one run each,
+cmp bench at tt, Vcm 0.6 V, nominal (scratch copies of the CI run's deck).
+With 10 mV shifts:
+
+- a pair unit (5u x 1u, one of 8 a side) moved the offset by 1.43 mV (inp
+  side) and 1.07 mV (inn side). The bench's offset is the mean of two ramp
+  crossings, each quantised to the ramp's 0.71 mV a cycle, so it moves in
+  0.36 mV steps. The true figure is about 1.25 mV for each (10 mV / 8 with
+  stage 1's own shares).
+- every other device moved it by 0 or one step (0.36 mV), that is, below
+  the bench's resolution.
+
+With 50 mV shifts (resolution 0.007 mV/mV; too large for pair units, whose
+trip point then leaves the ramp's +-5 mV), and the kit's Vth mismatch (hv
+PMOS 4.5 mV um, hv NMOS 7 mV um):
+
+- stage 2's input devices (d1, d2 gated, two 1u x 1u halves each): 0.35 and
+  0.28 mV of sigma
+- the d-reset switches, the latch's cross-coupled pairs, the cascodes and
+  the clock and precharge switches: 0.10 mV or less each
+- the kick compensation copies and capacitors (XMD, XVC): under 0.001 mV
+  each at 10 mV, since they carry no current into stage 1's nodes
+
+With the pair at about 1.0 mV (16 units x 0.125 x 2.01 mV), the Vth budget
+sums to about 1.1 to 1.2 mV, under the 1.33 to 1.47 mV measured. The
+difference was not found. Candidates: the pair's true sensitivity on the
+drawn block (the 0.36 mV steps hide up to about +-0.2 mV of it a unit), and
+mobility and length mismatch, which were not shifted here. So an attempt 2
+would most likely act on the pair (a larger area a side), which raises the
+kick and the power, both unmet too. No attempt was made: the offset row
+stays at attempt 1 of 3.
