@@ -89,9 +89,9 @@ The project's own rows (budgets of the architecture plan), same run:
 | power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.22 pC (26% inside) / 0.40% (CI run of cbf324d, gear; 0.73 pC over 4 runs on trap in the 9beaf47 run) | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | **0, unmet** (pending): codes 1 and 1 latch silently | tt, order 3 |
 
-The two powerup runs that stopped with "timestep too small" led to the
-powerup deck's move to gear (both ran there, in scratch copies); the figures
-above come from the runs that finished. About one comparator-bench run in a
+The two powerup runs that stopped with "timestep too small" in the 9beaf47
+run led to the powerup deck's move to gear; the power-up and power-down rows
+above are from the CI run below, in which all 15 powerup runs finished. About one comparator-bench run in a
 hundred also stopped so (CI was red for it twice): at a step in which the
 comparator's output latch flips, the Newton iteration with ngspice's default
 solver ran away, and the kit's PSP model returned NaN at its last iterate.
@@ -135,7 +135,7 @@ ngspice 45, Verilator, KLayout and `signoff` on PATH):
 `make signoff` runs every check of signoff/ustslew.toml (27 minutes on 8
 cores, one thread a run); `make plots` redraws the datasheet's curves from
 that run (`make plots RUN="..."` names the run in the captions). Outside CI:
-`make det-samples` (the count table's transistor runs, about 15 minutes with
+`make det-samples` (the count table's transistor runs, under 9 minutes with
 JOBS=4 beside another job), `make crossings` (32 runs, the crossings record)
 and `make vddio-sweep` (7 top-bench runs, the VDDIO sweep record); all three
 were run at commit 9801a20's design.

@@ -106,8 +106,8 @@ the failing deck, cut at 0.7 us, with the source clock shifted by k x 0.13 ps
 (Sparse 1.3), none of 140 with KLU. A second set, every case of the cmp bench (22
 corner, temperature and input-level cases) with 12 clock shifts of 0.17 ps
 each, cut at 0.7 us: 2 of 264 stopped with the default solver, none of 264
-with KLU. Also tried on the same set: tmax 0.25 ns
-8 of 140, trap 8 of 140, reltol 1e-3 23 of 140. On the full deck KLU gives
+with KLU. Also tried on the first set, with the default solver: tmax 0.25
+ns 8 of 140, trap 8 of 140, reltol 1e-3 23 of 140. On the full deck KLU gives
 the same figures to 0.1% (offset -0.1138 against -0.1138 mV, kick_dec 1.579
 against 1.581 mV, power 24.71 against 24.70 uW) and ran in 31.7 s against
 35.2 s (two runs side by side).

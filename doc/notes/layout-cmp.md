@@ -230,7 +230,8 @@ PMOS 4.5 mV um, hv NMOS 7 mV um):
 - stage 2's input devices (d1, d2 gated, two 1u x 1u halves each): 0.35 and
   0.28 mV of sigma
 - the d-reset switches, the latch's cross-coupled pairs, the cascodes and
-  the clock and precharge switches: 0.10 mV or less each
+  the clock and precharge switches: about 0.1 mV or less each (0.105 mV
+  for the d-reset switches)
 - the kick compensation copies and capacitors (XMD, XVC): under 0.001 mV
   each at 10 mV, since they carry no current into stage 1's nodes
 
