@@ -4,7 +4,7 @@ ustslew: design review table
 The project's one review table. It holds every case of the ustslew design
 review of the plan (F1 to F9), the two cases of the plan's second review, the
 review of the built circuit (D1 to D6), and the cases found while building
-(B1 to B9). For each: the failing case, its severity, the fix or the reason
+(B1 to B10). For each: the failing case, its severity, the fix or the reason
 there is none, the test or run that covers it, and its state at this commit.
 
 Severity: **high**, a locked requirement of the specification fails in the
@@ -247,8 +247,8 @@ The review of the built circuit (D1 to D6)
        gone), every corner.
      - met (signoff run)
 
-Cases found while building (B1 to B9)
--------------------------------------
+Cases found while building (B1 to B10)
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +358,17 @@ Cases found while building (B1 to B9)
      - None beyond B2 and B3; the record keeps each figure.
      - The crossings record (made by ``make crossings``).
      - recorded
+   * - B10
+     - CI's wall time on 8 cores: 1383, 1537, 1640, 1698 and 1894 s in five
+       ``.ci/run`` runs; the last (commit db5f7d3, the same work as the
+       1537 s run, 223 against 186 CPU minutes) was over the 30-minute
+       budget.
+     - medium (a budget; CI still passes)
+     - None yet: the signoff run's benches take about 190 to 220 CPU
+       minutes; fewer or shorter comparator and powerup runs are the
+       levers.
+     - The README's CI paragraph; ``.ci/run``'s wall time.
+     - open
 
 Planted faults
 --------------

@@ -100,7 +100,10 @@ stress set of 140 runs stopped 19 times before, none after). The last
 `.ci/run` on a clean clone (commit cbf324d) passed: 1537 s in all, the
 signoff run of signoff/ustslew.toml 1491 s, SIGNOFF OPEN with only the
 pending rows failing, and the same figures as the table above (kick 2.147
-mV, offset 3 sigma 4.68 mV, comparator power 29.20 uW).
+mV, offset 3 sigma 4.68 mV, comparator power 29.20 uW). A second one on
+commit db5f7d3 (text changes only) passed as well but took 1894 s (signoff
+run 1833 s; 223 CPU minutes against 186 for the same work), over the
+30-minute budget of CI (review row B10).
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's
