@@ -18,10 +18,12 @@
 * - As soon as p or q falls past its buffer's threshold, the tail switch
 *   turns off and d1, d2 are reset (tg high): stage 1 draws no more charge
 *   from VDDIO and its gates go back toward their precharge state.
-* Offset (benches/cmp.sp, 20 mismatch samples at tt and at the slow corner,
-* both ends of the input range): sigma 1.05 to 1.11 mV; the pair's share is
-* about 1.0 mV, stage 2's 0.4 mV, the cascodes' 0.2 mV (12 samples with only
-* that group mismatched).
+* Offset (benches/cmp.sp on the extracted block, 20 mismatch samples at tt
+* and at the slow corner, both ends of the input range): sigma 0.96 to
+* 1.07 mV with the pair of 10u units, against 1.33 to 1.47 mV with 5u units;
+* over 40 samples at tt, Vcm 0.6 V, doubling the pair's width took sigma from
+* 1.34 to 0.97 mV, so the pair is about 1.3 mV of the 5u block's sigma and
+* everything else about 0.3 mV (the note "cmp layout", offset attempts).
 * Kickback: without compensation the pair's channel, overlaps and tail swing
 * move a 1 pF input behind 10 kohm by 5.0 mV at the decision (slow corner, top
 * of the range) to 16.8 mV (fast corner, Vcm 0.6 V), nearly all of it in the
@@ -32,17 +34,19 @@
 * from a least-worst fit over the five corners, both temperature ends and
 * both ends of the input range, made on the extracted block (its wiring
 * couples clkb and ctail to the inputs as well; the note "cmp: kickback at
-* the decision"): XMD 1.3u, XVC 1.1u leave 2.03 mV at most at the decision
-* in the fit's runs and 2.15 mV in the signoff run of this design (fast
-* corner, 125 C, Vcm 0.6 V), against 2.66 mV with the schematic's fit
-* (1.05u, 1.7u). The rising and the falling decisions there differ by 3.2 mV,
-* so no pair of sizes brings every decision under 1.6 mV.
+* the decision"): with the pair of 10u units, XMD 2.2u and XVC 0.5u leave
+* 2.11 mV at most in the fit (linear in the two widths) and 2.24 mV in the
+* runs of the drawn sizes (fs, 125 C, Vcm 0.6 V); with 5u units the fit gave
+* 2.03 mV (XMD 1.3u, XVC 1.1u). The rising and the falling decisions at one
+* point differ by up to 3.4 mV, so no pair of sizes brings every decision
+* under 1.7 mV.
 * Input range: 0.6 V to VDDIO - 0.9 V (at the slow corner a 1 mV decision at
 * Vcm = VDDIO - 0.9 V takes 43% of the evaluation window, at VDDIO - 0.8 V
 * 49% hot and 67% cold). The pair's n-well is on vddio, so the tail's swing
 * does not reach the gates through the depletion capacitance.
-* Input capacitance (tt, clk held low): 62 fF at Vcm 0.6 V, 70 fF at 2.1 V;
-* with the pair on it reaches about 0.2 to 0.25 pF.
+* Input capacitance (tt, clk held low), measured with the pair of 5u units:
+* 62 fF at Vcm 0.6 V, 70 fF at 2.1 V; with the pair on it reached about 0.2
+* to 0.25 pF. The 10u units double the pair's part (not measured again).
 * No DC path in either clock state or after a decision: in precharge the tail
 * switch is off and every node is a CMOS level; after a decision the tail is
 * off, d1, d2 are held at vss and the side of p, q that fell rests at vss.
@@ -62,29 +66,31 @@ XMNCK clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u
 * still comes in 7.1 ns at the slow corner, Vcm 1.8 V (0.5u/2u took 9.4 ns
 * there at 5 mV)
 XMT tail tg vddio vddio sg13_hv_pmos w=0.6u l=1.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* input pair: 8 units of 5u x 1u a side, 40 um2 (hv PMOS Vth mismatch
-* 4.5 mV um: 1.0 mV sigma for the pair); separate units so that they can be
+* input pair: 8 units of 10u x 1u a side, 80 um2 (hv PMOS Vth mismatch
+* 4.5 mV um: 0.71 mV sigma for the pair by Vth alone; on the drawn block the
+* 5u units of a first cut gave a 3-sigma offset of 4.5 to 4.7 mV, over the
+* 4.2 mV row, and these 3.0 to 3.3 mV); separate units so that they can be
 * drawn common-centroid with dummies, and so that each unit draws its own
-* length mismatch (as one 40u device the whole side takes one 3 nm length
-* error: offset sigma 1.42 mV against 1.10 mV as units); L = 1u: at this area
-* 0.6u raises the overlap charge and 2u the channel charge (kick 14.9 and
+* length mismatch (in the 5u cut, as one 40u device the whole side took one
+* 3 nm length error: offset sigma 1.42 mV against 1.10 mV as units); L = 1u:
+* at 40 um2 0.6u raised the overlap charge and 2u the channel charge (kick 14.9 and
 * 15.4 mV against 13.3 mV, uncompensated, no cascode). n-well on vddio.
-XM1A e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1B e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1C e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1D e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1E e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1F e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1G e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM1H e1 inp tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2A e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2B e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2C e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2D e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2E e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2F e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2G e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2H e2 inn tail vddio sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM1A e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1B e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1C e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1D e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1E e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1F e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1G e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM1H e1 inp tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2A e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2B e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2C e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2D e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2E e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2F e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2G e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XM2H e2 inn tail vddio sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * cascodes, gate on vss: hold e1, e2 near |Vthp| while d1, d2 rise by about
 * 1 V, so the pair's drain overlap (7 fF a side) does not carry d's swing to
 * the inputs (the kick fell from 13.3 to 6.9 mV at tt); 3u/0.5u keeps d's
@@ -96,20 +102,20 @@ XMR1 d1 tg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XMR2 d2 tg vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 *
 * ---- kickback compensation (the note "cmp: kickback at the decision") ----
-* copies: 1.3u x 1u, source and n-well on ctail, drain on clkb. In precharge
+* copies: 2.2u x 1u, source and n-well on ctail, drain on clkb. In precharge
 * ctail and clkb are at VDDIO and the copy is inverted; as clk rises, clkb
 * falls and ctail (released) drains through the copy to about Vcm + |Vth|, so
 * the copy gives back Cox W L (VDDIO - Vcm - |Vth|), which follows the pair's
 * kick over the input range
 XMCT ctail clk vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMD1 clkb inp ctail ctail sg13_hv_pmos w=1.3u l=1u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
-XMD2 clkb inn ctail ctail sg13_hv_pmos w=1.3u l=1u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+XMD1 clkb inp ctail ctail sg13_hv_pmos w=2.2u l=1u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+XMD2 clkb inn ctail ctail sg13_hv_pmos w=2.2u l=1u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 * PMOS capacitors, gate on clkb, source, drain and n-well on the input (a well
 * of its own): accumulated in precharge, inverted in evaluation, so the charge
 * they give back as clkb falls, Cox W L (VDDIO - |Vth| - Vfb), does not depend
 * on Vcm
-XVC1 inp clkb inp inp sg13_hv_pmos w=1.1u l=0.4u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
-XVC2 inn clkb inn inn sg13_hv_pmos w=1.1u l=0.4u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XVC1 inp clkb inp inp sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XVC2 inn clkb inn inn sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 *
 * ---- stage 2: NMOS latch on d1, d2 ----
 * inputs 2u x 1u: their 7 mV Vth sigma is divided by stage 1's gain (about

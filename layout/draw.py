@@ -491,8 +491,9 @@ def comparator():
     compensation on Metal3 and Metal4. One ThickGateOx covers the block."""
     b = Block("cmp")
     M1, M2, M3, M4 = METALS[:4]
-    MD_W = 1.3                          # XMD1, XMD2 width (cells/cmp.spice)
-    VC_W = 1.1                          # XVC1, XVC2 width (cells/cmp.spice)
+    MD_W = 2.2                          # XMD1, XMD2 width (cells/cmp.spice)
+    VC_W = 0.5                          # XVC1, XVC2 width (cells/cmp.spice)
+    PAIR_W = 10.0                       # each input pair unit's width (cells/cmp.spice)
 
     def grid(v):
         """v on the 5 nm drawing grid."""
@@ -812,16 +813,16 @@ def comparator():
     # tracks e1, e2, tail of the pair rows 1.0 apart (0.6 gave e1 to e2 4.9 fF)
     E1B, E2B, TB = NT_Y + 1.5, NT_Y + 2.5, NT_Y + 3.5   # tracks under the lower pair row
     YR2 = NT_Y + 4.1                                 # pair rows: bottom of Activ
-    YR1 = YR2 + 7.6
+    YR1 = YR2 + PAIR_W + 2.6
     YA, YB = YR1 - 1.0, YR1 - 1.6                    # inp, inn tracks between them
-    TT, E1T, E2T = YR1 + 5.6, YR1 + 6.6, YR1 + 7.6   # tracks over the upper pair row
+    TT, E1T, E2T = YR1 + PAIR_W + 0.6, YR1 + PAIR_W + 1.6, YR1 + PAIR_W + 2.6   # over the upper row
     # cascode sources and the tail up on Metal3 to the lower pair row's tracks
     for x, y, yt, net in ((xe1, YS, E1B, "e1"), (xe2, YS, E2B, "e2"), (xtl, ytl, TB, "tail")):
         b.box(M3, x - 0.14, y, x + 0.14, yt)
         b.via(M2, M3, x, yt)
         touch(yt, net, x)
 
-    # input pair: two rows of 8 units of 5u x 1u; units in pairs around a drain
+    # input pair: two rows of 8 units of PAIR_W x 1u; units in pairs around a drain
     # stripe, A (inp) and B (inn) as A B B A in the upper row and B A A B in the
     # lower one (common centroid in both directions), a dummy and an n-well tap
     # at each row end. Gates contacted toward the inp, inn tracks, the upper row
@@ -830,20 +831,20 @@ def comparator():
     rows = []
     for y, gate, coff, units in ((YR1, "bottom", -0.25, "ABBA"), (YR2, "top", 0.25, "BAAB")):
         tl = XNT
-        dl = b.mos("pmosHV", 5, 1, 1, tl + 1.4, y, gate)
-        row = b.mos("pmosHV", 40, 1, 8, dl.x2 + 0.24, y, gate, fingers=True, coff=coff)
-        dr = b.mos("pmosHV", 5, 1, 1, row.x2 + 0.24, y, gate)
+        dl = b.mos("pmosHV", PAIR_W, 1, 1, tl + 1.4, y, gate)
+        row = b.mos("pmosHV", 8 * PAIR_W, 1, 8, dl.x2 + 0.24, y, gate, fingers=True, coff=coff)
+        dr = b.mos("pmosHV", PAIR_W, 1, 1, row.x2 + 0.24, y, gate)
         tr = dr.x2 + 0.4
         for t in (tl, tr):
-            b.tap("ntap1", t, y, t + 1.0, y + 5.0)
+            b.tap("ntap1", t, y, t + 1.0, y + PAIR_W)
         # dummies: gate and both stripes on the taps' vddio
         for d, outer, t in ((dl, 0, tl), (dr, 1, tr)):
             d.tie(outer)
             far = d.y2 if gate == "bottom" else d.y
             b.box(M1, d.stripes[0] - 0.08, far - 0.25, d.stripes[1] + 0.08, far + 0.25)
             xo = d.stripes[outer]
-            b.box(M1, min(xo, t + 0.5), y + 2.35, max(xo, t + 0.5), y + 2.65)
-        b.box("pSD", dl.x - 0.18, y - 0.4, dr.x2 + 0.18, y + 5.4)
+            b.box(M1, min(xo, t + 0.5), y + PAIR_W / 2 - 0.15, max(xo, t + 0.5), y + PAIR_W / 2 + 0.15)
+        b.box("pSD", dl.x - 0.18, y - 0.4, dr.x2 + 0.18, y + PAIR_W + 0.4)
         nets = "".join(u * 2 for u in units)            # gate of each finger
         for k, u in enumerate(nets):
             yy = YA if u == "A" else YB
@@ -875,16 +876,16 @@ def comparator():
     # riser alone beside e2's link gave e2 0.6 fF more to vddio)
     tr = rows[0][4]
     for x in (XNT + 0.2, tr + 0.5):
-        b.box(M3, x - 0.14, VDD_Y, x + 0.14, YR1 + 2.5)
-        for y in (VDD_Y, YR2 + 2.5, YR1 + 2.5):
+        b.box(M3, x - 0.14, VDD_Y, x + 0.14, YR1 + PAIR_W / 2)
+        for y in (VDD_Y, YR2 + PAIR_W / 2, YR1 + PAIR_W / 2):
             b.via(M1, M3, x, y)
     b.box(M3, 0.46, VDD_Y - 0.15, 0.74, E2T)
     b.box(M3, 0.46, VDD_Y - 0.15, XNT + 0.34, VDD_Y + 0.15)
-    b.box("NWell", XNT - 0.62, NT_Y, tr + 1.62, YR1 + 5.62)
+    b.box("NWell", XNT - 0.62, NT_Y, tr + 1.62, YR1 + PAIR_W + 0.62)
 
     # ---- compensation, right of stage 1, each well of its own 2.6 um from the next
     xw = tr + 1.62 + 2.6                             # ctail well's left edge
-    md1 = b.mos("pmosHV", MD_W, 1, 1, xw + 0.62, YR2 + 5 - MD_W, "top")   # XMD1: ctail | inp | clkb
+    md1 = b.mos("pmosHV", MD_W, 1, 1, xw + 0.62, YR2 + PAIR_W - MD_W, "top")   # XMD1: ctail | inp | clkb
     md2 = b.mos("pmosHV", MD_W, 1, 1, md1.x2 + 0.6, md1.y, "top")         # XMD2: ctail | inn | clkb
     b.box("pSD", md1.x - 0.18, md1.y - 0.4, md2.x2 + 0.18, md1.y2 + 0.4)
     # both gate stubs reach the inp track, each past the other input's track
@@ -909,15 +910,19 @@ def comparator():
         y0 = edge + 0.62 if s > 0 else edge - 0.62 - VC_W
         v = b.mos("pmosHV", VC_W, 0.4, 1, xv, y0, gate)   # XVC1 / XVC2: net | clkb | net
         tx = v.x2 + 0.6
-        b.tap("ntap1", tx, y0, tx + 1.0, y0 + VC_W)
-        b.box(M1, v.stripes[1], y0 + 0.7, tx + 0.5, y0 + 1.0)
+        # the well's tap at least 1.0 um tall (a 0.5 um tap left the well
+        # unconnected and under NBL.a's width), grown away from the tracks
+        th = max(VC_W, 1.0)
+        ty = y0 if s > 0 else y0 + VC_W - th
+        b.tap("ntap1", tx, ty, tx + 1.0, ty + th)
+        b.box(M1, v.stripes[1], y0 + VC_W - 0.4, tx + 0.5, y0 + VC_W - 0.1)
         for i in (0, 1):
             touch(yt, net, v.stub(i, yt, M2))
         yc = v.gy + s * 0.72                          # clkb line beyond the gate
         v.gstub(0, yc, M2)
         touch(yc, "clkb", v.gx[0], xcv)
         b.via(M2, M3, xcv, yc)
-        b.box("NWell", xv - 0.62, min(edge, edge + s * (VC_W + 1.24)), tx + 1.62, max(edge, edge + s * (VC_W + 1.24)))
+        b.box("NWell", xv - 0.62, min(edge, edge + s * (th + 1.24)), tx + 1.62, max(edge, edge + s * (th + 1.24)))
         if s > 0:
             yc_top = yc                               # the clkb line over XVC1
     b.via(M2, M3, xcv, CLKB_D)

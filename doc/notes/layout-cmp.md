@@ -243,3 +243,96 @@ mobility and length mismatch, which were not shifted here. So an attempt 2
 would most likely act on the pair (a larger area a side), which raises the
 kick and the power, both unmet too. No attempt was made: the offset row
 stays at attempt 1 of 3.
+
+## Offset under mismatch: attempts 2 and 3, and the pair of 10u units
+
+All runs below are scratch copies of the cmp and cmp_offset benches' signoff
+decks, with the extracted netlist's device widths scaled (wiring of the
+scaled nets scaled with them) and mismatch seeds 1 to 20 or 1 to 40, the
+seeds signoff uses. Scaling a width keeps the order of the netlist's devices,
+so a seed draws the same normalised errors in every variant and the variants
+compare sample by sample.
+
+- Attempt 2, the pair twice as wide (8 units of 10u x 1u a side; e1, e2 and
+  tail wiring x 1.6), compensation as it was: at tt, Vcm 0.6 V, sigma 0.97 mV
+  over 40 seeds against 1.34 mV for the 5u block (3-sigma plus the mean over
+  seeds 1 to 20: 3.22 against 4.49 mV). The kick at the decision rose to
+  6.0 mV (fast, 125 C, Vcm 0.6 V) and the power at tt to 29.9 uW.
+- Attempt 3, as attempt 2 with stage 2's input devices also twice as wide:
+  sigma 0.97 mV over 40 seeds, no better, and the decision 8.7 against
+  7.8 ns at the slow corner. The part of the sigma that the pair does not
+  carry, about 0.3 mV (1.34^2 - 0.97^2 = 2 x 0.5 x pair^2 gives the pair
+  1.31 mV in the 5u block), is not stage 2's.
+- The kick of attempt 2 is linear in XMD's and XVC's widths, as in the
+  third kick attempt: four size pairs over the 20 points of the kick row
+  (five corners, -40 and 125 C, both ends of the input range) fit to 0.01 mV
+  rms, and the least-worst sizes, XMD 1.7 x 1.3u and XVC 0.35 x 1.1u, leave
+  2.15 mV predicted (2.14 mV when run), the same as the 5u block's 2.15 mV. So doubling the
+  pair costs no kick once the compensation is refitted.
+
+Built: input pair of 10u x 1u units (layout/draw.py: PAIR_W), XMD 2.2u, XVC
+0.5u. The fit was made again on the drawn block's own extraction (three size
+pairs over the 20 points): least-worst 2.11 mV at XMD 1.7 x 1.3u, XVC
+0.45 x 1.1u. XVC's n-well tap is kept 1.0 um tall (a 0.5 um tap at the
+device's width left the well unconnected, LVS, and broke NBL.a). DRC, LVS
+and the planted input-unit fault pass (signoff/cmp.toml). On the drawn block
+in scratch copies of the decks:
+
+- offset, 20 seeds: sigma 1.063 and 0.959 mV at tt (Vcm 0.6 V and VDDIO -
+  1.2 V), 1.065 and 1.029 mV at the slow corner; 3-sigma plus the mean 3.25,
+  3.00, 3.32 and 3.10 mV, against 4.2 mV (the 5u block: 4.49 to 4.68 mV).
+- kick at the decision: 2.24 mV at most (fs, 125 C, Vcm 0.6 V), 1.97 mV at
+  the fast corner; still over 1.5 mV (row cmp_kick_dec, out of reach, above).
+- decision at 1 mV: at most 35.4% of the evaluation window (slow, 125 C,
+  Vcm VDDIO - 1.2 V; 31.9% with 5u units); power 30.7 uW at tt, Vcm 0.6 V
+  (29.2 uW) and 25.6 uW at VDDIO - 1.2 V (25.1 uW).
+- the review's budget, 3 x (3-sigma offset + kick) under a third of the
+  smallest firing step: 3 x (3.32 + 2.24) = 16.7 mV against 24.0 mV (slow,
+  125 C, monitor bench on this block), against 20.5 mV of 21.3 mV before.
+
+The cmp_alone row bounds the drawn block's delay 10% beyond the schematic's
+ends; with the larger pair the schematic gives 2.43 (fast) to 5.28 ns
+(slow), tt 3.43 ns (5u units: 1.98 to 4.34 ns), and the drawn block 2.43 to
+5.40 ns. The bounds follow the schematic (2.19 to 5.80 ns); the product's
+rows (cmp_delay 25 ns, cmp_decide 50% of the window) are unchanged and met.
+
+The input capacitance that the detectors see grows with the pair: at tt the
+monitor's analog counts moved from 7.40 and 7.42 to 7.58 and 7.62 (whole
+counts 8 and 8, codes 2 and 2); at the slow corner, 125 C, latch_cycles is
+14 and the firing step 24.0 mV (run_sim.py monitor tt; signoff sim monitor
+--corner slow --at temp=125).
+
+Numerics: 2 of about 520 scratch runs (5u and 10u variants, none of the
+drawn block's 101) stopped with "timestep too small" at a latch flip, as in
+the note "cmp bench" (KLU lowers the rate, it does not remove it); one of
+them ran through with chgtol 1e-16, which only moves the steps. Not mended.
+
+## Power: attempts 2 and 3 (out of reach)
+
+Where the 29.2 uW of the 5u block go (tt, Vcm 0.6 V, the power window of the
+cmp bench): every device terminal and wiring capacitor on vddio got a 0 V
+source of its own in a scratch copy of the extracted netlist. Stage 1's tail
+switch 6.7 uW (the pair's current until the decision); the p and q
+precharge 5.1 uW (p, q, their wiring and m1, m2 through XMN); the pb, qb
+inverters 4.1 uW; the tail NAND (tg) 3.5 uW; the clock inverter (clkb, with
+XVC's gates) 3.0 uW; the NOR (y) 2.5 uW; the latch's PMOS 3.2 uW; the rest
+under 1 uW each.
+
+- Attempt 2 (scratch): the digital part narrower, PMOS to 0.5 and NMOS to
+  0.6 of their widths in the pb, qb inverters, the NOR, the NAND and the SR
+  latch: 26.5 uW at tt, Vcm 0.6 V (22.4 uW at VDDIO - 1.2 V); decision at
+  most 33.3% of the window; the kick at fast, 125 C rose from 2.15 to
+  2.31 mV.
+- Attempt 3 (scratch): attempt 2 with the wiring of the switching nets (p,
+  q, pb, qb, y, tg, m1, m2, clkb, tail, ctail, out, outb) cut to 60%, what
+  a compacted layout might give: 25.15 uW, still over 25 uW, and 22.5 uW
+  (10% inside) is 2.7 uW further. The wiring cut alone gave 27.8 uW.
+
+Neither was built: attempt 2 costs kick for a row it does not meet, and
+attempt 3 needs a layout that was not drawn. At 20 MHz from 3.3 V, 25 uW is
+0.38 pC a cycle, 115 fF switched full swing; stage 2, its buffers and the SR
+latch alone switch about that much. A comparator within 25 uW needs another
+topology (stage 2 and the latch on the core supply, for example), outside
+the block's ports in the architecture plan. With the 10u pair the block
+draws 30.7 uW. The monitor's locked detect_power row (0.3 mW) is met at
+0.156 mW at tt (run_sim.py monitor tt).
