@@ -13,8 +13,9 @@ detector bench: det_n and det_p clocked by nol_gen at 20 MHz, counting to the re
 .include ../cells/cmp.spice
 
 * reference law, VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one per detector
-.param vref0_n=1.094 c_n=0.62 k_n=0.8m
-.param vref0_p=1.3825 c_p=0.77 k_p=2.2m
+* (the values of benches/refs.spice)
+.param vref0_n=1.086 c_n=0.62 k_n=0.8m
+.param vref0_p=1.368 c_p=0.77 k_p=2.2m
 
 * supplies: VDDIO from 0 in 100 ns through 0.5 ohm (package estimate)
 Vio vio0 0 PWL(0 0 100n {vddio})

@@ -180,8 +180,9 @@ The review of the built circuit (D1 to D6)
      - high (R3)
      - Budget: 3-sigma offset plus kick under a third of the smallest firing
        step. A two-stage comparator (integrating PMOS preamplifier of 8 units
-       of 5u/1u a side, StrongARM-type NMOS latch, tail cut after the
-       decision, kick compensation): offset sigma 1.33 to 1.47 mV extracted. The
+       of 10u/1u a side, StrongARM-type NMOS latch, tail cut after the
+       decision, kick compensation): offset sigma 0.96 to 1.07 mV extracted
+       (1.33 to 1.47 mV with 5u units). The
        specification names StrongARM comparators: the latch stage is one,
        the preamplifier is added (B1).
      - The project's ``cmp_offset_3sigma`` (cmp_offset bench, 20 mismatch
@@ -190,7 +191,7 @@ The review of the built circuit (D1 to D6)
        ``firing_step`` (monitor bench, at least 3 x (4.2 + 1.5) = 17.1 mV,
        every corner, -40 and 125 C); the monitor prints the firing step
        beside each count.
-     - firing step met; kick and offset unmet on the extracted block (B2)
+     - firing step and offset met; kick unmet on the extracted block (B2)
    * - D3
      - Thresholds 6, 7, 7, 8, ... gave two code steps to one count (40% in
        PMOS drive); compensated slew jumped 30% for 0.1 V of VDDIO at tt,
@@ -272,29 +273,40 @@ Cases found while building (B1 to B10)
      - The cmp rows; signoff/cmp.toml (DRC, LVS, ``cmp_alone_delay``).
      - built; the wording is for the specification's owner
    * - B2
-     - Extracted, the comparator's kick at the decision is 2.15 mV at
-       most (fast, 125 C, Vcm 0.6 V; signoff run) against the 1.5 mV row,
-       and its 3-sigma offset 4.60 mV (about the mean; 4.68 mV in CI) against
-       4.2 mV.
-     - medium (the D2 budget holds: 3 x (4.68 + 2.15) = 20.5 mV under the
-       smallest firing step of 21.3 mV, 4% inside; the rows do not)
+     - Extracted, the comparator's kick at the decision was 2.15 mV at
+       most (fast, 125 C, Vcm 0.6 V) against the 1.5 mV row, and its
+       3-sigma offset 4.60 mV (about the mean; 4.68 mV in CI) against
+       4.2 mV, with an input pair of 5u units.
+     - medium (the D2 budget held: 3 x (4.68 + 2.15) = 20.5 mV under the
+       smallest firing step of 21.3 mV, 4% inside; the rows did not)
      - Three attempts (the note "cmp layout", Kick at the decision on the drawn block): the schematic's sizes
        2.66 mV, neutralising capacitors 2.55 mV, sizes fitted on the
        extracted block 2.03 mV in scratch, 2.15 mV in the signoff run (in the
        design). The rising and falling decisions differ by up to 3.2 mV:
-       out of reach by sizing. The offset: attempt 1 of 3.
+       out of reach by sizing. Offset attempts 2 and 3 (the note "cmp
+       layout", Offset under mismatch: attempts 2 and 3): the pair twice as
+       wide took sigma from 1.34 to 0.97 mV (40 samples) and, with the
+       compensation refitted (XMD 2.2u, XVC 0.5u), left the kick where it
+       was; stage 2's inputs twice as wide gave nothing more. Built: 10u
+       units; on the drawn block 3-sigma offset 3.00 to 3.32 mV, kick
+       2.24 mV (fs, 125 C, Vcm 0.6 V), budget 3 x (3.32 + 2.24) = 16.7 mV
+       against a smallest firing step of 24.0 mV (30% inside).
      - ``cmp_kick_dec`` (cmp bench); ``cmp_offset_3sigma`` (cmp_offset
        bench).
-     - unmet (pending)
+     - offset met; kick unmet after three attempts (pending)
    * - B3
      - Extracted, the comparator draws 29.2 uW at tt (Vcm 0.6 V) against the
-       25 uW row; the monitor's detect power is 0.153 mW against the plan's
-       0.15 mW (the locked row, 0.3 mW, is met).
+       25 uW row (30.7 uW with the 10u pair); the monitor's detect power is
+       0.156 mW against the plan's 0.15 mW (the locked row, 0.3 mW, is met).
      - medium (a budget)
-     - None yet: about 9 uW is wiring that switches each cycle; a compacted
-       layout is the lever (attempt 1 of 3).
+     - None built. Attempts 2 and 3 in scratch copies of the extracted
+       netlist (the note "cmp layout", Power: attempts 2 and 3): the digital
+       part narrower 26.5 uW, and with the switching wiring cut to 60%
+       25.15 uW. 25 uW at 20 MHz from 3.3 V is 115 fF switched full swing,
+       about what stage 2, its buffers and the SR latch switch alone: out of
+       reach without another topology.
      - ``cmp_power`` (cmp bench, tt); locked ``detect_power`` (monitor).
-     - unmet (pending)
+     - unmet after three attempts (pending)
    * - B4
      - Extracted, the comparator's m1 and m2 carried each decision into the
        next (hysteresis -2 mV, out toggling on a slow ramp); the first cut

@@ -66,8 +66,8 @@ delivered through 10 kohm with 10 pF in the benches:
 
 | Reference | VREF0 | c | k |
 |---|---|---|---|
-| VREFN | 1.094 V | 0.62 V/V | +0.8 mV/K |
-| VREFP | 1.3825 V | 0.77 V/V | +2.2 mV/K |
+| VREFN | 1.086 V | 0.62 V/V | +0.8 mV/K |
+| VREFP | 1.368 V | 0.77 V/V | +2.2 mV/K |
 
 k is positive so that hot silicon, whose thresholds drop while its drive
 weakens, counts more and selects more legs. The values were fitted on the
@@ -133,14 +133,15 @@ from 3.0 to 3.6 V, so the slew moves only with VDDIO's own drive.
 
 ## Comparator
 
-Two stages: a clocked PMOS preamplifier (8 units of 5u/1u a side, current
+Two stages: a clocked PMOS preamplifier (8 units of 10u/1u a side, current
 limited tail) integrates onto d1, d2; a StrongARM-type NMOS latch decides;
 the tail is cut once it has decided; an SR latch holds the result. Extracted
-block: decision at 10 mV within 6.8 ns, at 1 mV within 32% of the 22.2 to
-23.8 ns evaluation window nol_gen gives; 3-sigma offset up to 4.60 mV about the mean (sigma 1.33 to 1.47 mV; 20
-samples at tt and slow, both ends of the input range); kick at the decision
-at most 2.15 mV on a 1 pF input behind 10 kohm; 29.2 uW at 20 MHz (tt);
-under 6 nA idle. Input range 0.6 V to VDDIO - 0.9 V.
+block: decision at 10 mV within 7.6 ns, at 1 mV within 35.4% of the 22.2 to
+23.8 ns evaluation window nol_gen gives; 3-sigma offset up to 3.32 mV about
+the mean (sigma 0.96 to 1.07 mV; 20 samples at tt and slow, both ends of the
+input range); kick at the decision at most 2.24 mV on a 1 pF input behind
+10 kohm; 30.7 uW at 20 MHz (tt); at most 8.3 nA idle at tt. Input range 0.6 V
+to VDDIO - 0.9 V.
 
 ## Power
 

@@ -300,7 +300,20 @@ The input capacitance that the detectors see grows with the pair: at tt the
 monitor's analog counts moved from 7.40 and 7.42 to 7.58 and 7.62 (whole
 counts 8 and 8, codes 2 and 2); at the slow corner, 125 C, latch_cycles is
 14 and the firing step 24.0 mV (run_sim.py monitor tt; signoff sim monitor
---corner slow --at temp=125).
+--corner slow --at temp=125). `make det-samples JOBS=3` on this block moved
+every count of the count table by about +0.2 and left R1's code goals on
+0.05 (det_p at sf, 6.95 against 7) and 0.12 of a count (det_n at fs).
+
+Fix: VREF0 lowered, VREFN from 1.094 to 1.086 V and VREFP from 1.3825 to
+1.368 V (c and k unchanged; four pairs of values tried on the count table,
+then two on the monitor bench at sf, tt and fs, 27 C). The first pair from
+the count table alone (1.078 and 1.362 V) balanced the table's margins but
+left the monitor's slower one-sided corners 0.14 and 0.18 of a count past
+tt's whole count: the monitor reads 0.2 to 0.5 of a count under the table
+there. With 1.086 and 1.368 V the monitor reads N 8.37 / 7.40 / 6.61 and
+P 6.71 / 7.41 / 8.28 at sf / tt / fs (codes 3 / 2 / 1 and 1 / 2 / 3), the
+same margins as before the larger pair (8.40 / 7.40 / 6.60 and 6.71 / 7.42
+/ 8.31).
 
 Numerics: 2 of about 520 scratch runs (5u and 10u variants, none of the
 drawn block's 101) stopped with "timestep too small" at a latch flip, as in
