@@ -4,7 +4,9 @@ supok bench: supply_ok trip levels, quiescent current, lvl_up follow level, rst_
 * supply_ok has its own VDDIO source, so iq_ua is its current alone (averaged
 * over 1 us with both supplies up). vdd_ok drives rst_hold and 60 fF (eight
 * pre-driver enables and wire); rst_hold's rstb_in comes from a lvl_up whose
-* input (det_rst) is low, its rst_out drives 50 fF.
+* input (det_rst) is low, its rst_out drives 50 fF; its vio_ok input (from
+* vddio_ok, which has its own bench, viook) is tied to VDDIO, so rst_out
+* shows the VDD condition alone.
 * lvl_follow_v: two lvl_up on a VDDIO held at {vddio} from the start, one with
 * its input tied to vdd and started (.ic) with out low, one with its input at
 * vss and started with out high. The VDD at which the later of the two
@@ -21,7 +23,7 @@ CSOK vdd_ok 0 60f
 * reset path: det_rst low through its lvl_up, then rst_hold
 XDR vdd vddio 0 0 dr_out rstb lvl_up
 CDR dr_out 0 20f
-XRH vddio 0 rstb vdd_ok rst_out rst_hold
+XRH vddio 0 rstb vdd_ok vddio rst_out rst_hold
 CRH rst_out 0 50f
 * follow test: A has its input high (tied to vdd) and starts with out low;
 * B has its input low and starts with out high

@@ -1,14 +1,16 @@
 * monitor: the process monitor's analog part (the architecture plan, Block
 * diagram). A parent: it only wires leaves. Core side: the gated monitor clock
 * and the logic's det_rst come in; the comparators' decisions go out through
-* level-downs. VDDIO side: supply_ok, the shifters of clock and reset, the
-* reset hold (det_rst or VDD absent), the phase generator, both detectors and
+* level-downs. VDDIO side: supply_ok, the shifters of clock and reset,
+* vddio_ok (VDDIO seen good since det_rst's release), the reset hold (det_rst,
+* VDD absent or VDDIO not seen good), the phase generator, both detectors and
 * both comparators.
 .subckt monitor vdd vddio vss gclk_m det_rst vrefn vrefp cmp_n cmp_p vdd_ok vn vp
 Xsok vdd vddio vss vdd_ok supply_ok
 Xlck vdd vddio vss gclk_m gclk_io gclk_iob lvl_up
 Xlrs vdd vddio vss det_rst rst_io rst_iob lvl_up
-Xrh vddio vss rst_iob vdd_ok rst_d rst_hold
+Xvok vddio vss rst_iob vio_ok vddio_ok
+Xrh vddio vss rst_iob vdd_ok vio_ok rst_d rst_hold
 Xnol vddio vss gclk_io rst_d phi1 phi1b phi2 phi2b cmp_clk nol_gen
 Xdn vddio vss phi1 phi1b phi2 phi2b rst_d vn det_n
 Xdp vddio vss phi1 phi1b phi2 phi2b rst_d vp det_p
@@ -27,4 +29,6 @@ XCW6 rst_d vss cparasitic c=6f
 * detector outputs to the comparators (~20 um each)
 XCW7 vn vss cparasitic c=2f
 XCW8 vp vss cparasitic c=2f
+* vio_ok, from vddio_ok to the reset hold beside it (~20 um)
+XCW9 vio_ok vss cparasitic c=2f
 .ends monitor
