@@ -1,8 +1,8 @@
 viook bench: vddio_ok trip levels, sample delay, static current, with rst_hold
 * vddio_ok samples VDDIO after each release of det_rst and latches; here its
-* rstb_in is a train of 100 ns samples every 200 ns (high at VDDIO level), so
-* each sample reports VDDIO afresh while VDDIO ramps 0 to {vddio} over 40 us,
-* stays 4 us and ramps back to 0 over 40 us (about 16 mV between samples at
+* rstb_in is a train of 50 ns samples every 100 ns (high at VDDIO level), so
+* each sample reports VDDIO afresh while VDDIO ramps 0 to {vddio} over 20 us,
+* stays 4 us and ramps back to 0 over 20 us (about 16 mV between samples at
 * 3.3 V). trip_up_v: VDDIO at the first sample that reads good on the way
 * up; trip_down_v: VDDIO at the last one on the way down. ok_low_v: the
 * highest vio_ok while VDDIO is under 1.0 V, where the comparators, released
@@ -15,9 +15,9 @@ viook bench: vddio_ok trip levels, sample delay, static current, with rst_hold
 * mid-count); iq_idle_ua: with rstb_in low (reset, idle after done).
 .include ../cells/vddio_ok.spice
 .include ../cells/rst_hold.spice
-.param tramp=40u
+.param tramp=20u
 Vvioa vioa 0 pwl(0 0 {tramp} {vddio} {tramp+4u} {vddio} {2*tramp+4u} 0)
-Vwin win 0 pulse(0 1 100n 0.3n 0.3n 99.7n 200n)
+Vwin win 0 pulse(0 1 100n 0.3n 0.3n 49.7n 100n)
 Brsa rsa 0 V = v(vioa)*v(win)
 XA vioa 0 rsa voka vddio_ok
 CA voka 0 10f
