@@ -13,7 +13,8 @@ XMP1 rst_out rstb_in vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p
 XMP2 rst_out vdd_ok vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMP3 rst_out vio_ok vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * three series NMOS at three times the single-device width (the NAND2 had
-* two at twice): the falling edge, the release, stays as it was
+* two at twice): the falling edge, the release, follows the last input by
+* about 0.17 ns at tt with the 50 fF (bench viook), as the NAND2's did
 XMN1 rst_out rstb_in nm1 vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN2 nm1 vdd_ok nm2 vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMN3 nm2 vio_ok vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u

@@ -1,60 +1,62 @@
 * vddio_ok: VDDIO-good condition on the monitor's reset (the design review
-* of the built circuit, B5; the architecture plan, Blocks and ports: the
-* detectors and comparators are reset while det_rst is high or VDD absent).
-* vio_ok (VDDIO level) is low until VDDIO has been seen above about 1.5 to
-* 2.5 V (every corner, -40 to 125 C) since the last det_rst; rst_hold keeps
-* the detectors, comparators and phases in reset while it is low. Below about
-* 0.9 V of VDDIO no reset clears the comparators' SR latches and they show the
-* state they powered up in (the note "VDDIO-good condition on the monitor's
-* reset"); with det_rst released there the logic then latched codes that
-* measure nothing, with miss low.
+* of the built circuit, B5; the architecture plan, Blocks and ports). vio_ok
+* (VDDIO level) is low until VDDIO has been seen above its trip, 1.55 to
+* 2.49 V over every corner at -40 and 125 C (bench viook), since det_rst was
+* last released; rst_hold keeps the detectors, comparators and phases in
+* reset while it is low. The comparators' SR latches power up in either
+* state and no reset clears them below about 0.5 to 1 V of VDDIO; with
+* det_rst released there (rst_n at VDDIO 0.44 V) the level-downs passed that
+* state on at 0.62 to 0.92 V and the logic latched codes that measure
+* nothing, with miss low (the note "vddio_ok: the early-reset miss").
 *
 * A sample, not a monitor: the sensor runs from det_rst's release until it
-* has seen VDDIO good (about 1 to 2.5 ns at 3.0 to 3.6 V), then vio_ok latches
-* high and the sensor stops; det_rst high clears the latch. Nothing draws
-* current while det_rst is high (reset, idle after done), nor once vio_ok is
-* latched (a clock stopped mid-count), only while VDDIO stays below the trip
-* with det_rst low, which the datasheet forbids.
-* The not-good state needs no working circuit: with the sensor stopped or
-* VDDIO under a threshold voltage, y sits at VDDIO, the sense PMOS is off and
-* z is low, so vio_ok cannot rise on its own while VDDIO is too low to
-* reset anything.
+* has seen VDDIO good (vio_ok 0.9 to 2.5 ns after rstb_in at 3.0 to 3.6 V),
+* then vio_ok latches high and the sensor stops; det_rst high clears the
+* latch. Only leakage flows while det_rst is high (reset, idle after done)
+* and once vio_ok is latched (a clock stopped mid-count): at most 0.64 and
+* 1.04 nA (fast, 125 C). The sensor draws current on its own only while
+* VDDIO stays below the trip with det_rst low, which the datasheet forbids.
 *
 * Sensor: a ratio fight between an hv PMOS (XMPS, gate y) and an hv NMOS
 * (XMNL) that mirrors the current of an NMOS diode (XMND) fed from VDDIO by a
-* long PMOS (XMPR). y stays near VDDIO until VDDIO passes Vthn, then clamps at
-* the diode's Vgs; XMPS wins, z rises, once VDDIO - y exceeds the PMOS's Vsg
-* at the mirrored current, so the trip is about Vgs(n) + Vsg(p). Both run near
-* the kit's zero-temperature-coefficient current densities there (about 4 and
-* 6 uA a square at 27 C), which keeps the trip's temperature slope near
-* 3 mV/K.
+* long PMOS (XMPR). y clamps at the diode's Vgs once VDDIO passes Vthn; XMPS
+* wins, and z rises, once VDDIO - y exceeds the PMOS's Vsg at the mirrored
+* current, so the trip is about Vgs(n) + Vsg(p). At the trip XMPS runs near
+* the kit's zero-temperature-coefficient density (about 5 uA a square against
+* 6) and the diode below it (about 2 against 4), so the trip falls by about
+* 3 mV/K (2.28 V at -40 C, 1.79 V at 125 C, tt).
 *
 * Ports: vddio vss rstb_in vio_ok. rstb_in is lvl_up's outb of det_rst (high
 * while det_rst is low).
 .subckt vddio_ok vddio vss rstb_in vio_ok
 * ---- sensor: runs while rstb_in is high and vio_ok not latched (qb high) ----
-* feed: 0.3u/4u, gate on vss, always on: the bottom switches alone stop
-* the current, and a switch here (first cut: gated by vio_ok) fed y less as
-* vio_ok rose, which favoured vio_ok rising (the note on vddio_ok); about 4 uA at the trip (VDDIO about 2 V at
-* 27 C) and 16 uA at 3.6 V; shorter fed y faster but moved the trip's
-* current density away from the zero-coefficient point
+* feed: 0.3u/4u, gate on vss: about 2 uA at the trip (27 C) and 5 to 8 uA
+* at 3.0 V. No switch of its own: the bottom switches stop the current, and
+* a switch gated by vio_ok (first cut) fed y less as vio_ok rose, a feedback
+* toward good
 XMPR y vss vddio vddio sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* diode: 0.5u/0.5u, about 8 uA a square at the trip; y falls from VDDIO to
-* its clamp in under 1 ns at the start of a sample
+* diode: 0.5u/0.5u, short so that y falls from VDDIO to 1.2 V in 0.3 ns
+* at the start of a sample (tt, 3.3 V); long devices at lower current (0.3u
+* x 12u, about 1 uA) took about 100 ns to settle
 XMND y y s1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * bottom switches: rstb_in high and qb high (not latched); 1u, so that their
-* drop (a few tens of mV) stays small beside the diode's Vgs
+* drop (a few mV) stays small beside the diode's Vgs
 XMNS1 s1 rstb_in s2 vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNS2 s2 qb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* y held at VDDIO while the sensor is stopped (XMPS off, no current); XMPR
-* alone would take tens of ns
+* y back at VDDIO while the sensor is stopped (XMPS off, no current): 1.4 ns
+* after vio_ok rises (tt); XMPR alone would take tens of ns
 XMPY1 y rstb_in vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPY2 y qb vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* sense PMOS: 0.5u/1.2u sets the trip (1.1u: 0.12 V lower, 1.25u: 0.04 V
-* higher at every corner)
+* sense PMOS: its length sets the trip (1.1u and 1.25u gave trips 0.10 to
+* 0.14 V apart at every corner, first cut's block sweeps); 0.5u/1.2u puts the slow
+* corner's -40 C trip 0.2 V under 2.7 V and the fast corner's 125 C trip
+* 0.6 V above the comparators' 0.92 V
 XMPS z y vddio vddio sg13_hv_pmos w=0.5u l=1.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * mirror load: the diode's size, gate on y: it sinks the diode's current
-* while the sensor runs and holds z at vss while y sits at VDDIO
+* while the sensor runs and holds z at vss while y sits at VDDIO. A load
+* with its gate on VDDIO (first cut) tripped at 0.82 V at tt, 125 C, and at
+* 0 V at ff, 125 C: its current falls with temperature while the sense
+* PMOS's subthreshold current rises
 XMNL z y vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 *
 * ---- latch: vio_ok = NAND(qb, zb), qb = NAND(rstb_in, vio_ok) ----
@@ -69,7 +71,7 @@ XMNL z y vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 XMPZ zb z vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNZ zb z vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * qb: high while det_rst is high or vio_ok low; XMPQ2 1u/0.4u against a
-* 0.3u/3u pull-down, about 30 times its W/L
+* 0.3u/3u pull-down, about 25 times its W/L
 XMPQ1 qb rstb_in vddio vddio sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPQ2 qb vio_ok vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNQ1 qb rstb_in nq vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -134,9 +134,12 @@ The plan's second review
      - The datasheet: rst_n low until VDD, VDDIO, VREFN and VREFP are in
        range; the logic's ``miss`` output. On the first-cut comparator the
        powerup bench (order 3, tt) gave done 1, codes 7 and 7, miss 1. The
-       two-stage comparator fires on the VDDIO ramp instead (B5).
+       two-stage comparator reported on the VDDIO ramp instead (B5); with
+       vddio_ok holding the monitor in reset, order 3 gives codes 7 and 7,
+       miss 1 again (tt, slow, fast).
      - The project's ``powerup_early_reset`` (powerup bench, order 3, tt).
-     - unmet (pending): see B5
+     - met in the runs of the note "vddio_ok: the early-reset miss" (not
+       yet in a whole signoff run): see B5
    * - S2
      - vdd_ok may enable the pre-drivers before the level shifters follow
        their inputs.
@@ -306,13 +309,23 @@ Cases found while building (B1 to B10)
        evaluations); the cmp rows on the extracted block.
      - met
    * - B5
-     - rst_n released at VDDIO 0.44 V (VDD up): the two-stage comparators
-       fire on the ramp, codes 1 and 1 latch with miss low.
+     - rst_n released at VDDIO 0.44 V (VDD up): the comparators' SR latches,
+       never cleared below about 0.45 V of VDDIO, reach the logic through the
+       level-downs at 0.62 to 0.92 V of VDDIO (tt: 0.78 V) and codes 1 and 1
+       latch with miss low.
      - medium (a use the datasheet forbids; the system does not see it)
-     - Not built: a VDDIO-good condition on det_rst, as supply_ok gives for
-       VDD.
-     - ``powerup_early_reset`` (powerup bench, order 3, tt).
-     - unmet (pending)
+     - vddio_ok (cells/vddio_ok.spice): vio_ok low until VDDIO has been
+       seen above 1.55 to 2.49 V (every corner, -40 and 125 C) since
+       det_rst's release; rst_hold a NAND3 of det_rst, vdd_ok and vio_ok.
+       A latched sample: only leakage after it and while det_rst is high
+       (at most 1.04 nA); the release comes 1.0 to 2.8 ns after det_rst
+       (analog counts at tt +0.013 and +0.015, detect power +1.7 uW) (the
+       note "vddio_ok: the early-reset miss").
+     - ``powerup_early_reset`` (powerup bench, order 3, tt; run also at slow
+       and fast); ``vddio_ok_trip``, ``vddio_ok_floor``,
+       ``vddio_ok_idle_current``, ``vddio_ok_held_current`` (viook bench,
+       every corner, -40 and 125 C).
+     - met in the runs of the note (not yet in a whole signoff run)
    * - B6
      - With the drawn blocks extracted, one monitor run took 211 s and one
        powerup run 175 s; the rows' 38 and 16 runs did not fit CI.
