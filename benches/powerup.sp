@@ -104,7 +104,14 @@ Cload padc 0 10p
 * 0 V) found a singular matrix at the drawn comparator's input devices,
 * whose nodes all float there, and the run stopped
 .option reltol=1e-3 klu rshunt=1e12 method=gear
-.tran 20p {tstop} 0 2n
+* tmax 1 ns: with the comparator's 10u input pair and vddio_ok in the
+* design, gear stopped with "timestep too small" at the two points that
+* had stopped trap before (fast, order 1 at 2.647 us; tt, order 4 at
+* 2.717 us; as VDD passes supply_ok's trip), the whole solution NaN as in
+* the note "cmp bench"; at most 1 ns a step (2 ns before) ran both
+* through, reltol 1e-4 and trtol 1 did not. This moves the steps; the
+* Newton runaway behind the stop is not removed (review table, B8)
+.tran 20p {tstop} 0 1n
 .save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 
 .meas tran i_io_peak_ma max par('i(vamm_io)*1e3') from=10n to={tup+tslow}

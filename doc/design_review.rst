@@ -367,9 +367,15 @@ Cases found while building (B1 to B10)
        note "cmp: the comparator bench under mismatch, its run time and its
        idle figures", last section): 0 of 140 stress runs stopped against
        19 of 140, and 0 of 264 across all 22 cmp cases (2 of 264 with the default
-       solver).
+       solver). Not removed: 2 of about 520 scratch runs of resized
+       comparators stopped so with KLU (the note "cmp layout"), and the
+       .ci/run of 3f7afc0 (10u comparator, vddio_ok) was red for two
+       powerup runs stopped the same way as VDD passed supply_ok's trip
+       (fast, order 1; tt, order 4); at most 1 ns a step in the powerup
+       deck (2 ns before) ran them through, reltol 1e-4 and trtol 1 did
+       not. A step limit moves the steps; the runaway itself stays.
      - The stress sets in that note; .ci/run on a clean clone.
-     - built
+     - open (the rate is lowered, not zero)
    * - B9
      - The crossings (``make crossings``: each block's shortest bench once at
        ss -40 C with core 1.08 V and VDDIO 3.0 V; ff 125 C, 1.08 V, 3.0 V; ss
@@ -384,10 +390,13 @@ Cases found while building (B1 to B10)
      - The crossings record (made by ``make crossings``).
      - recorded
    * - B10
-     - CI's wall time on 8 cores: 1383, 1537, 1640, 1698 and 1894 s in five
-       ``.ci/run`` runs; the last (commit db5f7d3, the same work as the
-       1537 s run, 223 against 186 CPU minutes) was over the 30-minute
-       budget.
+     - CI's wall time on 8 cores: 1383, 1537, 1640, 1698, 1894, 1457 and
+       1610 s in seven ``.ci/run`` runs; the fifth (commit db5f7d3, the
+       same work as the 1537 s run, 223 against 186 CPU minutes) was over
+       the 30-minute budget. The last (3f7afc0) added the viook bench (10
+       runs of about 45 s) and the 10u comparator; the powerup deck's 1 ns
+       step limit since adds about 65 s to each of its 16 runs (about
+       2 minutes of wall time on 8 cores).
      - medium (a budget; CI still passes)
      - None yet: the signoff run's benches take about 190 to 220 CPU
        minutes; fewer or shorter comparator and powerup runs are the

@@ -47,21 +47,21 @@ the limit beside each figure.
 | Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
 | function_tt / function | 1 | 1 at all 11 points (met) | all | top, extracted det/cmp |
-| R1 ss minus ff count, N | at least 2 | 11 (10.14) - 6 (5.77) = 5, analog 4.37 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 ss minus ff count, P | at least 2 | 10 (9.90) - 6 (5.89) = 4, analog 4.02 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.40) / 8 (7.40) / 7 (6.60) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.71) / 8 (7.42) / 9 (8.31) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 ss minus ff count, N | at least 2 | 11 (10.05) - 6 (5.81) = 5, analog 4.23 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 ss minus ff count, P | at least 2 | 10 (9.83) - 6 (5.93) = 4, analog 3.91 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.38) / 8 (7.41) / 7 (6.62) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.72) / 8 (7.43) / 9 (8.30) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles, both references raised by 4.2 mV | at most 16 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | R3 codes over 20 mismatch samples | at most one step from nominal | 2 and 2 in all 20 (met, 0 steps) | tt | monitor, extracted det/cmp |
-| D2 smallest firing step | at least 17.1 mV | 21.3 mV (25% inside) | slow, 125 C | monitor, extracted det/cmp |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.427 / 1.126 V/ns = 1.27 (21% inside) | fast -40 C / fs 125 C | top, extracted det/cmp |
+| D2 smallest firing step | at least 17.1 mV | 21.7 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.429 / 1.127 V/ns = 1.27 (21% inside) | fast -40 C / fs 125 C | top, extracted det/cmp |
 | R4 (printed) uncompensated | none | 2.05 / 0.756 V/ns = 2.71 | fast -40 C / slow 125 C | top |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.126 V/ns (12.6% inside) | fs, 125 C | top |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.127 V/ns (12.7% inside) | fs, 125 C | top |
 | R5 100 Mb/s, worst bit | at least 90% | 99.999% | fs, 125 C | top |
 | Stretch: 150 Mb/s, worst bit | at least 90% | 99.90% | fast, 125 C | top |
-| R6 monitor power detecting | at most 0.3 mW | 0.153 mW (the plan's budget 0.15 mW: 2% over) | tt | monitor, extracted det/cmp |
+| R6 monitor power detecting | at most 0.3 mW | 0.158 mW (the plan's budget 0.15 mW: 5% over) | tt | monitor, extracted det/cmp |
 | R6 monitor current after latch | at most 1 uA | 0.53 uA | tt | monitor, extracted det/cmp |
 | R7 model, logic bench, reset test, flow | | not built (pending) | | |
 
@@ -69,41 +69,43 @@ The project's own rows (budgets of the architecture plan), same run:
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| count at tt, N and P | 6 to 8 | 8 (7.40) and 8 (7.42): at the budget's top, analog 0.6 inside (review table, B7) | tt |
+| count at tt, N and P | 6 to 8 | 8 (7.41) and 8 (7.43): at the budget's top, analog 0.6 inside (review table, B7) | tt |
 | counts at every corner and temperature end | 3 to 13 | 6 to 12 | fast / slow 125 C |
-| detector level A at ss / ff (det bench) | | det_n 1.118 / 1.310 V, det_p 1.477 / 1.765 V | 27 C, 3.3 V |
+| detector level A at ss / ff (det bench) | | det_n 1.116 / 1.308 V, det_p 1.475 / 1.762 V | 27 C, 3.3 V |
 | nol_gen gaps | 1.0 to 3.5 ns | 1.27 to 2.99 ns; evaluation window 22.2 to 23.8 ns | fast -40 C / slow 125 C |
-| comparator decision at 10 mV | at most 25 ns | 6.77 ns | slow 125 C, Vcm VDDIO - 1.2 V |
-| comparator decision at 1 mV, share of the window | at most 50% | 31.9% | slow 125 C, Vcm VDDIO - 1.2 V |
-| comparator kick at the decision | at most 1.5 mV | **2.15 mV, unmet** (pending; three attempts) | fast 125 C, Vcm 0.6 V |
-| comparator 3-sigma offset, 20 samples | at most 4.2 mV | **4.60 mV (signoff's 3sigma about the mean; CI 4.68), unmet** (pending); sigma alone 1.33 to 1.47 mV | slow, Vcm 0.6 V |
-| comparator power | at most 25 uW | **29.2 uW, unmet** (pending) | tt, Vcm 0.6 V |
-| comparator idle current, decided / precharge | at most 10 nA | 5.3 / 3.7 nA | tt |
+| comparator decision at 10 mV | at most 25 ns | 7.55 ns | slow 125 C, Vcm VDDIO - 1.2 V |
+| comparator decision at 1 mV, share of the window | at most 50% | 35.4% | slow 125 C, Vcm VDDIO - 1.2 V |
+| comparator kick at the decision | at most 1.5 mV | **2.24 mV, unmet** (pending; three attempts, refitted for the 10u pair) | fs 125 C, Vcm 0.6 V |
+| comparator 3-sigma offset, 20 samples | at most 4.2 mV | 3.32 mV (signoff's 3sigma about the mean; 21% inside; input pair of 10u units, attempt 2); sigma 0.96 to 1.07 mV | slow, Vcm 0.6 V |
+| comparator power | at most 25 uW | **30.7 uW, unmet** (pending; three attempts, out of reach) | tt, Vcm 0.6 V |
+| comparator idle current, decided / precharge | at most 10 nA | 8.3 / 5.0 nA | tt, Vcm VDDIO - 1.2 V |
 | nol_gen current stopped high / low | at most 0.01 uA | 0.6 nA | slow |
 | clock edges after done | 0 | 0 | tt |
 | level shifter delay / duty error | 1 / 0.3 ns | 0.729 / 0.010 ns | ss -40 C, 1.08 V, 3.6 V |
 | supply_ok current / trip / margin | 0.2 uA / 1.08 V / 0.05 V | 0.109 uA / 0.985 V / 0.140 V | fast / sf -40 C / slow -40 C |
+| vddio_ok rising trip / falling trip | at most 2.7 V / at least 1.3 V | 1.55 to 2.49 V / 1.54 to 2.50 V | slow -40 C / fast 125 C |
+| vddio_ok current, idle / latched | at most 0.01 uA | 0.64 / 1.04 nA | fast 125 C |
 | shoot-through per edge | at most 3.0 pC | 0.94 pC | fast 125 C |
-| power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 131 pC (56% inside) / miss 0, all 10 runs on gear (CI run of cbf324d; 87.8 pC over 9 runs on trap in the 9beaf47 run) | slow / fast |
-| power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.037 to 0.056 ns (normal edges 0.24 to 0.38 ns), all 5 runs on gear (CI run of cbf324d) | slow |
-| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.22 pC (26% inside) / 0.40% (CI run of cbf324d, gear; 0.73 pC over 4 runs on trap in the 9beaf47 run) | fast / fast |
-| early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | **0, unmet** (pending): codes 1 and 1 latch silently | tt, order 3 |
+| power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 131 pC (56% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
+| power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.037 to 0.055 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
+| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.23 pC (26% inside) / 0.40% | fast / fast |
+| early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
-The two powerup runs that stopped with "timestep too small" in the 9beaf47
-run led to the powerup deck's move to gear; the power-up and power-down rows
-above are from the CI run below, in which all 15 powerup runs finished. About one comparator-bench run in a
-hundred also stopped so (CI was red for it twice): at a step in which the
-comparator's output latch flips, the Newton iteration with ngspice's default
-solver ran away, and the kit's PSP model returned NaN at its last iterate.
-The comparator and detector benches now solve with KLU (review row B8; a
-stress set of 140 runs stopped 19 times before, none after). The last
-`.ci/run` on a clean clone (commit cbf324d) passed: 1537 s in all, the
-signoff run of signoff/ustslew.toml 1491 s, SIGNOFF OPEN with only the
-pending rows failing, and the same figures as the table above (kick 2.147
-mV, offset 3 sigma 4.68 mV, comparator power 29.20 uW). A second one on
-commit db5f7d3 (text changes only) passed as well but took 1894 s (signoff
-run 1833 s; 223 CPU minutes against 186 for the same work), over the
-30-minute budget of CI (review row B10).
+The figures above are from the `.ci/run` of commit 3f7afc0 on a clean clone,
+except the power-up and power-down rows. That run ended SIGNOFF FAIL: two
+powerup runs (fast, order 1; tt, order 4) stopped with "timestep too small"
+as VDD passed supply_ok's trip, the whole solution NaN as in the comparator
+bench's stops (review row B8); every other row was as listed, the pending
+rows failing. The powerup deck now takes at most 1 ns a step (2 ns before),
+which ran both through; the power-up and power-down rows are from its 15
+runs in `signoff sim signoff/ustslew.toml powerup --corner
+tt,slow,fast,sf,fs --at order=1,2,4 -j 8` on this design (all finished; 5 min
+55 s on 8 cores, about 160 s a run against 95 s with 2 ns), and order 3 from
+the 3f7afc0 run. About one comparator-bench run in a hundred stopped the same way
+with ngspice's default solver (CI was red for it twice); the comparator and
+detector benches solve with KLU, which lowered the rate (0 of 404 stress
+runs) but did not remove it: 2 of about 520 scratch runs of resized
+comparators stopped so (the note "cmp layout").
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's
@@ -140,8 +142,9 @@ cores, one thread a run); `make plots` redraws the datasheet's curves from
 that run (`make plots RUN="..."` names the run in the captions). Outside CI:
 `make det-samples` (the count table's transistor runs, under 9 minutes with
 JOBS=4 beside another job), `make crossings` (32 runs, the crossings record)
-and `make vddio-sweep` (7 top-bench runs, the VDDIO sweep record); all three
-were run at commit 9801a20's design.
+and `make vddio-sweep` (7 top-bench runs, the VDDIO sweep record); the
+count table was remade on this design, the crossings and the sweep at
+commit 9801a20's (5u comparator, VREF0 1.094 and 1.3825 V).
 
 ## Reference law and thresholds
 
@@ -167,6 +170,7 @@ step a count; typical override code 2 and 2.
 | powerup | whole circuit, 5.75 us, one supply order | 77 to 82 s at tt on trap, 92 to 99 s on gear (fast order 1, tt order 4) |
 | cmp | comparator delay, kick, power, idle | 31 s at tt |
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
+| viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
 | det, nol, lvl, supok, drv | block benches | 14, 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
 
 ## Layout of the project
@@ -195,16 +199,24 @@ doc/cmp_layout.png.
 
 ## What was run and what was not
 
-Run: `make signoff` at commit 9beaf47 (this design; the benches' solver and
-the powerup deck's method changed since), whose figures are above; the two
-powerup runs that had stopped, rerun alone in scratch on the fixed deck;
-`signoff run` on signoff/cmp.toml after the last layout change (SIGNOFF
-PASS); the comparator's kick at 20 points for each of nine size pairs, in
-scratch copies of the signoff run folders; the comparator stress sets of the
-note "cmp: the comparator bench under mismatch" (140 and 264 short runs with
-each solver); `make crossings`, `make vddio-sweep` and `make det-samples` at
-commit 9801a20's design; `make plots` from the 9beaf47 run; `.ci/run` on a
-clean clone of commit cbf324d (green; its verdict is CI's). The powerup
-cases that had stopped ran again inside that CI signoff run, which finished
-every run. Not built: the model, the logic's Icarus bench and the flow
-(listed in signoff/pending).
+Run: `.ci/run` on a clean clone of commit 3f7afc0 (red: the two powerup
+stops above; its other figures are the table's), then of the commit with the
+powerup deck's step limit (its verdict is CI's); `signoff run` on signoff/cmp.toml after the last layout
+change (SIGNOFF PASS, the planted input-unit fault caught); `make
+det-samples JOBS=3` on the 10u comparator (the count table); the VREF0
+values tried on the count table and then on the monitor bench at sf, tt
+and fs, 27 C; in scratch copies of the cmp and cmp_offset benches' signoff
+decks, the comparator's VDDIO charge device by device, the power and offset
+attempts (40 mismatch seeds for the pair's share) and two kick fits of 20
+points each (the note "cmp layout"); vddio_ok's block bench at every corner
+and both temperature ends and the powerup bench at tt in all four orders
+and at slow and fast in order 3 (the note "vddio_ok: the early-reset
+miss"); the powerup deck with tmax 1 ns in all 15 cases of its rows
+(`signoff sim ... powerup --at order=1,2,4` at the five corners, before
+CI). Not rerun on this design: `make crossings` and `make vddio-sweep`
+(their records in doc/ are of commit 9801a20's design, with the 5u
+comparator and VREF0 1.094 and 1.3825 V; crossings.py does not list the
+viook bench). The datasheet's curves were redrawn (doc/plots.py) from the
+values of the 3f7afc0 run. Not
+built: the model, the logic's Icarus bench and the flow (listed in
+signoff/pending).

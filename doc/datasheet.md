@@ -49,15 +49,15 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 
 | Point | N count / Ncode | P count / Pcode | smaller firing step |
 |---|---|---|---|
-| fast (ff, 1.32 V, 3.6 V, -40 C) | 6 / 0 | 6 / 0 | 85.3 mV |
-| fast, 125 C | 7 / 1 | 7 / 1 | 73.4 mV |
-| tt, 27 C | 8 (7.40) / 2 | 8 (7.42) / 2 | |
-| tt, -40 C / 125 C | 7 / 1, 9 / 3 | 7 / 1, 9 / 3 | 52.7 / 40.5 mV |
-| sf, 27 C | 9 (8.40) / 3 | 7 (6.71) / 1 | |
-| fs, 27 C | 7 (6.60) / 1 | 9 (8.31) / 3 | |
-| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 11 (10.14) / 6 (5.77) | 10 (9.90) / 6 (5.89) | |
-| slow (ss, 1.08 V, 3.0 V), -40 C | 10 / 4 | 11 / 5 | 21.9 mV |
-| slow, 125 C | 12 / 6 | 12 / 6 | 21.3 mV |
+| fast (ff, 1.32 V, 3.6 V, -40 C) | 6 / 0 | 6 / 0 | 86.6 mV |
+| fast, 125 C | 7 / 1 | 7 / 1 | 74.7 mV |
+| tt, 27 C | 8 (7.41) / 2 | 8 (7.43) / 2 | |
+| tt, -40 C / 125 C | 7 / 1, 9 / 3 | 7 / 1, 9 / 3 | 53.7 / 41.3 mV |
+| sf, 27 C | 9 (8.38) / 3 | 7 (6.72) / 1 | |
+| fs, 27 C | 7 (6.62) / 1 | 9 (8.30) / 3 | |
+| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 11 (10.05) / 6 (5.81) | 10 (9.83) / 6 (5.93) | |
+| slow (ss, 1.08 V, 3.0 V), -40 C | 10 / 4 | 10 / 4 | 22.4 mV |
+| slow, 125 C | 12 / 6 | 12 / 6 | 21.7 mV |
 
 ## Reference law
 
@@ -97,9 +97,11 @@ M = 6 L ((M + 7L)/M = 2.17).
 1. Hold rst_n low until both supplies and both references are in range.
 2. Release rst_n with CLK running; wait for done (at most 16 cycles).
 3. If miss is high, the run was invalid: assert and release rst_n again.
-   (A release while VDDIO still ramps is not always seen: at 0.44 V the
-   comparators fire on the ramp and latch codes 1 and 1 with miss low; step 1
-   is required.)
+   (A release at 0.44 V of a rising VDDIO, order 3 of the powerup bench, is
+   seen: vddio_ok holds the monitor in reset until VDDIO passes 1.55 to
+   2.49 V, so the count times out with codes 7 and 7 and miss high. A release between about 1 V and that
+   trip only delays the detection to the trip, on a VDDIO still rising; that
+   case was not run. Step 1 is required.)
 4. For production trim, run with ovr high and each novr/povr code on a tester
    measuring slew, and set the threshold straps so that the count at that
    part's test point selects the code that lands nearest 1.3 V/ns.
@@ -108,20 +110,22 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves and the table are from the same run, `make signoff` at commit
-9beaf47, the design of this version: det_n, det_p and cmp extracted, the
-other blocks schematic with estimated wire loads.)
+(The curves and the table are from the same run, the `.ci/run` of commit
+3f7afc0, the design of this version but for the powerup deck's step limit:
+det_n, det_p and cmp extracted, the other blocks schematic with estimated
+wire loads.)
 
 | Figure | Value | Where |
 |---|---|---|
-| Compensated 20-80% slew into 10 pF | 1.126 to 1.427 V/ns (ratio 1.27) | fs 125 C to fast -40 C |
+| Compensated 20-80% slew into 10 pF | 1.127 to 1.429 V/ns (ratio 1.27) | fs 125 C to fast -40 C |
 | Uncompensated (codes held at 2, 2) | 0.756 to 2.05 V/ns (ratio 2.71) | slow 125 C to fast -40 C |
 | 100 Mb/s, worst bit | 99.999% of VDDIO | fs 125 C |
 | 150 Mb/s, worst bit | 99.90% of VDDIO | fast 125 C |
 | Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
 
 Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` at
-commit 9801a20's design, outside CI): the codes stay 1 and 1 (counts 7 and 7)
+commit 9801a20's design, with the 5u comparator and VREF0 1.094 and 1.3825 V,
+outside CI; not run again on this design): the codes stay 1 and 1 (counts 7 and 7)
 from 3.0 to 3.6 V, so the slew moves only with VDDIO's own drive.
 
 | VDDIO (V) | 3.0 | 3.1 | 3.2 | 3.3 | 3.4 | 3.5 | 3.6 |
@@ -147,9 +151,10 @@ to VDDIO - 0.9 V.
 
 | Figure | Value | Where |
 |---|---|---|
-| Monitor power while detecting (both supplies) | 0.153 mW | tt |
+| Monitor power while detecting (both supplies) | 0.158 mW | tt |
 | Monitor current after latch | 0.53 uA | tt |
 | supply_ok static current | at most 0.109 uA | all corners |
+| vddio_ok current, idle or latched | at most 1.04 nA | all corners (viook bench) |
 
 The logic's own switching is not in these figures (d_cosim draws no supply
 current); its estimate from the flow is pending with the flow.
@@ -158,16 +163,22 @@ current); its estimate from the flow is pending with the flow.
 
 supply_ok senses VDD from the VDDIO side; while VDD is absent or below its trip
 (0.80 to 0.98 V over corners and temperature), every pre-driver holds its leg
-off (pad high-impedance) and the detectors are held in reset. The trip lies at
+off (pad high-impedance) and the detectors are held in reset. vddio_ok takes
+one sample of VDDIO after each release of the monitor's reset and holds the
+detectors, comparators and phases in reset until VDDIO has passed 1.55 to
+2.49 V (rising trip over corners, -40 and 125 C; falling trip 1.54 to
+2.50 V); once latched it draws only leakage (viook bench). The trip lies at
 least 0.14 V above the VDD at which the level shifters follow their inputs.
 In both supply orders (bench powerup, VDD or VDDIO ramped over 4 us, the
 driver's main shifters started in opposed states) the pad stays under 7 mV
 until both supplies are up, the VDDIO pin takes at most 131 pC over the
 ramps (fast, VDDIO first), and the first detection is valid. With VDD falling
 to 0 V over 4 us while VDDIO stays up and DOUT toggles at 5 MHz, the two main
-legs conduct together for 0.037 to 0.056 ns a period (ordinary edges: 0.24 to
-0.38 ns), VDDIO delivers at most 2.22 pC a period beyond the pad's charge,
+legs conduct together for 0.037 to 0.055 ns a period (ordinary edges: 0.24 to
+0.38 ns), VDDIO delivers at most 2.23 pC a period beyond the pad's charge,
 and the pad keeps a rail level (within 0.4% of VDDIO) once VDD is gone.
-(Power-up and power-down figures: all 15 runs of the `.ci/run` of commit
-cbf324d, on the deck's gear integration; in the 9beaf47 run 13 of them finished on
-trap, with 88 pC and 0.73 pC, and two stopped.)
+With rst_n released at 0.44 V of a rising VDDIO (forbidden), done rises with
+miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the 15
+runs of `signoff sim signoff/ustslew.toml powerup` at the five corners,
+orders 1, 2 and 4, on this design with the deck's gear integration at most
+1 ns a step; order 3 from the `.ci/run` of commit 3f7afc0.)
