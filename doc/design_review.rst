@@ -293,14 +293,15 @@ Cases found while building (B1 to B10)
        was; stage 2's inputs twice as wide gave nothing more. Built: 10u
        units; on the drawn block 3-sigma offset 3.00 to 3.32 mV, kick
        2.24 mV (fs, 125 C, Vcm 0.6 V), budget 3 x (3.32 + 2.24) = 16.7 mV
-       against a smallest firing step of 24.0 mV (30% inside).
+       against a smallest firing step of 21.7 mV (23% inside; slow, 125 C,
+       with VREF0 refitted for the larger pair, the .ci/run of 3f7afc0).
      - ``cmp_kick_dec`` (cmp bench); ``cmp_offset_3sigma`` (cmp_offset
        bench).
      - offset met; kick unmet after three attempts (pending)
    * - B3
      - Extracted, the comparator draws 29.2 uW at tt (Vcm 0.6 V) against the
        25 uW row (30.7 uW with the 10u pair); the monitor's detect power is
-       0.156 mW against the plan's 0.15 mW (the locked row, 0.3 mW, is met).
+       0.158 mW against the plan's 0.15 mW (the locked row, 0.3 mW, is met).
      - medium (a budget)
      - None built. Attempts 2 and 3 in scratch copies of the extracted
        netlist (the note "cmp layout", Power: attempts 2 and 3): the digital
@@ -390,13 +391,13 @@ Cases found while building (B1 to B10)
      - The crossings record (made by ``make crossings``).
      - recorded
    * - B10
-     - CI's wall time on 8 cores: 1383, 1537, 1640, 1698, 1894, 1457 and
-       1610 s in seven ``.ci/run`` runs; the fifth (commit db5f7d3, the
+     - CI's wall time on 8 cores: 1383, 1537, 1640, 1698, 1894, 1457,
+       1610 and 1687 s in eight ``.ci/run`` runs; the fifth (commit db5f7d3, the
        same work as the 1537 s run, 223 against 186 CPU minutes) was over
        the 30-minute budget. The last (3f7afc0) added the viook bench (10
        runs of about 45 s) and the 10u comparator; the powerup deck's 1 ns
-       step limit since adds about 65 s to each of its 16 runs (about
-       2 minutes of wall time on 8 cores).
+       step limit since added about 65 s to each of its 16 runs: 1687 s
+       in the run of cadb3bd, 113 s inside the budget.
      - medium (a budget; CI still passes)
      - None yet: the signoff run's benches take about 190 to 220 CPU
        minutes; fewer or shorter comparator and powerup runs are the

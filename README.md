@@ -105,7 +105,11 @@ the 3f7afc0 run. About one comparator-bench run in a hundred stopped the same wa
 with ngspice's default solver (CI was red for it twice); the comparator and
 detector benches solve with KLU, which lowered the rate (0 of 404 stress
 runs) but did not remove it: 2 of about 520 scratch runs of resized
-comparators stopped so (the note "cmp layout").
+comparators stopped so (the note "cmp layout"). The `.ci/run` of commit
+cadb3bd (the step limit) on a clean clone passed: 1687 s in all, the signoff
+run 1629 s, SIGNOFF OPEN with only the pending rows failing, every run
+finished, and the figures of the table above (power-up and power-down as
+in the 15 runs named; det_n, det_p and cmp SIGNOFF PASS).
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's
@@ -167,7 +171,7 @@ step a count; typical override code 2 and 2.
 |---|---|---|
 | top | whole circuit, 1.6 us, pins with 1 nH | 3 min 46 s at tt (budget 4 min) |
 | monitor | monitor, logic, clock gates, 1.75 us | 68 s at tt (budget 1.5 min) |
-| powerup | whole circuit, 5.75 us, one supply order | 77 to 82 s at tt on trap, 92 to 99 s on gear (fast order 1, tt order 4) |
+| powerup | whole circuit, 5.75 us, one supply order | about 160 s a run on gear at most 1 ns a step (15 runs side by side on 8 cores; 92 to 99 s with 2 ns) |
 | cmp | comparator delay, kick, power, idle | 31 s at tt |
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
 | viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
@@ -200,8 +204,8 @@ doc/cmp_layout.png.
 ## What was run and what was not
 
 Run: `.ci/run` on a clean clone of commit 3f7afc0 (red: the two powerup
-stops above; its other figures are the table's), then of the commit with the
-powerup deck's step limit (its verdict is CI's); `signoff run` on signoff/cmp.toml after the last layout
+stops above; its other figures are the table's), then of cadb3bd, the
+powerup deck's step limit (green, 1687 s); `signoff run` on signoff/cmp.toml after the last layout
 change (SIGNOFF PASS, the planted input-unit fault caught); `make
 det-samples JOBS=3` on the 10u comparator (the count table); the VREF0
 values tried on the count table and then on the monitor bench at sf, tt

@@ -288,7 +288,10 @@ in scratch copies of the decks:
   (29.2 uW) and 25.6 uW at VDDIO - 1.2 V (25.1 uW).
 - the review's budget, 3 x (3-sigma offset + kick) under a third of the
   smallest firing step: 3 x (3.32 + 2.24) = 16.7 mV against 24.0 mV (slow,
-  125 C, monitor bench on this block), against 20.5 mV of 21.3 mV before.
+  125 C, monitor bench on this block with the old VREF0; 21.7 mV with the
+  VREF0 below, in the .ci/run of 3f7afc0), against 20.5 mV of 21.3 mV
+  before. The .ci/run of 3f7afc0 gave the same comparator figures as these
+  scratch runs (offset 3.32 mV, kick 2.24 mV, power 30.7 uW).
 
 The cmp_alone row bounds the drawn block's delay 10% beyond the schematic's
 ends; with the larger pair the schematic gives 2.43 (fast) to 5.28 ns
