@@ -11,11 +11,9 @@ detector bench: det_n and det_p clocked by nol_gen at 20 MHz, counting to the re
 .include ../cells/det_n.spice
 .include ../cells/det_p.spice
 .include ../cells/cmp.spice
-
-* reference law, VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one per detector
-* (the values of benches/refs.spice)
-.param vref0_n=1.086 c_n=0.62 k_n=0.8m
-.param vref0_p=1.368 c_p=0.77 k_p=2.2m
+* the reference law, VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one per
+* detector, behind 10 kohm and 10 pF: the same subcircuit as the other benches
+.include refs.spice
 
 * supplies: VDDIO from 0 in 100 ns through 0.5 ohm (package estimate)
 Vio vio0 0 PWL(0 0 100n {vddio})
@@ -31,12 +29,7 @@ Rrst rst0 rst 200
 
 * references generated from the law with temper, behind 10 kohm and 10 pF (the
 * pin's filter); the source starts at its value, so it is settled from t = 0
-BRN vrn0 vss V = {vref0_n + c_n*(vddio-3.3)} + k_n*(temper-27)
-RRN vrn0 vrefn 10k
-CRN vrefn vss 10p
-BRP vrp0 vss V = {vref0_p + c_p*(vddio-3.3)} + k_p*(temper-27)
-RRP vrp0 vrefp 10k
-CRP vrefp vss 10p
+Xref vss vrefn vrefp refs
 
 XNOL vddio vss in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
 XDN vddio vss phi1 phi1b phi2 phi2b rst vn det_n
