@@ -404,6 +404,17 @@ Cases found while building (B1 to B10)
        levers.
      - The README's CI paragraph; ``.ci/run``'s wall time.
      - open
+   * - B11
+     - vddio_ok's rising trip is 2.494 V at the slow corner, -40 C, against
+       its 2.7 V row: 7.6% inside, under the project's habit of 10% (the
+       trip is 0.5 V under the lowest VDDIO of 3.0 V, 17%).
+     - low (a margin; the row and the function hold)
+     - None yet: a shorter sense PMOS lowers every trip (lengths 1.1u and
+       1.25u gave trips 0.10 to 0.14 V apart in the first cut's sweeps,
+       cells/vddio_ok.spice), and brings the floor row (1.3 V, now 1.54 V
+       at fast 125 C) as much closer; not run.
+     - ``vddio_ok_trip`` (viook bench, every corner, -40 and 125 C).
+     - open
 
 Planted faults
 --------------

@@ -73,18 +73,18 @@ The project's own rows (budgets of the architecture plan), same run:
 | counts at every corner and temperature end | 3 to 13 | 6 to 12 | fast / slow 125 C |
 | detector level A at ss / ff (det bench) | | det_n 1.116 / 1.308 V, det_p 1.475 / 1.762 V | 27 C, 3.3 V |
 | nol_gen gaps | 1.0 to 3.5 ns | 1.27 to 2.99 ns; evaluation window 22.2 to 23.8 ns | fast -40 C / slow 125 C |
-| comparator decision at 10 mV | at most 25 ns | 7.55 ns | slow 125 C, Vcm VDDIO - 1.2 V |
-| comparator decision at 1 mV, share of the window | at most 50% | 35.4% | slow 125 C, Vcm VDDIO - 1.2 V |
+| comparator decision at 10 mV | at most 25 ns | 7.55 ns (70% inside) | slow 125 C, Vcm VDDIO - 1.2 V |
+| comparator decision at 1 mV, share of the window | at most 50% | 35.4% (29% inside) | slow 125 C, Vcm VDDIO - 1.2 V |
 | comparator kick at the decision | at most 1.5 mV | **2.24 mV, unmet** (pending; three attempts, refitted for the 10u pair) | fs 125 C, Vcm 0.6 V |
 | comparator 3-sigma offset, 20 samples | at most 4.2 mV | 3.32 mV (signoff's 3sigma about the mean; 21% inside; input pair of 10u units, attempt 2); sigma 0.96 to 1.07 mV | slow, Vcm 0.6 V |
 | comparator power | at most 25 uW | **30.7 uW, unmet** (pending; three attempts, out of reach) | tt, Vcm 0.6 V |
-| comparator idle current, decided / precharge | at most 10 nA | 8.3 / 5.0 nA | tt, Vcm VDDIO - 1.2 V |
+| comparator idle current, decided / precharge | at most 10 nA | 8.3 / 5.0 nA (17% inside) | tt, Vcm VDDIO - 1.2 V |
 | nol_gen current stopped high / low | at most 0.01 uA | 0.6 nA | slow |
 | clock edges after done | 0 | 0 | tt |
 | level shifter delay / duty error | 1 / 0.3 ns | 0.729 / 0.010 ns | ss -40 C, 1.08 V, 3.6 V |
 | supply_ok current / trip / margin | 0.2 uA / 1.08 V / 0.05 V | 0.109 uA / 0.985 V / 0.140 V | fast / sf -40 C / slow -40 C |
-| vddio_ok rising trip / falling trip | at most 2.7 V / at least 1.3 V | 1.55 to 2.49 V / 1.54 to 2.50 V | slow -40 C / fast 125 C |
-| vddio_ok current, idle / latched | at most 0.01 uA | 0.64 / 1.04 nA | fast 125 C |
+| vddio_ok rising trip / falling trip | at most 2.7 V / at least 1.3 V | 1.55 to 2.49 V (7.6% inside: under the 10% habit, review row B11) / 1.54 to 2.50 V (18% inside) | slow -40 C / fast 125 C |
+| vddio_ok current, idle / latched | at most 0.01 uA | 0.64 / 1.04 nA (90% inside) | fast 125 C |
 | shoot-through per edge | at most 3.0 pC | 0.94 pC | fast 125 C |
 | power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 131 pC (56% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
 | power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.037 to 0.055 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
