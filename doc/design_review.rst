@@ -392,7 +392,7 @@ Cases found while building (B1 to B10)
      - recorded
    * - B10
      - CI's wall time on 8 cores: 1383, 1537, 1640, 1698, 1894, 1457,
-       1610 and 1687 s in eight ``.ci/run`` runs; the fifth (commit db5f7d3, the
+       1610, 1687 and 1655 s in nine ``.ci/run`` runs; the fifth (commit db5f7d3, the
        same work as the 1537 s run, 223 against 186 CPU minutes) was over
        the 30-minute budget. The last (3f7afc0) added the viook bench (10
        runs of about 45 s) and the 10u comparator; the powerup deck's 1 ns

@@ -109,7 +109,9 @@ comparators stopped so (the note "cmp layout"). The `.ci/run` of commit
 cadb3bd (the step limit) on a clean clone passed: 1687 s in all, the signoff
 run 1629 s, SIGNOFF OPEN with only the pending rows failing, every run
 finished, and the figures of the table above (power-up and power-down as
-in the 15 runs named; det_n, det_p and cmp SIGNOFF PASS).
+in the 15 runs named; det_n, det_p and cmp SIGNOFF PASS). That of fb8c827
+(the det bench takes the law from benches/refs.spice) passed too: 1655 s,
+SIGNOFF OPEN, the same figures.
 The full table of the run is `build/signoff/ustslew/spec/table.md` after
 `make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
 met or not built stands in `signoff/pending`, which CI prints; the project's
