@@ -1,0 +1,121 @@
+// ustslew_model: real-number model of the ustslew monitor and driver (the
+// architecture plan, Model). Every analog block is one equation with its
+// parameters at one corner; the logic is the product's RTL itself.
+//
+//   clock gate   gclk = clk & en, en latched while clk is low (kit lgcp):
+//                no edge reaches logic or monitor once clk_en is low
+//   detector     in each phi2 (gclk low) with det_rst low:
+//                  v <- v + a (A - v)            (a = Cp / (Cp + Co))
+//                det_rst high holds v at 0
+//   comparator   t_dec after each rising gclk edge (phi1 starts there and
+//                the comparator decides early in it) its SR latch sets once
+//                  v > vref + off
+//                and holds until det_rst; vref is the reference at this
+//                corner (VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C)), off the
+//                comparator's trip point above it in the monitor's loading
+//   logic        rtl/ustslew_logic.sv on the gated clock
+//   driver       20-80% slew into 10 pF, rise from pcode (pull-up legs) and
+//                fall from ncode (pull-down legs), each from per-leg figures:
+//                  s(code) = s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0)
+//                s0 the main leg alone (code 0), s1, s2, s4 the main leg with
+//                one trim leg of weight 1, 2 or 4; b2 b1 b0 the code's bits
+//
+// The parameters are real variables of this module. ustslew_run.sv sets them
+// from plusargs (the model bench, model/model_bench.py, fits them from block
+// simulations at one corner); a self-checking bench may set them directly.
+// Until set they hold NaN-free placeholders that no corner has (a = 0: the
+// detectors never move), so an unset model never fires.
+`timescale 1ns/1ps
+module ustslew_model (
+    input  logic        clk,      // system clock, 20 MHz
+    input  logic        rst_n,    // asynchronous reset, active low
+    input  logic [27:0] thr_n,    // seven 4-bit count thresholds for ncode
+    input  logic [27:0] thr_p,    // the same for pcode
+    input  logic        ovr,      // override: codes from novr/povr
+    input  logic [2:0]  novr,
+    input  logic [2:0]  povr,
+    output logic [2:0]  ncode,
+    output logic [2:0]  pcode,
+    output logic        done,
+    output logic        det_rst,
+    output logic        clk_en,
+    output logic        miss,
+    output logic [3:0]  n_cnt,
+    output logic [3:0]  p_cnt,
+    output logic        n_ok,
+    output logic        p_ok,
+    output logic        gclk,     // the gated clock that logic and monitor see
+    output logic        cmp_n,    // N comparator's latch (VN above VREFN + off_n)
+    output logic        cmp_p     // P comparator's latch
+);
+
+  // ---- parameters at one corner ----
+  real a_n = 0.0, amp_n = 0.0;    // det_n: share fraction, level approached (V)
+  real a_p = 0.0, amp_p = 0.0;    // det_p
+  real vref_n = 0.0, vref_p = 0.0;  // references at this corner (V)
+  real off_n = 0.0, off_p = 0.0;  // comparator trip above its reference (V)
+  real tdec_n = 5.0, tdec_p = 5.0;  // decision time after the rising gclk edge (ns)
+  real sr0 = 0.0, sr1 = 0.0, sr2 = 0.0, sr4 = 0.0;  // rise slew, V/ns
+  real sf0 = 0.0, sf1 = 0.0, sf2 = 0.0, sf4 = 0.0;  // fall slew, V/ns
+
+  // ---- states ----
+  real vn = 0.0, vp = 0.0;        // detector outputs (V)
+  real slew_rise_vns, slew_fall_vns;
+
+  // ---- clock gate (latch transparent while clk is low) ----
+  logic en_l;
+  always_latch if (!clk) en_l = clk_en;
+  assign gclk = clk & en_l;
+
+  // ---- logic: the product's RTL ----
+  ustslew_logic u_logic (
+      .clk(gclk), .rst_n(rst_n), .cmp_n(cmp_n), .cmp_p(cmp_p),
+      .thr_n(thr_n), .thr_p(thr_p), .ovr(ovr), .novr(novr), .povr(povr),
+      .ncode(ncode), .pcode(pcode), .done(done), .det_rst(det_rst),
+      .clk_en(clk_en), .miss(miss), .n_cnt(n_cnt), .p_cnt(p_cnt),
+      .n_ok(n_ok), .p_ok(p_ok));
+
+  // ---- detectors: one share in each phi2 ----
+  always @(negedge gclk or posedge det_rst)
+    if (det_rst) begin
+      vn = 0.0;
+      vp = 0.0;
+    end else begin
+      vn = vn + a_n * (amp_n - vn);
+      vp = vp + a_p * (amp_p - vp);
+    end
+
+  // ---- comparators: decide t_dec into phi1, SR latch cleared by det_rst ----
+  initial begin
+    cmp_n = 1'b0;
+    cmp_p = 1'b0;
+  end
+  always @(posedge det_rst) begin
+    cmp_n <= 1'b0;
+    cmp_p <= 1'b0;
+  end
+  always @(posedge gclk) begin
+    fork
+      begin
+        #(tdec_n);
+        if (!det_rst && vn > vref_n + off_n) cmp_n <= 1'b1;
+      end
+      begin
+        #(tdec_p);
+        if (!det_rst && vp > vref_p + off_p) cmp_p <= 1'b1;
+      end
+    join_none
+  end
+
+  // ---- driver: slew from the code, by the per-leg figures ----
+  function automatic real leg_slew(input logic [2:0] code, input real s0, input real s1,
+                                   input real s2, input real s4);
+    return s0 + (code[0] ? s1 - s0 : 0.0) + (code[1] ? s2 - s0 : 0.0) + (code[2] ? s4 - s0 : 0.0);
+  endfunction
+
+  always @(pcode or ncode or sr0 or sr1 or sr2 or sr4 or sf0 or sf1 or sf2 or sf4) begin
+    slew_rise_vns = leg_slew(pcode, sr0, sr1, sr2, sr4);
+    slew_fall_vns = leg_slew(ncode, sf0, sf1, sf2, sf4);
+  end
+
+endmodule
