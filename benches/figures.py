@@ -28,7 +28,7 @@ Anything missing or unreadable (a vector, a timeline entry, a number, an edge
 that the figure rests on) stops the script with an error and a non-zero exit:
 a figure is never made up.
 
-    python3 benches/figures.py top|monitor [RUN_FOLDER]   (default: $SIGNOFF_DIR)
+    python3 benches/figures.py top|monitor|model_top [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 """
 
 import math
@@ -288,7 +288,19 @@ def monitor(time, columns, line):
     return figures
 
 
-BENCHES = {"top": top, "monitor": monitor}
+def model_top(time, columns, line):
+    """The model bench's transistor run: the detection and one compensated pattern."""
+    start = need(line, "rst", "the timeline")
+    figures = detection(time, columns, line, start, need(line, "read", "the timeline"))
+    figures.update(share_figures(time, columns, line, figures, start))
+    comp = pattern(time, columns, line, 1)
+    fired = figures["n_count"] != MISS and figures["p_count"] != MISS
+    figures["function_ok"] = int(fired and comp["follows"] and comp["swing"] >= 90)
+    figures.update(slew_rise_vns=comp["rise"], slew_fall_vns=comp["fall"], swing_100m_pct=comp["swing"])
+    return figures
+
+
+BENCHES = {"top": top, "monitor": monitor, "model_top": model_top}
 
 
 def run(bench, folder):

@@ -13,7 +13,7 @@
 //   +thr_n= +thr_p= (seven 4-bit thresholds each, hexadecimal, [3:0] first)
 `timescale 1ns/1ps
 module ustslew_run;
-  logic clk = 1'b0, rst_n = 1'b0;
+  logic clk = 1'b0, rst_n;  // rst_n driven low at 1 ns: an initialiser gives no edge at time 0
   logic [27:0] thr_n, thr_p;
   logic [2:0] ncode, pcode, n_cnt3, p_cnt3;
   logic done, det_rst, clk_en, miss, n_ok, p_ok, gclk, cmp_n, cmp_p;
@@ -70,7 +70,8 @@ module ustslew_run;
       vn_at[k] = 0.0;
       vp_at[k] = 0.0;
     end
-    #140 rst_n = 1'b1;  // 15 ns after the rising edge at 125 ns
+    #1 rst_n = 1'b0;
+    #139 rst_n = 1'b1;  // 15 ns after the rising edge at 125 ns
     #(25 * 50);
     $display("model_done = %0d", done);
     $display("model_n_count = %0d", n_ok ? n_cnt : 99);

@@ -1,0 +1,95 @@
+model_mon: the monitor's analog blocks characterised for the real-number model at one corner
+* The architecture plan, Model: detectors (a and A) and comparators (trip
+* point above the reference, decision time), at this corner, in the monitor's
+* own loading. model/model_bench.py runs this deck and fits the model's
+* parameters from what it writes (model_mon.dat).
+*
+* Part 1, the detectors: nol_gen clocks det_n and det_p at 20 MHz from a
+* VDDIO-level source behind 200 ohm with 0.3 ns edges; each output drives its
+* comparator against its reference, as in the monitor; rst is released at
+* 302 ns, 3 ns before the first phi1. The outputs and references are written
+* at every rising edge of cmp_clk, where the comparator starts deciding: the
+* first edge after release sees no share, the k-th after it k shares.
+*
+* Part 2, the comparators' trip points: a second nol_gen clocks two more
+* comparators from the same source. Each compares the output node of a
+* detector cell held with both phases off (its Co alone on the node, as in
+* phi1, when the comparator decides) against a second reference instance
+* (the refs subcircuit, 10 kohm and 10 pF). The node is pulled through 50 kohm
+* (75 ns with about 1.5 pF) by a source that ramps from 20 mV under the
+* reference to 10 mV over it in 20 cycles, 1.5 mV a cycle (the trip point lay
+* 8 mV under the reference on det_n's side at fs), so the node moves about
+* 1.5 mV between decisions and the comparator's kick lands on the same
+* capacitance as in the monitor. The first decision that sets the latch
+* brackets the trip point between the input differences at that edge and the
+* one before.
+.include ../cells/nol_gen.spice
+.include ../cells/det_n.spice
+.include ../cells/det_p.spice
+.include ../cells/cmp.spice
+.include refs.spice
+
+* supplies: VDDIO from 0 in 100 ns through 0.5 ohm (package estimate)
+Vio vio0 0 PWL(0 0 100n {vddio})
+Rpk vio0 vddio 0.5
+Vss vss 0 0
+
+* clock: 20 MHz, 50% duty, 0.3 ns edges, behind 200 ohm (one source, a
+* resistor into each nol_gen)
+Vck ck0 vss PULSE(0 {vddio} 5n 0.3n 0.3n 24.7n 50n)
+Rck ck0 in 200
+Rck2 ck0 in2 200
+* reset: follows VDDIO up, released at 302 ns with a 0.3 ns edge, behind 200 ohm
+Vrst rst0 vss PWL(0 0 100n {vddio} 302n {vddio} 302.3n 0)
+Rrst rst0 rst 200
+Rrst2 rst0 rst2 200
+
+* ---- part 1: the detectors ----
+Xref vss vrefn vrefp refs
+XNOL vddio vss in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
+XDN vddio vss phi1 phi1b phi2 phi2b rst vn det_n
+XDP vddio vss phi1 phi1b phi2 phi2b rst vp det_p
+* next stages: the two comparators, as in the monitor, each output loaded by
+* about 5 fF (a level-down's input)
+XCN vddio vss cmp_clk rst vn vrefn cn cmp
+XCP vddio vss cmp_clk rst vp vrefp cp cmp
+CCN cn vss 5f
+CCP cp vss 5f
+* the monitor's wire load on each detector output (cells/monitor.spice)
+XCWN vn vss cparasitic c=2f
+XCWP vp vss cparasitic c=2f
+
+* ---- part 2: the trip points ----
+Xref2 vss vrefn2 vrefp2 refs
+XNOL2 vddio vss in2 rst2 phx1 phx1b phx2 phx2b cmp_clk2 nol_gen
+* detector cells with phi1 = phi2 = 0 (switches open) and rst low: Co alone
+XDN2 vddio vss vss vddio vss vddio vss tn det_n
+XDP2 vddio vss vss vddio vss vddio vss tp det_p
+XCWN2 tn vss cparasitic c=2f
+XCWP2 tp vss cparasitic c=2f
+* the ramp: 20 mV under the reference until 330 ns, then 1.5 mV a cycle
+Bsn srn vss V = v(vrefn2) - 20m + 30m*min(1, max(0, (time - 330n)/1000n))
+Bsp srp vss V = v(vrefp2) - 20m + 30m*min(1, max(0, (time - 330n)/1000n))
+Rtn srn tn 50k
+Rtp srp tp 50k
+XCN2 vddio vss cmp_clk2 rst2 tn vrefn2 cn2 cmp
+XCP2 vddio vss cmp_clk2 rst2 tp vrefp2 cp2 cmp
+CCN2 cn2 vss 5f
+CCP2 cp2 vss 5f
+
+* as the cmp bench: gear, reltol 1e-4, abstol 1e-11, a 1 Tohm shunt on every
+* node, KLU and at most 1 ns a step (with KLU and trap alone, two of five
+* corners stopped with "timestep too small" on a comparator's flip)
+.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
+.tran 0.1n 1335n 0 1n
+.save v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp)
++ v(cmp_clk2) v(tn) v(tp) v(vrefn2) v(vrefp2) v(cn2) v(cp2)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata model_mon.dat v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp) v(cmp_clk2) v(tn) v(tp) v(vrefn2) v(vrefp2) v(cn2) v(cp2)
+quit
+.endc
+.end

@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""The model bench: the real-number model against transistors at one corner.
+
+The architecture plan, Model, and the specification's R7. At the corner that
+signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDDIO, SIGNOFF_DIR):
+
+1. simulates the monitor's analog blocks (benches/model_mon.sp) and the
+   driver (benches/model_drv.sp) through the corner's header and netlist;
+2. fits the model's parameters from those runs, and from nothing else:
+   - each detector's a and A: the curve v_k = A (1 - (1 - a)^k) through its
+     output at the comparator's decisions after the two shares that bracket
+     the comparator's threshold (where the count is decided);
+   - each reference: its mean over the decisions up to two past those shares;
+   - each comparator's trip point above its reference: the middle of the
+     input differences at the first deciding edge and the one before it, and
+     its decision time, from that edge to the latch's output at VDDIO / 2;
+   - the driver's rise and fall slew with codes 0, 1, 2 and 4;
+3. runs the model (model/ustslew_run.sv in Icarus, built here from source)
+   with those parameters and the default thresholds of benches/thresholds.spice;
+4. runs the whole circuit on transistors (benches/model_top.sp: reset, count,
+   latch, one compensated 100 Mb/s pattern) and reads its codes and slews with
+   benches/figures.py;
+5. prints every parameter, the model's and the transistors' counts, codes and
+   slews, and slew_error_pct: the worse of |model - transistors| / transistors
+   over the compensated rise and fall slew, in %.
+
+With --char-only it stops after step 3 (the make targets' PVT grid and
+mismatch draws, model/grid.py). Any simulation that fails, any figure that
+can't be read, stops the bench with an error and a non-zero exit.
+
+    python3 model/model_bench.py [--char-only]     (from the project's root)
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import figures  # noqa: E402  (benches/figures.py: waveform reading and the top bench's figures)
+
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+RTL = ("model/ustslew_run.sv", "model/ustslew_model.sv", "rtl/ustslew_logic.sv")
+PARAMS = ("a_n", "amp_n", "a_p", "amp_p", "vref_n", "vref_p", "off_n", "off_p", "tdec_n", "tdec_p",
+          "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4")
+RELEASE = 302e-9      # model_mon.sp: rst falls here
+MAX_SHARES = 20
+
+
+class BenchError(Exception):
+    """A run that failed or a figure that can't be made."""
+
+
+# ---- running ngspice ------------------------------------------------------------
+
+def env(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set (the bench runs under signoff)")
+    return value
+
+
+def spiceinit(folder):
+    """ngspice's start file for a run folder: one thread, the kit's compiled models."""
+    pdk = env("PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI:
+        path = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", f"{name}.osdi")
+        if not os.path.isfile(path):
+            raise BenchError(f"the kit has no {path}")
+        lines.append(f"osdi {path}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def netlist_cells(netlist):
+    with open(netlist) as handle:
+        return set(re.findall(r"(?im)^\.subckt\s+(\S+)", handle.read()))
+
+
+def deck(bench, folder, header, netlist):
+    """benches/BENCH.sp made runnable at this corner: the header and netlist first,
+    the cells they hold dropped, every other include by its absolute path."""
+    cells = netlist_cells(netlist)
+    source = os.path.join(ROOT, "benches", f"{bench}.sp")
+    with open(source) as handle:
+        lines = handle.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if not match:
+            out.append(line)
+            continue
+        path = os.path.normpath(os.path.join(ROOT, "benches", match[1]))
+        name = os.path.splitext(os.path.basename(path))[0]
+        if name in cells:
+            continue
+        if not os.path.isfile(path):
+            raise BenchError(f"{bench}.sp includes {match[1]}, which does not exist")
+        with open(path) as handle:
+            text = handle.read()
+        if "$ROOT" in text:  # the logic's d_cosim library is named from the project's root
+            copy = os.path.join(folder, os.path.basename(path))
+            with open(copy, "w") as handle:
+                handle.write(text.replace("$ROOT", ROOT))
+            path = copy
+        out.append(f".include {path}")
+    return "\n".join(out) + "\n"
+
+
+def simulate(bench, header, netlist, top):
+    """Runs one deck in its own folder; returns the folder."""
+    folder = os.path.join(top, bench)
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck(bench, folder, header, netlist))
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        text = handle.read()
+    if done.returncode != 0:
+        raise BenchError(f"ngspice stopped on {bench} with status {done.returncode} (see {folder}/run.log)")
+    for pattern in (r"(?im)^\s*error\b", r"(?i)timestep too small", r"(?i)simulation\(s\) aborted"):
+        if re.search(pattern, text):
+            raise BenchError(f"ngspice reported an error on {bench} (see {folder}/run.log)")
+    return folder
+
+
+def waveforms(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path, errors="replace") as handle:
+        try:
+            columns = figures.read_wrdata(handle.read())
+        except figures.FigureError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return columns[next(iter(columns))], columns
+
+
+def column(columns, name, what):
+    try:
+        return figures.need(columns, name, what)
+    except figures.FigureError as error:
+        raise BenchError(str(error)) from None
+
+
+# ---- fitting ---------------------------------------------------------------------
+
+def fit_detector(samples, refs, off):
+    """a and A of v_k = A (1 - (1 - a)^k) through the two shares that bracket the
+    comparator's threshold (the last one under refs_k + off and the first one
+    over it), where the count is decided; samples[0] is the decision before any
+    share. fit_rms_mv is the rms of the curve's error over shares 1 to the first
+    over + 2, to show how far from those two shares the curve still holds."""
+    if samples[0] > 0.05:
+        raise BenchError(f"the first decision after release sees {samples[0]:.3f} V, not a detector in reset")
+    first = next((k for k in range(1, len(samples)) if samples[k] > refs[k] + off), None)
+    if first is None:
+        raise BenchError(f"the detector never passes its comparator's threshold in {len(samples) - 1} shares")
+    low_k = max(first - 1, 1)
+    v1, v2 = samples[low_k], samples[low_k + 1]
+    ratio = v2 / v1 if v1 > 0 else math.inf
+    # (1 - q^(m+1)) / (1 - q^m) rises from 1 (q = 0) to (m+1)/m (q = 1)
+    if not 1 < ratio < (low_k + 1) / low_k:
+        raise BenchError(f"shares {low_k} and {low_k + 1} ({v1:.4f}, {v2:.4f} V) fit no curve A (1 - (1 - a)^k)")
+    lo, hi = 1e-9, 1 - 1e-9
+    for _ in range(200):
+        q = (lo + hi) / 2
+        if (1 - q ** (low_k + 1)) / (1 - q ** low_k) < ratio:
+            lo = q
+        else:
+            hi = q
+    q = (lo + hi) / 2
+    amp = v1 / (1 - q ** low_k)
+    last = min(first + 2, len(samples) - 1)
+    errors = [samples[k] - amp * (1 - q ** k) for k in range(1, last + 1)]
+    vref = sum(refs[1:last + 1]) / last
+    return {"a": 1 - q, "amp": amp, "vref": vref, "first": first,
+            "rms_mv": 1e3 * math.sqrt(sum(e * e for e in errors) / len(errors))}
+
+
+def decisions(time, columns, clock, vddio):
+    edges = figures.crossings(time, column(columns, clock, "model_mon.dat"), vddio / 2, True, RELEASE, math.inf)
+    if len(edges) < 3:
+        raise BenchError(f"fewer than three {clock} edges after release")
+    return edges
+
+
+def trip(time, columns, vddio, node, ref, out, clock):
+    """The comparator's trip point above its reference (V) and its decision time (s)."""
+    edges = decisions(time, columns, clock, vddio)
+    wave, vref, latch = (column(columns, name, "model_mon.dat") for name in (node, ref, out))
+    fired = figures.crossings(time, latch, vddio / 2, True, RELEASE, math.inf)
+    if not fired:
+        raise BenchError(f"the trip-point comparator on {node} never decided high")
+    before = [k for k, moment in enumerate(edges) if moment < fired[0]]
+    if len(before) < 2:
+        raise BenchError(f"the trip-point comparator on {node} decided high at its first edge: its input started above the trip point")
+    k = before[-1]
+    diff = [figures.value_at(time, wave, edges[i]) - figures.value_at(time, vref, edges[i]) for i in (k - 1, k)]
+    if diff[1] <= diff[0]:
+        raise BenchError(f"the ramp on {node} does not rise between decisions")
+    return (diff[0] + diff[1]) / 2, fired[0] - edges[k], (diff[1] - diff[0]) / 2
+
+
+def characterise_monitor(folder, vddio):
+    time, columns = waveforms(folder, "model_mon.dat")
+    edges = decisions(time, columns, "cmp_clk", vddio)[:MAX_SHARES + 1]
+    found = {}
+    for side, node, ref, out in (("n", "vn", "vrefn", "cn2"), ("p", "vp", "vrefp", "cp2")):
+        samples = [figures.value_at(time, column(columns, node, "model_mon.dat"), t) for t in edges]
+        refs = [figures.value_at(time, column(columns, ref, "model_mon.dat"), t) for t in edges]
+        off, tdec, half = trip(time, columns, vddio, "t" + node[1], ref + "2", out, "cmp_clk2")
+        fit = fit_detector(samples, refs, off)
+        found.update({f"a_{side}": fit["a"], f"amp_{side}": fit["amp"], f"vref_{side}": fit["vref"],
+                      f"off_{side}": off, f"tdec_{side}": tdec * 1e9,
+                      f"fit_rms_{side}_mv": fit["rms_mv"], f"off_{side}_half_step_mv": half * 1e3,
+                      f"char_first_{side}": fit["first"]})
+    return found
+
+
+def slew_between(time, pad, vddio, start, stop, rising):
+    value = figures.slew(time, pad, vddio, start, stop, rising)
+    if value <= 0:
+        raise BenchError(f"the pad does not pass 20% and 80% of VDDIO between {start:g} and {stop:g} s")
+    return value
+
+
+def characterise_driver(folder, vddio):
+    time, columns = waveforms(folder, "model_drv.dat")
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        line = figures.read_timeline(handle.read())
+    try:
+        t0, seg, ui = (figures.need(line, name, "model_drv's timeline") for name in ("t0", "seg", "ui"))
+    except figures.FigureError as error:
+        raise BenchError(str(error)) from None
+    pad = column(columns, "pad", "model_drv.dat")
+    found = {}
+    for index, code in enumerate((0, 1, 2, 4)):
+        start = t0 + index * seg
+        found[f"sr{code}"] = slew_between(time, pad, vddio, start + 3 * ui, start + 4 * ui, True)
+        found[f"sf{code}"] = slew_between(time, pad, vddio, start + 6 * ui, start + 7 * ui, False)
+    return found
+
+
+# ---- the model --------------------------------------------------------------------
+
+def thresholds():
+    """thr_n and thr_p as 28-bit words, from the ties of benches/thresholds.spice."""
+    with open(os.path.join(ROOT, "benches", "thresholds.spice")) as handle:
+        text = handle.read()
+    words = {}
+    for side in "np":
+        ties = dict(re.findall(rf"(?m)^Rthr_{side}(\d+) thr_{side}\d+ (vdd|vss) ", text))
+        if sorted(int(bit) for bit in ties) != list(range(28)):
+            raise BenchError(f"benches/thresholds.spice does not tie all 28 thr_{side} pins")
+        words[side] = sum(1 << int(bit) for bit, rail in ties.items() if rail == "vdd")
+    return words
+
+
+def run_model(params, folder):
+    os.makedirs(folder, exist_ok=True)
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise BenchError("iverilog and vvp (Icarus Verilog) are needed to run the model")
+    binary = os.path.join(folder, "ustslew_run.vvp")
+    built = subprocess.run(["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, f) for f in RTL],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError("the model does not compile:\n" + built.stdout + built.stderr)
+    words = thresholds()
+    args = [f"+{name}={params[name]:.9g}" for name in PARAMS]
+    args += [f"+thr_n={words['n']:07x}", f"+thr_p={words['p']:07x}"]
+    ran = subprocess.run(["vvp", "-n", binary] + args, capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError("the model stopped:\n" + ran.stdout + ran.stderr)
+    found = {}
+    for name, value in re.findall(r"(?m)^(model_\w+) = (\S+)\s*$", ran.stdout):
+        found[name] = float(value)
+    for name in ("model_n_count", "model_p_count", "model_ncode", "model_pcode", "model_latch_cycles",
+                 "model_slew_rise_vns", "model_slew_fall_vns"):
+        if name not in found:
+            raise BenchError(f"the model printed no {name}")
+    return found
+
+
+def error_pct(model, transistors):
+    """The worse of the two relative errors, in %: the rise's and the fall's."""
+    worst = 0.0
+    for edge in ("rise", "fall"):
+        seen = transistors[edge]
+        if not seen > 0:
+            raise BenchError(f"the transistors' compensated {edge} slew is {seen}")
+        worst = max(worst, abs(model[edge] - seen) / seen * 100)
+    return worst
+
+
+def main(argv):
+    char_only = argv[1:] == ["--char-only"]
+    if argv[1:] and not char_only:
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    try:
+        top, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        vddio = float(env("SIGNOFF_VDDIO"))
+        params = characterise_monitor(simulate("model_mon", header, netlist, top), vddio)
+        params.update(characterise_driver(simulate("model_drv", header, netlist, top), vddio))
+        model = run_model(params, os.path.join(top, "model"))
+        out = dict(params)
+        out.update(model)
+        if not char_only:
+            folder = simulate("model_top", header, netlist, top)
+            try:
+                seen = figures.run("model_top", folder)
+            except figures.FigureError as error:
+                raise BenchError(f"model_top: {error}") from None
+            for name in ("n_count", "p_count", "ncode", "pcode", "latch_cycles", "n_count_analog",
+                         "p_count_analog", "slew_rise_vns", "slew_fall_vns", "function_ok"):
+                out[f"tran_{name}"] = seen[name]
+            out["slew_error_pct"] = error_pct(
+                {"rise": model["model_slew_rise_vns"], "fall": model["model_slew_fall_vns"]},
+                {"rise": seen["slew_rise_vns"], "fall": seen["slew_fall_vns"]})
+    except BenchError as error:
+        print(f"Error: model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        if name.startswith("model_v"):
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
