@@ -1,6 +1,7 @@
 # ustslew: builds, the whole circuit at typical, and the project's own tests.
 #   make cosim   the logic (rtl/) as the Verilator library that d_cosim loads
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
+#   make logic   the logic's self-checking bench and reset test in Icarus (bench logic)
 #   make layout  the drawn blocks' GDS (det_n, det_p, cmp) from layout/draw.py
 #   make test    the project's own tests
 #   make signoff every check of signoff/ustslew.toml (tens of minutes)
@@ -15,7 +16,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim sim test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout
+.PHONY: all cosim sim logic test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout
 all: cosim
 
 cosim: $(COSIM)
@@ -52,6 +53,10 @@ check-kit:
 # The whole circuit at typical: reset, count, latch, then the patterns.
 sim: cosim layout check-kit
 	@$(PYTHON) benches/run_sim.py top tt
+
+# The logic bench and reset test (Icarus): prints failures and reset_unknown_outputs.
+logic:
+	$(PYTHON) benches/logic.py
 
 # Generated files equal what their generators write now.
 generated:
