@@ -3,6 +3,7 @@
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
 #   make layout  the drawn blocks' GDS (det_n, det_p, cmp) from layout/draw.py
 #   make test    the project's own tests
+#   make flow    the logic through the stock OpenROAD flow (bench flow's figures)
 #   make signoff every check of signoff/ustslew.toml (tens of minutes)
 # Outside CI (results recorded in model/ and doc/, misses too):
 #   make det-samples   the detectors after each share over the grid, then the count table
@@ -15,7 +16,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim sim test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout
+.PHONY: all cosim sim test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout flow
 all: cosim
 
 cosim: $(COSIM)
@@ -61,6 +62,11 @@ generated:
 
 test: cosim generated
 	$(PYTHON) -m pytest -q tests
+
+# The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk),
+# in build/flow; prints violations, slacks and power from its reports.
+flow: check-kit
+	$(PYTHON) flow/run_flow.py
 
 signoff: cosim layout check-kit
 	signoff run signoff/ustslew.toml
