@@ -1,5 +1,6 @@
 # ustslew: builds, the whole circuit at typical, and the project's own tests.
 #   make cosim   the logic (rtl/) as the Verilator library that d_cosim loads
+#   make model   the real-number model (model/, with rtl/) built in Icarus
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
 #   make logic   the logic's self-checking bench and reset test in Icarus (bench logic)
 #   make layout  the drawn blocks' GDS (det_n, det_p, cmp) from layout/draw.py
@@ -10,6 +11,10 @@
 #   make det-samples   the detectors after each share over the grid, then the count table
 #   make vddio-sweep   compensated slew at tt, -40 C, VDDIO 3.0 to 3.6 V (doc/vddio_sweep.md)
 #   make crossings     each block's shortest bench at the crossings (doc/crossings.md)
+#   make pvt-grid      the model over the PVT grid (model/pvt_grid.csv, doc/pvt_grid.md)
+#   make mismatch      the model over 200 mismatch draws at tt (model/mismatch.csv, doc/mismatch.md)
+#   make search        VREF0, c, k and the thresholds searched on the grid (doc/threshold_search.md),
+#                      which writes model/thresholds.txt and so benches/thresholds.spice
 # Built files go to build/.
 
 PYTHON ?= python3
@@ -17,10 +22,19 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout
-all: cosim
+.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search
+all: cosim model
 
 cosim: $(COSIM)
+
+# The real-number model and its one-corner runner (the model bench builds its
+# own copy in each run folder, so that a planted fault reaches it).
+MODEL := build/model/ustslew_run.vvp
+model: $(MODEL)
+$(MODEL): model/ustslew_run.sv model/ustslew_model.sv rtl/ustslew_logic.sv
+	@command -v iverilog >/dev/null || { echo "Error: iverilog (Icarus Verilog) is not on PATH" >&2; exit 1; }
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 # vlnggen names the library after the first .v file and lists ports in the
 # order Verilator declares them; d_cosim's node order in cells/logic.spice
@@ -64,8 +78,12 @@ generated:
 	@$(PYTHON) rtl/gen_logic_spice.py | cmp -s - cells/logic.spice || { echo "Error: cells/logic.spice is not what rtl/gen_logic_spice.py writes" >&2; exit 1; }
 	@$(PYTHON) benches/gen_thresholds.py | cmp -s - benches/thresholds.spice || { echo "Error: benches/thresholds.spice is not what benches/gen_thresholds.py writes" >&2; exit 1; }
 	@$(PYTHON) model/count_table.py | cmp -s - doc/count_table.md || { echo "Error: doc/count_table.md is not what model/count_table.py writes" >&2; exit 1; }
+	@mkdir -p build/generated
+	@$(PYTHON) model/grid.py grid model/pvt_grid.csv > build/generated/pvt_grid.md; cmp -s build/generated/pvt_grid.md doc/pvt_grid.md || { echo "Error: doc/pvt_grid.md is not what model/grid.py grid writes from model/pvt_grid.csv" >&2; exit 1; }
+	@$(PYTHON) model/grid.py mismatch model/mismatch.csv > build/generated/mismatch.md; cmp -s build/generated/mismatch.md doc/mismatch.md || { echo "Error: doc/mismatch.md is not what model/grid.py mismatch writes from model/mismatch.csv" >&2; exit 1; }
+	@$(PYTHON) model/grid.py search model/pvt_grid.csv --write build/generated > build/generated/threshold_search.md; cmp -s build/generated/threshold_search.md doc/threshold_search.md && cmp -s build/generated/thresholds.txt model/thresholds.txt || { echo "Error: doc/threshold_search.md or model/thresholds.txt is not what model/grid.py search writes from model/pvt_grid.csv" >&2; exit 1; }
 
-test: cosim generated
+test: cosim model generated
 	$(PYTHON) -m pytest -q tests
 
 # The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk),
@@ -92,6 +110,27 @@ vddio-sweep: cosim layout check-kit
 crossings: cosim layout check-kit
 	@mkdir -p build
 	$(PYTHON) benches/crossings.py $(JOBS) > build/crossings.md; status=$$?; mv build/crossings.md doc/crossings.md; exit $$status
+
+# The model over the grid and the mismatch draws: each point's parameters from
+# the model bench's characterisation there (bench model_char, through signoff).
+# The CSV is written whole or not at all; a table with misses is written, then
+# make stops with its status.
+pvt-grid: cosim layout check-kit
+	@mkdir -p build
+	$(PYTHON) model/grid.py run grid $(JOBS) > build/pvt_grid.csv
+	mv build/pvt_grid.csv model/pvt_grid.csv
+	$(PYTHON) model/grid.py grid model/pvt_grid.csv > build/pvt_grid.md; status=$$?; mv build/pvt_grid.md doc/pvt_grid.md; exit $$status
+
+mismatch: cosim layout check-kit
+	@mkdir -p build
+	$(PYTHON) model/grid.py run mismatch $(JOBS) > build/mismatch.csv
+	mv build/mismatch.csv model/mismatch.csv
+	$(PYTHON) model/grid.py mismatch model/mismatch.csv > build/mismatch.md; status=$$?; mv build/mismatch.md doc/mismatch.md; exit $$status
+
+search:
+	@mkdir -p build
+	$(PYTHON) model/grid.py search model/pvt_grid.csv --write > build/threshold_search.md; status=$$?; mv build/threshold_search.md doc/threshold_search.md; exit $$status
+	$(PYTHON) benches/gen_thresholds.py > benches/thresholds.spice
 
 clean:
 	rm -rf build

@@ -29,9 +29,13 @@ model_mon: the monitor's analog blocks characterised for the real-number model a
 .include ../cells/cmp.spice
 .include refs.spice
 
-* supplies: VDDIO from 0 in 100 ns through 0.5 ohm (package estimate)
+* VDDIO: the top bench's package estimate, a pin (1 nH, 0.2 ohm) and 200 pF
+* of on-die decoupling with 1 ohm in series, 0 to full in 100 ns
 Vio vio0 0 PWL(0 0 100n {vddio})
-Rpk vio0 vddio 0.5
+Lpk vio0 viol 1n
+Rpk viol vddio 0.2
+Cdio vddio dvio 200p
+Rdio dvio 0 1
 Vss vss 0 0
 
 * clock: 20 MHz, 50% duty, 0.3 ns edges, behind 200 ohm (one source, a
@@ -68,8 +72,8 @@ XDP2 vddio vss vss vddio vss vddio vss tp det_p
 XCWN2 tn vss cparasitic c=2f
 XCWP2 tp vss cparasitic c=2f
 * the ramp: 20 mV under the reference until 330 ns, then 1.5 mV a cycle
-Bsn srn vss V = v(vrefn2) - 20m + 30m*min(1, max(0, (time - 330n)/1000n))
-Bsp srp vss V = v(vrefp2) - 20m + 30m*min(1, max(0, (time - 330n)/1000n))
+Bsn srn vss V = v(vrefn2) - 20m + 30m*min(1, max(0, (time - 330n)/750n))
+Bsp srp vss V = v(vrefp2) - 20m + 30m*min(1, max(0, (time - 330n)/750n))
 Rtn srn tn 50k
 Rtp srp tp 50k
 XCN2 vddio vss cmp_clk2 rst2 tn vrefn2 cn2 cmp
@@ -78,10 +82,12 @@ CCN2 cn2 vss 5f
 CCP2 cp2 vss 5f
 
 * as the cmp bench: gear, reltol 1e-4, abstol 1e-11, a 1 Tohm shunt on every
-* node, KLU and at most 1 ns a step (with KLU and trap alone, two of five
-* corners stopped with "timestep too small" on a comparator's flip)
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
-.tran 0.1n 1335n 0 1n
+* node, KLU and at most 1 ns a step. With the top bench's trap and reltol 1e-3
+* two of five corners stopped with "timestep too small" at a comparator's
+* flip, and a third after the package estimate was added; the detectors'
+* outputs lie about 5 mV higher here than with trap (the note "Model bench").
+.options method=gear reltol=1e-3 abstol=1e-11 rshunt=1e12 klu
+.tran 0.1n 1085n 0 1n
 .save v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp)
 + v(cmp_clk2) v(tn) v(tp) v(vrefn2) v(vrefp2) v(cn2) v(cp2)
 

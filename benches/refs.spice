@@ -4,16 +4,17 @@
 * VDDIO is the corner's supply setting (param vddio), T the simulation
 * temperature. Each reference is delivered through 10 kohm with 10 pF to ground,
 * a stated source impedance (a resistor string's tap with its filter capacitor).
-* c and k of attempt 2 of the count table (doc/notes/r1-sf-fs.md), searched on
-* the detectors' outputs after each share over the corner grid (doc/count_table.md).
-* VREF0 then lowered from 1.094 and 1.3825 V by 8 and 14.5 mV: the comparator's
-* input pair of 10u units loads each Co more and moved every count by about
-* +0.2 (the count table then gave sf's P count 6.95 and fs's N count 6.88,
-* under the 7 that R1's code goals need); with these values the monitor bench
-* reads N 8.37 / 7.40 / 6.61 and P 6.71 / 7.41 / 8.28 at sf / tt / fs, 27 C,
-* as before the change (doc/notes/layout-cmp.md).
-.param vref0n=1.086 cvn=0.62 kvn=0.8m
-.param vref0p=1.368 cvp=0.77 kvp=2.2m
+* VREF0, c and k as the model's search over the PVT grid found them (make
+* search; doc/threshold_search.md): from the law before (VREF0 1.086 and
+* 1.368 V, c 0.62 and 0.77, k 0.8 and 2.2 mV/K, fitted on the count table at
+* the locked corners), VREFN's VREF0 10 mV lower and both c 0.05 lower, which
+* holds every budget of the search, keeps the decisive share at least 5.8 mV
+* from the comparator's trip point at the model bench's corners and R1's points
+* (slow's det_p lay 0.6 mV from it) and moves the compensated ratio from 1.83
+* to 1.81 over the grid and from 1.29 to 1.27 at the top bench's points, on the
+* model.
+.param vref0n=1.076 cvn=0.57 kvn=0.8m
+.param vref0p=1.368 cvp=0.72 kvp=2.2m
 * dvr raises both references alike (0 unless the instance sets it): the
 * monitor bench passes its parameter dvref, so that the latch time with each
 * reference raised by the comparator's 3-sigma offset (the design review, D1)

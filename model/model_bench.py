@@ -46,7 +46,7 @@ RTL = ("model/ustslew_run.sv", "model/ustslew_model.sv", "rtl/ustslew_logic.sv")
 PARAMS = ("a_n", "amp_n", "a_p", "amp_p", "vref_n", "vref_p", "off_n", "off_p", "tdec_n", "tdec_p",
           "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4")
 RELEASE = 302e-9      # model_mon.sp: rst falls here
-MAX_SHARES = 20
+MAX_SHARES = 15
 
 
 class BenchError(Exception):
@@ -216,6 +216,10 @@ def characterise_monitor(folder, vddio):
         refs = [figures.value_at(time, column(columns, ref, "model_mon.dat"), t) for t in edges]
         off, tdec, half = trip(time, columns, vddio, "t" + node[1], ref + "2", out, "cmp_clk2")
         fit = fit_detector(samples, refs, off)
+        # the detector's output and reference at each decision, for the
+        # threshold search (model/grid.py), which refits a and A for each law
+        found.update({f"det_v{side}_{k}": value for k, value in enumerate(samples)})
+        found.update({f"det_vref{side}_{k}": value for k, value in enumerate(refs)})
         found.update({f"a_{side}": fit["a"], f"amp_{side}": fit["amp"], f"vref_{side}": fit["vref"],
                       f"off_{side}": off, f"tdec_{side}": tdec * 1e9,
                       f"fit_rms_{side}_mv": fit["rms_mv"], f"off_{side}_half_step_mv": half * 1e3,
@@ -249,10 +253,11 @@ def characterise_driver(folder, vddio):
 
 # ---- the model --------------------------------------------------------------------
 
-def thresholds():
+def thresholds(text=None):
     """thr_n and thr_p as 28-bit words, from the ties of benches/thresholds.spice."""
-    with open(os.path.join(ROOT, "benches", "thresholds.spice")) as handle:
-        text = handle.read()
+    if text is None:
+        with open(os.path.join(ROOT, "benches", "thresholds.spice")) as handle:
+            text = handle.read()
     words = {}
     for side in "np":
         ties = dict(re.findall(rf"(?m)^Rthr_{side}(\d+) thr_{side}\d+ (vdd|vss) ", text))
@@ -262,7 +267,23 @@ def thresholds():
     return words
 
 
-def run_model(params, folder):
+def law(text=None):
+    """VREF0, c and k of each detector as benches/refs.spice sets them: the law
+    that this run's references follow (printed, so that the PVT grid's tables
+    can move each sampled reference to another law)."""
+    if text is None:
+        with open(os.path.join(ROOT, "benches", "refs.spice")) as handle:
+            text = handle.read()
+    found = {}
+    for name in ("vref0n", "cvn", "kvn", "vref0p", "cvp", "kvp"):
+        match = re.search(rf"\b{name}=([-+\d.eE]+)(m?)(?=\s|$)", text)
+        if not match:
+            raise BenchError(f"benches/refs.spice sets no {name}")
+        found[f"law_{name}"] = float(match[1]) * (1e-3 if match[2] else 1)
+    return found
+
+
+def run_model(params, folder, words=None):
     os.makedirs(folder, exist_ok=True)
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise BenchError("iverilog and vvp (Icarus Verilog) are needed to run the model")
@@ -271,7 +292,7 @@ def run_model(params, folder):
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError("the model does not compile:\n" + built.stdout + built.stderr)
-    words = thresholds()
+    words = words or thresholds()
     args = [f"+{name}={params[name]:.9g}" for name in PARAMS]
     args += [f"+thr_n={words['n']:07x}", f"+thr_p={words['p']:07x}"]
     ran = subprocess.run(["vvp", "-n", binary] + args, capture_output=True, text=True, cwd=folder)
@@ -308,7 +329,8 @@ def main(argv):
     try:
         top, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         vddio = float(env("SIGNOFF_VDDIO"))
-        params = characterise_monitor(simulate("model_mon", header, netlist, top), vddio)
+        params = law()
+        params.update(characterise_monitor(simulate("model_mon", header, netlist, top), vddio))
         params.update(characterise_driver(simulate("model_drv", header, netlist, top), vddio))
         model = run_model(params, os.path.join(top, "model"))
         out = dict(params)

@@ -1,0 +1,599 @@
+#!/usr/bin/env python3
+"""What is too long for CI, on the real-number model (the architecture plan, Model).
+
+The model bench's characterisation (bench model_char: benches/model_mon.sp and
+benches/model_drv.sp at one point, the model's parameters fitted from them and
+the model run in Icarus) is run through signoff at every point of a set, and
+its figures are collected in a CSV; the tables are then made from the model.
+
+    python3 model/grid.py run grid|mismatch JOBS   simulate (build/grid, build/mismatch); CSV on stdout
+    python3 model/grid.py parse FOLDER             the CSV of an earlier run's folder
+    python3 model/grid.py grid CSV                 the PVT grid's table (doc/pvt_grid.md) on stdout
+    python3 model/grid.py mismatch CSV             the mismatch draws' table (doc/mismatch.md)
+    python3 model/grid.py search CSV [--write [DIR]]   the search for VREF0, c, k and the thresholds
+                                                   (doc/threshold_search.md); with --write, also
+                                                   DIR/thresholds.txt (default model/), which
+                                                   benches/gen_thresholds.py reads
+
+The grid: five processes (tt; ss with the wcs passives of the slow corner; ff
+with the bcs passives of the fast corner; sf; fs), -40, 27 and 125 C, VDDIO
+3.0, 3.3 and 3.6 V, core 1.08 and 1.32 V: 90 points; and the passives against
+the transistors (ss with bcs, ff with wcs; benches/crossings.toml) at 27 C,
+3.3 V and 1.2 V: 2 points more. The mismatch draws: 200
+fixed-seed samples at tt (27 C, 1.2 V, 3.3 V). A run that fails is listed in
+the table as a miss; the command then exits non-zero after writing it.
+
+At each point the model's count is where the characterised detector output,
+sampled at each decision, first lies above the reference plus the
+comparator's trip point (the model's a and A are fitted through the two
+shares that bracket it: model/model_bench.py), its code is how many
+thresholds the count reaches, and its slew is built from the per-leg slews:
+s(code) = s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0). A reference law
+other than the one simulated moves each sampled reference by the difference
+of the two laws at that point.
+"""
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SHARES = 15
+GRID = ("--corner", "tt,slow,fast,sf,fs", "--at", "temp=-40,27,125", "--at", "vddio=3.0,3.3,3.6",
+        "--at", "vdd=1.08,1.32")
+# the passives against the transistors (benches/crossings.toml), at R1's point
+CROSSED = ("--corner", "ss_bcs,ff_wcs", "--at", "temp=27", "--at", "vddio=3.3", "--at", "vdd=1.2")
+MISMATCH = ("--corner", "tt", "--samples", "200")
+PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff", "sf": "sf", "fs": "fs", "ss_bcs": "ss_bcs", "ff_wcs": "ff_wcs"}
+PARAMS = ("law_vref0n", "law_cvn", "law_kvn", "law_vref0p", "law_cvp", "law_kvp", "a_n", "amp_n", "vref_n", "off_n", "tdec_n", "a_p", "amp_p", "vref_p", "off_p", "tdec_p",
+          "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4",
+          "model_n_count", "model_p_count", "model_ncode", "model_pcode",
+          "model_slew_rise_vns", "model_slew_fall_vns")
+SAMPLES = tuple(f"det_{name}_{k}" for name in ("vn", "vrefn", "vp", "vrefp") for k in range(SHARES + 1))
+HEADER = ("corner", "process", "temp", "vddio", "vdd", "seed", "status") + PARAMS + SAMPLES
+MISS = 99
+
+
+class GridError(Exception):
+    """A folder, file or value that the tables can't be made from."""
+
+
+# ---- the reference law and the thresholds of the design ------------------------
+
+def design_law():
+    """VREF0, c and k of each detector from benches/refs.spice."""
+    with open(os.path.join(ROOT, "benches", "refs.spice")) as handle:
+        text = handle.read()
+    law = {}
+    for side in "np":
+        found = {}
+        for name in ("vref0", "cv", "kv"):
+            match = re.search(rf"\b{name}{side}=([-+\d.eE]+)(m?)\b", text)
+            if not match:
+                raise GridError(f"benches/refs.spice sets no {name}{side}")
+            found[name] = float(match[1]) * (1e-3 if match[2] else 1)
+        law[side] = (found["vref0"], found["cv"], found["kv"])
+    return law
+
+
+def design_thresholds():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import gen_thresholds  # noqa: E402
+    return {"n": list(gen_thresholds.THR_N), "p": list(gen_thresholds.THR_P)}
+
+
+def design_typical():
+    """The override's typical codes (tt's), with which the uncompensated slews are taken."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import gen_thresholds  # noqa: E402
+    return dict(gen_thresholds.TYPICAL)
+
+
+def law_at(law, temp, vddio):
+    vref0, c, k = law
+    return vref0 + c * (vddio - 3.3) + k * (temp - 27)
+
+
+# ---- running and reading -----------------------------------------------------------
+
+def run(kind, jobs):
+    if kind not in ("grid", "mismatch"):
+        raise GridError(f"no set {kind!r}; grid or mismatch")
+    sets = [("signoff/ustslew.toml", GRID, "grid"), ("benches/crossings.toml", CROSSED, "grid_crossed")]
+    if kind == "mismatch":
+        sets = [("signoff/ustslew.toml", MISMATCH, "mismatch")]
+    rows = []
+    for config, args, name in sets:
+        folder = os.path.join(ROOT, "build", name)
+        command = ["signoff", "sim", config, "model_char"] + list(args) + ["-j", str(jobs), "--out", folder]
+        with open(os.path.join(ROOT, "build", f"{name}.log"), "w") as log:
+            subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        rows += parse(folder)
+    return rows
+
+
+def point(run_folder):
+    """Corner, temperature, VDDIO, core supply and seed from the header signoff wrote."""
+    path = os.path.join(run_folder, "header.spice")
+    if not os.path.isfile(path):
+        raise GridError(f"{path} is missing")
+    with open(path) as handle:
+        text = handle.read()
+    corner = re.match(r"\*\s*(\w+)", text)
+    found = {name: re.search(rf"(?m)^\.param {name}=([-+\d.eE]+)\s*$", text) for name in ("vdd", "vddio")}
+    temp = re.search(r"(?m)^\.temp\s+([-+\d.eE]+)\s*$", text)
+    seed = re.search(r"(?m)^\.option seed=(\d+)", text)
+    if not corner or not temp or not all(found.values()) or not seed:
+        raise GridError(f"{path} does not say its corner, temperature, supplies and seed")
+    name = corner[1]
+    if name not in PROCESS:
+        raise GridError(f"{path} names corner {name}, not one of {', '.join(PROCESS)}")
+    mismatch = "_mismatch" in text
+    return {"corner": name, "process": PROCESS[name], "temp": round(float(temp[1])),
+            "vddio": round(float(found["vddio"][1]), 3), "vdd": round(float(found["vdd"][1]), 3),
+            "seed": int(seed[1]) if mismatch else 0}
+
+
+def parse(folder):
+    """One CSV row a run folder under FOLDER/spec/model_char; a failed run has status 'miss'."""
+    base = os.path.join(folder, "spec", "model_char")
+    if not os.path.isdir(base):
+        raise GridError(f"{base} is missing")
+    rows = []
+    for name in sorted(os.listdir(base)):
+        run_folder = os.path.join(base, name)
+        if not os.path.isdir(run_folder):
+            continue
+        row = point(run_folder)
+        log = os.path.join(run_folder, "command.log")
+        text = open(log, errors="replace").read() if os.path.isfile(log) else ""
+        values = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+        try:
+            row.update({key: float(values[key]) for key in PARAMS + SAMPLES})
+            row["status"] = "ok"
+        except (KeyError, ValueError):
+            row["status"] = "miss"
+        rows.append(row)
+    if not rows:
+        raise GridError(f"no run folders under {base}")
+    return rows
+
+
+def write_csv(rows, out):
+    writer = csv.DictWriter(out, fieldnames=HEADER, restval="", lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def read_csv(path):
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or list(reader.fieldnames) != list(HEADER):
+            raise GridError(f"{path} does not have the grid's columns")
+        rows = []
+        for number, raw in enumerate(reader, 2):
+            row = {"corner": raw["corner"], "process": raw["process"], "status": raw["status"]}
+            try:
+                row.update(temp=int(raw["temp"]), vddio=float(raw["vddio"]), vdd=float(raw["vdd"]), seed=int(raw["seed"]))
+                if raw["status"] == "ok":
+                    row.update({key: float(raw[key]) for key in PARAMS + SAMPLES})
+                elif raw["status"] != "miss":
+                    raise ValueError(raw["status"])
+            except ValueError:
+                raise GridError(f"{path} line {number} holds a value that is not a number") from None
+            rows.append(row)
+    if not rows:
+        raise GridError(f"{path} has no rows")
+    return rows
+
+
+# ---- the model's equations ----------------------------------------------------------
+
+def simulated(row, side):
+    """The law that a point's references followed when it was characterised."""
+    return (row[f"law_vref0{side}"], row[f"law_cv{side}"], row[f"law_kv{side}"])
+
+
+def count(row, side, law):
+    """Whole count, analog count and the margin (mV) of the decisive share from the
+    comparator's trip point, under a reference law: each sampled reference moves by
+    the difference between that law and the one simulated, at the point."""
+    off = row[f"off_{side}"]
+    shift = law_at(law, row["temp"], row["vddio"]) - law_at(simulated(row, side), row["temp"], row["vddio"])
+    v = [row[f"det_v{side}_{k}"] for k in range(SHARES + 1)]
+    ref = [row[f"det_vref{side}_{k}"] + shift + off for k in range(SHARES + 1)]
+    for k in range(1, SHARES + 1):
+        if v[k] > ref[k]:
+            analog = (k - 1) + (ref[k] - v[k - 1]) / (v[k] - v[k - 1])
+            margin = min(v[k] - ref[k], ref[k - 1] - v[k - 1]) * 1e3
+            return k, analog, margin
+    return MISS, MISS, 0.0
+
+
+def code(whole, thresholds):
+    if whole < 2 or whole > 15:
+        return 7  # a miss: fired before count 2, or never (the count saturates at 15)
+    return sum(1 for t in thresholds if whole >= t)
+
+
+def slew(row, edge, value):
+    s = [row[f"{edge}{w}"] for w in (0, 1, 2, 4)]
+    return s[0] + (value & 1) * (s[1] - s[0]) + (value >> 1 & 1) * (s[2] - s[0]) + (value >> 2 & 1) * (s[3] - s[0])
+
+
+def evaluate(rows, laws, thresholds, typical=None):
+    typical = typical or design_typical()
+    out = []
+    for row in rows:
+        if row["status"] != "ok":
+            continue
+        point = {"row": row}
+        for side in "np":
+            whole, analog, margin = count(row, side, laws[side])
+            point[side] = {"count": min(whole, 15) if whole != MISS else MISS, "analog": analog, "margin": margin,
+                           "code": code(whole if whole != MISS else 16, thresholds[side])}
+        point["rise"] = slew(row, "sr", point["p"]["code"])
+        point["fall"] = slew(row, "sf", point["n"]["code"])
+        point["rise_u"] = slew(row, "sr", typical["p"])
+        point["fall_u"] = slew(row, "sf", typical["n"])
+        out.append(point)
+    return out
+
+
+def ratio(points, keys):
+    values = [p[key] for p in points for key in keys]
+    return max(values) / min(values), min(values), max(values)
+
+
+# ---- tables ---------------------------------------------------------------------
+
+def label(row):
+    return f"{row['process']} {row['temp']} C {row['vddio']:.1f} V core {row['vdd']:.2f} V"
+
+
+def grid_table(rows):
+    design = design_law()
+    thresholds = design_thresholds()
+    typical = design_typical()
+    points = evaluate(rows, design, thresholds, typical)
+    misses = [row for row in rows if row["status"] != "ok"]
+    comp, low, high = ratio(points, ("rise", "fall"))
+    uncomp, ulow, uhigh = ratio(points, ("rise_u", "fall_u"))
+    lines = ["# PVT grid on the real-number model", "",
+             "Generated by `make pvt-grid` (model/grid.py grid model/pvt_grid.csv); edit neither by hand.",
+             "Each point's parameters come from the model bench's characterisation at that point",
+             "(bench model_char: benches/model_mon.sp and benches/model_drv.sp on the extracted",
+             "det_n, det_p and cmp and the schematic of every other block). Counts, codes and",
+             "slews are the model's, with the reference law of benches/refs.spice and the",
+             f"thresholds of benches/thresholds.spice. Uncompensated: ncode {typical['n']}, pcode {typical['p']} (the",
+             "override's typical codes).", "",
+             f"Points: {len(rows)}, characterised {len(points)}, failed runs {len(misses)}.", "",
+             f"- Compensated slew, rise and fall, all points: {low:.3f} to {high:.3f} V/ns, ratio **{comp:.3f}**"
+             f" (specification 1.6, stretch 1.3).",
+             f"- Uncompensated (typical codes): {ulow:.3f} to {uhigh:.3f} V/ns, ratio {uncomp:.3f}.",
+             f"- Slowest compensated edge: {low:.3f} V/ns (specification at least 1.0).", ""]
+    slowest = min(points, key=lambda p: min(p["rise"], p["fall"]))
+    fastest = max(points, key=lambda p: max(p["rise"], p["fall"]))
+    under = [p for p in points if min(p["rise"], p["fall"]) < 1.0]
+    if comp > 1.6:
+        lines.append(f"- Miss: the compensated ratio {comp:.3f} exceeds the specification's 1.6 over the grid"
+                     f" (slowest at {label(slowest['row'])}, fastest at {label(fastest['row'])}).")
+    if under:
+        lines.append(f"- Miss: {len(under)} points have a compensated edge under 1.0 V/ns: "
+                     + "; ".join(label(p["row"]) for p in under) + ".")
+    if comp > 1.6 or under:
+        lines.append("")
+    for row in misses:
+        lines.append(f"- Miss: the characterisation at {label(row)} failed (build/grid; no figures).")
+    if misses:
+        lines.append("")
+    lines += ["| process | T (C) | VDDIO (V) | core (V) | N count (analog) | P count (analog) | ncode | pcode"
+              " | rise (V/ns) | fall (V/ns) | rise, fall at the typical codes (V/ns) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in sorted(points, key=lambda q: (q["row"]["process"], q["row"]["temp"], q["row"]["vddio"], q["row"]["vdd"])):
+        r = p["row"]
+        lines.append(f"| {r['process']} | {r['temp']} | {r['vddio']:.1f} | {r['vdd']:.2f} | "
+                     f"{p['n']['count']} ({p['n']['analog']:.2f}) | {p['p']['count']} ({p['p']['analog']:.2f}) | "
+                     f"{p['n']['code']} | {p['p']['code']} | {p['rise']:.3f} | {p['fall']:.3f} | "
+                     f"{p['rise_u']:.3f}, {p['fall_u']:.3f} |")
+    return "\n".join(lines) + "\n", bool(misses)
+
+
+def mismatch_table(rows):
+    design = design_law()
+    thresholds = design_thresholds()
+    points = evaluate(rows, design, thresholds)
+    misses = [row for row in rows if row["status"] != "ok"]
+    if not points:
+        raise GridError("no characterised draw")
+    nominal = {}
+    for side in "np":
+        codes = sorted(p[side]["code"] for p in points)
+        nominal[side] = codes[len(codes) // 2]
+    far = [p for p in points if any(abs(p[s]["code"] - nominal[s]) > 1 for s in "np")]
+    lines = ["# Mismatch draws on the real-number model", "",
+             "Generated by `make mismatch` (model/grid.py mismatch model/mismatch.csv); edit neither by hand.",
+             "Each draw is one fixed-seed mismatch sample of the kit's models at tt, 27 C, 1.2 V,",
+             "3.3 V, characterised by the model bench (bench model_char) on the extracted det_n,",
+             "det_p and cmp; codes are the model's with the design's reference law and thresholds.",
+             "The specification's R3 (on 20 transistor runs in CI) asks that no code land more than",
+             "one step from nominal; here the nominal is the median code of the draws.", "",
+             f"Draws: {len(rows)}, characterised {len(points)}, failed runs {len(misses)}.",
+             f"Draws with a code more than one step from nominal: **{len(far)}**.", ""]
+    for row in misses:
+        lines.append(f"- Miss: draw with seed {row['seed']} failed (build/mismatch; no figures).")
+    for side in "np":
+        histogram = {}
+        for p in points:
+            histogram[p[side]["code"]] = histogram.get(p[side]["code"], 0) + 1
+        analog = [p[side]["analog"] for p in points]
+        mean = sum(analog) / len(analog)
+        sigma = math.sqrt(sum((a - mean) ** 2 for a in analog) / max(1, len(analog) - 1))
+        lines.append(f"- {'N' if side == 'n' else 'P'}: codes " + ", ".join(f"{c}: {n}" for c, n in sorted(histogram.items()))
+                     + f" (nominal {nominal[side]}); analog count {mean:.3f}, sigma {sigma:.3f}, "
+                     f"range {min(analog):.2f} to {max(analog):.2f}.")
+    trips = {s: [p["row"][f"off_{s}"] * 1e3 for p in points] for s in "np"}
+    for side in "np":
+        t = trips[side]
+        mean = sum(t) / len(t)
+        sigma = math.sqrt(sum((x - mean) ** 2 for x in t) / max(1, len(t) - 1))
+        lines.append(f"- Comparator trip point above the reference, {'N' if side == 'n' else 'P'}: mean {mean:.2f} mV,"
+                     f" sigma {sigma:.2f} mV.")
+    return "\n".join(lines) + "\n", bool(misses)
+
+
+# ---- the search for VREF0, c, k and the thresholds ---------------------------------
+
+# The points the CI benches run the monitor at (signoff/ustslew.toml): each
+# corner at its supplies and both temperature ends, and the R1 points (27 C,
+# 3.3 V). The decisive step is held over the firing_step row there.
+LOCKED = {("tt", 27, 3.3), ("tt", -40, 3.3), ("tt", 125, 3.3), ("sf", 27, 3.3), ("sf", -40, 3.3),
+          ("sf", 125, 3.3), ("fs", 27, 3.3), ("fs", -40, 3.3), ("fs", 125, 3.3), ("ss", 125, 3.0),
+          ("ss", -40, 3.0), ("ss", 27, 3.3), ("ff", -40, 3.6), ("ff", 125, 3.6), ("ff", 27, 3.3)}
+# The points where a whole count decides a row outright: the model bench's five
+# corners (R7 compares codes there) and R1's ss and ff points. The decisive
+# share is kept away from the comparator's trip point there, so that no such
+# figure rests on a fraction of a millivolt.
+KEY = {("tt", 27, 3.3), ("sf", 27, 3.3), ("fs", 27, 3.3), ("ss", 125, 3.0), ("ff", -40, 3.6),
+       ("ss", 27, 3.3), ("ff", 27, 3.3)}
+# The points where the top bench runs the whole circuit (R4's and R5's rows:
+# tt at 27 C, each corner at its supplies at -40 and 125 C).
+TOP = {("tt", 27, 3.3), ("tt", -40, 3.3), ("tt", 125, 3.3), ("sf", -40, 3.3), ("sf", 125, 3.3),
+       ("fs", -40, 3.3), ("fs", 125, 3.3), ("ss", -40, 3.0), ("ss", 125, 3.0), ("ff", -40, 3.6), ("ff", 125, 3.6)}
+KNIFE_MV = 4.5    # least margin of the decisive share at a key point (the solver alone moves
+                  # the detectors' outputs by about 5 mV, the note "Model bench"; 6 mV left no
+                  # candidate within the band)
+STEP_MV = 18.8    # least decisive step at a locked point: 10% over the firing_step row's 17.1 mV
+R1_ANALOG = 2.5   # ss minus ff analog count at 27 C, 3.3 V (the design review, D5)
+STEPS = {"vref0": (0.002, 30), "c": (0.05, 6), "k": (0.1e-3, 10)}   # step and steps each way
+
+
+# the core supply of each process's corner point (the grid runs 1.08 and 1.32 V)
+CORE = {"tt": 1.32, "sf": 1.32, "fs": 1.32, "ss": 1.08, "ff": 1.32, "ss_bcs": 1.2, "ff_wcs": 1.2}
+
+
+def key(row):
+    return (row["process"], row["temp"], round(row["vddio"], 1))
+
+
+def threshold_sets():
+    """Seven rising thresholds: every run of consecutive counts, and every such run
+    with one count skipped (two counts on one code step's far side)."""
+    sets = [list(range(t, t + 7)) for t in range(2, 10)]
+    for t in range(2, 9):
+        for gap in range(1, 7):
+            values = list(range(t, t + 8))
+            del values[gap]
+            sets.append(values)
+    return sets
+
+
+def side_candidates(rows, side, design, thresholds_design, use_crossed=True):
+    """Every law and threshold set of one detector that meets the budgets, with
+    its edge's slews at each point and its least margin at the locked points."""
+    edge = "sf" if side == "n" else "sr"
+    ok = [row for row in rows if row["status"] == "ok"]
+    r1 = {name: [row for row in ok if key(row) == (name, 27, 3.3)] for name in ("tt", "ss", "ff", "sf", "fs")}
+    if any(not found for found in r1.values()):
+        raise GridError("the grid lacks a 27 C, 3.3 V point of tt, ss, ff, sf or fs")
+    crossed = use_crossed and any(key(row) == ("ss_bcs", 27, 3.3) for row in ok) \
+        and any(key(row) == ("ff_wcs", 27, 3.3) for row in ok)
+    locked = [key(row) in LOCKED for row in ok]
+    keyed = [key(row) in KEY for row in ok]
+    top = [key(row) in TOP and row["vdd"] == CORE[row["process"]] for row in ok]
+    v = [[row[f"det_v{side}_{k}"] for k in range(SHARES + 1)] for row in ok]
+    # each sampled reference, moved to the design's law, plus the trip point
+    base = [[row[f"det_vref{side}_{k}"] + row[f"off_{side}"]
+             + law_at(design, row["temp"], row["vddio"]) - law_at(simulated(row, side), row["temp"], row["vddio"])
+             for k in range(SHARES + 1)] for row in ok]
+    legs = [[slew(row, edge, value) for value in range(8)] for row in ok]
+    v0, c0, k0 = design
+    sets = threshold_sets()
+    if thresholds_design not in sets:
+        sets.append(list(thresholds_design))
+    tables = [[code(w, thr) for w in range(17)] for thr in sets]
+    found = []
+    for i in range(-STEPS["vref0"][1], STEPS["vref0"][1] + 1):
+        for j in range(-STEPS["c"][1], STEPS["c"][1] + 1):
+            for m in range(-STEPS["k"][1], STEPS["k"][1] + 1):
+                law = (v0 + i * STEPS["vref0"][0], c0 + j * STEPS["c"][0], k0 + m * STEPS["k"][0])
+                wholes, analogs, knife, step, bad = [], [], math.inf, math.inf, False
+                for n, row in enumerate(ok):
+                    shift = law_at(law, row["temp"], row["vddio"]) - law_at(design, row["temp"], row["vddio"])
+                    vs, refs = v[n], base[n]
+                    k = next((k for k in range(1, SHARES + 1) if vs[k] > refs[k] + shift), None)
+                    # counts 3 to 13 (the architecture plan's budget); at the CI benches'
+                    # points at most 12, so that latch_cycles (count + 2) stays a cycle
+                    # inside the latch_margin row's 15
+                    if k is None or not 3 <= k <= (12 if locked[n] else 13):
+                        bad = True
+                        break
+                    wholes.append(k)
+                    analogs.append((k - 1) + (refs[k] + shift - vs[k - 1]) / (vs[k] - vs[k - 1]))
+                    if keyed[n]:
+                        knife = min(knife, (vs[k] - refs[k] - shift) * 1e3, (refs[k - 1] + shift - vs[k - 1]) * 1e3)
+                    if locked[n]:
+                        step = min(step, (vs[k] - vs[k - 1]) * 1e3)
+                if bad:
+                    continue
+                by = {key(row): (w, a) for row, w, a in zip(ok, wholes, analogs)}
+                if any(not 6 <= by[key(row)][0] <= 8 for row in r1["tt"]):
+                    continue
+                if min(by[key(s)][1] for s in r1["ss"]) - max(by[key(f)][1] for f in r1["ff"]) < R1_ANALOG:
+                    continue
+                # the same with the passives crossed (ss with bcs, ff with wcs), where the grid has them
+                if crossed and by[("ss_bcs", 27, 3.3)][1] - by[("ff_wcs", 27, 3.3)][1] < R1_ANALOG:
+                    continue
+                if step < STEP_MV:
+                    continue
+                for thr, table in zip(sets, tables):
+                    codes = {name: table[by[(name, 27, 3.3)][0]] for name in ("tt", "sf", "fs")}
+                    if side == "n" and not codes["sf"] > codes["tt"] > codes["fs"]:
+                        continue
+                    if side == "p" and not codes["sf"] < codes["tt"] < codes["fs"]:
+                        continue
+                    slews = [leg[table[w]] for leg, w in zip(legs, wholes)]
+                    at_top = [x for x, t in zip(slews, top) if t]
+                    found.append({"law": law, "thr": thr, "low": min(slews), "high": max(slews), "knife": knife,
+                                  "top_low": min(at_top), "top_high": max(at_top),
+                                  "step": step, "shift": (abs(i), abs(j), abs(m)), "typical": codes["tt"]})
+    return found
+
+
+BAND = (1.1, 1.5)     # the architecture plan's compensated slew, V/ns, at the top bench's points
+RESOLUTION = 0.05     # ratios are compared to this step: the model's slews agree with the
+                      # transistors' to about 1% (R7), a ratio's two ends to about 2%
+
+
+def search(rows, use_crossed=True):
+    """The law and thresholds of both detectors: every candidate that meets the
+    budgets, the band at the top bench's points and the knife margin at the key
+    points; of those, the least ratio over the grid, then the least ratio at the
+    top bench's points (both to RESOLUTION), then the smallest change."""
+    design = design_law()
+    thresholds = design_thresholds()
+    kept, own = {}, {}
+    for side in "np":
+        candidates = side_candidates(rows, side, design[side], thresholds[side], use_crossed)
+        mine = [c for c in candidates if c["law"] == design[side] and c["thr"] == thresholds[side]]
+        own[side] = mine[0] if mine else None
+        kept[side] = [c for c in candidates
+                      if c["knife"] >= KNIFE_MV and BAND[0] <= c["top_low"] and c["top_high"] <= BAND[1]]
+        if not kept[side]:
+            raise GridError(f"no law and thresholds of det_{side} meet the budgets, the band and the knife margin")
+    pairs = []
+    for n in kept["n"]:
+        for p in kept["p"]:
+            low, high = min(n["low"], p["low"]), max(n["high"], p["high"])
+            top = max(n["top_high"], p["top_high"]) / min(n["top_low"], p["top_low"])
+            pairs.append((round(high / low / RESOLUTION), round(top / RESOLUTION),
+                          sum(n["shift"]) + sum(p["shift"]) + (n["thr"] != thresholds["n"]) + (p["thr"] != thresholds["p"]),
+                          high / low, top, n, p))
+    pairs.sort(key=lambda x: x[:3])
+    return design, thresholds, own, pairs[0]
+
+
+def search_report(rows):
+    design, thresholds, own, (_, _, _, comb, top, n, p) = search(rows)
+    misses = [row for row in rows if row["status"] != "ok"]
+
+    def law_text(law):
+        return f"VREF0 {law[0]:.3f} V, c {law[1]:.3f}, k {law[2] * 1e3:.2f} mV/C"
+
+    def figures(c):
+        return (f"edge {c['low']:.3f} to {c['high']:.3f} V/ns over the grid, {c['top_low']:.3f} to "
+                f"{c['top_high']:.3f} V/ns at the top bench's points, least margin at the key points "
+                f"{c['knife']:.1f} mV, least decisive step at the locked points {c['step']:.1f} mV")
+
+    lines = ["# Search for VREF0, c, k and the default thresholds, on the real-number model", "",
+             "Generated by `make search` (model/grid.py search model/pvt_grid.csv); edit neither by hand.",
+             "Data: the PVT grid's characterisation (model/pvt_grid.csv, doc/pvt_grid.md): at each",
+             "point the detectors' outputs at each decision and the comparators' trip points. For",
+             "each detector, every law VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C) within",
+             f"{STEPS['vref0'][1]} steps of {STEPS['vref0'][0] * 1e3:.0f} mV, {STEPS['c'][1]} of {STEPS['c'][0]} and"
+             f" {STEPS['k'][1]} of {STEPS['k'][0] * 1e3:.1f} mV/C about the design's (benches/refs.spice), with",
+             "every run of seven consecutive thresholds and every such run with one count skipped.",
+             "A candidate is kept if, at every characterised point, its counts lie in 3 to 13 (at most",
+             "12 at the points the CI benches run: latch cycles a cycle inside the latch_margin row); tt's",
+             "count in 6 to 8; R1's ss minus ff analog count at least 2.5, also with the passives",
+             "crossed (ss with bcs, ff with wcs), and its code order at sf,",
+             f"tt and fs; the decisive step at least {STEP_MV} mV at the points the CI benches run",
+             f"(the firing_step row's 17.1 mV and 10%); the compensated slew in {BAND[0]} to {BAND[1]} V/ns",
+             "(the architecture plan's band) at the top bench's points; the decisive share at least",
+             f"{KNIFE_MV:.1f} mV from the comparator's trip point at the key points (the model bench's five",
+             "corners and R1's ss and ff points: the solver alone moves the detectors' outputs by about",
+             "5 mV, the note \"Model bench\"). Of the pairs kept, the least compensated ratio over the grid, then at the",
+             f"top bench's points (both to {RESOLUTION}), then the smallest change from the design.", "",
+             f"Points: {len(rows)}, characterised {len(rows) - len(misses)}, failed runs {len(misses)}.", ""]
+    for side in "np":
+        mine = own[side]
+        name = "det_n (fall, ncode)" if side == "n" else "det_p (rise, pcode)"
+        head = f"- Design, {name}: {law_text(design[side])}, thresholds {thresholds[side]}: "
+        lines.append(head + (figures(mine) + "." if mine else "misses a budget on this grid."))
+    if own["n"] and own["p"]:
+        low, high = min(own["n"]["low"], own["p"]["low"]), max(own["n"]["high"], own["p"]["high"])
+        tlow = min(own["n"]["top_low"], own["p"]["top_low"])
+        thigh = max(own["n"]["top_high"], own["p"]["top_high"])
+        lines.append(f"- Design, both: compensated ratio {high / low:.3f} over the grid (slowest edge {low:.3f} V/ns),"
+                     f" {thigh / tlow:.3f} at the top bench's points.")
+    lines += ["",
+              f"- Found, det_n: {law_text(n['law'])}, thresholds {n['thr']}: {figures(n)}.",
+              f"- Found, det_p: {law_text(p['law'])}, thresholds {p['thr']}: {figures(p)}.",
+              f"- Found, both: compensated ratio **{comb:.3f}** over the grid (slowest edge"
+              f" {min(n['low'], p['low']):.3f} V/ns), {top:.3f} at the top bench's points;"
+              f" typical code (tt) {n['typical']} and {p['typical']}.", ""]
+    try:
+        _, _, _, (_, _, _, comb2, top2, n2, p2) = search(rows, use_crossed=False)
+        lines += ["Without R1's spread at the crossed passives (the rest as above), the search would pick",
+                  f"det_n {law_text(n2['law'])}, thresholds {n2['thr']}, and det_p {law_text(p2['law'])},",
+                  f"thresholds {p2['thr']}: compensated ratio {comb2:.3f} over the grid, {top2:.3f} at the top",
+                  "bench's points. That pair leaves ss with bcs passives less than 2.5 counts above ff with",
+                  "wcs passives, so it is not taken; the grid's ratio is bought with R1's margin there.", ""]
+    except GridError as error:
+        lines += [f"Without R1's spread at the crossed passives: {error}.", ""]
+    return "\n".join(lines) + "\n", {"n": n, "p": p}, bool(misses)
+
+
+def thresholds_file(found):
+    lines = ["# Default count thresholds, written by the model's search (model/grid.py search --write);",
+             "# benches/gen_thresholds.py reads this file. Seven thresholds a detector, threshold 0",
+             "# first, and the typical code (tt's), which the override applies in uncompensated runs."]
+    for side in "np":
+        lines.append(f"thr_{side} = " + " ".join(str(t) for t in found[side]["thr"]))
+    for side in "np":
+        lines.append(f"typical_{side} = {found[side]['typical']}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    try:
+        if len(argv) == 4 and argv[1] == "run":
+            write_csv(run(argv[2], int(argv[3])), sys.stdout)
+            return 0
+        if len(argv) == 3 and argv[1] == "parse":
+            write_csv(parse(argv[2]), sys.stdout)
+            return 0
+        if len(argv) == 3 and argv[1] in ("grid", "mismatch"):
+            text, missed = (grid_table if argv[1] == "grid" else mismatch_table)(read_csv(argv[2]))
+            sys.stdout.write(text)
+            return 1 if missed else 0
+        if len(argv) in (3, 4, 5) and argv[1] == "search" and argv[3:4] in ([], ["--write"]):
+            text, found, missed = search_report(read_csv(argv[2]))
+            sys.stdout.write(text)
+            if argv[3:4] == ["--write"]:
+                folder = argv[4] if len(argv) == 5 else os.path.join(ROOT, "model")
+                with open(os.path.join(folder, "thresholds.txt"), "w") as handle:
+                    handle.write(thresholds_file(found))
+            return 1 if missed else 0
+    except GridError as error:
+        print(f"Error: grid.py: {error}", file=sys.stderr)
+        return 1
+    print(__doc__.strip().split("\n\n")[2], file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,217 @@
+"""Tests of the model bench's measurements (model/model_bench.py) and of the
+model itself (model/ustslew_model.sv through model/ustslew_run.sv in Icarus)."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import model_bench as mb  # noqa: E402
+
+
+def curve(a, amp, shares=15):
+    return [amp * (1 - (1 - a) ** k) for k in range(shares + 1)]
+
+
+# ---- the detector fit ----------------------------------------------------------
+
+def test_fit_recovers_a_and_A_of_an_exact_curve():
+    samples = curve(0.2, 1.5)
+    fit = mb.fit_detector(samples, [1.2] * 16, 0.0)
+    assert fit["a"] == pytest.approx(0.2, rel=1e-6)
+    assert fit["amp"] == pytest.approx(1.5, rel=1e-6)
+    # 1.5 (1 - 0.8^k) passes 1.2 first at k = 8 (0.8^8 = 0.168 < 0.2 < 0.8^7 = 0.21)
+    assert fit["first"] == 8
+    assert fit["rms_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fit_goes_through_the_two_shares_that_bracket_the_threshold():
+    # a curve with a bend: the fit must hold where the count is decided, not elsewhere
+    samples = [0.0] + [v + 0.01 * (k < 5) for k, v in enumerate(curve(0.25, 1.3)[1:], 1)]
+    fit = mb.fit_detector(samples, [1.1] * 16, 0.002)
+    first = fit["first"]
+    for k in (first - 1, first):
+        assert fit["amp"] * (1 - (1 - fit["a"]) ** k) == pytest.approx(samples[k], abs=1e-9)
+
+
+def test_fit_counts_against_reference_plus_trip_point():
+    samples = curve(0.2, 1.5)
+    # share 8 lies 0.0482 V over 1.2; a trip point 60 mV up moves the count to 9
+    assert mb.fit_detector(samples, [1.2] * 16, 0.0)["first"] == 8
+    assert mb.fit_detector(samples, [1.2] * 16, 0.06)["first"] == 9
+
+
+def test_fit_refuses_a_detector_not_in_reset():
+    samples = curve(0.2, 1.5)
+    samples[0] = 0.3
+    with pytest.raises(mb.BenchError, match="not a detector in reset"):
+        mb.fit_detector(samples, [1.2] * 16, 0.0)
+
+
+def test_fit_refuses_a_detector_that_never_passes():
+    with pytest.raises(mb.BenchError, match="never passes"):
+        mb.fit_detector(curve(0.2, 1.0), [1.2] * 16, 0.0)
+
+
+def test_fit_refuses_shares_that_fit_no_curve():
+    samples = curve(0.2, 1.5)
+    samples[8] = samples[7] * 1.5   # a jump no curve A (1 - (1 - a)^k) makes
+    with pytest.raises(mb.BenchError, match="fit no curve"):
+        mb.fit_detector(samples, [1.2] * 16, 0.0)
+
+
+# ---- the trip point ----------------------------------------------------------------
+
+def trip_waves(offset, steps=20):
+    """Clock edges every 50 ns from 330 ns; the node 1.5 mV higher each cycle from
+    15 mV under the reference; the latch rises 3 ns after the first edge where the
+    node is above reference + offset."""
+    time, clock, node, ref, latch = [], [], [], [], []
+    fired = None
+    for k in range(steps):
+        t_edge = 330e-9 + 50e-9 * k
+        level = 1.0 - 0.015 + 0.0015 * k
+        if fired is None and level - 1.0 > offset:
+            fired = t_edge + 3e-9
+        for dt, clk in ((-20e-9, 0.0), (-0.1e-9, 0.0), (0.1e-9, 3.0), (2.9e-9, 3.0), (3.1e-9, 3.0), (20e-9, 3.0)):
+            t = t_edge + dt
+            time.append(t)
+            clock.append(clk)
+            node.append(level)
+            ref.append(1.0)
+            latch.append(3.0 if fired is not None and t > fired else 0.0)
+    cols = {"t": time, "cmp_clk2": clock, "tn": node, "vrefn2": ref, "cn2": latch}
+    return time, cols
+
+
+@pytest.mark.parametrize("offset", [0.0021, -0.0047])
+def test_trip_point_known_answer_and_sign(offset):
+    time, cols = trip_waves(offset)
+    off, tdec, half = mb.trip(time, cols, 3.0, "tn", "vrefn2", "cn2", "cmp_clk2")
+    assert abs(off - offset) <= half + 1e-9
+    assert half == pytest.approx(0.00075, rel=1e-6)
+    assert tdec == pytest.approx(3e-9, abs=0.3e-9)
+
+
+def test_trip_point_refuses_a_comparator_that_never_decides():
+    time, cols = trip_waves(0.1)
+    with pytest.raises(mb.BenchError, match="never decided"):
+        mb.trip(time, cols, 3.0, "tn", "vrefn2", "cn2", "cmp_clk2")
+
+
+def test_trip_point_refuses_a_ramp_that_starts_above_it():
+    time, cols = trip_waves(-0.05)
+    with pytest.raises(mb.BenchError, match="first edge"):
+        mb.trip(time, cols, 3.0, "tn", "vrefn2", "cn2", "cmp_clk2")
+
+
+# ---- slew and the error ----------------------------------------------------------
+
+def test_slew_known_answer():
+    # a rise of 3 V in 2 ns: 20-80% of 3 V (1.8 V) in 1.2 ns, 1.5 V/ns
+    time = [0, 1e-9, 3e-9, 4e-9]
+    pad = [0, 0, 3.0, 3.0]
+    assert mb.slew_between(time, pad, 3.0, 0, 4e-9, True) == pytest.approx(1.5, rel=1e-9)
+    fall = [3.0, 3.0, 0, 0]
+    assert mb.slew_between(time, fall, 3.0, 0, 4e-9, False) == pytest.approx(1.5, rel=1e-9)
+    with pytest.raises(mb.BenchError):
+        mb.slew_between(time, pad, 3.0, 0, 4e-9, False)   # no falling edge there
+
+
+def test_error_takes_the_worse_edge_in_either_order():
+    transistors = {"rise": 1.0, "fall": 1.25}
+    assert mb.error_pct({"rise": 1.1, "fall": 1.25}, transistors) == pytest.approx(10.0)
+    assert mb.error_pct({"rise": 1.0, "fall": 1.0}, transistors) == pytest.approx(20.0)
+    assert mb.error_pct({"rise": 0.9, "fall": 1.3}, transistors) == pytest.approx(10.0)
+    assert mb.error_pct({"rise": 1.02, "fall": 1.5}, transistors) == pytest.approx(20.0)
+
+
+def test_error_refuses_a_missing_transistor_slew():
+    with pytest.raises(mb.BenchError):
+        mb.error_pct({"rise": 1.0, "fall": 1.0}, {"rise": 0.0, "fall": 1.0})
+
+
+# ---- the thresholds and the decks --------------------------------------------------
+
+def ties(thr_n, thr_p, drop=None):
+    lines = []
+    for side, values in (("n", thr_n), ("p", thr_p)):
+        bits = [(v >> b) & 1 for v in values for b in range(4)]
+        for i, bit in enumerate(bits):
+            if (side, i) != drop:
+                lines.append(f"Rthr_{side}{i} thr_{side}{i} {'vdd' if bit else 'vss'} 10000")
+    return "\n".join(lines) + "\n"
+
+
+def test_thresholds_read_as_words():
+    words = mb.thresholds(ties([7, 8, 9, 10, 11, 12, 13], [3, 5, 6, 7, 9, 12, 15]))
+    assert words["n"] == 0xDCBA987
+    assert words["p"] == 0xFC97653
+
+
+def test_thresholds_refuse_a_missing_tie():
+    with pytest.raises(mb.BenchError, match="all 28"):
+        mb.thresholds(ties([7, 8, 9, 10, 11, 12, 13], [7, 8, 9, 10, 11, 12, 13], drop=("p", 5)))
+
+
+def test_design_thresholds_file_reads():
+    assert mb.thresholds()["n"] > 0
+
+
+def test_deck_drops_the_netlists_cells_and_keeps_other_includes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt det_n a b\n.ends\n.subckt det_p a b\n.ends\n.subckt cmp a b\n.ends\n.subckt nol_gen a\n.ends\n")
+    text = mb.deck("model_mon", str(tmp_path), "/h/header.spice", str(netlist))
+    assert text.splitlines()[1] == ".include /h/header.spice"
+    assert "../cells/det_n.spice" not in text
+    assert f".include {os.path.join(ROOT, 'benches', 'refs.spice')}" in text
+
+
+def test_deck_keeps_a_cell_the_netlist_lacks_and_refuses_a_missing_file(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt det_n a b\n.ends\n")
+    text = mb.deck("model_mon", str(tmp_path), "/h/header.spice", str(netlist))
+    assert os.path.join(ROOT, "cells", "cmp.spice") in text
+    with pytest.raises(FileNotFoundError):
+        mb.deck("no_such_bench", str(tmp_path), "/h/header.spice", str(netlist))
+
+
+def test_bench_fails_without_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDDIO"):
+        monkeypatch.delenv(name, raising=False)
+    assert mb.main(["model_bench.py"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# ---- the model in Icarus -------------------------------------------------------------
+
+PARAMS = {"a_n": 0.16, "amp_n": 1.25, "a_p": 0.2, "amp_p": 1.6, "vref_n": 1.086, "vref_p": 1.368,
+          "off_n": 0.001, "off_p": 0.001, "tdec_n": 5, "tdec_p": 5,
+          "sr0": 0.8, "sr1": 0.9, "sr2": 1.0, "sr4": 1.2, "sf0": 0.7, "sf1": 0.8, "sf2": 0.95, "sf4": 1.3}
+
+
+def test_model_counts_codes_and_slew(tmp_path):
+    found = mb.run_model(dict(PARAMS), str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
+    # det_n: 1.25 (1 - 0.84^k) passes 1.087 first at k = 12 (0.84^11 = 0.147, 0.84^12 = 0.123, 0.13 wanted)
+    assert found["model_n_count"] == 12
+    # det_p: 1.6 (1 - 0.8^k) passes 1.369 first at k = 9 (0.8^8 = 0.168, 0.8^9 = 0.134, 0.1444 wanted)
+    assert found["model_p_count"] == 9
+    # thresholds 7..13: count 12 reaches six, count 9 three
+    assert found["model_ncode"] == 6
+    assert found["model_pcode"] == 3
+    # a count N latches at the (N + 2)th edge; done when both have latched
+    assert found["model_latch_cycles"] == 14
+    # rise from pcode 3 = legs 1 and 2: 0.8 + 0.1 + 0.2; fall from ncode 6 = legs 2 and 4: 0.7 + 0.25 + 0.6
+    assert found["model_slew_rise_vns"] == pytest.approx(1.1, rel=1e-6)
+    assert found["model_slew_fall_vns"] == pytest.approx(1.55, rel=1e-6)
+
+
+def test_model_stops_on_a_missing_parameter(tmp_path):
+    binary = tmp_path / "run.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [os.path.join(ROOT, f) for f in mb.RTL], check=True)
+    args = [f"+{k}={v}" for k, v in PARAMS.items() if k != "off_p"] + ["+thr_n=dcba987", "+thr_p=dcba987"]
+    ran = subprocess.run(["vvp", "-n", str(binary)] + args, capture_output=True, text=True)
+    assert ran.returncode != 0
+    assert "off_p" in ran.stdout + ran.stderr

@@ -21,45 +21,45 @@ more at tt. The design is judged on the transistor columns.
 
 | Detector | a drawn (Cp/(Cp+Co)) | VREF0 (V) | c (V/V) | k (mV/K) | thresholds |
 |---|---|---|---|---|---|
-| det_n | 0.286 | 1.086 | 0.62 | 0.8 | 7, 8, 9, 10, 11, 12, 13 |
-| det_p | 0.250 | 1.368 | 0.77 | 2.2 | 7, 8, 9, 10, 11, 12, 13 |
+| det_n | 0.286 | 1.076 | 0.57 | 0.8 | 7, 8, 9, 10, 11, 12, 13 |
+| det_p | 0.250 | 1.368 | 0.72 | 2.2 | 7, 8, 9, 10, 11, 12, 13 |
 
 ## Counts
 
 | Point | Group | VREFN (V) | N_n paper | N_n transistors | step n (mV) | VREFP (V) | N_p paper | N_p transistors | step p (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 27 | R1 | 1.086 | 5.30 | 8 (7.58) | 44.9 | 1.368 | 4.97 | 8 (7.51) | 70.5 |
-| ss 27 3.3 V | R1 | 1.086 | 6.60 | 11 (10.28) | 23.7 | 1.368 | 6.00 | 10 (9.93) | 47.1 |
-| ff 27 3.3 V | R1 | 1.086 | 4.46 | 6 (5.92) | 78.3 | 1.368 | 4.28 | 6 (5.98) | 114.7 |
-| sf 27 | R1 | 1.086 | 5.86 | 9 (8.60) | 35.2 | 1.368 | 4.60 | 7 (6.79) | 89.0 |
-| fs 27 | R1 | 1.086 | 4.84 | 7 (6.74) | 58.5 | 1.368 | 5.43 | 9 (8.40) | 56.8 |
-| tt -40 | locked | 1.032 | 5.21 | 7 (6.91) | 53.6 | 1.221 | 4.89 | 7 (6.78) | 77.3 |
-| tt 125 | locked | 1.164 | 5.20 | 9 (8.35) | 41.1 | 1.584 | 4.74 | 9 (8.05) | 70.3 |
-| slow -40 | locked | 0.846 | 6.66 | 10 (9.78) | 22.4 | 0.990 | 6.34 | 10 (9.93) | 34.4 |
-| slow 125 | locked | 0.978 | 6.27 | 12 (11.49) | 22.1 | 1.353 | 5.54 | 11 (10.94) | 46.0 |
-| fast -40 | locked | 1.218 | 4.50 | 6 (5.56) | 86.4 | 1.452 | 4.27 | 6 (5.45) | 121.9 |
-| fast 125 | locked | 1.350 | 4.57 | 7 (6.56) | 74.4 | 1.815 | 4.30 | 7 (6.50) | 120.0 |
-| sf -40 | locked | 1.032 | 5.79 | 8 (7.87) | 40.7 | 1.221 | 4.48 | 7 (6.08) | 80.0 |
-| sf 125 | locked | 1.164 | 5.69 | 10 (9.41) | 33.5 | 1.584 | 4.45 | 8 (7.42) | 86.1 |
-| fs -40 | locked | 1.032 | 4.75 | 7 (6.17) | 55.1 | 1.221 | 5.40 | 8 (7.65) | 60.4 |
-| fs 125 | locked | 1.164 | 4.79 | 8 (7.48) | 51.6 | 1.584 | 5.07 | 9 (8.82) | 69.8 |
-| ss 27 3.3 V, bcs passives | crossing | 1.086 | 6.60 | 10 (9.57) | 27.8 | 1.368 | 6.00 | 10 (9.29) | 46.6 |
-| ff 27 3.3 V, wcs passives | crossing | 1.086 | 4.46 | 7 (6.22) | 60.3 | 1.368 | 4.28 | 7 (6.30) | 91.2 |
-| ss -40 3.6 V | crossing | 1.218 | 6.44 | 9 (8.98) | 36.2 | 1.452 | 5.88 | 9 (8.51) | 56.1 |
-| ff 125 3.0 V | crossing | 0.978 | 4.26 | 7 (6.45) | 57.5 | 1.353 | 4.08 | 7 (6.63) | 94.0 |
+| tt 27 | R1 | 1.076 | 5.16 | 8 (7.35) | 44.9 | 1.368 | 4.97 | 8 (7.51) | 70.5 |
+| ss 27 3.3 V | R1 | 1.076 | 6.38 | 10 (9.88) | 28.5 | 1.368 | 6.00 | 10 (9.93) | 47.1 |
+| ff 27 3.3 V | R1 | 1.076 | 4.36 | 6 (5.79) | 78.3 | 1.368 | 4.28 | 6 (5.98) | 114.7 |
+| sf 27 | R1 | 1.076 | 5.69 | 9 (8.31) | 35.2 | 1.368 | 4.60 | 7 (6.79) | 89.0 |
+| fs 27 | R1 | 1.076 | 4.73 | 7 (6.57) | 58.5 | 1.368 | 5.43 | 9 (8.40) | 56.8 |
+| tt -40 | locked | 1.022 | 5.08 | 7 (6.73) | 53.6 | 1.221 | 4.89 | 7 (6.78) | 77.3 |
+| tt 125 | locked | 1.154 | 5.08 | 9 (8.11) | 41.1 | 1.584 | 4.74 | 9 (8.05) | 70.3 |
+| slow -40 | locked | 0.851 | 6.81 | 11 (10.00) | 18.5 | 1.005 | 6.63 | 11 (10.43) | 29.4 |
+| slow 125 | locked | 0.983 | 6.39 | 12 (11.72) | 22.1 | 1.368 | 5.69 | 12 (11.32) | 38.5 |
+| fast -40 | locked | 1.193 | 4.29 | 6 (5.27) | 86.4 | 1.437 | 4.19 | 6 (5.33) | 121.9 |
+| fast 125 | locked | 1.325 | 4.38 | 7 (6.23) | 74.4 | 1.800 | 4.23 | 7 (6.37) | 120.0 |
+| sf -40 | locked | 1.022 | 5.62 | 8 (7.62) | 40.7 | 1.221 | 4.48 | 7 (6.08) | 80.0 |
+| sf 125 | locked | 1.154 | 5.54 | 10 (9.11) | 33.5 | 1.584 | 4.45 | 8 (7.42) | 86.1 |
+| fs -40 | locked | 1.022 | 4.63 | 6 (5.99) | 72.3 | 1.221 | 5.40 | 8 (7.65) | 60.4 |
+| fs 125 | locked | 1.154 | 4.69 | 8 (7.28) | 51.6 | 1.584 | 5.07 | 9 (8.82) | 69.8 |
+| ss 27 3.3 V, bcs passives | crossing | 1.076 | 6.38 | 10 (9.21) | 27.8 | 1.368 | 6.00 | 10 (9.29) | 46.6 |
+| ff 27 3.3 V, wcs passives | crossing | 1.076 | 4.36 | 7 (6.06) | 60.3 | 1.368 | 4.28 | 7 (6.30) | 91.2 |
+| ss -40 3.6 V | crossing | 1.193 | 6.00 | 9 (8.29) | 36.2 | 1.437 | 5.72 | 9 (8.24) | 56.1 |
+| ff 125 3.0 V | crossing | 0.983 | 4.31 | 7 (6.54) | 57.5 | 1.368 | 4.17 | 7 (6.79) | 94.0 |
 
 ## Budget checks (paper / transistors)
 
 | Check | Budget | det_n | det_p |
 |---|---|---|---|
-| count, tt 27 C 3.3 V | 6 to 8 | 5.30 / 8 (7.58) | 4.97 / 8 (7.51) |
-| least count, locked points and crossings | at least 3 | 4.26 / 5.56 | 4.08 / 5.45 |
-| greatest count, locked points and crossings | at most 13 | 6.66 / 11.49 | 6.34 / 10.94 |
-| ss minus ff, 27 C 3.3 V (analog) | at least 2.5 | 2.14 / 4.36 | 1.72 / 3.94 |
-| the same with the passives crossed (ss bcs, ff wcs) | at least 2.5 | 2.14 / 3.35 | 1.72 / 2.99 |
-| slower one-sided corner past tt's whole count (transistors) | above 0 | +0.60 | +0.40 |
-| faster one-sided corner under tt's whole count less one (transistors) | above 0 | +0.26 | +0.21 |
-| smallest firing step, locked points (transistors, mV) | over 3 x (3-sigma offset + kick) | 22.1 | 34.4 |
+| count, tt 27 C 3.3 V | 6 to 8 | 5.16 / 8 (7.35) | 4.97 / 8 (7.51) |
+| least count, locked points and crossings | at least 3 | 4.29 / 5.27 | 4.17 / 5.33 |
+| greatest count, locked points and crossings | at most 13 | 6.81 / 11.72 | 6.63 / 11.32 |
+| ss minus ff, 27 C 3.3 V (analog) | at least 2.5 | 2.02 / 4.09 | 1.72 / 3.94 |
+| the same with the passives crossed (ss bcs, ff wcs) | at least 2.5 | 2.02 / 3.15 | 1.72 / 2.99 |
+| slower one-sided corner past tt's whole count (transistors) | above 0 | +0.31 | +0.40 |
+| faster one-sided corner under tt's whole count less one (transistors) | above 0 | +0.43 | +0.21 |
+| smallest firing step, locked points (transistors, mV) | over 3 x (3-sigma offset + kick) | 18.5 | 29.4 |
 
 The slower one-sided corner is sf for det_n (slow NMOS) and fs for det_p; each must count
 past tt's whole count, and the faster one under it, for R1's code goals. Latch cycles are
@@ -71,13 +71,13 @@ the whole count plus 2 (one synchroniser edge to start, one sampling edge).
 |---|---|---|---|---|
 | tt -40 | 7 | 1 | 7 | 1 |
 | tt 125 | 9 | 3 | 9 | 3 |
-| slow -40 | 10 | 4 | 10 | 4 |
-| slow 125 | 12 | 6 | 11 | 5 |
+| slow -40 | 11 | 5 | 11 | 5 |
+| slow 125 | 12 | 6 | 12 | 6 |
 | fast -40 | 6 | 0 | 6 | 0 |
 | fast 125 | 7 | 1 | 7 | 1 |
 | sf -40 | 8 | 2 | 7 | 1 |
 | sf 125 | 10 | 4 | 8 | 2 |
-| fs -40 | 7 | 1 | 8 | 2 |
+| fs -40 | 6 | 0 | 8 | 2 |
 | fs 125 | 8 | 2 | 9 | 3 |
 | tt 27 | 8 | 2 | 8 | 2 |
 
@@ -85,9 +85,9 @@ the whole count plus 2 (one synchroniser edge to start, one sampling edge).
 
 | Temperature | det_n | det_p |
 |---|---|---|
-| -40 C | 6.92 / 6.91 / 6.85 | 6.94 / 6.78 / 6.63 |
-| 27 C | 7.61 / 7.58 / 7.47 | 7.78 / 7.51 / 7.27 |
-| 125 C | 8.39 / 8.35 / 8.23 | 8.35 / 8.05 / 7.81 |
+| -40 C | 7.04 / 6.73 / 6.45 | 7.21 / 6.78 / 6.46 |
+| 27 C | 7.74 / 7.35 / 6.98 | 8.03 / 7.51 / 7.08 |
+| 125 C | 8.53 / 8.11 / 7.74 | 8.59 / 8.05 / 7.65 |
 
 ## a and A on transistors
 
