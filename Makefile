@@ -138,6 +138,8 @@ clean:
 # The datasheet's curves, from the last whole signoff run's values; RUN names
 # that run in the captions (make plots RUN="the .ci/run of commit 9801a20").
 RUN ?= make signoff in this tree
+GRID_RUN ?= make pvt-grid in this tree
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py build/signoff/ustslew/spec/values.csv "$(RUN)"
+	$(PYTHON) model/grid.py plot model/pvt_grid.csv "$(GRID_RUN)"

@@ -11,42 +11,44 @@ model_mon: the monitor's analog blocks characterised for the real-number model a
 * at every rising edge of cmp_clk, where the comparator starts deciding: the
 * first edge after release sees no share, the k-th after it k shares.
 *
-* Part 2, the comparators' trip points: a second nol_gen clocks two more
-* comparators from the same source. Each compares the output node of a
-* detector cell held with both phases off (its Co alone on the node, as in
-* phi1, when the comparator decides) against a second reference instance
-* (the refs subcircuit, 10 kohm and 10 pF). The node is pulled through 50 kohm
-* (75 ns with about 1.5 pF) by a source that ramps from 20 mV under the
-* reference to 10 mV over it in 20 cycles, 1.5 mV a cycle (the trip point lay
-* 8 mV under the reference on det_n's side at fs), so the node moves about
-* 1.5 mV between decisions and the comparator's kick lands on the same
-* capacitance as in the monitor. The first decision that sets the latch
-* brackets the trip point between the input differences at that edge and the
-* one before.
+* Part 2, the comparators' trip points: a second nol_gen, on its own VDDIO,
+* clock and reset sources of the same waveforms, clocks two more comparators.
+* Each compares the output node of a detector cell held with both phases off
+* (its Co alone on the node, as in phi1, when the comparator decides) against
+* a second reference instance (the refs subcircuit, 10 kohm and 10 pF). The
+* node is pulled through 50 kohm (75 ns with about 1.5 pF) by a source that
+* ramps from 20 mV under the reference to 10 mV over it in 15 cycles, 2 mV a
+* cycle (the trip point lay 8 mV under the reference on det_n's side at fs
+* with an earlier ramp), so the node moves about 2 mV between decisions and
+* the comparator's kick lands on the same capacitance as in the monitor. The
+* first decision that sets the latch brackets the trip point between the
+* input differences at that edge and the one before.
 .include ../cells/nol_gen.spice
 .include ../cells/det_n.spice
 .include ../cells/det_p.spice
 .include ../cells/cmp.spice
 .include refs.spice
 
-* VDDIO: the top bench's package estimate, a pin (1 nH, 0.2 ohm) and 200 pF
-* of on-die decoupling with 1 ohm in series, 0 to full in 100 ns
-Vio vio0 0 PWL(0 0 100n {vddio})
-Lpk vio0 viol 1n
-Rpk viol vddio 0.2
-Cdio vddio dvio 200p
-Rdio dvio 0 1
+* Each part has its own VDDIO, clock and reset sources, so that the two share
+* no node but ground: with one VDDIO, clock and reset for both, about one run
+* in twelve stopped with "timestep too small" at a shared node (VDDIO, its
+* package estimate, the clock's input) (the note "Model bench").
+* VDDIO: a source ramping 0 to full in 100 ns, with no package estimate (the
+* deck characterises blocks; the whole-circuit run, model_top.sp, keeps it).
+Vio vddio 0 PWL(0 0 100n {vddio})
+Vio2 vddio2 0 PWL(0 0 100n {vddio})
 Vss vss 0 0
 
-* clock: 20 MHz, 50% duty, 0.3 ns edges, behind 200 ohm (one source, a
-* resistor into each nol_gen)
+* clock: 20 MHz, 50% duty, 0.3 ns edges, behind 200 ohm
 Vck ck0 vss PULSE(0 {vddio} 5n 0.3n 0.3n 24.7n 50n)
 Rck ck0 in 200
-Rck2 ck0 in2 200
+Vck2 ck2 vss PULSE(0 {vddio} 5n 0.3n 0.3n 24.7n 50n)
+Rck2 ck2 in2 200
 * reset: follows VDDIO up, released at 302 ns with a 0.3 ns edge, behind 200 ohm
 Vrst rst0 vss PWL(0 0 100n {vddio} 302n {vddio} 302.3n 0)
 Rrst rst0 rst 200
-Rrst2 rst0 rst2 200
+Vrst2 rst20 vss PWL(0 0 100n {vddio} 302n {vddio} 302.3n 0)
+Rrst2 rst20 rst2 200
 
 * ---- part 1: the detectors ----
 Xref vss vrefn vrefp refs
@@ -65,28 +67,28 @@ XCWP vp vss cparasitic c=2f
 
 * ---- part 2: the trip points ----
 Xref2 vss vrefn2 vrefp2 refs
-XNOL2 vddio vss in2 rst2 phx1 phx1b phx2 phx2b cmp_clk2 nol_gen
+XNOL2 vddio2 vss in2 rst2 phx1 phx1b phx2 phx2b cmp_clk2 nol_gen
 * detector cells with phi1 = phi2 = 0 (switches open) and rst low: Co alone
-XDN2 vddio vss vss vddio vss vddio vss tn det_n
-XDP2 vddio vss vss vddio vss vddio vss tp det_p
+XDN2 vddio2 vss vss vddio2 vss vddio2 vss tn det_n
+XDP2 vddio2 vss vss vddio2 vss vddio2 vss tp det_p
 XCWN2 tn vss cparasitic c=2f
 XCWP2 tp vss cparasitic c=2f
-* the ramp: 20 mV under the reference until 330 ns, then 1.5 mV a cycle
+* the ramp: 20 mV under the reference until 330 ns, then 2 mV a cycle
 Bsn srn vss V = v(vrefn2) - 20m + 30m*min(1, max(0, (time - 330n)/750n))
 Bsp srp vss V = v(vrefp2) - 20m + 30m*min(1, max(0, (time - 330n)/750n))
 Rtn srn tn 50k
 Rtp srp tp 50k
-XCN2 vddio vss cmp_clk2 rst2 tn vrefn2 cn2 cmp
-XCP2 vddio vss cmp_clk2 rst2 tp vrefp2 cp2 cmp
+XCN2 vddio2 vss cmp_clk2 rst2 tn vrefn2 cn2 cmp
+XCP2 vddio2 vss cmp_clk2 rst2 tp vrefp2 cp2 cmp
 CCN2 cn2 vss 5f
 CCP2 cp2 vss 5f
 
 * as the cmp bench: gear, reltol 1e-4, abstol 1e-11, a 1 Tohm shunt on every
 * node, KLU and at most 1 ns a step. With the top bench's trap and reltol 1e-3
-* two of five corners stopped with "timestep too small" at a comparator's
-* flip, and a third after the package estimate was added; the detectors'
-* outputs lie about 5 mV higher here than with trap (the note "Model bench").
-.options method=gear reltol=1e-3 abstol=1e-11 rshunt=1e12 klu
+* two of five corners stopped with "timestep too small"; with gear and reltol
+* 1e-3 about one run in twelve of the PVT grid and the mismatch draws did, at a
+* node that moved with the supply and clock sources (the note "Model bench").
+.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
 .tran 0.1n 1085n 0 1n
 .save v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp)
 + v(cmp_clk2) v(tn) v(tp) v(vrefn2) v(vrefp2) v(cn2) v(cp2)

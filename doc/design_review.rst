@@ -4,7 +4,7 @@ ustslew: design review table
 The project's one review table. It holds every case of the ustslew design
 review of the plan (F1 to F9), the two cases of the plan's second review, the
 review of the built circuit (D1 to D6), and the cases found while building
-(B1 to B10). For each: the failing case, its severity, the fix or the reason
+(B1 to B14). For each: the failing case, its severity, the fix or the reason
 there is none, the test or run that covers it, and its state at this commit.
 
 Severity: **high**, a locked requirement of the specification fails in the
@@ -251,7 +251,7 @@ The review of the built circuit (D1 to D6)
        gone), every corner.
      - met (signoff run)
 
-Cases found while building (B1 to B10)
+Cases found while building (B1 to B14)
 --------------------------------------
 
 .. list-table::
@@ -374,7 +374,11 @@ Cases found while building (B1 to B10)
        powerup runs stopped the same way as VDD passed supply_ok's trip
        (fast, order 1; tt, order 4); at most 1 ns a step in the powerup
        deck (2 ns before) ran them through, reltol 1e-4 and trtol 1 did
-       not. A step limit moves the steps; the runaway itself stays.
+       not. A step limit moves the steps; the runaway itself stays. The
+       model bench's characterisation deck (four comparators, gear) stopped
+       so at its supply's nodes in about one run in twelve (the package's
+       1 nH, then 0.5 ohm with 200 pF); fed from the ramping source itself,
+       the 7 decks that had stopped ran (the note "Model bench").
      - The stress sets in that note; .ci/run on a clean clone.
      - open (the rate is lowered, not zero)
    * - B9
@@ -415,6 +419,60 @@ Cases found while building (B1 to B10)
        at fast 125 C) as much closer; not run.
      - ``vddio_ok_trip`` (viook bench, every corner, -40 and 125 C).
      - open
+   * - B12
+     - The model bench's first cut: a least-squares fit of each detector to
+       v_k = A (1 - (1 - a)^k) put the slow corner's P count one share early
+       (model pcode 5, transistors 6): slew_error_pct 9.93%, R7 met at its
+       limit. The curve misses the simulated outputs by up to 13 mV along
+       the shares; on the count table's 90 points the same fit missed 4 whole
+       counts.
+     - high (R7 at its limit)
+     - a and A fitted through the two shares that bracket the comparator's
+       threshold, where the count is decided; the curve's rms error over the
+       other shares printed beside (the note "Model bench", 1).
+     - ``model_agreement`` (model bench, five corners).
+     - fixed
+   * - B13
+     - The solver moves the detectors' outputs and the comparator's trip
+       point: about 5 mV higher outputs with gear than with trap; the N trip
+       point at tt -4.2 mV with trap and reltol 1e-3, +2.6 mV with gear. The
+       monitor bench and the model's characterisation solve with gear, the
+       top bench and the model bench's whole-circuit run with trap (the
+       characterisation deck stopped on trap at three of five corners). A
+       count whose decisive share lies within a few mV of the trip point is
+       decided by the solver.
+     - medium (a count at a knife edge is not a measurement)
+     - None in the benches. The reference law is chosen by the model's
+       search so that the decisive share lies at least 4.5 mV from the trip
+       point at the model bench's corners and R1's points (5.8 mV with the
+       law taken); the other locked points are not held so (sf 125 C's N
+       share 0.4 mV on the model).
+     - doc/threshold_search.md; the note "Model bench", 3.
+     - open
+   * - B14
+     - Over the whole PVT box the compensation does not hold R4 and R5 on
+       the model: over 92 points (five processes, -40 to 125 C, VDDIO 3.0 to
+       3.6 V, core 1.08 and 1.32 V, and the crossed passives) the
+       compensated slew spans 0.881 to 1.598 V/ns, ratio 1.813, and seven
+       points (ff and fs at 3.0 V) lie under 1.0 V/ns. The locked corners
+       pair slow silicon with low VDDIO and fast with high; the crossings (ff
+       at 3.0 V, ss at 3.6 V) get too few and too many legs, since the
+       count's VDDIO term does not follow the drive's.
+     - high (R4 and R5 outside the locked corners; the locked rows are met)
+     - Attempt 1, the model's search over VREF0, c, k and the thresholds
+       with every budget held: 1.813 (the law taken). Attempt 2, the same
+       without R1's 2.5-count spread at the crossed passives: 1.615, and
+       the spread there falls under 2.5. Attempt 3, the same with the first
+       share over the trip point held 4.5 mV clear at the model bench's
+       corners rather than 7 mV: 1.499 (slowest edge 0.999 V/ns), with fs's
+       det_n share 4.5 mV over its trip point, which the whole-circuit run
+       (trap) reads about 5 mV lower, so R7 could read the other code there;
+       not taken. Not out of reach by analysis: that law with a solver the
+       whole-circuit run shares, or a code offset from VDDIO, or a wider
+       trim range, are the levers; none is built.
+     - doc/pvt_grid.md and doc/threshold_search.md (``make pvt-grid``,
+       ``make search``); listed in signoff/pending.
+     - open
 
 Planted faults
 --------------
@@ -437,3 +495,14 @@ lines say it is a deliberate test bug.
      - two inp units of the comparator's pair drain into e2, in the layout
        script and the schematic alike
      - signoff/cmp.toml, ``cmp_alone_delay``
+   * - tests/faults/det_p_co_unit_dropped.patch
+     - one of det_p's nine Co units left as a dummy in the layout script:
+       the share fraction a_p rises about 9% and det_p counts fewer shares
+       (the model's fitted a_p and the codes move with it)
+     - signoff/ustslew.toml, ``det_share_p`` (a_p 0.232 against at most
+       0.227 at tt, on a patched copy run outside CI)
+   * - tests/faults/enc_gt.patch
+     - the encoder compares the count with > where >= belongs: a count equal
+       to a threshold no longer reaches it, one code step low
+     - signoff/ustslew.toml, ``logic_bench`` (failures 53 of 1354 checks on
+       a patched copy run outside CI)

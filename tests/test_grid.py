@@ -139,3 +139,24 @@ def test_thresholds_file_round_trip(tmp_path):
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import gen_thresholds
     assert gen_thresholds.read_thresholds(str(path)) == ([6, 7, 8, 10, 11, 12, 13], [6, 7, 8, 9, 10, 11, 12], {"n": 2, "p": 3})
+
+
+def test_mismatch_table_counts_draws_far_from_nominal():
+    design = grid.design_law()
+
+    def draw(ref, seed):
+        r = row(ref=ref)
+        r["seed"] = seed
+        for side in "np":
+            r[f"law_vref0{side}"], r[f"law_cv{side}"], r[f"law_kv{side}"] = design[side]
+        return r
+
+    # 1.5 (1 - 0.8^k) passes 1.2 at share 8 (code 2 with thresholds 7 to 13) and
+    # 1.32 at share 10 (code 4): two steps from tt's code 2
+    typical = grid.design_typical()
+    assert typical == {"n": 2, "p": 2}
+    text, missed = grid.mismatch_table([draw(1.2, 1), draw(1.32, 2), dict(draw(1.2, 3), status="miss")])
+    assert "Draws with a code more than one step from nominal: **1**." in text
+    assert "seed 3 failed" in text and missed
+    text, missed = grid.mismatch_table([draw(1.32, 2), draw(1.2, 1)])
+    assert "Draws with a code more than one step from nominal: **1**." in text and not missed

@@ -1,10 +1,17 @@
 # ustslew datasheet
 
-Self-calibrating 3.3 V output driver with process monitor, IHP SG13G2.
-Every figure here is from the run `signoff run signoff/ustslew.toml` named in
-the README, on the extracted layout of det_n, det_p and cmp and the schematic
-(with estimated wire loads) of every other block, unless it says otherwise.
-No figure is from the model (not built yet).
+Self-calibrating 3.3 V output driver with process monitor, IHP SG13G2: a
+process monitor (two threshold detectors, two clocked comparators, a counter
+and encoder) picks NMOS and PMOS trim legs so that edges into 10 pF stay
+within 1.6:1 over process, supply and temperature.
+
+Where the figures come from: unless a line says otherwise, from the run
+`signoff run signoff/ustslew.toml` named in the README (CI), on the extracted
+layout of det_n, det_p and cmp and the schematic (with junction areas and
+estimated wire loads) of every other block. Figures marked "model" are the
+real-number model's (model/ustslew_model.sv), with parameters from the model
+bench's block runs at each point (`make pvt-grid`, `make mismatch`, `make
+search`, outside CI); the logic's from Icarus and the OpenROAD flow.
 
 ## Operating range
 
@@ -62,24 +69,23 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 ## Reference law
 
 VREF(T, VDDIO) = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C), one law a detector,
-delivered through 10 kohm with 10 pF in the benches:
+delivered to the comparators' inputs through 10 kohm with 10 pF (the source
+impedance the design assumes: a resistor string's tap with its filter
+capacitor; each comparator input is a gate, and its kick at the decision
+lands on the 10 pF):
 
 | Reference | VREF0 | c | k |
 |---|---|---|---|
-| VREFN | 1.086 V | 0.62 V/V | +0.8 mV/K |
-| VREFP | 1.368 V | 0.77 V/V | +2.2 mV/K |
+| VREFN | 1.076 V | 0.57 V/V | +0.8 mV/K |
+| VREFP | 1.368 V | 0.72 V/V | +2.2 mV/K |
 
 k is positive so that hot silicon, whose thresholds drop while its drive
-weakens, counts more and selects more legs. The values were fitted on the
-detector bench's sampled runs of the drawn detectors (the count table, which
-also gives the counts on paper).
+weakens, counts more and selects more legs. The law is the one the model's
+search over the PVT grid found (doc/threshold_search.md; the law before it,
+fitted on the count table at the locked corners, had VREFN's VREF0 at
+1.086 V and c at 0.62 and 0.77).
 
-Reference tolerance: each reference within +-4.2 mV of its law (the
-comparator's 3-sigma offset bound). With both references 4.2 mV high the slow
-corner latches in 14 cycles at -40 and 125 C (row latch_offset, at most 16),
-and the smallest firing step, 21.3 mV, leaves the comparator's own 3-sigma
-offset and kick inside a third of it. A reference error moves the count by
-about (error / firing step): 4.2 mV is 0.2 count at the slow corner.
+REF_TOLERANCE
 
 ## Code table (default thresholds)
 
@@ -105,6 +111,13 @@ M = 6 L ((M + 7L)/M = 2.17).
 4. For production trim, run with ovr high and each novr/povr code on a tester
    measuring slew, and set the threshold straps so that the count at that
    part's test point selects the code that lands nearest 1.3 V/ns.
+5. For a new reference source or a changed circuit, the default thresholds
+   (and the law) come from the model's search: `make pvt-grid` characterises
+   the model at every point of the PVT grid, `make search` searches VREF0, c,
+   k and the thresholds on it against the budgets (doc/threshold_search.md)
+   and writes model/thresholds.txt, from which benches/gen_thresholds.py
+   writes the straps' file; the law is then set in the reference source
+   (benches/refs.spice in the benches).
 
 ## Output edges
 
@@ -146,6 +159,72 @@ the mean (sigma 0.96 to 1.07 mV; 20 samples at tt and slow, both ends of the
 input range); kick at the decision at most 2.24 mV on a 1 pF input behind
 10 kohm; 30.7 uW at 20 MHz (tt); at most 8.3 nA idle at tt. Input range 0.6 V
 to VDDIO - 0.9 V.
+
+## Real-number model (R7)
+
+model/ustslew_model.sv models the monitor and the driver by their equations:
+each detector steps v <- v + a (A - v) in every phi2 while det_rst is low;
+each comparator sets its latch t_dec into phi1 once v > VREF + trip; the logic
+is rtl/ustslew_logic.sv itself, on the kit clock gate's latch; the driver's
+20-80% slew into 10 pF is s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0) from
+the slews with the main leg alone and with each trim leg added. The model
+bench (model/model_bench.py) fits every parameter at one corner from that
+corner's block runs (benches/model_mon.sp: the detectors as in the monitor
+and each comparator's trip point on a detector's Co behind the reference's
+10 kohm and 10 pF; benches/model_drv.sp: the product's driver with codes 0, 1,
+2 and 4), runs the model in Icarus, then the whole circuit on transistors
+(benches/model_top.sp: reset, count, latch, a 100 Mb/s pattern) and compares
+the compensated slews. a and A are fitted through the two shares that
+bracket the comparator's threshold (the note "Model bench").
+
+MODEL_TABLE
+
+## Model: PVT grid, mismatch and the threshold search
+
+Outside CI, on the model, with each point's parameters from the model bench's
+characterisation there (`make pvt-grid`, `make mismatch`, `make search`):
+
+GRID_TEXT
+
+![Model: compensated slew over the PVT grid](pvt_grid.png)
+
+## Logic
+
+rtl/ustslew_logic.sv is synthesisable SystemVerilog; in the transient runs
+d_cosim runs it through Verilator. Its self-checking bench (benches/logic_tb.sv,
+Icarus, around the model) drives every rule of the logic: counts 2 to 15 on
+both detectors, rising, falling, repeated and all-equal threshold straps,
+saturation at 15, a comparator that fires before count 2 or never (miss,
+code 7), both on one edge, reset mid-count and after done, done sticky, no
+gated clock edge after done, and the override before and after done. The
+reset test (benches/logic_reset_tb.sv) starts with every input unknown and
+counts output bits left unknown in and after reset. The stock OpenROAD flow
+(flow/run_flow.py, ORFS on ihp-sg13g2, the kit's slow 1.08 V 125 C and fast
+1.32 V -40 C libraries, a 5% derate, 20 MHz) places and routes the logic.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| logic bench, failed checks | 0 of 1354 | 0 | Icarus 13, bench logic (CI) |
+| reset test, output bits unknown | 0 (79 moments) | 0 | Icarus 13, bench logic (CI) |
+| flow: routing DRC, antenna and unrouted nets | 0 + 0 + 0 (481 signal nets) | 0 | ORFS, bench flow (CI) |
+| flow: worst setup slack, slow / fast | 28.79 / 29.40 ns | at least 0 | ORFS, 5% derate (CI) |
+| flow: worst hold slack, slow / fast | 0.321 / 0.104 ns | at least 0 | ORFS, 5% derate (CI) |
+| flow: power while detecting | 0.092 mW (fast corner) | beside R6 | ORFS, activity of flow/activity.tcl |
+| flow: size | about 430 cells, 25 registers, about 0.021 mm2 of die | | ORFS |
+
+The power estimate takes cmp_n, cmp_p and rst_n at 0.1 toggles a clock
+period and the threshold and override pins still, with the 20 MHz clock
+running: it holds while a detection runs; after done the gated clock stops
+and the logic draws leakage only.
+
+## Layout
+
+The monitor's core is drawn by layout/draw.py from the kit's PCells (`make
+layout`): det_n 115.6 x 72.9 um (8427 um2), det_p 91.6 x 92.4 um (8462 um2),
+each comparator 54.1 x 47.6 um (2574 um2); the two detectors and two
+comparators take 22,037 um2 (bounding boxes of the GDS that `make layout`
+writes at this commit). The other blocks are schematics with estimated wire
+loads and are not drawn.
 
 ## Power
 

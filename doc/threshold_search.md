@@ -14,23 +14,31 @@ tt and fs; the decisive step at least 18.8 mV at the points the CI benches run
 (the firing_step row's 17.1 mV and 10%); the compensated slew in 1.1 to 1.5 V/ns
 (the architecture plan's band) at the top bench's points; the decisive share at least
 4.5 mV from the comparator's trip point at the key points (the model bench's five
-corners and R1's ss and ff points: the solver alone moves the detectors' outputs by about
+corners, where the first share over it clears it by 7.0 mV, and R1's ss and ff
+points: the solver alone moves the detectors' outputs by about
 5 mV, the note "Model bench"). Of the pairs kept, the least compensated ratio over the grid, then at the
 top bench's points (both to 0.05), then the smallest change from the design.
 
 Points: 92, characterised 92, failed runs 0.
 
-- Design, det_n (fall, ncode): VREF0 1.076 V, c 0.570, k 0.80 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.881 to 1.598 V/ns over the grid, 1.118 to 1.365 V/ns at the top bench's points, least margin at the key points 6.7 mV, least decisive step at the locked points 21.8 mV.
-- Design, det_p (rise, pcode): VREF0 1.368 V, c 0.720, k 2.20 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.918 to 1.513 V/ns over the grid, 1.153 to 1.423 V/ns at the top bench's points, least margin at the key points 5.8 mV, least decisive step at the locked points 29.5 mV.
+- Design, det_n (fall, ncode): VREF0 1.076 V, c 0.570, k 0.80 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.881 to 1.598 V/ns over the grid, 1.118 to 1.365 V/ns at the top bench's points, least margin at the key points 4.6 mV, least decisive step at the locked points 21.8 mV.
+- Design, det_p (rise, pcode): VREF0 1.368 V, c 0.720, k 2.20 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.918 to 1.513 V/ns over the grid, 1.153 to 1.423 V/ns at the top bench's points, least margin at the key points 6.2 mV, least decisive step at the locked points 29.5 mV.
 - Design, both: compensated ratio 1.813 over the grid (slowest edge 0.881 V/ns), 1.273 at the top bench's points.
 
-- Found, det_n: VREF0 1.076 V, c 0.570, k 0.80 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.881 to 1.598 V/ns over the grid, 1.118 to 1.365 V/ns at the top bench's points, least margin at the key points 6.7 mV, least decisive step at the locked points 21.8 mV.
-- Found, det_p: VREF0 1.368 V, c 0.720, k 2.20 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.918 to 1.513 V/ns over the grid, 1.153 to 1.423 V/ns at the top bench's points, least margin at the key points 5.8 mV, least decisive step at the locked points 29.5 mV.
+- Found, det_n: VREF0 1.076 V, c 0.570, k 0.80 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.881 to 1.598 V/ns over the grid, 1.118 to 1.365 V/ns at the top bench's points, least margin at the key points 4.6 mV, least decisive step at the locked points 21.8 mV.
+- Found, det_p: VREF0 1.368 V, c 0.720, k 2.20 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]: edge 0.918 to 1.513 V/ns over the grid, 1.153 to 1.423 V/ns at the top bench's points, least margin at the key points 6.2 mV, least decisive step at the locked points 29.5 mV.
 - Found, both: compensated ratio **1.813** over the grid (slowest edge 0.881 V/ns), 1.273 at the top bench's points; typical code (tt) 2 and 2.
 
 Without R1's spread at the crossed passives (the rest as above), the search would pick
-det_n VREF0 1.032 V, c 0.420, k 0.80 mV/C, thresholds [6, 7, 8, 10, 11, 12, 13], and det_p VREF0 1.354 V, c 0.670, k 2.40 mV/C,
-thresholds [7, 8, 9, 10, 11, 12, 13]: compensated ratio 1.425 over the grid, 1.292 at the top
+det_n VREF0 1.038 V, c 0.470, k 0.80 mV/C, thresholds [6, 7, 8, 10, 11, 12, 13], and det_p VREF0 1.368 V, c 0.670, k 2.20 mV/C,
+thresholds [7, 8, 9, 10, 11, 12, 13]: compensated ratio 1.615 over the grid, 1.273 at the top
 bench's points. That pair leaves ss with bcs passives less than 2.5 counts above ff with
 wcs passives, so it is not taken; the grid's ratio is bought with R1's margin there.
+
+With the first share over the trip point held 4.5 mV clear at the model bench's
+corners too (the rest as above), the search would pick det_n VREF0 1.042 V, c 0.470, k 0.80 mV/C,
+thresholds [6, 7, 8, 10, 11, 12, 13], and det_p VREF0 1.364 V, c 0.670, k 2.30 mV/C, thresholds [7, 8, 9, 10, 11, 12, 13]:
+compensated ratio 1.499 over the grid, 1.292 at the top bench's points, least margin
+4.5 mV; not taken, since the whole-circuit run that the model is
+compared with reads the detectors' outputs about 5 mV lower than the characterisation.
 

@@ -28,17 +28,33 @@ other shares (fit_rms_*_mv, up to 25 mV at slow) so that it is read as a
 local fit. The model's count then equals the characterised detector's against
 the characterised trip point.
 
-## 2. The characterisation deck stopped on trap
+## 2. The characterisation deck stopped with "timestep too small"
 
-Failure: with the top bench's solver settings (trap, reltol 1e-3, KLU, at
-most 1 ns a step) benches/model_mon.sp stopped with "timestep too small" at
-fast and sf (trouble at node vddio, 0.5 ohm from the source), and at tt once
-the top bench's package estimate and decoupling replaced the 0.5 ohm (node
-viol). It carries four comparators, where the monitor carries two.
+Failure: benches/model_mon.sp carries four comparators where the monitor
+carries two. With the top bench's solver settings (trap, reltol 1e-3, KLU, at
+most 1 ns a step) it stopped with "timestep too small" at fast and sf (node
+vddio, 0.5 ohm from the source), and at tt once the top bench's package
+estimate replaced the 0.5 ohm (node viol). With the cmp bench's gear, abstol
+1e-11, a 1 Tohm shunt and KLU, but reltol 1e-3 (about 40 s a run), the five
+corners and the first PVT grid (92 points) ran, but then:
+- 4 of the first 45 mismatch draws stopped at node viol (the package's 1 nH);
+- with the inductance out (0.5 ohm and 200 pF), 6 of the first 51 grid points
+  stopped at node vddio;
+- with VDDIO from the ramping source itself, 5 of the first 67 grid points
+  stopped at node in (nol_gen's clock input behind 200 ohm);
+- with each part of the deck on its own VDDIO, clock and reset sources, 2 of
+  6 points that had stopped stopped again at node in.
 
-Fix: the cmp bench's settings, gear, abstol 1e-11, a 1 Tohm shunt on every
-node and KLU, with reltol 1e-3: all five corners ran, in about 40 s each
-(with reltol 1e-4, 2.5 min).
+Cause: not found. The stops move with the sources; the runaway is the one of
+review row B8 (a Newton iteration at a comparator's flip).
+
+Fix: reltol 1e-4, as the cmp bench (about 65 s a run beside five others on
+8 cores); the two points that still stopped ran with it, and so they did
+with trap and no step limit (the det bench's settings). The deck keeps the
+separate sources and the ramping VDDIO source (a characterisation; the
+package estimate stays in the whole-circuit run the model is compared with,
+model_top.sp). The PVT grid and the mismatch draws were run again on this
+deck.
 
 ## 3. The trip point and the detectors' outputs move with the solver
 
@@ -46,15 +62,23 @@ Seen: the N comparator's trip point above its reference at tt read -4.2 mV
 with trap and reltol 1e-3, +2.2 mV with gear and reltol 1e-4, +2.6 mV with
 gear and reltol 1e-3; the detectors' outputs at the decisions lie about 5 mV
 higher with gear than with trap (slow, share 11 of det_p: 2.27 mV under the
-reference with trap, 2.75 mV over it with gear). The kick that the
-comparator's decision puts on its input (about 4 mV within 1 ns of the clock
-edge, on the detector's Co) is integrated differently by the two methods.
+reference with trap, 2.75 mV over it with gear). Why the methods differ by
+this much was not found; the fastest event on those nodes is the kick that
+the comparator's decision puts on its input, about 4 mV within 1 ns of the
+clock edge on the detector's Co.
 
 Consequence: a count whose decisive share lies within a few millivolts of the
 trip point is decided by the solver, in the model's characterisation and in
-the CI benches alike. No fix in the bench; the reference law is chosen so that
-no locked point lies that close (doc/threshold_search.md), and the review
-table keeps the spread as an open row.
+the CI benches alike. With the law of the count table, slow's det_p share 11
+lay 0.6 mV from the trip point on the model's characterisation: with gear and
+reltol 1e-3 the model's pcode there was 5 against the whole circuit's 6
+(trap), an error near 10%; with reltol 1e-4 it was 6 (0.43%).
+
+Fix: no fix in the bench. The model's search over the PVT grid
+(doc/threshold_search.md) keeps the decisive share at least 4.5 mV from the
+trip point at the model bench's five corners and R1's ss and ff points; the
+law it found (VREFN's VREF0 1.076 V, c 0.57 and 0.72) leaves at least 5.8 mV
+there. The review table keeps the solver spread as an open row.
 
 ## 4. The trip ramp started above fs's trip point
 
