@@ -58,7 +58,10 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/draw.py
 	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
 	@command -v klayout >/dev/null || { echo "Error: klayout is not on PATH" >&2; exit 1; }
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+	@# the kit's PCell library writes its preprocessed modules under TMPDIR by
+	@# fixed names, so two builds at once (signoff's fault copies) take one each
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp klayout -zz -r layout/draw.py; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
 
 check-kit:
 	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }

@@ -114,20 +114,42 @@ Cload padc 0 10p
 .tran 20p {tstop} 0 1n
 .save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 
-.meas tran i_io_peak_ma max par('i(vamm_io)*1e3') from=10n to={tup+tslow}
-.meas tran q_io_pc integ par('i(vamm_io)*1e12') from=10n to={tup+tslow}
+* The measures read the solved vectors; where one needs an expression of
+* them, it is a smooth one (tanh over 10 mV or 1 uA) at a modest scale, and
+* the scaling to ns and pC is a param measure afterwards. ngspice solves each
+* par() expression as a node of the circuit: with step functions (u()) of
+* node voltages, scaled by 1e9 and 1e12, those nodes can jump by up to 1e9 V
+* between iterations and stopped runs with "timestep too small" at them
+* (the note "powerup bench": slow, order 4, at vpadsense#branch; then slow,
+* order 1, at pa_09).
+.meas tran i_io_peak max i(vamm_io) from=10n to={tup+tslow}
+.meas tran i_io_peak_ma param='i_io_peak*1e3'
+.meas tran q_io integ i(vamm_io) from=10n to={tup+tslow}
+.meas tran q_io_pc param='q_io*1e12'
 .meas tran pad_max_v max v(pad) from=0 to={tup+tslow}
-.meas tran ncode find par('u(v(ncode0)-0.5*vdd) + 2*u(v(ncode1)-0.5*vdd) + 4*u(v(ncode2)-0.5*vdd)') at={tread}
-.meas tran pcode find par('u(v(pcode0)-0.5*vdd) + 2*u(v(pcode1)-0.5*vdd) + 4*u(v(pcode2)-0.5*vdd)') at={tread}
-.meas tran miss find par('u(v(miss)-0.5*vdd)') at={tread}
-.meas tran done find par('u(v(done)-0.5*vdd)') at={tread}
-* power-down (order 4)
-.meas tran on_run integ par('u(v(vddio_ip)-v(xdut.xdrv.gp_main)-1)*u(v(xdut.xdrv.gn_main)-1)*1e9') from={tdout} to={tdown}
-.meas tran on_down integ par('u(v(vddio_ip)-v(xdut.xdrv.gp_main)-1)*u(v(xdut.xdrv.gn_main)-1)*1e9') from={tdown} to={tstop}
-.meas tran both_on_run_ns param='on_run/((tdown-tdout)/tdp)'
-.meas tran both_on_ns param='on_down/((tstop-tdown)/tdp)'
-.meas tran pd_q_io_pc integ par('i(vamm_io)*1e12') from={tdown} to={tstop}
-.meas tran pd_q_pad_pc integ par('i(vpadsense)*u(i(vpadsense))*1e12') from={tdown} to={tstop}
+.meas tran nc0 find v(ncode0) at={tread}
+.meas tran nc1 find v(ncode1) at={tread}
+.meas tran nc2 find v(ncode2) at={tread}
+.meas tran pc0 find v(pcode0) at={tread}
+.meas tran pc1 find v(pcode1) at={tread}
+.meas tran pc2 find v(pcode2) at={tread}
+.meas tran miss_v find v(miss) at={tread}
+.meas tran done_v find v(done) at={tread}
+.meas tran ncode param='(nc0 > 0.5*vdd ? 1 : 0) + (nc1 > 0.5*vdd ? 2 : 0) + (nc2 > 0.5*vdd ? 4 : 0)'
+.meas tran pcode param='(pc0 > 0.5*vdd ? 1 : 0) + (pc1 > 0.5*vdd ? 2 : 0) + (pc2 > 0.5*vdd ? 4 : 0)'
+.meas tran miss param='miss_v > 0.5*vdd ? 1 : 0'
+.meas tran done param='done_v > 0.5*vdd ? 1 : 0'
+* power-down (order 4): time both main legs conduct (each gate 1 V past its
+* rail), as a 0 to 1 V node smoothed over 10 mV, integrated in s
+.meas tran on_run_s integ par('0.25*(1+tanh((v(vddio_ip)-v(xdut.xdrv.gp_main)-1)/0.01))*(1+tanh((v(xdut.xdrv.gn_main)-1)/0.01))') from={tdout} to={tdown}
+.meas tran on_down_s integ par('0.25*(1+tanh((v(vddio_ip)-v(xdut.xdrv.gp_main)-1)/0.01))*(1+tanh((v(xdut.xdrv.gn_main)-1)/0.01))') from={tdown} to={tstop}
+.meas tran both_on_run_ns param='on_run_s*1e9/((tdown-tdout)/tdp)'
+.meas tran both_on_ns param='on_down_s*1e9/((tstop-tdown)/tdp)'
+.meas tran pd_q_io integ i(vamm_io) from={tdown} to={tstop}
+.meas tran pd_q_io_pc param='pd_q_io*1e12'
+* the pad's charging current alone (its positive part, smoothed over 1 uA)
+.meas tran pd_q_pad integ par('i(vpadsense)*0.5*(1+tanh(i(vpadsense)/1e-6))') from={tdown} to={tstop}
+.meas tran pd_q_pad_pc param='pd_q_pad*1e12'
 .meas tran pd_extra_pc_per_edge param='(pd_q_io_pc-pd_q_pad_pc)/((tstop-tdown)/tdp)'
 .meas tran pd_pad_end_v find v(pad) at={tstop-1n}
 .meas tran pd_pad_mid_pct param='100*min(abs(pd_pad_end_v), abs(vddio-pd_pad_end_v))/vddio'

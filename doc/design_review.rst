@@ -378,7 +378,13 @@ Cases found while building (B1 to B14)
        model bench's characterisation deck (four comparators, gear) stopped
        so at its supply's nodes in about one run in twelve (the package's
        1 nH, then 0.5 ohm with 200 pF); fed from the ramping source itself,
-       the 7 decks that had stopped ran (the note "Model bench").
+       the 7 decks that had stopped ran (the note "Model bench"). The
+       powerup deck stopped once more (slow, order 4) in the .ci/run of
+       9a59ade; its measures' par() expressions, which ngspice solves as
+       nodes, held step functions scaled by 1e9 and 1e12; with the
+       measures reading the solved vectors and smooth expressions where
+       one is needed, all 20 powerup runs finished (the note "powerup
+       bench").
      - The stress sets in that note; .ci/run on a clean clone.
      - open (the rate is lowered, not zero)
    * - B9

@@ -39,37 +39,44 @@ signoff`) of this commit's design, on the **extracted layout** of det_n,
 det_p and cmp (layout/draw.py, `make layout`) and the schematic of every
 other block with its junction areas and estimated wire loads (the kit's
 `cparasitic`); signoff's table labels a run with any schematic block "on the
-schematic". No figure comes from the model (not built yet). Each is the worst
-over the five locked corners and, where the row asks, -40 and 125 C. The
-analog (interpolated) count stands beside each whole count, and the margin to
-the limit beside each figure.
+schematic". R7's figure compares the real-number model (model/) with the
+whole circuit on transistors at each corner; the logic rows come from Icarus
+and the OpenROAD flow. Each is the worst over the five locked corners and,
+where the row asks, -40 and 125 C. The analog (interpolated) count stands
+beside each whole count, and the margin to the limit beside each figure.
 
 | Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
 | function_tt / function | 1 | 1 at all 11 points (met) | all | top, extracted det/cmp |
-| R1 ss minus ff count, N | at least 2 | 11 (10.05) - 6 (5.81) = 5, analog 4.23 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 ss minus ff count, N | at least 2 | 10 (9.69) - 6 (5.69) = 4, analog 4.00 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R1 ss minus ff count, P | at least 2 | 10 (9.83) - 6 (5.93) = 4, analog 3.91 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.38) / 8 (7.41) / 7 (6.62) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.10) / 8 (7.19) / 7 (6.45) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.72) / 8 (7.43) / 9 (8.30) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles, both references raised by 4.2 mV | at most 16 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | R3 codes over 20 mismatch samples | at most one step from nominal | 2 and 2 in all 20 (met, 0 steps) | tt | monitor, extracted det/cmp |
 | D2 smallest firing step | at least 17.1 mV | 21.7 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.429 / 1.127 V/ns = 1.27 (21% inside) | fast -40 C / fs 125 C | top, extracted det/cmp |
-| R4 (printed) uncompensated | none | 2.05 / 0.756 V/ns = 2.71 | fast -40 C / slow 125 C | top |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.127 V/ns (12.7% inside) | fs, 125 C | top |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.428 / 1.126 V/ns = 1.268 (21% inside; on the model over the whole PVT grid 1.813, unmet there: pending row pvt_grid_crossings, review row B14) | fast -40 C / fs 125 C | top, extracted det/cmp |
+| R4 (printed) uncompensated | none | 2.049 / 0.756 V/ns = 2.71 | fast -40 C / slow 125 C | top |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.126 V/ns (12.6% inside; 0.881 V/ns on the model at ff and fs, 3.0 V, outside the locked corners) | fs, 125 C | top |
 | R5 100 Mb/s, worst bit | at least 90% | 99.999% | fs, 125 C | top |
 | Stretch: 150 Mb/s, worst bit | at least 90% | 99.90% | fast, 125 C | top |
-| R6 monitor power detecting | at most 0.3 mW | 0.158 mW (the plan's budget 0.15 mW: 5% over) | tt | monitor, extracted det/cmp |
+| R6 monitor power detecting | at most 0.3 mW | 0.158 mW (the plan's budget 0.15 mW: 5% over); the logic's own, from the flow, 0.092 mW beside it: 0.250 mW together (17% inside) | tt | monitor, extracted det/cmp; flow |
 | R6 monitor current after latch | at most 1 uA | 0.53 uA | tt | monitor, extracted det/cmp |
-| R7 model, logic bench, reset test, flow | | not built (pending) | | |
+| R7 model against transistors, compensated slew | at most 10% | 0.80% (92% inside); the codes agree at all five corners | sf | model bench: model fitted on model_mon and model_drv, whole circuit (model_top), extracted det/cmp |
+| logic bench, failed checks | 0 | 0 of 1354 | | logic, Icarus |
+| reset test, unknown outputs | 0 | 0 (79 moments) | | logic, Icarus |
+| flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | flow, ORFS |
+| flow setup slack, slow and fast, 5% derate | at least 0 | 28.79 ns | slow | flow, ORFS |
+| flow hold slack, slow and fast, 5% derate | at least 0 | 0.104 ns (the flow's hold margin 0.1 ns) | fast | flow, ORFS |
 
 The project's own rows (budgets of the architecture plan), same run:
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| count at tt, N and P | 6 to 8 | 8 (7.41) and 8 (7.43): at the budget's top, analog 0.6 inside (review table, B7) | tt |
+| count at tt, N and P | 6 to 8 | 8 (7.19) and 8 (7.43): at the budget's top, analog 0.6 inside (review table, B7) | tt |
+| share fraction a at tt, det_n and det_p | within 5% of 0.254 and 0.216 | 0.2538 and 0.2158 | tt, 27 C, 3.3 V (det bench) |
 | counts at every corner and temperature end | 3 to 13 | 6 to 12 | fast / slow 125 C |
 | detector level A at ss / ff (det bench) | | det_n 1.116 / 1.308 V, det_p 1.475 / 1.762 V | 27 C, 3.3 V |
 | nol_gen gaps | 1.0 to 3.5 ns | 1.27 to 2.99 ns; evaluation window 22.2 to 23.8 ns | fast -40 C / slow 125 C |

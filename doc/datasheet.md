@@ -54,17 +54,23 @@ the monitor and the monitor draws 0.53 uA at tt.
 Slower silicon (higher thresholds, lower VDDIO, hotter) counts more and gets
 more legs. Counts (bench monitor; analog count in brackets where printed):
 
-| Point | N count / Ncode | P count / Pcode | smaller firing step |
+| Point | N count (analog) / Ncode | P count (analog) / Pcode | smaller firing step |
 |---|---|---|---|
-| fast (ff, 1.32 V, 3.6 V, -40 C) | 6 / 0 | 6 / 0 | 86.6 mV |
-| fast, 125 C | 7 / 1 | 7 / 1 | 74.7 mV |
-| tt, 27 C | 8 (7.41) / 2 | 8 (7.43) / 2 | |
-| tt, -40 C / 125 C | 7 / 1, 9 / 3 | 7 / 1, 9 / 3 | 53.7 / 41.3 mV |
-| sf, 27 C | 9 (8.38) / 3 | 7 (6.72) / 1 | |
-| fs, 27 C | 7 (6.62) / 1 | 9 (8.30) / 3 | |
-| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 11 (10.05) / 6 (5.81) | 10 (9.83) / 6 (5.93) | |
-| slow (ss, 1.08 V, 3.0 V), -40 C | 10 / 4 | 10 / 4 | 22.4 mV |
-| slow, 125 C | 12 / 6 | 12 / 6 | 21.7 mV |
+| fast (ff, 1.32 V, 3.6 V), -40 C / 125 C | 6 (5.17) / 0, 7 (6.10) / 1 | 6 (5.27) / 0, 7 (6.32) / 1 | 86.6 / 74.7 mV |
+| tt, 27 C | 8 (7.19) / 2 | 8 (7.43) / 2 | 44.9 mV |
+| tt, -40 C / 125 C | 7 (6.60) / 1, 9 (7.96) / 3 | 7 (6.70) / 1, 9 (7.99) / 3 | 53.7 / 41.3 mV |
+| sf, 27 C / -40 C / 125 C | 9 (8.10) / 3, 8 (7.43) / 2, 10 (8.93) / 4 | 7 (6.72) / 1, 7 (6.00) / 1, 8 (7.37) / 2 | 35.2 / 40.7 / 33.6 mV |
+| fs, 27 C / -40 C / 125 C | 7 (6.45) / 1, 6 (5.90) / 0, 8 (7.17) / 2 | 9 (8.30) / 3, 8 (7.55) / 2, 9 (8.77) / 3 | 57.0 / 60.6 / 51.8 mV |
+| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 10 (9.69) / 6 (5.69) | 10 (9.83) / 6 (5.93) | 28.5 / 78.3 mV |
+| slow (ss, 1.08 V, 3.0 V), -40 C | 10 (9.78) / 4 | 11 (10.28) / 5 | 22.4 mV |
+| slow, 125 C | 12 (11.60) / 6 | 12 (11.32) / 6 | 21.7 mV |
+
+(Monitor bench, the `.ci/run` of commit 9a59ade. A whole count one above the
+analog count's round-up, as at tt 125 C for both detectors and sf 125 C for
+det_n, is a share that lay over the reference at the decision by less than
+the comparator's trip point: 1.9 and 0.6 mV at tt 125 C, 3.0 mV at sf 125 C
+(the bench's vn_under_mv and vp_under_mv), against trip points of 2 to 3 mV
+in the monitor's loading on the model bench's fits.)
 
 ## Reference law
 
@@ -177,14 +183,55 @@ and each comparator's trip point on a detector's Co behind the reference's
 the compensated slews. a and A are fitted through the two shares that
 bracket the comparator's threshold (the note "Model bench").
 
-MODEL_TABLE
+Model bench at the five corners (the `.ci/run` of commit 9a59ade; the model's
+parameters fitted from that run's model_mon and model_drv on the extracted
+det_n, det_p and cmp; the transistors are model_top, whole circuit, the
+other blocks schematic):
+
+| Corner | model counts N / P (codes) | transistors counts N / P (codes) | model rise / fall (V/ns) | transistors rise / fall (V/ns) | slew_error_pct |
+|---|---|---|---|---|---|
+| tt | 8 / 8 (2, 2) | 8 / 8 (2, 2) | 1.289 / 1.287 | 1.291 / 1.293 | 0.48% |
+| slow | 12 / 12 (6, 6) | 12 / 12 (6, 6) | 1.216 / 1.216 | 1.221 / 1.217 | 0.43% |
+| fast | 6 / 6 (0, 0) | 6 / 6 (0, 0) | 1.423 / 1.365 | 1.428 / 1.369 | 0.38% |
+| sf | 9 / 7 (3, 1) | 9 / 7 (3, 1) | 1.197 / 1.363 | 1.206 / 1.371 | 0.80% |
+| fs | 7 / 9 (1, 3) | 7 / 9 (1, 3) | 1.346 / 1.190 | 1.343 / 1.196 | 0.54% |
+
+| Corner | a_n / A_n | a_p / A_p | trip N / P (mV) | t_dec N / P (ns) | rise s0, s1, s2, s4 (V/ns) | fall s0, s1, s2, s4 (V/ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.237 / 1.258 V | 0.201 / 1.690 V | +2.9 / +2.9 (+-1.0) | 3.8 / 4.0 | 0.890, 1.091, 1.289, 1.654 | 0.965, 1.124, 1.287, 1.588 |
+| slow | 0.182 / 1.091 V | 0.153 / 1.617 V | +1.9 / +1.9 (+-1.0) | 6.1 / 6.5 | 0.519, 0.636, 0.752, 0.983 | 0.611, 0.713, 0.813, 1.014 |
+| fast | 0.262 / 1.510 V | 0.226 / 1.947 V | +2.0 / +2.1 (+-1.0) | 2.8 / 2.8 | 1.423, 1.728, 2.035, 2.646 | 1.365, 1.591, 1.797, 2.241 |
+| sf | 0.228 / 1.228 V | 0.208 / 1.733 V | +3.0 / +3.1 (+-1.0) | 3.7 / 3.9 | 0.981, 1.197, 1.416, 1.836 | 0.910, 1.058, 1.215, 1.501 |
+| fs | 0.245 / 1.290 V | 0.194 / 1.646 V | +2.7 / +2.7 (+-1.0) | 3.9 / 4.1 | 0.800, 0.982, 1.165, 1.508 | 1.020, 1.190, 1.349, 1.675 |
+
+The rows of the second table are the model's parameters at each corner as
+fitted in that run (a and A through the two bracketing shares; the trip
+point above the reference is known to its half-step of 1 mV). R7 asks for at
+most 10%; the worst corner is sf at 0.80%. The codes agree at all five
+corners; the slews at codes 0, 1, 2 and 4 are the characterised ones, those
+at 3 (sf's fall, fs's rise) and 6 (slow's rise and fall) come from the per-leg sum.
 
 ## Model: PVT grid, mismatch and the threshold search
 
 Outside CI, on the model, with each point's parameters from the model bench's
 characterisation there (`make pvt-grid`, `make mismatch`, `make search`):
 
-GRID_TEXT
+| Figure (model) | Value | Record |
+|---|---|---|
+| Compensated slew over the PVT grid, 92 points (five processes, -40, 27 and 125 C, VDDIO 3.0, 3.3 and 3.6 V, core 1.08 and 1.32 V, and the passives crossed at 27 C, 3.3 V) | 0.881 to 1.598 V/ns, ratio **1.813** (specification 1.6, stretch 1.3; unmet outside the locked corners: ff and fs at 3.0 V get too few legs, ss at 3.6 V too many) | doc/pvt_grid.md |
+| The same with the codes held at the typical 2 and 2 (uncompensated) | 0.752 to 2.044 V/ns, ratio 2.719 | doc/pvt_grid.md |
+| Points under 1.0 V/ns | 7 (ff at 3.0 V, -40 to 125 C; fs at 3.0 V, 125 C) | doc/pvt_grid.md |
+| At the top bench's eleven points (the locked corners) | ratio 1.273 | doc/threshold_search.md |
+| Codes over 200 fixed-seed mismatch draws at tt | 2 and 2 in all 199 that ran (one draw's characterisation stopped with "timestep too small"); analog count sigma 0.060 (N) and 0.024 (P) | doc/mismatch.md |
+| Comparator trip point above its reference in the monitor's loading, 199 draws | N 2.62 mV mean, sigma 1.05 mV; P 2.13 mV, sigma 1.12 mV | doc/mismatch.md |
+| The search's best law with every budget held | the design's (VREF0 1.076 and 1.368 V, c 0.57 and 0.72, k 0.8 and 2.2 mV/K; thresholds 7 to 13) | doc/threshold_search.md |
+| Its alternatives, not taken | 1.615 without R1's spread at the crossed passives; 1.499 with a 4.5 mV margin for the model bench where 7 mV is held | doc/threshold_search.md |
+
+The grid, the draws and the search ran on this commit's circuit (`make
+pvt-grid JOBS=7`, `make mismatch JOBS=7`, `make search`); the figure below is
+drawn from the grid (`make plots`). Over the grid the model's codes come from
+each point's own characterisation; the model bench in CI shows how closely
+the model's slews follow the whole circuit at the five corners (above).
 
 ![Model: compensated slew over the PVT grid](pvt_grid.png)
 
@@ -236,7 +283,11 @@ loads and are not drawn.
 | vddio_ok current, idle or latched | at most 1.04 nA | all corners (viook bench) |
 
 The logic's own switching is not in these figures (d_cosim draws no supply
-current); its estimate from the flow is pending with the flow.
+current). The OpenROAD flow estimates it at 0.092 mW while a detection runs
+(fast corner, 1.32 V, -40 C, the activity of flow/activity.tcl; bench flow),
+so monitor and logic together draw about 0.250 mW against R6's 0.3 mW (the
+plan's budget for the monitor alone is 0.15 mW); after done the gated clock
+stops and the logic draws leakage only.
 
 ## Power-up and power-down
 

@@ -31,3 +31,34 @@ rows (`signoff sim signoff/ustslew.toml powerup --corner tt,slow,fast,sf,fs
 both legs on 0.037 to 0.055 ns, extra charge at most 2.23 pC, against 131 pC,
 0.037 to 0.056 ns and 2.22 pC in the cbf324d run) and the `.ci/run` of cadb3bd. A run now takes about 160 s
 against 95 s. The runaway itself stays (review table, B8).
+
+## The power-down run at the slow corner, with the searched reference law
+
+Failure: in the `.ci/run` of commit 9a59ade (the reference law that the
+model's search found: VREFN's VREF0 1.076 V, c 0.57 and 0.72) the powerup run
+at slow, order 4, stopped with "timestep too small" at 3.17 us, trouble at
+vpadsense#branch, the 0 V source that senses the pad's current. A scratch
+copy of the CI run's deck reproduced the stop; with reltol 1e-4 it stopped
+at 3.97 us; with abstol 1e-11 it ran, but then slow, order 1 stopped at
+4.36 us with trouble at node pa_09.
+
+Cause: pa_09 is not a node of the circuit: ngspice solves each par()
+expression of a .meas line as a node of its own, in the transient's Newton
+iteration. The deck's measures had step functions of node voltages
+(u(v(...) - 1)) and of the pad's current, scaled by 1e9 and 1e12: those
+nodes can jump by up to 1e9 V from one iteration to the next around a
+switching event (the stopped run's last operating point holds 2.4e8 V on
+pa_01), and the step is cut until it stops. This is the likely cause; it was
+not traced iteration by iteration. The earlier stops of this deck (fast,
+order 1; tt, order 4) were at such moments too (not checked node by node).
+
+Fix: the measures read the solved vectors (max, integ and find of i(vamm_io),
+v(pad) and the code bits, then param measures for the scaling and the code
+bits' sum); the two that need an expression (both main legs on; the pad's
+charging current alone) use tanh over 10 mV or 1 uA at a scale of 1 V or
+1 A. The solver settings are as before. All 20 runs of `signoff sim
+signoff/ustslew.toml powerup --corner tt,slow,fast,sf,fs --at order=1,2,3,4
+-j 8` finished, with the rows' figures as before: pad at most 6.7 mV, charge
+at most 131.2 pC, miss 0 in orders 1 and 2; both legs on 0.036 to 0.055 ns,
+extra charge 1.31 to 2.23 pC, pad 0.19 to 0.40% from a rail in order 4;
+miss 1 with codes 7 and 7 in order 3 at every corner.
