@@ -120,7 +120,7 @@ Cload padc 0 10p
 * par() expression as a node of the circuit: with step functions (u()) of
 * node voltages, scaled by 1e9 and 1e12, those nodes can jump by up to 1e9 V
 * between iterations and stopped runs with "timestep too small" at them
-* (the note "powerup bench": slow, order 4, at vpadsense#branch; then slow,
+* (the note "Power-up bench": slow, order 4, at vpadsense#branch; then slow,
 * order 1, at pa_09).
 .meas tran i_io_peak max i(vamm_io) from=10n to={tup+tslow}
 .meas tran i_io_peak_ma param='i_io_peak*1e3'

@@ -383,7 +383,7 @@ Cases found while building (B1 to B14)
        9a59ade; its measures' par() expressions, which ngspice solves as
        nodes, held step functions scaled by 1e9 and 1e12; with the
        measures reading the solved vectors and smooth expressions where
-       one is needed, all 20 powerup runs finished (the note "powerup
+       one is needed, all 20 powerup runs finished (the note "Power-up
        bench").
      - The stress sets in that note; .ci/run on a clean clone.
      - open (the rate is lowered, not zero)
@@ -402,15 +402,16 @@ Cases found while building (B1 to B14)
      - recorded
    * - B10
      - CI's wall time on 8 cores: 1383, 1537, 1640, 1698, 1894, 1457,
-       1610, 1687 and 1655 s in nine ``.ci/run`` runs; the fifth (commit db5f7d3, the
-       same work as the 1537 s run, 223 against 186 CPU minutes) was over
-       the 30-minute budget. The last (3f7afc0) added the viook bench (10
-       runs of about 45 s) and the 10u comparator; the powerup deck's 1 ns
-       step limit since added about 65 s to each of its 16 runs: 1687 s
-       in the run of cadb3bd, 113 s inside the budget.
+       1610, 1687, 1655 and 1674 s in ten ``.ci/run`` runs, then 1765 s
+       in the run of 14096e2 (35 s inside the budget); the fifth (commit db5f7d3, the same work as
+       the 1537 s run, 223 against 186 CPU minutes) was over the 30-minute
+       budget. The runs of 9a59ade and 14096e2 add the model bench (five
+       runs of 4.2 to 4.6 minutes), the logic bench and the flow (about 1.5
+       minutes on one core), a det run at tt and the det_p fault.
      - medium (a budget; CI still passes)
-     - None yet: the signoff run's benches take about 190 to 220 CPU
-       minutes; fewer or shorter comparator and powerup runs are the
+     - None yet: the signoff run's benches take about 210 CPU minutes; fewer
+       or shorter comparator and powerup runs, and the model bench's whole
+       circuit run (model_top, about 3 minutes of its 4.4), are the
        levers.
      - The README's CI paragraph; ``.ci/run``'s wall time.
      - open

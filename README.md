@@ -98,31 +98,21 @@ The project's own rows (budgets of the architecture plan), same run:
 | power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.23 pC (26% inside) / 0.40% | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
-The figures above are from the `.ci/run` of commit 3f7afc0 on a clean clone,
-except the power-up and power-down rows. That run ended SIGNOFF FAIL: two
-powerup runs (fast, order 1; tt, order 4) stopped with "timestep too small"
-as VDD passed supply_ok's trip, the whole solution NaN as in the comparator
-bench's stops (review row B8); every other row was as listed, the pending
-rows failing. The powerup deck now takes at most 1 ns a step (2 ns before),
-which ran both through; the power-up and power-down rows are from its 15
-runs in `signoff sim signoff/ustslew.toml powerup --corner
-tt,slow,fast,sf,fs --at order=1,2,4 -j 8` on this design (all finished; 5 min
-55 s on 8 cores, about 160 s a run against 95 s with 2 ns), and order 3 from
-the 3f7afc0 run. About one comparator-bench run in a hundred stopped the same way
-with ngspice's default solver (CI was red for it twice); the comparator and
-detector benches solve with KLU, which lowered the rate (0 of 404 stress
-runs) but did not remove it: 2 of about 520 scratch runs of resized
-comparators stopped so (the note "cmp layout"). The `.ci/run` of commit
-cadb3bd (the step limit) on a clean clone passed: 1687 s in all, the signoff
-run 1629 s, SIGNOFF OPEN with only the pending rows failing, every run
-finished, and the figures of the table above (power-up and power-down as
-in the 15 runs named; det_n, det_p and cmp SIGNOFF PASS). That of fb8c827
-(the det bench takes the law from benches/refs.spice) passed too: 1655 s,
-SIGNOFF OPEN, the same figures.
-The full table of the run is `build/signoff/ustslew/spec/table.md` after
-`make signoff`; the datasheet (doc/datasheet.md) has the curves. What is not
-met or not built stands in `signoff/pending`, which CI prints; the project's
-review table is doc/design_review.rst.
+The figures above are from the `.ci/run` of commit 14096e2 on a clean clone
+(green: exit 0, 1765 s in all, the signoff run of signoff/ustslew.toml 1683 s, SIGNOFF OPEN with only pending rows failing, all four planted faults caught; det_n, det_p and cmp SIGNOFF PASS). The run before it, of 9a59ade (this design with the powerup
+deck's old measures), ended SIGNOFF FAIL for two reasons, both mended in
+14096e2: the powerup run at slow, order 4, stopped with "timestep too small"
+at a node that ngspice makes of a measure's par() expression (the note
+"Power-up bench"; review row B8), and the det_n fault's build collided with
+the det_p fault's in the kit's PCell library under /tmp (the note "Two
+planted faults built at once"); every other row of that run was as listed. The model's records
+outside CI: doc/pvt_grid.md, doc/mismatch.md and doc/threshold_search.md
+(`make pvt-grid`, `make mismatch`, `make search` on this circuit), the
+datasheet's figure doc/pvt_grid.png. The full table of a run is
+`build/signoff/ustslew/spec/table.md` after `make signoff`; the datasheet
+(doc/datasheet.md) has the curves. What is not met stands in
+`signoff/pending`, which CI prints; the project's review table is
+doc/design_review.rst.
 
 ## Sign-off
 
@@ -131,7 +121,12 @@ only its last line SIGNOFF PASS means signed off. signoff/det_n.toml,
 signoff/det_p.toml and signoff/cmp.toml each end in SIGNOFF PASS (DRC, LVS,
 extraction, their row and, for cmp, the planted layout fault).
 signoff/ustslew.toml ends in SIGNOFF OPEN at best: every failure is on the
-pending list.
+pending list (two comparator rows out of reach after three attempts each),
+and the pending list also holds the model's PVT grid outside the locked
+corners (review row B14). Its four planted faults (det_n with one diode,
+det_p with a Co unit left a dummy, the encoder's >= as >, and in
+signoff/cmp.toml the comparator's input unit swapped) are each caught by a
+row: the review table's list of planted faults says which.
 
 ## Stability and start-up
 
@@ -194,7 +189,7 @@ benches/thresholds.spice from it.
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
 | viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
 | det, nol, lvl, supok, drv | block benches | 14, 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
-| model | the model bench at one corner: model_mon, model_drv, the model in Icarus, model_top | 186 to 203 s (43 to 47 s, 7 s, under 1 s, 132 to 154 s; five corners side by side on 8 cores; the architecture plan's budget 6 min) |
+| model | the model bench at one corner: model_mon, model_drv, the model in Icarus, model_top | 250 to 276 s in CI (72 to 78 s, 7 to 8 s, under 1 s, 167 to 196 s; the slowest at the slow corner; the architecture plan's budget 6 min) |
 | logic | the logic bench and reset test in Icarus | seconds |
 | flow | the OpenROAD flow on one core | 86 to 96 s |
 
@@ -232,24 +227,21 @@ doc/cmp_layout.png.
 
 ## What was run and what was not
 
-Run: `.ci/run` on a clean clone of commit 3f7afc0 (red: the two powerup
-stops above; its other figures are the table's), then of cadb3bd, the
-powerup deck's step limit (green, 1687 s); `signoff run` on signoff/cmp.toml after the last layout
-change (SIGNOFF PASS, the planted input-unit fault caught); `make
-det-samples JOBS=3` on the 10u comparator (the count table); the VREF0
-values tried on the count table and then on the monitor bench at sf, tt
-and fs, 27 C; in scratch copies of the cmp and cmp_offset benches' signoff
-decks, the comparator's VDDIO charge device by device, the power and offset
-attempts (40 mismatch seeds for the pair's share) and two kick fits of 20
-points each (the note "cmp layout"); vddio_ok's block bench at every corner
-and both temperature ends and the powerup bench at tt in all four orders
-and at slow and fast in order 3 (the note "vddio_ok: the early-reset
-miss"); the powerup deck with tmax 1 ns in all 15 cases of its rows
-(`signoff sim ... powerup --at order=1,2,4` at the five corners, before
-CI). Not rerun on this design: `make crossings` and `make vddio-sweep`
-(their records in doc/ are of commit 9801a20's design, with the 5u
-comparator and VREF0 1.094 and 1.3825 V; crossings.py does not list the
-viook bench). The datasheet's curves were redrawn (doc/plots.py) from the
-values of the 3f7afc0 run. Not
-built: the model, the logic's Icarus bench and the flow (listed in
-signoff/pending).
+Run for this version: `.ci/run` on a clean clone of 9a59ade (red: the powerup
+stop and the fault-build collision above) and of 14096e2 (green: exit 0, 1765 s in all, the signoff run of signoff/ustslew.toml 1683 s, SIGNOFF OPEN with only pending rows failing, all four planted faults caught; det_n, det_p and cmp SIGNOFF PASS); before
+them, the model bench at the five corners through `signoff sim` with each
+version of its decks (the note "Model bench"), the monitor bench at the R1
+points with the law the search found, the powerup bench in all four orders
+at the five corners on scratch copies of the CI deck and then on the mended
+deck (20 runs), the det_p Co-unit fault on a patched copy (det bench at tt:
+a_p 0.232 against at most 0.227), the logic bench and reset test, and the
+flow. Outside CI, on this circuit: `make pvt-grid` (92 points), `make
+mismatch` (200 draws; one draw's characterisation stopped and is listed as a
+miss), `make search`. Not rerun on this design: `make crossings` and `make
+vddio-sweep` (their records in doc/ are of commit 9801a20's design, with the
+5u comparator and VREF0 1.094 and 1.3825 V; crossings.py does not list the
+viook, model or logic benches), and `make det-samples` (the count table was
+remade from its samples with the new law, not simulated again). The
+datasheet's two corner curves (doc/slew_corners.png, doc/latch_corners.png)
+were redrawn from the values of the 14096e2 run (doc/plots.py), its grid
+figure from this version's grid (model/grid.py plot).

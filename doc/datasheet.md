@@ -65,7 +65,7 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 | slow (ss, 1.08 V, 3.0 V), -40 C | 10 (9.78) / 4 | 11 (10.28) / 5 | 22.4 mV |
 | slow, 125 C | 12 (11.60) / 6 | 12 (11.32) / 6 | 21.7 mV |
 
-(Monitor bench, the `.ci/run` of commit 9a59ade. A whole count one above the
+(Monitor bench, the `.ci/run` of commit 14096e2. A whole count one above the
 analog count's round-up, as at tt 125 C for both detectors and sf 125 C for
 det_n, is a share that lay over the reference at the decision by less than
 the comparator's trip point: 1.9 and 0.6 mV at tt 125 C, 3.0 mV at sf 125 C
@@ -91,7 +91,15 @@ search over the PVT grid found (doc/threshold_search.md; the law before it,
 fitted on the count table at the locked corners, had VREFN's VREF0 at
 1.086 V and c at 0.62 and 0.77).
 
-REF_TOLERANCE
+Reference tolerance: each reference within +-4.2 mV of its law (the
+comparator's 3-sigma offset bound). With both references 4.2 mV high the slow
+corner latches in 14 cycles at -40 and 125 C (row latch_offset, at most 16),
+and the smallest firing step, 21.7 mV, leaves the comparator's own 3-sigma
+offset and kick inside a third of it. A reference error moves the count by
+about (error / firing step): 4.2 mV is 0.2 count at the slow corner. Source
+impedance: the benches deliver each reference through 10 kohm with 10 pF; the
+comparators' trip points above the reference in that loading, 2 to 3 mV on
+the model bench's fits, are part of the design's counts.
 
 ## Code table (default thresholds)
 
@@ -129,15 +137,15 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves and the table are from the same run, the `.ci/run` of commit
-3f7afc0, the design of this version but for the powerup deck's step limit:
-det_n, det_p and cmp extracted, the other blocks schematic with estimated
-wire loads.)
+(The curves and the table are from the `.ci/run` of commit 14096e2: det_n,
+det_p and cmp extracted, the other blocks schematic with estimated wire
+loads.)
 
 | Figure | Value | Where |
 |---|---|---|
-| Compensated 20-80% slew into 10 pF | 1.127 to 1.429 V/ns (ratio 1.27) | fs 125 C to fast -40 C |
-| Uncompensated (codes held at 2, 2) | 0.756 to 2.05 V/ns (ratio 2.71) | slow 125 C to fast -40 C |
+| Compensated 20-80% slew into 10 pF | 1.126 to 1.428 V/ns (ratio 1.268; specification 1.6, stretch 1.3) | fs 125 C to fast -40 C |
+| Uncompensated (codes held at 2, 2) | 0.756 to 2.049 V/ns (ratio 2.71) | slow 125 C to fast -40 C |
+| Compensated over the whole PVT grid (model) | 0.881 to 1.598 V/ns (ratio 1.813, unmet outside the locked corners) | ff 125 C 3.0 V to ss -40 C 3.6 V |
 | 100 Mb/s, worst bit | 99.999% of VDDIO | fs 125 C |
 | 150 Mb/s, worst bit | 99.90% of VDDIO | fast 125 C |
 | Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
@@ -183,7 +191,7 @@ and each comparator's trip point on a detector's Co behind the reference's
 the compensated slews. a and A are fitted through the two shares that
 bracket the comparator's threshold (the note "Model bench").
 
-Model bench at the five corners (the `.ci/run` of commit 9a59ade; the model's
+Model bench at the five corners (the `.ci/run` of commit 14096e2; the model's
 parameters fitted from that run's model_mon and model_drv on the extracted
 det_n, det_p and cmp; the transistors are model_top, whole circuit, the
 other blocks schematic):
@@ -304,11 +312,11 @@ driver's main shifters started in opposed states) the pad stays under 7 mV
 until both supplies are up, the VDDIO pin takes at most 131 pC over the
 ramps (fast, VDDIO first), and the first detection is valid. With VDD falling
 to 0 V over 4 us while VDDIO stays up and DOUT toggles at 5 MHz, the two main
-legs conduct together for 0.037 to 0.055 ns a period (ordinary edges: 0.24 to
+legs conduct together for 0.036 to 0.055 ns a period (ordinary edges: 0.24 to
 0.38 ns), VDDIO delivers at most 2.23 pC a period beyond the pad's charge,
 and the pad keeps a rail level (within 0.4% of VDDIO) once VDD is gone.
 With rst_n released at 0.44 V of a rising VDDIO (forbidden), done rises with
-miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the 15
-runs of `signoff sim signoff/ustslew.toml powerup` at the five corners,
-orders 1, 2 and 4, on this design with the deck's gear integration at most
-1 ns a step; order 3 from the `.ci/run` of commit 3f7afc0.)
+miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the `.ci/run` of commit 14096e2, and the
+20 runs of `signoff sim signoff/ustslew.toml powerup --corner
+tt,slow,fast,sf,fs --at order=1,2,3,4` on the same deck, which put order 3
+at every corner: miss 1 with codes 7 and 7 at all five.)
