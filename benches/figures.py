@@ -254,13 +254,21 @@ def pattern(time, columns, line, index):
             "rise": min(rises), "fall": min(falls)}
 
 
-def top(time, columns, line):
+def compensated(time, columns, line):
+    """The detection released at tl_rst and read at tl_read, its share figures, and
+    the compensated pattern 1 with function_ok; returns the figures and the pattern."""
     start = need(line, "rst", "the timeline")
     figures = detection(time, columns, line, start, need(line, "read", "the timeline"))
     figures.update(share_figures(time, columns, line, figures, start))
-    comp, fast, uncomp = (pattern(time, columns, line, index) for index in (1, 2, 3))
+    comp = pattern(time, columns, line, 1)
     fired = figures["n_count"] != MISS and figures["p_count"] != MISS
     figures["function_ok"] = int(fired and comp["follows"] and comp["swing"] >= 90)
+    return figures, comp
+
+
+def top(time, columns, line):
+    figures, comp = compensated(time, columns, line)
+    fast, uncomp = (pattern(time, columns, line, index) for index in (2, 3))
     figures.update(slew_min_vns=comp["slew_min"], slew_max_vns=comp["slew_max"],
                    slew_rise_vns=comp["rise"], slew_fall_vns=comp["fall"],
                    uncomp_slew_min_vns=uncomp["slew_min"], uncomp_slew_max_vns=uncomp["slew_max"],
@@ -290,12 +298,7 @@ def monitor(time, columns, line):
 
 def model_top(time, columns, line):
     """The model bench's transistor run: the detection and one compensated pattern."""
-    start = need(line, "rst", "the timeline")
-    figures = detection(time, columns, line, start, need(line, "read", "the timeline"))
-    figures.update(share_figures(time, columns, line, figures, start))
-    comp = pattern(time, columns, line, 1)
-    fired = figures["n_count"] != MISS and figures["p_count"] != MISS
-    figures["function_ok"] = int(fired and comp["follows"] and comp["swing"] >= 90)
+    figures, comp = compensated(time, columns, line)
     figures.update(slew_rise_vns=comp["rise"], slew_fall_vns=comp["fall"], swing_100m_pct=comp["swing"])
     return figures
 

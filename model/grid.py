@@ -64,19 +64,14 @@ class GridError(Exception):
 # ---- the reference law and the thresholds of the design ------------------------
 
 def design_law():
-    """VREF0, c and k of each detector from benches/refs.spice."""
-    with open(os.path.join(ROOT, "benches", "refs.spice")) as handle:
-        text = handle.read()
-    law = {}
-    for side in "np":
-        found = {}
-        for name in ("vref0", "cv", "kv"):
-            match = re.search(rf"\b{name}{side}=([-+\d.eE]+)(m?)\b", text)
-            if not match:
-                raise GridError(f"benches/refs.spice sets no {name}{side}")
-            found[name] = float(match[1]) * (1e-3 if match[2] else 1)
-        law[side] = (found["vref0"], found["cv"], found["kv"])
-    return law
+    """VREF0, c and k of each detector from benches/refs.spice (the count table's reader)."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import count_table  # noqa: E402
+    try:
+        laws = count_table.read_law()
+    except count_table.TableError as error:
+        raise GridError(str(error)) from None
+    return {side: (laws[side]["vref0"], laws[side]["c"], laws[side]["k"]) for side in "np"}
 
 
 def design_thresholds():
@@ -395,7 +390,7 @@ def threshold_sets():
     return sets
 
 
-def side_candidates(rows, side, design, thresholds_design, use_crossed=True):
+def side_candidates(rows, side, design, thresholds_design, use_crossed=True, over_mv=KNIFE_OVER_MV):
     """Every law and threshold set of one detector that meets the budgets, with
     its edge's slews at each point and its least margin at the locked points."""
     edge = "sf" if side == "n" else "sr"
@@ -441,7 +436,7 @@ def side_candidates(rows, side, design, thresholds_design, use_crossed=True):
                     if keyed[n]:
                         # the share over the trip point must clear it by more, since
                         # the whole-circuit runs (trap) read the outputs about 5 mV lower
-                        over = (vs[k] - refs[k] - shift) * 1e3 - ((KNIFE_OVER_MV - KNIFE_MV) if trapped[n] else 0)
+                        over = (vs[k] - refs[k] - shift) * 1e3 - ((over_mv - KNIFE_MV) if trapped[n] else 0)
                         knife = min(knife, over, (refs[k - 1] + shift - vs[k - 1]) * 1e3)
                     if locked[n]:
                         step = min(step, (vs[k] - vs[k - 1]) * 1e3)
@@ -476,7 +471,7 @@ RESOLUTION = 0.05     # ratios are compared to this step: the model's slews agre
                       # transistors' to about 1% (R7), a ratio's two ends to about 2%
 
 
-def search(rows, use_crossed=True):
+def search(rows, use_crossed=True, over_mv=KNIFE_OVER_MV):
     """The law and thresholds of both detectors: every candidate that meets the
     budgets, the band at the top bench's points and the knife margin at the key
     points; of those, the least ratio over the grid, then the least ratio at the
@@ -485,7 +480,7 @@ def search(rows, use_crossed=True):
     thresholds = design_thresholds()
     kept, own = {}, {}
     for side in "np":
-        candidates = side_candidates(rows, side, design[side], thresholds[side], use_crossed)
+        candidates = side_candidates(rows, side, design[side], thresholds[side], use_crossed, over_mv)
         mine = [c for c in candidates if c["law"] == design[side] and c["thr"] == thresholds[side]]
         own[side] = mine[0] if mine else None
         kept[side] = [c for c in candidates
@@ -505,7 +500,6 @@ def search(rows, use_crossed=True):
 
 
 def search_report(rows):
-    global KNIFE_OVER_MV
     design, thresholds, own, (_, _, _, comb, top, n, p) = search(rows)
     misses = [row for row in rows if row["status"] != "ok"]
 
@@ -564,10 +558,8 @@ def search_report(rows):
                   "wcs passives, so it is not taken; the grid's ratio is bought with R1's margin there.", ""]
     except GridError as error:
         lines += [f"Without R1's spread at the crossed passives: {error}.", ""]
-    kept_over = KNIFE_OVER_MV
     try:
-        KNIFE_OVER_MV = KNIFE_MV
-        _, _, _, (_, _, _, comb3, top3, n3, p3) = search(rows)
+        _, _, _, (_, _, _, comb3, top3, n3, p3) = search(rows, over_mv=KNIFE_MV)
         lines += [f"With the first share over the trip point held {KNIFE_MV:.1f} mV clear at the model bench's",
                   f"corners too (the rest as above), the search would pick det_n {law_text(n3['law'])},",
                   f"thresholds {n3['thr']}, and det_p {law_text(p3['law'])}, thresholds {p3['thr']}:",
@@ -576,8 +568,6 @@ def search_report(rows):
                   "compared with reads the detectors' outputs about 5 mV lower than the characterisation.", ""]
     except GridError as error:
         lines += [f"With the first share over held {KNIFE_MV:.1f} mV clear: {error}.", ""]
-    finally:
-        KNIFE_OVER_MV = kept_over
     return "\n".join(lines) + "\n", {"n": n, "p": p}, bool(misses)
 
 

@@ -267,20 +267,18 @@ def thresholds(text=None):
     return words
 
 
-def law(text=None):
-    """VREF0, c and k of each detector as benches/refs.spice sets them: the law
-    that this run's references follow (printed, so that the PVT grid's tables
-    can move each sampled reference to another law)."""
-    if text is None:
-        with open(os.path.join(ROOT, "benches", "refs.spice")) as handle:
-            text = handle.read()
-    found = {}
-    for name in ("vref0n", "cvn", "kvn", "vref0p", "cvp", "kvp"):
-        match = re.search(rf"\b{name}=([-+\d.eE]+)(m?)(?=\s|$)", text)
-        if not match:
-            raise BenchError(f"benches/refs.spice sets no {name}")
-        found[f"law_{name}"] = float(match[1]) * (1e-3 if match[2] else 1)
-    return found
+def law():
+    """VREF0, c and k of each detector as benches/refs.spice sets them (read by the
+    count table's reader): the law that this run's references follow, printed so
+    that the PVT grid's tables can move each sampled reference to another law."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import count_table  # noqa: E402
+    try:
+        laws = count_table.read_law()
+    except count_table.TableError as error:
+        raise BenchError(str(error)) from None
+    return {f"law_{name}{side}": laws[side][key]
+            for side in "np" for name, key in (("vref0", "vref0"), ("cv", "c"), ("kv", "k"))}
 
 
 def run_model(params, folder, words=None):
