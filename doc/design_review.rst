@@ -403,12 +403,14 @@ Cases found while building (B1 to B14)
    * - B10
      - CI's wall time on 8 cores: 1383, 1537, 1640, 1698, 1894, 1457,
        1610, 1687, 1655 and 1674 s in ten ``.ci/run`` runs, then 1765 s
-       in the run of 14096e2 (35 s inside the budget); the fifth (commit db5f7d3, the same work as
+       in the run of 14096e2 (35 s inside the budget) and 1924 s in that of
+       e3d0461 (the same benches; 124 s over the budget, the signoff run
+       1848 s); the fifth (commit db5f7d3, the same work as
        the 1537 s run, 223 against 186 CPU minutes) was over the 30-minute
        budget. The runs of 9a59ade and 14096e2 add the model bench (five
        runs of 4.2 to 4.6 minutes), the logic bench and the flow (about 1.5
        minutes on one core), a det run at tt and the det_p fault.
-     - medium (a budget; CI still passes)
+     - medium (a budget; CI still passes, but over 30 minutes in the last run)
      - None yet: the signoff run's benches take about 210 CPU minutes; fewer
        or shorter comparator and powerup runs, and the model bench's whole
        circuit run (model_top, about 3 minutes of its 4.4), are the
