@@ -1,49 +1,185 @@
-"""Tests of benches/run_sim.py's reading of signoff sim's output."""
+"""Tests of benches/run_sim.py: the figures read from a run folder of `signoff sim --out`.
+
+tests/cases/sim_top_tt holds the two logs that run_sim.py reads from a real
+run of bench top at tt, 27 C (its README says which command made it).
+"""
 
 import os
+import shutil
 import sys
 
+import pytest
+
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import run_sim  # noqa: E402
 
+CASE = os.path.join(HERE, "cases", "sim_top_tt")
+RUN = os.path.join("spec", "top", "tt_temp_27.0")
 
-def test_reads_the_bench_line():
-    text = "top tt: function_ok=1, n_count=7, slew_min_vns=1.23\nrow function_tt, met\n"
-    assert run_sim.figures_of(text, "top", "tt") == {"function_ok": "1", "n_count": "7", "slew_min_vns": "1.23"}
-
-
-def test_reads_the_line_with_its_temperature():
-    text = "top tt temp=27.0: function_ok=1, n_count=7\n"
-    assert run_sim.figures_of(text, "top", "tt") == {"function_ok": "1", "n_count": "7"}
-
-
-def test_other_bench_or_corner_is_not_read():
-    text = "monitor tt: n_count=7\ntop slow: n_count=12\ntop tt_x temp=27.0: n_count=1\n"
-    assert run_sim.figures_of(text, "top", "tt") == {}
+# the figures as figures.py printed them in that run (post.log), and two of the deck's measures (run.log)
+KNOWN = {
+    "function_ok": "1", "latch_cycles": "10", "n_count": "8", "n_count_analog": "7.19794",
+    "p_count": "8", "p_count_analog": "7.43367", "ncode": "2", "pcode": "2",
+    "slew_rise_vns": "1.29107", "slew_fall_vns": "1.29284", "slew_min_vns": "1.29107", "slew_max_vns": "1.29284",
+    "uncomp_slew_min_vns": "1.29107", "uncomp_slew_max_vns": "1.29315",
+    "swing_100m_pct": "100", "swing_150m_pct": "99.9888",
+    "tl_vddio": "3.30000e+00", "tl_ui2": "6.66667e-09",
+}
 
 
-def test_missing_figures_fail(monkeypatch, capsys):
-    class Done:
-        returncode = 0
-        stdout = "top tt: function_ok=1\n"
-        stderr = ""
-    monkeypatch.setattr(run_sim.subprocess, "run", lambda *a, **k: Done())
-    assert run_sim.main(["run_sim.py", "top", "tt"]) == 1
-    assert "figures missing: latch_cycles" in capsys.readouterr().err
+class Done:
+    def __init__(self, returncode):
+        self.returncode, self.stdout, self.stderr = returncode, "top tt temp=27.0: n_count=8 and 4 more\n", ""
 
 
-def test_signoff_failure_fails(monkeypatch):
-    class Done:
-        returncode = 1
-        stdout = "top tt: " + ", ".join(f"{name}=1" for name in run_sim.WANTED["top"]) + "\n"
-        stderr = ""
-    monkeypatch.setattr(run_sim.subprocess, "run", lambda *a, **k: Done())
-    assert run_sim.main(["run_sim.py", "top", "tt"]) == 1
+def fake_signoff(source, returncode=0, seen=None):
+    """subprocess.run in place of signoff sim: copies SOURCE (a run folder) to the command's --out folder."""
+    def run(command, **kwargs):
+        if seen is not None:
+            seen.append(command)
+        if source:
+            shutil.copytree(source, command[command.index("--out") + 1])
+        return Done(returncode)
+    return run
+
+
+def edited_case(tmp_path, log, edit):
+    """A copy of the real case with one log's text passed through EDIT (None removes the log)."""
+    folder = tmp_path / "case"
+    shutil.copytree(CASE, folder)
+    path = folder / RUN / log
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(path.read_text()))
+    return folder
+
+
+def run_main(monkeypatch, tmp_path, source, returncode=0, seen=None):
+    monkeypatch.chdir(ROOT)  # the locked corners, as make runs it
+    monkeypatch.setattr(run_sim.subprocess, "run", fake_signoff(source, returncode, seen))
+    return run_sim.main(["run_sim.py", "top", "tt"], out_root=str(tmp_path / "sim"))
+
+
+# ---- the real run ------------------------------------------------------------
+
+def test_known_answer_from_the_real_run():
+    found = run_sim.read_run(run_sim.run_folder(CASE, "top", "tt"))
+    assert {name: found[name] for name in KNOWN} == KNOWN
+    assert set(run_sim.WANTED["top"]) <= set(found)
+
+
+def test_main_prints_every_figure_of_the_real_run(monkeypatch, tmp_path, capsys):
+    seen = []
+    assert run_main(monkeypatch, tmp_path, CASE, seen=seen) == 0
+    out = capsys.readouterr().out
+    for name in run_sim.WANTED["top"]:
+        assert f"\n{name} = {KNOWN[name]}\n" in out + "\n"
+    command = seen[0]
+    assert command[:4] == ["signoff", "sim", "signoff/ustslew.toml", "top"]
+    assert command[command.index("--corner") + 1] == "tt"
+    assert command[command.index("--at") + 1] == "temp=27"
+    assert command[command.index("--samples") + 1] == "0"
+    assert command[command.index("--out") + 1] == str(tmp_path / "sim" / "top_tt")
+
+
+# ---- what must fail ----------------------------------------------------------
+
+def test_missing_figure_fails(monkeypatch, tmp_path, capsys):
+    folder = edited_case(tmp_path, "post.log",
+                         lambda text: "".join(l for l in text.splitlines(True) if not l.startswith("slew_fall_vns")))
+    assert run_main(monkeypatch, tmp_path, folder) == 1
+    err = capsys.readouterr().err
+    assert "figures missing: slew_fall_vns" in err
+    assert "slew_rise_vns" not in err
+
+
+def test_garbled_figure_fails(monkeypatch, tmp_path, capsys):
+    for bad in ("1.29284x", "nan", "failed"):
+        folder = edited_case(tmp_path, "post.log", lambda text: text.replace("slew_fall_vns = 1.29284", f"slew_fall_vns = {bad}"))
+        assert run_main(monkeypatch, tmp_path, folder) == 1
+        assert "slew_fall_vns" in capsys.readouterr().err
+        shutil.rmtree(folder)
+
+
+def test_post_log_with_a_line_that_is_no_figure_fails(monkeypatch, tmp_path, capsys):
+    folder = edited_case(tmp_path, "post.log", lambda text: text + "Traceback (most recent call last):\n")
+    assert run_main(monkeypatch, tmp_path, folder) == 1
+    with open(os.path.join(CASE, RUN, "post.log")) as handle:
+        last = len(handle.read().splitlines()) + 1
+    assert f"post.log line {last} is not `name = number`: 'Traceback" in capsys.readouterr().err
+
+
+def test_garbled_deck_measure_fails(monkeypatch, tmp_path, capsys):
+    folder = edited_case(tmp_path, "run.log", lambda text: text.replace("tl_ui2              =  6.66667e-09",
+                                                                          "tl_ui2              =  failed"))
+    assert run_main(monkeypatch, tmp_path, folder) == 1
+    assert "tl_ui2 = 'failed' is not a number" in capsys.readouterr().err
+
+
+def test_run_that_stopped_fails(monkeypatch, tmp_path, capsys):
+    folder = edited_case(tmp_path, "run.log", lambda text: text[: len(text) // 2])
+    assert run_main(monkeypatch, tmp_path, folder) == 1
+    assert "the simulation stopped" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log", ["run.log", "post.log"])
+def test_absent_log_fails(monkeypatch, tmp_path, capsys, log):
+    folder = edited_case(tmp_path, log, None)
+    assert run_main(monkeypatch, tmp_path, folder) == 1
+    assert f"{log} is missing" in capsys.readouterr().err
+
+
+def test_empty_log_fails(monkeypatch, tmp_path, capsys):
+    folder = edited_case(tmp_path, "post.log", lambda text: "")
+    assert run_main(monkeypatch, tmp_path, folder) == 1
+    assert "figures missing: function_ok, latch_cycles" in capsys.readouterr().err
+
+
+def test_signoff_failure_fails_even_with_every_figure(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, CASE, returncode=1) == 1
+    assert "signoff exited 1" in capsys.readouterr().err
+
+
+def test_no_run_folder_fails_and_an_earlier_run_is_not_read(monkeypatch, tmp_path, capsys):
+    shutil.copytree(CASE, tmp_path / "sim" / "top_tt")  # an earlier run's folder
+    assert run_main(monkeypatch, tmp_path, None) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+def test_two_runs_or_another_corner_fail(tmp_path):
+    shutil.copytree(CASE, tmp_path / "two")
+    shutil.copytree(tmp_path / "two" / RUN, tmp_path / "two" / "spec" / "top" / "tt_temp_125.0")
+    with pytest.raises(run_sim.SimError, match="not one run at tt"):
+        run_sim.run_folder(str(tmp_path / "two"), "top", "tt")
+    with pytest.raises(run_sim.SimError, match="not one run at slow"):
+        run_sim.run_folder(CASE, "top", "slow")
+    with pytest.raises(run_sim.SimError, match="no run folder"):
+        run_sim.run_folder(CASE, "monitor", "tt")
+
+
+# ---- the lines read ----------------------------------------------------------
+
+def test_ngspice_measure_lines():
+    text = ("i_io_peak           =  1.343380e-05 at=  1.423251e-06\n"
+            "i_io                =  -3.841976e-05 from=  3.050000e-07 to=  1.305010e-06\n"
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "Stack = 0 bytes.\n")
+    assert run_sim.figures_of(text, "run.log") == {"i_io_peak": "1.343380e-05", "i_io": "-3.841976e-05"}
+
+
+def test_a_name_printed_twice():
+    assert run_sim.figures_of("a = 1\na = 1.0\n", "x") == {"a": "1"}
+    with pytest.raises(run_sim.SimError, match="printed twice, 1 and 2"):
+        run_sim.figures_of("a = 1\na = 2\n", "x")
+    with pytest.raises(run_sim.SimError, match="printed twice, 2 and 1"):
+        run_sim.figures_of("a = 2\na = 1\n", "x")
 
 
 def test_corner_temperature_comes_from_the_locked_corners():
-    path = os.path.join(HERE, "..", "signoff", "corners.limits.toml")
+    path = os.path.join(ROOT, "signoff", "corners.limits.toml")
     assert run_sim.corner_temp("slow", path) == 125
     assert run_sim.corner_temp("fast", path) == -40
     assert run_sim.corner_temp("tt", path) == 27
