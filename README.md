@@ -146,8 +146,9 @@ OpenROAD flow scripts, and `signoff` on PATH):
     make sim     # draws the monitor's core, then the whole circuit at typical (tt, 27 C): counts, codes, slews (about 4 min)
     make test    # builds the logic library and the model, checks the generated files, runs the project's own tests
 
-`.ci/run` runs `make test`, `make layout`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending. `make signoff` runs
+`.ci/run` runs these two commands (`make sim`, then `make test`), `make
+layout`, then `signoff run` on each configuration in signoff/, and prints
+signoff/pending, its wall time and its CPU time. `make signoff` runs
 every check of signoff/ustslew.toml (about 28 minutes on 8 cores, one thread
 a run); `make plots` redraws the datasheet's curves from that run and the
 model's grid (`make plots RUN="..." GRID_RUN="..."` names the runs in the
