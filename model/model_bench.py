@@ -7,10 +7,11 @@ signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDDIO, SIGNOFF_DIR):
 1. simulates the monitor's analog blocks (benches/model_mon.sp) and the
    driver (benches/model_drv.sp) through the corner's header and netlist;
 2. fits the model's parameters from those runs, and from nothing else:
-   - each detector's a and A: the curve v_k = A (1 - (1 - a)^k) through its
-     output at the comparator's decisions after the two shares that bracket
-     the comparator's threshold (where the count is decided);
-   - each reference: its mean over the decisions up to two past those shares;
+   - each detector's a and A: the curve v_k = A (1 - (1 - a)^k) fitted by least
+     squares to its output at the comparator's decisions over every share the
+     product uses at this corner (share 1 up to and including the first at
+     which the comparator decides high), with the fit's rms error;
+   - each reference: its mean over the decisions up to two past that share;
    - each comparator's trip point above its reference: the middle of the
      input differences at the first deciding edge and the one before it, and
      its decision time, from that edge to the latch's output at VDDIO / 2;
@@ -150,37 +151,79 @@ def column(columns, name, what):
 
 # ---- fitting ---------------------------------------------------------------------
 
+SCAN = 4000   # the fit's first look at q = 1 - a: q = i / SCAN, i = 1 .. SCAN - 1
+
+
+def curve_error(samples, shares, q):
+    """The sum of squared errors of v_k = A (1 - q^k) over the shares, with A at its
+    least-squares value for this q (the curve is linear in A), and that A."""
+    g = [1 - q ** k for k in shares]
+    gg = sum(x * x for x in g)
+    amp = sum(samples[k] * x for k, x in zip(shares, g)) / gg
+    return sum((samples[k] - amp * x) ** 2 for k, x in zip(shares, g)), amp
+
+
 def fit_detector(samples, refs, off):
-    """a and A of v_k = A (1 - (1 - a)^k) through the two shares that bracket the
-    comparator's threshold (the last one under refs_k + off and the first one
-    over it), where the count is decided; samples[0] is the decision before any
-    share. fit_rms_mv is the rms of the curve's error over shares 1 to the first
-    over + 2, to show how far from those two shares the curve still holds."""
+    """a and A of v_k = A (1 - (1 - a)^k), by least squares over every share the
+    product uses at this corner: shares 1 up to and including the first one at
+    which the comparator decides high (the first sample over refs_k + off, where
+    the count is decided; at least shares 1 and 2). Every sample there counts
+    alike, so that the curve is the detector's over the whole count, not a curve
+    drawn through the two shares that decide it; samples[0] is the decision
+    before any share. For each q = 1 - a the best A is linear; q is scanned over
+    (0, 1) and the least error refined by golden section.
+
+    Also returns the fit's rms error over those shares (rms_mv) and the curve
+    minus the sample at the last share under the threshold and at the first one
+    over it (err_under_mv, err_over_mv), in mV. The reference: its mean over the
+    decisions from share 1 to two past the first over.
+
+    Refused: a detector not in reset at the first decision, one that never passes
+    its threshold, samples that do not rise at every share up to the first over
+    (each share moves the output toward A), and samples that no curve of this form
+    fits better than a line or a step (the least error at an end of 0 < a < 1)."""
     if samples[0] > 0.05:
         raise BenchError(f"the first decision after release sees {samples[0]:.3f} V, not a detector in reset")
     first = next((k for k in range(1, len(samples)) if samples[k] > refs[k] + off), None)
     if first is None:
         raise BenchError(f"the detector never passes its comparator's threshold in {len(samples) - 1} shares")
-    low_k = max(first - 1, 1)
-    v1, v2 = samples[low_k], samples[low_k + 1]
-    ratio = v2 / v1 if v1 > 0 else math.inf
-    # (1 - q^(m+1)) / (1 - q^m) rises from 1 (q = 0) to (m+1)/m (q = 1)
-    if not 1 < ratio < (low_k + 1) / low_k:
-        raise BenchError(f"shares {low_k} and {low_k + 1} ({v1:.4f}, {v2:.4f} V) fit no curve A (1 - (1 - a)^k)")
-    lo, hi = 1e-9, 1 - 1e-9
-    for _ in range(200):
-        q = (lo + hi) / 2
-        if (1 - q ** (low_k + 1)) / (1 - q ** low_k) < ratio:
-            lo = q
+    top = min(max(first, 2), len(samples) - 1)
+    if top < 2:
+        raise BenchError("fewer than two shares sampled: no curve A (1 - (1 - a)^k) can be fitted")
+    shares = list(range(1, top + 1))
+    for k in range(1, top + 1):
+        if not samples[k] > samples[k - 1]:
+            raise BenchError(f"share {k} does not raise the detector's output ({samples[k - 1]:.4f} to "
+                             f"{samples[k]:.4f} V): shares 1 to {top} fit no curve A (1 - (1 - a)^k)")
+    errors = [curve_error(samples, shares, i / SCAN)[0] for i in range(1, SCAN)]
+    best = min(range(len(errors)), key=errors.__getitem__) + 1
+    if best in (1, SCAN - 1):
+        raise BenchError(f"shares 1 to {top} ({samples[1]:.4f} to {samples[top]:.4f} V) fit no curve "
+                         "A (1 - (1 - a)^k): the least error lies at an end of 0 < a < 1")
+    lo, hi = (best - 1) / SCAN, (best + 1) / SCAN
+    gold = (math.sqrt(5) - 1) / 2
+    x1, x2 = hi - gold * (hi - lo), lo + gold * (hi - lo)
+    e1, e2 = curve_error(samples, shares, x1)[0], curve_error(samples, shares, x2)[0]
+    while hi - lo > 1e-13:
+        if e1 < e2:
+            hi, x2, e2 = x2, x1, e1
+            x1 = hi - gold * (hi - lo)
+            e1 = curve_error(samples, shares, x1)[0]
         else:
-            hi = q
+            lo, x1, e1 = x1, x2, e2
+            x2 = lo + gold * (hi - lo)
+            e2 = curve_error(samples, shares, x2)[0]
     q = (lo + hi) / 2
-    amp = v1 / (1 - q ** low_k)
+    total, amp = curve_error(samples, shares, q)
+    if not amp > 0:
+        raise BenchError(f"shares 1 to {top} fit a curve with A = {amp:.4f} V, not a detector")
     last = min(first + 2, len(samples) - 1)
-    errors = [samples[k] - amp * (1 - q ** k) for k in range(1, last + 1)]
     vref = sum(refs[1:last + 1]) / last
-    return {"a": 1 - q, "amp": amp, "vref": vref, "first": first,
-            "rms_mv": 1e3 * math.sqrt(sum(e * e for e in errors) / len(errors))}
+    under = first - 1
+    return {"a": 1 - q, "amp": amp, "vref": vref, "first": first, "shares": top,
+            "rms_mv": 1e3 * math.sqrt(total / len(shares)),
+            "err_under_mv": 1e3 * (amp * (1 - q ** under) - samples[under]),
+            "err_over_mv": 1e3 * (amp * (1 - q ** first) - samples[first])}
 
 
 def decisions(time, columns, clock, vddio):
@@ -222,7 +265,9 @@ def characterise_monitor(folder, vddio):
         found.update({f"det_vref{side}_{k}": value for k, value in enumerate(refs)})
         found.update({f"a_{side}": fit["a"], f"amp_{side}": fit["amp"], f"vref_{side}": fit["vref"],
                       f"off_{side}": off, f"tdec_{side}": tdec * 1e9,
-                      f"fit_rms_{side}_mv": fit["rms_mv"], f"off_{side}_half_step_mv": half * 1e3,
+                      f"fit_rms_{side}_mv": fit["rms_mv"], f"fit_shares_{side}": fit["shares"],
+                      f"fit_err_{side}_under_mv": fit["err_under_mv"], f"fit_err_{side}_over_mv": fit["err_over_mv"],
+                      f"off_{side}_half_step_mv": half * 1e3,
                       f"char_first_{side}": fit["first"]})
     return found
 

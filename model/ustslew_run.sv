@@ -2,8 +2,9 @@
 // A 20 MHz clock, rst_n released 15 ns after a rising edge, 25 cycles, then
 // the figures as "name = number" lines (model_ prefixed): counts, codes,
 // whether done rose and when (latch cycles: gated-clock edges from release to
-// done), the detectors at each evaluation (model_vn_k, model_vp_k), and the
-// compensated slew at the codes.
+// done), the detectors at each evaluation (model_vn_k, model_vp_k: after k
+// shares; 0 once the gated clock has stopped), and the compensated slew at
+// the codes.
 //
 // Every parameter comes from a plusarg (model/model_bench.py writes them from
 // block simulations at this corner); a missing one stops the run with an
@@ -37,10 +38,12 @@ module ustslew_run;
   real vn_at[0:15], vp_at[0:15];
   always @(posedge gclk) begin
     if (rst_n) edges = edges + 1;
-    // the detectors as the comparators see them, before this phi1's decision
-    if (rst_n && edges >= 2 && edges - 2 < 16) begin
-      vn_at[edges - 2] = m.vn;
-      vp_at[edges - 2] = m.vp;
+    // the detectors as the comparators see them, before this phi1's decision:
+    // the first edge after release (det_rst still high) sees no share, the
+    // k-th after it k shares (benches/figures.py counts evaluations alike)
+    if (rst_n && edges >= 1 && edges - 1 < 16) begin
+      vn_at[edges - 1] = m.vn;
+      vp_at[edges - 1] = m.vp;
     end
   end
   always @(posedge done) if (rst_n) latch = edges;

@@ -20,20 +20,54 @@ def curve(a, amp, shares=15):
 def test_fit_recovers_a_and_A_of_an_exact_curve():
     samples = curve(0.2, 1.5)
     fit = mb.fit_detector(samples, [1.2] * 16, 0.0)
-    assert fit["a"] == pytest.approx(0.2, rel=1e-6)
-    assert fit["amp"] == pytest.approx(1.5, rel=1e-6)
+    assert fit["a"] == pytest.approx(0.2, abs=1e-4)
+    assert fit["amp"] == pytest.approx(1.5, abs=1e-4)
     # 1.5 (1 - 0.8^k) passes 1.2 first at k = 8 (0.8^8 = 0.168 < 0.2 < 0.8^7 = 0.21)
     assert fit["first"] == 8
+    assert fit["shares"] == 8
     assert fit["rms_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_fit_goes_through_the_two_shares_that_bracket_the_threshold():
-    # a curve with a bend: the fit must hold where the count is decided, not elsewhere
+@pytest.mark.parametrize("a, amp", [(0.12, 1.1), (0.262, 1.51), (0.35, 2.0)])
+def test_fit_known_answers_catch_a_factor_of_two_or_a_swap(a, amp):
+    fit = mb.fit_detector(curve(a, amp), [0.8 * amp] * 16, 0.0)
+    assert abs(fit["a"] - a) < 1e-4      # not 1 - a, not 2 a
+    assert abs(fit["amp"] - amp) < 1e-4  # not 2 A, not A / 2
+
+
+def test_fit_uses_every_share_up_to_the_first_over_and_none_after():
+    samples = curve(0.2, 1.5)
+    # shares after the first over (8) are not the product's: moving them moves nothing
+    late = samples[:9] + [v + 0.3 for v in samples[9:]]
+    fit = mb.fit_detector(late, [1.2] * 16, 0.0)
+    assert fit["a"] == pytest.approx(0.2, abs=1e-4) and fit["amp"] == pytest.approx(1.5, abs=1e-4)
+    # share 1 is: 10 mV on it moves the fit and gives it an error
+    early = list(samples)
+    early[1] += 0.01
+    moved = mb.fit_detector(early, [1.2] * 16, 0.0)
+    assert abs(moved["a"] - 0.2) > 1e-4
+    assert moved["rms_mv"] > 1.0
+
+
+def test_fit_is_least_squares_with_its_rms():
+    # a curve with a bend: no curve goes through every share, so the fit's rms is
+    # the rms of its errors over shares 1 to the first over, and no nearby a, A
+    # does better
     samples = [0.0] + [v + 0.01 * (k < 5) for k, v in enumerate(curve(0.25, 1.3)[1:], 1)]
     fit = mb.fit_detector(samples, [1.1] * 16, 0.002)
+    shares = range(1, fit["first"] + 1)
+
+    def sse(a, amp):
+        return sum((samples[k] - amp * (1 - (1 - a) ** k)) ** 2 for k in shares)
+
+    best = sse(fit["a"], fit["amp"])
+    assert fit["rms_mv"] == pytest.approx(1e3 * (best / len(shares)) ** 0.5, rel=1e-9)
+    assert fit["rms_mv"] > 1.0
+    for da, dA in ((1e-3, 0), (-1e-3, 0), (0, 1e-3), (0, -1e-3)):
+        assert sse(fit["a"] + da, fit["amp"] + dA) > best
     first = fit["first"]
-    for k in (first - 1, first):
-        assert fit["amp"] * (1 - (1 - fit["a"]) ** k) == pytest.approx(samples[k], abs=1e-9)
+    for k, name in ((first - 1, "err_under_mv"), (first, "err_over_mv")):
+        assert fit[name] == pytest.approx(1e3 * (fit["amp"] * (1 - (1 - fit["a"]) ** k) - samples[k]), abs=1e-9)
 
 
 def test_fit_counts_against_reference_plus_trip_point():
@@ -41,6 +75,7 @@ def test_fit_counts_against_reference_plus_trip_point():
     # share 8 lies 0.0482 V over 1.2; a trip point 60 mV up moves the count to 9
     assert mb.fit_detector(samples, [1.2] * 16, 0.0)["first"] == 8
     assert mb.fit_detector(samples, [1.2] * 16, 0.06)["first"] == 9
+    assert mb.fit_detector(samples, [1.2] * 16, 0.06)["shares"] == 9
 
 
 def test_fit_refuses_a_detector_not_in_reset():
@@ -55,11 +90,21 @@ def test_fit_refuses_a_detector_that_never_passes():
         mb.fit_detector(curve(0.2, 1.0), [1.2] * 16, 0.0)
 
 
-def test_fit_refuses_shares_that_fit_no_curve():
+def test_fit_refuses_shares_that_do_not_rise():
     samples = curve(0.2, 1.5)
-    samples[8] = samples[7] * 1.5   # a jump no curve A (1 - (1 - a)^k) makes
+    samples[5] = samples[4]   # a share that moved nothing
     with pytest.raises(mb.BenchError, match="fit no curve"):
         mb.fit_detector(samples, [1.2] * 16, 0.0)
+
+
+def test_fit_refuses_shares_that_bend_the_wrong_way():
+    # rising ever faster: no curve A (1 - (1 - a)^k) with 0 < a < 1 fits better than a line
+    samples = [0.02 * k * k for k in range(16)]
+    with pytest.raises(mb.BenchError, match="fit no curve"):
+        mb.fit_detector(samples, [1.2] * 16, 0.0)
+    # a line: the least error at a -> 0
+    with pytest.raises(mb.BenchError, match="fit no curve"):
+        mb.fit_detector([0.1 * k for k in range(16)], [1.2] * 16, 0.0)
 
 
 # ---- the trip point ----------------------------------------------------------------
@@ -206,6 +251,11 @@ def test_model_counts_codes_and_slew(tmp_path):
     # rise from pcode 3 = legs 1 and 2: 0.8 + 0.1 + 0.2; fall from ncode 6 = legs 2 and 4: 0.7 + 0.25 + 0.6
     assert found["model_slew_rise_vns"] == pytest.approx(1.1, rel=1e-6)
     assert found["model_slew_fall_vns"] == pytest.approx(1.55, rel=1e-6)
+    # the detectors at each evaluation: the first sees no share, the k-th k shares
+    assert found["model_vn_0"] == 0.0
+    assert found["model_vn_1"] == pytest.approx(0.16 * 1.25, abs=1e-6)
+    assert found["model_vp_9"] == pytest.approx(1.6 * (1 - 0.8 ** 9), abs=1e-6)
+    assert found["model_vn_12"] == pytest.approx(1.25 * (1 - 0.84 ** 12), abs=1e-6)
 
 
 def test_model_stops_on_a_missing_parameter(tmp_path):
