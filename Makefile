@@ -15,6 +15,8 @@
 #   make mismatch      the model over 200 mismatch draws at tt (model/mismatch.csv, doc/mismatch.md)
 #   make search        VREF0, c, k and the thresholds searched on the grid (doc/threshold_search.md),
 #                      which writes model/thresholds.txt and so benches/thresholds.spice
+#   make predict       the model against the monitor bench with both references moved by one
+#                      firing step, at tt, slow and fast (model/predict.csv, doc/model_prediction.md)
 # Built files go to build/.
 
 PYTHON ?= python3
@@ -22,7 +24,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search
+.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search predict
 all: cosim model
 
 cosim: $(COSIM)
@@ -86,6 +88,8 @@ generated:
 	@$(PYTHON) model/grid.py mismatch model/mismatch.csv > build/generated/mismatch.md; cmp -s build/generated/mismatch.md doc/mismatch.md || { echo "Error: doc/mismatch.md is not what model/grid.py mismatch writes from model/mismatch.csv" >&2; exit 1; }
 	@$(PYTHON) model/grid.py search model/pvt_grid.csv --write build/generated > build/generated/threshold_search.md; cmp -s build/generated/threshold_search.md doc/threshold_search.md && cmp -s build/generated/thresholds.txt model/thresholds.txt || { echo "Error: doc/threshold_search.md or model/thresholds.txt is not what model/grid.py search writes from model/pvt_grid.csv" >&2; exit 1; }
 
+	@$(PYTHON) model/predict.py table model/predict.csv > build/generated/model_prediction.md; cmp -s build/generated/model_prediction.md doc/model_prediction.md || { echo "Error: doc/model_prediction.md is not what model/predict.py table writes from model/predict.csv" >&2; exit 1; }
+
 test: cosim model generated
 	$(PYTHON) -m pytest -q tests
 
@@ -129,6 +133,17 @@ mismatch: cosim layout check-kit
 	$(PYTHON) model/grid.py run mismatch $(JOBS) > build/mismatch.csv
 	mv build/mismatch.csv model/mismatch.csv
 	$(PYTHON) model/grid.py mismatch model/mismatch.csv > build/mismatch.md; status=$$?; mv build/mismatch.md doc/mismatch.md; exit $$status
+
+# The model against the monitor bench at reference laws that no fit used: at
+# tt, slow and fast, the model's parameters from bench model_char, then the
+# model and bench monitor with both references moved by one firing step
+# (dvref), up and down, and at the committed law. The CSV is written whole or
+# not at all; a table with failed runs is written, then make stops.
+predict: cosim layout check-kit
+	@mkdir -p build
+	$(PYTHON) model/predict.py run $(JOBS) > build/predict.csv
+	mv build/predict.csv model/predict.csv
+	$(PYTHON) model/predict.py table model/predict.csv > build/model_prediction.md; status=$$?; mv build/model_prediction.md doc/model_prediction.md; exit $$status
 
 search:
 	@mkdir -p build
