@@ -26,8 +26,8 @@ the table as a miss; the command then exits non-zero after writing it.
 
 At each point the model's count is where the characterised detector output,
 sampled at each decision, first lies above the reference plus the
-comparator's trip point (the model's a and A are fitted through the two
-shares that bracket it: model/model_bench.py), its code is how many
+comparator's trip point (the samples themselves, not the curve whose a and A
+model/model_bench.py fits over shares 1 to that share), its code is how many
 thresholds the count reaches, and its slew is built from the per-leg slews:
 s(code) = s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0). A reference law
 other than the one simulated moves each sampled reference by the difference

@@ -188,8 +188,11 @@ and each comparator's trip point on a detector's Co behind the reference's
 10 kohm and 10 pF; benches/model_drv.sp: the product's driver with codes 0, 1,
 2 and 4), runs the model in Icarus, then the whole circuit on transistors
 (benches/model_top.sp: reset, count, latch, a 100 Mb/s pattern) and compares
-the compensated slews. a and A are fitted through the two shares that
-bracket the comparator's threshold (the note "Model bench").
+the compensated slews. a and A are fitted by least squares over every share
+the product uses at the corner (share 1 to the first at which the comparator
+decides high); in the run below they were still fitted through the two shares
+that bracket the comparator's threshold (the note "Model bench", sections 1
+and 5).
 
 Model bench at the five corners (the `.ci/run` of commit 14096e2; the model's
 parameters fitted from that run's model_mon and model_drv on the extracted

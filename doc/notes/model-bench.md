@@ -89,3 +89,57 @@ lower.
 Fix: the ramp runs from 20 mV under the reference to 10 mV over it, 2 mV a
 decision over the 15 shares that the deck now runs (the trip point is known
 to +-1 mV, printed as off_*_half_step_mv).
+
+## 5. The fit over every share put slow's N count one share late
+
+Change: a and A were fitted through the two shares that bracket the
+comparator's threshold (section 1), so at the characterised law the model's
+count equalled the characterised detector's by construction, and nothing
+showed that the model predicts a law it was not fitted on (the design review,
+E2). They are now fitted by least squares over every share the product uses
+at the corner: shares 1 up to and including the first at which the
+comparator decides high, each sample weighted alike (A is linear for a given
+a; a is scanned over 0 to 1 and refined by golden section). The bench prints
+the fit's rms over those shares (fit_rms_*_mv) and the curve minus the sample
+at the last share under the threshold and the first one over it
+(fit_err_*_under_mv, fit_err_*_over_mv). `make predict`
+(doc/model_prediction.md) then compares the model with the monitor bench at
+laws no fit used: both references moved by one firing step, up and down.
+
+Seen, model bench at the five corners with this fit (`signoff sim
+signoff/ustslew.toml model --corner C`, one core, 253 to 304 s each):
+
+| corner | counts N / P | fit rms N / P (mV) | curve - sample at the first share over, N / P (mV) | codes model / transistors | slew_error_pct |
+|---|---|---|---|---|---|
+| tt | 8 / 8 | 2.93 / 3.73 | -4.5 / -5.4 | 2, 2 / 2, 2 | 0.48% |
+| slow | 12 / 12 | 6.90 / 9.25 | -11.4 / -14.9 | **7**, 6 / 6, 6 | 8.28% |
+| fast | 6 / 6 | 0.95 / 1.18 | -1.3 / -1.5 | 0, 0 / 0, 0 | 0.38% |
+| sf | 9 / 7 | 3.80 / 2.77 | -6.1 / -3.7 | 3, 1 / 3, 1 | 0.80% |
+| fs | 7 / 9 | 2.12 / 4.78 | -3.0 / -7.4 | 1, 3 / 1, 3 | 0.54% |
+
+Failure: at slow the model counts 13 on det_n where the characterised
+detector and the whole circuit count 12: ncode 7 against 6, the fall 1.318
+against 1.217 V/ns, slew_error_pct 8.28% (R7's 10% is still met; 0.43% with
+the two-share fit). Against the monitor bench (doc/model_prediction.md) tt
+and fast agree at the committed law and at both moves; slow misses at the
+committed law as above, agrees one step down and misses one step up (N 15
+against 13, P 13 against 12, pcode 7 against 6).
+
+Cause: the detector's output is not one curve A (1 - (1 - a)^k) over the
+whole count (section 1: the comparator's input capacitance and Cp's end
+level change with the output's level). Fitted over every share, the curve
+lies under the samples where the count is decided, by up to 15 mV at slow,
+which has the most shares and the smallest steps (21.8 mV on det_n at share
+12), so the curve reaches the threshold a share later. The characterised
+samples themselves (the record's sampled counts) give the monitor bench's
+count at 17 of the check's 18 counts (the other lies 0.02 of a count from a
+share boundary, at fast), so the miss is the curve's, not the
+characterisation deck's. The same fit on the committed grid's samples
+(model/pvt_grid.csv) puts 27 of the 184 detector counts one share late, 20 of
+them at ss, and none early.
+
+Fix: open. The model's tables (the PVT grid, the mismatch draws, the search)
+read counts from the sampled shares, not from the curve, and are unchanged.
+What the model's equation needs is a share that follows the output's level
+(a third parameter fitted over the same shares, or a and A as functions of
+v), then the same check at the moved laws.
