@@ -53,11 +53,16 @@ XQP2 qpt qpt qpm vddio sg13_hv_pmos w=30u l=1u ng=6 ad=5.1p as=6.8p pd=32.04u ps
 IQP qpt vss 1u
 
 .save v(vn) v(vp) v(vrefn) v(vrefp) v(xdn.cp) v(xdp.cp) i(vio) v(qnt) v(qpt)
-* KLU: with ngspice's default solver a Newton iteration at a comparator's
-* output flip can run away (the note "cmp: the comparator bench under
-* mismatch, its run time and its idle figures"); the figures are the same
-.options klu
-.tran 0.1n 1335n
+* The solver setting of every deck that counts (top, monitor, det and the
+* model's decks; the note "Solver setting"): trapezoidal, reltol 1e-3, chgtol
+* 1e-16, KLU, a 1 Tohm shunt on every node, at most 1 ns a step. Against a
+* tight reference (gear, reltol 1e-5, chgtol 1e-16, at most 20 ps a step) the
+* detectors' outputs after each share and the comparators' trip points lie
+* within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
+* the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
+* stopped ("timestep too small") in three of about thirty runs.
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
+.tran 0.1n 1335n 0 1n
 
 * samples 10 ns into phi1 after shares 1 to 20 (the count table's data, model/det_samples.py)
 .meas tran vn1 find v(vn) at=365n

@@ -14,8 +14,14 @@ an edge after a run of three, in V/ns.
 
 Shares (the design review, D2 and D5): each rising edge of cmp_clk within a
 detection starts one evaluation, and the detector output and its reference
-are sampled there. The first evaluation after release sees no share yet (its
-sample must lie under 50 mV); the k-th after it sees k shares. The analog
+are sampled PRE_EDGE (0.5 ns) before it, where the output is at rest: the
+share in phi2 has ended (the non-overlap gap is at least 1.27 ns) and the
+comparator's kick, which starts about 0.2 ns before the clock's mid-level
+and moves the output by about 5 mV within a nanosecond, has not begun. A
+sample at the edge itself falls on the kick, and what it reads depends on the
+solver's steps there (the note "Solver setting"). The first evaluation after
+release sees no share yet (its sample must lie under 50 mV); the k-th after
+it sees k shares. The analog
 count is where the samples pass the reference, interpolated linearly between
 the shares on either side: (k - 1) + (VREF - v(k-1)) / (v(k) - v(k-1)), so the
 whole count is that number rounded up. At the logic's whole count N the firing
@@ -37,6 +43,7 @@ import re
 import sys
 
 MISS = 99
+PRE_EDGE = 0.5e-9   # s: a detector's output is sampled this long before its comparator's clock edge
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -173,15 +180,15 @@ def detection(time, columns, line, start, read_at):
 
 
 def shares(time, columns, line, side, start, stop, count):
-    """Analog count, firing step and margins of one detector from its samples at each evaluation."""
+    """Analog count, firing step and margins of one detector from its samples before each evaluation."""
     vddio = need(line, "vddio", "the timeline")
     node, ref = ("vn", "vrefn") if side == "n" else ("vp", "vrefp")
     wave, vref = need(columns, node, "the waveform file"), need(columns, ref, "the waveform file")
     edges = crossings(time, need(columns, "cmp_clk", "the waveform file"), vddio / 2, True, start, stop)
     if len(edges) < 2:
         raise FigureError(f"det_{side}: fewer than two evaluations between {start:g} and {stop:g} s")
-    samples = [value_at(time, wave, moment) for moment in edges]
-    refs = [value_at(time, vref, moment) for moment in edges]
+    samples = [value_at(time, wave, moment - PRE_EDGE) for moment in edges]
+    refs = [value_at(time, vref, moment - PRE_EDGE) for moment in edges]
     if samples[0] > 0.05:
         raise FigureError(f"det_{side}: the first evaluation after release sees {samples[0]:.3f} V, not a detector in reset")
     figures = {f"{side}_count_analog": MISS}

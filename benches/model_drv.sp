@@ -57,8 +57,15 @@ Xdrv vdd vddio vss vssio dout c2 c1 c0 c2 c1 c0 vdd_ok pad driver
 * The load: 10 pF at the pad.
 Cload pad 0 10p
 
-* as the top bench: KLU, reltol 1e-3, trap, at most 1 ns a step
-.option reltol=1e-3 klu
+* The solver setting of every deck that counts (top, monitor, det and the
+* model's decks; the note "Solver setting"): trapezoidal, reltol 1e-3, chgtol
+* 1e-16, KLU, a 1 Tohm shunt on every node, at most 1 ns a step. Against a
+* tight reference (gear, reltol 1e-5, chgtol 1e-16, at most 20 ps a step) the
+* detectors' outputs after each share and the comparators' trip points lie
+* within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
+* the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
+* stopped ("timestep too small") in three of about thirty runs.
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
 .tran 20p {tstop} 0 1n
 .save v(pad) v(dout)
 

@@ -83,12 +83,15 @@ XCP2 vddio2 vss cmp_clk2 rst2 tp vrefp2 cp2 cmp
 CCN2 cn2 vss 5f
 CCP2 cp2 vss 5f
 
-* as the cmp bench: gear, reltol 1e-4, abstol 1e-11, a 1 Tohm shunt on every
-* node, KLU and at most 1 ns a step. With the top bench's trap and reltol 1e-3
-* two of five corners stopped with "timestep too small"; with gear and reltol
-* 1e-3 about one run in twelve of the PVT grid and the mismatch draws did, at a
-* node that moved with the supply and clock sources (the note "Model bench").
-.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
+* The solver setting of every deck that counts (top, monitor, det and the
+* model's decks; the note "Solver setting"): trapezoidal, reltol 1e-3, chgtol
+* 1e-16, KLU, a 1 Tohm shunt on every node, at most 1 ns a step. Against a
+* tight reference (gear, reltol 1e-5, chgtol 1e-16, at most 20 ps a step) the
+* detectors' outputs after each share and the comparators' trip points lie
+* within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
+* the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
+* stopped ("timestep too small") in three of about thirty runs.
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
 .tran 0.1n 1085n 0 1n
 .save v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp)
 + v(cmp_clk2) v(tn) v(tp) v(vrefn2) v(vrefp2) v(cn2) v(cp2)

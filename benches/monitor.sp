@@ -15,7 +15,9 @@ ustslew monitor: monitor, logic and clock gates; reset mid-count, a full detecti
 .include thresholds.spice
 
 .param tramp=100n tedge=0.3n period=50n
-.param trst1=335n tassert=485n trst2=585n tread=1450n tidle0=1550n tidle1=1750n tstop=1750n
+* the first release 85 ns after the supplies are full, as in the top bench
+* (150 ns later before, for no figure); the second detection's timeline as before
+.param trst1=185n tassert=335n trst2=435n tread=1300n tidle0=1400n tidle1=1600n tstop=1600n
 
 * Supplies: package estimate a pin (0.2 ohm) and 200 pF of on-die
 * decoupling with 1 ohm in series, 0 to full in tramp. The pins' 1 nH is
@@ -73,11 +75,15 @@ XCW4 pcode2 vss cparasitic c=10f
 XCW5 pcode1 vss cparasitic c=10f
 XCW6 pcode0 vss cparasitic c=10f
 
-* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
-* gear: with trap the monitor bench stopped at tt, -40 C with "timestep too
-* small" (doc/notes/monitor-timestep.md)
-.option reltol=1e-3 klu method=gear
-* tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
+* The solver setting of every deck that counts (top, monitor, det and the
+* model's decks; the note "Solver setting"): trapezoidal, reltol 1e-3, chgtol
+* 1e-16, KLU, a 1 Tohm shunt on every node, at most 1 ns a step. Against a
+* tight reference (gear, reltol 1e-5, chgtol 1e-16, at most 20 ps a step) the
+* detectors' outputs after each share and the comparators' trip points lie
+* within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
+* the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
+* stopped ("timestep too small") in three of about thirty runs.
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
 .tran 20p {tstop} 0 1n
 .save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(n_ok) v(p_ok) v(n_cnt0) v(n_cnt1) v(n_cnt2) v(n_cnt3) v(p_cnt0) v(p_cnt1) v(p_cnt2) v(p_cnt3)

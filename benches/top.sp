@@ -14,8 +14,12 @@ ustslew top: whole circuit, reset, count, latch, 100 and 150 Mb/s patterns, over
 .include thresholds.spice
 
 .param tramp=100n tedge=0.3n period=50n
-.param trst=335n tread=1200n
-.param p1=1210n ui1=10n p2=1350n ui2={20n/3} tovr=1440n p3=1460n ui3=10n tstop=1600n
+* rst_n is released 85 ns after the supplies are full (vdd_ok and the
+* references settled) and the codes are read 17.3 cycles after release, past
+* the latch at R2's 16 cycles; the patterns follow at once (the window was
+* 150 ns longer before the release, for no figure)
+.param trst=185n tread=1050n
+.param p1=1060n ui1=10n p2=1200n ui2={20n/3} tovr=1290n p3=1310n ui3=10n tstop=1450n
 
 * Supplies: package estimate a pin (1 nH, 0.2 ohm) and 200 pF of on-die
 * decoupling with 1 ohm in series, 0 to full in tramp.
@@ -54,11 +58,15 @@ Xdut vdd vss vddio vssio clk rst_n dout vrefn vrefp
 * The load: 10 pF at the pad.
 Cload pad 0 10p
 
-* KLU: the kit's default sparse solver took 10 ms a factorisation at ss cold.
-* trap: gear stopped this deck with "timestep too small" on the driver's edges
-* (doc/notes/monitor-timestep.md)
-.option reltol=1e-3 klu
-* tmax 1 ns: a step as small as tstep would be forced everywhere otherwise
+* The solver setting of every deck that counts (top, monitor, det and the
+* model's decks; the note "Solver setting"): trapezoidal, reltol 1e-3, chgtol
+* 1e-16, KLU, a 1 Tohm shunt on every node, at most 1 ns a step. Against a
+* tight reference (gear, reltol 1e-5, chgtol 1e-16, at most 20 ps a step) the
+* detectors' outputs after each share and the comparators' trip points lie
+* within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
+* the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
+* stopped ("timestep too small") in three of about thirty runs.
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
 .tran 20p {tstop} 0 1n
 .save v(clk) v(dout) v(pad) v(done) v(miss) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(xdut.n_ok) v(xdut.p_ok) v(xdut.n_cnt0) v(xdut.n_cnt1) v(xdut.n_cnt2) v(xdut.n_cnt3)

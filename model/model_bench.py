@@ -118,6 +118,11 @@ def simulate(bench, header, netlist, top):
     spiceinit(folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck(bench, folder, header, netlist))
+    return simulate_in(folder, bench)
+
+
+def simulate_in(folder, bench="run.sp"):
+    """Runs the run.sp of a folder that has its .spiceinit; an error or a stop raises."""
     with open(os.path.join(folder, "run.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, "run.log"), errors="replace") as handle:
@@ -244,7 +249,8 @@ def trip(time, columns, vddio, node, ref, out, clock):
     if len(before) < 2:
         raise BenchError(f"the trip-point comparator on {node} decided high at its first edge: its input started above the trip point")
     k = before[-1]
-    diff = [figures.value_at(time, wave, edges[i]) - figures.value_at(time, vref, edges[i]) for i in (k - 1, k)]
+    at = [edges[i] - figures.PRE_EDGE for i in (k - 1, k)]  # at rest, before the clock edge and its kick
+    diff = [figures.value_at(time, wave, t) - figures.value_at(time, vref, t) for t in at]
     if diff[1] <= diff[0]:
         raise BenchError(f"the ramp on {node} does not rise between decisions")
     return (diff[0] + diff[1]) / 2, fired[0] - edges[k], (diff[1] - diff[0]) / 2
@@ -255,8 +261,9 @@ def characterise_monitor(folder, vddio):
     edges = decisions(time, columns, "cmp_clk", vddio)[:MAX_SHARES + 1]
     found = {}
     for side, node, ref, out in (("n", "vn", "vrefn", "cn2"), ("p", "vp", "vrefp", "cp2")):
-        samples = [figures.value_at(time, column(columns, node, "model_mon.dat"), t) for t in edges]
-        refs = [figures.value_at(time, column(columns, ref, "model_mon.dat"), t) for t in edges]
+        # sampled at rest, PRE_EDGE before each clock edge, as the monitor's figures are
+        samples = [figures.value_at(time, column(columns, node, "model_mon.dat"), t - figures.PRE_EDGE) for t in edges]
+        refs = [figures.value_at(time, column(columns, ref, "model_mon.dat"), t - figures.PRE_EDGE) for t in edges]
         off, tdec, half = trip(time, columns, vddio, "t" + node[1], ref + "2", out, "cmp_clk2")
         fit = fit_detector(samples, refs, off)
         # the detector's output and reference at each decision, for the

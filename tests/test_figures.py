@@ -324,3 +324,29 @@ def test_command_line_fails_clearly(tmp_path):
     assert done.returncode == 1 and "missing" in done.stderr and done.stdout == ""
     done = subprocess.run([sys.executable, script, "nobench", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 1
+
+
+def test_monitor_samples_before_the_kick(tmp_path):
+    """A 5 mV kick that starts 0.2 ns before each evaluation's clock edge is not in the samples:
+    taken 0.5 ns before the edge, the shares read as without it (analog 4.3, over 70 mV)."""
+    folder = monitor_folder(tmp_path, n_cnt=5, p_cnt=11)
+    path = os.path.join(folder, "monitor.dat")
+    lines = open(path).read().splitlines()
+    header = lines[0].split()
+    col_t, col_vn = 0, header.index("v(vn)")
+
+    def kick(t):
+        # edges at 27 + 10k ns; the kick pulls vn 5 mV down from 0.2 ns before an edge to 2 ns after it
+        phase = (t - 27e-9) % 10e-9
+        return -0.005 if t >= 26.8e-9 and (phase >= 9.8e-9 or phase < 2e-9) else 0.0
+
+    out = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        words[col_vn] = repr(float(words[col_vn]) + kick(float(words[col_t])))
+        out.append(" ".join(words))
+    open(path, "w").write("\n".join(out) + "\n")
+    got = figures.run("monitor", folder)
+    assert got["n_count_analog"] == pytest.approx(4.3, abs=0.01)
+    assert got["vn_over_mv"] == pytest.approx(70, abs=0.5)
+    assert got["vn_under_mv"] == pytest.approx(30, abs=0.5)
