@@ -13,6 +13,7 @@
 #   make crossings     each block's shortest bench at the crossings (doc/crossings.md)
 #   make pvt-grid      the model over the PVT grid (model/pvt_grid.csv, doc/pvt_grid.md)
 #   make mismatch      the model over 200 mismatch draws at tt (model/mismatch.csv, doc/mismatch.md)
+#   make solver-study  the benches' solver setting and others against a tight reference, at tt and slow
 #   make search        VREF0, c, k and the thresholds searched on the grid (doc/threshold_search.md),
 #                      which writes model/thresholds.txt and so benches/thresholds.spice
 #   make predict       the model against the monitor bench with both references moved by one
@@ -24,7 +25,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search predict
+.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search solver-study predict
 all: cosim model
 
 cosim: $(COSIM)
@@ -144,6 +145,17 @@ predict: cosim layout check-kit
 	$(PYTHON) model/predict.py run $(JOBS) > build/predict.csv
 	mv build/predict.csv model/predict.csv
 	$(PYTHON) model/predict.py table model/predict.csv > build/model_prediction.md; status=$$?; mv build/model_prediction.md doc/model_prediction.md; exit $$status
+
+# The solver study (the note "Solver setting"): bench solver_study at tt and at
+# the slow corner, JOBS settings at a time; each corner's figures are printed
+# from its command's log (signoff sim's own line is shortened).
+solver-study: layout check-kit
+	@mkdir -p build
+	@for c in tt slow; do \
+	  STUDY_JOBS=$(JOBS) signoff sim signoff/ustslew.toml solver_study -j 1 --corner $$c --out build/solver_study/$$c > build/solver_study_$$c.log 2>&1 \
+	    || { cat build/solver_study_$$c.log; exit 1; }; \
+	  echo "== $$c"; cat build/solver_study/$$c/spec/solver_study/*/command.log; \
+	done
 
 search:
 	@mkdir -p build

@@ -17,7 +17,10 @@ place of their own .options line and step limit:
   330 ns), so that the comparators' trip points are bracketed to 0.2 mV,
   with the ramped node and the reference sampled PRE_EDGE before each clock
   edge, at rest (benches/figures.py; model/model_bench.py's trip()).
-It prints, for each setting, the largest difference from the reference
+A setting other than the reference and the benches' own that stops ("timestep
+too small") is a finding, printed as NAME_stopped = 1 with the deck; the
+reference or the benches' setting stopping fails the bench. It prints, for
+each setting that ran, the largest difference from the reference
 setting over shares 1 to 15 and over shares 2 to 15 (mV), the trip point of
 each comparator above its reference and the bracket's half width (mV), the
 trip point's difference from the reference's, and the run time (s). A run
@@ -38,7 +41,7 @@ CENTRE_MV = 2.5     # the middle of the slow ramp, above each reference (trip po
 SPAN_MV = 7.0       # the slow ramp's span, 35 cycles of 50 ns
 # name: (.options line, step limit); "reference" is what every other is compared with
 SETTINGS = {
-    "reference": (".options method=gear reltol=1e-5 chgtol=1e-16 rshunt=1e12 klu", "20p"),
+    "reference": (".options reltol=1e-5 chgtol=1e-16 rshunt=1e12 klu", "20p"),
     "bench": (None, None),  # the benches' own setting, read from benches/monitor.sp
     "gear_1e-3": (".options method=gear reltol=1e-3 rshunt=1e12 klu", "1n"),
     "gear_1e-4": (".options method=gear reltol=1e-4 rshunt=1e12 klu", "1n"),
@@ -116,12 +119,24 @@ def run_deck(bench, text, folder, header, netlist):
     try:
         model_bench.simulate_in(folder, bench)
     except model_bench.BenchError as error:
-        raise StudyError(f"{bench}: {error}") from None
+        with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+            stopped = "timestep too small" in handle.read().lower()
+        raise StudyError(f"{bench}: {'stopped: ' if stopped else ''}{error}") from None
     return time.time() - start
 
 
 def one(name, top, header, netlist, vddio, bench):
-    """Both decks of one setting; its figures."""
+    """Both decks of one setting; its figures, or {"stopped": deck} for a setting
+    other than the reference and the benches' own that stopped."""
+    try:
+        return both(name, top, header, netlist, vddio, bench)
+    except StudyError as error:
+        if name in ("reference", "bench") or "stopped" not in str(error):
+            raise
+        return {"stopped": str(error)}
+
+
+def both(name, top, header, netlist, vddio, bench):
     options, tmax = bench if name == "bench" else SETTINGS[name]
     found = {}
     det = with_setting(model_bench.deck("det", os.path.join(top, name, "det"), header, netlist), options, tmax)
@@ -153,6 +168,9 @@ def report(results):
     ref = results["reference"]
     lines = []
     for name, found in results.items():
+        if "stopped" in found:
+            lines.append(f"{name}_stopped = 1")
+            continue
         for side in "np":
             diffs = [(found[f"v{side}{k}"] - ref[f"v{side}{k}"]) * 1e3 for k in range(1, SHARES + 1)]
             lines.append(f"{name}_share_{side}_worst_mv = {worst(diffs):.4f}")

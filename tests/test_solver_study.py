@@ -74,3 +74,21 @@ def test_report_against_the_reference():
     assert float(lines["bench_share_n_worst_from2_mv"]) == pytest.approx(0.4, abs=1e-6)
     assert float(lines["bench_trip_n_diff_mv"]) == pytest.approx(-0.4, abs=1e-6)
     assert float(lines["bench_share_p_worst_mv"]) == 0.0
+
+
+def test_report_marks_a_stopped_setting():
+    ref = {f"v{s}{k}": 0.1 * k for s in "np" for k in range(1, 16)}
+    ref.update(trip_n_mv=2.9, trip_p_mv=2.2, trip_n_half_mv=0.2, trip_p_half_mv=0.3, det_s=10, trip_s=20)
+    lines = study.report({"reference": ref, "gear_1e-3": {"stopped": "det: stopped: ..."}})
+    assert "gear_1e-3_stopped = 1" in lines
+    assert not any(line.startswith("gear_1e-3_share") for line in lines)
+
+
+def test_a_stop_of_the_reference_or_the_bench_fails(monkeypatch):
+    def stops(*args):
+        raise study.StudyError("det: stopped: ngspice reported an error")
+    monkeypatch.setattr(study, "both", stops)
+    assert study.one("gear_1e-3", "", "", "", 3.3, None) == {"stopped": "det: stopped: ngspice reported an error"}
+    for name in ("reference", "bench"):
+        with pytest.raises(study.StudyError):
+            study.one(name, "", "", "", 3.3, None)
