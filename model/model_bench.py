@@ -7,10 +7,13 @@ signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDDIO, SIGNOFF_DIR):
 1. simulates the monitor's analog blocks (benches/model_mon.sp) and the
    driver (benches/model_drv.sp) through the corner's header and netlist;
 2. fits the model's parameters from those runs, and from nothing else:
-   - each detector's a and A: the curve v_k = A (1 - (1 - a)^k) fitted by least
-     squares to its output at the comparator's decisions over every share the
-     product uses at this corner (share 1 up to and including the first at
-     which the comparator decides high), with the fit's rms error;
+   - each detector's a, A and vsq: the model's equation
+     v <- v + a (A - v)^2 / (vsq + A - v) (Cp charged in phi1 by the diode pair
+     from where it starts, then shared; fit_detector) fitted by least squares to
+     its output at the comparator's decisions over every share the product uses
+     at this corner (share 1 up to and including the first at which the
+     comparator decides high), with the fit's rms error, and the two-parameter
+     curve A (1 - (1 - a)^k) (vsq = 0) fitted over the same shares beside it;
    - each reference: its mean over the decisions up to two past that share;
    - each comparator's trip point above its reference: the middle of the
      input differences at the first deciding edge and the one before it, and
@@ -44,7 +47,7 @@ import figures  # noqa: E402  (benches/figures.py: waveform reading and the top 
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 RTL = ("model/ustslew_run.sv", "model/ustslew_model.sv", "rtl/ustslew_logic.sv")
-PARAMS = ("a_n", "amp_n", "a_p", "amp_p", "vref_n", "vref_p", "off_n", "off_p", "tdec_n", "tdec_p",
+PARAMS = ("a_n", "amp_n", "vsq_n", "a_p", "amp_p", "vsq_p", "vref_n", "vref_p", "off_n", "off_p", "tdec_n", "tdec_p",
           "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4")
 RELEASE = 302e-9      # model_mon.sp: rst falls here
 MAX_SHARES = 15
@@ -156,55 +159,49 @@ def column(columns, name, what):
 
 # ---- fitting ---------------------------------------------------------------------
 
-SCAN = 4000   # the fit's first look at q = 1 - a: q = i / SCAN, i = 1 .. SCAN - 1
+SCAN = 4000   # the seed's first look at q = 1 - a: q = i / SCAN, i = 1 .. SCAN - 1
+MIN_SHARES = 4  # one more than the equation's three parameters
+
+
+def share(v, a, amp, vsq):
+    """The detector's output after one more share from v (the model's equation,
+    model/ustslew_model.sv). In phi1 the diode pair charges Cp from v toward amp
+    with a current that falls as the square of what is left (both diodes in
+    saturation: Cp dV/dt = K (amp - V)^2), so in the fixed phase Cp ends
+    (amp - v) vsq / (vsq + amp - v) under amp, vsq = Cp / (K t_phi1); phi2 then
+    shares a = Cp / (Cp + Co) of Cp's lead onto the output. vsq = 0 (Cp charged
+    to amp) is v + a (amp - v)."""
+    u = amp - v
+    return v + a * u * u / (vsq + u)
+
+
+def curve(a, amp, vsq, shares):
+    """The model's output after 0 .. shares shares from reset (0 V)."""
+    v = [0.0]
+    for _ in range(shares):
+        v.append(share(v[-1], a, amp, vsq))
+    return v
 
 
 def curve_error(samples, shares, q):
-    """The sum of squared errors of v_k = A (1 - q^k) over the shares, with A at its
-    least-squares value for this q (the curve is linear in A), and that A."""
+    """The sum of squared errors of v_k = A (1 - q^k) (the equation with vsq = 0)
+    over the shares, with A at its least-squares value for this q (the curve is
+    linear in A), and that A."""
     g = [1 - q ** k for k in shares]
     gg = sum(x * x for x in g)
     amp = sum(samples[k] * x for k, x in zip(shares, g)) / gg
     return sum((samples[k] - amp * x) ** 2 for k, x in zip(shares, g)), amp
 
 
-def fit_detector(samples, refs, off):
-    """a and A of v_k = A (1 - (1 - a)^k), by least squares over every share the
-    product uses at this corner: shares 1 up to and including the first one at
-    which the comparator decides high (the first sample over refs_k + off, where
-    the count is decided; at least shares 1 and 2). Every sample there counts
-    alike, so that the curve is the detector's over the whole count, not a curve
-    drawn through the two shares that decide it; samples[0] is the decision
-    before any share. For each q = 1 - a the best A is linear; q is scanned over
-    (0, 1) and the least error refined by golden section.
-
-    Also returns the fit's rms error over those shares (rms_mv) and the curve
-    minus the sample at the last share under the threshold and at the first one
-    over it (err_under_mv, err_over_mv), in mV. The reference: its mean over the
-    decisions from share 1 to two past the first over.
-
-    Refused: a detector not in reset at the first decision, one that never passes
-    its threshold, samples that do not rise at every share up to the first over
-    (each share moves the output toward A), and samples that no curve of this form
-    fits better than a line or a step (the least error at an end of 0 < a < 1)."""
-    if samples[0] > 0.05:
-        raise BenchError(f"the first decision after release sees {samples[0]:.3f} V, not a detector in reset")
-    first = next((k for k in range(1, len(samples)) if samples[k] > refs[k] + off), None)
-    if first is None:
-        raise BenchError(f"the detector never passes its comparator's threshold in {len(samples) - 1} shares")
-    top = min(max(first, 2), len(samples) - 1)
-    if top < 2:
-        raise BenchError("fewer than two shares sampled: no curve A (1 - (1 - a)^k) can be fitted")
-    shares = list(range(1, top + 1))
-    for k in range(1, top + 1):
-        if not samples[k] > samples[k - 1]:
-            raise BenchError(f"share {k} does not raise the detector's output ({samples[k - 1]:.4f} to "
-                             f"{samples[k]:.4f} V): shares 1 to {top} fit no curve A (1 - (1 - a)^k)")
+def fit_two(samples, shares):
+    """a and A of v_k = A (1 - (1 - a)^k) by least squares over the shares, and
+    the sum of squared errors: q = 1 - a scanned over (0, 1), the least error
+    refined by golden section (A is linear for each q). None where the least
+    error lies at an end of 0 < a < 1 (samples that bend the other way, or a line)."""
     errors = [curve_error(samples, shares, i / SCAN)[0] for i in range(1, SCAN)]
     best = min(range(len(errors)), key=errors.__getitem__) + 1
     if best in (1, SCAN - 1):
-        raise BenchError(f"shares 1 to {top} ({samples[1]:.4f} to {samples[top]:.4f} V) fit no curve "
-                         "A (1 - (1 - a)^k): the least error lies at an end of 0 < a < 1")
+        return None
     lo, hi = (best - 1) / SCAN, (best + 1) / SCAN
     gold = (math.sqrt(5) - 1) / 2
     x1, x2 = hi - gold * (hi - lo), lo + gold * (hi - lo)
@@ -220,15 +217,137 @@ def fit_detector(samples, refs, off):
             e2 = curve_error(samples, shares, x2)[0]
     q = (lo + hi) / 2
     total, amp = curve_error(samples, shares, q)
-    if not amp > 0:
-        raise BenchError(f"shares 1 to {top} fit a curve with A = {amp:.4f} V, not a detector")
+    return 1 - q, amp, total
+
+
+def residuals(samples, shares, p):
+    """The curve minus the samples over the shares, and each residual's derivatives
+    in a, amp and vsq (carried along the recursion)."""
+    a, amp, vsq = p
+    v, dv = 0.0, [0.0, 0.0, 0.0]
+    rows, res = [], []
+    for k in range(1, shares[-1] + 1):
+        u = amp - v
+        den = vsq + u
+        slope = a * u * (u + 2 * vsq) / (den * den)   # d(share)/d(amp) = -d(share)/dv
+        partial = (u * u / den, slope, -a * u * u / (den * den))
+        dv = [d * (1 - slope) + e for d, e in zip(dv, partial)]
+        v = v + a * u * u / den
+        if k in shares:
+            res.append(v - samples[k])
+            rows.append(list(dv))
+    return res, rows
+
+
+def solve3(m, b):
+    """m x = b for a 3 x 3 system by elimination with partial pivoting; None if singular."""
+    m = [row[:] + [value] for row, value in zip(m, b)]
+    for i in range(3):
+        pivot = max(range(i, 3), key=lambda r: abs(m[r][i]))
+        if m[pivot][i] == 0:
+            return None
+        m[i], m[pivot] = m[pivot], m[i]
+        for r in range(i + 1, 3):
+            f = m[r][i] / m[i][i]
+            m[r] = [x - f * y for x, y in zip(m[r], m[i])]
+    x = [0.0, 0.0, 0.0]
+    for i in (2, 1, 0):
+        x[i] = (m[i][3] - sum(m[i][j] * x[j] for j in range(i + 1, 3))) / m[i][i]
+    return x
+
+
+def fit_three(samples, shares, p):
+    """a, amp and vsq of the model's equation by least squares over the shares,
+    from p: Levenberg-Marquardt steps held to 0 < a < 1, amp > 0, vsq >= 0 (a step
+    that takes vsq under 0 stops it at 0). Returns the parameters and the sum of
+    squared errors."""
+    p = list(p)
+    res, rows = residuals(samples, shares, p)
+    sse = sum(r * r for r in res)
+    lam = 1e-3
+    for _ in range(1000):
+        jtj = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+        jtr = [sum(row[i] * r for row, r in zip(rows, res)) for i in range(3)]
+        moved = False
+        while lam < 1e12:
+            damped = [[jtj[i][j] + (lam * (jtj[i][i] + 1e-12) if i == j else 0.0) for j in range(3)] for i in range(3)]
+            step = solve3(damped, [-x for x in jtr])
+            if step is None:
+                lam *= 10
+                continue
+            q = [p[0] + step[0], p[1] + step[1], max(0.0, p[2] + step[2])]
+            if 0 < q[0] < 1 and q[1] > 0:
+                new_res, new_rows = residuals(samples, shares, q)
+                new_sse = sum(r * r for r in new_res)
+                if new_sse < sse:
+                    done = sse - new_sse <= 1e-14 * sse or max(abs(x - y) for x, y in zip(p, q)) < 1e-13
+                    p, res, rows, sse = q, new_res, new_rows, new_sse
+                    lam = max(lam / 10, 1e-12)
+                    moved = True
+                    break
+            lam *= 10
+        if not moved or done:
+            break
+    return p, sse
+
+
+def fit_detector(samples, refs, off):
+    """a, amp and vsq of the model's equation v <- v + a (amp - v)^2 / (vsq + amp - v)
+    (share(); from 0 V at reset), by least squares over every share the product
+    uses at this corner: shares 1 up to and including the first one at which the
+    comparator decides high (the first sample over refs_k + off, where the count
+    is decided; at least shares 1 to 4, one more than the parameters). Every
+    sample there counts alike, so that the curve is the detector's over the whole
+    count; samples[0] is the decision before any share. The two-parameter curve
+    A (1 - (1 - a)^k) (vsq = 0) is fitted first (fit_two) and seeds the
+    three-parameter fit (fit_three), which is also started from vsq at 0.3, 1 and
+    3 times that A; the least error wins.
+
+    Also returns the fit's rms error over those shares (rms_mv), the two-parameter
+    curve's (rms_two_mv) and its a and A (a_two, amp_two), and the curve minus the
+    sample at the last share under the threshold and at the first one over it
+    (err_under_mv, err_over_mv), in mV. The reference: its mean over the
+    decisions from share 1 to two past the first over.
+
+    Refused: a detector not in reset at the first decision, one that never passes
+    its threshold, samples that do not rise at every share up to the first over
+    (each share moves the output toward amp), and samples that no curve
+    A (1 - (1 - a)^k) fits better than a line or a step (they bend the other way)."""
+    if not samples[0] <= 0.05:
+        raise BenchError(f"the first decision after release sees {samples[0]:.3f} V, not a detector in reset")
+    first = next((k for k in range(1, len(samples)) if samples[k] > refs[k] + off), None)
+    if first is None:
+        raise BenchError(f"the detector never passes its comparator's threshold in {len(samples) - 1} shares")
+    top = min(max(first, MIN_SHARES), len(samples) - 1)
+    if top < MIN_SHARES:
+        raise BenchError(f"fewer than {MIN_SHARES} shares sampled: the detector's three parameters can't be fitted")
+    shares = list(range(1, top + 1))
+    for k in range(1, top + 1):
+        if not samples[k] > samples[k - 1]:
+            raise BenchError(f"share {k} does not raise the detector's output ({samples[k - 1]:.4f} to "
+                             f"{samples[k]:.4f} V): shares 1 to {top} fit no curve of the detector")
+    two = fit_two(samples, shares)
+    if two is None:
+        raise BenchError(f"shares 1 to {top} ({samples[1]:.4f} to {samples[top]:.4f} V) fit no curve "
+                         "A (1 - (1 - a)^k): the least error lies at an end of 0 < a < 1")
+    a2, amp2, sse2 = two
+    if not amp2 > 0:
+        raise BenchError(f"shares 1 to {top} fit a curve with A = {amp2:.4f} V, not a detector")
+    fits = [fit_three(samples, shares, (a2, amp2, 0.0))]
+    for scale in (0.3, 1.0, 3.0):
+        # a charge that falls short of amp: a larger amp and share fraction for the same first share
+        vsq = scale * amp2
+        fits.append(fit_three(samples, shares, (min(0.9, a2 * (1 + scale)), amp2 * (1 + 0.3 * scale), vsq)))
+    (a, amp, vsq), total = min(fits, key=lambda f: f[1])
+    fitted = curve(a, amp, vsq, top)
     last = min(first + 2, len(samples) - 1)
     vref = sum(refs[1:last + 1]) / last
     under = first - 1
-    return {"a": 1 - q, "amp": amp, "vref": vref, "first": first, "shares": top,
+    return {"a": a, "amp": amp, "vsq": vsq, "vref": vref, "first": first, "shares": top,
             "rms_mv": 1e3 * math.sqrt(total / len(shares)),
-            "err_under_mv": 1e3 * (amp * (1 - q ** under) - samples[under]),
-            "err_over_mv": 1e3 * (amp * (1 - q ** first) - samples[first])}
+            "a_two": a2, "amp_two": amp2, "rms_two_mv": 1e3 * math.sqrt(sse2 / len(shares)),
+            "err_under_mv": 1e3 * (fitted[under] - samples[under]),
+            "err_over_mv": 1e3 * (fitted[first] - samples[first])}
 
 
 def decisions(time, columns, clock, vddio):
@@ -270,9 +389,11 @@ def characterise_monitor(folder, vddio):
         # threshold search (model/grid.py), which refits a and A for each law
         found.update({f"det_v{side}_{k}": value for k, value in enumerate(samples)})
         found.update({f"det_vref{side}_{k}": value for k, value in enumerate(refs)})
-        found.update({f"a_{side}": fit["a"], f"amp_{side}": fit["amp"], f"vref_{side}": fit["vref"],
-                      f"off_{side}": off, f"tdec_{side}": tdec * 1e9,
+        found.update({f"a_{side}": fit["a"], f"amp_{side}": fit["amp"], f"vsq_{side}": fit["vsq"],
+                      f"vref_{side}": fit["vref"], f"off_{side}": off, f"tdec_{side}": tdec * 1e9,
                       f"fit_rms_{side}_mv": fit["rms_mv"], f"fit_shares_{side}": fit["shares"],
+                      f"fit_two_a_{side}": fit["a_two"], f"fit_two_amp_{side}": fit["amp_two"],
+                      f"fit_two_rms_{side}_mv": fit["rms_two_mv"],
                       f"fit_err_{side}_under_mv": fit["err_under_mv"], f"fit_err_{side}_over_mv": fit["err_over_mv"],
                       f"off_{side}_half_step_mv": half * 1e3,
                       f"char_first_{side}": fit["first"]})
@@ -343,6 +464,11 @@ def run_model(params, folder, words=None):
     if built.returncode != 0:
         raise BenchError("the model does not compile:\n" + built.stdout + built.stderr)
     words = words or thresholds()
+    for name in PARAMS:
+        if name not in params:
+            raise BenchError(f"the model's parameter {name} is missing")
+        if not isinstance(params[name], (int, float)) or not math.isfinite(params[name]):
+            raise BenchError(f"the model's parameter {name} = {params[name]!r} is not a number")
     args = [f"+{name}={params[name]:.9g}" for name in PARAMS]
     args += [f"+thr_n={words['n']:07x}", f"+thr_p={words['p']:07x}"]
     ran = subprocess.run(["vvp", "-n", binary] + args, capture_output=True, text=True, cwd=folder)

@@ -5,8 +5,14 @@
 //   clock gate   gclk = clk & en, en latched while clk is low (kit lgcp):
 //                no edge reaches logic or monitor once clk_en is low
 //   detector     in each phi2 (gclk low) with det_rst low:
-//                  v <- v + a (A - v)            (a = Cp / (Cp + Co))
-//                det_rst high holds v at 0
+//                  v <- v + a (A - v)^2 / (vsq + A - v)
+//                in phi1 the diode pair charges Cp from v (where the last
+//                share left it) toward A with a current that falls as the
+//                square of what is left, so in the fixed phase Cp ends
+//                (A - v) vsq / (vsq + A - v) under A (vsq = Cp / (K t_phi1),
+//                K the pair's square-law constant); phi2 shares
+//                a = Cp / (Cp + Co) of Cp's lead onto Co. vsq = 0 (Cp charged
+//                to A) is v <- v + a (A - v). det_rst high holds v at 0
 //   comparator   t_dec after each rising gclk edge (phi1 starts there and
 //                the comparator decides early in it) its SR latch sets once
 //                  v > vref + off
@@ -24,7 +30,9 @@
 // from plusargs (the model bench, model/model_bench.py, fits them from block
 // simulations at one corner); a self-checking bench may set them directly.
 // Until set they hold NaN-free placeholders that no corner has (a = 0: the
-// detectors never move), so an unset model never fires.
+// detectors never move; A = 1 V so that the share's quotient is never 0 / 0),
+// so an unset model never fires. vsq left at 0 gives the two-parameter
+// detector v <- v + a (A - v), which a bench that sets a and A alone gets.
 `timescale 1ns/1ps
 module ustslew_model (
     input  logic        clk,      // system clock, 20 MHz
@@ -50,8 +58,9 @@ module ustslew_model (
 );
 
   // ---- parameters at one corner ----
-  real a_n = 0.0, amp_n = 0.0;    // det_n: share fraction, level approached (V)
-  real a_p = 0.0, amp_p = 0.0;    // det_p
+  real a_n = 0.0, amp_n = 1.0, vsq_n = 0.0;  // det_n: share fraction, level approached (V),
+                                             // Cp's square-law charge scale (V)
+  real a_p = 0.0, amp_p = 1.0, vsq_p = 0.0;  // det_p
   real vref_n = 0.0, vref_p = 0.0;  // references at this corner (V)
   real off_n = 0.0, off_p = 0.0;  // comparator trip above its reference (V)
   real tdec_n = 5.0, tdec_p = 5.0;  // decision time after the rising gclk edge (ns)
@@ -81,8 +90,9 @@ module ustslew_model (
       vn = 0.0;
       vp = 0.0;
     end else begin
-      vn = vn + a_n * (amp_n - vn);
-      vp = vp + a_p * (amp_p - vp);
+      // Cp, charged from v in square law, ends (A - v)^2 / (vsq + A - v) over v; a of that is shared
+      vn = vn + a_n * (amp_n - vn) * (amp_n - vn) / (vsq_n + amp_n - vn);
+      vp = vp + a_p * (amp_p - vp) * (amp_p - vp) / (vsq_p + amp_p - vp);
     end
 
   // ---- comparators: decide t_dec into phi1, SR latch cleared by det_rst ----

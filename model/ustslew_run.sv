@@ -7,9 +7,9 @@
 // the codes.
 //
 // Every parameter comes from a plusarg (model/model_bench.py writes them from
-// block simulations at this corner); a missing one stops the run with an
-// error and a non-zero exit:
-//   +a_n= +amp_n= +a_p= +amp_p= +vref_n= +vref_p= +off_n= +off_p=
+// block simulations at this corner); a missing one, or one that is not a
+// decimal number, stops the run with an error and a non-zero exit:
+//   +a_n= +amp_n= +vsq_n= +a_p= +amp_p= +vsq_p= +vref_n= +vref_p= +off_n= +off_p=
 //   +tdec_n= +tdec_p= (ns) +sr0= +sr1= +sr2= +sr4= +sf0= +sf1= +sf2= +sf4=
 //   +thr_n= +thr_p= (seven 4-bit thresholds each, hexadecimal, [3:0] first)
 `timescale 1ns/1ps
@@ -29,9 +29,32 @@ module ustslew_run;
 
   always #25 clk = ~clk;
 
+  // a decimal number as Python's "%.9g" writes it: sign, digits with at most
+  // one point, an optional exponent (Icarus reads "abc" as 0 and "0.5x" as 0.5)
+  function automatic bit is_number(input string text);
+    integer i = 0, digits = 0, points = 0;
+    if (i < text.len() && (text[i] == "-" || text[i] == "+")) i = i + 1;
+    for (; i < text.len() && (text[i] == "." || (text[i] >= "0" && text[i] <= "9")); i = i + 1)
+      if (text[i] == ".") points = points + 1;
+      else digits = digits + 1;
+    if (digits == 0 || points > 1) return 1'b0;
+    if (i == text.len()) return 1'b1;
+    if (text[i] != "e" && text[i] != "E") return 1'b0;
+    i = i + 1;
+    if (i < text.len() && (text[i] == "-" || text[i] == "+")) i = i + 1;
+    if (i == text.len()) return 1'b0;
+    for (; i < text.len(); i = i + 1)
+      if (text[i] < "0" || text[i] > "9") return 1'b0;
+    return 1'b1;
+  endfunction
+
   task automatic need_real(input string name, output real value);
-    if (!$value$plusargs({name, "=%f"}, value))
+    string text;
+    if (!$value$plusargs({name, "=%s"}, text))
       $fatal(1, "model: no +%s= given", name);
+    if (!is_number(text))
+      $fatal(1, "model: +%s=%s is not a number", name, text);
+    value = text.atoreal();
   endtask
 
   integer edges = 0, latch = 99, k;
@@ -51,8 +74,10 @@ module ustslew_run;
   initial begin
     need_real("a_n", m.a_n);
     need_real("amp_n", m.amp_n);
+    need_real("vsq_n", m.vsq_n);
     need_real("a_p", m.a_p);
     need_real("amp_p", m.amp_p);
+    need_real("vsq_p", m.vsq_p);
     need_real("vref_n", m.vref_n);
     need_real("vref_p", m.vref_p);
     need_real("off_n", m.off_n);

@@ -15,6 +15,29 @@ def curve(a, amp, shares=15):
     return [amp * (1 - (1 - a) ** k) for k in range(shares + 1)]
 
 
+def recursion(a, amp, vsq, shares=15):
+    """The model's equation written out here: Cp charged from v in square law ends
+    (amp - v) vsq / (vsq + amp - v) under amp; a of Cp's lead over v is shared."""
+    v = [0.0]
+    for _ in range(shares):
+        cp = amp - (amp - v[-1]) * vsq / (vsq + amp - v[-1])
+        v.append(v[-1] + a * (cp - v[-1]))
+    return v
+
+
+# ---- the detector's equation ------------------------------------------------------
+
+def test_share_known_answers():
+    # from reset: Cp ends 1.5 * 0.5 / 2.0 = 0.375 V under 1.5 V, and 0.3 of 1.125 V is shared
+    assert mb.share(0.0, 0.3, 1.5, 0.5) == pytest.approx(0.3375, abs=1e-12)
+    # from 1.0 V: Cp ends 0.5 * 0.5 / 1.0 = 0.25 V under 1.5 V; 0.3 of 0.25 V is shared
+    assert mb.share(1.0, 0.3, 1.5, 0.5) == pytest.approx(1.075, abs=1e-12)
+    # vsq = 0: Cp charged to A, the two-parameter step
+    assert mb.share(1.0, 0.3, 1.5, 0.0) == pytest.approx(1.15, abs=1e-12)
+    assert mb.curve(0.3, 1.5, 0.5, 15) == pytest.approx(recursion(0.3, 1.5, 0.5), abs=1e-12)
+    assert mb.curve(0.2, 1.5, 0.0, 15) == pytest.approx(curve(0.2, 1.5), abs=1e-12)
+
+
 # ---- the detector fit ----------------------------------------------------------
 
 def test_fit_recovers_a_and_A_of_an_exact_curve():
@@ -22,10 +45,13 @@ def test_fit_recovers_a_and_A_of_an_exact_curve():
     fit = mb.fit_detector(samples, [1.2] * 16, 0.0)
     assert fit["a"] == pytest.approx(0.2, abs=1e-4)
     assert fit["amp"] == pytest.approx(1.5, abs=1e-4)
+    assert fit["vsq"] == pytest.approx(0.0, abs=1e-4)
+    assert fit["a_two"] == pytest.approx(0.2, abs=1e-6) and fit["amp_two"] == pytest.approx(1.5, abs=1e-6)
     # 1.5 (1 - 0.8^k) passes 1.2 first at k = 8 (0.8^8 = 0.168 < 0.2 < 0.8^7 = 0.21)
     assert fit["first"] == 8
     assert fit["shares"] == 8
     assert fit["rms_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert fit["rms_two_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("a, amp", [(0.12, 1.1), (0.262, 1.51), (0.35, 2.0)])
@@ -33,6 +59,43 @@ def test_fit_known_answers_catch_a_factor_of_two_or_a_swap(a, amp):
     fit = mb.fit_detector(curve(a, amp), [0.8 * amp] * 16, 0.0)
     assert abs(fit["a"] - a) < 1e-4      # not 1 - a, not 2 a
     assert abs(fit["amp"] - amp) < 1e-4  # not 2 A, not A / 2
+
+
+# a, A, vsq near the grid's (det_n at ff -40 C, det_p at ss 125 C) and between
+@pytest.mark.parametrize("a, amp, vsq", [(0.276, 1.19, 0.2), (0.29, 1.23, 0.67), (0.306, 1.95, 2.1), (0.25, 1.6, 1.0)])
+def test_fit_recovers_the_equations_three_parameters(a, amp, vsq):
+    samples = recursion(a, amp, vsq)
+    ref = 0.5 * (samples[9] + samples[10])   # first over at share 10
+    fit = mb.fit_detector(samples, [ref] * 16, 0.0)
+    assert fit["first"] == 10
+    assert abs(fit["a"] - a) < 1e-4
+    assert abs(fit["amp"] - amp) < 1e-4
+    assert abs(fit["vsq"] - vsq) < 1e-4      # not 2 vsq, vsq / 2 or 0
+    assert fit["rms_mv"] < 1e-4
+    # the two-parameter curve can't follow it: it lies under the sample where the count is decided
+    assert fit["rms_two_mv"] > 0.1
+    assert abs(fit["err_over_mv"]) < 1e-4
+
+
+def test_fit_parameters_in_either_order_are_told_apart():
+    # vsq doubled, halved, or A and vsq swapped give other curves that the fit tells apart
+    base = mb.fit_detector(recursion(0.29, 1.23, 0.67), [1.0] * 16, 0.0)
+    for a, amp, vsq in ((0.29, 1.23, 1.34), (0.29, 1.23, 0.335), (0.29, 0.67, 1.23)):
+        samples = recursion(a, amp, vsq)
+        other = mb.fit_detector(samples, [0.8 * samples[15]] * 16, 0.0)
+        assert abs(other["vsq"] - base["vsq"]) > 0.1 or abs(other["amp"] - base["amp"]) > 0.1
+        assert abs(other["vsq"] - vsq) < 1e-4 and abs(other["amp"] - amp) < 1e-4
+
+
+def test_fit_refuses_a_garbled_sample():
+    samples = recursion(0.29, 1.23, 0.67)
+    samples[4] = float("nan")
+    with pytest.raises(mb.BenchError, match="does not raise"):
+        mb.fit_detector(samples, [1.0] * 16, 0.0)
+    samples[4] = samples[3]
+    samples[0] = float("nan")
+    with pytest.raises(mb.BenchError, match="not a detector in reset"):
+        mb.fit_detector(samples, [1.0] * 16, 0.0)
 
 
 def test_fit_uses_every_share_up_to_the_first_over_and_none_after():
@@ -53,21 +116,28 @@ def test_fit_is_least_squares_with_its_rms():
     # a curve with a bend: no curve goes through every share, so the fit's rms is
     # the rms of its errors over shares 1 to the first over, and no nearby a, A
     # does better
-    samples = [0.0] + [v + 0.01 * (k < 5) for k, v in enumerate(curve(0.25, 1.3)[1:], 1)]
-    fit = mb.fit_detector(samples, [1.1] * 16, 0.002)
+    samples = [0.0] + [v + 0.01 * (k < 5) for k, v in enumerate(recursion(0.25, 1.3, 0.4)[1:], 1)]
+    fit = mb.fit_detector(samples, [1.0] * 16, 0.002)
     shares = range(1, fit["first"] + 1)
 
-    def sse(a, amp):
-        return sum((samples[k] - amp * (1 - (1 - a) ** k)) ** 2 for k in shares)
+    def sse(a, amp, vsq):
+        v = recursion(a, amp, vsq)
+        return sum((samples[k] - v[k]) ** 2 for k in shares)
 
-    best = sse(fit["a"], fit["amp"])
+    best = sse(fit["a"], fit["amp"], fit["vsq"])
+    assert fit["vsq"] > 0.01
     assert fit["rms_mv"] == pytest.approx(1e3 * (best / len(shares)) ** 0.5, rel=1e-9)
     assert fit["rms_mv"] > 1.0
-    for da, dA in ((1e-3, 0), (-1e-3, 0), (0, 1e-3), (0, -1e-3)):
-        assert sse(fit["a"] + da, fit["amp"] + dA) > best
+    for step in ((1e-3, 0, 0), (-1e-3, 0, 0), (0, 1e-3, 0), (0, -1e-3, 0), (0, 0, 1e-3), (0, 0, -1e-3)):
+        assert sse(fit["a"] + step[0], fit["amp"] + step[1], fit["vsq"] + step[2]) > best
+    # and the two-parameter curve's rms is its own least squares
+    two = sum((samples[k] - fit["amp_two"] * (1 - (1 - fit["a_two"]) ** k)) ** 2 for k in shares)
+    assert fit["rms_two_mv"] == pytest.approx(1e3 * (two / len(shares)) ** 0.5, rel=1e-9)
+    assert fit["rms_two_mv"] > fit["rms_mv"]
     first = fit["first"]
+    v = recursion(fit["a"], fit["amp"], fit["vsq"])
     for k, name in ((first - 1, "err_under_mv"), (first, "err_over_mv")):
-        assert fit[name] == pytest.approx(1e3 * (fit["amp"] * (1 - (1 - fit["a"]) ** k) - samples[k]), abs=1e-9)
+        assert fit[name] == pytest.approx(1e3 * (v[k] - samples[k]), abs=1e-9)
 
 
 def test_fit_counts_against_reference_plus_trip_point():
@@ -76,6 +146,9 @@ def test_fit_counts_against_reference_plus_trip_point():
     assert mb.fit_detector(samples, [1.2] * 16, 0.0)["first"] == 8
     assert mb.fit_detector(samples, [1.2] * 16, 0.06)["first"] == 9
     assert mb.fit_detector(samples, [1.2] * 16, 0.06)["shares"] == 9
+    # at least shares 1 to 4 (one more than the parameters), even when the count is decided sooner
+    assert mb.fit_detector(samples, [0.5] * 16, 0.0)["first"] == 2
+    assert mb.fit_detector(samples, [0.5] * 16, 0.0)["shares"] == 4
 
 
 def test_fit_refuses_a_detector_not_in_reset():
@@ -232,7 +305,7 @@ def test_bench_fails_without_signoff(monkeypatch, capsys):
 
 # ---- the model in Icarus -------------------------------------------------------------
 
-PARAMS = {"a_n": 0.16, "amp_n": 1.25, "a_p": 0.2, "amp_p": 1.6, "vref_n": 1.086, "vref_p": 1.368,
+PARAMS = {"a_n": 0.16, "amp_n": 1.25, "vsq_n": 0.0, "a_p": 0.2, "amp_p": 1.6, "vsq_p": 0.0, "vref_n": 1.086, "vref_p": 1.368,
           "off_n": 0.001, "off_p": 0.001, "tdec_n": 5, "tdec_p": 5,
           "sr0": 0.8, "sr1": 0.9, "sr2": 1.0, "sr4": 1.2, "sf0": 0.7, "sf1": 0.8, "sf2": 0.95, "sf4": 1.3}
 
@@ -265,3 +338,41 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     ran = subprocess.run(["vvp", "-n", str(binary)] + args, capture_output=True, text=True)
     assert ran.returncode != 0
     assert "off_p" in ran.stdout + ran.stderr
+
+
+def test_model_follows_the_equation_with_vsq(tmp_path):
+    params = dict(PARAMS, a_n=0.29, amp_n=1.23, vsq_n=0.67, vref_n=0.98, a_p=0.306, amp_p=1.95, vsq_p=2.1, vref_p=1.37)
+    found = mb.run_model(params, str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
+    vn, vp = recursion(0.29, 1.23, 0.67), recursion(0.306, 1.95, 2.1)
+    # first share by hand: 0.29 * 1.23^2 / (0.67 + 1.23) = 0.230916; 0.306 * 1.95^2 / (2.1 + 1.95) = 0.287300
+    assert found["model_vn_1"] == pytest.approx(0.230916, abs=2e-6)
+    assert found["model_vp_1"] == pytest.approx(0.287300, abs=2e-6)
+    for k in range(1, 12):
+        assert found[f"model_vn_{k}"] == pytest.approx(vn[k], abs=2e-6)
+        assert found[f"model_vp_{k}"] == pytest.approx(vp[k], abs=2e-6)
+    # the count is the first share over vref + off: with vsq its curve rises more slowly
+    n_count = next(k for k in range(1, 16) if vn[k] > 0.981)
+    p_count = next(k for k in range(1, 16) if vp[k] > 1.371)
+    assert found["model_n_count"] == n_count
+    assert found["model_p_count"] == p_count
+    assert n_count > next(k for k in range(1, 16) if curve(0.29, 1.23)[k] > 0.981)
+
+
+@pytest.mark.parametrize("value", ["abc", "", "0.5x", "1e", "nan"])
+def test_model_stops_on_a_garbled_parameter(tmp_path, value):
+    binary = tmp_path / "run.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [os.path.join(ROOT, f) for f in mb.RTL], check=True)
+    args = [f"+{k}={v}" for k, v in PARAMS.items() if k != "vsq_p"] + [f"+vsq_p={value}", "+thr_n=dcba987", "+thr_p=dcba987"]
+    ran = subprocess.run(["vvp", "-n", str(binary)] + args, capture_output=True, text=True)
+    assert ran.returncode != 0
+    assert "vsq_p" in ran.stdout + ran.stderr
+    assert "model_n_count" not in ran.stdout
+
+
+def test_run_model_refuses_a_missing_or_garbled_parameter(tmp_path):
+    params = dict(PARAMS)
+    del params["vsq_n"]
+    with pytest.raises(mb.BenchError, match="vsq_n is missing"):
+        mb.run_model(params, str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
+    with pytest.raises(mb.BenchError, match="vsq_p .* not a number"):
+        mb.run_model(dict(PARAMS, vsq_p=float("nan")), str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
