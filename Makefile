@@ -13,6 +13,7 @@
 #   make crossings     each block's shortest bench at the crossings (doc/crossings.md)
 #   make pvt-grid      the model over the PVT grid (model/pvt_grid.csv, doc/pvt_grid.md)
 #   make mismatch      the model over 200 mismatch draws at tt (model/mismatch.csv, doc/mismatch.md)
+#   make detector-fit  the detector's equation fitted to the grid's samples (doc/detector_fit.md)
 #   make search        VREF0, c, k and the thresholds searched on the grid (doc/threshold_search.md),
 #                      which writes model/thresholds.txt and so benches/thresholds.spice
 #   make predict       the model against the monitor bench with both references moved by one
@@ -24,7 +25,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search predict
+.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search predict detector-fit
 all: cosim model
 
 cosim: $(COSIM)
@@ -86,6 +87,7 @@ generated:
 	@mkdir -p build/generated
 	@$(PYTHON) model/grid.py grid model/pvt_grid.csv > build/generated/pvt_grid.md; cmp -s build/generated/pvt_grid.md doc/pvt_grid.md || { echo "Error: doc/pvt_grid.md is not what model/grid.py grid writes from model/pvt_grid.csv" >&2; exit 1; }
 	@$(PYTHON) model/grid.py mismatch model/mismatch.csv > build/generated/mismatch.md; cmp -s build/generated/mismatch.md doc/mismatch.md || { echo "Error: doc/mismatch.md is not what model/grid.py mismatch writes from model/mismatch.csv" >&2; exit 1; }
+	@$(PYTHON) model/grid.py fits model/pvt_grid.csv > build/generated/detector_fit.md; cmp -s build/generated/detector_fit.md doc/detector_fit.md || { echo "Error: doc/detector_fit.md is not what model/grid.py fits writes from model/pvt_grid.csv" >&2; exit 1; }
 	@$(PYTHON) model/grid.py search model/pvt_grid.csv --write build/generated > build/generated/threshold_search.md; cmp -s build/generated/threshold_search.md doc/threshold_search.md && cmp -s build/generated/thresholds.txt model/thresholds.txt || { echo "Error: doc/threshold_search.md or model/thresholds.txt is not what model/grid.py search writes from model/pvt_grid.csv" >&2; exit 1; }
 
 	@$(PYTHON) model/predict.py table model/predict.csv > build/generated/model_prediction.md; cmp -s build/generated/model_prediction.md doc/model_prediction.md || { echo "Error: doc/model_prediction.md is not what model/predict.py table writes from model/predict.csv" >&2; exit 1; }
@@ -144,6 +146,12 @@ predict: cosim layout check-kit
 	$(PYTHON) model/predict.py run $(JOBS) > build/predict.csv
 	mv build/predict.csv model/predict.csv
 	$(PYTHON) model/predict.py table model/predict.csv > build/model_prediction.md; status=$$?; mv build/model_prediction.md doc/model_prediction.md; exit $$status
+
+# The detector's equation (the model's and the two-parameter curve) fitted to
+# the grid's samples as the model bench fits them; no simulation.
+detector-fit:
+	@mkdir -p build
+	$(PYTHON) model/grid.py fits model/pvt_grid.csv > build/detector_fit.md; status=$$?; mv build/detector_fit.md doc/detector_fit.md; exit $$status
 
 search:
 	@mkdir -p build

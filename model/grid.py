@@ -10,6 +10,8 @@ its figures are collected in a CSV; the tables are then made from the model.
     python3 model/grid.py parse FOLDER             the CSV of an earlier run's folder
     python3 model/grid.py grid CSV                 the PVT grid's table (doc/pvt_grid.md) on stdout
     python3 model/grid.py mismatch CSV             the mismatch draws' table (doc/mismatch.md)
+    python3 model/grid.py fits CSV                 the detector's equation against the grid's samples
+                                                   (doc/detector_fit.md)
     python3 model/grid.py plot CSV RUN             doc/pvt_grid.png from the grid's CSV; RUN names its run
     python3 model/grid.py search CSV [--write [DIR]]   the search for VREF0, c, k and the thresholds
                                                    (doc/threshold_search.md); with --write, also
@@ -26,8 +28,8 @@ the table as a miss; the command then exits non-zero after writing it.
 
 At each point the model's count is where the characterised detector output,
 sampled at each decision, first lies above the reference plus the
-comparator's trip point (the samples themselves, not the curve whose a and A
-model/model_bench.py fits over shares 1 to that share), its code is how many
+comparator's trip point (the samples themselves, not the curve whose a, A and
+vsq model/model_bench.py fits over shares 1 to that share), its code is how many
 thresholds the count reaches, and its slew is built from the per-leg slews:
 s(code) = s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0). A reference law
 other than the one simulated moves each sampled reference by the difference
@@ -48,12 +50,17 @@ GRID = ("--corner", "tt,slow,fast,sf,fs", "--at", "temp=-40,27,125", "--at", "vd
 CROSSED = ("--corner", "ss_bcs,ff_wcs", "--at", "temp=27", "--at", "vddio=3.3", "--at", "vdd=1.2")
 MISMATCH = ("--corner", "tt", "--samples", "200")
 PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff", "sf": "sf", "fs": "fs", "ss_bcs": "ss_bcs", "ff_wcs": "ff_wcs"}
-PARAMS = ("law_vref0n", "law_cvn", "law_kvn", "law_vref0p", "law_cvp", "law_kvp", "a_n", "amp_n", "vref_n", "off_n", "tdec_n", "a_p", "amp_p", "vref_p", "off_p", "tdec_p",
+PARAMS = ("law_vref0n", "law_cvn", "law_kvn", "law_vref0p", "law_cvp", "law_kvp", "a_n", "amp_n", "vsq_n", "vref_n",
+          "off_n", "tdec_n", "a_p", "amp_p", "vsq_p", "vref_p", "off_p", "tdec_p",
           "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4",
           "model_n_count", "model_p_count", "model_ncode", "model_pcode",
           "model_slew_rise_vns", "model_slew_fall_vns")
 SAMPLES = tuple(f"det_{name}_{k}" for name in ("vn", "vrefn", "vp", "vrefp") for k in range(SHARES + 1))
 HEADER = ("corner", "process", "temp", "vddio", "vdd", "seed", "status") + PARAMS + SAMPLES
+# Columns that a CSV written before the detector's third parameter lacks, and
+# what such a row reads: vsq = 0, the two-parameter detector v <- v + a (A - v)
+# with the a and A that were fitted then (model/model_bench.py, share()).
+LATER = {"vsq_n": 0.0, "vsq_p": 0.0}
 MISS = 99
 
 
@@ -165,17 +172,26 @@ def write_csv(rows, out):
 
 
 def read_csv(path):
+    """The rows of a grid's CSV: one with the grid's columns, or one written before
+    the columns in LATER, whose rows read LATER's values (stated there)."""
     with open(path) as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or list(reader.fieldnames) != list(HEADER):
+        earlier = [name for name in HEADER if name not in LATER]
+        if reader.fieldnames is None or list(reader.fieldnames) not in (list(HEADER), earlier):
             raise GridError(f"{path} does not have the grid's columns")
+        missing = {name: value for name, value in LATER.items() if name not in reader.fieldnames}
         rows = []
         for number, raw in enumerate(reader, 2):
+            if None in raw or any(value is None for value in raw.values()):
+                raise GridError(f"{path} line {number} does not have the grid's columns")
+            raw.update({name: str(value) for name, value in missing.items()})
             row = {"corner": raw["corner"], "process": raw["process"], "status": raw["status"]}
             try:
                 row.update(temp=int(raw["temp"]), vddio=float(raw["vddio"]), vdd=float(raw["vdd"]), seed=int(raw["seed"]))
                 if raw["status"] == "ok":
                     row.update({key: float(raw[key]) for key in PARAMS + SAMPLES})
+                    if not all(math.isfinite(row[key]) for key in PARAMS + SAMPLES):
+                        raise ValueError("not finite")
                 elif raw["status"] != "miss":
                     raise ValueError(raw["status"])
             except ValueError:
@@ -336,6 +352,101 @@ def mismatch_table(rows):
         sigma = math.sqrt(sum((x - mean) ** 2 for x in t) / max(1, len(t) - 1))
         lines.append(f"- Comparator trip point above the reference, {'N' if side == 'n' else 'P'}: mean {mean:.2f} mV,"
                      f" sigma {sigma:.2f} mV.")
+    return "\n".join(lines) + "\n", bool(misses)
+
+
+# ---- the detector's equation against the sampled shares -----------------------------
+
+EQUATIONS = (("two", "two-parameter curve A (1 - (1 - a)^k)"),
+             ("model", "model's equation v <- v + a (A - v)^2 / (vsq + A - v)"))
+
+
+def detector_fits(rows):
+    """Each characterised point's detectors fitted as the model bench fits them
+    (model_bench.fit_detector, over shares 1 to the first over the comparator's
+    threshold): for each equation, its rms error and the count its curve gives
+    (the first share over the bench's reference, the mean of the sampled ones, plus
+    the trip point; as the model counts), against the sampled count. A point whose
+    samples can't be fitted fails."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import model_bench  # noqa: E402
+    found = []
+    for row in rows:
+        if row["status"] != "ok":
+            continue
+        for side in "np":
+            v = [row[f"det_v{side}_{k}"] for k in range(SHARES + 1)]
+            refs = [row[f"det_vref{side}_{k}"] for k in range(SHARES + 1)]
+            off = row[f"off_{side}"]
+            try:
+                fit = model_bench.fit_detector(v, refs, off)
+            except model_bench.BenchError as error:
+                raise GridError(f"det_{side} at {label(row)}: {error}") from None
+            curves = {"two": model_bench.curve(fit["a_two"], fit["amp_two"], 0.0, SHARES),
+                      "model": model_bench.curve(fit["a"], fit["amp"], fit["vsq"], SHARES)}
+            item = {"row": row, "side": side, "sampled": fit["first"], "fit": fit,
+                    "rms": {"two": fit["rms_two_mv"], "model": fit["rms_mv"]},
+                    "over_mv": (v[fit["first"]] - refs[fit["first"]] - off) * 1e3,
+                    "ref_mv": (fit["vref"] - refs[fit["first"]]) * 1e3}
+            item["count"] = {name: next((k for k in range(1, SHARES + 1) if c[k] > fit["vref"] + off), MISS)
+                             for name, c in curves.items()}
+            found.append(item)
+    if not found:
+        raise GridError("no characterised point")
+    return found
+
+
+def fits_table(rows):
+    found = detector_fits(rows)
+    misses = [row for row in rows if row["status"] != "ok"]
+    wrong = {name: [f for f in found if f["count"][name] != f["sampled"]] for name, _ in EQUATIONS}
+    lines = ["# The detector's equation against the PVT grid's samples", "",
+             "Generated by `make detector-fit` (model/grid.py fits model/pvt_grid.csv); edit neither by hand.",
+             "At each characterised point of the grid each detector's sampled outputs (shares 0 to 15,",
+             "at rest before each decision) are fitted as the model bench fits them",
+             "(model/model_bench.py, fit_detector: least squares over shares 1 to the first at which",
+             "the comparator decides high, every share alike): the model's equation",
+             "v <- v + a (A - v)^2 / (vsq + A - v) and, beside it, the two-parameter curve",
+             "A (1 - (1 - a)^k) (vsq = 0). A curve's count is the first share at which it lies over",
+             "the bench's reference (the mean of the sampled ones from share 1 to two past the first",
+             "over) plus the comparator's trip point, as the model counts; the sampled count is the",
+             "first share at which the samples lie over the sampled reference plus the trip point.", "",
+             f"Points: {len(rows)}, characterised {len(rows) - len(misses)}, failed runs {len(misses)};"
+             f" detector counts {len(found)}.", ""]
+    for name, text in EQUATIONS:
+        late = sum(1 for f in wrong[name] if f["count"][name] > f["sampled"])
+        lines.append(f"- The {text}: **{len(wrong[name])}** of {len(found)} counts differ from the sampled"
+                     f" count ({late} late, {len(wrong[name]) - late} early).")
+    lines += ["", "| process | detector counts | rms two-parameter, mean / max (mV) | rms model, mean / max (mV)"
+              " | counts wrong, two-parameter | counts wrong, model | a (model) | A (model, V) | vsq (model, V) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for process in sorted({f["row"]["process"] for f in found}, key=lambda p: (p not in CORE, p)):
+        these = [f for f in found if f["row"]["process"] == process]
+        cells = []
+        for name, _ in EQUATIONS:
+            values = [f["rms"][name] for f in these]
+            cells.append(f"{sum(values) / len(values):.2f} / {max(values):.2f}")
+        for name, _ in EQUATIONS:
+            cells.append(str(sum(1 for f in these if f["count"][name] != f["sampled"])))
+        for key in ("a", "amp", "vsq"):
+            values = [f["fit"][key] for f in these]
+            cells.append(f"{min(values):.3f} to {max(values):.3f}")
+        lines.append(f"| {process} | {len(these)} | " + " | ".join(cells) + " |")
+    for name, text in EQUATIONS:
+        if not wrong[name]:
+            continue
+        lines += ["", f"Counts that the {text} gets wrong:", "",
+                  "| point | detector | sampled count | curve's count | sample over its threshold at the sampled count (mV) |"
+                  " bench's reference minus the sampled one there (mV) | curve minus sample at the first over (mV) |",
+                  "|---|---|---|---|---|---|---|"]
+        for f in sorted(wrong[name], key=lambda f: (f["row"]["process"], f["row"]["temp"], f["row"]["vddio"],
+                                                     f["row"]["vdd"], f["side"])):
+            fit = f["fit"]
+            curve_at = (fit["err_over_mv"] if name == "model" else
+                        1e3 * (fit["amp_two"] * (1 - (1 - fit["a_two"]) ** f["sampled"])
+                               - f["row"][f"det_v{f['side']}_{f['sampled']}"]))
+            lines.append(f"| {label(f['row'])} | det_{f['side']} | {f['sampled']} | {f['count'][name]} | "
+                         f"{f['over_mv']:.1f} | {f['ref_mv']:+.1f} | {curve_at:+.1f} |")
     return "\n".join(lines) + "\n", bool(misses)
 
 
@@ -621,8 +732,9 @@ def main(argv):
         if len(argv) == 3 and argv[1] == "parse":
             write_csv(parse(argv[2]), sys.stdout)
             return 0
-        if len(argv) == 3 and argv[1] in ("grid", "mismatch"):
-            text, missed = (grid_table if argv[1] == "grid" else mismatch_table)(read_csv(argv[2]))
+        if len(argv) == 3 and argv[1] in ("grid", "mismatch", "fits"):
+            table = {"grid": grid_table, "mismatch": mismatch_table, "fits": fits_table}[argv[1]]
+            text, missed = table(read_csv(argv[2]))
             sys.stdout.write(text)
             return 1 if missed else 0
         if len(argv) in (3, 4, 5) and argv[1] == "search" and argv[3:4] in ([], ["--write"]):

@@ -111,6 +111,77 @@ def test_csv_round_trip_and_refusals(tmp_path):
         grid.read_csv(str(path))
 
 
+def test_csv_written_before_vsq_reads_the_two_parameter_detector(tmp_path):
+    out = io.StringIO()
+    grid.write_csv([dict(row(), vsq_n=0.67, vsq_p=2.1)], out)
+    header, line = out.getvalue().splitlines()
+    assert "vsq_n" in header.split(",") and "vsq_p" in header.split(",")
+    (tmp_path / "g.csv").write_text(out.getvalue())
+    back = grid.read_csv(str(tmp_path / "g.csv"))
+    assert back[0]["vsq_n"] == pytest.approx(0.67) and back[0]["vsq_p"] == pytest.approx(2.1)
+    # the same file without the two columns: each row reads vsq = 0
+    names, values = header.split(","), line.split(",")
+    keep = [i for i, name in enumerate(names) if name not in ("vsq_n", "vsq_p")]
+    (tmp_path / "old.csv").write_text(",".join(names[i] for i in keep) + "\n" + ",".join(values[i] for i in keep) + "\n")
+    old = grid.read_csv(str(tmp_path / "old.csv"))
+    assert old[0]["vsq_n"] == 0.0 and old[0]["vsq_p"] == 0.0
+    assert old[0]["a_n"] == back[0]["a_n"]
+    # one of the two columns missing, a garbled or a missing value: refused
+    one = [i for i, name in enumerate(names) if name != "vsq_p"]
+    (tmp_path / "one.csv").write_text(",".join(names[i] for i in one) + "\n" + ",".join(values[i] for i in one) + "\n")
+    with pytest.raises(grid.GridError, match="columns"):
+        grid.read_csv(str(tmp_path / "one.csv"))
+    (tmp_path / "word.csv").write_text(header + "\n" + line.replace(",0.67,", ",abc,", 1) + "\n")
+    with pytest.raises(grid.GridError, match="not a number"):
+        grid.read_csv(str(tmp_path / "word.csv"))
+    (tmp_path / "nan.csv").write_text(header + "\n" + line.replace(",0.67,", ",nan,", 1) + "\n")
+    with pytest.raises(grid.GridError, match="not a number"):
+        grid.read_csv(str(tmp_path / "nan.csv"))
+    (tmp_path / "short.csv").write_text(header + "\n" + line.rsplit(",", 2)[0] + "\n")
+    with pytest.raises(grid.GridError, match="columns"):
+        grid.read_csv(str(tmp_path / "short.csv"))
+
+
+def equation_row(a, amp, vsq, frac, process="ss"):
+    """A point whose detectors follow the model's equation exactly, with the
+    reference frac of the way from share 11 to share 12 (sampled count 12)."""
+    v = [0.0]
+    for _ in range(grid.SHARES):
+        v.append(v[-1] + a * (amp - v[-1]) ** 2 / (vsq + amp - v[-1]))
+    r = row(process=process, ref=v[11] + frac * (v[12] - v[11]))
+    for side in "np":
+        for k in range(grid.SHARES + 1):
+            r[f"det_v{side}_{k}"] = v[k]
+    return r
+
+
+def test_detector_fits_count_known_answers_in_either_order():
+    # slow's det_n: the two-parameter curve lies under the samples at share 12 and
+    # passes a reference half way from share 11 to 12 one share late; the model's
+    # equation does not. A reference 0.2 of the way is passed by both at 12.
+    late, near = equation_row(0.29, 1.23, 0.67, 0.5), equation_row(0.29, 1.23, 0.67, 0.2, process="tt")
+    for rows in ([late, near], [near, late]):
+        found = grid.detector_fits(rows)
+        by = {(f["row"]["process"], f["side"]): f for f in found}
+        assert by[("ss", "n")]["sampled"] == 12 and by[("ss", "n")]["count"] == {"two": 13, "model": 12}
+        assert by[("tt", "n")]["count"] == {"two": 12, "model": 12}
+        assert by[("ss", "p")]["rms"]["model"] < 1e-3 < 1 < by[("ss", "p")]["rms"]["two"]
+    text, missed = grid.fits_table([late, near])
+    assert not missed
+    assert "two-parameter curve A (1 - (1 - a)^k): **2** of 4 counts differ from the sampled count (2 late, 0 early)" in text
+    assert "**0** of 4 counts differ" in text
+    assert "| ss 27 C 3.3 V core 1.20 V | det_n | 12 | 13 |" in text
+
+
+def test_detector_fits_refuse_samples_that_fit_no_detector():
+    bad = equation_row(0.29, 1.23, 0.67, 0.5)
+    bad["det_vp_5"] = bad["det_vp_4"]
+    with pytest.raises(grid.GridError, match="det_p at ss 27 C"):
+        grid.detector_fits([bad])
+    with pytest.raises(grid.GridError, match="no characterised point"):
+        grid.detector_fits([dict(bad, status="miss")])
+
+
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(grid.GridError):
         grid.parse(str(tmp_path))
