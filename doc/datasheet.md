@@ -177,7 +177,10 @@ to VDDIO - 0.9 V.
 ## Real-number model (R7)
 
 model/ustslew_model.sv models the monitor and the driver by their equations:
-each detector steps v <- v + a (A - v) in every phi2 while det_rst is low;
+each detector steps v <- v + a (A - v)^2 / (vsq + A - v) in every phi2 while
+det_rst is low (in phi1 the diode pair charges Cp from v toward A in square
+law and falls (A - v) vsq / (vsq + A - v) short of it in the fixed phase; a is
+Cp's share; vsq = 0 is the earlier v <- v + a (A - v));
 each comparator sets its latch t_dec into phi1 once v > VREF + trip; the logic
 is rtl/ustslew_logic.sv itself, on the kit clock gate's latch; the driver's
 20-80% slew into 10 pF is s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0) from
@@ -188,11 +191,12 @@ and each comparator's trip point on a detector's Co behind the reference's
 10 kohm and 10 pF; benches/model_drv.sp: the product's driver with codes 0, 1,
 2 and 4), runs the model in Icarus, then the whole circuit on transistors
 (benches/model_top.sp: reset, count, latch, a 100 Mb/s pattern) and compares
-the compensated slews. a and A are fitted by least squares over every share
-the product uses at the corner (share 1 to the first at which the comparator
-decides high); in the run below they were still fitted through the two shares
-that bracket the comparator's threshold (the note "Model bench", sections 1
-and 5).
+the compensated slews. a, A and vsq are fitted by least squares over every
+share the product uses at the corner (share 1 to the first at which the
+comparator decides high); in the run below the detector was still
+v <- v + a (A - v) with a and A fitted through the two shares that bracket the
+comparator's threshold (the note "Model bench", sections 1, 5 and 6, which
+also holds the five corners with the present equation).
 
 Model bench at the five corners (the `.ci/run` of commit 14096e2; the model's
 parameters fitted from that run's model_mon and model_drv on the extracted

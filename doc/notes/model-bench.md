@@ -4,7 +4,7 @@ The model bench (model/model_bench.py; the architecture plan, Model) fits the
 real-number model at one corner from benches/model_mon.sp and
 benches/model_drv.sp, runs it, and compares its compensated slew with the
 whole circuit on transistors (benches/model_top.sp). Its first cuts failed
-four ways.
+four ways; the fit over every share then failed a fifth (sections 5 and 6).
 
 ## 1. A least-squares detector fit put slow's P count one share early
 
@@ -138,8 +138,95 @@ characterisation deck's. The same fit on the committed grid's samples
 (model/pvt_grid.csv) puts 27 of the 184 detector counts one share late, 20 of
 them at ss, and none early.
 
-Fix: open. The model's tables (the PVT grid, the mismatch draws, the search)
-read counts from the sampled shares, not from the curve, and are unchanged.
-What the model's equation needs is a share that follows the output's level
-(a third parameter fitted over the same shares, or a and A as functions of
-v), then the same check at the moved laws.
+Fix: section 6. The model's tables (the PVT grid, the mismatch draws, the
+search) read counts from the sampled shares, not from the curve, and are
+unchanged.
+
+## 6. The detector's equation: Cp's phi1 level depends on where it starts
+
+Failure: section 5. One curve A (1 - (1 - a)^k) over every share the product
+uses lies up to 15 mV under the detector's output at the deciding share at
+slow (fit rms 6.9 mV N, 9.2 mV P); the model counts det_n 13 against 12 there.
+A level-dependent A (v <- v + a (A0 + g v - v)) is the same two-parameter
+recursion and no cure.
+
+Cause, read from the committed grid's samples (model/pvt_grid.csv; no
+simulation): on A (1 - (1 - a)^k) each step is 1 - a times the one before.
+On the samples that ratio rises along the count: from 0.75 (shares 2 over 1)
+to 0.88 (14 over 13) on slow's det_n, 0.73 to 0.86 on tt's, 0.73 to 0.85 on
+fast's; det_p alike. Each share moves the output by less the nearer it is to
+its end. Two causes were fitted against the samples by least squares over
+the same shares, with one parameter more each:
+
+- a share fraction that falls with the level (Co growing with the output,
+  the comparator's input pair among it): v <- v + (a0 + a1 v) (A - v). A fit
+  of this form (run outside the project's code, not kept) left rms up to
+  1.3 mV (mean 0.3 mV at ff to 1.0 mV at ss) and one count wrong of 184; at slow it needs a to fall from 0.214 at
+  0 V to 0.157 at 1 V, Cp + Co to grow by 1.7 Cp, about 1.1 pF: two thirds of
+  Co within a volt, far more than the comparator's input can add.
+- Cp's level at the end of phi1 depending on where it starts (the note
+  "det_n, det_p: share fraction half of the drawn Cp/(Cp+Co)" saw Cp's end
+  level rise with its start). The diode pair charges Cp from v, where the
+  last share left it; with both diodes in saturation Cp dV/dt = K (A - V)^2,
+  so in the fixed phi1 Cp ends (A - v) vsq / (vsq + A - v) under A, with
+  vsq = Cp / (K t_phi1), and phi2 shares a = Cp / (Cp + Co) of Cp's lead:
+  v <- v + a (A - v)^2 / (vsq + A - v). vsq = 0 (Cp charged to A) is the
+  two-parameter equation.
+
+The second fits the samples to about a tenth of a millivolt, and its a is the
+drawn share fraction (doc/detector_fit.md, `make detector-fit`: the fit of
+model/model_bench.py on the 92 points' samples, 184 detector counts):
+
+| process | rms, A (1 - (1 - a)^k), mean / max (mV) | rms, new equation, mean / max (mV) | counts wrong, two-parameter / new | a (new) | vsq (new, V) |
+|---|---|---|---|---|---|
+| tt | 3.40 / 6.13 | 0.12 / 0.24 | 4 / 0 | 0.244 to 0.283 | 0.23 to 1.54 |
+| ss | 5.79 / 9.25 | 0.19 / 0.29 | 20 / 0 | 0.248 to 0.306 | 0.27 to 2.11 |
+| ff | 1.96 / 3.53 | 0.10 / 0.23 | 0 / 0 | 0.241 to 0.279 | 0.18 to 1.20 |
+| sf | 3.53 / 5.72 | 0.14 / 0.24 | 0 / 0 | 0.243 to 0.286 | 0.24 to 1.46 |
+| fs | 3.52 / 6.88 | 0.12 / 0.24 | 2 / 0 | 0.245 to 0.284 | 0.21 to 1.65 |
+| ss_bcs, ff_wcs | 5.23 / 5.90, 2.14 / 2.76 | 0.20 / 0.22, 0.08 / 0.12 | 0 / 0, 1 / 1 | 0.249 to 0.280 | 0.32 to 0.82 |
+
+All counts wrong are one share late; the two-parameter curve gets 27 of 184
+wrong, the new equation 1: ff_wcs's det_n, whose share 6 lies 0.4 mV over its
+threshold where the model's reference (the mean of the sampled ones over the
+count) lies 0.4 mV above the sampled one; the curve there lies within 0.05 mV
+of the sample. At the five corners below a_n is 0.275 to 0.291 (drawn
+4/14 = 0.286; the two-parameter fit gives 0.214 to 0.267), a_p 0.241 to 0.305
+(drawn 3/12 = 0.25; 0.179 to 0.230);
+vsq grows with temperature and at ss, where the diodes carry less current (K
+falls), as its reading says.
+
+Fix: the model steps v <- v + a (A - v)^2 / (vsq + A - v) (model/ustslew_model.sv;
+vsq_n and vsq_p set by plusarg in model/ustslew_run.sv, which now also refuses
+a plusarg that is not a number, since Icarus read "abc" as 0). The model bench
+fits a, A and vsq by least squares over the same shares (Levenberg-Marquardt
+from the two-parameter fit and three starts with vsq > 0; at least shares 1
+to 4) and prints vsq_*, fit_rms_*_mv and, beside them, the two-parameter fit
+(fit_two_a_*, fit_two_amp_*, fit_two_rms_*_mv). The grid's CSVs have columns
+vsq_n and vsq_p; a CSV written before them (the committed model/pvt_grid.csv
+and model/mismatch.csv) reads vsq = 0, the two-parameter detector with the a
+and A fitted then. Their tables read counts from the samples and do not change.
+
+Seen, model bench at the five corners with the new equation (`signoff sim
+signoff/ustslew.toml model --corner C -j 1`, one core each, 324 to 383 s; the
+decks' one solver setting, trapezoidal with reltol 1e-3):
+
+| corner | counts N / P, model (codes) | transistors (codes) | a / A (V) / vsq (V), N | the same, P | fit rms N / P (mV) (two-parameter) | curve - sample at the first over, N / P (mV) | two-parameter curve's counts on the same samples | model rise / fall (V/ns) | transistors rise / fall (V/ns) | slew_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 / 8 (2, 2) | 8 / 8 (2, 2) | 0.278 / 1.392 / 0.326 | 0.252 / 1.958 / 0.749 | 0.08 / 0.16 (2.95 / 3.74) | -0.09 / -0.00 | 8 / 8 | 1.281 / 1.277 | 1.291 / 1.293 | 1.24% |
+| slow | 12 / 12 (6, 6) | 12 / 12 (6, 6) | 0.291 / 1.232 / 0.667 | 0.305 / 1.946 / 2.099 | 0.24 / 0.29 (6.88 / 9.22) | -0.41 / -0.29 | **13** / 12 | 1.216 / 1.216 | 1.220 / 1.220 | 0.35% |
+| fast | 6 / 6 (0, 0) | 6 / 6 (0, 0) | 0.275 / 1.627 / 0.188 | 0.241 / 2.158 / 0.363 | 0.05 / 0.03 (0.97 / 1.20) | -0.04 / -0.01 | 6 / 6 | 1.418 / 1.363 | 1.429 / 1.370 | 0.77% |
+| sf | 9 / 7 (3, 1) | 9 / 7 (3, 1) | 0.279 / 1.352 / 0.340 | 0.250 / 2.017 / 0.709 | 0.12 / 0.15 (3.80 / 2.76) | -0.16 / +0.03 | 9 / 7 | 1.197 / 1.361 | 1.206 / 1.370 | 0.81% |
+| fs | 7 / 9 (1, 3) | 7 / 9 (1, 3) | 0.277 / 1.433 / 0.311 | 0.255 / 1.898 / 0.792 | 0.06 / 0.19 (2.15 / 4.80) | -0.04 / -0.07 | 7 / 9 | 1.345 / 1.190 | 1.342 / 1.196 | 0.47% |
+
+The codes agree at all five corners; slow's R7 figure is 0.35% (8.28% with the
+two-parameter fit). With the codes equal the model's slews are the driver's
+characterised ones (benches/model_drv.sp), so the rest is the driver deck
+against the whole circuit: at tt the characterised slews at code 2 are now
+1.281 / 1.277 V/ns against 1.289 / 1.287 V/ns in the datasheet's run, whose
+decks solved with the earlier settings, and tt's figure is 1.24% (0.48% there).
+
+`make predict JOBS=2` (844 s; doc/model_prediction.md): no miss at the 9
+points, none at the 6 moved laws (two misses at slow before), and the analog
+counts within 0.064 of the monitor bench's (slow, one step up: 12.74 against
+12.68, 14.35 with the two-parameter fit).
