@@ -3,7 +3,8 @@
 
     python3 benches/run_sim.py BENCH CORNER
 
-It runs the corner at its own temperature only, with no mismatch samples, into
+It runs the corner at its own temperature and supplies only (the rows' sweeps of
+temperature and VDDIO are pinned there), with no mismatch samples, into
 build/sim/BENCH_CORNER (`--out`, emptied first), and reads the figures from
 that run's own folder, spec/BENCH/CORNER_.../: the deck's measures in run.log
 (ngspice's output) and the post script's figures in post.log, each printed as
@@ -51,11 +52,16 @@ class SimError(Exception):
     """A run folder that figures can't be read from."""
 
 
-def corner_temp(corner, path=CORNERS):
-    """The corner's own temperature, from the locked corners; None for a corner not there."""
+def corner_point(corner, path=CORNERS):
+    """The corner's own temperature, core supply and VDDIO, from the locked corners;
+    None for a corner not there (or one without all three)."""
     with open(path, "rb") as handle:
-        found = [entry["temp"] for entry in tomllib.load(handle).get("corner", []) if entry.get("name") == corner]
-    return found[0] if found else None
+        found = [entry for entry in tomllib.load(handle).get("corner", []) if entry.get("name") == corner]
+    if not found:
+        return None
+    entry = found[0]
+    point = (entry.get("temp"), entry.get("vdd"), entry.get("params", {}).get("vddio"))
+    return None if None in point else point
 
 
 def run_folder(out, bench, corner):
@@ -124,14 +130,15 @@ def main(argv, out_root=OUT):
         print(f"usage: run_sim.py {{{'|'.join(WANTED)}}} CORNER", file=sys.stderr)
         return 2
     bench, corner = argv[1], argv[2]
-    temp = corner_temp(corner)
-    if temp is None:
-        print(f"Error: no corner {corner!r} in {CORNERS}", file=sys.stderr)
+    point = corner_point(corner)
+    if point is None:
+        print(f"Error: no corner {corner!r} with temp, vdd and vddio in {CORNERS}", file=sys.stderr)
         return 1
+    temp, vdd, vddio = point
     out = os.path.join(out_root, f"{bench}_{corner}")
     shutil.rmtree(out, ignore_errors=True)  # no figure of an earlier run can be read
     command = ["signoff", "sim", "signoff/ustslew.toml", bench, "--corner", corner, "--samples", "0",
-               "--at", f"temp={temp}", "--out", out]
+               "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--at", f"vddio={vddio}", "--out", out]
     print("running:", " ".join(command), flush=True)
     try:
         done = subprocess.run(command, capture_output=True, text=True)

@@ -3,8 +3,8 @@ ustslew: design review table
 
 The project's one review table. It holds every case of the ustslew design
 review of the plan (F1 to F9), the two cases of the plan's second review, the
-review of the built circuit (D1 to D6), and the cases found while building
-(B1 to B14). For each: the failing case, its severity, the fix or the reason
+review of the built circuit (D1 to D6), the cases found while building
+(B1 to B14), and the review of the second landing (E1 to E5). For each: the failing case, its severity, the fix or the reason
 there is none, the test or run that covers it, and its state at this commit.
 
 Severity: **high**, a locked requirement of the specification fails in the
@@ -456,8 +456,9 @@ Cases found while building (B1 to B14)
        point at the model bench's corners and R1's points (5.8 mV with the
        law taken); the other locked points are not held so (sf 125 C's N
        share 0.4 mV on the model).
-     - doc/threshold_search.md; the note "Model bench", 3.
-     - open
+     - doc/threshold_search.md; the note "Model bench", 3. Closed by E3:
+       the kick in the edge samples, one setting in every counting deck.
+     - fixed (E3)
    * - B14
      - Over the whole PVT box the compensation does not hold R4 and R5 on
        the model: over 92 points (five processes, -40 to 125 C, VDDIO 3.0 to
@@ -482,6 +483,107 @@ Cases found while building (B1 to B14)
      - doc/pvt_grid.md and doc/threshold_search.md (``make pvt-grid``,
        ``make search``); listed in signoff/pending.
      - open
+
+The review of the second landing (E1 to E5)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 24 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - E1
+     - The edge rate holds only at the locked corners, which pair slow
+       silicon with low VDDIO and fast with high: on transistors, ff at
+       125 C with VDDIO 3.0 V gives 0.887 V/ns (R5's 1.0 V/ns missed) and ss
+       at -40 C with 3.6 V about 1.6 V/ns, 1.8 to 1; the model's grid said
+       so (1.813). The count hardly sees VDDIO, process is over-corrected,
+       the code range is misplaced.
+     - high (R4 and R5 inside the product's range)
+     - The locked limits now run ``function``, R4, R5, the swings and the
+       uncompensated pair at every corner, both temperature ends and both
+       VDDIO ends; every row they miss stands in signoff/pending with its
+       figure. The repair (the gain analysis on the model's grid, then the
+       lever it points to) is the next design step; none is built here.
+     - ``function``, ``slowest_edge``, ``fastest_edge``, ``swing_100m``,
+       ``swing_150m``, ``slew_ratio`` at the 20 extended points (the signoff
+       run); signoff/pending.
+     - open (E1_STATE)
+   * - E2
+     - The model's agreement was fitted, not predicted: a and A went through
+       the two shares that bracket the threshold, so at the committed law
+       the model's count equalled the characterised detector's by
+       construction.
+     - medium (the design is chosen on the model)
+     - a and A fitted by least squares over shares 1 to the first over the
+       threshold, rms printed: one curve A (1 - (1 - a)^k) left up to 15 mV
+       at slow's deciding share and counted det_n one share late there (R7
+       8.28%, codes 7/6 against 6/6; 27 of the grid's 184 detector counts
+       one late). The samples showed each step a growing share of the one
+       before: Cp's level at the end of phi1 rises with where it starts. The
+       detector's equation is now v <- v + a (A - v)^2 / (vsq + A - v)
+       (square-law diodes charging Cp in a fixed phi1; vsq = 0 gives the old
+       curve), fitted over the same shares: rms 0.03 to 0.29 mV at the five
+       corners, codes equal at all five, 1 of the grid's 184 counts off (the
+       model's constant reference, 0.4 mV at ff_wcs). ``make predict``: the
+       model against the monitor bench at tt, slow and fast with both
+       references moved one firing step up and down and at the committed
+       law, 9 points, no miss (the note "Model bench", 5 and 6).
+     - ``model_agreement`` (R7, model bench, five corners); doc/model_prediction.md
+       (``make predict``); doc/detector_fit.md (``make detector-fit``).
+     - fixed
+   * - E3
+     - Counts depended on the integration method: the detectors' outputs
+       read about 5 mV higher with gear than with trap and the N trip point
+       moved by several mV (B13); the monitor bench (gear) gave R1 to R3,
+       the top bench (trap) R4 and R5.
+     - medium (a count at a knife edge is not a measurement)
+     - The 5 mV was the sample at the comparator's clock edge, on the
+       kick's slope, which each solver's steps read differently; the
+       outputs are now sampled 0.5 ns before the edge, at rest. One setting
+       in every deck that counts (top, monitor, det and the model's decks):
+       trapezoidal, reltol 1e-3, chgtol 1e-16, KLU, 1 Tohm shunts, at most
+       1 ns a step; the study against a tight reference (note "Solver
+       setting") puts its shares and trip points within 0.5 mV at tt and at
+       the slow corner. The top bench's codes equal the monitor's at tt and
+       at fast, 125 C, 3.0 V (goals), their analog counts within 0.1.
+     - The goals ``ncode_top_minus_monitor_*``, ``pcode_top_minus_monitor_*``
+       and ``*_analog_top_minus_monitor_*``; ``make solver-study``;
+       tests/test_figures.py (a planted kick at the edge is not sampled).
+     - fixed (signoff run)
+   * - E4
+     - Records from an older design: the crossings and the VDDIO sweep
+       (5u comparator, older law), the count table recomputed from old
+       samples, the README's figures from a CI run before the last change
+       to the scripts that measure them.
+     - low (records; the product is not changed)
+     - The README's and the datasheet's figures come from the clean-clone
+       ``.ci/run`` named in the README; the count table's samples were run
+       again on this design and setting (``make det-samples``). Not rerun:
+       ``make crossings``, ``make vddio-sweep`` and the mismatch draws, which
+       belong to the design that holds the edge rate over the whole range
+       (E1); both scripts also read signoff's shortened summary line
+       (benches/crossings.py for its "Figures:" lines), which run_sim.py no
+       longer does.
+     - doc/count_table.md; the README's CI paragraph.
+     - open (crossings, sweep, mismatch)
+   * - E5
+     - CI time: ``.ci/run`` took 1432 s on a quiet machine and 1765 to
+       1924 s on a loaded one, about 170 CPU minutes; the extended rows add
+       ten top runs.
+     - medium (a budget)
+     - ``.ci/run`` prints its CPU minutes beside its wall time; ``make sim``
+       runs beside ``make test`` and the drawn blocks' configurations beside
+       the whole circuit's; the top and monitor benches release reset 150 ns
+       earlier (7% of the time points); the powerup runs POWERUP_LEVER.
+       E5_FIGURES
+     - ``.ci/run``'s last line.
+     - E5_STATE
 
 Planted faults
 --------------

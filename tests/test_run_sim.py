@@ -80,7 +80,8 @@ def test_main_prints_every_figure_of_the_real_run(monkeypatch, tmp_path, capsys)
     command = seen[0]
     assert command[:4] == ["signoff", "sim", "signoff/ustslew.toml", "top"]
     assert command[command.index("--corner") + 1] == "tt"
-    assert command[command.index("--at") + 1] == "temp=27"
+    ats = [command[i + 1] for i, word in enumerate(command) if word == "--at"]
+    assert ats == ["temp=27", "vdd=1.2", "vddio=3.3"]
     assert command[command.index("--samples") + 1] == "0"
     assert command[command.index("--out") + 1] == str(tmp_path / "sim" / "top_tt")
 
@@ -178,9 +179,15 @@ def test_a_name_printed_twice():
         run_sim.figures_of("a = 2\na = 1\n", "x")
 
 
-def test_corner_temperature_comes_from_the_locked_corners():
+def test_corner_point_comes_from_the_locked_corners():
     path = os.path.join(ROOT, "signoff", "corners.limits.toml")
-    assert run_sim.corner_temp("slow", path) == 125
-    assert run_sim.corner_temp("fast", path) == -40
-    assert run_sim.corner_temp("tt", path) == 27
-    assert run_sim.corner_temp("nocorner", path) is None
+    assert run_sim.corner_point("slow", path) == (125, 1.08, 3.0)
+    assert run_sim.corner_point("fast", path) == (-40, 1.32, 3.6)
+    assert run_sim.corner_point("tt", path) == (27, 1.2, 3.3)
+    assert run_sim.corner_point("nocorner", path) is None
+
+
+def test_corner_point_refuses_a_corner_without_its_supplies(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    assert run_sim.corner_point("tt", str(path)) is None

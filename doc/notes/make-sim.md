@@ -34,3 +34,13 @@ stops it with exit 1. tests/test_run_sim.py reads a real top run at tt kept in
 tests/cases/sim_top_tt (its two logs) and edited copies of it (a figure
 missing, a garbled value, a run.log cut short, a log absent, a signoff exit
 of 1). `.ci/run` now runs `make sim` before `make test`.
+
+## Second failure: three runs where one was expected
+
+With the extended locked limits (the slew rows and `function` at both VDDIO
+ends), `signoff sim ... top --corner tt --at temp=27` ran the top bench three
+times, at VDDIO 3.3, 3.0 and 3.6 V, since the rows' own sweeps of VDDIO stay
+when only the temperature is set; run_sim.py found three run folders and
+stopped ("not one run at tt"). Fix: it pins the corner's own temperature, core
+supply and VDDIO (`--at temp=27 --at vdd=1.2 --at vddio=3.3` at tt), read
+from the locked corners.
