@@ -83,14 +83,26 @@ def parse(folder):
     return rows
 
 
+def finished(status, output):
+    """Whether signoff sim ran every point: status 0, or status 1 only because a
+    row of the bench missed at a swept point (the det bench's share-fraction
+    rows hold at tt alone), with no run that failed, stopped or timed out."""
+    if status == 0:
+        return True
+    lines = output.splitlines()
+    failed = [line for line in lines if re.search(r"(?i)exited with|error|failed|timed? ?out|stopped", line)]
+    missed = [line for line in lines if re.match(r"row \S+, missed ", line)]
+    return status == 1 and bool(missed) and not failed
+
+
 def run(jobs):
     folders = []
     for config, args in (("signoff/ustslew.toml", GRID), ("benches/crossings.toml", CROSSINGS)):
         out = os.path.join("build", "det_samples", os.path.basename(config).split(".")[0])
         command = ["signoff", "sim", config, "det", *args, "-j", str(jobs), "--out", out]
-        done = subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
-        if done.returncode != 0:
-            raise SampleError(f"{' '.join(command)} failed: {done.stderr.strip()[-400:]}")
+        done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        if not finished(done.returncode, done.stdout + done.stderr):
+            raise SampleError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-400:]}")
         folders.append(out)
     return [row for folder in folders for row in parse(folder)]
 
