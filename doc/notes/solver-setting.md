@@ -51,7 +51,38 @@ runs, for each setting, two decks:
 The reference: gear, reltol 1e-5, chgtol 1e-16, at most 20 ps a step. Trap
 with the same tolerances agreed with it within 0.005 mV at every share (tt).
 
-STUDY_TABLE
+Run: `make solver-study JOBS=2` on commit 82b98dc (bench solver_study at tt,
+27 C, 3.3 V, and at the slow corner, ss with wcs passives, 125 C, VDDIO
+3.0 V, core 1.08 V; extracted det_n, det_p and cmp). Shares: the largest
+difference from the reference over shares 1 to 15, in mV (over shares 2 to 15
+in brackets). Trip: each comparator's trip point above its reference, in mV,
+with the bracket's half width and the difference from the reference's.
+Time: the det deck plus the trip deck, seconds on one thread each, beside up
+to ten other runs.
+
+| tt | shares det_n | shares det_p | trip N | trip P | time, s |
+|---|---|---|---|---|---|
+| reference (trap, reltol 1e-5, chgtol 1e-16, 20 ps) | 0 | 0 | 2.78 ± 0.11 | 2.32 ± 0.13 | 610 + 1677 |
+| **the benches' setting** (trap, reltol 1e-3, chgtol 1e-16, 1 ns) | -0.09 | -0.11 | 2.77 ± 0.11 (-0.01) | 2.31 ± 0.14 (-0.01) | 43 + 227 |
+| gear, reltol 1e-3, 1 ns (the monitor's before) | stopped ("timestep too small" in the det deck) | | | | |
+| gear, reltol 1e-4, 1 ns (the characterisation's before) | +0.35 | +0.39 | 2.78 ± 0.11 (+0.01) | 2.33 ± 0.13 (+0.01) | 76 + 303 |
+| trap, reltol 1e-3, default chgtol, 1 ns (the top bench's before) | +0.29 | -0.61 | 3.19 ± 0.11 (+0.41) | 2.01 ± 0.19 (-0.31) | 30 + 93 |
+
+| slow, 125 C, 3.0 V | shares det_n | shares det_p | trip N | trip P | time, s |
+|---|---|---|---|---|---|
+| reference | 0 | 0 | 2.76 ± 0.10 | 2.04 ± 0.11 | 573 + 1537 |
+| **the benches' setting** | -0.13 | -0.21 | 2.76 ± 0.10 (0.00) | 2.03 ± 0.11 (-0.01) | 50 + 254 |
+| gear, reltol 1e-3 | -0.49 (-0.30) | -0.66 (-0.11) | 2.57 ± 0.11 (-0.19) | 2.05 ± 0.11 (+0.01) | 36 + 164 |
+| gear, reltol 1e-4 | +0.34 | +0.30 | 2.76 ± 0.10 (0.00) | 2.04 ± 0.11 (+0.01) | 69 + 244 |
+| trap, reltol 1e-3, default chgtol | -1.77 | -3.31 | 2.12 ± 0.12 (-0.64) | 1.80 ± 0.12 (-0.24) | 23 + 81 |
+
+So the benches' setting puts every share within 0.21 mV and both trip points
+within 0.01 mV of the reference at both corners, inside the 0.5 mV that the
+architecture plan asks; the top bench's setting before missed by 3.3 mV
+(det_p's shares at slow) and 0.64 mV (det_n's trip point). A gear reference
+(reltol 1e-5, chgtol 1e-16, 20 ps) stopped at the slow corner at the end of
+the supply ramp (105 ns, node rst2); at tt, in the runs before the study
+script, it agreed with the trap reference within 0.005 mV at every share.
 
 ## Choice
 
@@ -80,9 +111,9 @@ model_mon.sp, model_top.sp, model_drv.sp) is now one line and one step limit:
   226 s).
 - The same 1 ns step limit everywhere; the det bench's step was 0.1 ns.
 
-Time (one thread each, on the loaded machine of the study): the top bench at
-tt 450 s (226 s before, trap with the default chgtol), at the slow corner,
-125 C, 3.0 V 448 s; the window of the top and monitor benches was cut by
+Time (one thread each, beside up to ten other runs): the top bench at tt
+450 s (226 s before, trap with the default chgtol, on a similarly loaded
+machine), at the slow corner, 125 C, 3.0 V 448 s; the window of the top and monitor benches was cut by
 150 ns (reset released 85 ns after the supplies are full rather than 235 ns),
 which takes about 7% of the time points.
 
@@ -91,8 +122,19 @@ which takes about 7% of the time points.
 - The top bench's codes equal the monitor bench's at tt and at the fast
   corner, 125 C, VDDIO 3.0 V (goals `ncode_top_minus_monitor_*`,
   `pcode_top_minus_monitor_*`); the analog counts beside them agree within
-  0.1 of a count (goals `*_analog_top_minus_monitor_*`). Figures: TOPMON.
-- COUNTS_MOVED
+  0.1 of a count (goals `*_analog_top_minus_monitor_*`). Figures (signoff sim,
+  before the CI run): tt, top 8 (7.1972) and 8 (7.4329), monitor 8 (7.1917)
+  and 8 (7.4305), codes 2 and 2 on both; fast, 125 C, 3.0 V, top 7 (6.4178)
+  and 7 (6.7390), monitor 7 (6.4119) and 7 (6.7373), codes 1 and 1 on both.
+- No whole count moved. The det bench's samples on the new setting (`make
+  det-samples`) moved by at most 0.67 mV (tt, -40 C, 3.6 V, det_n's share
+  15) and the count table's analog counts by at most 0.01; the monitor at tt
+  reads 8 (7.19) and 8 (7.43), as in the CI run of 14096e2. So the reference
+  law and the thresholds stay, and `make search` was not run again; the
+  model's PVT grid (model/pvt_grid.csv) was not run again on the new setting
+  and sampling either (its characterisation used gear with reltol 1e-4,
+  0.3 to 0.4 mV from the reference, and samples at the edge, 0.06 to 0.14 mV
+  off there).
 
 Not done: the mismatch draws (`make mismatch`) were not run again on this
 setting.
