@@ -15,6 +15,14 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 * VDD falls; supply_ok must disable the pre-drivers first.
 * The clock starts only shortly before the reset release (a static circuit
 * during the ramps keeps the run short); DOUT is held low.
+* Each run stops 50 ns past its read: orders 1 and 2 read at 5.7 us (a
+* detection that runs to count 15 ends at 5.65 us); order 3 reads at
+* 1.9 us, since its detection always runs to count 15 and ends at 1.85 us
+* with VDDIO (under 1.3 V) still below vddio_ok's trip at every corner; its
+* ramp figures then cover [0, tstop] (the note "Monitor bench: 300 ns took
+* 112 s", Power-up bench). Order 4 keeps 0.55 us after VDD is gone, read
+* at 5.7 us: its per-period figures average over the 22.75 DOUT periods of
+* [tdown, tstop].
 * A ramp of 4 us stands in for the 1 ms of a real supply: the shifters and
 * supply_ok hold static states, so the ramp's speed moves little but the
 * charge, which scales with the time spent in any bad state.
@@ -45,7 +53,10 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 .param order=1
 .param tup=0.5u tslow=4u tfast=0.2u tedge=0.3n period=50n
 .param tclk={order==3 ? 0.9u : (order==4 ? 9u : 4.7u)} trst={order==3 ? 1.035u : (order==4 ? 9u : 4.835u)}
-.param tread=5.7u tstop=5.75u tdown=1.2u tdout=0.2u tdp=200n
+.param tdout=0.2u tdp=200n tdown=1.2u
+.param tread={order==3 ? 1.9u : 5.7u} tstop={tread+50n}
+* end of the power-up figures' window: the ramps, or the run if shorter
+.param tramp={min(tup+tslow, tstop)}
 
 * Supplies through a package estimate a pin (0.2 ohm) and 200 pF of on-die
 * decoupling with 1 ohm in series. The pins' 1 nH is left to the top bench,
@@ -110,7 +121,12 @@ Cload padc 0 10p
 * 2.717 us; as VDD passes supply_ok's trip), the whole solution NaN as in
 * the note "cmp bench"; at most 1 ns a step (2 ns before) ran both
 * through, reltol 1e-4 and trtol 1 did not. This moves the steps; the
-* Newton runaway behind the stop is not removed (review table, B8)
+* Newton runaway behind the stop is not removed (review table, B8).
+* 2 ns again, with the present measures: the rows' 16 runs finished, but
+* the ramps of fast, order 1, moved in 53 ps steps, stopped so in 1 of 20
+* runs (3.452 us) and in 2 of 10 at 2.5 ns (3.451 and 2.647 us), against
+* none of 20 at 1 ns (the note "Monitor bench: 300 ns took 112 s",
+* Power-up bench)
 .tran 20p {tstop} 0 1n
 .save v(pad) i(vamm_io) i(vpadsense) v(xdut.xdrv.gp_main) v(xdut.xdrv.gn_main) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2) v(miss) v(done)
 
@@ -122,11 +138,11 @@ Cload padc 0 10p
 * between iterations and stopped runs with "timestep too small" at them
 * (the note "Power-up bench": slow, order 4, at vpadsense#branch; then slow,
 * order 1, at pa_09).
-.meas tran i_io_peak max i(vamm_io) from=10n to={tup+tslow}
+.meas tran i_io_peak max i(vamm_io) from=10n to={tramp}
 .meas tran i_io_peak_ma param='i_io_peak*1e3'
-.meas tran q_io integ i(vamm_io) from=10n to={tup+tslow}
+.meas tran q_io integ i(vamm_io) from=10n to={tramp}
 .meas tran q_io_pc param='q_io*1e12'
-.meas tran pad_max_v max v(pad) from=0 to={tup+tslow}
+.meas tran pad_max_v max v(pad) from=0 to={tramp}
 .meas tran nc0 find v(ncode0) at={tread}
 .meas tran nc1 find v(ncode1) at={tread}
 .meas tran nc2 find v(ncode2) at={tread}

@@ -184,7 +184,7 @@ benches/thresholds.spice from it.
 |---|---|---|
 | top | whole circuit, 1.6 us, pins with 1 nH | 3 min 46 s at tt (budget 4 min) |
 | monitor | monitor, logic, clock gates, 1.75 us | 68 s at tt (budget 1.5 min) |
-| powerup | whole circuit, 5.75 us, one supply order | about 160 s a run on gear at most 1 ns a step (15 runs side by side on 8 cores; 92 to 99 s with 2 ns) |
+| powerup | whole circuit, 5.75 us (order 3: 1.95 us), one supply order | 90 to 180 s a run on gear at most 1 ns a step, with the machine's load (15 runs side by side on 8 cores); order 3 55 s |
 | cmp | comparator delay, kick, power, idle | 31 s at tt |
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
 | viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
