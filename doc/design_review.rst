@@ -374,9 +374,13 @@ Cases found while building (B1 to B14)
        powerup runs stopped the same way as VDD passed supply_ok's trip
        (fast, order 1; tt, order 4); at most 1 ns a step in the powerup
        deck (2 ns before) ran them through, reltol 1e-4 and trtol 1 did
-       not. A step limit moves the steps; the runaway itself stays. The
-       model bench's characterisation deck (four comparators, gear) stopped
-       so at its supply's nodes in about one run in twelve (the package's
+       not. A step limit moves the steps; the runaway itself stays: with
+       the measures below, 2 ns ran the rows' 16 runs, but stopped 1 of 20
+       runs of fast, order 1 with the VDD ramp moved in 53 ps steps (2 of 10
+       at 2.5 ns, none of 20 at 1 ns), so the deck keeps 1 ns (the note
+       "Power-up bench", Two runs stopped as VDD passed supply_ok's trip).
+       The model bench's characterisation deck (four comparators, gear)
+       stopped so at its supply's nodes in about one run in twelve (the package's
        1 nH, then 0.5 ohm with 200 pF); fed from the ramping source itself,
        the 7 decks that had stopped ran (the note "Model bench"). The
        powerup deck stopped once more (slow, order 4) in the .ci/run of

@@ -32,6 +32,16 @@ both legs on 0.037 to 0.055 ns, extra charge at most 2.23 pC, against 131 pC,
 0.037 to 0.056 ns and 2.22 pC in the cbf324d run) and the `.ci/run` of cadb3bd. A run now takes about 160 s
 against 95 s. The runaway itself stays (review table, B8).
 
+Later, with the measures of the next section: the present circuit with this
+section's measures at 2 ns stops at both points again (2.64708 and
+2.71697 us), and with the present measures it runs through them and through
+all 16 runs of the rows. The runaway is the circuit's own, though: at 2 ns,
+1 of 20 runs of fast, order 1 with the VDD ramp moved in 53 ps steps
+stopped (3.452 us, VDD near 0.97 V); at 2.5 ns 2 of 10 (3.451 and
+2.647 us), and tt, order 1 as drawn at 2.940 us with or without the
+measures' par() nodes; at 1 ns none of 20. The deck stays at 1 ns (the
+note "Monitor bench: 300 ns took 112 s", Power-up bench).
+
 ## The power-down run at the slow corner, with the searched reference law
 
 Failure: in the `.ci/run` of commit 9a59ade (the reference law that the
