@@ -517,7 +517,7 @@ The review of the second landing (E1 to E5)
      - ``function``, ``slowest_edge``, ``fastest_edge``, ``swing_100m``,
        ``swing_150m``, ``slew_ratio`` at the 20 extended points (the signoff
        run); signoff/pending.
-     - open (E1_STATE)
+     - open (signoff/pending: slowest_edge, slew_ratio)
    * - E2
      - The model's agreement was fitted, not predicted: a and A went through
        the two shares that bracket the threshold, so at the committed law
@@ -584,10 +584,10 @@ The review of the second landing (E1 to E5)
      - ``.ci/run`` prints its CPU minutes beside its wall time; ``make sim``
        runs beside ``make test`` and the drawn blocks' configurations beside
        the whole circuit's; the top and monitor benches release reset 150 ns
-       earlier (7% of the time points); the powerup runs POWERUP_LEVER.
-       E5_FIGURES
+       earlier (7% of the time points); the powerup runs keep their 1 ns step (a 2 ns step saved about 14% but stopped 1 of 20 shifted fast, order 1 ramps) and order 3 ends once its detection has ended (about 5% of the 16 runs' time).
+       The one solver setting doubles the top bench's time (450 s against 226 s at tt on a loaded machine) and the extended rows add ten top runs: the signoff run of signoff/ustslew.toml took 49.7 minutes and 311 CPU minutes on this machine beside other work. Not met: within 25 minutes. On a machine of 2 cores the same work would pass CI's 120 minutes.
      - ``.ci/run``'s last line.
-     - E5_STATE
+     - open (over the budget)
 
 Planted faults
 --------------
