@@ -419,8 +419,8 @@ Cases found while building (B1 to B14)
        or shorter comparator and powerup runs, and the model bench's whole
        circuit run (model_top, about 3 minutes of its 4.4), are the
        levers.
-     - The README's CI paragraph; ``.ci/run``'s wall time.
-     - open
+     - The README's CI paragraph; ``.ci/run``'s wall time. Carried on as E5.
+     - open (E5)
    * - B11
      - vddio_ok's rising trip is 2.494 V at the slow corner, -40 C, against
        its 2.7 V row: 7.6% inside, under the project's habit of 10% (the
@@ -585,7 +585,7 @@ The review of the second landing (E1 to E5)
        runs beside ``make test`` and the drawn blocks' configurations beside
        the whole circuit's; the top and monitor benches release reset 150 ns
        earlier (7% of the time points); the powerup runs keep their 1 ns step (a 2 ns step saved about 14% but stopped 1 of 20 shifted fast, order 1 ramps) and order 3 ends once its detection has ended (about 5% of the 16 runs' time).
-       The one solver setting doubles the top bench's time (450 s against 226 s at tt on a loaded machine) and the extended rows add ten top runs: the signoff run of signoff/ustslew.toml took 49.7 minutes and 311 CPU minutes on this machine beside other work. Not met: within 25 minutes. On a machine of 2 cores the same work would pass CI's 120 minutes.
+       The one solver setting doubles the top bench's time (450 s against 226 s at tt on a loaded machine) and the extended rows add ten top runs: the signoff run of signoff/ustslew.toml took 49.7 minutes and 311 CPU minutes on this machine beside other work, and the clean-clone ``.ci/run`` of 14291c9 3176 s (52.9 minutes) and 362.1 CPU minutes, green. Not met: within 25 minutes (pending item ci_time_25_minutes). On a machine of 2 cores the same work would pass CI's 120 minutes.
      - ``.ci/run``'s last line.
      - open (over the budget)
 

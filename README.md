@@ -42,29 +42,30 @@ other block with its junction areas and estimated wire loads (the kit's
 schematic". R7's figure compares the real-number model (model/) with the
 whole circuit on transistors at each corner; the logic rows come from Icarus
 and the OpenROAD flow. Each is the worst over the five locked corners and,
-where the row asks, -40 and 125 C. The analog (interpolated) count stands
+where the row asks, -40 and 125 C and VDDIO 3.0 and 3.6 V. The analog (interpolated) count stands
 beside each whole count, and the margin to the limit beside each figure.
 
 | Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
-| function_tt / function | 1 | 1 at all 11 points (met) | all | top, extracted det/cmp |
+| function_tt / function | 1 | 1 at all 21 points: tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V (met) | all | top, extracted det/cmp |
 | R1 ss minus ff count, N | at least 2 | 10 (9.69) - 6 (5.69) = 4, analog 4.00 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 ss minus ff count, P | at least 2 | 10 (9.83) - 6 (5.93) = 4, analog 3.91 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 ss minus ff count, P | at least 2 | 10 (9.83) - 6 (5.93) = 4, analog 3.90 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.10) / 8 (7.19) / 7 (6.45) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.72) / 8 (7.43) / 9 (8.30) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.73) / 8 (7.43) / 9 (8.30) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles, both references raised by 4.2 mV | at most 16 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | R3 codes over 20 mismatch samples | at most one step from nominal | 2 and 2 in all 20 (met, 0 steps) | tt | monitor, extracted det/cmp |
-| D2 smallest firing step | at least 17.1 mV | 21.7 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.428 / 1.126 V/ns = 1.268 (21% inside; on the model over the whole PVT grid 1.813, unmet there: pending row pvt_grid_crossings, review row B14) | fast -40 C / fs 125 C | top, extracted det/cmp |
-| R4 (printed) uncompensated | none | 2.049 / 0.756 V/ns = 2.71 | fast -40 C / slow 125 C | top |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.126 V/ns (12.6% inside; 0.881 V/ns on the model at ff and fs, 3.0 V, outside the locked corners) | fs, 125 C | top |
-| R5 100 Mb/s, worst bit | at least 90% | 99.999% | fs, 125 C | top |
-| Stretch: 150 Mb/s, worst bit | at least 90% | 99.90% | fast, 125 C | top |
+| D2 smallest firing step | at least 17.1 mV | 21.75 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | **1.606 / 0.887 V/ns = 1.81, unmet** (pending; review row E1); the model's PVT grid gave 1.813 | slow -40 C 3.6 V / fast 125 C 3.0 V | top, extracted det/cmp |
+| R4 (printed) uncompensated | none | 2.049 / 0.756 V/ns = 2.71 | fast -40 C 3.6 V / slow 125 C 3.0 V | top |
+| R5 slowest compensated edge | at least 1.0 V/ns | **0.887 V/ns, unmet** (pending); fs 125 C 3.0 V 0.960; the other 19 points 1.007 to 1.511 V/ns | fast, 125 C, 3.0 V | top |
+| R5 100 Mb/s, worst bit | at least 90% | 99.994% | fast, 125 C, 3.0 V | top |
+| Stretch: 150 Mb/s, worst bit | at least 90% | 99.77% | fast, 125 C, 3.0 V | top |
+| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.606 V/ns (0.4% over, stretch) | slow, -40 C, 3.6 V | top |
 | R6 monitor power detecting | at most 0.3 mW | 0.158 mW (the plan's budget 0.15 mW: 5% over); the logic's own, from the flow, 0.092 mW beside it: 0.250 mW together (17% inside) | tt | monitor, extracted det/cmp; flow |
-| R6 monitor current after latch | at most 1 uA | 0.53 uA | tt | monitor, extracted det/cmp |
-| R7 model against transistors, compensated slew | at most 10% | 0.80% (92% inside); the codes agree at all five corners | sf | model bench: model fitted on model_mon and model_drv, whole circuit (model_top), extracted det/cmp |
+| R6 monitor current after latch | at most 1 uA | 0.54 uA | tt | monitor, extracted det/cmp |
+| R7 model against transistors, compensated slew | at most 10% | 1.24% (88% inside; slow 0.35%); the codes agree at all five corners | tt | model bench: detector equation v <- v + a (A - v)^2 / (vsq + A - v) fitted over every share on model_mon, driver on model_drv, whole circuit (model_top), extracted det/cmp |
 | logic bench, failed checks | 0 | 0 of 1354 | | logic, Icarus |
 | reset test, unknown outputs | 0 | 0 (79 moments) | | logic, Icarus |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | flow, ORFS |
@@ -76,7 +77,8 @@ The project's own rows (budgets of the architecture plan), same run:
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | count at tt, N and P | 6 to 8 | 8 (7.19) and 8 (7.43): at the budget's top, analog 0.6 inside (review table, B7) | tt |
-| share fraction a at tt, det_n and det_p | within 5% of 0.254 and 0.216 | 0.2538 and 0.2158 | tt, 27 C, 3.3 V (det bench) |
+| top bench's codes minus the monitor's (E3) | 0 | 0 and 0 at both points; analog counts 7.1972 - 7.1917 and 7.4329 - 7.4305 (tt), 6.4178 - 6.4119 and 6.7390 - 6.7373 (fast 125 C 3.0 V), within 0.006 against 0.1 | tt; fast, 125 C, 3.0 V |
+| share fraction a at tt, det_n and det_p | within 5% of 0.254 and 0.216 | 0.2539 and 0.2160 | tt, 27 C, 3.3 V (det bench) |
 | counts at every corner and temperature end | 3 to 13 | 6 to 12 | fast / slow 125 C |
 | detector level A at ss / ff (det bench) | | det_n 1.116 / 1.308 V, det_p 1.475 / 1.762 V | 27 C, 3.3 V |
 | nol_gen gaps | 1.0 to 3.5 ns | 1.27 to 2.99 ns; evaluation window 22.2 to 23.8 ns | fast -40 C / slow 125 C |
@@ -98,20 +100,24 @@ The project's own rows (budgets of the architecture plan), same run:
 | power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.23 pC (26% inside) / 0.40% | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
-The figures above are from the `.ci/run` of commit 14096e2 on a clean clone
-(green: exit 0, 1765 s in all, the signoff run of signoff/ustslew.toml 1683 s, SIGNOFF OPEN with only pending rows failing, all four planted faults caught; det_n, det_p and cmp SIGNOFF PASS). The run before it, of 9a59ade (this design with the powerup
-deck's old measures), ended SIGNOFF FAIL for two reasons, both mended in
-14096e2: the powerup run at slow, order 4, stopped with "timestep too small"
-at a node that ngspice makes of a measure's par() expression (the note
-"Power-up bench"; review row B8), and the det_n fault's build collided with
-the det_p fault's in the kit's PCell library under /tmp (the note "Two
-planted faults built at once"); every other row of that run was as listed. The model's records
-outside CI: doc/pvt_grid.md, doc/mismatch.md and doc/threshold_search.md
-(`make pvt-grid`, `make mismatch`, `make search` on this circuit), the
-datasheet's figure doc/pvt_grid.png. The full table of a run is
-`build/signoff/ustslew/spec/table.md` after `make signoff`; the datasheet
-(doc/datasheet.md) has the curves. What is not met stands in
-`signoff/pending`, which CI prints; the project's review table is
+The figures above are from the clean-clone `.ci/run` of commit 14291c9
+(green: exit 0, 3176 s wall and 362.1 CPU minutes on 8 cores, the signoff run of signoff/ustslew.toml 2837 s, SIGNOFF OPEN with only pending items failing and its three planted faults caught; det_n, det_p and cmp SIGNOFF PASS, the comparator's layout fault caught) and, to the digit, from the `make signoff` run of the same design in
+the work tree before it (49.7 minutes, 311 CPU minutes beside other work).
+Every deck that counts (top, monitor, det and the model's decks) solves with
+one setting, checked against a tight reference (the note "Solver setting";
+`make solver-study`), and the detectors are sampled at rest, 0.5 ns before
+each comparator clock edge. The extended points of the locked limits (every
+corner at -40 and 125 C with VDDIO 3.0 and 3.6 V) miss R5 and R4's ratio at
+the fast corner hot with low VDDIO: the compensation holds only where the
+locked corners pair slow silicon with low VDDIO (review row E1); both stand
+in `signoff/pending`. The model's records outside CI: doc/model_prediction.md
+(`make predict`: the model against the monitor bench at laws no fit used, no
+miss), doc/detector_fit.md, doc/pvt_grid.md, doc/mismatch.md and
+doc/threshold_search.md (the last three from the characterisation before the
+one setting, not run again), the datasheet's figure doc/pvt_grid.png. The
+full table of a run is `build/signoff/ustslew/spec/table.md` after `make
+signoff`; the datasheet (doc/datasheet.md) has the curves. What is not met
+stands in `signoff/pending`, which CI prints; the project's review table is
 doc/design_review.rst.
 
 ## Sign-off
@@ -121,9 +127,10 @@ only its last line SIGNOFF PASS means signed off. signoff/det_n.toml,
 signoff/det_p.toml and signoff/cmp.toml each end in SIGNOFF PASS (DRC, LVS,
 extraction, their row and, for cmp, the planted layout fault).
 signoff/ustslew.toml ends in SIGNOFF OPEN at best: every failure is on the
-pending list (two comparator rows out of reach after three attempts each),
-and the pending list also holds the model's PVT grid outside the locked
-corners (review row B14). Its four planted faults (det_n with one diode,
+pending list (two comparator rows out of reach after three attempts each, and
+R5's slowest edge and R4's ratio at the extended supply and temperature
+points, review row E1), and the pending list also holds the model's PVT grid
+outside the locked corners (review row B14). Its four planted faults (det_n with one diode,
 det_p with a Co unit left a dummy, the encoder's >= as >, and in
 signoff/cmp.toml the comparator's input unit swapped) are each caught by a
 row: the review table's list of planted faults says which.
@@ -143,24 +150,30 @@ Two commands set up and check a fresh machine (the kit under `$PDK_ROOT`,
 ngspice 45, Verilator, Icarus Verilog, KLayout, Yosys, OpenROAD with the
 OpenROAD flow scripts, and `signoff` on PATH):
 
-    make sim     # draws the monitor's core, then the whole circuit at typical (tt, 27 C): counts, codes, slews (about 4 min)
+    make sim     # draws the monitor's core, then the whole circuit at typical (tt, 27 C, 1.2 V, 3.3 V): counts, codes, slews (about 8 min)
     make test    # builds the logic library and the model, checks the generated files, runs the project's own tests
 
-`.ci/run` runs these two commands (`make sim`, then `make test`), `make
-layout`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending, its wall time and its CPU time. `make signoff` runs
-every check of signoff/ustslew.toml (about 28 minutes on 8 cores, one thread
-a run); `make plots` redraws the datasheet's curves from that run and the
-model's grid (`make plots RUN="..." GRID_RUN="..."` names the runs in the
-captions). `make model` builds the real-number model in Icarus, `make logic`
-runs the logic's bench and reset test, `make flow` the OpenROAD flow.
-Outside CI, on the model (results in doc/, misses too): `make pvt-grid` (92
+`.ci/run` builds, runs these two commands side by side (`make sim` beside
+`make test`), then `signoff run` on each configuration in signoff/ (the drawn
+blocks' beside the whole circuit's), and prints signoff/pending, its wall
+time and its CPU time. `make signoff` runs every check of
+signoff/ustslew.toml (about 50 minutes on 8 cores, one thread a run); `make
+plots` redraws the datasheet's curves from that run and the model's grid
+(`make plots RUN="..." GRID_RUN="..."` names the runs in the captions). `make
+model` builds the real-number model in Icarus, `make logic` runs the logic's
+bench and reset test, `make flow` the OpenROAD flow. Outside CI, on the
+model (results in doc/, misses too): `make predict` (the model against the
+monitor bench at tt, slow and fast with both references moved one firing
+step either way, about 15 minutes with JOBS=2), `make detector-fit` (the
+detector's equation on the grid's samples, seconds), `make pvt-grid` (92
 points of the model bench's characterisation, about 13 minutes with JOBS=7),
 `make mismatch` (200 draws at tt, about 25 minutes with JOBS=7) and `make
 search` (the search for VREF0, c, k and the thresholds on the grid's data,
 seconds; it writes model/thresholds.txt and so benches/thresholds.spice); and
-on transistors `make det-samples` (the count table's runs), `make crossings`
-and `make vddio-sweep`.
+on transistors `make solver-study` (the benches' solver setting and others
+against a tight reference at tt and slow, about 40 minutes with JOBS=2),
+`make det-samples` (the count table's runs), `make crossings` and `make
+vddio-sweep`.
 
 ## Reference law and thresholds
 
@@ -183,14 +196,14 @@ benches/thresholds.spice from it.
 
 | Bench | What | Time |
 |---|---|---|
-| top | whole circuit, 1.6 us, pins with 1 nH | 3 min 46 s at tt (budget 4 min) |
-| monitor | monitor, logic, clock gates, 1.75 us | 68 s at tt (budget 1.5 min) |
-| powerup | whole circuit, 5.75 us (order 3: 1.95 us), one supply order | 90 to 180 s a run on gear at most 1 ns a step, with the machine's load (15 runs side by side on 8 cores); order 3 55 s |
+| top | whole circuit, 1.45 us, pins with 1 nH | 366 to 743 s, median 454 s (21 runs, eight side by side; 450 s at tt beside other work, 226 s on the setting before; the plan's budget 3 min is not met) |
+| monitor | monitor, logic, clock gates, 1.6 us | 108 to 200 s, median 131 s (39 runs side by side; the plan's budget 1.5 min is not met) |
+| powerup | whole circuit, 5.75 us (order 3: 1.95 us), one supply order | 86 to 126 s a run on gear at most 1 ns a step, 16 runs side by side |
 | cmp | comparator delay, kick, power, idle | 31 s at tt |
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
 | viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
-| det, nol, lvl, supok, drv | block benches | 14, 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
-| model | the model bench at one corner: model_mon, model_drv, the model in Icarus, model_top | 250 to 276 s in CI (72 to 78 s, 7 to 8 s, under 1 s, 167 to 196 s; the slowest at the slow corner; the architecture plan's budget 6 min) |
+| det, nol, lvl, supok, drv | block benches | 24 (det, on the one setting), 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
+| model | the model bench at one corner: model_mon, model_drv, the model in Icarus, model_top | 277 to 305 s in the `make signoff` run (the architecture plan's budget 6 min) |
 | logic | the logic bench and reset test in Icarus | seconds |
 | flow | the OpenROAD flow on one core | 86 to 96 s |
 
@@ -228,21 +241,25 @@ doc/cmp_layout.png.
 
 ## What was run and what was not
 
-Run for this version: `.ci/run` on a clean clone of 9a59ade (red: the powerup
-stop and the fault-build collision above) and of 14096e2 (green: exit 0, 1765 s in all, the signoff run of signoff/ustslew.toml 1683 s, SIGNOFF OPEN with only pending rows failing, all four planted faults caught; det_n, det_p and cmp SIGNOFF PASS); before
-them, the model bench at the five corners through `signoff sim` with each
-version of its decks (the note "Model bench"), the monitor bench at the R1
-points with the law the search found, the powerup bench in all four orders
-at the five corners on scratch copies of the CI deck and then on the mended
-deck (20 runs), the det_p Co-unit fault on a patched copy (det bench at tt:
-a_p 0.232 against at most 0.227), the logic bench and reset test, and the
-flow. Outside CI, on this circuit: `make pvt-grid` (92 points), `make
-mismatch` (200 draws; one draw's characterisation stopped and is listed as a
-miss), `make search`. Not rerun on this design: `make crossings` and `make
-vddio-sweep` (their records in doc/ are of commit 9801a20's design, with the
-5u comparator and VREF0 1.094 and 1.3825 V; crossings.py does not list the
-viook, model or logic benches), and `make det-samples` (the count table was
-remade from its samples with the new law, not simulated again). The
-datasheet's two corner curves (doc/slew_corners.png, doc/latch_corners.png)
-were redrawn from the values of the 14096e2 run (doc/plots.py), its grid
-figure from this version's grid (model/grid.py plot).
+Run for this version: `.ci/run` on a clean clone of 14291c9 with ../shared
+beside it (green: exit 0, 3176 s wall and 362.1 CPU minutes on 8 cores, the signoff run of signoff/ustslew.toml 2837 s, SIGNOFF OPEN with only pending items failing and its three planted faults caught; det_n, det_p and cmp SIGNOFF PASS, the comparator's layout fault caught); before it, `make signoff` in the work tree (SIGNOFF OPEN,
+the same figures); `make solver-study` at tt and at the slow corner; the
+top and monitor benches at tt and at fast, 125 C, 3.0 V through `signoff
+sim`; the model's characterisation deck at the five corners and -40, 27 and
+125 C on the chosen setting and on gear with reltol 1e-3 (one of 15 stopped);
+`make det-samples` (count table remade from new samples; no whole count
+moved); the model bench at the five corners and `make predict` (9 points, no
+miss); `make detector-fit`; all 16 powerup runs on the shortened order-3
+deck and stress sets of shifted ramps (the note on bench run times); `make
+sim` and `make test`.
+
+Not run again on this design: `make pvt-grid`, `make search` (no count
+moved, so the law and thresholds stay; the grid is of the characterisation
+before the one setting), `make mismatch`, `make crossings` and `make
+vddio-sweep` (their records in doc/ are of earlier designs: the crossings
+and the sweep of commit 9801a20's, with the 5u comparator and VREF0 1.094
+and 1.3825 V; benches/crossings.py and benches/vddio_sweep.py still read
+signoff's shortened summary line, which benches/run_sim.py no longer does).
+The datasheet's corner curves (doc/slew_corners.png, doc/latch_corners.png)
+are of the 14096e2 run at the ten locked points and were not redrawn; its
+other sections name the run their figures come from.

@@ -65,7 +65,11 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 | slow (ss, 1.08 V, 3.0 V), -40 C | 10 (9.78) / 4 | 11 (10.28) / 5 | 22.4 mV |
 | slow, 125 C | 12 (11.60) / 6 | 12 (11.32) / 6 | 21.7 mV |
 
-(Monitor bench, the `.ci/run` of commit 14096e2. A whole count one above the
+(Monitor bench, the `.ci/run` of commit 14096e2; on the one solver setting
+and the samples at rest, the `make signoff` run of this design reads tt
+27 C 8 (7.19) / 8 (7.43), -40 C 7 (6.60) / 7 (6.70), 125 C 9 (7.96) / 9
+(7.99), the slow corner 12 (11.59) / 12 (11.32) at 125 C, every whole count
+and code as here. A whole count one above the
 analog count's round-up, as at tt 125 C for both detectors and sf 125 C for
 det_n, is a share that lay over the reference at the decision by less than
 the comparator's trip point: 1.9 and 0.6 mV at tt 125 C, 3.0 mV at sf 125 C
@@ -148,6 +152,34 @@ loads.)
 | Compensated over the whole PVT grid (model) | 0.881 to 1.598 V/ns (ratio 1.813, unmet outside the locked corners) | ff 125 C 3.0 V to ss -40 C 3.6 V |
 | 100 Mb/s, worst bit | 99.999% of VDDIO | fs 125 C |
 | 150 Mb/s, worst bit | 99.90% of VDDIO | fast 125 C |
+
+At every corner, both temperature ends and both VDDIO ends (the locked
+limits' extended points; top bench, the `make signoff` run of this design,
+the same design as the clean-clone `.ci/run` the README names; codes N / P,
+counts with the analog count in brackets, the slower and the faster
+compensated edge, and the same with the codes held at 2 and 2):
+
+| Point | codes | counts N / P | compensated, V/ns | uncompensated, V/ns |
+|---|---|---|---|---|
+| tt 27 C 3.3 V | 2 / 2 | 8 (7.20) / 8 (7.43) | 1.291 to 1.293 | 1.291 to 1.294 |
+| tt -40 C 3.0 V / 3.6 V | 1 / 2, 1 / 1 | 7 (6.89) / 8 (7.10), 7 (6.34) / 7 (6.40) | 1.099 to 1.210, 1.421 to 1.434 | 1.209 to 1.256, 1.624 to 1.688 |
+| tt 125 C 3.0 V / 3.6 V | 3 / 3, 2 / 2 | 9 (8.38) / 9 (8.53), 8 (7.63) / 8 (7.61) | 1.025 to 1.065, 1.231 to 1.294 | 0.911 to 0.922, 1.231 to 1.294 |
+| slow -40 C 3.0 V / 3.6 V | 4 / 5, 3 / 3 | 10 (9.78) / 11 (10.27), 9 (8.12) / 9 (8.16) | 1.375 to 1.421, **1.511 to 1.606** | 0.975 to 1.101, 1.311 to 1.429 |
+| slow 125 C 3.0 V / 3.6 V | 6 / 6, 4 / 4 | 12 (11.60) / 12 (11.32), 10 (9.89) / 10 (9.47) | 1.218 to 1.220, 1.337 to 1.378 | 0.756 to 0.815, 1.021 to 1.104 |
+| fast -40 C 3.0 V / 3.6 V | 0 / 0, 0 / 0 | 6 (5.31) / 6 (5.43), 6 (5.18) / 6 (5.28) | 1.007 to 1.061, 1.370 to 1.429 | 1.414 to 1.449, 1.828 to 2.049 |
+| fast 125 C 3.0 V / 3.6 V | 1 / 1, 1 / 1 | 7 (6.42) / 7 (6.74), 7 (6.11) / 7 (6.33) | **0.887 to 0.921**, 1.196 to 1.312 | 1.014 to 1.092, 1.366 to 1.545 |
+| sf -40 C 3.0 V / 3.6 V | 3 / 1, 2 / 0 | 9 (7.94) / 7 (6.26), 8 (7.00) / 6 (5.85) | 1.129 to 1.322, 1.304 to 1.523 | 1.177 to 1.332, 1.523 to 1.872 |
+| sf 125 C 3.0 V / 3.6 V | 4 / 2, 3 / 2 | 10 (9.52) / 8 (7.76), 9 (8.44) / 8 (7.05) | 1.008 to 1.079, 1.312 to 1.424 | 0.863 to 1.008, 1.167 to 1.424 |
+| fs -40 C 3.0 V / 3.6 V | 1 / 3, 0 / 2 | 7 (6.06) / 9 (8.25), 6 (5.76) / 8 (7.04) | 1.164 to 1.262, 1.291 to 1.508 | 1.096 to 1.329, 1.508 to 1.719 |
+| fs 125 C 3.0 V / 3.6 V | 2 / 4, 1 / 3 | 8 (7.44) / 10 (9.47), 7 (6.91) / 9 (8.23) | **0.960** to 1.102, 1.134 to 1.345 | 0.841 to 0.960, 1.165 to 1.296 |
+
+Over these 21 points the compensated edge spans 0.887 to 1.606 V/ns, 1.81 to
+1: R5 (at least 1.0 V/ns) fails at fast and fs at 125 C with VDDIO 3.0 V and
+R4's ratio (at most 1.6) fails; the compensation holds only where slow
+silicon meets low VDDIO and fast silicon high VDDIO. The uncompensated span
+is 0.756 to 2.049 V/ns (2.71). Every point works (function 1) and every bit
+of the 100 Mb/s pattern reaches at least 99.99% of its rail (150 Mb/s: 99.77%
+at worst).
 | Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
 
 Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` at
@@ -193,38 +225,41 @@ and each comparator's trip point on a detector's Co behind the reference's
 (benches/model_top.sp: reset, count, latch, a 100 Mb/s pattern) and compares
 the compensated slews. a, A and vsq are fitted by least squares over every
 share the product uses at the corner (share 1 to the first at which the
-comparator decides high); in the run below the detector was still
-v <- v + a (A - v) with a and A fitted through the two shares that bracket the
-comparator's threshold (the note "Model bench", sections 1, 5 and 6, which
-also holds the five corners with the present equation).
+comparator decides high), the rms printed beside them (the note "Model
+bench", sections 5 and 6). Every deck solves with the one setting of the
+note "Solver setting", and the detector outputs and the trip points are read
+0.5 ns before each comparator clock edge, at rest.
 
-Model bench at the five corners (the `.ci/run` of commit 14096e2; the model's
-parameters fitted from that run's model_mon and model_drv on the extracted
-det_n, det_p and cmp; the transistors are model_top, whole circuit, the
-other blocks schematic):
+Model bench at the five corners (the `make signoff` run of this design,
+SIGNOFF OPEN with only pending items failing, the same design as the
+clean-clone `.ci/run` that the README names; the model's parameters fitted
+from that run's model_mon and model_drv on the extracted det_n, det_p and
+cmp; the transistors are model_top, whole circuit, the other blocks
+schematic):
 
 | Corner | model counts N / P (codes) | transistors counts N / P (codes) | model rise / fall (V/ns) | transistors rise / fall (V/ns) | slew_error_pct |
 |---|---|---|---|---|---|
-| tt | 8 / 8 (2, 2) | 8 / 8 (2, 2) | 1.289 / 1.287 | 1.291 / 1.293 | 0.48% |
-| slow | 12 / 12 (6, 6) | 12 / 12 (6, 6) | 1.216 / 1.216 | 1.221 / 1.217 | 0.43% |
-| fast | 6 / 6 (0, 0) | 6 / 6 (0, 0) | 1.423 / 1.365 | 1.428 / 1.369 | 0.38% |
-| sf | 9 / 7 (3, 1) | 9 / 7 (3, 1) | 1.197 / 1.363 | 1.206 / 1.371 | 0.80% |
-| fs | 7 / 9 (1, 3) | 7 / 9 (1, 3) | 1.346 / 1.190 | 1.343 / 1.196 | 0.54% |
+| tt | 8 / 8 (2, 2) | 8 / 8 (2, 2) | 1.281 / 1.277 | 1.291 / 1.293 | 1.24% |
+| slow | 12 / 12 (6, 6) | 12 / 12 (6, 6) | 1.216 / 1.216 | 1.220 / 1.220 | 0.35% |
+| fast | 6 / 6 (0, 0) | 6 / 6 (0, 0) | 1.418 / 1.363 | 1.429 / 1.370 | 0.77% |
+| sf | 9 / 7 (3, 1) | 9 / 7 (3, 1) | 1.197 / 1.361 | 1.206 / 1.370 | 0.81% |
+| fs | 7 / 9 (1, 3) | 7 / 9 (1, 3) | 1.345 / 1.190 | 1.342 / 1.196 | 0.47% |
 
-| Corner | a_n / A_n | a_p / A_p | trip N / P (mV) | t_dec N / P (ns) | rise s0, s1, s2, s4 (V/ns) | fall s0, s1, s2, s4 (V/ns) |
-|---|---|---|---|---|---|---|
-| tt | 0.237 / 1.258 V | 0.201 / 1.690 V | +2.9 / +2.9 (+-1.0) | 3.8 / 4.0 | 0.890, 1.091, 1.289, 1.654 | 0.965, 1.124, 1.287, 1.588 |
-| slow | 0.182 / 1.091 V | 0.153 / 1.617 V | +1.9 / +1.9 (+-1.0) | 6.1 / 6.5 | 0.519, 0.636, 0.752, 0.983 | 0.611, 0.713, 0.813, 1.014 |
-| fast | 0.262 / 1.510 V | 0.226 / 1.947 V | +2.0 / +2.1 (+-1.0) | 2.8 / 2.8 | 1.423, 1.728, 2.035, 2.646 | 1.365, 1.591, 1.797, 2.241 |
-| sf | 0.228 / 1.228 V | 0.208 / 1.733 V | +3.0 / +3.1 (+-1.0) | 3.7 / 3.9 | 0.981, 1.197, 1.416, 1.836 | 0.910, 1.058, 1.215, 1.501 |
-| fs | 0.245 / 1.290 V | 0.194 / 1.646 V | +2.7 / +2.7 (+-1.0) | 3.9 / 4.1 | 0.800, 0.982, 1.165, 1.508 | 1.020, 1.190, 1.349, 1.675 |
+| Corner | a_n / A_n / vsq_n | a_p / A_p / vsq_p | trip N / P (mV, +-0.1 to 1.0) | fit rms N / P (mV) | t_dec N / P (ns) | rise s0, s1, s2, s4 (V/ns) | fall s0, s1, s2, s4 (V/ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.278 / 1.392 V / 326 mV | 0.252 / 1.958 V / 749 mV | +2.94 / +3.00 | 0.08 / 0.16 | 3.8 / 4.0 | 0.888, 1.089, 1.281, 1.671 | 0.965, 1.123, 1.277, 1.591 |
+| slow | 0.291 / 1.232 V / 667 mV | 0.305 / 1.946 V / 2099 mV | +1.89 / +1.88 | 0.24 / 0.29 | 6.1 / 6.5 | 0.519, 0.636, 0.753, 0.983 | 0.611, 0.712, 0.813, 1.014 |
+| fast | 0.275 / 1.627 V / 188 mV | 0.241 / 2.158 V / 363 mV | +2.20 / +2.32 | 0.05 / 0.03 | 2.8 / 2.8 | 1.418, 1.716, 2.014, 2.639 | 1.363, 1.588, 1.796, 2.269 |
+| sf | 0.279 / 1.352 V / 340 mV | 0.250 / 2.017 V / 709 mV | +3.02 / +3.09 | 0.12 / 0.15 | 3.7 / 3.9 | 0.984, 1.197, 1.410, 1.826 | 0.910, 1.062, 1.210, 1.517 |
+| fs | 0.277 / 1.433 V / 311 mV | 0.255 / 1.898 V / 792 mV | +2.86 / +2.93 | 0.06 / 0.19 | 3.9 / 4.1 | 0.798, 0.979, 1.165, 1.505 | 1.020, 1.190, 1.351, 1.688 |
 
-The rows of the second table are the model's parameters at each corner as
-fitted in that run (a and A through the two bracketing shares; the trip
-point above the reference is known to its half-step of 1 mV). R7 asks for at
-most 10%; the worst corner is sf at 0.80%. The codes agree at all five
-corners; the slews at codes 0, 1, 2 and 4 are the characterised ones, those
-at 3 (sf's fall, fs's rise) and 6 (slow's rise and fall) come from the per-leg sum.
+R7 asks for at most 10%; the worst corner is tt at 1.24%, where the codes
+agree and the difference is the driver's own characterisation (model_drv's
+code-2 slews 1.281 / 1.277 V/ns against the whole circuit's 1.291 / 1.293).
+The codes agree at all five corners. Out of sample, `make predict` moves both
+references one firing step up and down at tt, slow and fast: the model's
+counts and codes equal the monitor bench's at all 9 points
+(doc/model_prediction.md).
 
 ## Model: PVT grid, mismatch and the threshold search
 

@@ -21,3 +21,10 @@ all five corners, on the driver's edges (fast at 0.59 us, fs at 0.34 us, before
 VDD falls), and reltol 1e-4 with gear stopped too; trap with KLU ran it
 through (198 s at the fast corner). So the monitor deck, which has no driver,
 keeps gear, and the top and powerup decks, which drive the pad, keep trap.
+
+Later still: every deck that counts (top, monitor, det and the model's decks)
+now solves with one setting, trapezoidal with chgtol 1e-16, reltol 1e-3, KLU,
+1 Tohm shunts and at most 1 ns a step (the note "Solver setting"); the
+monitor deck has no pins' 1 nH, and all 21 top runs and 39 monitor runs of the
+signoff run finished on it. The powerup deck, which counts only to see a miss,
+keeps gear with at most 1 ns a step (the note on bench run times).
