@@ -164,8 +164,9 @@ def parse(folder):
     return rows
 
 
-def write_csv(rows, out):
-    writer = csv.DictWriter(out, fieldnames=HEADER, restval="", lineterminator="\n")
+def write_csv(rows, out, header=HEADER):
+    """Rows as CSV with the given columns (the grid's by default), floats to 6 digits."""
+    writer = csv.DictWriter(out, fieldnames=header, restval="", lineterminator="\n")
     writer.writeheader()
     for row in rows:
         writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})

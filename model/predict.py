@@ -54,6 +54,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import grid  # noqa: E402  (model/grid.py: the CSV writer)
 import model_bench  # noqa: E402
 
 POINTS = (("tt", 27), ("slow", 125), ("fast", -40))
@@ -342,10 +343,7 @@ def collect(top):
 # ---- the record ------------------------------------------------------------------------------
 
 def write_csv(rows, out):
-    writer = csv.DictWriter(out, fieldnames=HEADER, restval="", lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    grid.write_csv(rows, out, HEADER)
 
 
 NUMBERS = ("temp", "vdd", "vddio", "move", "dv_mv") + CHAR + ("sampled_n_count", "sampled_p_count") + tuple(
