@@ -179,6 +179,17 @@ def detection(time, columns, line, start, read_at):
     return figures
 
 
+def analog_count(samples, refs):
+    """Where the samples (samples[k] after k shares) first pass their references
+    (refs[k] beside each), interpolated linearly between the shares on either
+    side: (k - 1) + (refs[k] - samples[k-1]) / (samples[k] - samples[k-1]); MISS
+    if they never do."""
+    for k in range(1, len(samples)):
+        if samples[k] > refs[k]:
+            return (k - 1) + (refs[k] - samples[k - 1]) / (samples[k] - samples[k - 1])
+    return MISS
+
+
 def shares(time, columns, line, side, start, stop, count):
     """Analog count, firing step and margins of one detector from its samples before each evaluation."""
     vddio = need(line, "vddio", "the timeline")
@@ -191,11 +202,7 @@ def shares(time, columns, line, side, start, stop, count):
     refs = [value_at(time, vref, moment - PRE_EDGE) for moment in edges]
     if samples[0] > 0.05:
         raise FigureError(f"det_{side}: the first evaluation after release sees {samples[0]:.3f} V, not a detector in reset")
-    figures = {f"{side}_count_analog": MISS}
-    for k in range(1, len(samples)):
-        if samples[k] > refs[k]:
-            figures[f"{side}_count_analog"] = (k - 1) + (refs[k] - samples[k - 1]) / (samples[k] - samples[k - 1])
-            break
+    figures = {f"{side}_count_analog": analog_count(samples, refs)}
     valid = count != MISS and 1 <= count < len(samples)
     figures[f"{node}_step_mv"] = (samples[count] - samples[count - 1]) * 1e3 if valid else 0.0
     figures[f"{node}_over_mv"] = (samples[count] - refs[count]) * 1e3 if valid else 0.0

@@ -60,7 +60,7 @@ import model_bench  # noqa: E402
 POINTS = (("tt", 27), ("slow", 125), ("fast", -40))
 MOVES = (-1, 0, 1)          # dv times these
 SHARES = 15
-MISS = 99
+MISS = model_bench.figures.MISS   # 99: a count that never came
 FIGURES = ("n_count", "p_count", "n_count_analog", "p_count_analog", "ncode", "pcode")
 WHOLE = ("n_count", "p_count", "ncode", "pcode")
 CHAR = ("char_first_n", "char_first_p", "step_n_mv", "step_p_mv", "a_n", "amp_n", "vsq_n", "a_p", "amp_p", "vsq_p",
@@ -207,13 +207,10 @@ def step_dv(char):
 
 
 def analog_count(samples, ref):
-    """Where the samples (samples[k] after k shares) first pass the reference,
-    interpolated between the shares on either side, as benches/figures.py
-    takes the monitor's; MISS if they never do."""
-    for k in range(1, len(samples)):
-        if samples[k] > ref:
-            return (k - 1) + (ref - samples[k - 1]) / (samples[k] - samples[k - 1])
-    return MISS
+    """Where the samples (samples[k] after k shares) first pass a constant
+    reference: benches/figures.py's analog_count, as the monitor's is taken;
+    MISS if they never do."""
+    return model_bench.figures.analog_count(samples, [ref] * len(samples))
 
 
 def sampled_count(char, side, dv):
