@@ -155,7 +155,8 @@ loads.)
 
 At every corner, both temperature ends and both VDDIO ends (the locked
 limits' extended points; top bench, the `make signoff` run of this design,
-the same design as the clean-clone `.ci/run` the README names; codes N / P,
+the same design as the clean-clone `.ci/run` the README names, on the
+extracted det_n, det_p and cmp and the schematic of every other block; codes N / P,
 counts with the analog count in brackets, the slower and the faster
 compensated edge, and the same with the codes held at 2 and 2):
 
