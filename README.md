@@ -194,6 +194,8 @@ benches/thresholds.spice from it.
 
 ## Bench run times (one thread each)
 
+The top, monitor, powerup, model, det and cmp times are from the `make signoff` run of this design (eight runs side by side, with other work on the machine), the others from earlier runs as each row says.
+
 | Bench | What | Time |
 |---|---|---|
 | top | whole circuit, 1.45 us, pins with 1 nH | 366 to 743 s, median 454 s (21 runs, eight side by side; 450 s at tt beside other work, 226 s on the setting before; the plan's budget 3 min is not met) |
