@@ -11,11 +11,14 @@
 #   make det-samples   the detectors after each share over the grid, then the count table
 #   make vddio-sweep   compensated slew at tt, -40 C, VDDIO 3.0 to 3.6 V (doc/vddio_sweep.md)
 #   make crossings     each block's shortest bench at the crossings (doc/crossings.md)
+#   make worst-points  the model's four worst points of the grid run on transistors (doc/worst_points.md)
 #   make pvt-grid      the model over the PVT grid (model/pvt_grid.csv, doc/pvt_grid.md)
 #   make mismatch      the model over 200 mismatch draws at tt (model/mismatch.csv, doc/mismatch.md)
 #   make solver-study  the benches' solver setting and others against a tight reference, at tt and slow
 #   make detector-fit  the detector's equation fitted to the grid's samples (doc/detector_fit.md)
-#   make search        VREF0, c, k and the thresholds searched on the grid (doc/threshold_search.md),
+#   make gains         the count's gains against the code changes the drive needs (doc/gain_analysis.md)
+#   make search        the reference laws and the thresholds searched on the grid with the VDDIO
+#                      step (doc/threshold_search.md),
 #                      which writes model/thresholds.txt and so benches/thresholds.spice
 #   make predict       the model against the monitor bench with both references moved by one
 #                      firing step, at tt, slow and fast (model/predict.csv, doc/model_prediction.md)
@@ -26,7 +29,7 @@ JOBS   ?= 4
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
-.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search solver-study predict detector-fit
+.PHONY: all cosim model sim logic flow test signoff generated check-kit clean plots det-samples vddio-sweep crossings layout pvt-grid mismatch search solver-study predict detector-fit gains worst-points
 all: cosim model
 
 cosim: $(COSIM)
@@ -89,7 +92,8 @@ generated:
 	@$(PYTHON) model/grid.py grid model/pvt_grid.csv > build/generated/pvt_grid.md; cmp -s build/generated/pvt_grid.md doc/pvt_grid.md || { echo "Error: doc/pvt_grid.md is not what model/grid.py grid writes from model/pvt_grid.csv" >&2; exit 1; }
 	@$(PYTHON) model/grid.py mismatch model/mismatch.csv > build/generated/mismatch.md; cmp -s build/generated/mismatch.md doc/mismatch.md || { echo "Error: doc/mismatch.md is not what model/grid.py mismatch writes from model/mismatch.csv" >&2; exit 1; }
 	@$(PYTHON) model/grid.py fits model/pvt_grid.csv > build/generated/detector_fit.md; cmp -s build/generated/detector_fit.md doc/detector_fit.md || { echo "Error: doc/detector_fit.md is not what model/grid.py fits writes from model/pvt_grid.csv" >&2; exit 1; }
-	@$(PYTHON) model/grid.py search model/pvt_grid.csv --write build/generated > build/generated/threshold_search.md; cmp -s build/generated/threshold_search.md doc/threshold_search.md && cmp -s build/generated/thresholds.txt model/thresholds.txt || { echo "Error: doc/threshold_search.md or model/thresholds.txt is not what model/grid.py search writes from model/pvt_grid.csv" >&2; exit 1; }
+	@$(PYTHON) model/search.py search model/pvt_grid.csv --write build/generated > build/generated/threshold_search.md; cmp -s build/generated/threshold_search.md doc/threshold_search.md && cmp -s build/generated/thresholds.txt model/thresholds.txt || { echo "Error: doc/threshold_search.md or model/thresholds.txt is not what model/search.py search writes from model/pvt_grid.csv" >&2; exit 1; }
+	@$(PYTHON) model/search.py gains model/pvt_grid.csv > build/generated/gain_analysis.md; cmp -s build/generated/gain_analysis.md doc/gain_analysis.md || { echo "Error: doc/gain_analysis.md is not what model/search.py gains writes from model/pvt_grid.csv" >&2; exit 1; }
 
 	@$(PYTHON) model/predict.py table model/predict.csv > build/generated/model_prediction.md; cmp -s build/generated/model_prediction.md doc/model_prediction.md || { echo "Error: doc/model_prediction.md is not what model/predict.py table writes from model/predict.csv" >&2; exit 1; }
 
@@ -120,6 +124,13 @@ vddio-sweep: cosim layout check-kit
 crossings: cosim layout check-kit
 	@mkdir -p build
 	$(PYTHON) benches/crossings.py $(JOBS) > build/crossings.md; status=$$?; mv build/crossings.md doc/crossings.md; exit $$status
+
+# The model's slowest and fastest points over the grid (between its VDDIO
+# points too), two of each, run as the whole circuit (bench top); the table is
+# written with its misses, then make stops with its status.
+worst-points: cosim layout check-kit
+	@mkdir -p build
+	$(PYTHON) benches/worst_points.py run $(JOBS) > build/worst_points.md; status=$$?; mv build/worst_points.md doc/worst_points.md; exit $$status
 
 # The model over the grid and the mismatch draws: each point's parameters from
 # the model bench's characterisation there (bench model_char, through signoff).
@@ -167,8 +178,14 @@ detector-fit:
 
 search:
 	@mkdir -p build
-	$(PYTHON) model/grid.py search model/pvt_grid.csv --write > build/threshold_search.md; status=$$?; mv build/threshold_search.md doc/threshold_search.md; exit $$status
+	$(PYTHON) model/search.py search model/pvt_grid.csv --write > build/threshold_search.md; status=$$?; mv build/threshold_search.md doc/threshold_search.md; exit $$status
 	$(PYTHON) benches/gen_thresholds.py > benches/thresholds.spice
+
+# The count's change with process, VDDIO and temperature against the code
+# change that the drive needs there, point by point on the grid; no simulation.
+gains:
+	@mkdir -p build
+	$(PYTHON) model/search.py gains model/pvt_grid.csv > build/gain_analysis.md; status=$$?; mv build/gain_analysis.md doc/gain_analysis.md; exit $$status
 
 clean:
 	rm -rf build

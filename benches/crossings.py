@@ -13,10 +13,17 @@ benches/crossings.toml). The monitor runs at the two passives crossings at
 
 Each run is `signoff sim benches/crossings.toml BENCH --corner C --at ...`; this
 script prints, for each, the command, every project or specification row the
-tool judged there (met or not, with its figure) and the bench's figures. A run
+tool judged there (met or not, with its figure) and the bench's figures, read
+from the run's own folder (run.log and post.log under --out, every `name =
+number` line; signoff's one-line summary is shortened and is not read). A run
 that gives no figure, or a command that fails, is printed as such and makes
 the exit status 1: nothing is left out.
+
+Every bench of signoff/ustslew.toml that runs at corners is listed in the
+report: those run here, and the others with the blocks' bench that stands for
+them here (NOT_RUN).
 """
+import os
 import re
 import subprocess
 import sys
@@ -37,6 +44,19 @@ BENCHES = [
     ("lvl", "lvl_up"),
     ("supok", "supply_ok, lvl_up, rst_hold"),
     ("drv", "pre-drivers, out_stage, leg_gate"),
+    ("viook", "vddio_ok, rst_hold"),
+    ("viocmp", "vio_div, cmp, lvl_down"),
+]
+# benches with corners that are not run here, and why
+NOT_RUN = [
+    ("top", "the whole circuit (7 to 10 minutes a run); its blocks run here in their own benches, and the model's"
+            " worst points run it (doc/worst_points.md)"),
+    ("monitor", "run at the passives crossings (below) for R1; its other blocks run here in det, cmp, nol, lvl"),
+    ("powerup", "supply ramps of the whole circuit; supply_ok, vddio_ok and the driver run here in supok, viook, drv"),
+    ("cmp_offset", "a mismatch run at tt; the comparator runs here in cmp"),
+    ("model", "the model bench (transistors against the model); the grid runs its characterisation over every"
+              " process, temperature and supply (doc/pvt_grid.md)"),
+    ("model_char", "the same characterisation, run over the grid"),
 ]
 # benches whose blocks are on VDDIO alone: the core supply does not reach them,
 # so a crossing's core voltage is left out of their command (the tool refuses
@@ -69,18 +89,44 @@ def run(item):
     command = ["signoff", "sim", "benches/crossings.toml", bench, *args, "--samples", "0", "-j", "1",
                "--out", f"build/crossings/{bench}_{re.sub(r'[^a-z0-9]+', '_', crossing)}"]
     done = subprocess.run(command, capture_output=True, text=True)
-    return item, command, done
+    return item, command, done, folder_figures(command[-1], bench)
 
 
-def report(item, command, done):
+def folder_figures(out, bench):
+    """[(run folder's name, {name: value})] of every run folder under OUT/spec/BENCH: the
+    `name = number` lines of its run.log and post.log. A folder without both logs, or
+    a garbled figure, gives None for that folder."""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import run_sim  # noqa: E402
+    base = os.path.join(out, "spec", bench)
+    found = []
+    for name in sorted(os.listdir(base)) if os.path.isdir(base) else []:
+        folder = os.path.join(base, name)
+        if not os.path.isdir(folder):
+            continue
+        figures = {}
+        try:
+            for log in ("run.log", "post.log"):
+                path = os.path.join(folder, log)
+                if not os.path.isfile(path):
+                    raise run_sim.SimError(f"{path} is missing")
+                with open(path, errors="replace") as handle:
+                    figures.update(run_sim.figures_of(handle.read(), path))
+        except run_sim.SimError:
+            figures = None
+        found.append((name, figures))
+    return found
+
+
+def report(item, command, done, folders):
     bench, blocks, crossing, _ = item
     lines = done.stdout.splitlines()
     rows = [line for line in lines if line.startswith("row ")]
-    figures = [line for line in lines if line.startswith(f"{bench} ")]
+    figures = [(name, values) for name, values in folders if values]
     # exit 1 with figures: the runs finished and some row missed at this point
     # (listed below as the tool judged it); any other exit, no figures or a
     # row without its value is a failed run
-    failed = (done.returncode not in (0, 1) or not figures
+    failed = (done.returncode not in (0, 1) or not figures or any(values is None for _, values in folders)
               or any("not measured" in line or "gave no value" in line for line in rows))
     out = [f"### {bench} ({blocks}), {crossing}", "", "    " + " ".join(command[:-2]), ""]
     if bench in VDDIO_ONLY and "vdd=" in " ".join(item[3]):
@@ -95,8 +141,8 @@ def report(item, command, done):
         out.append("- " + line[4:])
     if rows:
         out.append("")
-    for line in figures:
-        out.append("Figures: " + line.split(":", 1)[1].strip())
+    for name, values in figures:
+        out.append(f"Figures ({name}): " + ", ".join(f"{key}={value}" for key, value in values.items()))
     out.append("")
     return out, failed
 
@@ -114,10 +160,13 @@ def main(argv):
             "printed as the tool gave it. What a miss means and what was done about it is in",
             "doc/design_review.rst.", ""]
     failures = 0
-    for item, command, done in results:
-        lines, failed = report(item, command, done)
+    for item, command, done, folders in results:
+        lines, failed = report(item, command, done, folders)
         failures += failed
         text += lines
+    text += ["## Benches with corners not run at the crossings", ""]
+    text += [f"- {bench}: {why}." for bench, why in NOT_RUN]
+    text.append("")
     text.append(f"Runs: {len(results)}; failed or without figures: {failures}.")
     sys.stdout.write("\n".join(text) + "\n")
     return 1 if failures else 0

@@ -44,6 +44,9 @@ Vck ck0 vss PULSE(0 {vddio} 5n 0.3n 0.3n 24.7n 50n)
 Rck ck0 in 200
 Vck2 ck2 vss PULSE(0 {vddio} 5n 0.3n 0.3n 24.7n 50n)
 Rck2 ck2 in2 200
+* the clock pin's wire and input, about 20 fF (the monitor's own input is nol_gen's gate)
+Cin in vss 20f
+Cin2 in2 vss 20f
 * reset: follows VDDIO up, released at 302 ns with a 0.3 ns edge, behind 200 ohm
 Vrst rst0 vss PWL(0 0 100n {vddio} 302n {vddio} 302.3n 0)
 Rrst rst0 rst 200

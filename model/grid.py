@@ -13,10 +13,6 @@ its figures are collected in a CSV; the tables are then made from the model.
     python3 model/grid.py fits CSV                 the detector's equation against the grid's samples
                                                    (doc/detector_fit.md)
     python3 model/grid.py plot CSV RUN             doc/pvt_grid.png from the grid's CSV; RUN names its run
-    python3 model/grid.py search CSV [--write [DIR]]   the search for VREF0, c, k and the thresholds
-                                                   (doc/threshold_search.md); with --write, also
-                                                   DIR/thresholds.txt (default model/), which
-                                                   benches/gen_thresholds.py reads
 
 The grid: five processes (tt; ss with the wcs passives of the slow corner; ff
 with the bcs passives of the fast corner; sf; fs), -40, 27 and 125 C, VDDIO
@@ -30,7 +26,8 @@ At each point the model's count is where the characterised detector output,
 sampled at each decision, first lies above the reference plus the
 comparator's trip point (the samples themselves, not the curve whose a, A and
 vsq model/model_bench.py fits over shares 1 to that share), its code is how many
-thresholds the count reaches, and its slew is built from the per-leg slews:
+thresholds the count reaches, plus one under the VDDIO step's trip (at most 7),
+and its slew is built from the per-leg slews:
 s(code) = s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0). A reference law
 other than the one simulated moves each sampled reference by the difference
 of the two laws at that point.
@@ -226,10 +223,60 @@ def count(row, side, law):
     return MISS, MISS, 0.0
 
 
-def code(whole, thresholds):
+def code(whole, thresholds, low=0):
+    """How many thresholds the count reaches, plus the VDDIO step (low: 1 when the
+    VDDIO comparison reads low), at most 7."""
     if whole < 2 or whole > 15:
         return 7  # a miss: fired before count 2, or never (the count saturates at 15)
-    return sum(1 for t in thresholds if whole >= t)
+    return min(7, sum(1 for t in thresholds if whole >= t) + low)
+
+
+# ---- the VDDIO step ----------------------------------------------------------------------
+
+VIO_TRIP = 3.25    # V: the VDDIO comparison's trip (cells/vio_div.spice and the reference VREFV)
+VIO_TOL = 0.030    # V: its budget over corners, both temperature ends and mismatch (the vio_trip row)
+
+
+def vio_bits(vddio, trip=VIO_TRIP, tol=VIO_TOL):
+    """The VDDIO comparison's possible decisions at a VDDIO: 1 (low) under its band,
+    0 over it, either within it."""
+    if vddio < trip - tol:
+        return (1,)
+    if vddio > trip + tol:
+        return (0,)
+    return (0, 1)
+
+
+def lagrange(x, xs, ys):
+    return sum(y * math.prod((x - xj) / (xi - xj) for xj in xs if xj != xi) for xi, y in zip(xs, ys))
+
+
+def continuum(rows, step=0.05, extra=(VIO_TRIP - VIO_TOL, VIO_TRIP + VIO_TOL)):
+    """The characterised rows, and between their VDDIO points rows on the parabola
+    through the three characterised ones (same process, temperature and core
+    supply): every step from 3.0 to 3.6 V and the values in extra. A group
+    without all three VDDIO points gives its characterised rows only."""
+    ok = [row for row in rows if row["status"] == "ok"]
+    groups = {}
+    for row in ok:
+        groups.setdefault((row["process"], row["temp"], row["vdd"]), {})[round(row["vddio"], 3)] = row
+    numeric = [name for name in PARAMS + SAMPLES if not name.startswith("law_")]
+    out = list(ok)
+    xs = (3.0, 3.3, 3.6)
+    for group in groups.values():
+        if not all(x in group for x in xs):
+            continue
+        values = sorted({round(3.0 + step * i, 3) for i in range(int(round(0.6 / step)) + 1)} | set(extra))
+        for x in values:
+            if x in xs or not 3.0 < x < 3.6:
+                continue
+            row = dict(group[3.3])
+            row["vddio"] = x
+            row["interpolated"] = True
+            for name in numeric:
+                row[name] = lagrange(x, xs, [group[v][name] for v in xs])
+            out.append(row)
+    return out
 
 
 def slew(row, edge, value):
@@ -238,21 +285,24 @@ def slew(row, edge, value):
 
 
 def evaluate(rows, laws, thresholds, typical=None):
+    """Each characterised row's counts, codes and slews under a law and thresholds:
+    one point a row and VDDIO decision (two where the row lies in the VDDIO step's band)."""
     typical = typical or design_typical()
     out = []
     for row in rows:
         if row["status"] != "ok":
             continue
-        point = {"row": row}
-        for side in "np":
-            whole, analog, margin = count(row, side, laws[side])
-            point[side] = {"count": min(whole, 15) if whole != MISS else MISS, "analog": analog, "margin": margin,
-                           "code": code(whole if whole != MISS else 16, thresholds[side])}
-        point["rise"] = slew(row, "sr", point["p"]["code"])
-        point["fall"] = slew(row, "sf", point["n"]["code"])
-        point["rise_u"] = slew(row, "sr", typical["p"])
-        point["fall_u"] = slew(row, "sf", typical["n"])
-        out.append(point)
+        for low in vio_bits(row["vddio"]):
+            point = {"row": row, "low": low}
+            for side in "np":
+                whole, analog, margin = count(row, side, laws[side])
+                point[side] = {"count": min(whole, 15) if whole != MISS else MISS, "analog": analog, "margin": margin,
+                               "code": code(whole if whole != MISS else 16, thresholds[side], low)}
+            point["rise"] = slew(row, "sr", point["p"]["code"])
+            point["fall"] = slew(row, "sf", point["n"]["code"])
+            point["rise_u"] = slew(row, "sr", typical["p"])
+            point["fall_u"] = slew(row, "sf", typical["n"])
+            out.append(point)
     return out
 
 
@@ -264,7 +314,10 @@ def ratio(points, keys):
 # ---- tables ---------------------------------------------------------------------
 
 def label(row):
-    return f"{row['process']} {row['temp']} C {row['vddio']:.1f} V core {row['vdd']:.2f} V"
+    return f"{row['process']} {row['temp']} C {row['vddio']:.2f} V core {row['vdd']:.2f} V"
+
+
+CONTINUUM_STEP = 0.01   # V: the VDDIO step of the grid table's figure between characterised points
 
 
 def grid_table(rows):
@@ -287,9 +340,20 @@ def grid_table(rows):
              f"- Compensated slew, rise and fall, all points: {low:.3f} to {high:.3f} V/ns, ratio **{comp:.3f}**"
              f" (specification 1.6, stretch 1.3).",
              f"- Uncompensated (typical codes): {ulow:.3f} to {uhigh:.3f} V/ns, ratio {uncomp:.3f}.",
-             f"- Slowest compensated edge: {low:.3f} V/ns (specification at least 1.0).", ""]
-    slowest = min(points, key=lambda p: min(p["rise"], p["fall"]))
-    fastest = max(points, key=lambda p: max(p["rise"], p["fall"]))
+             f"- Slowest compensated edge: {low:.3f} V/ns (specification at least 1.0)."]
+    # between the characterised VDDIO points, on the parabola through them, with the
+    # VDDIO step's either decision within its band
+    between = evaluate(continuum(rows, CONTINUUM_STEP), design, thresholds, typical)
+    bcomp, blow, bhigh = ratio(between, ("rise", "fall"))
+    bslow = min(between, key=lambda p: min(p["rise"], p["fall"]))
+    bfast = max(between, key=lambda p: max(p["rise"], p["fall"]))
+    lines += [f"- Over VDDIO 3.0 to 3.6 V in {CONTINUUM_STEP * 1e3:.0f} mV steps (each point's samples and slews on the"
+              f" parabola through its three VDDIO points; the VDDIO step's trip {VIO_TRIP} V, either decision"
+              f" within {VIO_TOL * 1e3:.0f} mV of it): {blow:.3f} to {bhigh:.3f} V/ns, ratio **{bcomp:.3f}**"
+              f" (slowest at {label(bslow['row'])}, fastest at {label(bfast['row'])}"
+              f"{' with the step' if bfast['low'] else ''}).", ""]
+    comp, low, high = bcomp, blow, bhigh   # the continuum holds the characterised points too
+    slowest, fastest = bslow, bfast
     under = [p for p in points if min(p["rise"], p["fall"]) < 1.0]
     if comp > 1.6:
         lines.append(f"- Miss: the compensated ratio {comp:.3f} exceeds the specification's 1.6 over the grid"
@@ -451,7 +515,7 @@ def fits_table(rows):
     return "\n".join(lines) + "\n", bool(misses)
 
 
-# ---- the search for VREF0, c, k and the thresholds ---------------------------------
+# ---- the points that the search (model/search.py) holds budgets at --------------------
 
 # The points the CI benches run the monitor at (signoff/ustslew.toml): each
 # corner at its supplies and both temperature ends, and the R1 points (27 C,
@@ -471,15 +535,8 @@ MODEL_CORNERS = {("tt", 27, 3.3), ("sf", 27, 3.3), ("fs", 27, 3.3), ("ss", 125, 
 # tt at 27 C, each corner at its supplies at -40 and 125 C).
 TOP = {("tt", 27, 3.3), ("tt", -40, 3.3), ("tt", 125, 3.3), ("sf", -40, 3.3), ("sf", 125, 3.3),
        ("fs", -40, 3.3), ("fs", 125, 3.3), ("ss", -40, 3.0), ("ss", 125, 3.0), ("ff", -40, 3.6), ("ff", 125, 3.6)}
-KNIFE_MV = 4.5       # least margin of the decisive share from the trip point at a key point
-KNIFE_OVER_MV = 7.0  # and of the first share over it at the model bench's corners: the
-                     # characterisation solves with gear, the whole-circuit run there with
-                     # trap, which read the detectors' outputs 4.6 to 5.6 mV lower where both
-                     # were compared (the note "Model bench"), plus the trip point's 1 mV
-                     # half-step and 1 mV
 STEP_MV = 18.8    # least decisive step at a locked point: 10% over the firing_step row's 17.1 mV
 R1_ANALOG = 2.5   # ss minus ff analog count at 27 C, 3.3 V (the design review, D5)
-STEPS = {"vref0": (0.002, 30), "c": (0.05, 6), "k": (0.1e-3, 10)}   # step and steps each way
 
 
 # the core supply of each process's corner point (the grid runs 1.08 and 1.32 V)
@@ -488,210 +545,6 @@ CORE = {"tt": 1.32, "sf": 1.32, "fs": 1.32, "ss": 1.08, "ff": 1.32, "ss_bcs": 1.
 
 def key(row):
     return (row["process"], row["temp"], round(row["vddio"], 1))
-
-
-def threshold_sets():
-    """Seven rising thresholds: every run of consecutive counts, and every such run
-    with one count skipped (two counts on one code step's far side)."""
-    sets = [list(range(t, t + 7)) for t in range(2, 10)]
-    for t in range(2, 9):
-        for gap in range(1, 7):
-            values = list(range(t, t + 8))
-            del values[gap]
-            sets.append(values)
-    return sets
-
-
-def side_candidates(rows, side, design, thresholds_design, use_crossed=True, over_mv=KNIFE_OVER_MV):
-    """Every law and threshold set of one detector that meets the budgets, with
-    its edge's slews at each point and its least margin at the locked points."""
-    edge = "sf" if side == "n" else "sr"
-    ok = [row for row in rows if row["status"] == "ok"]
-    r1 = {name: [row for row in ok if key(row) == (name, 27, 3.3)] for name in ("tt", "ss", "ff", "sf", "fs")}
-    if any(not found for found in r1.values()):
-        raise GridError("the grid lacks a 27 C, 3.3 V point of tt, ss, ff, sf or fs")
-    crossed = use_crossed and any(key(row) == ("ss_bcs", 27, 3.3) for row in ok) \
-        and any(key(row) == ("ff_wcs", 27, 3.3) for row in ok)
-    locked = [key(row) in LOCKED for row in ok]
-    keyed = [key(row) in KEY for row in ok]
-    trapped = [key(row) in MODEL_CORNERS for row in ok]
-    top = [key(row) in TOP and row["vdd"] == CORE[row["process"]] for row in ok]
-    v = [[row[f"det_v{side}_{k}"] for k in range(SHARES + 1)] for row in ok]
-    # each sampled reference, moved to the design's law, plus the trip point
-    base = [[row[f"det_vref{side}_{k}"] + row[f"off_{side}"]
-             + law_at(design, row["temp"], row["vddio"]) - law_at(simulated(row, side), row["temp"], row["vddio"])
-             for k in range(SHARES + 1)] for row in ok]
-    legs = [[slew(row, edge, value) for value in range(8)] for row in ok]
-    v0, c0, k0 = design
-    sets = threshold_sets()
-    if thresholds_design not in sets:
-        sets.append(list(thresholds_design))
-    tables = [[code(w, thr) for w in range(17)] for thr in sets]
-    found = []
-    for i in range(-STEPS["vref0"][1], STEPS["vref0"][1] + 1):
-        for j in range(-STEPS["c"][1], STEPS["c"][1] + 1):
-            for m in range(-STEPS["k"][1], STEPS["k"][1] + 1):
-                law = (v0 + i * STEPS["vref0"][0], c0 + j * STEPS["c"][0], k0 + m * STEPS["k"][0])
-                wholes, analogs, knife, step, bad = [], [], math.inf, math.inf, False
-                for n, row in enumerate(ok):
-                    shift = law_at(law, row["temp"], row["vddio"]) - law_at(design, row["temp"], row["vddio"])
-                    vs, refs = v[n], base[n]
-                    k = next((k for k in range(1, SHARES + 1) if vs[k] > refs[k] + shift), None)
-                    # counts 3 to 13 (the architecture plan's budget); at the CI benches'
-                    # points at most 12, so that latch_cycles (count + 2) stays a cycle
-                    # inside the latch_margin row's 15
-                    if k is None or not 3 <= k <= (12 if locked[n] else 13):
-                        bad = True
-                        break
-                    wholes.append(k)
-                    analogs.append((k - 1) + (refs[k] + shift - vs[k - 1]) / (vs[k] - vs[k - 1]))
-                    if keyed[n]:
-                        # the share over the trip point must clear it by more, since
-                        # the whole-circuit runs (trap) read the outputs about 5 mV lower
-                        over = (vs[k] - refs[k] - shift) * 1e3 - ((over_mv - KNIFE_MV) if trapped[n] else 0)
-                        knife = min(knife, over, (refs[k - 1] + shift - vs[k - 1]) * 1e3)
-                    if locked[n]:
-                        step = min(step, (vs[k] - vs[k - 1]) * 1e3)
-                if bad:
-                    continue
-                by = {key(row): (w, a) for row, w, a in zip(ok, wholes, analogs)}
-                if any(not 6 <= by[key(row)][0] <= 8 for row in r1["tt"]):
-                    continue
-                if min(by[key(s)][1] for s in r1["ss"]) - max(by[key(f)][1] for f in r1["ff"]) < R1_ANALOG:
-                    continue
-                # the same with the passives crossed (ss with bcs, ff with wcs), where the grid has them
-                if crossed and by[("ss_bcs", 27, 3.3)][1] - by[("ff_wcs", 27, 3.3)][1] < R1_ANALOG:
-                    continue
-                if step < STEP_MV:
-                    continue
-                for thr, table in zip(sets, tables):
-                    codes = {name: table[by[(name, 27, 3.3)][0]] for name in ("tt", "sf", "fs")}
-                    if side == "n" and not codes["sf"] > codes["tt"] > codes["fs"]:
-                        continue
-                    if side == "p" and not codes["sf"] < codes["tt"] < codes["fs"]:
-                        continue
-                    slews = [leg[table[w]] for leg, w in zip(legs, wholes)]
-                    at_top = [x for x, t in zip(slews, top) if t]
-                    found.append({"law": law, "thr": thr, "low": min(slews), "high": max(slews), "knife": knife,
-                                  "top_low": min(at_top), "top_high": max(at_top),
-                                  "step": step, "shift": (abs(i), abs(j), abs(m)), "typical": codes["tt"]})
-    return found
-
-
-BAND = (1.1, 1.5)     # the architecture plan's compensated slew, V/ns, at the top bench's points
-RESOLUTION = 0.05     # ratios are compared to this step: the model's slews agree with the
-                      # transistors' to about 1% (R7), a ratio's two ends to about 2%
-
-
-def search(rows, use_crossed=True, over_mv=KNIFE_OVER_MV):
-    """The law and thresholds of both detectors: every candidate that meets the
-    budgets, the band at the top bench's points and the knife margin at the key
-    points; of those, the least ratio over the grid, then the least ratio at the
-    top bench's points (both to RESOLUTION), then the smallest change."""
-    design = design_law()
-    thresholds = design_thresholds()
-    kept, own = {}, {}
-    for side in "np":
-        candidates = side_candidates(rows, side, design[side], thresholds[side], use_crossed, over_mv)
-        mine = [c for c in candidates if c["law"] == design[side] and c["thr"] == thresholds[side]]
-        own[side] = mine[0] if mine else None
-        kept[side] = [c for c in candidates
-                      if c["knife"] >= KNIFE_MV and BAND[0] <= c["top_low"] and c["top_high"] <= BAND[1]]
-        if not kept[side]:
-            raise GridError(f"no law and thresholds of det_{side} meet the budgets, the band and the knife margin")
-    pairs = []
-    for n in kept["n"]:
-        for p in kept["p"]:
-            low, high = min(n["low"], p["low"]), max(n["high"], p["high"])
-            top = max(n["top_high"], p["top_high"]) / min(n["top_low"], p["top_low"])
-            pairs.append((round(high / low / RESOLUTION), round(top / RESOLUTION),
-                          sum(n["shift"]) + sum(p["shift"]) + (n["thr"] != thresholds["n"]) + (p["thr"] != thresholds["p"]),
-                          high / low, top, n, p))
-    pairs.sort(key=lambda x: x[:3])
-    return design, thresholds, own, pairs[0]
-
-
-def search_report(rows):
-    design, thresholds, own, (_, _, _, comb, top, n, p) = search(rows)
-    misses = [row for row in rows if row["status"] != "ok"]
-
-    def law_text(law):
-        return f"VREF0 {law[0]:.3f} V, c {law[1]:.3f}, k {law[2] * 1e3:.2f} mV/C"
-
-    def figures(c):
-        return (f"edge {c['low']:.3f} to {c['high']:.3f} V/ns over the grid, {c['top_low']:.3f} to "
-                f"{c['top_high']:.3f} V/ns at the top bench's points, least margin at the key points "
-                f"{c['knife']:.1f} mV, least decisive step at the locked points {c['step']:.1f} mV")
-
-    lines = ["# Search for VREF0, c, k and the default thresholds, on the real-number model", "",
-             "Generated by `make search` (model/grid.py search model/pvt_grid.csv); edit neither by hand.",
-             "Data: the PVT grid's characterisation (model/pvt_grid.csv, doc/pvt_grid.md): at each",
-             "point the detectors' outputs at each decision and the comparators' trip points. For",
-             "each detector, every law VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C) within",
-             f"{STEPS['vref0'][1]} steps of {STEPS['vref0'][0] * 1e3:.0f} mV, {STEPS['c'][1]} of {STEPS['c'][0]} and"
-             f" {STEPS['k'][1]} of {STEPS['k'][0] * 1e3:.1f} mV/C about the design's (benches/refs.spice), with",
-             "every run of seven consecutive thresholds and every such run with one count skipped.",
-             "A candidate is kept if, at every characterised point, its counts lie in 3 to 13 (at most",
-             "12 at the points the CI benches run: latch cycles a cycle inside the latch_margin row); tt's",
-             "count in 6 to 8; R1's ss minus ff analog count at least 2.5, also with the passives",
-             "crossed (ss with bcs, ff with wcs), and its code order at sf,",
-             f"tt and fs; the decisive step at least {STEP_MV} mV at the points the CI benches run",
-             f"(the firing_step row's 17.1 mV and 10%); the compensated slew in {BAND[0]} to {BAND[1]} V/ns",
-             "(the architecture plan's band) at the top bench's points; the decisive share at least",
-             f"{KNIFE_MV:.1f} mV from the comparator's trip point at the key points (the model bench's five",
-             f"corners, where the first share over it clears it by {KNIFE_OVER_MV:.1f} mV, and R1's ss and ff",
-             "points: the solver alone moves the detectors' outputs by about",
-             "5 mV, the note \"Model bench\"). Of the pairs kept, the least compensated ratio over the grid, then at the",
-             f"top bench's points (both to {RESOLUTION}), then the smallest change from the design.", "",
-             f"Points: {len(rows)}, characterised {len(rows) - len(misses)}, failed runs {len(misses)}.", ""]
-    for side in "np":
-        mine = own[side]
-        name = "det_n (fall, ncode)" if side == "n" else "det_p (rise, pcode)"
-        head = f"- Design, {name}: {law_text(design[side])}, thresholds {thresholds[side]}: "
-        lines.append(head + (figures(mine) + "." if mine else "misses a budget on this grid."))
-    if own["n"] and own["p"]:
-        low, high = min(own["n"]["low"], own["p"]["low"]), max(own["n"]["high"], own["p"]["high"])
-        tlow = min(own["n"]["top_low"], own["p"]["top_low"])
-        thigh = max(own["n"]["top_high"], own["p"]["top_high"])
-        lines.append(f"- Design, both: compensated ratio {high / low:.3f} over the grid (slowest edge {low:.3f} V/ns),"
-                     f" {thigh / tlow:.3f} at the top bench's points.")
-    lines += ["",
-              f"- Found, det_n: {law_text(n['law'])}, thresholds {n['thr']}: {figures(n)}.",
-              f"- Found, det_p: {law_text(p['law'])}, thresholds {p['thr']}: {figures(p)}.",
-              f"- Found, both: compensated ratio **{comb:.3f}** over the grid (slowest edge"
-              f" {min(n['low'], p['low']):.3f} V/ns), {top:.3f} at the top bench's points;"
-              f" typical code (tt) {n['typical']} and {p['typical']}.", ""]
-    try:
-        _, _, _, (_, _, _, comb2, top2, n2, p2) = search(rows, use_crossed=False)
-        lines += ["Without R1's spread at the crossed passives (the rest as above), the search would pick",
-                  f"det_n {law_text(n2['law'])}, thresholds {n2['thr']}, and det_p {law_text(p2['law'])},",
-                  f"thresholds {p2['thr']}: compensated ratio {comb2:.3f} over the grid, {top2:.3f} at the top",
-                  "bench's points. That pair leaves ss with bcs passives less than 2.5 counts above ff with",
-                  "wcs passives, so it is not taken; the grid's ratio is bought with R1's margin there.", ""]
-    except GridError as error:
-        lines += [f"Without R1's spread at the crossed passives: {error}.", ""]
-    try:
-        _, _, _, (_, _, _, comb3, top3, n3, p3) = search(rows, over_mv=KNIFE_MV)
-        lines += [f"With the first share over the trip point held {KNIFE_MV:.1f} mV clear at the model bench's",
-                  f"corners too (the rest as above), the search would pick det_n {law_text(n3['law'])},",
-                  f"thresholds {n3['thr']}, and det_p {law_text(p3['law'])}, thresholds {p3['thr']}:",
-                  f"compensated ratio {comb3:.3f} over the grid, {top3:.3f} at the top bench's points, least margin",
-                  f"{min(n3['knife'], p3['knife']):.1f} mV; not taken, since the whole-circuit run that the model is",
-                  "compared with reads the detectors' outputs about 5 mV lower than the characterisation.", ""]
-    except GridError as error:
-        lines += [f"With the first share over held {KNIFE_MV:.1f} mV clear: {error}.", ""]
-    return "\n".join(lines) + "\n", {"n": n, "p": p}, bool(misses)
-
-
-def thresholds_file(found):
-    lines = ["# Default count thresholds, written by the model's search (model/grid.py search --write);",
-             "# benches/gen_thresholds.py reads this file. Seven thresholds a detector, threshold 0",
-             "# first, and the typical code (tt's), which the override applies in uncompensated runs."]
-    for side in "np":
-        lines.append(f"thr_{side} = " + " ".join(str(t) for t in found[side]["thr"]))
-    for side in "np":
-        lines.append(f"typical_{side} = {found[side]['typical']}")
-    return "\n".join(lines) + "\n"
 
 
 def plot(rows, run):
@@ -737,14 +590,6 @@ def main(argv):
             table = {"grid": grid_table, "mismatch": mismatch_table, "fits": fits_table}[argv[1]]
             text, missed = table(read_csv(argv[2]))
             sys.stdout.write(text)
-            return 1 if missed else 0
-        if len(argv) in (3, 4, 5) and argv[1] == "search" and argv[3:4] in ([], ["--write"]):
-            text, found, missed = search_report(read_csv(argv[2]))
-            sys.stdout.write(text)
-            if argv[3:4] == ["--write"]:
-                folder = argv[4] if len(argv) == 5 else os.path.join(ROOT, "model")
-                with open(os.path.join(folder, "thresholds.txt"), "w") as handle:
-                    handle.write(thresholds_file(found))
             return 1 if missed else 0
     except GridError as error:
         print(f"Error: grid.py: {error}", file=sys.stderr)

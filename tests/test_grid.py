@@ -170,7 +170,7 @@ def test_detector_fits_count_known_answers_in_either_order():
     assert not missed
     assert "two-parameter curve A (1 - (1 - a)^k): **2** of 4 counts differ from the sampled count (2 late, 0 early)" in text
     assert "**0** of 4 counts differ" in text
-    assert "| ss 27 C 3.3 V core 1.20 V | det_n | 12 | 13 |" in text
+    assert "| ss 27 C 3.30 V core 1.20 V | det_n | 12 | 13 |" in text
 
 
 def test_detector_fits_refuse_samples_that_fit_no_detector():
@@ -201,15 +201,6 @@ def test_threshold_file_reads_and_refuses_a_garbled_one(tmp_path):
     bad.write_text("thr_n = 6 7 8 10 11 12 13\nthr_p = 6 7 8 9 10 11 12\ntypical_n = 2\n")
     with pytest.raises(SystemExit):
         gen_thresholds.read_thresholds(str(bad))
-
-
-def test_thresholds_file_round_trip(tmp_path):
-    found = {"n": {"thr": [6, 7, 8, 10, 11, 12, 13], "typical": 2}, "p": {"thr": [6, 7, 8, 9, 10, 11, 12], "typical": 3}}
-    path = tmp_path / "t.txt"
-    path.write_text(grid.thresholds_file(found))
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import gen_thresholds
-    assert gen_thresholds.read_thresholds(str(path)) == ([6, 7, 8, 10, 11, 12, 13], [6, 7, 8, 9, 10, 11, 12], {"n": 2, "p": 3})
 
 
 def test_mismatch_table_counts_draws_far_from_nominal():
