@@ -138,3 +138,20 @@ which takes about 7% of the time points.
 
 Not done: the mismatch draws (`make mismatch`) were not run again on this
 setting.
+
+## The grid on the one setting: a stop at ff with wcs passives
+
+Failure: `make pvt-grid` on the one setting characterised 91 of its 92
+points; at ff with wcs passives (27 C, 1.2 V, 3.3 V) the model bench's
+monitor deck (benches/model_mon.sp) stopped at 610 ns with "timestep too
+small" at node `in`, the clock's input to nol_gen behind its 200 ohm source.
+
+Cause: the node had no capacitance of its own but nol_gen's first gate;
+with trapezoidal integration, the 0.3 ns clock edge through 200 ohm into a
+few fF left the step control nothing to hold the node with (est.; the other
+91 points ran).
+
+Fix: 20 fF on each clock input of the deck (Cin, Cin2), the clock pin's wire
+and input that a real source sees. The point then ran (27 s of CPU), and the
+whole grid was run again on the deck with it, so that every point comes from
+one deck.
