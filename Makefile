@@ -50,9 +50,9 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen ../../rtl/ustslew_cosim.v ../../rtl/ustslew_logic.sv > vlnggen.log 2>&1 || true
 	@test -f $(COSIM) || { cat build/cosim/vlnggen.log >&2; echo "Error: vlnggen made no $(COSIM)" >&2; exit 1; }
 	@grep -o 'VL_DATA([0-9]*,[a-z]*,[0-9]*,[0-9]*)' build/cosim/ustslew_cosim_obj_dir/inputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ' \
-	  | grep -qx 'ctl,10,0) thn,27,0) thp,27,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's input order is not ctl, thn, thp" >&2; exit 1; }
+	  | grep -qx 'ctl,11,0) thn,27,0) thp,27,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's input order is not ctl, thn, thp" >&2; exit 1; }
 	@grep -o 'VL_DATA([0-9]*,[a-z]*,[0-9]*,[0-9]*)' build/cosim/ustslew_cosim_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ' \
-	  | grep -qx 'dout,19,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's output is not dout[19:0]" >&2; exit 1; }
+	  | grep -qx 'dout,20,0) ' || { rm -f $(COSIM); echo "Error: vlnggen's output is not dout[20:0]" >&2; exit 1; }
 
 # The drawn blocks (the architecture plan, Layout): KLayout runs the kit's
 # PCells of SG13_dev, which it finds through KLAYOUT_PATH.

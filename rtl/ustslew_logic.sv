@@ -19,24 +19,46 @@
 //   decision in an SR latch, so the sample taken at a rising edge reports the
 //   comparison made after `cnt` completed shares, where `cnt` is the count
 //   before that edge's increment. On a comparator's first report its code
-//   latches enc(cnt, thr). A first report before count 2 is a miss (stale or
-//   broken comparator): the code stays 7. Later reports are ignored.
+//   latches enc(cnt, thr), stepped at low VDDIO (below). A first report
+//   before count 2 is a miss (stale or broken comparator): the code stays 7.
+//   Later reports are ignored.
 // - Encoder: the code is how many of the seven 4-bit thresholds the count
 //   reaches, so a larger count (slower silicon) gives more legs, and any
 //   threshold pins give a code in 0..7.
+// - VDDIO step (the design review, E1): vlo comes from the monitor's third
+//   comparator (a capacitive divider of VDDIO against a reference, through a
+//   level-down), high when VDDIO is under its trip. It decides early in every
+//   phi1 like cmp_n/cmp_p and holds its decision in an SR latch. It is sampled
+//   once a detection into vlo_q (cleared by reset) at the edge where run is
+//   set and cnt is 1: the third edge after release, at which a count-1 report
+//   is taken. That is the first edge at which the latch surely holds a whole
+//   comparison made with the phases running: the one made early in the phi1
+//   that followed edge 2, some 45 ns before. At edge 2 the latch would hold
+//   the phi1 of edge 1, whose comparison, if one is made at all, races
+//   det_rst's fall behind sync1: a latch still in reset reads as VDDIO high
+//   (fewer legs, the slow side). Edge 4 (count 2) is
+//   the first at which a valid report latches its code; vlo_q must be settled
+//   before it, so it is taken one edge earlier, and every code and count then
+//   sees the same decision. A VDDIO near its trip may resolve late in its
+//   phi1; the flop has the rest of the cycle, as the comparators' latches
+//   have, and either decision is one step from the other. Each code latches
+//   min(7, enc(cnt, thr) + vlo_q): one more leg step at low VDDIO, 7 staying 7.
+//   A miss still leaves 7; vlo after the sampling edge moves nothing.
 // - done rises when both comparators have reported or at count 15, and stays
 //   high until reset; it stops both gated clocks (clk_en low) and raises
 //   det_rst. miss is high once done is high and either comparator has not
 //   reported validly (never, or before count 2): the codes are then not a
 //   measurement of this silicon.
-// - ovr puts novr/povr on the code outputs (uncompensated runs, trim checks).
-// - n_cnt/p_cnt and n_ok/p_ok expose the latched counts and valid flags for
-//   the benches and production test.
+// - ovr puts novr/povr on the code outputs (uncompensated runs, trim checks),
+//   with or without the VDDIO step.
+// - n_cnt/p_cnt, n_ok/p_ok and vio_lo (vlo_q) expose the latched counts, valid
+//   flags and the sampled VDDIO decision for the benches and production test.
 module ustslew_logic (
     input  logic        clk,      // gated logic clock (kit clock gate, enable clk_en)
     input  logic        rst_n,    // asynchronous reset, active low
     input  logic        cmp_n,    // N comparator, high when VN is above VREFN
     input  logic        cmp_p,    // P comparator, high when VP is above VREFP
+    input  logic        vlo,      // VDDIO comparator, high when VDDIO is under its trip
     input  logic [27:0] thr_n,    // seven 4-bit count thresholds for Ncode, [3:0] first
     input  logic [27:0] thr_p,    // the same for Pcode
     input  logic        ovr,      // override: codes from novr/povr
@@ -51,7 +73,8 @@ module ustslew_logic (
     output logic [3:0]  n_cnt,    // count at the N comparator's first report (0: none yet)
     output logic [3:0]  p_cnt,
     output logic        n_ok,     // N comparator reported at count 2 or later
-    output logic        p_ok
+    output logic        p_ok,
+    output logic        vio_lo    // vlo as sampled at the third edge after release (vlo_q)
 );
 
   // Reset release synchronised to the gated clock (asynchronous assertion).
@@ -73,10 +96,16 @@ module ustslew_logic (
     return code;
   endfunction
 
+  // one code step up at low VDDIO, 7 staying 7
+  function automatic logic [2:0] vio_step(input logic [2:0] code, input logic up);
+    return (up && code != 3'd7) ? code + 3'd1 : code;
+  endfunction
+
   logic [3:0] cnt;
   logic       n_fired, p_fired, done_q;
   logic [2:0] ncode_q, pcode_q;
   logic       n_fire, p_fire;
+  logic       vlo_q;
 
   assign n_fire = run && !done_q && !n_fired && cmp_n;
   assign p_fire = run && !done_q && !p_fired && cmp_p;
@@ -93,14 +122,16 @@ module ustslew_logic (
       ncode_q <= 3'd7;
       pcode_q <= 3'd7;
       done_q  <= 1'b0;
+      vlo_q   <= 1'b0;
     end else if (sync1 && !done_q) begin
       if (cnt != 4'd15) cnt <= cnt + 4'd1;
+      if (run && cnt == 4'd1) vlo_q <= vlo;
       if (n_fire) begin
         n_fired <= 1'b1;
         n_cnt   <= cnt;
         if (cnt >= 4'd2) begin
           n_ok    <= 1'b1;
-          ncode_q <= enc(cnt, thr_n);
+          ncode_q <= vio_step(enc(cnt, thr_n), vlo_q);
         end
       end
       if (p_fire) begin
@@ -108,7 +139,7 @@ module ustslew_logic (
         p_cnt   <= cnt;
         if (cnt >= 4'd2) begin
           p_ok    <= 1'b1;
-          pcode_q <= enc(cnt, thr_p);
+          pcode_q <= vio_step(enc(cnt, thr_p), vlo_q);
         end
       end
       if (((n_fired || n_fire) && (p_fired || p_fire)) || cnt == 4'd15) done_q <= 1'b1;
@@ -118,6 +149,7 @@ module ustslew_logic (
   assign det_rst = !sync1 || done_q;
   assign clk_en  = !done_q;
   assign miss    = done_q && !(n_ok && p_ok);
+  assign vio_lo  = vlo_q;
   assign ncode   = ovr ? novr : ncode_q;
   assign pcode   = ovr ? povr : pcode_q;
 
