@@ -11,6 +11,14 @@
 // comparator already high at release (before any share) is first sampled at
 // count 1.
 //
+// VDDIO: the model's third comparator decides vlo = vio_beta VDDIO + vio_off <
+// vio_ref in every phi1; here the divider is 0.25 and the reference 0.8125 V
+// with a 1 mV trip, so VDDIO 3.0 V is low (vlo high) and 3.6 V high. The logic
+// samples vlo once, at edge 3 (count 1), and every valid code then latches
+// min(7, code + 1) when it was high. Cases that force the latch's output show
+// that edge 3 alone counts, and cases that move VDDIO after edge 3 that the
+// sampled value holds.
+//
 // Each case sets a, A and the reference of each detector so that its
 // comparator first sees v_k = A (1 - (1 - a)^k) above vref + off at a chosen
 // count k: vref + off is put half-way between v_(k-1) and v_k. The expected
@@ -26,15 +34,15 @@ module logic_tb;
   logic ovr = 1'b0;
   logic [2:0] novr = 3'd0, povr = 3'd0;
   logic [2:0] ncode, pcode;
-  logic done, det_rst, clk_en, miss, n_ok, p_ok, gclk, cmp_n, cmp_p;
+  logic done, det_rst, clk_en, miss, n_ok, p_ok, vio_lo, gclk, cmp_n, cmp_p, vlo;
   logic [3:0] n_cnt, p_cnt;
 
   ustslew_model m (
       .clk(clk), .rst_n(rst_n), .thr_n(thr_n), .thr_p(thr_p), .ovr(ovr),
       .novr(novr), .povr(povr), .ncode(ncode), .pcode(pcode), .done(done),
       .det_rst(det_rst), .clk_en(clk_en), .miss(miss), .n_cnt(n_cnt),
-      .p_cnt(p_cnt), .n_ok(n_ok), .p_ok(p_ok), .gclk(gclk), .cmp_n(cmp_n),
-      .cmp_p(cmp_p));
+      .p_cnt(p_cnt), .n_ok(n_ok), .p_ok(p_ok), .vio_lo(vio_lo), .gclk(gclk),
+      .cmp_n(cmp_n), .cmp_p(cmp_p), .vlo(vlo));
 
   always #25 clk = ~clk;  // 20 MHz
 
@@ -85,6 +93,11 @@ module logic_tb;
     code_of = reached;
   endfunction
 
+  // one step up at low VDDIO, 7 staying 7
+  function automatic integer stepped(input integer code, input integer lo);
+    stepped = (lo != 0 && code < 7) ? code + 1 : code;
+  endfunction
+
   function automatic real level(input real a, input real amp, input integer k);
     level = amp * (1.0 - (1.0 - a) ** k);
   endfunction
@@ -123,6 +136,23 @@ module logic_tb;
     m.tdec_p = 7.0;
   endtask
 
+  // VDDIO low (3.0 V, vlo high) or high (3.6 V) for the model's third comparator,
+  // which trips at (0.8125 - 0.001) / 0.25 = 3.246 V
+  task automatic set_vddio(input integer lo);
+    m.vio_beta = 0.25;
+    m.vio_ref = 0.8125;
+    m.vio_off = 0.001;
+    m.vddio = lo ? 3.0 : 3.6;
+  endtask
+
+  // returns 1 ns after gated edge n since release (at once if it is past)
+  task automatic after_edge(input integer n);
+    while (edges < n) begin
+      @(posedge clk);
+      #1;
+    end
+  endtask
+
   // Reset at a falling clock edge, hold two cycles, release 15 ns after a rising edge.
   task automatic reset_and_release;
     @(negedge clk);
@@ -146,6 +176,8 @@ module logic_tb;
     check("p_cnt", p_cnt, 0);
     check("n_ok", n_ok, 0);
     check("p_ok", p_ok, 0);
+    check("vio_lo", vio_lo, 0);
+    check("vlo latch", vlo, 0);
     if (ovr === 1'b0) begin
       check("ncode", ncode, 7);
       check("pcode", pcode, 7);
@@ -184,6 +216,7 @@ module logic_tb;
     integer r0, f0, moved;
     logic [2:0] nc, pc;
     logic [3:0] nn, pn;
+    logic vl;
     @(negedge clk);  // the falling edge that ends the done cycle
     #1;
     r0 = rises_seen;
@@ -192,12 +225,13 @@ module logic_tb;
     pc = pcode;
     nn = n_cnt;
     pn = p_cnt;
+    vl = vio_lo;
     moved = 0;
     repeat (cycles) begin
       @(posedge clk);
       #1;
       if (done !== 1'b1 || det_rst !== 1'b1 || clk_en !== 1'b0) moved = moved + 1;
-      if (ncode !== nc || pcode !== pc || n_cnt !== nn || p_cnt !== pn) moved = moved + 1;
+      if (ncode !== nc || pcode !== pc || n_cnt !== nn || p_cnt !== pn || vio_lo !== vl) moved = moved + 1;
     end
     check("gated rising edges after done", rises_seen - r0, 0);
     check("gated falling edges after done", falls_seen - f0, 0);
@@ -208,24 +242,26 @@ module logic_tb;
   endtask
 
   // One detection: each comparator set to fire after cn / cp shares
-  // (0: high at release, 16: never); expected codes from code_of unless
-  // given (en, ep >= 0: the hand-worked code).
+  // (0: high at release, 16: never), VDDIO low when vio is 1; expected codes
+  // from code_of, stepped at low VDDIO, and checked against the hand-worked
+  // code where one is given (en, ep >= 0, the step included).
   task automatic detection(input string name, input real an, input real ampn, input integer cn,
                            input real ap, input real ampp, input integer cp,
                            input logic [27:0] tn, input logic [27:0] tp,
-                           input integer en = -1, input integer ep = -1);
+                           input integer en = -1, input integer ep = -1, input integer vio = 0);
     integer done_at, want_n, want_p, okn, okp, edge_n, edge_p, want_done;
     where = name;
     thr_n = tn;
     thr_p = tp;
     ovr = 1'b0;
     set_detectors(an, ampn, cn, ap, ampp, cp);
+    set_vddio(vio);
     reset_and_release();
     wait_done(done_at);
     okn = (cn <= 15) && seen_count(cn) >= 2;
     okp = (cp <= 15) && seen_count(cp) >= 2;
-    want_n = okn ? code_of(seen_count(cn), tn) : 7;
-    want_p = okp ? code_of(seen_count(cp), tp) : 7;
+    want_n = okn ? stepped(code_of(seen_count(cn), tn), vio) : 7;
+    want_p = okp ? stepped(code_of(seen_count(cp), tp), vio) : 7;
     if (okn && en >= 0) check("hand-worked ncode agrees with the bench's rule", want_n, en);
     if (okp && ep >= 0) check("hand-worked pcode agrees with the bench's rule", want_p, ep);
     edge_n = latch_edge(cn);
@@ -241,6 +277,7 @@ module logic_tb;
     check("ncode", ncode, want_n);
     check("pcode", pcode, want_p);
     check("miss", miss, !(okn && okp));
+    check("vio_lo", vio_lo, vio);
     check("det_rst at done", det_rst, 1);
     check("clk_en at done", clk_en, 0);
     if (cn > 15 || cp > 15) check("counter saturated at 15", m.u_logic.cnt, 15);
@@ -252,6 +289,72 @@ module logic_tb;
   logic [27:0] rising, falling, mixed, dupes, all15, all0;
   logic [2:0] nc, pc;
   logic [3:0] nn, pn;
+
+  // the model's VDDIO latch output forced to a level (a force takes constants only)
+  task automatic force_vlo(input integer level);
+    if (level != 0) force m.vlo = 1'b1;
+    else force m.vlo = 1'b0;
+  endtask
+
+  // VDDIO at the sampling edge: the model's latch output forced to `at3` from
+  // 10 ns after edge 2 to 10 ns after edge 3 and to the other level before and
+  // after, so that only the sample at edge 3 sees `at3`. N fires at cn, P at
+  // 10 (rising straps: code 4).
+  task automatic vio_forced(input string name, input real an, input real ampn, input integer cn,
+                            input integer at3);
+    integer done_at;
+    where = name;
+    thr_n = rising;
+    thr_p = rising;
+    ovr = 1'b0;
+    set_detectors(an, ampn, cn, 0.16, 1.25, 10);
+    set_vddio(0);
+    reset_and_release();
+    force_vlo(!at3);
+    after_edge(2);
+    check("vio_lo at edge 2", vio_lo, 0);
+    #9 force_vlo(at3);
+    after_edge(3);
+    check("vio_lo at edge 3", vio_lo, at3);
+    #9 force_vlo(!at3);
+    after_edge(4);
+    check("vio_lo at edge 4", vio_lo, at3);
+    wait_done(done_at);
+    check("latch edge", done_at, 12);
+    check("vio_lo at done", vio_lo, at3);
+    check("ncode", ncode, stepped(code_of(cn, rising), at3));
+    check("pcode", pcode, stepped(4, at3));
+    check("miss", miss, 0);
+    release m.vlo;
+    check_after_done(2);
+  endtask
+
+  // VDDIO moved at edge at_edge + 10 ns, from low to high (lo_first 1) or back: the
+  // model's comparator decides the new level from the next phi1 on. N fires
+  // at 8 (code 2), P at 10 (code 4), rising straps.
+  task automatic vio_moved(input string name, input integer lo_first, input integer at_edge);
+    integer done_at, sampled;
+    where = name;
+    thr_n = rising;
+    thr_p = rising;
+    ovr = 1'b0;
+    set_detectors(0.16, 1.25, 8, 0.16, 1.25, 10);
+    set_vddio(lo_first);
+    reset_and_release();
+    after_edge(at_edge);
+    #9 set_vddio(!lo_first);
+    after_edge(at_edge + 2);
+    check("vlo latch after VDDIO moved (the comparator sees the move)", vlo, !lo_first);
+    // moved after edge 1: the comparison before edge 3 sees the new level;
+    // after edge 3 or later: the sample already taken holds
+    sampled = (at_edge < 2) ? !lo_first : lo_first;
+    wait_done(done_at);
+    check("latch edge", done_at, 12);
+    check("vio_lo", vio_lo, sampled);
+    check("ncode", ncode, stepped(2, sampled));
+    check("pcode", pcode, stepped(4, sampled));
+    check_after_done(2);
+  endtask
 
   initial begin
     rising  = straps(7, 8, 9, 10, 11, 12, 13);   // the default straps
@@ -474,6 +577,86 @@ module logic_tb;
       check($sformatf("pcode, ovr 0 (after povr %0d)", i), pcode, code_of(11, rising));
     end
     check_after_done(4);
+
+    // ---- 10. VDDIO step: one code step at low VDDIO, 7 staying 7, misses 7 ----
+    //         name                                    a_n   A_n  cnt_n a_p   A_p  cnt_p thr_n    thr_p  ncode pcode vio
+    detection("VDDIO low, straps rising, counts 8/13", 0.16, 1.25, 8,  0.16, 1.25, 13, rising,  rising,  3, 7, 1);
+    detection("VDDIO low, straps rising, counts 6/2",  0.16, 1.25, 6,  0.30, 1.50, 2,  rising,  rising,  1, 1, 1);
+    detection("VDDIO low, straps falling, 12/10",      0.16, 1.25, 12, 0.16, 1.25, 10, falling, falling, 7, 5, 1);
+    detection("VDDIO low, straps mixed, counts 2/15",  0.30, 1.50, 2,  0.12, 1.30, 15, mixed,   mixed,   2, 7, 1);
+    detection("VDDIO low, straps repeated, 5/9",       0.16, 1.25, 5,  0.16, 1.25, 9,  dupes,   dupes,   4, 4, 1);
+    detection("VDDIO low, straps all 0, counts 2/8",   0.30, 1.50, 2,  0.16, 1.25, 8,  all0,    all0,    7, 7, 1);
+    detection("VDDIO low, straps all 15, 14/3",        0.12, 1.30, 14, 0.25, 1.10, 3,  all15,   all15,   1, 1, 1);
+    detection("VDDIO high, straps all 15, 14/3",       0.12, 1.30, 14, 0.25, 1.10, 3,  all15,   all15,   0, 0, 0);
+    detection("VDDIO low, never fires, both",          0.16, 1.25, 16, 0.16, 1.25, 16, rising,  rising, -1, -1, 1);
+    detection("VDDIO low, fires at count 1, N; P at 6", 0.30, 1.50, 1, 0.16, 1.25, 6,  rising,  rising, -1, 1, 1);
+    detection("VDDIO low, high at release, N; P at 8", 0.16, 1.25, 0,  0.16, 1.25, 8,  all0,    rising, -1, 3, 1);
+    detection("VDDIO low, never fires, P; N at 11",    0.16, 1.25, 11, 0.16, 1.25, 16, rising,  rising,  6, -1, 1);
+    for (k = 2; k <= 15; k = k + 1)
+      detection($sformatf("VDDIO low, count %0d/%0d, a 0.16/0.25", k, 17 - k),
+                0.16, 1.25, k, 0.25, 1.60, 17 - k, rising, falling, -1, -1, 1);
+
+    // ---- 11. the sampling edge: vlo at edge 3 alone counts ----
+    vio_forced("vlo high at edge 3 only, N at 8",  0.16, 1.25, 8, 1);
+    vio_forced("vlo low at edge 3 only, N at 8",   0.16, 1.25, 8, 0);
+    vio_forced("vlo high at edge 3 only, N at 2",  0.30, 1.50, 2, 1);
+    vio_forced("vlo low at edge 3 only, N at 2",   0.30, 1.50, 2, 0);
+
+    // ---- 12. vlo moving later in the count leaves the sample ----
+    vio_moved("VDDIO low, high from edge 3", 1, 3);
+    vio_moved("VDDIO high, low from edge 3", 0, 3);
+    vio_moved("VDDIO low, high from edge 6", 1, 6);
+    vio_moved("VDDIO high, low from edge 6", 0, 6);
+    // moved before the comparison that edge 3 samples: that one counts
+    vio_moved("VDDIO low, high from edge 1", 1, 1);
+    vio_moved("VDDIO high, low from edge 1", 0, 1);
+
+    // ---- 13. override with VDDIO low; reset clears vio_lo ----
+    detection("VDDIO low before the override", 0.16, 1.25, 5, 0.16, 1.25, 11, rising, rising, 1, 6, 1);
+    where = "override after done, VDDIO low";
+    for (i = 0; i < 8; i = i + 1) begin
+      novr = i[2:0];
+      povr = 3'd7 - i[2:0];
+      ovr = 1'b1;
+      #1 check_bits($sformatf("ncode, ovr 1, novr %0d", i), {1'b0, ncode}, {1'b0, novr});
+      check_bits($sformatf("pcode, ovr 1, povr %0d", 7 - i), {1'b0, pcode}, {1'b0, povr});
+      ovr = 1'b0;
+      #1 check($sformatf("ncode, ovr 0 (after novr %0d)", i), ncode, 1);
+      check($sformatf("pcode, ovr 0 (after povr %0d)", 7 - i), pcode, 6);
+    end
+    check("vio_lo before reset", vio_lo, 1);
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1 check_reset_state("reset after a VDDIO-low detection");
+    where = "override in reset, vlo high";
+    force m.vlo = 1'b1;
+    for (i = 0; i < 8; i = i + 1) begin
+      novr = 3'd7 - i[2:0];
+      povr = i[2:0];
+      ovr = 1'b1;
+      #1 check_bits($sformatf("ncode, ovr 1, novr %0d", 7 - i), {1'b0, ncode}, {1'b0, novr});
+      check_bits($sformatf("pcode, ovr 1, povr %0d", i), {1'b0, pcode}, {1'b0, povr});
+      ovr = 1'b0;
+      #1 check_bits($sformatf("ncode, ovr 0, novr %0d", 7 - i), {1'b0, ncode}, 4'd7);
+      check_bits($sformatf("pcode, ovr 0, povr %0d", i), {1'b0, pcode}, 4'd7);
+      check($sformatf("vio_lo in reset, vlo high, step %0d", i), vio_lo, 0);
+    end
+    @(posedge clk);
+    #1 check("vio_lo in reset after an edge, vlo high", vio_lo, 0);
+    release m.vlo;
+    m.vlo = 1'b0;
+
+    where = "reset after the sampling edge, VDDIO low";
+    thr_n = rising;
+    thr_p = rising;
+    set_detectors(0.16, 1.25, 8, 0.16, 1.25, 12);
+    set_vddio(1);
+    reset_and_release();
+    after_edge(5);
+    check("vio_lo before the reset", vio_lo, 1);
+    #10 rst_n = 1'b0;
+    #1 check_reset_state("1 ns after rst_n fell");
+    detection("VDDIO high after a reset that cleared vio_lo", 0.16, 1.25, 8, 0.16, 1.25, 12, rising, rising, 2, 6, 0);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
