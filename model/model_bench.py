@@ -19,8 +19,13 @@ signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDDIO, SIGNOFF_DIR):
      input differences at the first deciding edge and the one before it, and
      its decision time, from that edge to the latch's output at VDDIO / 2;
    - the driver's rise and fall slew with codes 0, 1, 2 and 4;
+   - the VDDIO comparison's vio_beta (the divider's ratio), vio_ref (its
+     reference, V) and vio_off (the comparator's trip, V), as
+     benches/model_mon.sp prints them (`name = value`); a run that prints none
+     of them, or one that is not a number, stops the bench (vio_values);
 3. runs the model (model/ustslew_run.sv in Icarus, built here from source)
-   with those parameters and the default thresholds of benches/thresholds.spice;
+   with those parameters, this corner's VDDIO (SIGNOFF_VDDIO) and the default
+   thresholds of benches/thresholds.spice;
 4. runs the whole circuit on transistors (benches/model_top.sp: reset, count,
    latch, one compensated 100 Mb/s pattern) and reads its codes and slews with
    benches/figures.py;
@@ -48,7 +53,8 @@ import figures  # noqa: E402  (benches/figures.py: waveform reading and the top 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 RTL = ("model/ustslew_run.sv", "model/ustslew_model.sv", "rtl/ustslew_logic.sv")
 PARAMS = ("a_n", "amp_n", "vsq_n", "a_p", "amp_p", "vsq_p", "vref_n", "vref_p", "off_n", "off_p", "tdec_n", "tdec_p",
-          "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4")
+          "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4", "vio_beta", "vio_ref", "vio_off", "vddio")
+VIO = ("vio_beta", "vio_ref", "vio_off")   # the VDDIO comparison, printed by benches/model_mon.sp
 RELEASE = 302e-9      # model_mon.sp: rst falls here
 MAX_SHARES = 15
 
@@ -400,6 +406,35 @@ def characterise_monitor(folder, vddio):
     return found
 
 
+def vio_values(text):
+    """vio_beta, vio_ref and vio_off from a model_mon run's log, where the deck
+    prints each as `name = value`: every line of a name must hold the same
+    finite number. A name with no line, or a line that is not such a number,
+    raises BenchError: the model's VDDIO comparison has no parameters."""
+    found = {}
+    for name in VIO:
+        lines = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S*)", text)
+        if not lines:
+            raise BenchError(f"benches/model_mon.sp printed no '{name} = value': the model's VDDIO comparison "
+                             "(vlo = vio_beta VDDIO + vio_off < vio_ref) has no parameters")
+        try:
+            values = {float(line) for line in lines}
+        except ValueError:
+            raise BenchError(f"benches/model_mon.sp printed {name} = {lines}, not a number") from None
+        if len(values) != 1 or not all(math.isfinite(v) for v in values):
+            raise BenchError(f"benches/model_mon.sp printed {name} = {lines}, not one finite number")
+        found[name] = values.pop()
+    return found
+
+
+def characterise_vddio(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path, errors="replace") as handle:
+        return vio_values(handle.read())
+
+
 def slew_between(time, pad, vddio, start, stop, rising):
     value = figures.slew(time, pad, vddio, start, stop, rising)
     if value <= 0:
@@ -480,7 +515,7 @@ def run_model(params, folder, words=None):
     for name, value in re.findall(r"(?m)^(model_\w+) = (\S+)\s*$", ran.stdout):
         found[name] = float(value)
     for name in ("model_n_count", "model_p_count", "model_ncode", "model_pcode", "model_latch_cycles",
-                 "model_slew_rise_vns", "model_slew_fall_vns"):
+                 "model_vio_lo", "model_slew_rise_vns", "model_slew_fall_vns"):
         if name not in found:
             raise BenchError(f"the model printed no {name}")
     return found
@@ -506,7 +541,10 @@ def main(argv):
         top, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         vddio = float(env("SIGNOFF_VDDIO"))
         params = law()
-        params.update(characterise_monitor(simulate("model_mon", header, netlist, top), vddio))
+        params["vddio"] = vddio
+        mon = simulate("model_mon", header, netlist, top)
+        params.update(characterise_monitor(mon, vddio))
+        params.update(characterise_vddio(mon))
         params.update(characterise_driver(simulate("model_drv", header, netlist, top), vddio))
         model = run_model(params, os.path.join(top, "model"))
         out = dict(params)

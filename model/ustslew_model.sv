@@ -19,6 +19,14 @@
 //                and holds until det_rst; vref is the reference at this
 //                corner (VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C)), off the
 //                comparator's trip point above it in the monitor's loading
+//   VDDIO        the third comparator, on the same clock and latch timing (its
+//   comparison   decision time taken as det_n's comparator's, tdec_n), decides
+//                in every phi1 with det_rst low
+//                  vlo = vio_beta VDDIO + vio_off < vio_ref
+//                vio_beta the capacitive divider's ratio, vio_ref its reference
+//                (V), vio_off the comparator's trip (V) and VDDIO the I/O
+//                supply at this corner (V); its SR latch holds the decision
+//                until the next one and is cleared by det_rst
 //   logic        rtl/ustslew_logic.sv on the gated clock
 //   driver       20-80% slew into 10 pF, rise from pcode (pull-up legs) and
 //                fall from ncode (pull-down legs), each from per-leg figures:
@@ -33,6 +41,7 @@
 // detectors never move; A = 1 V so that the share's quotient is never 0 / 0),
 // so an unset model never fires. vsq left at 0 gives the two-parameter
 // detector v <- v + a (A - v), which a bench that sets a and A alone gets.
+// The VDDIO comparison's placeholders (all 0) give 0 < 0: VDDIO never low.
 `timescale 1ns/1ps
 module ustslew_model (
     input  logic        clk,      // system clock, 20 MHz
@@ -52,9 +61,11 @@ module ustslew_model (
     output logic [3:0]  p_cnt,
     output logic        n_ok,
     output logic        p_ok,
+    output logic        vio_lo,   // the logic's sampled VDDIO decision
     output logic        gclk,     // the gated clock that logic and monitor see
     output logic        cmp_n,    // N comparator's latch (VN above VREFN + off_n)
-    output logic        cmp_p     // P comparator's latch
+    output logic        cmp_p,    // P comparator's latch
+    output logic        vlo       // VDDIO comparator's latch (VDDIO under its trip)
 );
 
   // ---- parameters at one corner ----
@@ -66,6 +77,10 @@ module ustslew_model (
   real tdec_n = 5.0, tdec_p = 5.0;  // decision time after the rising gclk edge (ns)
   real sr0 = 0.0, sr1 = 0.0, sr2 = 0.0, sr4 = 0.0;  // rise slew, V/ns
   real sf0 = 0.0, sf1 = 0.0, sf2 = 0.0, sf4 = 0.0;  // fall slew, V/ns
+  real vio_beta = 0.0;  // VDDIO divider's ratio
+  real vio_ref = 0.0;   // its reference (V)
+  real vio_off = 0.0;   // the VDDIO comparator's trip above the reference (V)
+  real vddio = 0.0;     // the I/O supply at this corner (V)
 
   // ---- states ----
   real vn = 0.0, vp = 0.0;        // detector outputs (V)
@@ -80,9 +95,9 @@ module ustslew_model (
   ustslew_logic u_logic (
       .clk(gclk), .rst_n(rst_n), .cmp_n(cmp_n), .cmp_p(cmp_p),
       .thr_n(thr_n), .thr_p(thr_p), .ovr(ovr), .novr(novr), .povr(povr),
-      .ncode(ncode), .pcode(pcode), .done(done), .det_rst(det_rst),
+      .vlo(vlo), .ncode(ncode), .pcode(pcode), .done(done), .det_rst(det_rst),
       .clk_en(clk_en), .miss(miss), .n_cnt(n_cnt), .p_cnt(p_cnt),
-      .n_ok(n_ok), .p_ok(p_ok));
+      .n_ok(n_ok), .p_ok(p_ok), .vio_lo(vio_lo));
 
   // ---- detectors: one share in each phi2 ----
   always @(negedge gclk or posedge det_rst)
@@ -99,10 +114,12 @@ module ustslew_model (
   initial begin
     cmp_n = 1'b0;
     cmp_p = 1'b0;
+    vlo = 1'b0;
   end
   always @(posedge det_rst) begin
     cmp_n <= 1'b0;
     cmp_p <= 1'b0;
+    vlo <= 1'b0;
   end
   always @(posedge gclk) begin
     fork
@@ -113,6 +130,11 @@ module ustslew_model (
       begin
         #(tdec_p);
         if (!det_rst && vp > vref_p + off_p) cmp_p <= 1'b1;
+      end
+      begin
+        // the VDDIO comparison: decided anew in every phi1
+        #(tdec_n);
+        if (!det_rst) vlo <= (vio_beta * vddio + vio_off < vio_ref);
       end
     join_none
   end

@@ -2,7 +2,7 @@
 // A 20 MHz clock, rst_n released 15 ns after a rising edge, 25 cycles, then
 // the figures as "name = number" lines (model_ prefixed): counts, codes,
 // whether done rose and when (latch cycles: gated-clock edges from release to
-// done), the detectors at each evaluation (model_vn_k, model_vp_k: after k
+// done), the VDDIO decision the logic sampled (model_vio_lo), the detectors at each evaluation (model_vn_k, model_vp_k: after k
 // shares; 0 once the gated clock has stopped), and the compensated slew at
 // the codes.
 //
@@ -11,21 +11,22 @@
 // decimal number, stops the run with an error and a non-zero exit:
 //   +a_n= +amp_n= +vsq_n= +a_p= +amp_p= +vsq_p= +vref_n= +vref_p= +off_n= +off_p=
 //   +tdec_n= +tdec_p= (ns) +sr0= +sr1= +sr2= +sr4= +sf0= +sf1= +sf2= +sf4=
+//   +vio_beta= +vio_ref= +vio_off= (the VDDIO comparison) +vddio= (V)
 //   +thr_n= +thr_p= (seven 4-bit thresholds each, hexadecimal, [3:0] first)
 `timescale 1ns/1ps
 module ustslew_run;
   logic clk = 1'b0, rst_n;  // rst_n driven low at 1 ns: an initialiser gives no edge at time 0
   logic [27:0] thr_n, thr_p;
   logic [2:0] ncode, pcode, n_cnt3, p_cnt3;
-  logic done, det_rst, clk_en, miss, n_ok, p_ok, gclk, cmp_n, cmp_p;
+  logic done, det_rst, clk_en, miss, n_ok, p_ok, vio_lo, gclk, cmp_n, cmp_p, vlo;
   logic [3:0] n_cnt, p_cnt;
 
   ustslew_model m (
       .clk(clk), .rst_n(rst_n), .thr_n(thr_n), .thr_p(thr_p), .ovr(1'b0),
       .novr(3'd0), .povr(3'd0), .ncode(ncode), .pcode(pcode), .done(done),
       .det_rst(det_rst), .clk_en(clk_en), .miss(miss), .n_cnt(n_cnt),
-      .p_cnt(p_cnt), .n_ok(n_ok), .p_ok(p_ok), .gclk(gclk), .cmp_n(cmp_n),
-      .cmp_p(cmp_p));
+      .p_cnt(p_cnt), .n_ok(n_ok), .p_ok(p_ok), .vio_lo(vio_lo), .gclk(gclk),
+      .cmp_n(cmp_n), .cmp_p(cmp_p), .vlo(vlo));
 
   always #25 clk = ~clk;
 
@@ -92,6 +93,10 @@ module ustslew_run;
     need_real("sf1", m.sf1);
     need_real("sf2", m.sf2);
     need_real("sf4", m.sf4);
+    need_real("vio_beta", m.vio_beta);
+    need_real("vio_ref", m.vio_ref);
+    need_real("vio_off", m.vio_off);
+    need_real("vddio", m.vddio);
     if (!$value$plusargs("thr_n=%h", thr_n)) $fatal(1, "model: no +thr_n= given");
     if (!$value$plusargs("thr_p=%h", thr_p)) $fatal(1, "model: no +thr_p= given");
     for (k = 0; k < 16; k = k + 1) begin
@@ -107,6 +112,7 @@ module ustslew_run;
     $display("model_ncode = %0d", n_ok ? ncode : 99);
     $display("model_pcode = %0d", p_ok ? pcode : 99);
     $display("model_latch_cycles = %0d", (n_ok && p_ok) ? latch : 99);
+    $display("model_vio_lo = %0d", vio_lo);
     for (k = 0; k < 16; k = k + 1) begin
       $display("model_vn_%0d = %.6f", k, vn_at[k]);
       $display("model_vp_%0d = %.6f", k, vp_at[k]);

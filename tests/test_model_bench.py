@@ -307,7 +307,9 @@ def test_bench_fails_without_signoff(monkeypatch, capsys):
 
 PARAMS = {"a_n": 0.16, "amp_n": 1.25, "vsq_n": 0.0, "a_p": 0.2, "amp_p": 1.6, "vsq_p": 0.0, "vref_n": 1.086, "vref_p": 1.368,
           "off_n": 0.001, "off_p": 0.001, "tdec_n": 5, "tdec_p": 5,
-          "sr0": 0.8, "sr1": 0.9, "sr2": 1.0, "sr4": 1.2, "sf0": 0.7, "sf1": 0.8, "sf2": 0.95, "sf4": 1.3}
+          "sr0": 0.8, "sr1": 0.9, "sr2": 1.0, "sr4": 1.2, "sf0": 0.7, "sf1": 0.8, "sf2": 0.95, "sf4": 1.3,
+          # the VDDIO comparison trips at (0.8125 - 0.0) / 0.25 = 3.25 V; 3.6 V is high
+          "vio_beta": 0.25, "vio_ref": 0.8125, "vio_off": 0.0, "vddio": 3.6}
 
 
 def test_model_counts_codes_and_slew(tmp_path):
@@ -321,6 +323,7 @@ def test_model_counts_codes_and_slew(tmp_path):
     assert found["model_pcode"] == 3
     # a count N latches at the (N + 2)th edge; done when both have latched
     assert found["model_latch_cycles"] == 14
+    assert found["model_vio_lo"] == 0
     # rise from pcode 3 = legs 1 and 2: 0.8 + 0.1 + 0.2; fall from ncode 6 = legs 2 and 4: 0.7 + 0.25 + 0.6
     assert found["model_slew_rise_vns"] == pytest.approx(1.1, rel=1e-6)
     assert found["model_slew_fall_vns"] == pytest.approx(1.55, rel=1e-6)
@@ -376,3 +379,67 @@ def test_run_model_refuses_a_missing_or_garbled_parameter(tmp_path):
         mb.run_model(params, str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
     with pytest.raises(mb.BenchError, match="vsq_p .* not a number"):
         mb.run_model(dict(PARAMS, vsq_p=float("nan")), str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
+
+
+# ---- the VDDIO step ------------------------------------------------------------------
+
+@pytest.mark.parametrize("vddio, off, step", [
+    (3.0, 0.0, 1),     # 0.25 * 3.0 = 0.75 under 0.8125: low, one step up
+    (3.2, 0.0, 1),     # 0.80 under 0.8125
+    (3.3, 0.0, 0),     # 0.825 over it: high, no step
+    (3.6, 0.0, 0),
+    (3.0, 0.07, 0),    # the trip moved up 70 mV: 0.82 over 0.8125 (not under: a sign caught)
+    (3.3, -0.02, 1),   # and down 20 mV: 0.805 under it
+])
+def test_vddio_step_moves_the_codes_by_one_at_low_vddio_only(tmp_path, vddio, off, step):
+    found = mb.run_model(dict(PARAMS, vddio=vddio, vio_off=off), str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
+    assert found["model_vio_lo"] == step
+    # the counts do not move; the codes of counts 12 and 9 (6 and 3) move by the step
+    assert found["model_n_count"] == 12 and found["model_p_count"] == 9
+    assert found["model_ncode"] == 6 + step
+    assert found["model_pcode"] == 3 + step
+    # rise from pcode 3 (legs 1, 2) or 4 (leg 4); fall from ncode 6 (legs 2, 4) or 7 (all)
+    assert found["model_slew_rise_vns"] == pytest.approx(1.2 if step else 1.1, rel=1e-6)
+    assert found["model_slew_fall_vns"] == pytest.approx(1.65 if step else 1.55, rel=1e-6)
+
+
+def test_vddio_step_keeps_code_7_and_the_divider_ratio_counts(tmp_path):
+    # thresholds all 0: every count reaches seven, code 7, and a step leaves 7
+    found = mb.run_model(dict(PARAMS, vddio=3.0), str(tmp_path), {"n": 0, "p": 0})
+    assert found["model_vio_lo"] == 1
+    assert found["model_ncode"] == 7 and found["model_pcode"] == 7
+    # the ratio doubled: 0.5 * 3.0 = 1.5 over 0.8125, no step (a factor of 2 caught)
+    found = mb.run_model(dict(PARAMS, vddio=3.0, vio_beta=0.5), str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})
+    assert found["model_vio_lo"] == 0 and found["model_ncode"] == 6
+
+
+def test_vio_values_read_from_the_log():
+    text = ("vio_beta            =  2.500000e-01\n"
+            "vio_ref             =  8.125000e-01\n"
+            "vio_off             =  -1.500000e-03\n")
+    assert mb.vio_values(text) == {"vio_beta": 0.25, "vio_ref": 0.8125, "vio_off": -0.0015}
+
+
+@pytest.mark.parametrize("text, what", [
+    ("vio_beta = 0.25\nvio_ref = 0.8125\n", "no 'vio_off = value'"),
+    ("", "no 'vio_beta = value'"),
+    ("vio_beta = 0.25\nvio_ref = failed\nvio_off = 0\n", "vio_ref .* not a number"),
+    ("vio_beta = 0.25\nvio_ref = nan\nvio_off = 0\n", "vio_ref .* not one finite number"),
+    ("vio_beta = 0.25\nvio_beta = 0.26\nvio_ref = 0.8\nvio_off = 0\n", "vio_beta .* not one finite number"),
+])
+def test_vio_values_refuse_a_missing_or_garbled_value(text, what):
+    with pytest.raises(mb.BenchError, match=what):
+        mb.vio_values(text)
+
+
+def test_characterisation_without_the_vddio_comparison_fails(tmp_path):
+    # a model_mon log as the deck prints it today: no vio_* lines
+    (tmp_path / "run.log").write_text("tl_vdd = 1.2\n")
+    with pytest.raises(mb.BenchError, match="printed no 'vio_beta = value'"):
+        mb.characterise_vddio(str(tmp_path))
+    with pytest.raises(mb.BenchError, match="missing"):
+        mb.characterise_vddio(str(tmp_path / "nowhere"))
+    params = dict(PARAMS)
+    del params["vio_ref"]
+    with pytest.raises(mb.BenchError, match="vio_ref is missing"):
+        mb.run_model(params, str(tmp_path), {"n": 0xDCBA987, "p": 0xDCBA987})

@@ -30,6 +30,7 @@ def char(a_n=0.2, amp_n=1.5, ref_n=1.2, a_p=0.25, amp_p=1.8, ref_p=1.5, off=0.0)
              "vref_p": ref_p,
              "off_n": off, "off_p": off, "tdec_n": 4.0, "tdec_p": 4.0,
              "sr0": 0.8, "sr1": 0.9, "sr2": 1.0, "sr4": 1.2, "sf0": 0.7, "sf1": 0.8, "sf2": 0.95, "sf4": 1.3,
+             "vio_beta": 0.25, "vio_ref": 0.8125, "vio_off": 0.0, "vddio": 3.3,   # VDDIO over its 3.25 V trip
              "fit_rms_n_mv": 0.0, "fit_rms_p_mv": 0.0}
     for side, a, amp, ref in (("n", a_n, amp_n, ref_n), ("p", a_p, amp_p, ref_p)):
         v = curve(a, amp)
