@@ -19,10 +19,11 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# Floorplan: 25 registers, their encoders and port buffers, some 430 cells
-# (about 4,700 um2); 67 input and 20 output pins need some 40 um of edge at
-# the pin pitch. At 35% the core is about 107 um square and the die, with the
-# platform's core ring in CORE_MARGIN, 0.021 mm2; routing stays short and clean.
+# Floorplan: 26 registers, their encoders and port buffers, some 420 cells
+# after synthesis (about 5,400 um2; 5,900 um2 with the flow's repair
+# buffers); 68 input and 21 output pins need some 40 um of edge at the pin
+# pitch. At 35% the core is about 122 um square and the die, with the
+# platform's core ring in CORE_MARGIN, 0.025 mm2; routing stays short and clean.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

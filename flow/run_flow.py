@@ -13,7 +13,7 @@ from the flow's own reports:
   power_mw        the final report's total power (internal, switching,
                   leakage) at the fast corner (1.32 V, -40 C, the larger of
                   the two), with the activity of flow/activity.tcl: cmp_n,
-                  cmp_p and rst_n 0.1 toggles a clock period, the threshold
+                  cmp_p, vlo and rst_n 0.1 toggles a clock period, the threshold
                   and override pins still, the 20 MHz clock running. It holds
                   while the gated clock runs (a detection); after done the
                   logic draws leakage only.

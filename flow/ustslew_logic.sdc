@@ -29,13 +29,14 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # Input delays:
-# - cmp_n, cmp_p: the comparators are clocked by the monitor's gated clock,
-#   level-shifted up (under 1 ns, the architecture plan, Technique and
-#   budgets) into nol_gen, whose phi1 and comparator clock rise about 2 ns
-#   after the edge (the non-overlap gap). The StrongARM decides early in phi1
-#   and its SR latch and lvl_down pass the result on within a few ns: at most
-#   10 ns after the edge, twice what the chain needs; never before 2 ns (level
-#   shift and gap), so 2 ns is the early bound.
+# - cmp_n, cmp_p, vlo: the comparators (vlo the VDDIO comparator's) are
+#   clocked by the monitor's gated clock, level-shifted up (under 1 ns, the
+#   architecture plan, Technique and budgets) into nol_gen, whose phi1 and
+#   comparator clock rise about 2 ns after the edge (the non-overlap gap). The
+#   StrongARM decides early in phi1 and its SR latch and lvl_down pass the
+#   result on within a few ns: at most 10 ns after the edge, twice what the
+#   chain needs; never before 2 ns (level shift and gap), so 2 ns is the
+#   early bound.
 # - rst_n: the IP's reset pin, asynchronous to clk (held low until supplies
 #   and references are in range); its release is bounded like the
 #   comparators' outputs (10 ns late) and its early bound is 0, so recovery
@@ -44,7 +45,7 @@ set outside [at_mean_arrival clk]
 #   timed as a late change at 10 ns and an early one at 0 so that no path from
 #   them escapes the checks.
 set_input_delay {*}$outside -max 10.0 $inputs
-set_input_delay {*}$outside -min 2.0 [get_ports {cmp_n cmp_p}]
+set_input_delay {*}$outside -min 2.0 [get_ports {cmp_n cmp_p vlo}]
 set_input_delay {*}$outside -min 0.0 [get_ports {rst_n thr_n[*] thr_p[*] ovr novr[*] povr[*]}]
 
 # Output delays to the next clock edge:
@@ -53,9 +54,9 @@ set_input_delay {*}$outside -min 0.0 [get_ports {rst_n thr_n[*] thr_p[*] ovr nov
 #   is reserved for that chain with room.
 # - clk_en: into the enable of the latch clock gates, which must settle before
 #   the next rising edge; 10 ns covers the gate's setup and wire many times.
-# - done, det_rst, miss, n_cnt, p_cnt, n_ok, p_ok: det_rst through lvl_up and
-#   rst_hold into the detectors, comparators and nol_gen; the rest are status
-#   and test pins: 10 ns as well.
+# - done, det_rst, miss, n_cnt, p_cnt, n_ok, p_ok, vio_lo: det_rst through
+#   lvl_up and rst_hold into the detectors, comparators and nol_gen; the rest
+#   are status and test pins: 10 ns as well.
 # - Early bound 0: the receivers hold nothing on the edge itself.
 set_output_delay {*}$outside -max 10.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -214,7 +214,11 @@ each detector steps v <- v + a (A - v)^2 / (vsq + A - v) in every phi2 while
 det_rst is low (in phi1 the diode pair charges Cp from v toward A in square
 law and falls (A - v) vsq / (vsq + A - v) short of it in the fixed phase; a is
 Cp's share; vsq = 0 is the earlier v <- v + a (A - v));
-each comparator sets its latch t_dec into phi1 once v > VREF + trip; the logic
+each comparator sets its latch t_dec into phi1 once v > VREF + trip; the VDDIO
+comparison decides vlo = vio_beta VDDIO + vio_off < vio_ref in every phi1
+(vio_beta the divider's ratio, vio_ref its reference, vio_off the
+comparator's trip; the model bench reads the three from benches/model_mon.sp
+and stops while that deck does not print them); the logic
 is rtl/ustslew_logic.sv itself, on the kit clock gate's latch; the driver's
 20-80% slew into 10 pF is s0 + b0 (s1 - s0) + b1 (s2 - s0) + b2 (s4 - s0) from
 the slews with the main leg alone and with each trim leg added. The model
@@ -294,23 +298,34 @@ Icarus, around the model) drives every rule of the logic: counts 2 to 15 on
 both detectors, rising, falling, repeated and all-equal threshold straps,
 saturation at 15, a comparator that fires before count 2 or never (miss,
 code 7), both on one edge, reset mid-count and after done, done sticky, no
-gated clock edge after done, and the override before and after done. The
-reset test (benches/logic_reset_tb.sv) starts with every input unknown and
-counts output bits left unknown in and after reset. The stock OpenROAD flow
+gated clock edge after done, the override before and after done, and the
+VDDIO step (below). The reset test (benches/logic_reset_tb.sv) starts with
+every input unknown and counts output bits left unknown in and after reset,
+with vlo unknown, low and high in reset.
+
+VDDIO step (the design review, E1): the logic's input vlo, high when VDDIO is
+under its trip (3.25 V), is sampled once a detection at the third clock edge
+after release (count 1), the first edge at which a whole comparison made with
+the phases running is in the VDDIO comparator's latch and one edge before the
+first code can latch; it is held until reset and shown as vio_lo. Each code
+then latches min(7, code + 1) when it was high: a miss still gives 7 and the
+override is not stepped. In the whole IP (cells/ustslew.spice) and bench
+monitor, vlo is tied low until the monitor's VDDIO comparator drives it, so no
+figure on transistors above includes the step. The stock OpenROAD flow
 (flow/run_flow.py, ORFS on ihp-sg13g2, the kit's slow 1.08 V 125 C and fast
 1.32 V -40 C libraries, a 5% derate, 20 MHz) places and routes the logic.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| logic bench, failed checks | 0 of 1354 | 0 | Icarus 13, bench logic (CI) |
-| reset test, output bits unknown | 0 (79 moments) | 0 | Icarus 13, bench logic (CI) |
-| flow: routing DRC, antenna and unrouted nets | 0 + 0 + 0 (481 signal nets) | 0 | ORFS, bench flow (CI) |
-| flow: worst setup slack, slow / fast | 28.79 / 29.40 ns | at least 0 | ORFS, 5% derate (CI) |
-| flow: worst hold slack, slow / fast | 0.321 / 0.104 ns | at least 0 | ORFS, 5% derate (CI) |
-| flow: power while detecting | 0.092 mW (fast corner) | beside R6 | ORFS, activity of flow/activity.tcl |
-| flow: size | about 430 cells, 25 registers, about 0.021 mm2 of die | | ORFS |
+| logic bench, failed checks | 0 of 2259 | 0 | Icarus 13, make logic |
+| reset test, output bits unknown | 0 (93 moments) | 0 | Icarus 13, make logic |
+| flow: routing DRC, antenna and unrouted nets | 0 + 0 + 0 (584 signal nets) | 0 | ORFS, make flow |
+| flow: worst setup slack, slow / fast | 28.87 / 29.43 ns | at least 0 | ORFS, 5% derate, make flow |
+| flow: worst hold slack, slow / fast | 0.341 / 0.106 ns | at least 0 | ORFS, 5% derate, make flow |
+| flow: power while detecting | 0.094 mW (fast corner) | beside R6 | ORFS, activity of flow/activity.tcl, make flow |
+| flow: size | 420 cells after synthesis, 26 registers, 0.025 mm2 of die | | ORFS, make flow |
 
-The power estimate takes cmp_n, cmp_p and rst_n at 0.1 toggles a clock
+The power estimate takes cmp_n, cmp_p, vlo and rst_n at 0.1 toggles a clock
 period and the threshold and override pins still, with the 20 MHz clock
 running: it holds while a detection runs; after done the gated clock stops
 and the logic draws leakage only.
