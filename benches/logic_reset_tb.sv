@@ -2,10 +2,11 @@
 //
 // From power-up every input is unknown (X). rst_n is then driven low, and the
 // outputs (ncode, pcode, done, det_rst, clk_en, miss, n_cnt, p_cnt, n_ok,
-// p_ok, vio_lo: 21 bits) are checked for X or Z at several moments: in reset with the
-// clock unknown, with the clock running, with the pins defined as the product
-// defines them, then after release with the clock running and every input
-// defined, up to and after done, and in a second reset after done.
+// p_ok, vio_lo: 21 bits) are checked for X or Z at several moments: in reset
+// with the clock unknown, with the clock running, with the pins defined as the
+// product defines them, then after release with the clock running and every
+// input defined, up to and after done, and in a second and third reset and
+// release.
 //
 // What the test assumes of the pins (the datasheet, Ports):
 // - rst_n is held low from power-up until the supplies and references are in
@@ -43,8 +44,8 @@ module logic_reset_tb;
   logic [3:0] n_cnt, p_cnt;
 
   ustslew_logic dut (
-      .clk(clk), .rst_n(rst_n), .cmp_n(cmp_n), .cmp_p(cmp_p), .vlo(vlo), .thr_n(thr_n),
-      .thr_p(thr_p), .ovr(ovr), .novr(novr), .povr(povr), .ncode(ncode),
+      .clk(clk), .rst_n(rst_n), .cmp_n(cmp_n), .cmp_p(cmp_p), .vlo(vlo),
+      .thr_n(thr_n), .thr_p(thr_p), .ovr(ovr), .novr(novr), .povr(povr), .ncode(ncode),
       .pcode(pcode), .done(done), .det_rst(det_rst), .clk_en(clk_en),
       .miss(miss), .n_cnt(n_cnt), .p_cnt(p_cnt), .n_ok(n_ok), .p_ok(p_ok), .vio_lo(vio_lo));
 
