@@ -311,7 +311,10 @@ first code can latch; it is held until reset and shown as vio_lo. Each code
 then latches min(7, code + 1) when it was high: a miss still gives 7 and the
 override is not stepped. In the whole IP (cells/ustslew.spice) and bench
 monitor, vlo is tied low until the monitor's VDDIO comparator drives it, so no
-figure on transistors above includes the step. The stock OpenROAD flow
+figure on transistors above includes the step. Through d_cosim the step was
+run once: bench monitor's deck at tt, 27 C, 1.2 V, 3.3 V with vlo tied to VDD
+instead gave counts 8 and 8 and codes 3 and 3 (2 and 2 with vlo low), vio_lo
+rising 0.15 ns after the third gated edge after each release. The stock OpenROAD flow
 (flow/run_flow.py, ORFS on ihp-sg13g2, the kit's slow 1.08 V 125 C and fast
 1.32 V -40 C libraries, a 5% derate, 20 MHz) places and routes the logic.
 
