@@ -1,0 +1,113 @@
+viocmp bench: the VDDIO comparison: divider ratio, trip level, decision at the corner's VDDIO, divider drift
+* vio_div divides {vddio} (held steady); its vdiv drives the inn input of a
+* comparator as in the product (Xcv: inp = vrefv, inn = vdiv, out high when
+* VDDIO is low), clocked by nol_gen as in the monitor: a 20 MHz VDDIO-level
+* clock behind 200 ohm with 0.3 ns edges into nol_gen's in; its phases carry
+* two detectors' switch gates and cmp_clk the two other comparators' clock
+* gates (lumped gate loads, as in benches/cmp.sp). One reset source drives
+* nol_gen's rst, the comparator's rst and the divider's rst (rst_d in the
+* monitor), falling at 0.3 us with a 0.3 ns edge while VDDIO is steady;
+* cmp_clk first rises about 100 ns later. out drives a lvl_down on {vdd} and
+* 5 fF (a d_cosim input bridge and wire). One comparator only: a second one
+* on vdiv would add its input to the divider's parasitic and move the ratio.
+*
+* The comparator's inp is a bench source behind 10 kohm with 10 pF (the
+* reference's delivery, a resistor-string tap with its filter capacitor, as
+* VREFN and VREFP in benches/refs.spice):
+* - 0.4 to 2.2 us: a ramp over 36 cycles centred on beta0 x VDDIO,
+*   beta0 = vrefv / 3.25 V (the divider's design ratio), of +-wpct of it
+*   (+-10.5 mV at 3.3 V, 0.58 mV a cycle); out rises at the first evaluation
+*   with v(inp) past vdiv plus the comparator's offset. vflip is v(inp) (the
+*   node itself, behind its filter) as out rises, less half a cycle's ramp
+*   (the crossing lies anywhere in the cycle before the decision): +-0.3 mV
+*   of quantisation, +-0.9 mV of trip.
+*   vio_trip_v = vrefv / (vflip / VDDIO): the VDDIO at which the decision
+*   against vrefv flips, if vdiv and the comparator's offset scale with
+*   VDDIO. An offset e on vdiv that does not scale (the switch's charge, the
+*   comparator's offset) is counted exactly at VDDIO = trip and with an error
+*   of e (1 - trip/VDDIO) / beta away from it (about 0.3 e at 3.0 and 3.6 V:
+*   under 1 mV of trip for e up to 3 mV). A trip outside 3.219 to 3.281 V
+*   has no crossing, and the run fails (so does row vio_trip, 3.22 to 3.28 V).
+* - from 2.2 us: vrefv itself; vio_lo is the decision at 2.4 us (4 cycles,
+*   2 filter time constants later), read at 2.445 us: 1 when VDDIO is under
+*   the trip. The node is then within 14% of its step from the ramp's end
+*   to vrefv: 11, 4 and 18 mV from vrefv at VDDIO 3.0, 3.3 and 3.6 V, on the
+*   side of vdiv's 84, 17 and 118 mV (the decision is right where the trip
+*   lies within about 3.25 V +- 30 mV).
+* vio_beta: vdiv / VDDIO at 0.39 us, 90 ns after the release, before the
+* first evaluation. vio_drift_mv: vdiv at 2.445 us less vdiv at 0.445 us, both
+* 5 ns before a source clock edge (precharge, the same phase of the
+* comparator), over 2 us of release with the comparator clocking.
+* vio_margin_mv: the distance of the trip inside 3.25 V +- 30 mV (negative
+* outside).
+.include ../cells/vio_div.spice
+.include ../cells/cmp.spice
+.include ../cells/nol_gen.spice
+.include ../cells/lvl_down.spice
+* vrefv: beta_eff x 3.25 V, beta_eff the divider's ratio at tt, 27 C, VDDIO
+* 3.3 V (vio_beta of this bench)
+.param vrefv=1.093
+.param beta0={vrefv/3.25}
+* the ramp's half span: wpct of beta0 x VDDIO, so that the ramp covers trips
+* of 3.25 V / (1 -+ wpct), 3.219 to 3.281 V, at every VDDIO (a wider
+* window for a look outside the row: --at wpct=0.03)
+.param wpct=0.0095
+.param rspan={wpct*beta0*vddio}
+.param tr0=0.4u
+.param tr1=2.2u
+.param ncyc={(tr1 - tr0)/50n}
+
+* supplies: ramped in 0.2 us
+Vvddio vddio 0 pwl(0 0 0.2u {vddio})
+Vvdd vdd 0 pwl(0 0 0.2u {vdd})
+
+* one reset source: high until 0.3 us
+Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
+
+* 20 MHz clock, first rising edge at 0.4 us, behind 200 ohm
+Vckp cks 0 pulse(0 {vddio} 0.4u 0.3n 0.3n 24.7n 50n)
+Rck cks in 200
+XNOL vddio 0 in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
+* nol_gen's other loads: per phase line two detector switch gates (hv 1u);
+* on cmp_clk the two other comparators' clock gates (clock inverter, tail
+* NAND, precharge switches) and the monitor's wire
+XL1A 0 phi1 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL1B 0 phi1 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL2A 0 phi2 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL2B 0 phi2 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL3A vddio phi1b vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL3B vddio phi1b vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL4A vddio phi2b vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL4B vddio phi2b vddio vddio sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLKP vddio cmp_clk vddio vddio sg13_hv_pmos w=11u l=0.4u ng=1 ad=3.74p as=3.74p pd=24.68u ps=24.68u
+XLKN 0 cmp_clk 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+CLW cmp_clk 0 5f
+
+* the reference input: the ramp, then vrefv, behind 10 kohm with 10 pF
+Bvr vrs 0 V = time < tr1 ? beta0*vddio - rspan + 2*rspan*max(time - tr0, 0)/(tr1 - tr0) : vrefv
+Rvr vrs vrefv 10k
+Cvr vrefv 0 10p
+
+XDIV vddio 0 rst vdiv vio_div
+Xcv vddio 0 cmp_clk rst vrefv vdiv cv_io cmp
+XLD vdd 0 cv_io cv_c lvl_down
+CLD cv_c 0 5f
+
+* gear, reltol 1e-4, at most 1 ns a step, KLU: the comparator bench's setting
+* (benches/cmp.sp)
+.options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
+.tran 0.1n 2.46u 0 1n
+.save v(vdiv) v(vrefv) v(cv_io) v(cv_c) v(cmp_clk) v(rst) v(xdiv.top)
+
+.meas tran vd0 find v(vdiv) at=0.39u
+.meas tran vio_beta param='vd0/vddio'
+.meas tran vda find v(vdiv) at=0.445u
+.meas tran vdb find v(vdiv) at=2.445u
+.meas tran vio_drift_mv param='1000*(vdb - vda)'
+.meas tran vfl find v(vrefv) when v(cv_io)={vddio/2} rise=1 td={tr0}
+.meas tran vflip param='vfl - rspan/ncyc'
+.meas tran vio_trip_v param='vrefv*vddio/vflip'
+.meas tran vio_margin_mv param='1000*(0.03 - abs(vio_trip_v - 3.25))'
+.meas tran vlo find v(cv_io) at=2.445u
+.meas tran vio_lo param='vlo > vddio/2 ? 1 : 0'
+.end

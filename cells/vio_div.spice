@@ -1,0 +1,91 @@
+* vio_div: capacitive divider of VDDIO for the VDDIO comparison (the design
+* review, E1: one clocked comparison of VDDIO that adds one code step to both
+* trim codes when VDDIO is under 3.25 V). All VDDIO domain, sg13_hv devices.
+*
+* While rst is high (the monitor's VDDIO-domain reset rst_d: reset and idle)
+* the top plate of C1 (node top) sits at vss and the middle node vdiv is held
+* at vss by XSW. When rst falls, XSW opens at once (its gate is rst itself)
+* and top rises to VDDIO only after an inverter chain's delay, so the switch
+* is off before the step arrives; vdiv then floats at
+*   vdiv = VDDIO x C1 / (C1 + C2 + Cpar)
+* (charge conservation; Cpar: the comparator's input, XSW's junction, wire)
+* and follows VDDIO while rst stays low. When rst rises, XSW closes first and
+* top falls after the chain's delay, slowly (XN3 is small), so XSW carries
+* the top plate's coupled current with vdiv a few mV under vss. No static
+* current in either state: every node is a CMOS level or a floating plate.
+*
+* Ratio: C1 8 units, C2 15 units (cmim 10.5u x 10.5u, about 165 fF each at
+* typical, as in det_n and det_p): 8/23 = 0.348 without Cpar, about 0.34
+* with the comparator's input, so vdiv is near 1.1 V at VDDIO 3.25 V, in the
+* comparator's known-good input range (0.9 to 1.4 V; the note "cmp: top of the
+* input common-mode range"). 23 units, about 3.8 pF: the comparator's input
+* (about 0.1 pF, most of Cpar) is a few percent of the total, so the MIM
+* corner (+-10%) and the input's own spread move the ratio by a few tenths of
+* a percent; its kick at the decision (about 2 fC) moves vdiv by about
+* 0.5 mV.
+* Plates: vdiv is on both capacitors' top plates (TopMetal1, PLUS), which
+* see little substrate; C1's bottom plate (Metal5, MINUS, with the larger
+* substrate parasitic) is the driven node top, where a parasitic costs only
+* drive.
+*
+* Ports: vddio vss rst vdiv
+.subckt vio_div vddio vss rst vdiv
+* ---- release switch ----
+* XSW: 0.5u/0.45u hv NMOS, gate on rst. Small, so its channel charge (about
+* 1.5 fC, half of it onto vdiv as it opens) and its overlap move vdiv by well
+* under a mV; still a few kohm on, ample to hold vdiv while top falls through
+* the weak XN3. Off at vdiv about 1.1 V its leakage (drain junction and
+* subthreshold) drifts vdiv by a few uV over 2 us at 125 C.
+XSW vdiv rst vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+*
+* ---- top-plate driver: top = NOT rst, delayed ----
+* XP1/XN1: a small inverter, rst's only other load beside XSW
+XP1 a rst vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN1 a rst vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* XP2/XN2: the delay: a long NMOS (0.3u/2u) pulls b down slowly after rst
+* falls, so top starts to rise about 1 ns or more after rst (fast corner
+* shortest) while XSW is off within about 0.1 ns of rst's fall
+XP2 b a vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN2 b a vss vss sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* XP3: drives C1 (about 1.3 pF) to VDDIO in a few ns (the count starts
+* about 100 ns after the release), then holds it there with no current.
+* XN3: small, 0.3u/1u, so top falls slowly when rst rises and XSW (already
+* on) holds vdiv near vss against C1's coupled current
+XP3 top b vddio vddio sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XN3 top b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+*
+* ---- C1: 8 units, top plate to vdiv, bottom plate on the driven node top ----
+XC1A vdiv top cap_cmim w=10.5u l=10.5u
+XC1B vdiv top cap_cmim w=10.5u l=10.5u
+XC1C vdiv top cap_cmim w=10.5u l=10.5u
+XC1D vdiv top cap_cmim w=10.5u l=10.5u
+XC1E vdiv top cap_cmim w=10.5u l=10.5u
+XC1F vdiv top cap_cmim w=10.5u l=10.5u
+XC1G vdiv top cap_cmim w=10.5u l=10.5u
+XC1H vdiv top cap_cmim w=10.5u l=10.5u
+* ---- C2: 15 units, top plate to vdiv, bottom plate on vss ----
+XC2A vdiv vss cap_cmim w=10.5u l=10.5u
+XC2B vdiv vss cap_cmim w=10.5u l=10.5u
+XC2C vdiv vss cap_cmim w=10.5u l=10.5u
+XC2D vdiv vss cap_cmim w=10.5u l=10.5u
+XC2E vdiv vss cap_cmim w=10.5u l=10.5u
+XC2F vdiv vss cap_cmim w=10.5u l=10.5u
+XC2G vdiv vss cap_cmim w=10.5u l=10.5u
+XC2H vdiv vss cap_cmim w=10.5u l=10.5u
+XC2I vdiv vss cap_cmim w=10.5u l=10.5u
+XC2J vdiv vss cap_cmim w=10.5u l=10.5u
+XC2K vdiv vss cap_cmim w=10.5u l=10.5u
+XC2L vdiv vss cap_cmim w=10.5u l=10.5u
+XC2M vdiv vss cap_cmim w=10.5u l=10.5u
+XC2N vdiv vss cap_cmim w=10.5u l=10.5u
+XC2O vdiv vss cap_cmim w=10.5u l=10.5u
+*
+* estimated wire loads: an array of 23 units about 60 um x 70 um; the top
+* plate's strap runs over 8 units (~80 um), vdiv's over all 23 and out to
+* the comparator (~150 um of TopMetal1/Metal2 at about 0.05 to 0.1 fF/um),
+* the inverters a few um each
+XCW1 a vss cparasitic c=0.5f
+XCW2 b vss cparasitic c=0.5f
+XCW3 top vss cparasitic c=8f
+XCW4 vdiv vss cparasitic c=10f
+.ends vio_div
