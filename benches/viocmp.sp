@@ -13,31 +13,40 @@ viocmp bench: the VDDIO comparison: divider ratio, trip level, decision at the c
 *
 * The comparator's inp is a bench source behind 10 kohm with 10 pF (the
 * reference's delivery, a resistor-string tap with its filter capacitor, as
-* VREFN and VREFP in benches/refs.spice):
-* - 0.4 to 2.2 us: a ramp over 36 cycles centred on beta0 x VDDIO,
+* VREFN and VREFP in benches/refs.spice; tau = 100 ns, two clock cycles):
+* - to 0.45 us: vrefv itself (the source starts at its value, so the node is
+*   settled from t = 0). vio_lo is the first decision (cmp_clk at about
+*   0.4 us), read at 0.445 us: 1 when VDDIO is under the trip.
+* - 0.45 to 0.5 us: the source jumps past the ramp's start so that the node
+*   lands on it at 0.5 us with no slope (for an RC of tau, a source at
+*   start + (start - v0) e^-x / (1 - e^-x) for x tau, x = 0.5, brings the
+*   node from v0 to start).
+* - 0.5 to 2.25 us: a ramp over 35 cycles centred on beta0 x VDDIO,
 *   beta0 = vrefv / 3.25 V (the divider's design ratio), of +-wpct of it
-*   (+-10.5 mV at 3.3 V, 0.58 mV a cycle); out rises at the first evaluation
+*   (+-12.0 mV at 3.3 V, 0.69 mV a cycle); out rises at the first evaluation
 *   with v(inp) past vdiv plus the comparator's offset. vflip is v(inp) (the
-*   node itself, behind its filter) as out rises, less half a cycle's ramp
-*   (the crossing lies anywhere in the cycle before the decision): +-0.3 mV
-*   of quantisation, +-0.9 mV of trip.
+*   node itself, behind its filter) as out rises, less half a cycle of the
+*   ramp (the crossing lies anywhere in the cycle before the decision):
+*   +-0.35 mV of quantisation, +-1 mV of trip (in the first few cycles the
+*   node rises more slowly than the ramp, by up to a cycle's 0.69 mV over
+*   the first two, so there vflip reads up to 0.35 mV low).
 *   vio_trip_v = vrefv / (vflip / VDDIO): the VDDIO at which the decision
 *   against vrefv flips, if vdiv and the comparator's offset scale with
 *   VDDIO. An offset e on vdiv that does not scale (the switch's charge, the
 *   comparator's offset) is counted exactly at VDDIO = trip and with an error
 *   of e (1 - trip/VDDIO) / beta away from it (about 0.3 e at 3.0 and 3.6 V:
-*   under 1 mV of trip for e up to 3 mV). A trip outside 3.219 to 3.281 V
-*   has no crossing, and the run fails (so does row vio_trip, 3.22 to 3.28 V).
-* - from 2.2 us: vrefv itself; vio_lo is the decision at 2.4 us (4 cycles,
-*   2 filter time constants later), read at 2.445 us: 1 when VDDIO is under
-*   the trip. The node is then within 14% of its step from the ramp's end
-*   to vrefv: 11, 4 and 18 mV from vrefv at VDDIO 3.0, 3.3 and 3.6 V, on the
-*   side of vdiv's 84, 17 and 118 mV (the decision is right where the trip
-*   lies within about 3.25 V +- 30 mV).
+*   under 1 mV of trip for e up to 3 mV). The node reaches the ramp's end
+*   less its lag (2 cycles' rise), so trips of 3.219 to 3.286 V are found;
+*   outside them there is no crossing and the run fails (so does row
+*   vio_trip, 3.22 to 3.28 V).
+* - 2.25 to 2.3 us: a jump that lands the node on vrefv at 2.3 us, as at
+*   0.45 us; then vrefv.
 * vio_beta: vdiv / VDDIO at 0.39 us, 90 ns after the release, before the
 * first evaluation. vio_drift_mv: vdiv at 2.445 us less vdiv at 0.445 us, both
 * 5 ns before a source clock edge (precharge, the same phase of the
-* comparator), over 2 us of release with the comparator clocking.
+* comparator) and with the reference node at vrefv (the reference's motion
+* reaches vdiv through the comparator's pair, about 0.4% of it), over 2 us of
+* release with the comparator clocking.
 * vio_margin_mv: the distance of the trip inside 3.25 V +- 30 mV (negative
 * outside).
 .include ../cells/vio_div.spice
@@ -48,14 +57,19 @@ viocmp bench: the VDDIO comparison: divider ratio, trip level, decision at the c
 * 3.3 V (vio_beta of this bench)
 .param vrefv=1.093
 .param beta0={vrefv/3.25}
-* the ramp's half span: wpct of beta0 x VDDIO, so that the ramp covers trips
-* of 3.25 V / (1 -+ wpct), 3.219 to 3.281 V, at every VDDIO (a wider
-* window for a look outside the row: --at wpct=0.03)
-.param wpct=0.0095
+* the ramp's half span: wpct of beta0 x VDDIO, the same trip window at every
+* VDDIO (a wider window for a look outside the row: --at wpct=0.03)
+.param wpct=0.011
 .param rspan={wpct*beta0*vddio}
-.param tr0=0.4u
-.param tr1=2.2u
+.param tr0=0.5u
+.param tr1=2.25u
 .param ncyc={(tr1 - tr0)/50n}
+* the ramp's ends, the node's lag behind it (slope x tau) and the landing
+* jumps' gain for x = 0.5: e^-0.5 / (1 - e^-0.5)
+.param vst={beta0*vddio - rspan}
+.param ven={beta0*vddio + rspan}
+.param vlag={2*rspan/(tr1 - tr0)*100n}
+.param kl={exp(-0.5)/(1 - exp(-0.5))}
 
 * supplies: ramped in 0.2 us
 Vvddio vddio 0 pwl(0 0 0.2u {vddio})
@@ -83,8 +97,11 @@ XLKP vddio cmp_clk vddio vddio sg13_hv_pmos w=11u l=0.4u ng=1 ad=3.74p as=3.74p 
 XLKN 0 cmp_clk 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 CLW cmp_clk 0 5f
 
-* the reference input: the ramp, then vrefv, behind 10 kohm with 10 pF
-Bvr vrs 0 V = time < tr1 ? beta0*vddio - rspan + 2*rspan*max(time - tr0, 0)/(tr1 - tr0) : vrefv
+* the reference input: vrefv, a landing jump, the ramp, a landing jump, vrefv;
+* behind 10 kohm with 10 pF
+Bvr vrs 0 V = time < 0.45u ? vrefv : time < tr0 ? vst + (vst - vrefv)*kl
++ : time < tr1 ? vst + (ven - vst)*(time - tr0)/(tr1 - tr0)
++ : time < tr1 + 50n ? vrefv + (vrefv - ven + vlag)*kl : vrefv
 Rvr vrs vrefv 10k
 Cvr vrefv 0 10p
 
@@ -103,11 +120,12 @@ CLD cv_c 0 5f
 .meas tran vio_beta param='vd0/vddio'
 .meas tran vda find v(vdiv) at=0.445u
 .meas tran vdb find v(vdiv) at=2.445u
+.meas tran vrb find v(vrefv) at=2.445u
 .meas tran vio_drift_mv param='1000*(vdb - vda)'
 .meas tran vfl find v(vrefv) when v(cv_io)={vddio/2} rise=1 td={tr0}
 .meas tran vflip param='vfl - rspan/ncyc'
 .meas tran vio_trip_v param='vrefv*vddio/vflip'
 .meas tran vio_margin_mv param='1000*(0.03 - abs(vio_trip_v - 3.25))'
-.meas tran vlo find v(cv_io) at=2.445u
+.meas tran vlo find v(cv_io) at=0.445u
 .meas tran vio_lo param='vlo > vddio/2 ? 1 : 0'
 .end
