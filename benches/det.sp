@@ -29,7 +29,7 @@ Rrst rst0 rst 200
 
 * references generated from the law with temper, behind 10 kohm and 10 pF (the
 * pin's filter); the source starts at its value, so it is settled from t = 0
-Xref vss vrefn vrefp refs
+Xref vss vrefn vrefp vrefv refs
 
 XNOL vddio vss in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
 XDN vddio vss phi1 phi1b phi2 phi2b rst vn det_n

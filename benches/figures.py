@@ -169,6 +169,8 @@ def detection(time, columns, line, start, read_at):
         code = word(time, columns, f"{side}code", 3, read_at, vdd)
         figures[f"{side}_count"] = count if valid[side] else MISS
         figures[f"{side}code"] = code if valid[side] else MISS
+    # the VDDIO step the logic took (its vio_lo, the VDDIO comparison's sample)
+    figures["vio_lo"] = logic_level(time, need(columns, "vio_lo", "the waveform file"), read_at, vdd)
     done = crossings(time, need(columns, "done", "the waveform file"), vdd / 2, True, start, read_at)
     if valid["n"] and valid["p"] and done:
         edges = crossings(time, need(columns, "clk", "the waveform file"), vdd / 2, True, start, done[0])

@@ -27,6 +27,7 @@ model_mon: the monitor's analog blocks characterised for the real-number model a
 .include ../cells/det_n.spice
 .include ../cells/det_p.spice
 .include ../cells/cmp.spice
+.include ../cells/vio_div.spice
 .include refs.spice
 
 * Each part has its own VDDIO, clock and reset sources, so that the two share
@@ -54,7 +55,7 @@ Vrst2 rst20 vss PWL(0 0 100n {vddio} 302n {vddio} 302.3n 0)
 Rrst2 rst20 rst2 200
 
 * ---- part 1: the detectors ----
-Xref vss vrefn vrefp refs
+Xref vss vrefn vrefp vrefv refs
 XNOL vddio vss in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
 XDN vddio vss phi1 phi1b phi2 phi2b rst vn det_n
 XDP vddio vss phi1 phi1b phi2 phi2b rst vp det_p
@@ -67,9 +68,19 @@ CCP cp vss 5f
 * the monitor's wire load on each detector output (cells/monitor.spice)
 XCWN vn vss cparasitic c=2f
 XCWP vp vss cparasitic c=2f
+* the VDDIO comparison, as in the monitor: vio_div samples VDDIO as rst falls
+* and a third comparator decides against VREFV. vio_beta (the divider's ratio,
+* vdiv over VDDIO) and vio_ref (VREFV) are read at 350 ns, before the second
+* decision, when the divider has settled; the comparator is the detectors'
+* cell at about the same input level, so the model takes det_n's trip point
+* for its own (model/model_bench.py)
+Xvd vddio vss rst vdiv vio_div
+XCV vddio vss cmp_clk rst vrefv vdiv cv cmp
+CCV cv vss 5f
+XCWV vdiv vss cparasitic c=2f
 
 * ---- part 2: the trip points ----
-Xref2 vss vrefn2 vrefp2 refs
+Xref2 vss vrefn2 vrefp2 vrefv2 refs
 XNOL2 vddio2 vss in2 rst2 phx1 phx1b phx2 phx2b cmp_clk2 nol_gen
 * detector cells with phi1 = phi2 = 0 (switches open) and rst low: Co alone
 XDN2 vddio2 vss vss vddio2 vss vddio2 vss tn det_n
@@ -96,7 +107,10 @@ CCP2 cp2 vss 5f
 * stopped ("timestep too small") in three of about thirty runs.
 .options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
 .tran 0.1n 1085n 0 1n
-.save v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp)
+.meas tran vio_vdiv find v(vdiv) at=350n
+.meas tran vio_beta param='vio_vdiv/vddio'
+.meas tran vio_ref find v(vrefv) at=350n
+.save v(cmp_clk) v(vn) v(vp) v(vrefn) v(vrefp) v(cn) v(cp) v(vdiv) v(vrefv) v(cv)
 + v(cmp_clk2) v(tn) v(tp) v(vrefn2) v(vrefp2) v(cn2) v(cp2)
 
 .control

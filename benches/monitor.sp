@@ -11,6 +11,7 @@ ustslew monitor: monitor, logic and clock gates; reset mid-count, a full detecti
 * no supply current: the logic's own switching is estimated from the flow.
 .include ../cells/logic.spice
 .include ../cells/monitor.spice
+.include ../cells/vio_div.spice
 .include refs.spice
 .include thresholds.spice
 
@@ -46,7 +47,7 @@ Vovr ovr 0 0
 
 * dvref: both references raised by this much (0 unless a row sets it)
 .param dvref=0
-Xref vss vrefn vrefp refs dvr={dvref}
+Xref vss vrefn vrefp vrefv refs dvr={dvref}
 Xthr vdd vss thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0 thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0 novr2 novr1 novr0 povr2 povr1 povr0 thr_ties
 
 Xcgl gclk_l clk clk_en vdd vss sg13g2_lgcp_1
@@ -56,10 +57,7 @@ Xlogic vdd vss gclk_l rst_n cmp_n cmp_p vlo ovr novr0 novr1 novr2 povr0 povr1 po
 + thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0
 + vio_lo p_ok n_ok p_cnt3 p_cnt2 p_cnt1 p_cnt0 n_cnt3 n_cnt2 n_cnt1 n_cnt0 miss clk_en det_rst done
 + pcode2 pcode1 pcode0 ncode2 ncode1 ncode0 logic
-* vlo (high when VDDIO is under its trip) is tied low here until the
-* monitor's VDDIO comparator drives it: the codes take no VDDIO step yet.
-Vvlo vlo vss 0
-Xmon vdd vddio vss gclk det_rst vrefn vrefp cmp_n cmp_p vdd_ok vn vp monitor
+Xmon vdd vddio vss gclk det_rst vrefn vrefp vrefv cmp_n cmp_p vlo vdd_ok vn vp monitor
 * The codes' load: the driver's leg_gate, with DOUT held low.
 Xlg vddl vss 0 ncode2 ncode1 ncode0 pcode2 pcode1 pcode0 pu_main pd_main pu2 pu1 pu0 pd2 pd1 pd0 leg_gate
 * and leg_gate's own loads, one level-shifter input each (~5 fF)
@@ -89,7 +87,7 @@ XCW6 pcode0 vss cparasitic c=10f
 .options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
 .tran 20p {tstop} 0 1n
 .save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
-+ v(n_ok) v(p_ok) v(n_cnt0) v(n_cnt1) v(n_cnt2) v(n_cnt3) v(p_cnt0) v(p_cnt1) v(p_cnt2) v(p_cnt3)
++ v(n_ok) v(p_ok) v(vio_lo) v(n_cnt0) v(n_cnt1) v(n_cnt2) v(n_cnt3) v(p_cnt0) v(p_cnt1) v(p_cnt2) v(p_cnt3)
 + v(cmp_n) v(cmp_p) v(vn) v(vp) v(vrefn) v(vrefp) v(xmon.cmp_clk) i(vmon_vdd) i(vmon_vddio)
 
 * The timeline, for benches/figures.py.
@@ -106,7 +104,7 @@ run
 let cmp_clk = v(xmon.cmp_clk)
 set wr_singlescale
 set wr_vecnames
-wrdata monitor.dat clk gclk done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 cmp_n cmp_p vn vp vrefn vrefp cmp_clk i(vmon_vdd) i(vmon_vddio)
+wrdata monitor.dat clk gclk done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok vio_lo n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 cmp_n cmp_p vn vp vrefn vrefp cmp_clk i(vmon_vdd) i(vmon_vddio)
 quit
 .endc
 .end

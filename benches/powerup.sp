@@ -46,6 +46,7 @@ ustslew powerup: whole circuit, VDDIO before VDD (order 1), VDD before VDDIO (or
 .include ../cells/ustslew.spice
 .include ../cells/logic.spice
 .include ../cells/monitor.spice
+.include ../cells/vio_div.spice
 .include ../cells/driver.spice
 .include refs.spice
 .include thresholds.spice
@@ -89,10 +90,10 @@ Vsdout sdout 0 pulse(0 {order==4 ? vdd : 0} {tdout} {tedge} {tedge} {tdp/2-tedge
 Rdout sdout dout 100
 Rovr ovr vss 100
 
-Xref vss vrefn vrefp refs
+Xref vss vrefn vrefp vrefv refs
 Xthr vdd vss thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0 thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0 novr2 novr1 novr0 povr2 povr1 povr0 thr_ties
 
-Xdut vdd vss vddio_ip vssio clk rst_n dout vrefn vrefp
+Xdut vdd vss vddio_ip vssio clk rst_n dout vrefn vrefp vrefv
 + thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0
 + thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0
 + ovr novr2 novr1 novr0 povr2 povr1 povr0 pad ncode2 ncode1 ncode0 pcode2 pcode1 pcode0 done miss ustslew

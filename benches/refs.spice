@@ -19,11 +19,17 @@
 * monitor bench passes its parameter dvref, so that the latch time with each
 * reference raised by the comparator's 3-sigma offset (the design review, D1)
 * is run as at = {dvref = ...}
-.subckt refs vss vrefn vrefp dvr=0
+* VREFV, the VDDIO comparison's reference: a constant, vio_div's ratio at tt,
+* 27 C (0.3363, bench viocmp) times the VDDIO trip 3.25 V; not raised by dvr.
+.param vrefv0=1.093
+.subckt refs vss vrefn vrefp vrefv dvr=0
 Blawn lawn vss V = {vref0n + dvr} + {cvn}*({vddio}-3.3) + {kvn}*(temper-27)
 Blawp lawp vss V = {vref0p + dvr} + {cvp}*({vddio}-3.3) + {kvp}*(temper-27)
 Rsn lawn vrefn 10k
 Csn vrefn vss 10p
 Rsp lawp vrefp 10k
 Csp vrefp vss 10p
+Blawv lawv vss V = {vrefv0}
+Rsv lawv vrefv 10k
+Csv vrefv vss 10p
 .ends refs

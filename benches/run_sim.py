@@ -32,10 +32,10 @@ CORNERS = "signoff/corners.limits.toml"
 OUT = "build/sim"
 
 WANTED = {
-    "top": ["function_ok", "latch_cycles", "n_count", "n_count_analog", "p_count", "p_count_analog", "ncode", "pcode",
+    "top": ["function_ok", "latch_cycles", "n_count", "n_count_analog", "p_count", "p_count_analog", "vio_lo", "ncode", "pcode",
             "slew_rise_vns", "slew_fall_vns", "slew_min_vns", "slew_max_vns",
             "uncomp_slew_min_vns", "uncomp_slew_max_vns", "swing_100m_pct", "swing_150m_pct"],
-    "monitor": ["n_count", "n_count_analog", "p_count", "p_count_analog", "ncode", "pcode", "latch_cycles",
+    "monitor": ["n_count", "n_count_analog", "p_count", "p_count_analog", "vio_lo", "ncode", "pcode", "latch_cycles",
                 "firing_step_mv", "detect_power_mw", "idle_current_ua", "vn_fire_mv", "vp_fire_mv", "clock_edges_after_done"],
 }
 

@@ -9,6 +9,7 @@ ustslew top: whole circuit, reset, count, latch, 100 and 150 Mb/s patterns, over
 .include ../cells/ustslew.spice
 .include ../cells/logic.spice
 .include ../cells/monitor.spice
+.include ../cells/vio_div.spice
 .include ../cells/driver.spice
 .include refs.spice
 .include thresholds.spice
@@ -48,10 +49,10 @@ Rdout sdout dout 100
 Vsovr sovr 0 pwl(0 0 {tovr} 0 {tovr+tedge} {vdd})
 Rovr sovr ovr 100
 
-Xref vss vrefn vrefp refs
+Xref vss vrefn vrefp vrefv refs
 Xthr vdd vss thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0 thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0 novr2 novr1 novr0 povr2 povr1 povr0 thr_ties
 
-Xdut vdd vss vddio vssio clk rst_n dout vrefn vrefp
+Xdut vdd vss vddio vssio clk rst_n dout vrefn vrefp vrefv
 + thr_n27 thr_n26 thr_n25 thr_n24 thr_n23 thr_n22 thr_n21 thr_n20 thr_n19 thr_n18 thr_n17 thr_n16 thr_n15 thr_n14 thr_n13 thr_n12 thr_n11 thr_n10 thr_n9 thr_n8 thr_n7 thr_n6 thr_n5 thr_n4 thr_n3 thr_n2 thr_n1 thr_n0
 + thr_p27 thr_p26 thr_p25 thr_p24 thr_p23 thr_p22 thr_p21 thr_p20 thr_p19 thr_p18 thr_p17 thr_p16 thr_p15 thr_p14 thr_p13 thr_p12 thr_p11 thr_p10 thr_p9 thr_p8 thr_p7 thr_p6 thr_p5 thr_p4 thr_p3 thr_p2 thr_p1 thr_p0
 + ovr novr2 novr1 novr0 povr2 povr1 povr0 pad ncode2 ncode1 ncode0 pcode2 pcode1 pcode0 done miss ustslew
@@ -70,7 +71,7 @@ Cload pad 0 10p
 .tran 20p {tstop} 0 1n
 .save v(clk) v(dout) v(pad) v(done) v(miss) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(xdut.n_ok) v(xdut.p_ok) v(xdut.n_cnt0) v(xdut.n_cnt1) v(xdut.n_cnt2) v(xdut.n_cnt3)
-+ v(xdut.p_cnt0) v(xdut.p_cnt1) v(xdut.p_cnt2) v(xdut.p_cnt3)
++ v(xdut.p_cnt0) v(xdut.p_cnt1) v(xdut.p_cnt2) v(xdut.p_cnt3) v(xdut.vio_lo)
 + v(xdut.vn) v(xdut.vp) v(vrefn) v(vrefp) v(xdut.xmon.cmp_clk)
 
 * The timeline, for benches/figures.py.
@@ -91,6 +92,7 @@ Cload pad 0 10p
 run
 let n_ok = v(xdut.n_ok)
 let p_ok = v(xdut.p_ok)
+let vio_lo = v(xdut.vio_lo)
 let n_cnt0 = v(xdut.n_cnt0)
 let n_cnt1 = v(xdut.n_cnt1)
 let n_cnt2 = v(xdut.n_cnt2)
@@ -104,7 +106,7 @@ let vp = v(xdut.vp)
 let cmp_clk = v(xdut.xmon.cmp_clk)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat clk dout pad done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 vn vp vrefn vrefp cmp_clk
+wrdata top.dat clk dout pad done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 n_ok p_ok vio_lo n_cnt0 n_cnt1 n_cnt2 n_cnt3 p_cnt0 p_cnt1 p_cnt2 p_cnt3 vn vp vrefn vrefp cmp_clk
 quit
 .endc
 .end

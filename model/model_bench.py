@@ -19,10 +19,11 @@ signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDDIO, SIGNOFF_DIR):
      input differences at the first deciding edge and the one before it, and
      its decision time, from that edge to the latch's output at VDDIO / 2;
    - the driver's rise and fall slew with codes 0, 1, 2 and 4;
-   - the VDDIO comparison's vio_beta (the divider's ratio), vio_ref (its
-     reference, V) and vio_off (the comparator's trip, V), as
-     benches/model_mon.sp prints them (`name = value`); a run that prints none
-     of them, or one that is not a number, stops the bench (vio_values);
+   - the VDDIO comparison's vio_beta (the divider's ratio) and vio_ref (its
+     reference, V), as benches/model_mon.sp prints them (`name = value`); a
+     run that prints neither, or one that is not a number, stops the bench
+     (vio_values); its trip vio_off is det_n's comparator's (off_n): the same
+     cell at about the same input level (1.1 V against VREFN's 1.0 to 1.2 V);
 3. runs the model (model/ustslew_run.sv in Icarus, built here from source)
    with those parameters, this corner's VDDIO (SIGNOFF_VDDIO) and the default
    thresholds of benches/thresholds.spice;
@@ -54,7 +55,7 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 RTL = ("model/ustslew_run.sv", "model/ustslew_model.sv", "rtl/ustslew_logic.sv")
 PARAMS = ("a_n", "amp_n", "vsq_n", "a_p", "amp_p", "vsq_p", "vref_n", "vref_p", "off_n", "off_p", "tdec_n", "tdec_p",
           "sr0", "sr1", "sr2", "sr4", "sf0", "sf1", "sf2", "sf4", "vio_beta", "vio_ref", "vio_off", "vddio")
-VIO = ("vio_beta", "vio_ref", "vio_off")   # the VDDIO comparison, printed by benches/model_mon.sp
+VIO = ("vio_beta", "vio_ref")   # the VDDIO comparison, printed by benches/model_mon.sp
 RELEASE = 302e-9      # model_mon.sp: rst falls here
 MAX_SHARES = 15
 
@@ -407,7 +408,7 @@ def characterise_monitor(folder, vddio):
 
 
 def vio_values(text):
-    """vio_beta, vio_ref and vio_off from a model_mon run's log, where the deck
+    """vio_beta and vio_ref from a model_mon run's log, where the deck
     prints each as `name = value`: every line of a name must hold the same
     finite number. A name with no line, or a line that is not such a number,
     raises BenchError: the model's VDDIO comparison has no parameters."""
@@ -545,6 +546,7 @@ def main(argv):
         mon = simulate("model_mon", header, netlist, top)
         params.update(characterise_monitor(mon, vddio))
         params.update(characterise_vddio(mon))
+        params["vio_off"] = params["off_n"]
         params.update(characterise_driver(simulate("model_drv", header, netlist, top), vddio))
         model = run_model(params, os.path.join(top, "model"))
         out = dict(params)

@@ -82,7 +82,8 @@ def staircase(first_eval, period, steps):
     return value
 
 
-def top_folder(tmp_path, rise_vns=1.2, fall_vns=0.6, n_ok=True, weak=None, weak_level=None, n_cnt=7, p_cnt=6):
+def top_folder(tmp_path, rise_vns=1.2, fall_vns=0.6, n_ok=True, weak=None, weak_level=None, n_cnt=7, p_cnt=6,
+               vio_lo=0.0):
     ui1, ui2, ui3 = 10e-9, 6.6667e-9, 10e-9
     p1, p2, p3 = 300e-9, 440e-9, 540e-9
     delay = 1.5e-9
@@ -116,6 +117,7 @@ def top_folder(tmp_path, rise_vns=1.2, fall_vns=0.6, n_ok=True, weak=None, weak_
         "v(done)": step(166e-9),
         "v(n_ok)": step(0, VDD if n_ok else 0.0),
         "v(p_ok)": step(0, VDD),
+        "v(vio_lo)": step(0, vio_lo),
         "v(dout)": dout,
         "v(pad)": pad,
     }
@@ -193,6 +195,7 @@ def monitor_folder(tmp_path, done_at=166e-9, i_vdd=-10e-6, i_vddio=-20e-6, idle=
         "v(done)": step(done_at),
         "v(n_ok)": step(0),
         "v(p_ok)": step(0),
+        "v(vio_lo)": step(0),
         "v(cmp_n)": step(120e-9),
         "v(cmp_p)": step(160e-9),
         "v(vn)": lambda t: vn(t) + first,
@@ -350,3 +353,12 @@ def test_monitor_samples_before_the_kick(tmp_path):
     assert got["n_count_analog"] == pytest.approx(4.3, abs=0.01)
     assert got["vn_over_mv"] == pytest.approx(70, abs=0.5)
     assert got["vn_under_mv"] == pytest.approx(30, abs=0.5)
+
+
+def test_top_reads_the_vddio_step_the_logic_took(tmp_path):
+    low = tmp_path / "low"
+    low.mkdir()
+    assert figures.run("top", top_folder(low, vio_lo=VDD))["vio_lo"] == 1
+    high = tmp_path / "high"
+    high.mkdir()
+    assert figures.run("top", top_folder(high))["vio_lo"] == 0

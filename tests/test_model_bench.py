@@ -415,13 +415,12 @@ def test_vddio_step_keeps_code_7_and_the_divider_ratio_counts(tmp_path):
 
 def test_vio_values_read_from_the_log():
     text = ("vio_beta            =  2.500000e-01\n"
-            "vio_ref             =  8.125000e-01\n"
-            "vio_off             =  -1.500000e-03\n")
-    assert mb.vio_values(text) == {"vio_beta": 0.25, "vio_ref": 0.8125, "vio_off": -0.0015}
+            "vio_ref             =  8.125000e-01\n")
+    assert mb.vio_values(text) == {"vio_beta": 0.25, "vio_ref": 0.8125}
 
 
 @pytest.mark.parametrize("text, what", [
-    ("vio_beta = 0.25\nvio_ref = 0.8125\n", "no 'vio_off = value'"),
+    ("vio_beta = 0.25\n", "no 'vio_ref = value'"),
     ("", "no 'vio_beta = value'"),
     ("vio_beta = 0.25\nvio_ref = failed\nvio_off = 0\n", "vio_ref .* not a number"),
     ("vio_beta = 0.25\nvio_ref = nan\nvio_off = 0\n", "vio_ref .* not one finite number"),
