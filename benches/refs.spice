@@ -4,17 +4,15 @@
 * VDDIO is the corner's supply setting (param vddio), T the simulation
 * temperature. Each reference is delivered through 10 kohm with 10 pF to ground,
 * a stated source impedance (a resistor string's tap with its filter capacitor).
-* VREF0, c and k as the model's search over the PVT grid found them (make
-* search; doc/threshold_search.md): from the law before (VREF0 1.086 and
-* 1.368 V, c 0.62 and 0.77, k 0.8 and 2.2 mV/K, fitted on the count table at
-* the locked corners), VREFN's VREF0 10 mV lower and both c 0.05 lower, which
-* holds every budget of the search, keeps the decisive share at least 5.8 mV
-* from the comparator's trip point at the model bench's corners and R1's points
-* (slow's det_p lay 0.6 mV from it) and moves the compensated ratio from 1.83
-* to 1.81 over the grid and from 1.29 to 1.27 at the top bench's points, on the
-* model.
-.param vref0n=1.076 cvn=0.57 kvn=0.8m
-.param vref0p=1.368 cvp=0.72 kvp=2.2m
+* VREF0, c and k as the model's search over the PVT grid found them with the
+* VDDIO step and the thresholds (make search; doc/threshold_search.md; the
+* note "Edge rate over the whole range"): from the law before (VREF0 1.076 and
+* 1.368 V, c 0.57 and 0.72, k 0.8 and 2.2 mV/K), VREFN 34 mV higher with k
+* 1.25 mV/K, VREFP 14 mV lower with k 2.5 mV/K, both c about as before
+* (0.60, 0.70): the temperature gain the drive needs is nearer, and the
+* thresholds carry the rest.
+.param vref0n=1.042 cvn=0.60 kvn=1.25m
+.param vref0p=1.354 cvp=0.70 kvp=2.5m
 * dvr raises both references alike (0 unless the instance sets it): the
 * monitor bench passes its parameter dvref, so that the latch time with each
 * reference raised by the comparator's 3-sigma offset (the design review, D1)
