@@ -15,13 +15,13 @@
 * current in either state: every node is a CMOS level or a floating plate.
 *
 * Ratio: C1 8 units, C2 15 units (cmim 10.5u x 10.5u, about 165 fF each at
-* typical, as in det_n and det_p): 8/23 = 0.348 without Cpar, about 0.34
-* with the comparator's input, so vdiv is near 1.1 V at VDDIO 3.25 V, in the
+* typical, as in det_n and det_p): 8/23 = 0.348 without Cpar, 0.3363 at tt
+* with the comparator's input (bench viocmp: Cpar about 0.13 pF), so vdiv is near 1.1 V at VDDIO 3.25 V, in the
 * comparator's known-good input range (0.9 to 1.4 V; the note "cmp: top of the
 * input common-mode range"). 23 units, about 3.8 pF: the comparator's input
 * (about 0.1 pF, most of Cpar) is a few percent of the total, so the MIM
 * corner (+-10%) and the input's own spread move the ratio by a few tenths of
-* a percent; its kick at the decision (about 2 fC) moves vdiv by about
+* a percent (trip 3.236 to 3.263 V over the corners, bench viocmp); its kick at the decision (about 2 fC) moves vdiv by about
 * 0.5 mV.
 * Plates: vdiv is on both capacitors' top plates (TopMetal1, PLUS), which
 * see little substrate; C1's bottom plate (Metal5, MINUS, with the larger
@@ -35,7 +35,8 @@
 * 1.5 fC, half of it onto vdiv as it opens) and its overlap move vdiv by well
 * under a mV; still a few kohm on, ample to hold vdiv while top falls through
 * the weak XN3. Off at vdiv about 1.1 V its leakage (drain junction and
-* subthreshold) drifts vdiv by a few uV over 2 us at 125 C.
+* subthreshold) and the comparator's clocking drift vdiv by under 0.1 mV over
+* 2 us at every corner, -40 and 125 C (bench viocmp).
 XSW vdiv rst vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 *
 * ---- top-plate driver: top = NOT rst, delayed ----

@@ -1,0 +1,122 @@
+# vio_div: the VDDIO comparison's divider
+
+## What it does
+
+The monitor's count barely sees VDDIO (the design review, E1). The lever is
+one clocked comparison of VDDIO against 3.25 V that adds a code step to both
+trim codes when VDDIO is low. `cells/vio_div.spice` divides VDDIO with
+capacitors, so it draws no static current:
+
+- while rst (the monitor's rst_d) is high, C1's bottom plate (node top) sits
+  at vss and vdiv is held at vss by XSW;
+- when rst falls, XSW opens at once (its gate is rst) and top rises to VDDIO
+  after a three-inverter chain (XN2, 0.3u/2u, is the delay), so the switch is
+  off before the step arrives; vdiv = VDDIO x C1 / (C1 + C2 + Cpar).
+
+Ports: `vio_div vddio vss rst vdiv`. The comparison is the existing
+comparator, unchanged: `Xcv vddio vss cmp_clk rst_d vrefv vdiv cv_io cmp`
+(out high when VDDIO is under the trip), its output through a lvl_down.
+
+## Sizes
+
+- C1 8 and C2 15 cmim units of 10.5u x 10.5u (about 165 fF each), 3.8 pF in
+  all; vdiv on both capacitors' top plates. Ratio without parasitics 0.348;
+  simulated 0.3363 at tt, 27 C, so Cpar (the comparator's input, most of it,
+  the switch and wire) is about 0.13 pF, 3.4% of the MIM. vdiv is 1.09 V at
+  3.25 V, inside the comparator's known-good input range.
+- XSW 0.5u/0.45u: little channel charge; the drift over 2 us is under
+  0.1 mV at every corner.
+- XP3 4u drives C1 in a few ns; XN3 0.3u/1u is weak so that top falls slowly
+  when rst rises and XSW holds vdiv near vss.
+
+beta_eff (vio_beta at tt, 27 C, VDDIO 3.3 V, bench viocmp) is 0.33629, so the
+new reference input is **vrefv = 0.33629 x 3.25 V = 1.093 V** (rounded to
+1 mV), a constant delivered like VREFN and VREFP (a resistor-string tap from
+the bandgap through 10 kohm with 10 pF). It is a parameter of
+benches/viocmp.sp; the reference subcircuit does not carry it yet.
+
+## Bench viocmp
+
+The divider and one comparator (a second one on vdiv would add its input to
+Cpar), clocked by nol_gen at 20 MHz, the comparator's output into a
+lvl_down. VDDIO is held at the corner's value; the reference input ramps
+slowly through the decision (0.69 mV a cycle at 3.3 V) and the trip is
+vio_trip_v = vrefv / (vflip / VDDIO). The ramp covers trips of 3.219 to
+3.286 V only; outside them the run fails. The reference source lands its
+10 kohm / 10 pF node on the ramp's start and back on vrefv with a
+precomputed jump, so the decision vio_lo and the drift are read with the
+reference node at vrefv. About 45 s of one core at tt.
+
+## Figures (signoff sim, schematic; bench viocmp as committed)
+
+vio_trip_v in V, margin inside 3.25 V +- 30 mV in mV, drift over 2 us in mV.
+
+| corner | temp | VDDIO | vio_beta | vio_trip_v | margin | drift | vio_lo |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 3.3 | 0.33629 | 3.2484 | 28.4 | -0.04 | 0 |
+| tt | -40 | 3.0 | 0.33618 | 3.2502 | 29.8 | -0.03 | 1 |
+| tt | -40 | 3.6 | 0.33645 | 3.2459 | 25.9 | -0.04 | 0 |
+| tt | 125 | 3.0 | 0.33611 | 3.2509 | 29.2 | -0.05 | 1 |
+| tt | 125 | 3.6 | 0.33637 | 3.2466 | 26.6 | -0.05 | 0 |
+| slow | -40 | 3.0 | 0.33720 | 3.2403 | 20.3 | -0.04 | 1 |
+| slow | -40 | 3.6 | 0.33745 | 3.2362 | 16.2 | -0.04 | 0 |
+| slow | 125 | 3.0 | 0.33719 | 3.2409 | 20.8 | -0.04 | 1 |
+| slow | 125 | 3.6 | 0.33740 | 3.2386 | 18.6 | -0.04 | 0 |
+| fast | -40 | 3.0 | 0.33494 | 3.2603 | 19.7 | -0.04 | 1 |
+| fast | -40 | 3.6 | 0.33524 | 3.2560 | 24.0 | -0.05 | 0 |
+| fast | 125 | 3.0 | 0.33483 | 3.2630 | 17.0 | -0.08 | 1 |
+| fast | 125 | 3.6 | 0.33514 | 3.2586 | 21.4 | -0.08 | 0 |
+| sf | -40 | 3.0 | 0.33614 | 3.2500 | 30.0 | -0.03 | 1 |
+| sf | -40 | 3.6 | 0.33642 | 3.2457 | 25.7 | -0.04 | 0 |
+| sf | 125 | 3.0 | 0.33609 | 3.2507 | 29.3 | -0.04 | 1 |
+| sf | 125 | 3.6 | 0.33635 | 3.2482 | 28.2 | -0.05 | 0 |
+| fs | -40 | 3.0 | 0.33622 | 3.2485 | 28.5 | -0.04 | 1 |
+| fs | -40 | 3.6 | 0.33649 | 3.2461 | 26.1 | -0.04 | 0 |
+| fs | 125 | 3.0 | 0.33613 | 3.2510 | 29.0 | -0.06 | 1 |
+| fs | 125 | 3.6 | 0.33640 | 3.2467 | 26.7 | -0.06 | 0 |
+
+Trips 3.2362 to 3.2630 V over every corner, both temperature ends and both
+VDDIO ends (worst margin 16.2 mV, slow, -40 C, 3.6 V). The spread is the
+capacitor corner: the slow corner's MIM is 10% larger (wcs), Cpar a smaller
+share, the ratio higher and the trip lower; the fast corner's the other way.
+Temperature moves the trip by under 3 mV. The same corner measured at 3.0
+and at 3.6 V differs by 2 to 4 mV (offsets on vdiv that do not scale with
+VDDIO: the switch's charge, the comparator's offset and kick). The core
+supply reaches only the level-down and was left at each corner's value.
+
+Mismatch (`signoff sim ... viocmp --corner tt --samples 20`, 27 C, 3.3 V):
+19 samples 3.2423 to 3.2525 V, mean 3.2480 V, sigma 2.6 mV (3-sigma 7.7 mV,
+inside the worst corner's 16.2 mV of margin). The values fall on the ramp's
+steps (0.69 mV of vdiv a cycle, about 2 mV of trip), so the sigma carries
+that quantisation. Sample 5 stopped with "timestep too small" at nol_gen's
+input node `in` at 1.56 us (no figure), so row vio_trip_mismatch is not
+measured and stands in signoff/pending.
+
+## Failures met
+
+- The first bench read the drift between an instant at the ramp's start and
+  one after the ramp, and found -0.44 to +0.21 mV, with the sign of VDDIO's
+  side of 3.25 V. Cause: the reference node had moved by about 90 mV between
+  the two readings, and its motion reaches vdiv through the comparator's pair
+  (about 0.4% of it). Fix: the reference node is landed back on vrefv before
+  the second reading (and the first is taken before the ramp): -0.03 to
+  -0.08 mV.
+- The first bench (ramp of 0.5 mV a cycle from 0.4 us, node settled at the
+  ramp's start, no landing jumps) read a trip of 3.273 V at the fast corner,
+  125 C, VDDIO 3.0 V, with its flip 3.7 mV under vdiv; the committed bench
+  reads 3.263 V there, the flip 0.8 mV under vdiv, as at the other points
+  (within about 1 mV). Cause not found yet; both readings are inside the
+  row. A run with a slower ramp at that point would tell which is right.
+
+## Planted fault
+
+tests/faults/vio_div_c2_unit_short.patch leaves one C2 unit with its top
+plate on vss: vio_beta rose from 0.3363 to 0.3510 at tt (+4.4%), the ramp found no
+crossing, the trip was not measured and the run failed, so row vio_trip_tt
+(aimed at by the [[fault]] entry) fails.
+
+## Not done yet
+
+No layout (the wiring estimate is cparasitic on vdiv, top and the chain);
+vrefv is not in the reference subcircuit, and the cell is not wired into the
+monitor; the rows were run with signoff sim only.
