@@ -81,6 +81,10 @@ Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
 * 20 MHz clock, first rising edge at 0.4 us, behind 200 ohm
 Vckp cks 0 pulse(0 {vddio} 0.4u 0.3n 0.3n 24.7n 50n)
 Rck cks in 200
+* the clock pin's wire and input, about 20 fF: with nol_gen's gate alone on the
+* node, one mismatch sample stopped ("timestep too small" at in), as the model
+* bench's deck did (the note "Solver setting")
+Cin in 0 20f
 XNOL vddio 0 in rst phi1 phi1b phi2 phi2b cmp_clk nol_gen
 * nol_gen's other loads: per phase line two detector switch gates (hv 1u);
 * on cmp_clk the two other comparators' clock gates (clock inverter, tail

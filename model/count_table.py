@@ -223,7 +223,7 @@ def document(table, laws, a_drawn, thresholds):
     w("|---|---|---|---|---|---|")
     for det in DETS:
         law = laws[det]
-        w(f"| det_{det} | {a_drawn[det]:.3f} | {law['vref0']:.4g} | {law['c']:.2f} | {law['k'] * 1e3:.1f} | "
+        w(f"| det_{det} | {a_drawn[det]:.3f} | {law['vref0']:.4g} | {law['c']:.2f} | {law['k'] * 1e3:.2f} | "
           + ", ".join(map(str, thresholds[det])) + " |")
     w("")
     w("## Counts")

@@ -16,15 +16,15 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import run_sim  # noqa: E402
 
 CASE = os.path.join(HERE, "cases", "sim_top_tt")
-RUN = os.path.join("spec", "top", "tt_temp_27.0")
+RUN = os.path.join("spec", "top", "tt_temp_27.0_vdd_1.2_vddio_3.3")
 
 # the figures as figures.py printed them in that run (post.log), and two of the deck's measures (run.log)
 KNOWN = {
-    "function_ok": "1", "latch_cycles": "10", "n_count": "8", "n_count_analog": "7.19794",
-    "p_count": "8", "p_count_analog": "7.43367", "ncode": "2", "pcode": "2",
-    "slew_rise_vns": "1.29107", "slew_fall_vns": "1.29284", "slew_min_vns": "1.29107", "slew_max_vns": "1.29284",
-    "uncomp_slew_min_vns": "1.29107", "uncomp_slew_max_vns": "1.29315",
-    "swing_100m_pct": "100", "swing_150m_pct": "99.9888",
+    "function_ok": "1", "latch_cycles": "10", "n_count": "7", "n_count_analog": "6.56318",
+    "p_count": "8", "p_count_analog": "7.23519", "vio_lo": "0", "ncode": "3", "pcode": "3",
+    "slew_rise_vns": "1.48731", "slew_fall_vns": "1.45456", "slew_min_vns": "1.45456", "slew_max_vns": "1.48731",
+    "uncomp_slew_min_vns": "1.45463", "uncomp_slew_max_vns": "1.48645",
+    "swing_100m_pct": "100", "swing_150m_pct": "99.9989",
     "tl_vddio": "3.30000e+00", "tl_ui2": "6.66667e-09",
 }
 
@@ -98,8 +98,8 @@ def test_missing_figure_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_garbled_figure_fails(monkeypatch, tmp_path, capsys):
-    for bad in ("1.29284x", "nan", "failed"):
-        folder = edited_case(tmp_path, "post.log", lambda text: text.replace("slew_fall_vns = 1.29284", f"slew_fall_vns = {bad}"))
+    for bad in ("1.45456x", "nan", "failed"):
+        folder = edited_case(tmp_path, "post.log", lambda text: text.replace("slew_fall_vns = 1.45456", f"slew_fall_vns = {bad}"))
         assert run_main(monkeypatch, tmp_path, folder) == 1
         assert "slew_fall_vns" in capsys.readouterr().err
         shutil.rmtree(folder)

@@ -21,45 +21,45 @@ more at tt. The design is judged on the transistor columns.
 
 | Detector | a drawn (Cp/(Cp+Co)) | VREF0 (V) | c (V/V) | k (mV/K) | thresholds |
 |---|---|---|---|---|---|
-| det_n | 0.286 | 1.076 | 0.57 | 0.8 | 7, 8, 9, 10, 11, 12, 13 |
-| det_p | 0.250 | 1.368 | 0.72 | 2.2 | 7, 8, 9, 10, 11, 12, 13 |
+| det_n | 0.286 | 1.042 | 0.60 | 1.25 | 5, 6, 7, 8, 10, 12, 13 |
+| det_p | 0.250 | 1.354 | 0.70 | 2.50 | 6, 7, 8, 9, 10, 12, 13 |
 
 ## Counts
 
 | Point | Group | VREFN (V) | N_n paper | N_n transistors | step n (mV) | VREFP (V) | N_p paper | N_p transistors | step p (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 27 | R1 | 1.076 | 5.16 | 8 (7.34) | 44.8 | 1.368 | 4.97 | 8 (7.51) | 70.3 |
-| ss 27 3.3 V | R1 | 1.076 | 6.38 | 10 (9.89) | 28.5 | 1.368 | 6.00 | 10 (9.92) | 47.0 |
-| ff 27 3.3 V | R1 | 1.076 | 4.36 | 6 (5.79) | 78.1 | 1.368 | 4.28 | 6 (5.98) | 114.6 |
-| sf 27 | R1 | 1.076 | 5.69 | 9 (8.31) | 35.1 | 1.368 | 4.60 | 7 (6.79) | 88.8 |
-| fs 27 | R1 | 1.076 | 4.73 | 7 (6.56) | 58.4 | 1.368 | 5.43 | 9 (8.39) | 56.7 |
-| tt -40 | locked | 1.022 | 5.08 | 7 (6.73) | 53.5 | 1.221 | 4.89 | 7 (6.78) | 77.2 |
-| tt 125 | locked | 1.154 | 5.08 | 9 (8.11) | 40.9 | 1.584 | 4.74 | 9 (8.05) | 70.1 |
-| slow -40 | locked | 0.851 | 6.81 | 11 (10.00) | 18.6 | 1.005 | 6.63 | 11 (10.42) | 29.4 |
-| slow 125 | locked | 0.983 | 6.39 | 12 (11.72) | 21.7 | 1.368 | 5.69 | 12 (11.31) | 38.5 |
-| fast -40 | locked | 1.193 | 4.29 | 6 (5.27) | 86.2 | 1.437 | 4.19 | 6 (5.33) | 121.8 |
-| fast 125 | locked | 1.325 | 4.38 | 7 (6.23) | 74.2 | 1.800 | 4.23 | 7 (6.37) | 119.6 |
-| sf -40 | locked | 1.022 | 5.62 | 8 (7.61) | 40.6 | 1.221 | 4.48 | 7 (6.08) | 80.0 |
-| sf 125 | locked | 1.154 | 5.54 | 10 (9.11) | 33.1 | 1.584 | 4.45 | 8 (7.42) | 85.9 |
-| fs -40 | locked | 1.022 | 4.63 | 6 (5.99) | 72.2 | 1.221 | 5.40 | 8 (7.65) | 60.4 |
-| fs 125 | locked | 1.154 | 4.69 | 8 (7.28) | 51.3 | 1.584 | 5.07 | 9 (8.83) | 69.3 |
-| ss 27 3.3 V, bcs passives | crossing | 1.076 | 6.38 | 10 (9.22) | 27.7 | 1.368 | 6.00 | 10 (9.28) | 46.4 |
-| ff 27 3.3 V, wcs passives | crossing | 1.076 | 4.36 | 7 (6.06) | 60.2 | 1.368 | 4.28 | 7 (6.29) | 91.1 |
-| ss -40 3.6 V | crossing | 1.193 | 6.00 | 9 (8.28) | 36.1 | 1.437 | 5.72 | 9 (8.24) | 55.9 |
-| ff 125 3.0 V | crossing | 0.983 | 4.31 | 7 (6.54) | 57.4 | 1.368 | 4.17 | 7 (6.79) | 94.0 |
+| tt 27 | R1 | 1.042 | 4.75 | 7 (6.67) | 56.9 | 1.354 | 4.86 | 8 (7.31) | 70.3 |
+| ss 27 3.3 V | R1 | 1.042 | 5.75 | 9 (8.75) | 34.7 | 1.354 | 5.84 | 10 (9.63) | 47.0 |
+| ff 27 3.3 V | R1 | 1.042 | 4.07 | 6 (5.35) | 78.1 | 1.354 | 4.20 | 6 (5.86) | 114.6 |
+| sf 27 | R1 | 1.042 | 5.19 | 8 (7.47) | 43.8 | 1.354 | 4.50 | 7 (6.63) | 88.8 |
+| fs 27 | R1 | 1.042 | 4.38 | 6 (5.98) | 75.7 | 1.354 | 5.30 | 9 (8.14) | 56.7 |
+| tt -40 | locked | 0.958 | 4.34 | 6 (5.64) | 70.0 | 1.187 | 4.60 | 7 (6.33) | 77.2 |
+| tt 125 | locked | 1.165 | 5.20 | 9 (8.36) | 40.9 | 1.599 | 4.84 | 9 (8.27) | 70.1 |
+| slow -40 | locked | 0.778 | 5.12 | 8 (7.31) | 33.8 | 0.977 | 6.11 | 10 (9.54) | 34.4 |
+| slow 125 | locked | 0.985 | 6.41 | 12 (11.78) | 21.7 | 1.389 | 5.93 | 12 (11.87) | 38.5 |
+| fast -40 | locked | 1.138 | 3.87 | 5 (4.73) | 116.0 | 1.397 | 3.97 | 6 (5.00) | 121.8 |
+| fast 125 | locked | 1.345 | 4.53 | 7 (6.48) | 74.2 | 1.809 | 4.27 | 7 (6.45) | 119.6 |
+| sf -40 | locked | 0.958 | 4.72 | 7 (6.24) | 52.1 | 1.187 | 4.24 | 6 (5.72) | 100.5 |
+| sf 125 | locked | 1.165 | 5.69 | 10 (9.42) | 33.1 | 1.599 | 4.54 | 8 (7.60) | 85.9 |
+| fs -40 | locked | 0.958 | 4.01 | 6 (5.10) | 72.2 | 1.187 | 5.05 | 8 (7.09) | 60.4 |
+| fs 125 | locked | 1.165 | 4.79 | 8 (7.48) | 51.3 | 1.599 | 5.18 | 10 (9.06) | 58.4 |
+| ss 27 3.3 V, bcs passives | crossing | 1.042 | 5.75 | 9 (8.18) | 34.1 | 1.354 | 5.84 | 9 (8.99) | 55.4 |
+| ff 27 3.3 V, wcs passives | crossing | 1.042 | 4.07 | 6 (5.61) | 77.9 | 1.354 | 4.20 | 7 (6.14) | 91.1 |
+| ss -40 3.6 V | crossing | 1.138 | 5.22 | 8 (7.02) | 45.7 | 1.397 | 5.34 | 8 (7.61) | 68.4 |
+| ff 125 3.0 V | crossing | 0.985 | 4.32 | 7 (6.56) | 57.4 | 1.389 | 4.30 | 8 (7.02) | 77.6 |
 
 ## Budget checks (paper / transistors)
 
 | Check | Budget | det_n | det_p |
 |---|---|---|---|
-| count, tt 27 C 3.3 V | 6 to 8 | 5.16 / 8 (7.34) | 4.97 / 8 (7.51) |
-| least count, locked points and crossings | at least 3 | 4.29 / 5.27 | 4.17 / 5.33 |
-| greatest count, locked points and crossings | at most 13 | 6.81 / 11.72 | 6.63 / 11.31 |
-| ss minus ff, 27 C 3.3 V (analog) | at least 2.5 | 2.02 / 4.10 | 1.72 / 3.94 |
-| the same with the passives crossed (ss bcs, ff wcs) | at least 2.5 | 2.02 / 3.16 | 1.72 / 2.99 |
-| slower one-sided corner past tt's whole count (transistors) | above 0 | +0.31 | +0.39 |
-| faster one-sided corner under tt's whole count less one (transistors) | above 0 | +0.44 | +0.21 |
-| smallest firing step, locked points (transistors, mV) | over 3 x (3-sigma offset + kick) | 18.6 | 29.4 |
+| count, tt 27 C 3.3 V | 6 to 8 | 4.75 / 7 (6.67) | 4.86 / 8 (7.31) |
+| least count, locked points and crossings | at least 3 | 3.87 / 4.73 | 3.97 / 5.00 |
+| greatest count, locked points and crossings | at most 13 | 6.41 / 11.78 | 6.11 / 11.87 |
+| ss minus ff, 27 C 3.3 V (analog) | at least 2.5 | 1.68 / 3.40 | 1.64 / 3.77 |
+| the same with the passives crossed (ss bcs, ff wcs) | at least 2.5 | 1.68 / 2.57 | 1.64 / 2.84 |
+| slower one-sided corner past tt's whole count (transistors) | above 0 | +0.47 | +0.14 |
+| faster one-sided corner under tt's whole count less one (transistors) | above 0 | +0.02 | +0.37 |
+| smallest firing step, locked points (transistors, mV) | over 3 x (3-sigma offset + kick) | 21.7 | 34.4 |
 
 The slower one-sided corner is sf for det_n (slow NMOS) and fs for det_p; each must count
 past tt's whole count, and the faster one under it, for R1's code goals. Latch cycles are
@@ -69,25 +69,25 @@ the whole count plus 2 (one synchroniser edge to start, one sampling edge).
 
 | Point | N whole | Ncode | P whole | Pcode |
 |---|---|---|---|---|
-| tt -40 | 7 | 1 | 7 | 1 |
-| tt 125 | 9 | 3 | 9 | 3 |
-| slow -40 | 11 | 5 | 11 | 5 |
+| tt -40 | 6 | 2 | 7 | 2 |
+| tt 125 | 9 | 4 | 9 | 4 |
+| slow -40 | 8 | 4 | 10 | 5 |
 | slow 125 | 12 | 6 | 12 | 6 |
-| fast -40 | 6 | 0 | 6 | 0 |
-| fast 125 | 7 | 1 | 7 | 1 |
-| sf -40 | 8 | 2 | 7 | 1 |
-| sf 125 | 10 | 4 | 8 | 2 |
-| fs -40 | 6 | 0 | 8 | 2 |
-| fs 125 | 8 | 2 | 9 | 3 |
-| tt 27 | 8 | 2 | 8 | 2 |
+| fast -40 | 5 | 1 | 6 | 1 |
+| fast 125 | 7 | 3 | 7 | 2 |
+| sf -40 | 7 | 3 | 6 | 1 |
+| sf 125 | 10 | 5 | 8 | 3 |
+| fs -40 | 6 | 2 | 8 | 3 |
+| fs 125 | 8 | 4 | 10 | 5 |
+| tt 27 | 7 | 3 | 8 | 3 |
 
 ## Supply at tt (transistors, analog counts at VDDIO 3.0 / 3.3 / 3.6 V)
 
 | Temperature | det_n | det_p |
 |---|---|---|
-| -40 C | 7.03 / 6.73 / 6.45 | 7.21 / 6.78 / 6.46 |
-| 27 C | 7.73 / 7.34 / 6.98 | 8.02 / 7.51 / 7.08 |
-| 125 C | 8.52 / 8.11 / 7.75 | 8.58 / 8.05 / 7.65 |
+| -40 C | 5.55 / 5.64 / 5.67 | 6.73 / 6.33 / 6.01 |
+| 27 C | 6.70 / 6.67 / 6.60 | 7.89 / 7.31 / 6.86 |
+| 125 C | 8.56 / 8.36 / 8.10 | 8.92 / 8.27 / 7.75 |
 
 ## a and A on transistors
 

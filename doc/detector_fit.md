@@ -18,48 +18,48 @@ Points: 92, characterised 92, failed runs 0; detector counts 184.
 
 | process | detector counts | rms two-parameter, mean / max (mV) | rms model, mean / max (mV) | counts wrong, two-parameter | counts wrong, model | a (model) | A (model, V) | vsq (model, V) |
 |---|---|---|---|---|---|---|---|---|
-| ff | 36 | 1.96 / 3.53 | 0.10 / 0.23 | 0 | 0 | 0.241 to 0.279 | 1.193 to 2.714 | 0.184 to 1.196 |
-| ff_wcs | 2 | 2.14 / 2.76 | 0.08 / 0.12 | 1 | 1 | 0.249 to 0.277 | 1.473 to 2.068 | 0.318 to 0.692 |
-| fs | 36 | 3.52 / 6.88 | 0.12 / 0.24 | 2 | 0 | 0.245 to 0.284 | 1.152 to 2.546 | 0.210 to 1.651 |
-| sf | 36 | 3.53 / 5.72 | 0.14 / 0.24 | 0 | 0 | 0.243 to 0.286 | 1.074 to 2.660 | 0.239 to 1.458 |
-| ss | 36 | 5.79 / 9.25 | 0.19 / 0.29 | 20 | 0 | 0.248 to 0.306 | 1.034 to 2.493 | 0.272 to 2.112 |
-| ss_bcs | 2 | 5.23 / 5.90 | 0.20 / 0.22 | 0 | 0 | 0.258 to 0.280 | 1.314 to 1.847 | 0.331 to 0.823 |
-| tt | 36 | 3.40 / 6.13 | 0.12 / 0.24 | 4 | 0 | 0.244 to 0.283 | 1.110 to 2.602 | 0.226 to 1.539 |
+| ff | 36 | 1.97 / 3.53 | 0.10 / 0.23 | 0 | 0 | 0.241 to 0.279 | 1.194 to 2.715 | 0.187 to 1.195 |
+| ff_wcs | 2 | 2.15 / 2.76 | 0.09 / 0.13 | 1 | 1 | 0.249 to 0.277 | 1.474 to 2.070 | 0.320 to 0.695 |
+| fs | 36 | 3.54 / 6.88 | 0.12 / 0.25 | 2 | 0 | 0.245 to 0.284 | 1.153 to 2.547 | 0.216 to 1.656 |
+| sf | 36 | 3.51 / 5.69 | 0.13 / 0.23 | 0 | 0 | 0.242 to 0.285 | 1.074 to 2.660 | 0.239 to 1.448 |
+| ss | 36 | 5.79 / 9.22 | 0.19 / 0.30 | 20 | 0 | 0.248 to 0.305 | 1.033 to 2.493 | 0.274 to 2.101 |
+| ss_bcs | 2 | 5.22 / 5.89 | 0.20 / 0.22 | 0 | 0 | 0.258 to 0.279 | 1.315 to 1.848 | 0.332 to 0.823 |
+| tt | 36 | 3.39 / 6.12 | 0.13 / 0.24 | 4 | 0 | 0.244 to 0.283 | 1.110 to 2.603 | 0.228 to 1.534 |
 
 Counts that the two-parameter curve A (1 - (1 - a)^k) gets wrong:
 
 | point | detector | sampled count | curve's count | sample over its threshold at the sampled count (mV) | bench's reference minus the sampled one there (mV) | curve minus sample at the first over (mV) |
 |---|---|---|---|---|---|---|
-| ff_wcs 27 C 3.3 V core 1.20 V | det_n | 6 | 7 | 0.4 | +0.4 | -2.0 |
-| fs 125 C 3.6 V core 1.08 V | det_n | 7 | 8 | 3.4 | +0.6 | -4.1 |
-| fs 125 C 3.6 V core 1.32 V | det_n | 7 | 8 | 3.4 | +0.6 | -4.1 |
-| ss -40 C 3.0 V core 1.08 V | det_n | 10 | 11 | 3.5 | +0.4 | -6.3 |
-| ss -40 C 3.0 V core 1.32 V | det_n | 10 | 11 | 3.5 | +0.4 | -6.3 |
-| ss -40 C 3.3 V core 1.08 V | det_n | 9 | 10 | 4.0 | +0.5 | -5.4 |
-| ss -40 C 3.3 V core 1.32 V | det_n | 9 | 10 | 4.0 | +0.5 | -5.4 |
-| ss 27 C 3.0 V core 1.08 V | det_n | 11 | 12 | 4.4 | +0.4 | -8.7 |
-| ss 27 C 3.0 V core 1.32 V | det_n | 11 | 12 | 4.4 | +0.4 | -8.7 |
-| ss 27 C 3.3 V core 1.08 V | det_n | 10 | 11 | 6.9 | +0.5 | -7.9 |
-| ss 27 C 3.3 V core 1.08 V | det_p | 10 | 11 | 6.2 | +0.6 | -9.5 |
-| ss 27 C 3.3 V core 1.32 V | det_n | 10 | 11 | 6.9 | +0.5 | -7.9 |
-| ss 27 C 3.3 V core 1.32 V | det_p | 10 | 11 | 6.2 | +0.6 | -9.5 |
-| ss 27 C 3.6 V core 1.08 V | det_n | 9 | 10 | 2.1 | +0.6 | -6.7 |
-| ss 27 C 3.6 V core 1.08 V | det_p | 9 | 10 | 3.4 | +0.6 | -8.0 |
-| ss 27 C 3.6 V core 1.32 V | det_n | 9 | 10 | 2.1 | +0.6 | -6.7 |
-| ss 27 C 3.6 V core 1.32 V | det_p | 9 | 10 | 3.4 | +0.6 | -8.0 |
-| ss 125 C 3.0 V core 1.08 V | det_n | 12 | 13 | 7.1 | +0.4 | -11.4 |
-| ss 125 C 3.0 V core 1.32 V | det_n | 12 | 13 | 7.1 | +0.4 | -11.4 |
-| ss 125 C 3.3 V core 1.08 V | det_n | 11 | 12 | 7.5 | +0.5 | -11.1 |
-| ss 125 C 3.3 V core 1.32 V | det_n | 11 | 12 | 7.5 | +0.5 | -11.1 |
-| ss 125 C 3.6 V core 1.08 V | det_n | 10 | 11 | 2.6 | +0.6 | -10.1 |
-| ss 125 C 3.6 V core 1.32 V | det_n | 10 | 11 | 2.6 | +0.6 | -10.1 |
-| tt -40 C 3.0 V core 1.08 V | det_n | 7 | 8 | 2.6 | +0.4 | -2.4 |
-| tt -40 C 3.0 V core 1.32 V | det_n | 7 | 8 | 2.6 | +0.4 | -2.4 |
-| tt 27 C 3.0 V core 1.08 V | det_p | 8 | 9 | 1.3 | +0.5 | -5.1 |
-| tt 27 C 3.0 V core 1.32 V | det_p | 8 | 9 | 1.3 | +0.5 | -5.1 |
+| ff_wcs 27 C 3.30 V core 1.20 V | det_n | 6 | 7 | 0.1 | +0.4 | -2.0 |
+| fs 125 C 3.60 V core 1.08 V | det_n | 7 | 8 | 3.1 | +0.6 | -4.1 |
+| fs 125 C 3.60 V core 1.32 V | det_n | 7 | 8 | 3.1 | +0.6 | -4.1 |
+| ss -40 C 3.00 V core 1.08 V | det_n | 10 | 11 | 3.4 | +0.4 | -6.3 |
+| ss -40 C 3.00 V core 1.32 V | det_n | 10 | 11 | 3.4 | +0.4 | -6.3 |
+| ss -40 C 3.30 V core 1.08 V | det_n | 9 | 10 | 3.8 | +0.5 | -5.4 |
+| ss -40 C 3.30 V core 1.32 V | det_n | 9 | 10 | 3.8 | +0.5 | -5.4 |
+| ss 27 C 3.00 V core 1.08 V | det_n | 11 | 12 | 4.3 | +0.4 | -8.6 |
+| ss 27 C 3.00 V core 1.32 V | det_n | 11 | 12 | 4.3 | +0.4 | -8.6 |
+| ss 27 C 3.30 V core 1.08 V | det_n | 10 | 11 | 6.8 | +0.5 | -7.9 |
+| ss 27 C 3.30 V core 1.08 V | det_p | 10 | 11 | 6.0 | +0.6 | -9.5 |
+| ss 27 C 3.30 V core 1.32 V | det_n | 10 | 11 | 6.8 | +0.5 | -7.9 |
+| ss 27 C 3.30 V core 1.32 V | det_p | 10 | 11 | 6.0 | +0.6 | -9.5 |
+| ss 27 C 3.60 V core 1.08 V | det_n | 9 | 10 | 1.9 | +0.6 | -6.7 |
+| ss 27 C 3.60 V core 1.08 V | det_p | 9 | 10 | 3.2 | +0.6 | -8.0 |
+| ss 27 C 3.60 V core 1.32 V | det_n | 9 | 10 | 1.9 | +0.6 | -6.7 |
+| ss 27 C 3.60 V core 1.32 V | det_p | 9 | 10 | 3.2 | +0.6 | -8.0 |
+| ss 125 C 3.00 V core 1.08 V | det_n | 12 | 13 | 7.0 | +0.4 | -11.4 |
+| ss 125 C 3.00 V core 1.32 V | det_n | 12 | 13 | 7.0 | +0.4 | -11.4 |
+| ss 125 C 3.30 V core 1.08 V | det_n | 11 | 12 | 7.4 | +0.5 | -11.0 |
+| ss 125 C 3.30 V core 1.32 V | det_n | 11 | 12 | 7.4 | +0.5 | -11.0 |
+| ss 125 C 3.60 V core 1.08 V | det_n | 10 | 11 | 2.4 | +0.6 | -10.1 |
+| ss 125 C 3.60 V core 1.32 V | det_n | 10 | 11 | 2.4 | +0.6 | -10.1 |
+| tt -40 C 3.00 V core 1.08 V | det_n | 7 | 8 | 2.4 | +0.4 | -2.4 |
+| tt -40 C 3.00 V core 1.32 V | det_n | 7 | 8 | 2.4 | +0.4 | -2.4 |
+| tt 27 C 3.00 V core 1.08 V | det_p | 8 | 9 | 1.0 | +0.5 | -5.1 |
+| tt 27 C 3.00 V core 1.32 V | det_p | 8 | 9 | 1.0 | +0.5 | -5.1 |
 
 Counts that the model's equation v <- v + a (A - v)^2 / (vsq + A - v) gets wrong:
 
 | point | detector | sampled count | curve's count | sample over its threshold at the sampled count (mV) | bench's reference minus the sampled one there (mV) | curve minus sample at the first over (mV) |
 |---|---|---|---|---|---|---|
-| ff_wcs 27 C 3.3 V core 1.20 V | det_n | 6 | 7 | 0.4 | +0.4 | -0.0 |
+| ff_wcs 27 C 3.30 V core 1.20 V | det_n | 6 | 7 | 0.1 | +0.4 | -0.0 |

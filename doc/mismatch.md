@@ -12,7 +12,7 @@ Draws: 200, characterised 199, failed runs 1.
 Draws with a code more than one step from nominal: **0**.
 
 - Miss: draw with seed 2 failed (build/mismatch; no figures).
-- N: codes 2: 199 (nominal 2); analog count 7.248, sigma 0.060, range 7.11 to 7.42.
-- P: codes 2: 199 (nominal 2); analog count 7.456, sigma 0.024, range 7.40 to 7.52.
+- N: codes 3: 199 (nominal 3); analog count 6.601, sigma 0.046, range 6.50 to 6.73.
+- P: codes 3: 199 (nominal 3); analog count 7.257, sigma 0.024, range 7.20 to 7.32.
 - Comparator trip point above the reference, N: mean 2.62 mV, sigma 1.05 mV.
 - Comparator trip point above the reference, P: mean 2.13 mV, sigma 1.12 mV.

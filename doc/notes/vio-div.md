@@ -89,8 +89,10 @@ Mismatch (`signoff sim ... viocmp --corner tt --samples 20`, 27 C, 3.3 V):
 inside the worst corner's 16.2 mV of margin). The values fall on the ramp's
 steps (0.69 mV of vdiv a cycle, about 2 mV of trip), so the sigma carries
 that quantisation. Sample 5 stopped with "timestep too small" at nol_gen's
-input node `in` at 1.56 us (no figure), so row vio_trip_mismatch is not
-measured and stands in signoff/pending.
+input node `in` at 1.56 us (no figure). With 20 fF on that node (the clock
+pin's wire and input, as the model bench's deck got for the same stop, the
+note "Solver setting") all 20 samples ran: 3.2423 to 3.2525 V, row
+vio_trip_mismatch met (least margin 22.3 mV).
 
 ## Failures met
 
