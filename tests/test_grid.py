@@ -213,10 +213,12 @@ def test_mismatch_table_counts_draws_far_from_nominal():
             r[f"law_vref0{side}"], r[f"law_cv{side}"], r[f"law_kv{side}"] = design[side]
         return r
 
-    # 1.5 (1 - 0.8^k) passes 1.2 at share 8 (code 2 with thresholds 7 to 13) and
-    # 1.32 at share 10 (code 4): two steps from tt's code 2
-    typical = grid.design_typical()
-    assert typical == {"n": 2, "p": 2}
+    # 1.5 (1 - 0.8^k) passes 1.2 at share 8 and 1.32 at share 10: with the design's
+    # thresholds, the first within a step of tt's code and the second two or more away
+    typical, thresholds = grid.design_typical(), grid.design_thresholds()
+    for side in "np":
+        assert abs(grid.code(8, thresholds[side]) - typical[side]) <= 1
+        assert abs(grid.code(10, thresholds[side]) - typical[side]) >= 2
     text, missed = grid.mismatch_table([draw(1.2, 1), draw(1.32, 2), dict(draw(1.2, 3), status="miss")])
     assert "Draws with a code more than one step from nominal: **1**." in text
     assert "seed 3 failed" in text and missed
