@@ -94,8 +94,8 @@ def run(item):
 
 def folder_figures(out, bench):
     """[(run folder's name, {name: value})] of every run folder under OUT/spec/BENCH: the
-    `name = number` lines of its run.log and post.log. A folder without both logs, or
-    a garbled figure, gives None for that folder."""
+    `name = number` lines of its run.log and, for a bench with a post script, its
+    post.log. A folder without run.log, or a garbled figure, gives None for that folder."""
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import run_sim  # noqa: E402
     base = os.path.join(out, "spec", bench)
@@ -109,6 +109,8 @@ def folder_figures(out, bench):
             for log in ("run.log", "post.log"):
                 path = os.path.join(folder, log)
                 if not os.path.isfile(path):
+                    if log == "post.log":   # a bench without a post script has none
+                        continue
                     raise run_sim.SimError(f"{path} is missing")
                 with open(path, errors="replace") as handle:
                     figures.update(run_sim.figures_of(handle.read(), path))

@@ -69,6 +69,12 @@ def test_folder_figures_read_the_run_folder(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("offset_mv = 0.25\nngspice-45 done\n")
     (folder / "post.log").write_text("delay_ns = 3.9\n")
+    bare = tmp_path / "spec" / "cmp" / "slow_temp_27.0"
+    bare.mkdir()
+    (bare / "run.log").write_text("offset_mv = 0.5\n")   # a bench without a post script
+    lost = tmp_path / "spec" / "cmp" / "slow_temp_0.0"
+    lost.mkdir()
+    (lost / "post.log").write_text("delay_ns = 3.9\n")   # no run.log: the run did not happen
     broken = tmp_path / "spec" / "cmp" / "slow_temp_125.0"
     broken.mkdir()
     (broken / "run.log").write_text("offset_mv = nan\n")
@@ -76,4 +82,6 @@ def test_folder_figures_read_the_run_folder(tmp_path):
     found = dict(crossings.folder_figures(str(tmp_path), "cmp"))
     assert found["slow_temp_-40.0"] == {"offset_mv": "0.25", "delay_ns": "3.9"}
     assert found["slow_temp_125.0"] is None
+    assert found["slow_temp_27.0"] == {"offset_mv": "0.5"}
+    assert found["slow_temp_0.0"] is None
     assert crossings.folder_figures(str(tmp_path / "none"), "cmp") == []
