@@ -509,15 +509,30 @@ The review of the second landing (E1 to E5)
        so (1.813). The count hardly sees VDDIO, process is over-corrected,
        the code range is misplaced.
      - high (R4 and R5 inside the product's range)
-     - The locked limits now run ``function``, R4, R5, the swings and the
+     - The locked limits run ``function``, R4, R5, the swings and the
        uncompensated pair at every corner, both temperature ends and both
-       VDDIO ends; every row they miss stands in signoff/pending with its
-       figure. The repair (the gain analysis on the model's grid, then the
-       lever it points to) is the next design step; none is built here.
-     - ``function``, ``slowest_edge``, ``fastest_edge``, ``swing_100m``,
-       ``swing_150m``, ``slew_ratio`` at the 20 extended points (the signoff
-       run); signoff/pending.
-     - open (signoff/pending: slowest_edge, slew_ratio)
+       VDDIO ends. The gain analysis on the model's grid (doc/gain_analysis.md,
+       the note "Edge rate over the whole range": from 3.0 to 3.6 V the count
+       moved -0.93 where the drive needs -2.47 codes; ss minus ff 4.02 and 3.93
+       counts where it needs 1.98 and 2.93; -40 to 125 C +1.35 against +2.27)
+       pointed to a VDDIO term the count does not carry: a capacitive VDDIO
+       divider and a third comparator against VREFV (cells/vio_div.spice,
+       bench viocmp) add one code step to both codes under 3.25 V; the law
+       (k 1.25 and 2.5 mV/K) and uneven thresholds (5 6 7 8 10 12 13 and
+       6 7 8 9 10 12 13) from the search with it (doc/threshold_search.md).
+       The law and thresholds alone reach 1.542 on the grid; with the step
+       1.398 in the search, and the grid table 1.373 at the characterised
+       points and 1.389 between them (slowest 1.239 V/ns). Finer resolution
+       (about 1.32 estimated) was not built.
+     - The clean-clone ``.ci/run`` of ce269d2: at 20 of the 21 top points
+       (sf, -40 C, 3.0 V stopped, "timestep too small" at a clock edge)
+       1.251 to 1.720 V/ns, ratio 1.375 (14% inside 1.6), every point over
+       1.0 V/ns by 25% or more; the grid's four worst points on transistors
+       1.427 to 1.724 V/ns (doc/worst_points.md); the VDDIO sweep
+       (doc/vddio_sweep.md).
+     - fixed on the model and at 20 of 21 transistor points in CI; the 21st
+       stopped there (E7) and ran outside CI on decks with 20 fF on the
+       clock pins (1.330 to 1.471 V/ns)
    * - E2
      - The model's agreement was fitted, not predicted: a and A went through
        the two shares that bracket the threshold, so at the committed law
@@ -574,8 +589,13 @@ The review of the second landing (E1 to E5)
        (E1); both scripts also read signoff's shortened summary line
        (benches/crossings.py for its "Figures:" lines), which run_sim.py no
        longer does.
-     - doc/count_table.md; the README's CI paragraph.
-     - open (crossings, sweep, mismatch)
+     - doc/count_table.md; the README's CI paragraph. On the design with the
+       VDDIO step: ``make crossings`` (with viook and viocmp, and the benches
+       not run there listed), ``make vddio-sweep`` and ``make mismatch`` run
+       again, the first two scripts reading their run folders; the count
+       table remade with this law from the samples of the one setting (the
+       detectors did not change; ``make det-samples`` not run again).
+     - fixed (records of this design)
    * - E5
      - CI time: ``.ci/run`` took 1432 s on a quiet machine and 1765 to
        1924 s on a loaded one, about 170 CPU minutes; the extended rows add
@@ -586,8 +606,52 @@ The review of the second landing (E1 to E5)
        the whole circuit's; the top and monitor benches release reset 150 ns
        earlier (7% of the time points); the powerup runs keep their 1 ns step (a 2 ns step saved about 14% but stopped 1 of 20 shifted fast, order 1 ramps) and order 3 ends once its detection has ended (about 5% of the 16 runs' time).
        The one solver setting doubles the top bench's time (450 s against 226 s at tt on a loaded machine) and the extended rows add ten top runs: the signoff run of signoff/ustslew.toml took 49.7 minutes and 311 CPU minutes on this machine beside other work, and the clean-clone ``.ci/run`` of 14291c9 3176 s (52.9 minutes) and 362.1 CPU minutes, green. Not met: within 25 minutes (pending item ci_time_25_minutes). On a machine of 2 cores the same work would pass CI's 120 minutes.
+       The clean-clone ``.ci/run`` of ce269d2 (with bench viocmp's 41 runs)
+       took 4754 s and 536.1 CPU minutes.
      - ``.ci/run``'s last line.
      - open (over the budget)
+   * - E6
+     - The VDDIO comparison in the whole circuit trips above 3.28 V at the
+       fast corner, -40 C (the logic took the VDDIO step at 3.28 V on bench
+       top, doc/worst_points.md), and above 3.30 V at 125 C: in the CI run
+       the monitor bench at tt, sf and fs, 125 C, VDDIO 3.3 V took the step
+       (vio_lo 1). Its block bench puts it at 3.24 to 3.26 V there: 22 to
+       50 mV or more off, against the 30 mV band the search holds. Two causes: VREFV still settles (9.5 mV high in reset,
+       7 mV at the sampled decision; its 10 kohm and 10 pF filter, 100 ns)
+       when the bench releases reset 85 ns after the supply ramp, and the
+       comparator's trip between the divider and VREFV is not det_n's,
+       which the model takes for it (about 5 mV at the comparator).
+     - high (the model's grid and the whole circuit disagree on the code
+       at 3.3 V and 125 C; the edges there stayed inside the CI run's window,
+       1.251 to 1.720 V/ns, since one step is at most 25% of drive)
+     - None built in this design: the bench's release after VREFV has
+       settled (as the datasheet's trim procedure asks of the references)
+       and the model bench measuring the VDDIO comparator's own trip would
+       mend it; the note "vio_div" has the measurements.
+     - doc/worst_points.md; the note "vio_div".
+     - open
+   * - E7
+     - The clean-clone ``.ci/run`` of ce269d2 is red: 4 of its 41 top and
+       monitor-mismatch runs stopped with "timestep too small" 0.1 ns into a
+       core clock edge (top at sf, -40 C, 3.0 V; mismatch samples 9, 11 and
+       13), so ``function`` there and R3 went unmeasured.
+     - high (CI red; R3 unmeasured)
+     - Attempt 1, 20 fF on the benches' clock and reset pins: the top point
+       ran, 3 of 20 mismatch samples still stopped, at rising and falling
+       edges; not kept. Cause not found (the note "Solver setting").
+     - signoff run; the note "Solver setting".
+     - open
+   * - E8
+     - R6 with the logic: the monitor draws 0.210 mW detecting (the third
+       comparator and the divider add 0.052 mW to 0.158 mW), and the logic's
+       own 0.094 mW from the flow brings the two to 0.304 mW, over the
+       row's 0.3 mW (the row itself, on the monitor bench, is met).
+     - medium (the plan's budget of 0.15 mW for the monitor and the logic's
+       share beside it)
+     - None yet: the VDDIO comparator need only decide once a detection (its
+       clock could stop after the logic's sample), est. 0.03 mW saved.
+     - the monitor bench's detect_power; the flow's power.
+     - open
 
 Planted faults
 --------------
@@ -621,3 +685,10 @@ lines say it is a deliberate test bug.
        to a threshold no longer reaches it, one code step low
      - signoff/ustslew.toml, ``logic_bench`` (failures 53 of 1354 checks on
        a patched copy run outside CI)
+   * - tests/faults/vio_div_c2_unit_short.patch
+     - one of vio_div's fifteen C2 units left with its top plate on vss: the
+       divider's ratio rises about 4% and the VDDIO comparison trips about
+       135 mV low (3.11 V)
+     - signoff/ustslew.toml, ``vio_trip_tt`` (bench viocmp's reference ramp
+       finds no crossing and the run fails; a patched copy run with signoff
+       sim outside CI: ratio 0.3510 against 0.3363)

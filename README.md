@@ -5,7 +5,9 @@ automotive sensor interface. A process monitor (an NMOS and a PMOS threshold
 detector, two clocked comparators, each a StrongARM-type latch behind an
 integrating PMOS preamplifier, and a counter and encoder in SystemVerilog) counts how many clock cycles each detector needs to reach a
 reference, and turns the counts into an NMOS and a PMOS code that switch
-binary-weighted trim legs into the output stage, so that edges into 10 pF stay
+binary-weighted trim legs into the output stage; a third comparison, of a
+capacitive VDDIO divider against a reference, adds one code step to both
+codes when VDDIO is under 3.25 V, so that edges into 10 pF stay
 within 1.6 to 1 over process, supply (core 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V)
 and temperature (-40 to 125 C). The technique follows "On-Chip Process and
 Temperature Monitor for Self-Adjusting Slew Rate Control of 2 x VDD Output
@@ -24,8 +26,9 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
  +--------------------+  cmp_n, cmp_p <-- lvl_down <-- cmp x2 <-- vn <-- det_n <-- VDDIO
  | ustslew_logic (SV, |                        |   (preamp+latch+SR) vp <-- det_p
  | d_cosim/Verilator) |                        |   vrefn, vrefp (reference law, from outside)
- | count, encode,     |                        |
- | latch, override    |                        |
+ | count, encode,     |  vlo <-------- lvl_down <-- cmp <-- vdiv <-- vio_div <-- VDDIO
+ | VDDIO step, latch, |                        |            vrefv (3.25 V x the divider's ratio, from outside)
+ | override           |                        |
  +---------+----------+                        |
   thr_n/thr_p, ovr, novr/povr pins             |
            | ncode[2:0], pcode[2:0], done, miss|
@@ -34,52 +37,63 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/ustslew.toml` (`make
-signoff`) of this commit's design, on the **extracted layout** of det_n,
-det_p and cmp (layout/draw.py, `make layout`) and the schematic of every
-other block with its junction areas and estimated wire loads (the kit's
-`cparasitic`); signoff's table labels a run with any schematic block "on the
-schematic". R7's figure compares the real-number model (model/) with the
-whole circuit on transistors at each corner; the logic rows come from Icarus
-and the OpenROAD flow. Each is the worst over the five locked corners and,
-where the row asks, -40 and 125 C and VDDIO 3.0 and 3.6 V. The analog (interpolated) count stands
+Every figure below is from the clean-clone `.ci/run` of commit ce269d2 (the
+design with the VDDIO comparison), which ended **red**: `signoff run
+signoff/ustslew.toml` ended SIGNOFF FAIL because 4 of its runs stopped with
+"timestep too small" at a clock edge (top at sf, -40 C, VDDIO 3.0 V, and the
+monitor's mismatch samples 9, 11 and 13 at tt), so `function`, R5, the
+swings and R3 went unmeasured at those runs; every measured row other than
+the two pending comparator rows was met, and its four planted faults were
+caught. Every stop lies 0.1 ns into a core clock edge; the cause was not
+found (the note "Solver setting", review row E7), and 20 fF on the benches'
+clock and reset pins did not cure it (3 of 20 mismatch samples still stopped),
+so it was not kept. The
+figures are on the **extracted layout** of det_n, det_p and cmp (layout/draw.py,
+`make layout`) and the schematic of every other block with its junction
+areas and estimated wire loads (the kit's `cparasitic`); signoff's table
+labels a run with any schematic block "on the schematic". R7's figure
+compares the real-number model (model/) with the whole circuit on
+transistors at each corner; the logic rows come from Icarus and the OpenROAD
+flow. Each is the worst over the five locked corners and, where the row asks,
+-40 and 125 C and VDDIO 3.0 and 3.6 V. The analog (interpolated) count stands
 beside each whole count, and the margin to the limit beside each figure.
 
 | Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
-| function_tt / function | 1 | 1 at all 21 points: tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V (met) | all | top, extracted det/cmp |
-| R1 ss minus ff count, N | at least 2 | 10 (9.69) - 6 (5.69) = 4, analog 4.00 (met; goal 2.5 analog met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 ss minus ff count, P | at least 2 | 10 (9.83) - 6 (5.93) = 4, analog 3.90 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Ncode sf / tt / fs | sf above tt above fs | 3 / 2 / 1, counts 9 (8.10) / 8 (7.19) / 7 (6.45) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Pcode sf / tt / fs | sf below tt below fs | 1 / 2 / 3, counts 7 (6.73) / 8 (7.43) / 9 (8.30) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| function_tt / function | 1 | 1 at 20 of the 21 points (tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V); **sf, -40 C, 3.0 V not measured** (the run stopped) | all | top, extracted det/cmp |
+| R1 ss minus ff count, N | at least 2 | 9 (8.59) - 6 (5.26) = 3, analog 3.33 (met; goal 2.5 analog met, 33% inside) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 ss minus ff count, P | at least 2 | 10 (9.54) - 6 (5.81) = 4, analog 3.73 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Ncode sf / tt / fs | sf above tt above fs | 4 / 3 / 2, counts 8 (7.31) / 7 (6.56) / 6 (5.90) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
+| R1 Pcode sf / tt / fs | sf below tt below fs | 2 / 3 / 4, counts 7 (6.57) / 8 (7.23) / 9 (8.05) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
-| D1 latch cycles, both references raised by 4.2 mV | at most 16 | 14 | slow, 125 C | monitor, extracted det/cmp |
-| R3 codes over 20 mismatch samples | at most one step from nominal | 2 and 2 in all 20 (met, 0 steps) | tt | monitor, extracted det/cmp |
-| D2 smallest firing step | at least 17.1 mV | 21.75 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | **1.606 / 0.887 V/ns = 1.81, unmet** (pending; review row E1); the model's PVT grid gave 1.813 | slow -40 C 3.6 V / fast 125 C 3.0 V | top, extracted det/cmp |
-| R4 (printed) uncompensated | none | 2.049 / 0.756 V/ns = 2.71 | fast -40 C 3.6 V / slow 125 C 3.0 V | top |
-| R5 slowest compensated edge | at least 1.0 V/ns | **0.887 V/ns, unmet** (pending); fs 125 C 3.0 V 0.960; the other 19 points 1.007 to 1.511 V/ns | fast, 125 C, 3.0 V | top |
-| R5 100 Mb/s, worst bit | at least 90% | 99.994% | fast, 125 C, 3.0 V | top |
-| Stretch: 150 Mb/s, worst bit | at least 90% | 99.77% | fast, 125 C, 3.0 V | top |
-| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.606 V/ns (0.4% over, stretch) | slow, -40 C, 3.6 V | top |
-| R6 monitor power detecting | at most 0.3 mW | 0.158 mW (the plan's budget 0.15 mW: 5% over); the logic's own, from the flow, 0.092 mW beside it: 0.250 mW together (17% inside) | tt | monitor, extracted det/cmp; flow |
-| R6 monitor current after latch | at most 1 uA | 0.54 uA | tt | monitor, extracted det/cmp |
-| R7 model against transistors, compensated slew | at most 10% | 1.24% (88% inside; slow 0.35%); the codes agree at all five corners | tt | model bench: detector equation v <- v + a (A - v)^2 / (vsq + A - v) fitted over every share on model_mon, driver on model_drv, whole circuit (model_top), extracted det/cmp |
-| logic bench, failed checks | 0 | 0 of 1354 | | logic, Icarus |
-| reset test, unknown outputs | 0 | 0 (79 moments) | | logic, Icarus |
+| D1 latch cycles, both references raised by 4.2 mV | at most 16 | 15 (one cycle inside) | slow, 125 C | monitor, extracted det/cmp |
+| R3 codes over 20 mismatch samples | at most one step from nominal | **not measured** (samples 9, 11 and 13 stopped) | tt | monitor, extracted det/cmp |
+| D2 smallest firing step | at least 17.1 mV | 21.76 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.720 / 1.251 V/ns = **1.375** (14% inside) at the 20 points that ran; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted det/cmp |
+| R4 (printed) uncompensated | none | 2.354 / 0.873 V/ns = 2.70 | fast -40 C 3.6 V / slow 125 C 3.0 V | top |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.251 V/ns (25% inside) at the 20 points | tt, 125 C, 3.0 V | top |
+| R5 100 Mb/s, worst bit | at least 90% | 100% | all 20 | top |
+| Stretch: 150 Mb/s, worst bit | at least 90% | 99.985% | sf, 125 C, 3.6 V | top |
+| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.720 V/ns (7.5% over, stretch) | fs, -40 C, 3.6 V | top |
+| R6 monitor power detecting | at most 0.3 mW | 0.210 mW (30% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic's own, from the flow, 0.094 mW beside it: 0.304 mW together, over 0.3 mW (review row E8) | tt | monitor, extracted det/cmp; flow |
+| R6 monitor current after latch | at most 1 uA | 0.55 uA | tt | monitor, extracted det/cmp |
+| R7 model against transistors, compensated slew | at most 10% | 1.36% (86% inside; slow 0.25%); the codes agree at all five corners | tt | model bench, extracted det/cmp |
+| logic bench, failed checks | 0 | 0 | | logic, Icarus |
+| reset test, unknown outputs | 0 | 0 | | logic, Icarus |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | flow, ORFS |
-| flow setup slack, slow and fast, 5% derate | at least 0 | 28.79 ns | slow | flow, ORFS |
-| flow hold slack, slow and fast, 5% derate | at least 0 | 0.104 ns (the flow's hold margin 0.1 ns) | fast | flow, ORFS |
+| flow setup slack, slow and fast, 5% derate | at least 0 | 28.87 ns | slow | flow, ORFS |
+| flow hold slack, slow and fast, 5% derate | at least 0 | 0.106 ns (the flow's hold margin 0.1 ns) | fast | flow, ORFS |
+| VDDIO comparison trip (project row, E1) | 3.22 to 3.28 V | 3.236 to 3.263 V at every corner, both temperature ends and VDDIO ends (16.2 mV inside); 20 mismatch samples inside; drift over 2 us under 0.09 mV | slow -40 C 3.6 V / fast 125 C 3.0 V | viocmp, schematic |
 
 The project's own rows (budgets of the architecture plan), same run:
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| count at tt, N and P | 6 to 8 | 8 (7.19) and 8 (7.43): at the budget's top, analog 0.6 inside (review table, B7) | tt |
-| top bench's codes minus the monitor's (E3) | 0 | 0 and 0 at both points; analog counts 7.1972 - 7.1917 and 7.4329 - 7.4305 (tt), 6.4178 - 6.4119 and 6.7390 - 6.7373 (fast 125 C 3.0 V), within 0.006 against 0.1 | tt; fast, 125 C, 3.0 V |
+| count at tt, N and P | 6 to 8 | 7 (6.56) and 8 (7.23) | tt |
+| top bench's codes minus the monitor's (E3) | 0 | 0 and 0 at both points; analog counts 6.5632 - 6.5570 and 7.2352 - 7.2330 (tt), 6.4372 - 6.4312 and 6.9662 - 6.9641 (fast 125 C 3.0 V), within 0.006 against 0.1 | tt; fast, 125 C, 3.0 V |
 | share fraction a at tt, det_n and det_p | within 5% of 0.254 and 0.216 | 0.2539 and 0.2160 | tt, 27 C, 3.3 V (det bench) |
-| counts at every corner and temperature end | 3 to 13 | 6 to 12 | fast / slow 125 C |
+| counts at every corner and temperature end | 3 to 13 | 5 to 12 | fast -40 C / slow 125 C |
 | detector level A at ss / ff (det bench) | | det_n 1.116 / 1.308 V, det_p 1.475 / 1.762 V | 27 C, 3.3 V |
 | nol_gen gaps | 1.0 to 3.5 ns | 1.27 to 2.99 ns; evaluation window 22.2 to 23.8 ns | fast -40 C / slow 125 C |
 | comparator decision at 10 mV | at most 25 ns | 7.55 ns (70% inside) | slow 125 C, Vcm VDDIO - 1.2 V |
@@ -100,24 +114,26 @@ The project's own rows (budgets of the architecture plan), same run:
 | power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.23 pC (26% inside) / 0.40% | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
-The figures above are from the clean-clone `.ci/run` of commit 14291c9
-(green: exit 0, 3176 s wall and 362.1 CPU minutes on 8 cores, the signoff run of signoff/ustslew.toml 2837 s, SIGNOFF OPEN with only pending items failing and its three planted faults caught; det_n, det_p and cmp SIGNOFF PASS, the comparator's layout fault caught) and, to the digit, from the `make signoff` run of the same design in
-the work tree before it (49.7 minutes, 311 CPU minutes beside other work).
+The block rows above (comparator, nol_gen, level shifter, supply_ok,
+vddio_ok, driver, power-up) are from the same run, ce269d2's `.ci/run` (exit 1,
+4754 s wall and 536.1 CPU minutes on 8 cores; det_n, det_p and cmp SIGNOFF
+PASS, the comparator's layout fault caught; signoff/ustslew.toml SIGNOFF FAIL
+on the four stopped runs, its four planted faults caught). On decks with
+20 fF on the clock and reset pins (an attempt not kept), top at sf, -40 C,
+3.0 V ran: function 1, 1.330 to 1.471 V/ns, codes 4 and 2 with the VDDIO
+step, inside the range above.
 Every deck that counts (top, monitor, det and the model's decks) solves with
 one setting, checked against a tight reference (the note "Solver setting";
 `make solver-study`), and the detectors are sampled at rest, 0.5 ns before
-each comparator clock edge. The extended points of the locked limits (every
-corner at -40 and 125 C with VDDIO 3.0 and 3.6 V) miss R5 and R4's ratio at
-the fast corner hot with low VDDIO: the compensation holds only where the
-locked corners pair slow silicon with low VDDIO (review row E1); both stand
-in `signoff/pending`. The model's records outside CI: doc/model_prediction.md
-(`make predict`: the model against the monitor bench at laws no fit used, no
-miss), doc/detector_fit.md, doc/pvt_grid.md, doc/mismatch.md and
-doc/threshold_search.md (the last three from the characterisation before the
-one setting, not run again), the datasheet's figure doc/pvt_grid.png. The
-full table of a run is `build/signoff/ustslew/spec/table.md` after `make
-signoff`; the datasheet (doc/datasheet.md) has the curves. What is not met
-stands in `signoff/pending`, which CI prints; the project's review table is
+each comparator clock edge. The model's records outside CI: doc/gain_analysis.md
+(`make gains`), doc/threshold_search.md (`make search`), doc/pvt_grid.md
+(`make pvt-grid`, on the one setting), doc/worst_points.md (`make
+worst-points`: the grid's four worst points on transistors), doc/vddio_sweep.md,
+doc/crossings.md, doc/mismatch.md, doc/model_prediction.md and
+doc/detector_fit.md; the datasheet's figure doc/pvt_grid.png. The full table
+of a run is `build/signoff/ustslew/spec/table.md` after `make signoff`; the
+datasheet (doc/datasheet.md) has the curves. What is not met stands in
+`signoff/pending`, which CI prints; the project's review table is
 doc/design_review.rst.
 
 ## Sign-off
@@ -126,14 +142,13 @@ The project needs the `signoff` command: it is the project's sign-off, and
 only its last line SIGNOFF PASS means signed off. signoff/det_n.toml,
 signoff/det_p.toml and signoff/cmp.toml each end in SIGNOFF PASS (DRC, LVS,
 extraction, their row and, for cmp, the planted layout fault).
-signoff/ustslew.toml ends in SIGNOFF OPEN at best: every failure is on the
-pending list (two comparator rows out of reach after three attempts each, and
-R5's slowest edge and R4's ratio at the extended supply and temperature
-points, review row E1), and the pending list also holds the model's PVT grid
-outside the locked corners (review row B14). Its four planted faults (det_n with one diode,
-det_p with a Co unit left a dummy, the encoder's >= as >, and in
-signoff/cmp.toml the comparator's input unit swapped) are each caught by a
-row: the review table's list of planted faults says which.
+signoff/ustslew.toml ended SIGNOFF FAIL in the last CI run (four runs
+stopped at a core clock edge, cause not found, review row E7); at best it ends SIGNOFF OPEN, with every failure on the pending list (two
+comparator rows out of reach after three attempts each). Its planted faults
+(det_n with one diode, det_p with a Co unit left a dummy, the encoder's >= as
+>, vio_div's C2 one unit short, and in signoff/cmp.toml the comparator's
+input unit swapped) are each caught by a row: the review table's list of
+planted faults says which.
 
 ## Stability and start-up
 
@@ -167,9 +182,12 @@ monitor bench at tt, slow and fast with both references moved one firing
 step either way, about 15 minutes with JOBS=2), `make detector-fit` (the
 detector's equation on the grid's samples, seconds), `make pvt-grid` (92
 points of the model bench's characterisation, about 13 minutes with JOBS=7),
-`make mismatch` (200 draws at tt, about 25 minutes with JOBS=7) and `make
-search` (the search for VREF0, c, k and the thresholds on the grid's data,
-seconds; it writes model/thresholds.txt and so benches/thresholds.spice); and
+`make mismatch` (200 draws at tt, about 25 minutes with JOBS=7), `make
+gains` (the count's gains against the code changes the drive needs, seconds)
+and `make search` (the search for VREF0, c, k and the thresholds with the
+VDDIO step on the grid's data, about a minute; it writes model/thresholds.txt
+and so benches/thresholds.spice); `make worst-points` (the grid's four worst
+points run as the whole circuit, about 10 minutes with JOBS=4); and
 on transistors `make solver-study` (the benches' solver setting and others
 against a tight reference at tt and slow, about 40 minutes with JOBS=2),
 `make det-samples` (the count table's runs), `make crossings` and `make
@@ -178,17 +196,21 @@ vddio-sweep`.
 ## Reference law and thresholds
 
 The benches generate VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C) behind
-10 kohm with 10 pF (benches/refs.spice). The law and the thresholds are those
-that the model's search over the PVT grid found (doc/threshold_search.md,
-`make search`), starting from the law fitted on the count table at the
-locked corners (VREF0 1.086 and 1.368 V, c 0.62 and 0.77):
+10 kohm with 10 pF (benches/refs.spice), and VREFV, the VDDIO comparison's
+constant 1.093 V (3.25 V times the divider's ratio 0.3363), the same way. The
+law and the thresholds are those that the model's search over the PVT grid
+found with the VDDIO step (doc/threshold_search.md, `make search`; the gain
+analysis that chose the lever, doc/gain_analysis.md and the note "Edge rate
+over the whole range"); the law before was VREF0 1.076 and 1.368 V, c 0.57
+and 0.72, k 0.8 and 2.2 mV/K with thresholds 7 to 13:
 
 | Detector | VREF0 | c | k | thresholds |
 |---|---|---|---|---|
-| det_n (VREFN) | 1.076 V | 0.57 V/V | 0.8 mV/K | 7, 8, 9, 10, 11, 12, 13 |
-| det_p (VREFP) | 1.368 V | 0.72 V/V | 2.2 mV/K | 7, 8, 9, 10, 11, 12, 13 |
+| det_n (VREFN) | 1.042 V | 0.60 V/V | 1.25 mV/K | 5, 6, 7, 8, 10, 12, 13 |
+| det_p (VREFP) | 1.354 V | 0.70 V/V | 2.5 mV/K | 6, 7, 8, 9, 10, 12, 13 |
 
-One code step a count; typical override code 2 and 2. The thresholds live in
+At most one code step a count; with VDDIO under 3.25 V both codes one step
+higher (at most 7); typical override code 3 and 3. The thresholds live in
 model/thresholds.txt (written by the search); benches/gen_thresholds.py makes
 benches/thresholds.spice from it.
 
@@ -204,6 +226,7 @@ The top, monitor, powerup, model, det and cmp times are from the `make signoff` 
 | cmp | comparator delay, kick, power, idle | 31 s at tt |
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
 | viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
+| viocmp | vio_div and its comparator, a reference ramp, 2.5 us | 45 to 50 s at tt (one run alone) |
 | det, nol, lvl, supok, drv | block benches | 24 (det, on the one setting), 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
 | model | the model bench at one corner: model_mon, model_drv, the model in Icarus, model_top | 277 to 305 s in the `make signoff` run (the architecture plan's budget 6 min) |
 | logic | the logic bench and reset test in Icarus | seconds |
@@ -212,7 +235,7 @@ The top, monitor, powerup, model, det and cmp times are from the `make signoff` 
 ## Layout of the project
 
 `cells/` one block a file (leaves: det_n, det_p, cmp, nol_gen, lvl_up,
-lvl_down, supply_ok, vddio_ok, rst_hold, dig_out, leg_gate,
+lvl_down, supply_ok, vddio_ok, rst_hold, vio_div, dig_out, leg_gate,
 predrv_pm/p1/p2/p4, predrv_nm/n1/n2/n4, out_stage; parents: monitor, driver,
 ustslew; the logic's d_cosim wrapper logic.spice, generated by
 rtl/gen_logic_spice.py); `rtl/` the logic; `benches/` decks, the figure
@@ -220,8 +243,9 @@ scripts, the logic's Icarus benches (logic_tb.sv, logic_reset_tb.sv,
 logic.py) and the model bench's decks (model_mon.sp, model_drv.sp,
 model_top.sp); `model/` the real-number model (ustslew_model.sv and its
 one-corner runner ustslew_run.sv), the model bench (model_bench.py), the grid,
-mismatch and search (grid.py, with their data pvt_grid.csv and mismatch.csv
-and the thresholds it writes), and the count table's scripts; `flow/` the
+mismatch (grid.py, with their data pvt_grid.csv and mismatch.csv), the gain
+analysis and the search (search.py, and the thresholds it writes), and the
+count table's scripts; `flow/` the
 OpenROAD flow script, its configuration and constraints; `signoff/` the
 configurations, the copies of the locked limits and the pending list;
 `tests/` the project's tests, cases and planted faults; `doc/` datasheet,
@@ -243,25 +267,18 @@ doc/cmp_layout.png.
 
 ## What was run and what was not
 
-Run for this version: `.ci/run` on a clean clone of 14291c9 with ../shared
-beside it (green: exit 0, 3176 s wall and 362.1 CPU minutes on 8 cores, the signoff run of signoff/ustslew.toml 2837 s, SIGNOFF OPEN with only pending items failing and its three planted faults caught; det_n, det_p and cmp SIGNOFF PASS, the comparator's layout fault caught); before it, `make signoff` in the work tree (SIGNOFF OPEN,
-the same figures); `make solver-study` at tt and at the slow corner; the
-top and monitor benches at tt and at fast, 125 C, 3.0 V through `signoff
-sim`; the model's characterisation deck at the five corners and -40, 27 and
-125 C on the chosen setting and on gear with reltol 1e-3 (one of 15 stopped);
-`make det-samples` (count table remade from new samples; no whole count
-moved); the model bench at the five corners and `make predict` (9 points, no
-miss); `make detector-fit`; all 16 powerup runs on the shortened order-3
-deck and stress sets of shifted ramps (the note on bench run times); `make
-sim` and `make test`.
+Run for this version: `make pvt-grid` on the one solver setting (92 points;
+two run again on their own after a stop, the note "Solver setting"), `make
+gains`, `make search`, `make worst-points` (four points, bench top), `make
+vddio-sweep`, `make crossings` and `make mismatch` on this design (their
+records in doc/ say what ran and what missed); bench viocmp at every corner,
+both temperature ends and VDDIO ends, and 20 mismatch samples; the model bench
+at tt; `make sim`, `make test`, `make logic`, `make flow`; the clean-clone
+`.ci/run` of ce269d2 with ../shared beside it (red, above); after it, on
+decks with 20 fF on the clock and reset pins (not kept), top at sf, -40 C,
+3.0 V (ran) and the monitor's 20 mismatch samples at tt (3 stopped).
 
-Not run again on this design: `make pvt-grid`, `make search` (no count
-moved, so the law and thresholds stay; the grid is of the characterisation
-before the one setting), `make mismatch`, `make crossings` and `make
-vddio-sweep` (their records in doc/ are of earlier designs: the crossings
-and the sweep of commit 9801a20's, with the 5u comparator and VREF0 1.094
-and 1.3825 V; benches/crossings.py and benches/vddio_sweep.py still read
-signoff's shortened summary line, which benches/run_sim.py no longer does).
-The datasheet's corner curves (doc/slew_corners.png, doc/latch_corners.png)
-are of the 14096e2 run at the ten locked points and were not redrawn; its
-other sections name the run their figures come from.
+Not run: a green `.ci/run` (the stops at the clock's edges are open); `make det-samples` (the detectors
+did not change; the count table is remade from the samples of the one
+setting with this law); `make predict`; the VDDIO comparison's layout (the
+divider is a schematic, pending vio_div_layout).

@@ -30,9 +30,10 @@ search`, outside CI); the logic's from Icarus and the OpenROAD flow.
 | vdd, vss | supply | core | core supply and ground |
 | vddio, vssio | supply | I/O | I/O supply and the output stage's ground |
 | clk | in | core | 20 MHz monitor clock; gated off inside once done |
-| rst_n | in | core | asynchronous reset, active low; release is synchronised. **Keep rst_n low until VDD, VDDIO, VREFN and VREFP are all in range**: the logic cannot see VDDIO or the references, and a detection run without them ends with the codes at 7 and miss high |
+| rst_n | in | core | asynchronous reset, active low; release is synchronised. **Keep rst_n low until VDD, VDDIO, VREFN, VREFP and VREFV are all in range**: the logic cannot see VDDIO or the references, and a detection run without them ends with the codes at 7 and miss high |
 | dout | in | core | data to drive |
 | vrefn, vrefp | in | analog | the detectors' references, from the reference law below (high impedance inputs of two comparators) |
+| vrefv | in | analog | the VDDIO comparison's reference, a constant 1.093 V (3.25 V times the divider's ratio, 0.3363 at tt; a high impedance comparator input) |
 | thr_n[27:0], thr_p[27:0] | in | core | seven 4-bit count thresholds for each code (threshold i is bits 4i+3..4i); strapped for production trim |
 | ovr, novr[2:0], povr[2:0] | in | core | override: with ovr high the codes are novr/povr |
 | pad | out | I/O | the output; high impedance while VDD is absent |
@@ -46,35 +47,35 @@ After rst_n rises, two clock edges synchronise the release (start latency 2
 cycles); the detectors then pump one share a cycle, and each comparator
 reports the first cycle its detector's output passes its reference. The count
 at that report becomes the code through the thresholds: the code is how many
-thresholds the count reaches. Both codes latch at the latest 16 cycles after
-reset release (R2); the worst here is 14 (slow corner, 125 C), also with both
+thresholds the count reaches, plus one step when the VDDIO comparison reads
+VDDIO under 3.25 V (at most 7). The VDDIO comparison (vio_div, a capacitive
+divider that samples VDDIO as the monitor's reset falls, and a third
+comparator against VREFV) decides on every comparator clock; the logic takes
+its decision once, at the third gated edge after release (the decision after
+the first share), and adds it to both codes. Both codes latch at the latest 16 cycles after
+reset release (R2); the worst here is 14 (slow corner, 125 C), 15 with both
 references raised by 4.2 mV. After done, no clock edge reaches the logic or
-the monitor and the monitor draws 0.53 uA at tt.
+the monitor and the monitor draws 0.55 uA at tt.
 
 Slower silicon (higher thresholds, lower VDDIO, hotter) counts more and gets
 more legs. Counts (bench monitor; analog count in brackets where printed):
 
-| Point | N count (analog) / Ncode | P count (analog) / Pcode | smaller firing step |
-|---|---|---|---|
-| fast (ff, 1.32 V, 3.6 V), -40 C / 125 C | 6 (5.17) / 0, 7 (6.10) / 1 | 6 (5.27) / 0, 7 (6.32) / 1 | 86.6 / 74.7 mV |
-| tt, 27 C | 8 (7.19) / 2 | 8 (7.43) / 2 | 44.9 mV |
-| tt, -40 C / 125 C | 7 (6.60) / 1, 9 (7.96) / 3 | 7 (6.70) / 1, 9 (7.99) / 3 | 53.7 / 41.3 mV |
-| sf, 27 C / -40 C / 125 C | 9 (8.10) / 3, 8 (7.43) / 2, 10 (8.93) / 4 | 7 (6.72) / 1, 7 (6.00) / 1, 8 (7.37) / 2 | 35.2 / 40.7 / 33.6 mV |
-| fs, 27 C / -40 C / 125 C | 7 (6.45) / 1, 6 (5.90) / 0, 8 (7.17) / 2 | 9 (8.30) / 3, 8 (7.55) / 2, 9 (8.77) / 3 | 57.0 / 60.6 / 51.8 mV |
-| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 10 (9.69) / 6 (5.69) | 10 (9.83) / 6 (5.93) | 28.5 / 78.3 mV |
-| slow (ss, 1.08 V, 3.0 V), -40 C | 10 (9.78) / 4 | 11 (10.28) / 5 | 22.4 mV |
-| slow, 125 C | 12 (11.60) / 6 | 12 (11.32) / 6 | 21.7 mV |
+| Point | N count (analog) / Ncode | P count (analog) / Pcode | VDDIO step | smaller firing step |
+|---|---|---|---|---|
+| fast (ff, 1.32 V, 3.6 V), -40 C / 125 C | 5 (4.66) / 1, 7 (6.36) / 3 | 5 (4.96) / 0, 7 (6.40) / 2 | 0, 0 | 116.1 / 74.7 mV |
+| fast, 125 C, VDDIO 3.0 V | 7 (6.43) / 4 | 8 (6.96) / 4 | 1 | 57.9 mV |
+| tt, 27 C | 7 (6.56) / 3 | 8 (7.23) / 3 | 0 | 57.0 mV |
+| tt, -40 C / 125 C | 6 (5.54) / 2, 9 (8.20) / 5 | 7 (6.26) / 2, 9 (8.21) / 5 | 0, **1** | 70.0 / 41.3 mV |
+| sf, 27 C / -40 C / 125 C | 8 (7.31) / 4, 7 (6.11) / 3, 10 (9.21) / 6 | 7 (6.57) / 2, 6 (5.67) / 1, 8 (7.55) / 4 | 0, 0, **1** | 43.9 / 52.1 / 33.6 mV |
+| fs, 27 C / -40 C / 125 C | 6 (5.90) / 2, 6 (5.01) / 2, 8 (7.36) / 5 | 9 (8.05) / 4, 8 (6.99) / 3, 10 (8.99) / 6 | 0, 0, **1** | 57.0 / 60.6 / 51.8 mV |
+| ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 9 (8.59) / 6 (5.26) | 10 (9.54) / 6 (5.81) | 0 / 0 | 34.7 / 78.4 mV |
+| slow (ss, 1.08 V, 3.0 V), -40 C | 8 (7.17) / 5 | 10 (9.42) / 6 | 1 | 33.8 mV |
+| slow, 125 C | 12 (11.64) / 7 | 12 (11.86) / 7 | 1 | 21.8 mV |
 
-(Monitor bench, the `.ci/run` of commit 14096e2; on the one solver setting
-and the samples at rest, the `make signoff` run of this design reads tt
-27 C 8 (7.19) / 8 (7.43), -40 C 7 (6.60) / 7 (6.70), 125 C 9 (7.96) / 9
-(7.99), the slow corner 12 (11.59) / 12 (11.32) at 125 C, every whole count
-and code as here. A whole count one above the
-analog count's round-up, as at tt 125 C for both detectors and sf 125 C for
-det_n, is a share that lay over the reference at the decision by less than
-the comparator's trip point: 1.9 and 0.6 mV at tt 125 C, 3.0 mV at sf 125 C
-(the bench's vn_under_mv and vp_under_mv), against trip points of 2 to 3 mV
-in the monitor's loading on the model bench's fits.)
+(Monitor bench, the clean-clone `.ci/run` of commit ce269d2; red, the review
+table's E7. At 125 C with VDDIO 3.3 V the whole circuit took the VDDIO step,
+in bold, where the comparison's block bench trips at 3.24 to 3.26 V: the
+review table's E6.)
 
 ## Reference law
 
@@ -86,14 +87,18 @@ lands on the 10 pF):
 
 | Reference | VREF0 | c | k |
 |---|---|---|---|
-| VREFN | 1.076 V | 0.57 V/V | +0.8 mV/K |
-| VREFP | 1.368 V | 0.72 V/V | +2.2 mV/K |
+| VREFN | 1.042 V | 0.60 V/V | +1.25 mV/K |
+| VREFP | 1.354 V | 0.70 V/V | +2.5 mV/K |
+| VREFV | 1.093 V | 0 | 0 |
 
 k is positive so that hot silicon, whose thresholds drop while its drive
-weakens, counts more and selects more legs. The law is the one the model's
-search over the PVT grid found (doc/threshold_search.md; the law before it,
-fitted on the count table at the locked corners, had VREFN's VREF0 at
-1.086 V and c at 0.62 and 0.77).
+weakens, counts more and selects more legs. The law and the thresholds are
+the ones the model's search over the PVT grid found with the VDDIO step
+(doc/threshold_search.md; the note "Edge rate over the whole range"); the law
+before them was VREF0 1.076 and 1.368 V, c 0.57 and 0.72, k 0.8 and
+2.2 mV/K, with thresholds 7 to 13, which held the edge only at the locked
+corners (1.81 to 1 over the whole range). VREFV sets the VDDIO comparison's
+trip at 3.25 V (VREFV / 0.3363); each mV of VREFV moves it by 3 mV.
 
 Reference tolerance: each reference within +-4.2 mV of its law (the
 comparator's 3-sigma offset bound). With both references 4.2 mV high the slow
@@ -107,18 +112,21 @@ the model bench's fits, are part of the design's counts.
 
 ## Code table (default thresholds)
 
-| Count | 6 or less | 7 | 8 | 9 | 10 | 11 | 12 | 13 or more |
-|---|---|---|---|---|---|---|---|---|
-| Ncode, Pcode (thresholds 7, 8, 9, 10, 11, 12, 13) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| Count | 4 or less | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 or more |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Ncode (thresholds 5, 6, 7, 8, 10, 12, 13) | 0 | 1 | 2 | 3 | 4 | 4 | 5 | 5 | 6 | 7 |
+| Pcode (thresholds 6, 7, 8, 9, 10, 12, 13) | 0 | 0 | 1 | 2 | 3 | 4 | 5 | 5 | 6 | 7 |
 
-One code step a count. Legs on each side: a main leg M and trim legs 1, 2 and
+With VDDIO under 3.25 V each code is one step higher (at most 7). At most one
+code step a count; the slow end takes two counts a step, where the count is
+steepest in process. Legs on each side: a main leg M and trim legs 1, 2 and
 4 L, trim leg i on when code bit i is 1. PMOS: L = 11 um, M = 4 units
 of 12.1 um = 4.4 L (each code step at most 22.7% of drive); NMOS: L = 3.4 um,
 M = 6 L ((M + 7L)/M = 2.17).
 
 ## Trim procedure
 
-1. Hold rst_n low until both supplies and both references are in range.
+1. Hold rst_n low until both supplies and the three references are in range.
 2. Release rst_n with CLK running; wait for done (at most 16 cycles).
 3. If miss is high, the run was invalid: assert and release rst_n again.
    (A release at 0.44 V of a rising VDDIO, order 3 of the powerup bench, is
@@ -132,7 +140,8 @@ M = 6 L ((M + 7L)/M = 2.17).
 5. For a new reference source or a changed circuit, the default thresholds
    (and the law) come from the model's search: `make pvt-grid` characterises
    the model at every point of the PVT grid, `make search` searches VREF0, c,
-   k and the thresholds on it against the budgets (doc/threshold_search.md)
+   k and the thresholds on it with the VDDIO step against the budgets
+   (doc/threshold_search.md)
    and writes model/thresholds.txt, from which benches/gen_thresholds.py
    writes the straps' file; the law is then set in the reference source
    (benches/refs.spice in the benches).
@@ -141,59 +150,63 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves and the table are from the `.ci/run` of commit 14096e2: det_n,
-det_p and cmp extracted, the other blocks schematic with estimated wire
-loads.)
+(The curves above are of the design before the VDDIO step, from the `.ci/run`
+of commit 14096e2, and were not redrawn: the last CI run's values lack one
+point, which `make plots` refuses. The figures below are of this design.)
 
 | Figure | Value | Where |
 |---|---|---|
-| Compensated 20-80% slew into 10 pF | 1.126 to 1.428 V/ns (ratio 1.268; specification 1.6, stretch 1.3) | fs 125 C to fast -40 C |
-| Uncompensated (codes held at 2, 2) | 0.756 to 2.049 V/ns (ratio 2.71) | slow 125 C to fast -40 C |
-| Compensated over the whole PVT grid (model) | 0.881 to 1.598 V/ns (ratio 1.813, unmet outside the locked corners) | ff 125 C 3.0 V to ss -40 C 3.6 V |
-| 100 Mb/s, worst bit | 99.999% of VDDIO | fs 125 C |
-| 150 Mb/s, worst bit | 99.90% of VDDIO | fast 125 C |
+| Compensated 20-80% slew into 10 pF, 21 points | 1.251 to 1.720 V/ns (ratio 1.375; specification 1.6, stretch 1.3) | tt 125 C 3.0 V to fs -40 C 3.6 V |
+| Uncompensated (codes held at 3, 3), 20 points of CI | 0.873 to 2.354 V/ns (ratio 2.70) | slow 125 C 3.0 V to fast -40 C 3.6 V |
+| Compensated over the whole PVT grid (model) | 1.239 to 1.721 V/ns (ratio 1.389, between the VDDIO points too) | ff 125 C 3.22 V to ff -40 C 3.28 V |
+| 100 Mb/s, worst bit | 100% of VDDIO | all 20 points of CI |
+| 150 Mb/s, worst bit | 99.985% of VDDIO | sf 125 C 3.6 V |
 
 At every corner, both temperature ends and both VDDIO ends (the locked
-limits' extended points; top bench, the `make signoff` run of this design,
-the same design as the clean-clone `.ci/run` the README names, on the
-extracted det_n, det_p and cmp and the schematic of every other block; codes N / P,
-counts with the analog count in brackets, the slower and the faster
-compensated edge, and the same with the codes held at 2 and 2):
+limits' extended points; top bench in the clean-clone `.ci/run` of ce269d2,
+on the extracted det_n, det_p and cmp and the schematic of every other block;
+codes N / P with the VDDIO step the logic took, counts with the analog count
+in brackets, the slower and the faster compensated edge, and the same with
+the codes held at 3 and 3). *: sf, -40 C, 3.0 V stopped in that run (review
+row E7); its figures are from a run outside CI on decks with 20 fF on the
+clock and reset pins.
 
-| Point | codes | counts N / P | compensated, V/ns | uncompensated, V/ns |
+| Point | codes N / P (VDDIO step) | counts N / P | compensated, V/ns | uncompensated, V/ns |
 |---|---|---|---|---|
-| tt 27 C 3.3 V | 2 / 2 | 8 (7.20) / 8 (7.43) | 1.291 to 1.293 | 1.291 to 1.294 |
-| tt -40 C 3.0 V / 3.6 V | 1 / 2, 1 / 1 | 7 (6.89) / 8 (7.10), 7 (6.34) / 7 (6.40) | 1.099 to 1.210, 1.421 to 1.434 | 1.209 to 1.256, 1.624 to 1.688 |
-| tt 125 C 3.0 V / 3.6 V | 3 / 3, 2 / 2 | 9 (8.38) / 9 (8.53), 8 (7.63) / 8 (7.61) | 1.025 to 1.065, 1.231 to 1.294 | 0.911 to 0.922, 1.231 to 1.294 |
-| slow -40 C 3.0 V / 3.6 V | 4 / 5, 3 / 3 | 10 (9.78) / 11 (10.27), 9 (8.12) / 9 (8.16) | 1.375 to 1.421, **1.511 to 1.606** | 0.975 to 1.101, 1.311 to 1.429 |
-| slow 125 C 3.0 V / 3.6 V | 6 / 6, 4 / 4 | 12 (11.60) / 12 (11.32), 10 (9.89) / 10 (9.47) | 1.218 to 1.220, 1.337 to 1.378 | 0.756 to 0.815, 1.021 to 1.104 |
-| fast -40 C 3.0 V / 3.6 V | 0 / 0, 0 / 0 | 6 (5.31) / 6 (5.43), 6 (5.18) / 6 (5.28) | 1.007 to 1.061, 1.370 to 1.429 | 1.414 to 1.449, 1.828 to 2.049 |
-| fast 125 C 3.0 V / 3.6 V | 1 / 1, 1 / 1 | 7 (6.42) / 7 (6.74), 7 (6.11) / 7 (6.33) | **0.887 to 0.921**, 1.196 to 1.312 | 1.014 to 1.092, 1.366 to 1.545 |
-| sf -40 C 3.0 V / 3.6 V | 3 / 1, 2 / 0 | 9 (7.94) / 7 (6.26), 8 (7.00) / 6 (5.85) | 1.129 to 1.322, 1.304 to 1.523 | 1.177 to 1.332, 1.523 to 1.872 |
-| sf 125 C 3.0 V / 3.6 V | 4 / 2, 3 / 2 | 10 (9.52) / 8 (7.76), 9 (8.44) / 8 (7.05) | 1.008 to 1.079, 1.312 to 1.424 | 0.863 to 1.008, 1.167 to 1.424 |
-| fs -40 C 3.0 V / 3.6 V | 1 / 3, 0 / 2 | 7 (6.06) / 9 (8.25), 6 (5.76) / 8 (7.04) | 1.164 to 1.262, 1.291 to 1.508 | 1.096 to 1.329, 1.508 to 1.719 |
-| fs 125 C 3.0 V / 3.6 V | 2 / 4, 1 / 3 | 8 (7.44) / 10 (9.47), 7 (6.91) / 9 (8.23) | **0.960** to 1.102, 1.134 to 1.345 | 0.841 to 0.960, 1.165 to 1.296 |
+| tt 27 C 3.3 V | 3 / 3 (0) | 7 (6.56) / 8 (7.24) | 1.455 to 1.487 | 1.455 to 1.486 |
+| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.390 to 1.413, 1.625 to 1.691 | 1.392 to 1.413, 1.828 to 1.945 |
+| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.251 to 1.342, 1.491 to 1.537 | 1.025 to 1.065, 1.384 to 1.490 |
+| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.512 to 1.565, 1.511 to 1.606 | 1.126 to 1.238, 1.511 to 1.605 |
+| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.320 to 1.333, 1.492 to 1.514 | 0.873 to 0.917, 1.179 to 1.240 |
+| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.415 to 1.451, 1.429 to 1.599 | 1.592 to 1.668, 2.057 to 2.354 |
+| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.267 to 1.420, 1.537 to 1.548 | 1.140 to 1.256, 1.538 to 1.777 |
+| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1)*, 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.330 to 1.471, 1.595 to 1.716 | 1.324 to 1.530, 1.716 to 2.154 |
+| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.14) | 1.295 to 1.461, 1.458 to 1.637 | 0.971 to 1.162, 1.312 to 1.636 |
+| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.331 to 1.427, 1.510 to 1.720 | 1.262 to 1.497, 1.736 to 1.935 |
+| fs 125 C 3.0 V / 3.6 V | 5 / 6 (1), 4 / 4 (0) | 8 (7.47) / 10 (9.87), 8 (7.22) / 9 (8.35) | 1.318 to 1.356, 1.522 to 1.618 | 0.972 to 1.079, 1.344 to 1.455 |
 
-Over these 21 points the compensated edge spans 0.887 to 1.606 V/ns, 1.81 to
-1: R5 (at least 1.0 V/ns) fails at fast and fs at 125 C with VDDIO 3.0 V and
-R4's ratio (at most 1.6) fails; the compensation holds only where slow
-silicon meets low VDDIO and fast silicon high VDDIO. The uncompensated span
-is 0.756 to 2.049 V/ns (2.71). Every point works (function 1) and every bit
-of the 100 Mb/s pattern reaches at least 99.99% of its rail (150 Mb/s: 99.77%
-at worst).
+Over these 21 points the compensated edge spans 1.251 to 1.720 V/ns, 1.375
+to 1: R5 (at least 1.0 V/ns) holds by 25% and R4's ratio (at most 1.6) by
+14%. The stretch window's fastest edge (1.6 V/ns) is passed at six points
+(1.606 to 1.720 V/ns). The uncompensated span is 0.873 to 2.354 V/ns. Every
+point works (function 1) and every bit of the 100 Mb/s pattern reaches its
+rail.
 | Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
 
-Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` at
-commit 9801a20's design, with the 5u comparator and VREF0 1.094 and 1.3825 V,
-outside CI; not run again on this design): the codes stay 1 and 1 (counts 7 and 7)
-from 3.0 to 3.6 V, so the slew moves only with VDDIO's own drive.
+Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` on
+this design, outside CI; doc/vddio_sweep.md): the VDDIO step is taken at 3.0
+to 3.2 V and not from 3.3 V, so the codes fall from 3 and 3 to 2 and 2 there
+and the edge drops by one code step (the counts stay 6 and 7):
 
 | VDDIO (V) | 3.0 | 3.1 | 3.2 | 3.3 | 3.4 | 3.5 | 3.6 |
 |---|---|---|---|---|---|---|---|
-| rise (V/ns) | 1.025 | 1.091 | 1.157 | 1.225 | 1.294 | 1.362 | 1.433 |
-| fall (V/ns) | 1.099 | 1.154 | 1.208 | 1.261 | 1.315 | 1.368 | 1.421 |
+| rise (V/ns) | 1.390 | 1.480 | 1.571 | 1.445 | 1.527 | 1.608 | 1.691 |
+| fall (V/ns) | 1.413 | 1.483 | 1.554 | 1.442 | 1.504 | 1.565 | 1.625 |
 
 ![Latch cycles at each corner](latch_corners.png)
+
+(The design before the VDDIO step, from the `.ci/run` of commit 14096e2, not
+redrawn; this design's latch cycles are in the counts table above: 7 to 14.)
 
 ## Comparator
 
@@ -273,18 +286,17 @@ characterisation there (`make pvt-grid`, `make mismatch`, `make search`):
 
 | Figure (model) | Value | Record |
 |---|---|---|
-| Compensated slew over the PVT grid, 92 points (five processes, -40, 27 and 125 C, VDDIO 3.0, 3.3 and 3.6 V, core 1.08 and 1.32 V, and the passives crossed at 27 C, 3.3 V) | 0.881 to 1.598 V/ns, ratio **1.813** (specification 1.6, stretch 1.3; unmet outside the locked corners: ff and fs at 3.0 V get too few legs, ss at 3.6 V too many) | doc/pvt_grid.md |
-| The same with the codes held at the typical 2 and 2 (uncompensated) | 0.752 to 2.044 V/ns, ratio 2.719 | doc/pvt_grid.md |
-| Points under 1.0 V/ns | 7 (ff at 3.0 V, -40 to 125 C; fs at 3.0 V, 125 C) | doc/pvt_grid.md |
-| At the top bench's eleven points (the locked corners) | ratio 1.273 | doc/threshold_search.md |
-| Codes over 200 fixed-seed mismatch draws at tt | 2 and 2 in all 199 that ran (one draw's characterisation stopped with "timestep too small"); analog count sigma 0.060 (N) and 0.024 (P) | doc/mismatch.md |
-| Comparator trip point above its reference in the monitor's loading, 199 draws | N 2.62 mV mean, sigma 1.05 mV; P 2.13 mV, sigma 1.12 mV | doc/mismatch.md |
-| The search's best law with every budget held | the design's (VREF0 1.076 and 1.368 V, c 0.57 and 0.72, k 0.8 and 2.2 mV/K; thresholds 7 to 13) | doc/threshold_search.md |
-| Its alternatives, not taken | 1.615 without R1's spread at the crossed passives; 1.499 with a 4.5 mV margin for the model bench where 7 mV is held | doc/threshold_search.md |
+| Compensated slew over the PVT grid, 92 points (five processes, -40, 27 and 125 C, VDDIO 3.0, 3.3 and 3.6 V, core 1.08 and 1.32 V, and the passives crossed at 27 C, 3.3 V) | 1.243 to 1.706 V/ns, ratio **1.373** | doc/pvt_grid.md |
+| The same between the characterised VDDIO points (10 mV steps on the parabola through them), with the VDDIO step's either decision within 30 mV of its 3.25 V trip | 1.239 to 1.721 V/ns, ratio **1.389** (at most 1.45 asked; the stretch 1.3 not reached) | doc/pvt_grid.md |
+| The same with the codes held at the typical 3 and 3 (uncompensated) | 0.869 to 2.335 V/ns, ratio 2.688 | doc/pvt_grid.md |
+| The four worst of those points, run as the whole circuit (bench top) | 1.427 to 1.724 V/ns on transistors, ratio 1.208 | doc/worst_points.md |
+| The search's law and thresholds with every budget held | VREF0 1.042 and 1.354 V, c 0.60 and 0.70, k 1.25 and 2.5 mV/K; thresholds 5 6 7 8 10 12 13 and 6 7 8 9 10 12 13 | doc/threshold_search.md |
+| Its alternatives, not taken | the law and thresholds alone (no VDDIO step) 1.542; the VDDIO step's trip within 60 mV 1.457; any code at each point (the legs' own limit) 1.165 | doc/threshold_search.md, doc/gain_analysis.md |
 
-The grid, the draws and the search ran on this commit's circuit (`make
-pvt-grid JOBS=7`, `make mismatch JOBS=7`, `make search`); the figure below is
-drawn from the grid (`make plots`). Over the grid the model's codes come from
+The grid ran on the one solver setting (`make pvt-grid`; two points run again
+on their own, doc/notes/solver-setting.md), the search and the gain analysis
+on it (`make search`, `make gains`); the figure below is drawn from the grid
+(`make plots`). Over the grid the model's codes come from
 each point's own characterisation; the model bench in CI shows how closely
 the model's slews follow the whole circuit at the five corners (above).
 
@@ -346,8 +358,8 @@ loads and are not drawn.
 
 | Figure | Value | Where |
 |---|---|---|
-| Monitor power while detecting (both supplies) | 0.158 mW | tt |
-| Monitor current after latch | 0.53 uA | tt |
+| Monitor power while detecting (both supplies) | 0.210 mW (the third comparator and the divider included; with the logic's 0.094 mW, 0.304 mW: review row E8) | tt |
+| Monitor current after latch | 0.55 uA | tt |
 | supply_ok static current | at most 0.109 uA | all corners |
 | vddio_ok current, idle or latched | at most 1.04 nA | all corners (viook bench) |
 

@@ -102,3 +102,22 @@ are past the architecture plan's 1.1 to 1.5 V/ns band and the stretch
 window's 1.6 V/ns: the search's least ratio sits at a floor of 1.24 V/ns; at a
 floor of 1.10 V/ns its least ratio is 1.58, and at 1.05 V/ns 1.52 (1.05 to
 1.60 V/ns).
+
+## 5. On transistors
+
+The clean-clone `.ci/run` of ce269d2 (red, on solver stops at the core
+clock's edges, review row E7): at 20 of the 21 top points 1.251 (tt, 125 C,
+3.0 V) to 1.720 V/ns (fs, -40 C, 3.6 V), ratio 1.375, 14% inside 1.6; R5 by
+25%; the 21st (sf, -40 C, 3.0 V) stopped there and gave 1.330 to 1.471 V/ns
+outside CI. R1: ss minus ff 3.33 and 3.73 analog, sf/tt/fs codes 4/3/2 and
+2/3/4; latch at most 14 (15 with both references raised 4.2 mV); firing
+step 21.8 mV; R7 1.36%. The grid's four worst points run as the whole
+circuit (`make worst-points`, doc/worst_points.md): 1.427 to 1.724 V/ns.
+
+Found on transistors: the whole circuit takes the VDDIO step at 125 C with
+VDDIO 3.3 V and at ff, -40 C, 3.28 V, where the comparison's block bench
+trips at 3.24 to 3.26 V (the note "vio_div", review row E6): VREFV is still
+settling when the logic samples it, and the comparator's trip between the
+divider and VREFV is not the detectors'. The edges there stayed inside the
+window, but the model's grid and the whole circuit do not agree on the code
+at those points.

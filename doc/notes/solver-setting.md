@@ -155,3 +155,31 @@ Fix: 20 fF on each clock input of the deck (Cin, Cin2), the clock pin's wire
 and input that a real source sees. The point then ran (27 s of CPU), and the
 whole grid was run again on the deck with it, so that every point comes from
 one deck.
+
+## Stops at the core clock's edges
+
+Failure: the clean-clone `.ci/run` of ce269d2 (the design with the VDDIO
+comparison) stopped with "timestep too small" in 4 of its 41 top and
+monitor-mismatch runs: top at sf, -40 C, VDDIO 3.0 V at 260.3 ns, and the
+monitor bench's mismatch samples 9, 11 and 13 at tt at 1160.3, 460.3 and
+110.3 ns ("cause unrecorded"). Every one lies 0.1 ns into a rising edge of
+the bench's clock (edges at 10.2 + 50k ns, 0.3 ns long), the last before any
+detection.
+
+Attempt 1 (not kept): 20 fF on clk and rst_n in the top, monitor and model
+top decks, as the model bench's `in` node got. Top at sf, -40 C, 3.0 V then
+ran (function 1, 1.330 to 1.471 V/ns, codes 4 and 2 with the VDDIO step);
+the monitor's 20 mismatch samples at tt still stopped in 3 (samples 8, 13 and
+15, at 285.3, 1310.3 and 1085.3 ns: 0.1 ns into falling and rising clock
+edges alike, and sample 13 again). So the clock pin's node is not the cause,
+or not the only one; the capacitance was taken out again, and the decks are
+those of ce269d2.
+
+Cause: not found. Every stop lies 0.1 ns into a core clock edge, rising or
+falling, also after done (1160.3 and 1310.3 ns, when only the clock gates'
+latches and the logic's bridges see the clock) and before the first
+detection (110.3 ns); ngspice records no node. The design's change adds
+devices whose mismatch draws reshuffle every sample's circuit, a third
+comparator and the VDDIO divider on the monitor, and the logic's output
+vio_lo through one more dig_out; which node fails was not found in the time.
+Open (the review table, E7): CI is red on it.

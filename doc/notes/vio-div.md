@@ -122,3 +122,61 @@ crossing, the trip was not measured and the run failed, so row vio_trip_tt
 No layout (the wiring estimate is cparasitic on vdiv, top and the chain);
 vrefv is not in the reference subcircuit, and the cell is not wired into the
 monitor; the rows were run with signoff sim only.
+
+## The whole circuit reads low at 3.28 V at the fast corner, -40 C
+
+Failure: the model's worst points run as the whole circuit (`make
+worst-points`, doc/worst_points.md) put ff at -40 C, core 1.32 V, VDDIO
+3.28 V: the logic took the VDDIO step there (vio_lo 1), where bench viocmp
+trips at 3.258 V at that point (row vio_trip) and the model bench's
+characterisation (model_mon, the same cells in the monitor's wiring) gives
+(vio_ref - off_n) / vio_beta = (1.0965 - 0.0039) / 0.3354 = 3.258 V. So the
+trip in the whole circuit lies above 3.28 V there, at least 22 mV above the
+block benches'.
+
+What was looked at: the top bench at that point, cut to 330 ns, with the
+divider, VREFV, VDDIO and the comparator's output measured around the
+decisions (reset released at 185 ns; decisions at cmp_clk 212.3, 262.3 and
+312.3 ns; the logic samples the latch at the gated edge of 310 ns, so it takes
+the decision of 262.3 ns), and the monitor bench there, cut to 600 ns:
+
+| ns | vdiv (V) | VREFV (V) | vdiv - VREFV (mV) | comparator output |
+|---|---|---|---|---|
+| 205 (in reset) | 0.000 | 1.1026 | | low |
+| 240 | 1.1000 | 1.1013 | -1.3 | high (first decision) |
+| 262 (second decision) | 1.1005 | 1.1002 | +0.3 | high |
+| 312 (third decision) | 1.1006 | 1.0979 | +2.7 | low after it |
+
+Two causes, both found here:
+- VREFV has not settled when the logic samples: it sits 9.5 mV over its
+  1.093 V in reset (205 ns) and falls with its filter's 100 ns (10 kohm,
+  10 pF) through the detection (1.0954 V at 320 ns). Something kicked it up
+  during the supply ramp (est.: the comparator's input gate coupling to its
+  pair's source as VDDIO rises), and the bench releases reset 85 ns after
+  the ramp ends. 7 mV of VREFV is 21 mV of VDDIO trip. The datasheet's trim
+  procedure holds rst_n low until the references are in range; the bench's
+  short timeline does not give VREFV that time.
+- The comparator's trip between these inputs is not det_n's: it flipped
+  between vdiv - VREFV of +0.3 and +2.7 mV, where det_n's comparator's trip
+  (off_n, 3.9 mV on the model bench) would put it at -3.9 mV. The model takes
+  off_n for it (model/model_bench.py); on transistors the two inputs have
+  unlike source impedances (the divider's 3.8 pF floating node against
+  VREFV's 10 kohm and 10 pF), so the kicks differ. About 5 mV at the
+  comparator, 15 mV of VDDIO.
+- The block bench (viocmp) and the model bench read VREFV settled and give
+  3.258 V.
+
+Not done: neither is mended in this design. The mends would be a bench
+timeline that releases reset once VREFV has settled (and the same for VREFN
+and VREFP, which share the filter), and the model bench measuring the VDDIO
+comparator's own trip (as bench viocmp does) instead of det_n's.
+
+Where it matters: more than that one point. In the clean-clone CI run of
+ce269d2 the monitor bench at tt, sf and fs at 125 C with VDDIO 3.3 V took the
+step too (vio_lo 1; at 27 C and -40 C with 3.3 V it did not), so at 125 C the
+whole circuit's trip lies above 3.30 V, 40 mV or more above bench viocmp's
+3.24 to 3.26 V; the top bench runs 125 C only at 3.0 and 3.6 V, where the
+decision is clear, and its edges stayed inside the window. The worst-points
+run took the step at ff, -40 C, 3.28 V and gave 1.724 V/ns, the fastest of
+the four, with the ratio over the four 1.208 on transistors. It stands open in
+the review table (E6).
