@@ -61,7 +61,7 @@ NOT_RUN = [
 # benches whose blocks are on VDDIO alone: the core supply does not reach them,
 # so a crossing's core voltage is left out of their command (the tool refuses
 # a parameter that the deck never uses)
-VDDIO_ONLY = {"det", "nol"}
+VDDIO_ONLY = {"det", "nol", "viook"}
 R1_AT = ["--at", "temp=27", "--at", "vdd=1.2", "--at", "vddio=3.3"]
 EXTRA = [("monitor", "monitor, logic, clock gates (R1 point, 27 C, 1.2 V, 3.3 V)", name, args + R1_AT)
          for name, args in CROSSINGS[3:]]

@@ -592,7 +592,10 @@ The review of the second landing (E1 to E5)
      - doc/count_table.md; the README's CI paragraph. On the design with the
        VDDIO step: ``make crossings`` (with viook and viocmp, and the benches
        not run there listed), ``make vddio-sweep`` and ``make mismatch`` run
-       again, the first two scripts reading their run folders; the count
+       again, the first two scripts reading their run folders (crossings:
+       41 of 42 runs; viook at the fast corner hot with low supplies was
+       refused, the script having set a core voltage that its deck does not
+       use; the script now leaves it out, not run again); the count
        table remade with this law from the samples of the one setting (the
        detectors did not change; ``make det-samples`` not run again).
      - fixed (records of this design)

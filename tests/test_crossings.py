@@ -85,3 +85,8 @@ def test_folder_figures_read_the_run_folder(tmp_path):
     assert found["slow_temp_27.0"] == {"offset_mv": "0.5"}
     assert found["slow_temp_0.0"] is None
     assert crossings.folder_figures(str(tmp_path / "none"), "cmp") == []
+
+
+def test_vddio_only_benches_include_vddio_ok():
+    # bench viook's deck never uses {vdd}: signoff refuses a crossing's core voltage there
+    assert {"det", "nol", "viook"} <= crossings.VDDIO_ONLY

@@ -270,7 +270,8 @@ doc/cmp_layout.png.
 Run for this version: `make pvt-grid` on the one solver setting (92 points;
 two run again on their own after a stop, the note "Solver setting"), `make
 gains`, `make search`, `make worst-points` (four points, bench top), `make
-vddio-sweep`, `make crossings` and `make mismatch` on this design (their
+vddio-sweep`, `make crossings` (41 of 42 runs; viook at one crossing refused,
+script mended after, not run again) and `make mismatch` on this design (their
 records in doc/ say what ran and what missed); bench viocmp at every corner,
 both temperature ends and VDDIO ends, and 20 mismatch samples; the model bench
 at tt; `make sim`, `make test`, `make logic`, `make flow`; the clean-clone

@@ -12,10 +12,12 @@ doc/design_review.rst.
 
     signoff sim benches/crossings.toml det --corner slow --at temp=-40 --samples 0 -j 1
 
-- det_level_n, met on the schematic: 1.08214 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.3
-- det_level_p, met on the schematic: 1.3465 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.3
+- det_level_n, met on the schematic: 1.08132 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.3
+- det_level_p, met on the schematic: 1.34564 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.3
+- det_share_n, met on the schematic: 0.255361 (at least 0.241, at most 0.267) at slow temp=-40.0 vddio=3.3
+- det_share_p, met on the schematic: 0.216654 (at least 0.205, at most 0.227) at slow temp=-40.0 vddio=3.3
 
-Figures: vn1=0.28169, vn2=0.49112, vn3=0.6447, vn4=0.75837, vn5=0.84352, vn6=0.90822, vn7=0.95814, vn8=0.99729, vn9=1.0285, vn10=1.0538, vn11=1.0746, vn12=1.092, vn13=1.1068, vn14=1.1195, vn15=1.1305, vn16=1.1402, vn17=1.1487, vn18=1.1564, vn19=1.1633, vn20=1.1695, vp1=0.29922, vp2=0.5321, vp3=0.71204, vp4=0.85223, vp5=0.96257, vp6=1.0504, vp7=1.1213, vp8=1.1791, vp9=1.2268, vp10=1.2667 and 28 more
+Figures (slow_temp_-40.0_vddio_3.3): vn1=2.751228e-01, vn2=4.822460e-01, vn3=6.352256e-01, vn4=7.491402e-01, vn5=8.348453e-01, vn6=9.002031e-01, vn7=9.506848e-01, vn8=9.902842e-01, vn9=1.021997e+00, vn10=1.047774e+00, vn11=1.069056e+00, vn12=1.086876e+00, vn13=1.101982e+00, vn14=1.114951e+00, vn15=1.126205e+00, vn16=1.136089e+00, vn17=1.144844e+00, vn18=1.152659e+00, vn19=1.159693e+00, vn20=1.166074e+00, vp1=2.913129e-01, vp2=5.210510e-01, vp3=6.997013e-01, vp4=8.396462e-01, vp5=9.502531e-01, vp6=1.038676e+00, vp7=1.110156e+00, vp8=1.168548e+00, vp9=1.216742e+00, vp10=1.257196e+00, vp11=1.291602e+00, vp12=1.321170e+00, vp13=1.346807e+00, vp14=1.369274e+00, vp15=1.389130e+00, vp16=1.406827e+00, vp17=1.422715e+00, vp18=1.437081e+00, vp19=1.450141e+00, vp20=1.462077e+00, a_n=2.55361e-01, a_p=2.16654e-01, amp_n=1.08132e+00, amp_p=1.34564e+00, cptop_n=1.194371e+00, cptop_p=1.512975e+00, vn_step1_mv=2.75123e+02, vp_step1_mv=2.91313e+02, tx_n=6.82197e-07, tx_p=7.32466e-07, n_count=8.00000e+00, p_count=9.00000e+00, adc_n=1.160357e+00, adc_p=1.479900e+00, vrefn_v=9.572883e-01, vrefp_v=1.185652e+00, i_io=-3.662565e-05, det_power_uw=1.20865e+02
 
 ### nol (nol_gen), slow and cold
 
@@ -26,21 +28,21 @@ Figures: vn1=0.28169, vn2=0.49112, vn3=0.6447, vn4=0.75837, vn5=0.84352, vn6=0.9
 - nol_gap_min, met on the schematic: 1.74737 ns (at least 1) at slow temp=-40.0
 - nol_gap_max, met on the schematic: 1.8696 ns (at most 3.5) at slow temp=-40.0
 
-Figures: t1r=2.0735e-07, t1f=2.3062e-07, t2r=2.3237e-07, t2f=2.0548e-07, tkr=2.0737e-07, tkf=2.3064e-07, gap12_ns=1.7474, gap21_ns=1.8696, gap_min_ns=1.7474, gap_max_ns=1.8696, phi1_ns=23.268, window_ns=23.265, cmp_clk_lead_ns=-0.020628, i_run=-8.688e-06, run_current_ua=8.688, i_hi=-1.7667e-10, stop_high_current_ua=0.00017667, phi1_hi=-3.7951e-06, phi2_hi=1.0747e-06, phi1b_hi=3, phi2b_hi=3, cmp_clk_hi=4.2746e-06, i_lo=-1.9252e-10, stop_low_current_ua=0.00019252, phi1_lo=4.4224e-12, phi2_lo=4.0837e-12, phi1b_lo=3, phi2b_lo=3, cmp_clk_lo=2.6902e-12
+Figures (slow_temp_-40.0): t1r=2.07354e-07, t1f=2.30622e-07, t2r=2.32370e-07, t2f=2.05485e-07, tkr=2.07375e-07, tkf=2.30640e-07, gap12_ns=1.74737e+00, gap21_ns=1.86960e+00, gap_min_ns=1.74737e+00, gap_max_ns=1.86960e+00, phi1_ns=2.32679e+01, window_ns=2.32646e+01, cmp_clk_lead_ns=-2.06276e-02, i_run=-8.687993e-06, run_current_ua=8.68799e+00, i_hi=-1.766708e-10, stop_high_current_ua=1.76671e-04, phi1_hi=-3.795129e-06, phi2_hi=1.074693e-06, phi1b_hi=2.999978e+00, phi2b_hi=3.000002e+00, cmp_clk_hi=4.274618e-06, i_lo=-1.925155e-10, stop_low_current_ua=1.92516e-04, phi1_lo=4.422388e-12, phi2_lo=4.083663e-12, phi1b_lo=3.000000e+00, phi2b_lo=3.000000e+00, cmp_clk_lo=2.690159e-12
 
 ### cmp (cmp, lvl_down, nol_gen), slow and cold
 
     signoff sim benches/crossings.toml cmp --corner slow --at temp=-40 --samples 0 -j 1
 
-- cmp_delay, met on the schematic: 5.16705 ns (at most 25) at slow temp=-40.0 vcmsel=1; 2 values from 3.0222 to 5.167
-- cmp_decide, met on the schematic: 23.013 % (at most 50) at slow temp=-40.0 vcmsel=1; 2 values from 13.658 to 23.013
-- cmp_kick_dec, met on the schematic: 1.4832 mV (at most 1.5) at slow temp=-40.0 vcmsel=1; 2 values from 1.2944 to 1.4832
-- cmp_idle_decided, met on the schematic: 3.87745 nA (at most 10) at slow temp=-40.0 vcmsel=1; 2 values from 3.6829 to 3.8775
-- cmp_idle_precharge, met on the schematic: 3.06125 nA (at most 10) at slow temp=-40.0 vcmsel=1; 2 values from 2.9593 to 3.0612
-- cmp_power, met on the schematic: 22.0953 uW (at most 25) at slow temp=-40.0 vcmsel=0; 2 values from 19.079 to 22.095
+- cmp_delay, met on the schematic: 5.73371 ns (at most 25) at slow temp=-40.0 vcmsel=1; 2 values from 3.4888 to 5.7337
+- cmp_decide, met on the schematic: 25.5009 % (at most 50) at slow temp=-40.0 vcmsel=1; 2 values from 15.658 to 25.501
+- cmp_kick_dec, met on the schematic: 1.03763 mV (at most 1.5) at slow temp=-40.0 vcmsel=0; 2 values from 0.75042 to 1.0376
+- cmp_idle_decided, met on the schematic: 6.44205 nA (at most 10) at slow temp=-40.0 vcmsel=1; 2 values from 5.9871 to 6.4421
+- cmp_idle_precharge, met on the schematic: 4.17469 nA (at most 10) at slow temp=-40.0 vcmsel=1; 2 values from 3.9612 to 4.1747
+- cmp_power, met on the schematic: 23.2858 uW (at most 25) at slow temp=-40.0 vcmsel=0; 2 values from 19.448 to 23.286
 
-Figures: vpup=0.60062, vnup=0.6, vpdn=0.59914, vndn=0.6, offset_mv=-0.11916, hyst_mv=1.4847, vtrip=-0.00011915, trip_err_uv=0.0036071, tr10=3.0222e-09, or10=1.8969e-11, tf10=2.9091e-09, of10=3, tr1=3.1753e-09, or1=2.2207e-11, tf1=3.066e-09, of1=3, dr10=3.0222, df10=2.9091, dr1=3.1753, df1=3.0661, delay_ns=3.0222, delay_1mv_ns=3.1753, twin=2.3248e-08, window_ns=23.248, decide_pct=13.658, innmax=0.6012, innmin=0.58961, kick_mv=10.393, kr10=0.59958, kf10=0.59871 and 9 more
-Figures: vpup=1.8007, vnup=1.8, vpdn=1.7991, vndn=1.8, offset_mv=-0.10406, hyst_mv=1.5164, vtrip=-0.00010408, trip_err_uv=-0.020384, tr10=5.167e-09, or10=1.2207e-11, tf10=5.0076e-09, of10=3, tr1=5.3501e-09, or1=1.5047e-11, tf1=5.2638e-09, of1=3, dr10=5.167, df10=5.0076, dr1=5.3501, df1=5.2638, delay_ns=5.167, delay_1mv_ns=5.3501, twin=2.3248e-08, window_ns=23.248, decide_pct=23.013, innmax=1.8008, innmin=1.793, kick_mv=7.0205, kr10=1.7995, kf10=1.7985 and 9 more
+Figures (slow_temp_-40.0_vcmsel_0): vpup=6.006299e-01, vnup=6.000000e-01, vpdn=5.991385e-01, vndn=6.000000e-01, offset_mv=-1.15793e-01, hyst_mv=1.49133e+00, vtrip=-1.158022e-04, trip_err_uv=-9.19662e-03, or10=2.870935e-11, of10=3.000000e+00, or1=3.344054e-11, of1=3.000000e+00, dr10=3.48880e+00, df10=3.37204e+00, dr1=3.64026e+00, df1=3.52733e+00, delay_ns=3.48880e+00, delay_1mv_ns=3.64026e+00, window_ns=2.32481e+01, decide_pct=1.56583e+01, innmax=6.015470e-01, innmin=5.875059e-01, kick_mv=1.24941e+01, kr10=6.002962e-01, kf10=5.989624e-01, kr1=6.001710e-01, kf1=5.997855e-01, kick_dec_mv=1.03763e+00, iavg=-7.761945e-06, power_uw=2.32858e+01, idec=-5.987143e-09, ipre=-3.961164e-09, iq_dec_na=5.98714e+00, iq_pre_na=3.96116e+00
+Figures (slow_temp_-40.0_vcmsel_1): vpup=1.800663e+00, vnup=1.800000e+00, vpdn=1.799138e+00, vndn=1.800000e+00, offset_mv=-9.95604e-02, hyst_mv=1.52434e+00, vtrip=-9.957800e-05, trip_err_uv=-1.76090e-02, or10=1.414108e-11, of10=3.000000e+00, or1=1.839611e-11, of1=3.000000e+00, dr10=5.73371e+00, df10=5.56122e+00, dr1=5.92844e+00, df1=5.82584e+00, delay_ns=5.73371e+00, delay_1mv_ns=5.92844e+00, window_ns=2.32479e+01, decide_pct=2.55009e+01, innmax=1.800845e+00, innmin=1.793026e+00, kick_mv=6.97369e+00, kr10=1.800750e+00, kf10=1.799620e+00, kr1=1.800528e+00, kf1=1.799849e+00, kick_dec_mv=7.50418e-01, iavg=-6.482645e-06, power_uw=1.94479e+01, idec=-6.442050e-09, ipre=-4.174692e-09, iq_dec_na=6.44205e+00, iq_pre_na=4.17469e+00
 
 ### lvl (lvl_up), slow and cold
 
@@ -49,17 +51,17 @@ Figures: vpup=1.8007, vnup=1.8, vpdn=1.7991, vndn=1.8, offset_mv=-0.10406, hyst_
 - lvl_up_delay, met on the schematic: 0.729386 ns (at most 1) at slow temp=-40.0 vdd=1.08 vddio=3.6
 - lvl_up_duty, met on the schematic: 0.00967515 ns (at most 0.3) at slow temp=-40.0 vdd=1.08 vddio=3.6
 
-Figures: ur1=7.1971e-10, ur2=7.1971e-10, uf1=7.2939e-10, uf2=7.2939e-10, ubr=9.6316e-10, ubf=4.7652e-10, up_rise_ns=0.71971, up_fall_ns=0.72939, up_delay_ns=0.72939, up_duty_err_ns=0.0096752, upb_delay_ns=0.96316, dr=8.2197e-11, df=5.4595e-10, down_delay_ns=0.54595, down_duty_err_ns=0.46375
+Figures (slow_temp_-40.0_vdd_1.08_vddio_3.6): up_rise_ns=7.19711e-01, up_fall_ns=7.29386e-01, up_delay_ns=7.29386e-01, up_duty_err_ns=9.67515e-03, upb_delay_ns=9.63159e-01, down_delay_ns=5.45951e-01, down_duty_err_ns=4.63754e-01
 
 ### supok (supply_ok, lvl_up, rst_hold), slow and cold
 
     signoff sim benches/crossings.toml supok --corner slow --at temp=-40 --samples 0 -j 1
 
 - supply_ok_current, met on the schematic: 0.0531762 uA (at most 0.2) at slow temp=-40.0
-- supply_ok_trip, met on the schematic: 0.9644669 V (at most 1.08) at slow temp=-40.0
-- supply_ok_margin, met on the schematic: 0.139661 V (at least 0.05) at slow temp=-40.0
+- supply_ok_trip, met on the schematic: 0.9644737 V (at most 1.08) at slow temp=-40.0
+- supply_ok_margin, met on the schematic: 0.139659 V (at least 0.05) at slow temp=-40.0
 
-Figures: trip_up_v=0.96447, trip_down_v=0.61915, iqs=-5.3176e-08, iq_ua=0.053176, fa=0.82481, fb=0.82475, lvl_follow_v=0.82481, trip_margin_v=0.13966, ok_novdd_v=0.064284, rst_novdd_v=3, rst_novdd_min_v=1.5111, rst_up_v=7.6649e-12
+Figures (slow_temp_-40.0): trip_up_v=9.644737e-01, trip_down_v=6.191477e-01, iqs=-5.317624e-08, iq_ua=5.31762e-02, fa=8.248147e-01, fb=8.247647e-01, lvl_follow_v=8.24815e-01, trip_margin_v=1.39659e-01, ok_novdd_v=6.473598e-02, rst_novdd_v=3.000000e+00, rst_novdd_min_v=1.519655e+00, rst_up_v=1.133732e-11
 
 ### drv (pre-drivers, out_stage, leg_gate), slow and cold
 
@@ -67,7 +69,30 @@ Figures: trip_up_v=0.96447, trip_down_v=0.61915, iqs=-5.3176e-08, iq_ua=0.053176
 
 - driver_crowbar, met on the schematic: 0.727147 pC (at most 3) at slow temp=-40.0
 
-Figures: tf80=5.6039e-08, tf20=5.7492e-08, tr20=1.0601e-07, tr80=1.0763e-07, slew_fall_vns=1.2388, slew_rise_vns=1.1122, qf_io=-1.8344e-13, qr_io=3.0721e-11, qr_pad=2.9994e-11, crowbar_pc=0.72715, v1=3.0001, v2=3, v3=3.0143, v4=-0.0058676, v5=3.0142, v6=-4.3953e-07, v7=-9.1159e-08, v8=-0.0058678, v9=3.0142, v10=-0.0058676, v11=3.0001, vone=3, vzero=-9.1159e-08, tgu=1.5687e-10, tgd=2.4257e-10, leg_gate_tpd_ps=242.57, swing_pct=100
+Figures (slow_temp_-40.0): tf80=5.60389e-08, tf20=5.74919e-08, tr20=1.06011e-07, tr80=1.07629e-07, slew_fall_vns=1.23880e+00, slew_rise_vns=1.11219e+00, qf_io=-1.83437e-13, qr_io=3.07207e-11, qr_pad=2.99935e-11, crowbar_pc=7.27147e-01, v1=3.000107e+00, v2=3.000034e+00, v3=3.014263e+00, v4=-5.867624e-03, v5=3.014209e+00, v6=-4.395316e-07, v7=-9.115883e-08, v8=-5.867763e-03, v9=3.014209e+00, v10=-5.867622e-03, v11=3.000107e+00, vone=3.00003e+00, vzero=-9.11588e-08, leg_gate_tpd_ps=2.42571e+02, swing_pct=1.00000e+02
+
+### viook (vddio_ok, rst_hold), slow and cold
+
+    signoff sim benches/crossings.toml viook --corner slow --at temp=-40 --samples 0 -j 1
+
+- vddio_ok_trip, met on the schematic: 2.493777 V (at most 2.7) at slow temp=-40.0
+- vddio_ok_floor, met on the schematic: 2.502975 V (at least 1.3) at slow temp=-40.0
+- vddio_ok_idle_current, met on the schematic: 2.03251e-05 uA (at most 0.01) at slow temp=-40.0
+- vddio_ok_held_current, met on the schematic: 2.97961e-05 uA (at most 0.01) at slow temp=-40.0
+
+Figures (slow_temp_-40.0): trip_up_v=2.493777e+00, trip_down_v=2.502975e+00, ok_low_v=1.037844e-01, sample_delay_ns=2.04755e+00, rst_delay_ns=2.22860e+00, qs=-1.77289e-13, ih=-2.979611e-11, ii=-2.032506e-11, q_sample_fc=1.77289e+02, iq_held_ua=2.97961e-05, iq_idle_ua=2.03251e-05
+
+### viocmp (vio_div, cmp, lvl_down), slow and cold
+
+    signoff sim benches/crossings.toml viocmp --corner slow --at temp=-40 --samples 0 -j 1
+
+- vio_trip, met on the schematic: 3.23615 V (at least 3.22, at most 3.28) at slow temp=-40.0 vddio=3.6; 2 values from 3.2361 to 3.2403
+- vio_trip_tt, met on the schematic: 3.24032 V (at least 3.22, at most 3.28) at slow temp=-40.0
+- vio_drift, met on the schematic: -0.0368424 mV (at least -1, at most 1) at slow temp=-40.0 vddio=3.0; 2 values from -0.036842 to -0.035501
+
+Figures (slow_temp_-40.0): vd0=1.011597e+00, vio_beta=3.37199e-01, vda=1.012626e+00, vdb=1.012589e+00, vrb=1.093326e+00, vio_drift_mv=-3.68424e-02, vfl=1.012254e+00, vflip=1.01194e+00, vio_trip_v=3.24032e+00, vio_margin_mv=2.03198e+01, vlo=3.000000e+00, vio_lo=1.00000e+00
+Figures (slow_temp_-40.0_vddio_3.0): vd0=1.011597e+00, vio_beta=3.37199e-01, vda=1.012626e+00, vdb=1.012589e+00, vrb=1.093326e+00, vio_drift_mv=-3.68424e-02, vfl=1.012254e+00, vflip=1.01194e+00, vio_trip_v=3.24032e+00, vio_margin_mv=2.03198e+01, vlo=3.000000e+00, vio_lo=1.00000e+00
+Figures (slow_temp_-40.0_vddio_3.6): vd0=1.214808e+00, vio_beta=3.37447e-01, vda=1.215879e+00, vdb=1.215843e+00, vrb=1.094148e+00, vio_drift_mv=-3.55012e-02, vfl=1.216269e+00, vflip=1.21589e+00, vio_trip_v=3.23615e+00, vio_margin_mv=1.61519e+01, vlo=1.231082e-11, vio_lo=0.00000e+00
 
 ### det (det_n, det_p, nol_gen), fast and hot at low supplies
 
@@ -75,10 +100,12 @@ Figures: tf80=5.6039e-08, tf20=5.7492e-08, tr20=1.0601e-07, tr80=1.0763e-07, sle
 
 (The blocks are on VDDIO alone, so the crossing's core voltage is left out.)
 
-- det_level_n, met on the schematic: 1.17105 V (at least 0, at most 3.3) at fast temp=125.0 vddio=3.0
-- det_level_p, met on the schematic: 1.72158 V (at least 0, at most 3.3) at fast temp=125.0 vddio=3.0
+- det_level_n, met on the schematic: 1.17136 V (at least 0, at most 3.3) at fast temp=125.0 vddio=3.0
+- det_level_p, met on the schematic: 1.71804 V (at least 0, at most 3.3) at fast temp=125.0 vddio=3.0
+- det_share_n, met on the schematic: 0.241156 (at least 0.241, at most 0.267) at fast temp=125.0 vddio=3.0
+- det_share_p, met on the schematic: 0.205508 (at least 0.205, at most 0.227) at fast temp=125.0 vddio=3.0
 
-Figures: vn1=0.29278, vn2=0.51125, vn3=0.6743, vn4=0.79706, vn5=0.89078, vn6=0.96335, vn7=1.0204, vn8=1.0661, vn9=1.1034, vn10=1.1344, vn11=1.1604, vn12=1.1827, vn13=1.2018, vn14=1.2186, vn15=1.2333, vn16=1.2465, vn17=1.2582, vn18=1.2689, vn19=1.2786, vn20=1.2875, vp1=0.36705, vp2=0.65374, vp3=0.87798, vp4=1.0551, vp5=1.1968, vp6=1.3113, vp7=1.4048, vp8=1.4823, vp9=1.5477, vp10=1.6034 and 28 more
+Figures (fast_temp_125.0_vddio_3.0): vn1=2.893116e-01, vn2=5.006590e-01, vn3=6.624026e-01, vn4=7.851406e-01, vn5=8.793535e-01, vn6=9.525191e-01, vn7=1.009993e+00, vn8=1.056084e+00, vn9=1.093892e+00, vn10=1.125363e+00, vn11=1.151866e+00, vn12=1.174436e+00, vn13=1.193931e+00, vn14=1.210970e+00, vn15=1.226003e+00, vn16=1.239383e+00, vn17=1.251366e+00, vn18=1.262213e+00, vn19=1.272091e+00, vn20=1.281137e+00, vp1=3.581112e-01, vp2=6.381246e-01, vp3=8.600557e-01, vp4=1.036378e+00, vp5=1.178109e+00, vp6=1.293244e+00, vp7=1.388016e+00, vp8=1.465084e+00, vp9=1.530857e+00, vp10=1.587176e+00, vp11=1.635844e+00, vp12=1.678293e+00, vp13=1.715658e+00, vp14=1.748833e+00, vp15=1.778488e+00, vp16=1.805199e+00, vp17=1.829390e+00, vp18=1.851441e+00, vp19=1.871648e+00, vp20=1.890244e+00, a_n=2.41156e-01, a_p=2.05508e-01, amp_n=1.17136e+00, amp_p=1.71804e+00, cptop_n=1.318330e+00, cptop_p=1.965317e+00, vn_step1_mv=2.89312e+02, vp_step1_mv=3.58111e+02, tx_n=6.34065e-07, tx_p=6.38641e-07, n_count=7.00000e+00, p_count=7.00000e+00, adc_n=1.285244e+00, adc_p=1.957939e+00, vrefn_v=9.834642e-01, vrefp_v=1.388186e+00, i_io=-3.645854e-05, det_power_uw=1.09376e+02
 
 ### nol (nol_gen), fast and hot at low supplies
 
@@ -91,23 +118,23 @@ Figures: vn1=0.29278, vn2=0.51125, vn3=0.6743, vn4=0.79706, vn5=0.89078, vn6=0.9
 - nol_gap_min, met on the schematic: 2.48517 ns (at least 1) at fast temp=125.0 vddio=3.0
 - nol_gap_max, met on the schematic: 2.61186 ns (at most 3.5) at fast temp=125.0 vddio=3.0
 
-Figures: t1r=2.0812e-07, t1f=2.3065e-07, t2r=2.3314e-07, t2f=2.0551e-07, tkr=2.0815e-07, tkf=2.3067e-07, gap12_ns=2.4852, gap21_ns=2.6119, gap_min_ns=2.4852, gap_max_ns=2.6119, phi1_ns=22.529, window_ns=22.523, cmp_clk_lead_ns=-0.024208, i_run=-1.014e-05, run_current_ua=10.14, i_hi=-2.582e-09, stop_high_current_ua=0.002582, phi1_hi=6.9009e-07, phi2_hi=6.8979e-07, phi1b_hi=3, phi2b_hi=3, cmp_clk_hi=5.7886e-07, i_lo=-2.4683e-09, stop_low_current_ua=0.0024683, phi1_lo=6.8982e-07, phi2_lo=6.8982e-07, phi1b_lo=3, phi2b_lo=3, cmp_clk_lo=5.7773e-07
+Figures (fast_temp_125.0_vddio_3.0): t1r=2.08123e-07, t1f=2.30652e-07, t2r=2.33137e-07, t2f=2.05511e-07, tkr=2.08147e-07, tkf=2.30670e-07, gap12_ns=2.48517e+00, gap21_ns=2.61186e+00, gap_min_ns=2.48517e+00, gap_max_ns=2.61186e+00, phi1_ns=2.25291e+01, window_ns=2.25229e+01, cmp_clk_lead_ns=-2.42076e-02, i_run=-1.013969e-05, run_current_ua=1.01397e+01, i_hi=-2.582022e-09, stop_high_current_ua=2.58202e-03, phi1_hi=6.900905e-07, phi2_hi=6.897851e-07, phi1b_hi=3.000000e+00, phi2b_hi=3.000000e+00, cmp_clk_hi=5.788634e-07, i_lo=-2.468321e-09, stop_low_current_ua=2.46832e-03, phi1_lo=6.898166e-07, phi2_lo=6.898160e-07, phi1b_lo=3.000000e+00, phi2b_lo=3.000000e+00, cmp_clk_lo=5.777291e-07
 
 ### cmp (cmp, lvl_down, nol_gen), fast and hot at low supplies
 
     signoff sim benches/crossings.toml cmp --corner fast --at temp=125 --at vdd=1.08 --at vddio=3.0 --samples 0 -j 1
 
-Runs finished; 2 row(s) missed at this point (below).
+Runs finished; 3 row(s) missed at this point (below).
 
-- cmp_delay, met on the schematic: 5.43185 ns (at most 25) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 3.9781 to 5.4318
-- cmp_decide, met on the schematic: 25.1943 % (at most 50) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 18.75 to 25.194
-- cmp_kick_dec, met on the schematic: 1.38222 mV (at most 1.5) at fast temp=125.0 vcmsel=0 vdd=1.08 vddio=3.0; 2 values from 0.82348 to 1.3822
-- cmp_idle_decided, missed on the schematic: 10.9486 nA (at most 10) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 8.7988 to 10.949, 1 outside
-- cmp_idle_precharge, met on the schematic: 6.99003 nA (at most 10) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 6.9352 to 6.99
-- cmp_power, missed on the schematic: 25.3357 uW (at most 25) at fast temp=125.0 vcmsel=0 vdd=1.08 vddio=3.0; 2 values from 22.372 to 25.336, 1 outside
+- cmp_delay, met on the schematic: 6.08829 ns (at most 25) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 4.5633 to 6.0883
+- cmp_decide, met on the schematic: 28.1011 % (at most 50) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 21.265 to 28.101
+- cmp_kick_dec, missed on the schematic: 1.67994 mV (at most 1.5) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 1.5647 to 1.6799, 2 outside
+- cmp_idle_decided, missed on the schematic: 15.1218 nA (at most 10) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 12.875 to 15.122, 2 outside
+- cmp_idle_precharge, met on the schematic: 9.08085 nA (at most 10) at fast temp=125.0 vcmsel=1 vdd=1.08 vddio=3.0; 2 values from 8.9663 to 9.0808
+- cmp_power, missed on the schematic: 26.5724 uW (at most 25) at fast temp=125.0 vcmsel=0 vdd=1.08 vddio=3.0; 2 values from 23.078 to 26.572, 1 outside
 
-Figures: vpup=0.60065, vnup=0.6, vpdn=0.59985, vndn=0.6, offset_mv=0.25311, hyst_mv=0.79774, vtrip=0.00025286, trip_err_uv=-0.25036, tr10=3.9781e-09, or10=1.3363e-06, tf10=3.8676e-09, of10=3, tr1=4.22e-09, or1=1.3363e-06, tf1=4.0946e-09, of1=3, dr10=3.9781, df10=3.8676, dr1=4.22, df1=4.0946, delay_ns=3.9781, delay_1mv_ns=4.22, twin=2.2507e-08, window_ns=22.507, decide_pct=18.75, innmax=0.60122, innmin=0.58849, kick_mv=11.508, kr10=0.60002, kf10=0.59862 and 9 more
-Figures: vpup=1.8007, vnup=1.8, vpdn=1.7998, vndn=1.8, offset_mv=0.26005, hyst_mv=0.82234, vtrip=0.00025976, trip_err_uv=-0.29399, tr10=5.4319e-09, or10=1.3363e-06, tf10=5.3022e-09, of10=3, tr1=5.6705e-09, or1=1.3363e-06, tf1=5.5983e-09, of1=3, dr10=5.4318, df10=5.3022, dr1=5.6705, df1=5.5983, delay_ns=5.4318, delay_1mv_ns=5.6705, twin=2.2507e-08, window_ns=22.507, decide_pct=25.194, innmax=1.8007, innmin=1.7918, kick_mv=8.2407, kr10=1.8003, kf10=1.7992 and 9 more
+Figures (fast_temp_125.0_vcmsel_0_vdd_1.08_vddio_3.0): vpup=6.006593e-01, vnup=6.000000e-01, vpdn=5.998522e-01, vndn=6.000000e-01, offset_mv=2.55737e-01, hyst_mv=8.07087e-01, vtrip=2.554695e-04, trip_err_uv=-2.66994e-01, or10=1.336341e-06, of10=2.999998e+00, or1=1.336347e-06, of1=2.999998e+00, dr10=4.56331e+00, df10=4.45340e+00, dr1=4.78688e+00, df1=4.68890e+00, delay_ns=4.56331e+00, delay_1mv_ns=4.78688e+00, window_ns=2.25106e+01, decide_pct=2.12650e+01, innmax=6.016539e-01, innmin=5.858242e-01, kick_mv=1.41758e+01, kr10=6.002518e-01, kf10=5.984353e-01, kr1=6.005290e-01, kf1=5.996895e-01, kick_dec_mv=1.56473e+00, iavg=-8.857467e-06, power_uw=2.65724e+01, idec=-1.287458e-08, ipre=-8.966318e-09, iq_dec_na=1.28746e+01, iq_pre_na=8.96632e+00
+Figures (fast_temp_125.0_vcmsel_1_vdd_1.08_vddio_3.0): vpup=1.800681e+00, vnup=1.800000e+00, vpdn=1.799849e+00, vndn=1.800000e+00, offset_mv=2.64758e-01, hyst_mv=8.31944e-01, vtrip=2.644810e-04, trip_err_uv=-2.76866e-01, or10=1.336318e-06, of10=2.999998e+00, or1=1.336324e-06, of1=2.999998e+00, dr10=6.08829e+00, df10=5.95193e+00, dr1=6.32574e+00, df1=6.25165e+00, delay_ns=6.08829e+00, delay_1mv_ns=6.32574e+00, window_ns=2.25106e+01, decide_pct=2.81011e+01, innmax=1.801729e+00, innmin=1.791581e+00, kick_mv=8.41861e+00, kr10=1.801680e+00, kf10=1.800396e+00, kr1=1.801589e+00, kf1=1.800853e+00, kick_dec_mv=1.67994e+00, iavg=-7.692670e-06, power_uw=2.30780e+01, idec=-1.512183e-08, ipre=-9.080848e-09, iq_dec_na=1.51218e+01, iq_pre_na=9.08085e+00
 
 ### lvl (lvl_up), fast and hot at low supplies
 
@@ -116,17 +143,17 @@ Figures: vpup=1.8007, vnup=1.8, vpdn=1.7998, vndn=1.8, offset_mv=0.26005, hyst_m
 - lvl_up_delay, met on the schematic: 0.6726 ns (at most 1) at fast temp=125.0 vdd=1.08 vddio=3.0
 - lvl_up_duty, met on the schematic: 0.175339 ns (at most 0.3) at fast temp=125.0 vdd=1.08 vddio=3.0
 
-Figures: ur1=4.9726e-10, ur2=4.9726e-10, uf1=6.726e-10, uf2=6.726e-10, ubr=7.9865e-10, ubf=3.3906e-10, up_rise_ns=0.49726, up_fall_ns=0.6726, up_delay_ns=0.6726, up_duty_err_ns=0.17534, upb_delay_ns=0.79865, dr=8.7891e-11, df=3.1045e-10, down_delay_ns=0.31045, down_duty_err_ns=0.22256
+Figures (fast_temp_125.0_vdd_1.08_vddio_3.0): up_rise_ns=4.97260e-01, up_fall_ns=6.72600e-01, up_delay_ns=6.72600e-01, up_duty_err_ns=1.75339e-01, upb_delay_ns=7.98650e-01, down_delay_ns=3.10452e-01, down_duty_err_ns=2.22561e-01
 
 ### supok (supply_ok, lvl_up, rst_hold), fast and hot at low supplies
 
     signoff sim benches/crossings.toml supok --corner fast --at temp=125 --at vdd=1.08 --at vddio=3.0 --samples 0 -j 1
 
 - supply_ok_current, met on the schematic: 0.0433891 uA (at most 0.2) at fast temp=125.0 vdd=1.08 vddio=3.0
-- supply_ok_trip, met on the schematic: 0.7562966 V (at most 1.08) at fast temp=125.0 vdd=1.08 vddio=3.0
-- supply_ok_margin, met on the schematic: 0.221927 V (at least 0.05) at fast temp=125.0 vdd=1.08 vddio=3.0
+- supply_ok_trip, met on the schematic: 0.7562924 V (at most 1.08) at fast temp=125.0 vdd=1.08 vddio=3.0
+- supply_ok_margin, met on the schematic: 0.221918 V (at least 0.05) at fast temp=125.0 vdd=1.08 vddio=3.0
 
-Figures: trip_up_v=0.7563, trip_down_v=0.35001, iqs=-4.3389e-08, iq_ua=0.043389, fa=0.53437, fb=0.53417, lvl_follow_v=0.53437, trip_margin_v=0.22193, ok_novdd_v=0.048572, rst_novdd_v=3, rst_novdd_min_v=1.5125, rst_up_v=1.3414e-06
+Figures (fast_temp_125.0_vdd_1.08_vddio_3.0): trip_up_v=7.562924e-01, trip_down_v=3.500132e-01, iqs=-4.338906e-08, iq_ua=4.33891e-02, fa=5.343748e-01, fb=5.341758e-01, lvl_follow_v=5.34375e-01, trip_margin_v=2.21918e-01, ok_novdd_v=4.850308e-02, rst_novdd_v=3.000000e+00, rst_novdd_min_v=1.519595e+00, rst_up_v=1.981228e-06
 
 ### drv (pre-drivers, out_stage, leg_gate), fast and hot at low supplies
 
@@ -134,16 +161,35 @@ Figures: trip_up_v=0.7563, trip_down_v=0.35001, iqs=-4.3389e-08, iq_ua=0.043389,
 
 - driver_crowbar, met on the schematic: 0.772921 pC (at most 3) at fast temp=125.0 vdd=1.08 vddio=3.0
 
-Figures: tf80=5.6059e-08, tf20=5.7639e-08, tr20=1.0604e-07, tr80=1.0749e-07, slew_fall_vns=1.1392, slew_rise_vns=1.2372, qf_io=-2.1359e-13, qr_io=3.0767e-11, qr_pad=2.9994e-11, crowbar_pc=0.77292, v1=3.0005, v2=3.0001, v3=3.0173, v4=-0.0066145, v5=3.0172, v6=1.2521e-06, v7=1.0703e-06, v8=-0.006618, v9=3.0172, v10=-0.0066145, v11=3.0005, vone=3, vzero=1.2521e-06, tgu=1.0393e-10, tgd=1.5637e-10, leg_gate_tpd_ps=156.37, swing_pct=100
+Figures (fast_temp_125.0_vdd_1.08_vddio_3.0): tf80=5.60588e-08, tf20=5.76388e-08, tr20=1.06040e-07, tr80=1.07495e-07, slew_fall_vns=1.13917e+00, slew_rise_vns=1.23723e+00, qf_io=-2.13588e-13, qr_io=3.07667e-11, qr_pad=2.99938e-11, crowbar_pc=7.72921e-01, v1=3.000465e+00, v2=3.000053e+00, v3=3.017284e+00, v4=-6.614502e-03, v5=3.017238e+00, v6=1.252059e-06, v7=1.070272e-06, v8=-6.617961e-03, v9=3.017238e+00, v10=-6.614498e-03, v11=3.000466e+00, vone=3.00005e+00, vzero=1.25206e-06, leg_gate_tpd_ps=1.56366e+02, swing_pct=1.00000e+02
+
+### viook (vddio_ok, rst_hold), fast and hot at low supplies
+
+    signoff sim benches/crossings.toml viook --corner fast --at temp=125 --at vdd=1.08 --at vddio=3.0 --samples 0 -j 1
+
+Run failed or gave no figures (exit 2): SIGNOFF ERROR: the deck of bench viook never uses {vdd}, which this row or its corners set
+
+
+### viocmp (vio_div, cmp, lvl_down), fast and hot at low supplies
+
+    signoff sim benches/crossings.toml viocmp --corner fast --at temp=125 --at vdd=1.08 --at vddio=3.0 --samples 0 -j 1
+
+- vio_trip, met on the schematic: 3.26296 V (at least 3.22, at most 3.28) at fast temp=125.0 vdd=1.08 vddio=3.0
+- vio_trip_tt, met on the schematic: 3.26296 V (at least 3.22, at most 3.28) at fast temp=125.0 vdd=1.08 vddio=3.0
+- vio_drift, met on the schematic: -0.0757094 mV (at least -1, at most 1) at fast temp=125.0 vdd=1.08 vddio=3.0
+
+Figures (fast_temp_125.0_vdd_1.08_vddio_3.0): vd0=1.004481e+00, vio_beta=3.34827e-01, vda=1.005769e+00, vdb=1.005694e+00, vrb=1.093555e+00, vio_drift_mv=-7.57094e-02, vfl=1.005232e+00, vflip=1.00491e+00, vio_trip_v=3.26296e+00, vio_margin_mv=1.70362e+01, vlo=2.999998e+00, vio_lo=1.00000e+00
 
 ### det (det_n, det_p, nol_gen), ss cold, core 1.08 V, VDDIO 3.6 V
 
     signoff sim benches/crossings.toml det --corner slow --at temp=-40 --at vddio=3.6 --samples 0 -j 1
 
-- det_level_n, met on the schematic: 1.28808 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.6
-- det_level_p, met on the schematic: 1.62855 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.6
+- det_level_n, met on the schematic: 1.28594 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.6
+- det_level_p, met on the schematic: 1.62561 V (at least 0, at most 3.3) at slow temp=-40.0 vddio=3.6
+- det_share_n, met on the schematic: 0.260207 (at least 0.241, at most 0.267) at slow temp=-40.0 vddio=3.6
+- det_share_p, met on the schematic: 0.222376 (at least 0.205, at most 0.227) at slow temp=-40.0 vddio=3.6
 
-Figures: vn1=0.34053, vn2=0.59233, vn3=0.77613, vn4=0.91137, vn5=1.012, vn6=1.0878, vn7=1.1458, vn8=1.1908, vn9=1.2264, vn10=1.2549, vn11=1.2782, vn12=1.2976, vn13=1.3139, vn14=1.3278, vn15=1.3397, vn16=1.3502, vn17=1.3594, vn18=1.3676, vn19=1.3749, vn20=1.3816, vp1=0.36959, vp2=0.65602, vp3=0.87604, vp4=1.0463, vp5=1.1792, vp6=1.2841, vp7=1.3679, vp8=1.4356, vp9=1.4908, vp10=1.5367 and 28 more
+Figures (slow_temp_-40.0_vddio_3.6): vn1=3.323543e-01, vn2=5.817627e-01, vn3=7.649950e-01, vn4=9.005489e-01, vn5=1.001892e+00, vn6=1.078547e+00, vn7=1.137203e+00, vn8=1.182825e+00, vn9=1.219036e+00, vn10=1.248215e+00, vn11=1.272085e+00, vn12=1.291883e+00, vn13=1.308554e+00, vn14=1.322757e+00, vn15=1.335002e+00, vn16=1.345695e+00, vn17=1.355113e+00, vn18=1.363485e+00, vn19=1.370994e+00, vn20=1.377774e+00, vp1=3.596678e-01, vp2=6.426278e-01, vp3=8.612203e-01, vp4=1.031203e+00, vp5=1.164568e+00, vp6=1.270226e+00, vp7=1.354790e+00, vp8=1.423035e+00, vp9=1.479056e+00, vp10=1.525680e+00, vp11=1.564886e+00, vp12=1.598231e+00, vp13=1.626954e+00, vp14=1.651925e+00, vp15=1.673843e+00, vp16=1.693252e+00, vp17=1.710567e+00, vp18=1.726123e+00, vp19=1.740192e+00, vp20=1.752998e+00, a_n=2.60207e-01, a_p=2.22376e-01, amp_n=1.28594e+00, amp_p=1.62561e+00, cptop_n=1.407926e+00, cptop_p=1.807040e+00, vn_step1_mv=3.32354e+02, vp_step1_mv=3.59668e+02, tx_n=6.34122e-07, tx_p=6.82734e-07, n_count=7.00000e+00, p_count=8.00000e+00, adc_n=1.376108e+00, adc_p=1.779905e+00, vrefn_v=1.137218e+00, vrefp_v=1.395595e+00, i_io=-4.109450e-05, det_power_uw=1.47940e+02
 
 ### nol (nol_gen), ss cold, core 1.08 V, VDDIO 3.6 V
 
@@ -154,23 +200,23 @@ Figures: vn1=0.34053, vn2=0.59233, vn3=0.77613, vn4=0.91137, vn5=1.012, vn6=1.08
 - nol_gap_min, met on the schematic: 1.46398 ns (at least 1) at slow temp=-40.0 vddio=3.6
 - nol_gap_max, met on the schematic: 1.56616 ns (at most 3.5) at slow temp=-40.0 vddio=3.6
 
-Figures: t1r=2.0702e-07, t1f=2.3058e-07, t2r=2.3204e-07, t2f=2.0545e-07, tkr=2.0704e-07, tkf=2.3059e-07, gap12_ns=1.464, gap21_ns=1.5662, gap_min_ns=1.464, gap_max_ns=1.5662, phi1_ns=23.562, window_ns=23.554, cmp_clk_lead_ns=-0.022497, i_run=-1.1295e-05, run_current_ua=11.295, i_hi=-1.6687e-10, stop_high_current_ua=0.00016687, phi1_hi=-2.3136e-07, phi2_hi=-5.0141e-07, phi1b_hi=3.6, phi2b_hi=3.6, cmp_clk_hi=-6.0926e-07, i_lo=-1.9131e-10, stop_low_current_ua=0.00019131, phi1_lo=5.4118e-12, phi2_lo=5.3204e-12, phi1b_lo=3.6, phi2b_lo=3.6, cmp_clk_lo=3.2226e-12
+Figures (slow_temp_-40.0_vddio_3.6): t1r=2.07017e-07, t1f=2.30579e-07, t2r=2.32043e-07, t2f=2.05451e-07, tkr=2.07040e-07, tkf=2.30594e-07, gap12_ns=1.46398e+00, gap21_ns=1.56616e+00, gap_min_ns=1.46398e+00, gap_max_ns=1.56616e+00, phi1_ns=2.35616e+01, window_ns=2.35540e+01, cmp_clk_lead_ns=-2.24973e-02, i_run=-1.129540e-05, run_current_ua=1.12954e+01, i_hi=-1.668730e-10, stop_high_current_ua=1.66873e-04, phi1_hi=-2.313574e-07, phi2_hi=-5.014121e-07, phi1b_hi=3.600001e+00, phi2b_hi=3.599999e+00, cmp_clk_hi=-6.092615e-07, i_lo=-1.913073e-10, stop_low_current_ua=1.91307e-04, phi1_lo=5.411821e-12, phi2_lo=5.320404e-12, phi1b_lo=3.600000e+00, phi2b_lo=3.600000e+00, cmp_clk_lo=3.222608e-12
 
 ### cmp (cmp, lvl_down, nol_gen), ss cold, core 1.08 V, VDDIO 3.6 V
 
     signoff sim benches/crossings.toml cmp --corner slow --at temp=-40 --at vddio=3.6 --samples 0 -j 1
 
-Runs finished; 2 row(s) missed at this point (below).
+Runs finished; 1 row(s) missed at this point (below).
 
-- cmp_delay, met on the schematic: 4.84094 ns (at most 25) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 2.4649 to 4.8409
-- cmp_decide, met on the schematic: 21.3189 % (at most 50) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 11.034 to 21.319
-- cmp_kick_dec, missed on the schematic: 2.11739 mV (at most 1.5) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 1.6918 to 2.1174, 2 outside
-- cmp_idle_decided, met on the schematic: 3.94547 nA (at most 10) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 3.6672 to 3.9455
-- cmp_idle_precharge, met on the schematic: 3.12309 nA (at most 10) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 2.9919 to 3.1231
-- cmp_power, missed on the schematic: 34.2792 uW (at most 25) at slow temp=-40.0 vcmsel=0 vddio=3.6; 2 values from 28.607 to 34.279, 2 outside
+- cmp_delay, met on the schematic: 5.35767 ns (at most 25) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 2.8573 to 5.3577
+- cmp_decide, met on the schematic: 23.4982 % (at most 50) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 12.689 to 23.498
+- cmp_kick_dec, met on the schematic: 1.48174 mV (at most 1.5) at slow temp=-40.0 vcmsel=0 vddio=3.6; 2 values from 0.69541 to 1.4817
+- cmp_idle_decided, met on the schematic: 6.45257 nA (at most 10) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 5.829 to 6.4526
+- cmp_idle_precharge, met on the schematic: 4.21197 nA (at most 10) at slow temp=-40.0 vcmsel=1 vddio=3.6; 2 values from 3.9304 to 4.212
+- cmp_power, missed on the schematic: 36.072 uW (at most 25) at slow temp=-40.0 vcmsel=0 vddio=3.6; 2 values from 29.003 to 36.072, 2 outside
 
-Figures: vpup=0.60061, vnup=0.6, vpdn=0.59914, vndn=0.6, offset_mv=-0.12593, hyst_mv=1.4718, vtrip=-0.00012595, trip_err_uv=-0.019295, tr10=2.4649e-09, or10=2.3633e-11, tf10=2.3751e-09, of10=3.6, tr1=2.5974e-09, or1=2.6506e-11, tf1=2.505e-09, of1=3.6, dr10=2.4649, df10=2.3751, dr1=2.5974, df1=2.505, delay_ns=2.4649, delay_1mv_ns=2.5974, twin=2.354e-08, window_ns=23.54, decide_pct=11.034, innmax=0.60155, innmin=0.58643, kick_mv=13.571, kr10=0.59975, kf10=0.59831 and 9 more
-Figures: vpup=2.3999, vnup=2.4, vpdn=2.3991, vndn=2.4, offset_mv=-0.46304, hyst_mv=0.7923, vtrip=-0.00046281, trip_err_uv=0.23191, tr10=4.8409e-09, or10=1.4125e-11, tf10=4.6939e-09, of10=3.6, tr1=5.0186e-09, or1=1.6599e-11, tf1=4.9079e-09, of1=3.6, dr10=4.8409, df10=4.6939, dr1=5.0186, df1=4.9079, delay_ns=4.8409, delay_1mv_ns=5.0186, twin=2.3541e-08, window_ns=23.541, decide_pct=21.319, innmax=2.4009, innmin=2.3916, kick_mv=8.4355, kr10=2.399, kf10=2.3979 and 9 more
+Figures (slow_temp_-40.0_vcmsel_0_vddio_3.6): vpup=6.006156e-01, vnup=6.000000e-01, vpdn=5.991383e-01, vndn=6.000000e-01, offset_mv=-1.23078e-01, hyst_mv=1.47731e+00, vtrip=-1.230869e-04, trip_err_uv=-9.00056e-03, or10=3.602703e-11, of10=3.600000e+00, or1=4.020153e-11, of1=3.600000e+00, dr10=2.85735e+00, df10=2.76522e+00, dr1=2.98712e+00, df1=2.89022e+00, delay_ns=2.85735e+00, delay_1mv_ns=2.98712e+00, window_ns=2.35404e+01, decide_pct=1.26893e+01, innmax=6.020593e-01, innmin=5.833776e-01, kick_mv=1.66224e+01, kr10=6.004651e-01, kf10=5.985183e-01, kr1=6.006218e-01, kf1=5.997712e-01, kick_dec_mv=1.48174e+00, iavg=-1.002000e-05, power_uw=3.60720e+01, idec=-5.828987e-09, ipre=-3.930402e-09, iq_dec_na=5.82899e+00, iq_pre_na=3.93040e+00
+Figures (slow_temp_-40.0_vcmsel_1_vddio_3.6): vpup=2.400652e+00, vnup=2.400000e+00, vpdn=2.399138e+00, vndn=2.400000e+00, offset_mv=-1.05150e-01, hyst_mv=1.51412e+00, vtrip=-1.051858e-04, trip_err_uv=-3.53819e-02, or10=1.600942e-11, of10=3.600000e+00, or1=1.972162e-11, of1=3.600000e+00, dr10=5.35767e+00, df10=5.21126e+00, dr1=5.53160e+00, df1=5.45216e+00, delay_ns=5.35767e+00, delay_1mv_ns=5.53160e+00, window_ns=2.35405e+01, decide_pct=2.34982e+01, innmax=2.400972e+00, innmin=2.391895e+00, kick_mv=8.10543e+00, kr10=2.400569e+00, kf10=2.399305e+00, kr1=2.400334e+00, kf1=2.399549e+00, kick_dec_mv=6.95412e-01, iavg=-8.056248e-06, power_uw=2.90025e+01, idec=-6.452567e-09, ipre=-4.211966e-09, iq_dec_na=6.45257e+00, iq_pre_na=4.21197e+00
 
 ### lvl (lvl_up), ss cold, core 1.08 V, VDDIO 3.6 V
 
@@ -179,17 +225,17 @@ Figures: vpup=2.3999, vnup=2.4, vpdn=2.3991, vndn=2.4, offset_mv=-0.46304, hyst_
 - lvl_up_delay, met on the schematic: 0.729386 ns (at most 1) at slow temp=-40.0 vdd=1.08 vddio=3.6
 - lvl_up_duty, met on the schematic: 0.00967515 ns (at most 0.3) at slow temp=-40.0 vdd=1.08 vddio=3.6
 
-Figures: ur1=7.1971e-10, ur2=7.1971e-10, uf1=7.2939e-10, uf2=7.2939e-10, ubr=9.6316e-10, ubf=4.7652e-10, up_rise_ns=0.71971, up_fall_ns=0.72939, up_delay_ns=0.72939, up_duty_err_ns=0.0096752, upb_delay_ns=0.96316, dr=8.2197e-11, df=5.4595e-10, down_delay_ns=0.54595, down_duty_err_ns=0.46375
+Figures (slow_temp_-40.0_vdd_1.08_vddio_3.6): up_rise_ns=7.19711e-01, up_fall_ns=7.29386e-01, up_delay_ns=7.29386e-01, up_duty_err_ns=9.67515e-03, upb_delay_ns=9.63159e-01, down_delay_ns=5.45951e-01, down_duty_err_ns=4.63754e-01
 
 ### supok (supply_ok, lvl_up, rst_hold), ss cold, core 1.08 V, VDDIO 3.6 V
 
     signoff sim benches/crossings.toml supok --corner slow --at temp=-40 --at vddio=3.6 --samples 0 -j 1
 
 - supply_ok_current, met on the schematic: 0.115519 uA (at most 0.2) at slow temp=-40.0 vddio=3.6
-- supply_ok_trip, met on the schematic: 1.02308 V (at most 1.08) at slow temp=-40.0 vddio=3.6
-- supply_ok_margin, met on the schematic: 0.200393 V (at least 0.05) at slow temp=-40.0 vddio=3.6
+- supply_ok_trip, met on the schematic: 1.023073 V (at most 1.08) at slow temp=-40.0 vddio=3.6
+- supply_ok_margin, met on the schematic: 0.20036 V (at least 0.05) at slow temp=-40.0 vddio=3.6
 
-Figures: trip_up_v=1.0231, trip_down_v=0.66269, iqs=-1.1552e-07, iq_ua=0.11552, fa=0.82269, fb=0.82262, lvl_follow_v=0.82269, trip_margin_v=0.20039, ok_novdd_v=0.066101, rst_novdd_v=3.6, rst_novdd_min_v=1.8258, rst_up_v=1.0073e-11
+Figures (slow_temp_-40.0_vddio_3.6): trip_up_v=1.023073e+00, trip_down_v=6.626868e-01, iqs=-1.155187e-07, iq_ua=1.15519e-01, fa=8.227121e-01, fb=8.226460e-01, lvl_follow_v=8.22712e-01, trip_margin_v=2.00360e-01, ok_novdd_v=6.565912e-02, rst_novdd_v=3.600000e+00, rst_novdd_min_v=1.824557e+00, rst_up_v=1.491201e-11
 
 ### drv (pre-drivers, out_stage, leg_gate), ss cold, core 1.08 V, VDDIO 3.6 V
 
@@ -197,16 +243,39 @@ Figures: trip_up_v=1.0231, trip_down_v=0.66269, iqs=-1.1552e-07, iq_ua=0.11552, 
 
 - driver_crowbar, met on the schematic: 0.888063 pC (at most 3) at slow temp=-40.0 vddio=3.6
 
-Figures: tf80=5.5944e-08, tf20=5.7288e-08, tr20=1.059e-07, tr80=1.0735e-07, slew_fall_vns=1.6066, slew_rise_vns=1.4904, qf_io=-2.2737e-13, qr_io=3.6881e-11, qr_pad=3.5993e-11, crowbar_pc=0.88806, v1=3.6003, v2=3.6001, v3=3.6169, v4=-0.0061738, v5=3.6167, v6=-6.7714e-07, v7=-9.2912e-08, v8=-0.0061659, v9=3.6167, v10=-0.0061795, v11=3.6003, vone=3.6001, vzero=-9.2912e-08, tgu=1.5676e-10, tgd=2.4276e-10, leg_gate_tpd_ps=242.75, swing_pct=100
+Figures (slow_temp_-40.0_vddio_3.6): tf80=5.59436e-08, tf20=5.72880e-08, tr20=1.05901e-07, tr80=1.07350e-07, slew_fall_vns=1.60665e+00, slew_rise_vns=1.49035e+00, qf_io=-2.27373e-13, qr_io=3.68815e-11, qr_pad=3.59934e-11, crowbar_pc=8.88063e-01, v1=3.600293e+00, v2=3.600068e+00, v3=3.616856e+00, v4=-6.173794e-03, v5=3.616743e+00, v6=-6.771444e-07, v7=-9.291194e-08, v8=-6.165930e-03, v9=3.616743e+00, v10=-6.179482e-03, v11=3.600293e+00, vone=3.60007e+00, vzero=-9.29119e-08, leg_gate_tpd_ps=2.42755e+02, swing_pct=1.00000e+02
+
+### viook (vddio_ok, rst_hold), ss cold, core 1.08 V, VDDIO 3.6 V
+
+    signoff sim benches/crossings.toml viook --corner slow --at temp=-40 --at vddio=3.6 --samples 0 -j 1
+
+- vddio_ok_trip, met on the schematic: 2.492219 V (at most 2.7) at slow temp=-40.0 vddio=3.6
+- vddio_ok_floor, met on the schematic: 2.499264 V (at least 1.3) at slow temp=-40.0 vddio=3.6
+- vddio_ok_idle_current, met on the schematic: 2.06869e-05 uA (at most 0.01) at slow temp=-40.0 vddio=3.6
+- vddio_ok_held_current, met on the schematic: 2.90279e-05 uA (at most 0.01) at slow temp=-40.0 vddio=3.6
+
+Figures (slow_temp_-40.0_vddio_3.6): trip_up_v=2.492219e+00, trip_down_v=2.499264e+00, ok_low_v=1.025084e-01, sample_delay_ns=1.29820e+00, rst_delay_ns=1.45053e+00, qs=-2.16581e-13, ih=-2.902794e-11, ii=-2.068685e-11, q_sample_fc=2.16581e+02, iq_held_ua=2.90279e-05, iq_idle_ua=2.06869e-05
+
+### viocmp (vio_div, cmp, lvl_down), ss cold, core 1.08 V, VDDIO 3.6 V
+
+    signoff sim benches/crossings.toml viocmp --corner slow --at temp=-40 --at vddio=3.6 --samples 0 -j 1
+
+- vio_trip, met on the schematic: 3.23615 V (at least 3.22, at most 3.28) at slow temp=-40.0 vddio=3.6
+- vio_trip_tt, met on the schematic: 3.23615 V (at least 3.22, at most 3.28) at slow temp=-40.0 vddio=3.6
+- vio_drift, met on the schematic: -0.0355012 mV (at least -1, at most 1) at slow temp=-40.0 vddio=3.6
+
+Figures (slow_temp_-40.0_vddio_3.6): vd0=1.214808e+00, vio_beta=3.37447e-01, vda=1.215879e+00, vdb=1.215843e+00, vrb=1.094148e+00, vio_drift_mv=-3.55012e-02, vfl=1.216269e+00, vflip=1.21589e+00, vio_trip_v=3.23615e+00, vio_margin_mv=1.61519e+01, vlo=1.231082e-11, vio_lo=0.00000e+00
 
 ### det (det_n, det_p, nol_gen), ss with bcs passives
 
     signoff sim benches/crossings.toml det --corner ss_bcs --samples 0 -j 1
 
-- det_level_n, met on the schematic: 1.13558 V (at least 0, at most 3.3) at ss_bcs temp=27 vddio=3.3
-- det_level_p, met on the schematic: 1.50506 V (at least 0, at most 3.3) at ss_bcs temp=27 vddio=3.3
+- det_level_n, met on the schematic: 1.13248 V (at least 0, at most 3.3) at ss_bcs temp=27 vddio=3.3
+- det_level_p, met on the schematic: 1.50104 V (at least 0, at most 3.3) at ss_bcs temp=27 vddio=3.3
+- det_share_n, met on the schematic: 0.252905 (at least 0.241, at most 0.267) at ss_bcs temp=27 vddio=3.3
+- det_share_p, met on the schematic: 0.213812 (at least 0.205, at most 0.227) at ss_bcs temp=27 vddio=3.3
 
-Figures: vn1=0.29297, vn2=0.51148, vn3=0.67224, vn4=0.79159, vn5=0.88132, vn6=0.94977, vn7=1.0028, vn8=1.0446, vn9=1.0781, vn10=1.1054, vn11=1.128, vn12=1.147, vn13=1.1633, vn14=1.1773, vn15=1.1896, vn16=1.2005, vn17=1.2102, vn18=1.2189, vn19=1.2268, vn20=1.234, vp1=0.33108, vp2=0.58902, vp3=0.78891, vp4=0.94518, vp5=1.0687, vp6=1.1676, vp7=1.2477, vp8=1.3135, vp9=1.3681, vp10=1.4141 and 28 more
+Figures (ss_bcs_temp_27_vddio_3.3): vn1=2.861008e-01, vn2=5.002825e-01, vn3=6.601675e-01, vn4=7.796168e-01, vn5=8.699509e-01, vn6=9.392473e-01, vn7=9.930569e-01, vn8=1.035520e+00, vn9=1.069464e+00, vn10=1.097226e+00, vn11=1.120303e+00, vn12=1.139765e+00, vn13=1.156380e+00, vn14=1.170731e+00, vn15=1.183280e+00, vn16=1.194352e+00, vn17=1.204214e+00, vn18=1.213078e+00, vn19=1.221094e+00, vn20=1.228420e+00, vp1=3.214150e-01, vp2=5.745079e-01, vp3=7.726110e-01, vp4=9.283572e-01, vp5=1.052131e+00, vp6=1.151705e+00, vp7=1.232649e+00, vp8=1.299302e+00, vp9=1.354688e+00, vp10=1.401093e+00, vp11=1.440905e+00, vp12=1.475367e+00, vp13=1.505448e+00, vp14=1.531932e+00, vp15=1.555468e+00, vp16=1.576542e+00, vp17=1.595547e+00, vp18=1.612788e+00, vp19=1.628522e+00, vp20=1.642957e+00, a_n=2.52905e-01, a_p=2.13812e-01, amp_n=1.13248e+00, amp_p=1.50104e+00, cptop_n=1.260978e+00, cptop_p=1.703857e+00, vn_step1_mv=2.86101e+02, vp_step1_mv=3.21415e+02, tx_n=6.86233e-07, tx_p=7.34914e-07, n_count=8.00000e+00, p_count=9.00000e+00, adc_n=1.218196e+00, adc_p=1.663824e+00, vrefn_v=1.041025e+00, vrefp_v=1.353182e+00, i_io=-3.625098e-05, det_power_uw=1.19628e+02
 
 ### nol (nol_gen), ss with bcs passives
 
@@ -217,29 +286,29 @@ Figures: vn1=0.29297, vn2=0.51148, vn3=0.67224, vn4=0.79159, vn5=0.88132, vn6=0.
 - nol_gap_min, met on the schematic: 1.74737 ns (at least 1) at ss_bcs temp=-40; 2 values from 1.7474 to 2.8183
 - nol_gap_max, met on the schematic: 2.98558 ns (at most 3.5) at ss_bcs temp=125; 2 values from 1.8696 to 2.9856
 
-Figures: t1r=2.0857e-07, t1f=2.3076e-07, t2r=2.3358e-07, t2f=2.0558e-07, tkr=2.086e-07, tkf=2.3078e-07, gap12_ns=2.8183, gap21_ns=2.9856, gap_min_ns=2.8183, gap_max_ns=2.9856, phi1_ns=22.191, window_ns=22.185, cmp_clk_lead_ns=-0.027961, i_run=-9.0526e-06, run_current_ua=9.0526, i_hi=-5.7488e-10, stop_high_current_ua=0.00057488, phi1_hi=9.1487e-08, phi2_hi=9.1863e-08, phi1b_hi=3, phi2b_hi=3, cmp_clk_hi=8.3826e-08, i_lo=-5.8388e-10, stop_low_current_ua=0.00058388, phi1_lo=9.1955e-08, phi2_lo=9.1954e-08, phi1b_lo=3, phi2b_lo=3, cmp_clk_lo=8.3689e-08
-Figures: t1r=2.0735e-07, t1f=2.3062e-07, t2r=2.3237e-07, t2f=2.0548e-07, tkr=2.0737e-07, tkf=2.3064e-07, gap12_ns=1.7474, gap21_ns=1.8696, gap_min_ns=1.7474, gap_max_ns=1.8696, phi1_ns=23.268, window_ns=23.265, cmp_clk_lead_ns=-0.020628, i_run=-8.688e-06, run_current_ua=8.688, i_hi=-1.7667e-10, stop_high_current_ua=0.00017667, phi1_hi=-3.7951e-06, phi2_hi=1.0747e-06, phi1b_hi=3, phi2b_hi=3, cmp_clk_hi=4.2746e-06, i_lo=-1.9252e-10, stop_low_current_ua=0.00019252, phi1_lo=4.4224e-12, phi2_lo=4.0837e-12, phi1b_lo=3, phi2b_lo=3, cmp_clk_lo=2.6902e-12
-Figures: t1r=2.0857e-07, t1f=2.3076e-07, t2r=2.3358e-07, t2f=2.0558e-07, tkr=2.086e-07, tkf=2.3078e-07, gap12_ns=2.8183, gap21_ns=2.9856, gap_min_ns=2.8183, gap_max_ns=2.9856, phi1_ns=22.191, window_ns=22.185, cmp_clk_lead_ns=-0.027961, i_run=-9.0526e-06, run_current_ua=9.0526, i_hi=-5.7488e-10, stop_high_current_ua=0.00057488, phi1_hi=9.1487e-08, phi2_hi=9.1863e-08, phi1b_hi=3, phi2b_hi=3, cmp_clk_hi=8.3826e-08, i_lo=-5.8388e-10, stop_low_current_ua=0.00058388, phi1_lo=9.1955e-08, phi2_lo=9.1954e-08, phi1b_lo=3, phi2b_lo=3, cmp_clk_lo=8.3689e-08
+Figures (ss_bcs): t1r=2.08569e-07, t1f=2.30759e-07, t2r=2.33578e-07, t2f=2.05583e-07, tkr=2.08597e-07, tkf=2.30782e-07, gap12_ns=2.81830e+00, gap21_ns=2.98558e+00, gap_min_ns=2.81830e+00, gap_max_ns=2.98558e+00, phi1_ns=2.21907e+01, window_ns=2.21853e+01, cmp_clk_lead_ns=-2.79611e-02, i_run=-9.052564e-06, run_current_ua=9.05256e+00, i_hi=-5.748839e-10, stop_high_current_ua=5.74884e-04, phi1_hi=9.148683e-08, phi2_hi=9.186267e-08, phi1b_hi=3.000000e+00, phi2b_hi=3.000000e+00, cmp_clk_hi=8.382640e-08, i_lo=-5.838804e-10, stop_low_current_ua=5.83880e-04, phi1_lo=9.195454e-08, phi2_lo=9.195403e-08, phi1b_lo=3.000000e+00, phi2b_lo=3.000000e+00, cmp_clk_lo=8.368899e-08
+Figures (ss_bcs_temp_-40): t1r=2.07354e-07, t1f=2.30622e-07, t2r=2.32370e-07, t2f=2.05485e-07, tkr=2.07375e-07, tkf=2.30640e-07, gap12_ns=1.74737e+00, gap21_ns=1.86960e+00, gap_min_ns=1.74737e+00, gap_max_ns=1.86960e+00, phi1_ns=2.32679e+01, window_ns=2.32646e+01, cmp_clk_lead_ns=-2.06276e-02, i_run=-8.687993e-06, run_current_ua=8.68799e+00, i_hi=-1.766708e-10, stop_high_current_ua=1.76671e-04, phi1_hi=-3.795129e-06, phi2_hi=1.074693e-06, phi1b_hi=2.999978e+00, phi2b_hi=3.000002e+00, cmp_clk_hi=4.274618e-06, i_lo=-1.925155e-10, stop_low_current_ua=1.92516e-04, phi1_lo=4.422388e-12, phi2_lo=4.083663e-12, phi1b_lo=3.000000e+00, phi2b_lo=3.000000e+00, cmp_clk_lo=2.690159e-12
+Figures (ss_bcs_temp_125): t1r=2.08569e-07, t1f=2.30759e-07, t2r=2.33578e-07, t2f=2.05583e-07, tkr=2.08597e-07, tkf=2.30782e-07, gap12_ns=2.81830e+00, gap21_ns=2.98558e+00, gap_min_ns=2.81830e+00, gap_max_ns=2.98558e+00, phi1_ns=2.21907e+01, window_ns=2.21853e+01, cmp_clk_lead_ns=-2.79611e-02, i_run=-9.052564e-06, run_current_ua=9.05256e+00, i_hi=-5.748839e-10, stop_high_current_ua=5.74884e-04, phi1_hi=9.148683e-08, phi2_hi=9.186267e-08, phi1b_hi=3.000000e+00, phi2b_hi=3.000000e+00, cmp_clk_hi=8.382640e-08, i_lo=-5.838804e-10, stop_low_current_ua=5.83880e-04, phi1_lo=9.195454e-08, phi2_lo=9.195403e-08, phi1b_lo=3.000000e+00, phi2b_lo=3.000000e+00, cmp_clk_lo=8.368899e-08
 
 ### cmp (cmp, lvl_down, nol_gen), ss with bcs passives
 
     signoff sim benches/crossings.toml cmp --corner ss_bcs --samples 0 -j 1
 
-Runs finished; 1 row(s) missed at this point (below).
+Runs finished; 2 row(s) missed at this point (below).
 
-- cmp_delay, met on the schematic: 6.76797 ns (at most 25) at ss_bcs temp=125 vcmsel=1; 4 values from 3.0223 to 6.768
-- cmp_decide, met on the schematic: 31.9288 % (at most 50) at ss_bcs temp=125 vcmsel=1; 4 values from 13.659 to 31.929
-- cmp_kick_dec, missed on the schematic: 1.63357 mV (at most 1.5) at ss_bcs temp=125 vcmsel=0; 4 values from 1.1634 to 1.6336, 1 outside
-- cmp_idle_decided, met on the schematic: 7.72893 nA (at most 10) at ss_bcs vcmsel=1; 2 values from 6.8455 to 7.7289
-- cmp_idle_precharge, met on the schematic: 5.42318 nA (at most 10) at ss_bcs vcmsel=1; 2 values from 5.3172 to 5.4232
-- cmp_power, met on the schematic: 23.4297 uW (at most 25) at ss_bcs vcmsel=0; 2 values from 20.58 to 23.43
+- cmp_delay, met on the schematic: 7.54661 ns (at most 25) at ss_bcs temp=125 vcmsel=1; 4 values from 3.4888 to 7.5466
+- cmp_decide, met on the schematic: 35.4441 % (at most 50) at ss_bcs temp=125 vcmsel=1; 4 values from 15.658 to 35.444
+- cmp_kick_dec, missed on the schematic: 1.80397 mV (at most 1.5) at ss_bcs temp=125 vcmsel=0; 4 values from 0.75035 to 1.804, 1 outside
+- cmp_idle_decided, missed on the schematic: 12.6065 nA (at most 10) at ss_bcs vcmsel=1; 2 values from 11.337 to 12.607, 2 outside
+- cmp_idle_precharge, met on the schematic: 7.71432 nA (at most 10) at ss_bcs vcmsel=1; 2 values from 7.4919 to 7.7143
+- cmp_power, met on the schematic: 24.6383 uW (at most 25) at ss_bcs vcmsel=0; 2 values from 21.197 to 24.638
 
-Figures: vpup=0.60062, vnup=0.6, vpdn=0.59914, vndn=0.6, offset_mv=-0.11915, hyst_mv=1.4847, vtrip=-0.00011915, trip_err_uv=0.00046263, tr10=3.0223e-09, or10=1.8969e-11, tf10=2.9095e-09, of10=3, tr1=3.1753e-09, or1=2.2207e-11, tf1=3.0662e-09, of1=3, dr10=3.0223, df10=2.9095, dr1=3.1753, df1=3.0662, delay_ns=3.0223, delay_1mv_ns=3.1753, twin=2.3248e-08, window_ns=23.248, decide_pct=13.659, innmax=0.6012, innmin=0.58961, kick_mv=10.393, kr10=0.59958, kf10=0.59871 and 9 more
-Figures: vpup=1.8007, vnup=1.8, vpdn=1.7991, vndn=1.8, offset_mv=-0.10405, hyst_mv=1.5164, vtrip=-0.00010408, trip_err_uv=-0.022336, tr10=5.1671e-09, or10=1.2206e-11, tf10=5.0077e-09, of10=3, tr1=5.3501e-09, or1=1.5046e-11, tf1=5.2638e-09, of1=3, dr10=5.1671, df10=5.0077, dr1=5.3501, df1=5.2638, delay_ns=5.1671, delay_1mv_ns=5.3501, twin=2.3248e-08, window_ns=23.248, decide_pct=23.013, innmax=1.8008, innmin=1.793, kick_mv=7.0205, kr10=1.7995, kf10=1.7985 and 9 more
-Figures: vpup=0.60067, vnup=0.6, vpdn=0.59985, vndn=0.6, offset_mv=0.26089, hyst_mv=0.81548, vtrip=0.00026085, trip_err_uv=-0.037408, tr10=4.6818e-09, or10=1.8354e-07, tf10=4.5326e-09, of10=3, tr1=4.9455e-09, or1=1.8355e-07, tf1=4.8052e-09, of1=3, dr10=4.6818, df10=4.5326, dr1=4.9455, df1=4.8052, delay_ns=4.6818, delay_1mv_ns=4.9455, twin=2.216e-08, window_ns=22.16, decide_pct=22.318, innmax=0.6011, innmin=0.58926, kick_mv=10.742, kr10=0.59955, kf10=0.59837 and 9 more
-Figures: vpup=1.8007, vnup=1.8, vpdn=1.7991, vndn=1.8, offset_mv=-0.081459, hyst_mv=1.5575, vtrip=-8.1529e-05, trip_err_uv=-0.070979, tr10=6.768e-09, or10=1.8352e-07, tf10=6.5759e-09, of10=3, tr1=7.0753e-09, or1=1.8353e-07, tf1=6.8734e-09, of1=3, dr10=6.768, df10=6.5759, dr1=7.0753, df1=6.8734, delay_ns=6.768, delay_1mv_ns=7.0753, twin=2.216e-08, window_ns=22.16, decide_pct=31.929, innmax=1.8007, innmin=1.7924, kick_mv=7.599, kr10=1.7998, kf10=1.7988 and 9 more
-Figures: vpup=0.60067, vnup=0.6, vpdn=0.59985, vndn=0.6, offset_mv=0.26089, hyst_mv=0.81548, vtrip=0.00026085, trip_err_uv=-0.037408, tr10=4.6818e-09, or10=1.8354e-07, tf10=4.5326e-09, of10=3, tr1=4.9455e-09, or1=1.8355e-07, tf1=4.8052e-09, of1=3, dr10=4.6818, df10=4.5326, dr1=4.9455, df1=4.8052, delay_ns=4.6818, delay_1mv_ns=4.9455, twin=2.216e-08, window_ns=22.16, decide_pct=22.318, innmax=0.6011, innmin=0.58926, kick_mv=10.742, kr10=0.59955, kf10=0.59837 and 9 more
-Figures: vpup=1.8007, vnup=1.8, vpdn=1.7991, vndn=1.8, offset_mv=-0.081459, hyst_mv=1.5575, vtrip=-8.1529e-05, trip_err_uv=-0.070979, tr10=6.768e-09, or10=1.8352e-07, tf10=6.5759e-09, of10=3, tr1=7.0753e-09, or1=1.8353e-07, tf1=6.8734e-09, of1=3, dr10=6.768, df10=6.5759, dr1=7.0753, df1=6.8734, delay_ns=6.768, delay_1mv_ns=7.0753, twin=2.216e-08, window_ns=22.16, decide_pct=31.929, innmax=1.8007, innmin=1.7924, kick_mv=7.599, kr10=1.7998, kf10=1.7988 and 9 more
+Figures (ss_bcs_temp_-40_vcmsel_0): vpup=6.006299e-01, vnup=6.000000e-01, vpdn=5.991385e-01, vndn=6.000000e-01, offset_mv=-1.15790e-01, hyst_mv=1.49133e+00, vtrip=-1.158025e-04, trip_err_uv=-1.20728e-02, or10=2.870893e-11, of10=3.000000e+00, or1=3.343826e-11, of1=3.000000e+00, dr10=3.48881e+00, df10=3.37213e+00, dr1=3.64028e+00, df1=3.52724e+00, delay_ns=3.48881e+00, delay_1mv_ns=3.64028e+00, window_ns=2.32481e+01, decide_pct=1.56584e+01, innmax=6.015470e-01, innmin=5.875059e-01, kick_mv=1.24941e+01, kr10=6.002963e-01, kf10=5.989618e-01, kr1=6.001710e-01, kf1=5.997859e-01, kick_dec_mv=1.03822e+00, iavg=-7.744126e-06, power_uw=2.32324e+01, idec=-5.987201e-09, ipre=-3.961175e-09, iq_dec_na=5.98720e+00, iq_pre_na=3.96118e+00
+Figures (ss_bcs_temp_-40_vcmsel_1): vpup=1.800663e+00, vnup=1.800000e+00, vpdn=1.799138e+00, vndn=1.800000e+00, offset_mv=-9.95560e-02, hyst_mv=1.52433e+00, vtrip=-9.958257e-05, trip_err_uv=-2.65397e-02, or10=1.414195e-11, of10=3.000000e+00, or1=1.839356e-11, of1=3.000000e+00, dr10=5.73376e+00, df10=5.56125e+00, dr1=5.92846e+00, df1=5.82565e+00, delay_ns=5.73376e+00, delay_1mv_ns=5.92846e+00, window_ns=2.32479e+01, decide_pct=2.55010e+01, innmax=1.800845e+00, innmin=1.793026e+00, kick_mv=6.97369e+00, kr10=1.800750e+00, kf10=1.799623e+00, kr1=1.800527e+00, kf1=1.799849e+00, kick_dec_mv=7.50347e-01, iavg=-6.482711e-06, power_uw=1.94481e+01, idec=-6.442045e-09, ipre=-4.174691e-09, iq_dec_na=6.44205e+00, iq_pre_na=4.17469e+00
+Figures (ss_bcs_temp_125_vcmsel_0): vpup=6.006777e-01, vnup=6.000000e-01, vpdn=5.998512e-01, vndn=6.000000e-01, offset_mv=2.64415e-01, hyst_mv=8.26493e-01, vtrip=2.643604e-04, trip_err_uv=-5.45520e-02, or10=1.835644e-07, of10=3.000000e+00, or1=1.835755e-07, of1=3.000000e+00, dr10=5.36175e+00, df10=5.21107e+00, dr1=5.61176e+00, df1=5.49102e+00, delay_ns=5.36175e+00, delay_1mv_ns=5.61176e+00, window_ns=2.21597e+01, decide_pct=2.53241e+01, innmax=6.014619e-01, innmin=5.869010e-01, kick_mv=1.30990e+01, kr10=5.997318e-01, kf10=5.981960e-01, kr1=5.999167e-01, kf1=5.992897e-01, kick_dec_mv=1.80397e+00, iavg=-8.212757e-06, power_uw=2.46383e+01, idec=-1.133704e-08, ipre=-7.491912e-09, iq_dec_na=1.13370e+01, iq_pre_na=7.49191e+00
+Figures (ss_bcs_temp_125_vcmsel_1): vpup=1.800709e+00, vnup=1.800000e+00, vpdn=1.799140e+00, vndn=1.800000e+00, offset_mv=-7.56380e-02, hyst_mv=1.56838e+00, vtrip=-7.572197e-05, trip_err_uv=-8.39602e-02, or10=1.835308e-07, of10=3.000000e+00, or1=1.835408e-07, of1=3.000000e+00, dr10=7.54661e+00, df10=7.34277e+00, dr1=7.85427e+00, df1=7.65928e+00, delay_ns=7.54661e+00, delay_1mv_ns=7.85427e+00, window_ns=2.21596e+01, decide_pct=3.54441e+01, innmax=1.800923e+00, innmin=1.792212e+00, kick_mv=7.78834e+00, kr10=1.800884e+00, kf10=1.799838e+00, kr1=1.800828e+00, kf1=1.800136e+00, kick_dec_mv=8.84234e-01, iavg=-7.065688e-06, power_uw=2.11971e+01, idec=-1.260650e-08, ipre=-7.714323e-09, iq_dec_na=1.26065e+01, iq_pre_na=7.71432e+00
+Figures (ss_bcs_vcmsel_0): vpup=6.006777e-01, vnup=6.000000e-01, vpdn=5.998512e-01, vndn=6.000000e-01, offset_mv=2.64415e-01, hyst_mv=8.26493e-01, vtrip=2.643604e-04, trip_err_uv=-5.45520e-02, or10=1.835644e-07, of10=3.000000e+00, or1=1.835755e-07, of1=3.000000e+00, dr10=5.36175e+00, df10=5.21107e+00, dr1=5.61176e+00, df1=5.49102e+00, delay_ns=5.36175e+00, delay_1mv_ns=5.61176e+00, window_ns=2.21597e+01, decide_pct=2.53241e+01, innmax=6.014619e-01, innmin=5.869010e-01, kick_mv=1.30990e+01, kr10=5.997318e-01, kf10=5.981960e-01, kr1=5.999167e-01, kf1=5.992897e-01, kick_dec_mv=1.80397e+00, iavg=-8.212757e-06, power_uw=2.46383e+01, idec=-1.133704e-08, ipre=-7.491912e-09, iq_dec_na=1.13370e+01, iq_pre_na=7.49191e+00
+Figures (ss_bcs_vcmsel_1): vpup=1.800709e+00, vnup=1.800000e+00, vpdn=1.799140e+00, vndn=1.800000e+00, offset_mv=-7.56380e-02, hyst_mv=1.56838e+00, vtrip=-7.572197e-05, trip_err_uv=-8.39602e-02, or10=1.835308e-07, of10=3.000000e+00, or1=1.835408e-07, of1=3.000000e+00, dr10=7.54661e+00, df10=7.34277e+00, dr1=7.85427e+00, df1=7.65928e+00, delay_ns=7.54661e+00, delay_1mv_ns=7.85427e+00, window_ns=2.21596e+01, decide_pct=3.54441e+01, innmax=1.800923e+00, innmin=1.792212e+00, kick_mv=7.78834e+00, kr10=1.800884e+00, kf10=1.799838e+00, kr1=1.800828e+00, kf1=1.800136e+00, kick_dec_mv=8.84234e-01, iavg=-7.065688e-06, power_uw=2.11971e+01, idec=-1.260650e-08, ipre=-7.714323e-09, iq_dec_na=1.26065e+01, iq_pre_na=7.71432e+00
 
 ### lvl (lvl_up), ss with bcs passives
 
@@ -248,19 +317,19 @@ Figures: vpup=1.8007, vnup=1.8, vpdn=1.7991, vndn=1.8, offset_mv=-0.081459, hyst
 - lvl_up_delay, met on the schematic: 0.722554 ns (at most 1) at ss_bcs temp=-40 vdd=1.08 vddio=3.6
 - lvl_up_duty, met on the schematic: 0.00650447 ns (at most 0.3) at ss_bcs temp=-40 vdd=1.08 vddio=3.6
 
-Figures: ur1=7.1605e-10, ur2=7.1605e-10, uf1=7.2255e-10, uf2=7.2255e-10, ubr=9.5525e-10, ubf=4.7384e-10, up_rise_ns=0.71605, up_fall_ns=0.72255, up_delay_ns=0.72255, up_duty_err_ns=0.0065045, upb_delay_ns=0.95525, dr=8.1104e-11, df=5.3865e-10, down_delay_ns=0.53865, down_duty_err_ns=0.45755
+Figures (ss_bcs_temp_-40_vdd_1.08_vddio_3.6): up_rise_ns=7.16050e-01, up_fall_ns=7.22554e-01, up_delay_ns=7.22554e-01, up_duty_err_ns=6.50447e-03, upb_delay_ns=9.55245e-01, down_delay_ns=5.38655e-01, down_duty_err_ns=4.57551e-01
 
 ### supok (supply_ok, lvl_up, rst_hold), ss with bcs passives
 
     signoff sim benches/crossings.toml supok --corner ss_bcs --samples 0 -j 1
 
 - supply_ok_current, met on the schematic: 0.0343709 uA (at most 0.2) at ss_bcs
-- supply_ok_trip, met on the schematic: 0.9643458 V (at most 1.08) at ss_bcs temp=-40; 2 values from 0.83472 to 0.96435
-- supply_ok_margin, met on the schematic: 0.140378 V (at least 0.05) at ss_bcs temp=-40; 2 values from 0.14038 to 0.14448
+- supply_ok_trip, met on the schematic: 0.9643385 V (at most 1.08) at ss_bcs temp=-40; 2 values from 0.83471 to 0.96434
+- supply_ok_margin, met on the schematic: 0.139581 V (at least 0.05) at ss_bcs temp=-40; 2 values from 0.13958 to 0.14447
 
-Figures: trip_up_v=0.83472, trip_down_v=0.40969, iqs=-3.4371e-08, iq_ua=0.034371, fa=0.69024, fb=0.69016, lvl_follow_v=0.69024, trip_margin_v=0.14448, ok_novdd_v=0.060001, rst_novdd_v=3, rst_novdd_min_v=1.5071, rst_up_v=1.7855e-07
-Figures: trip_up_v=0.96435, trip_down_v=0.61978, iqs=-5.3176e-08, iq_ua=0.053176, fa=0.82397, fb=0.82396, lvl_follow_v=0.82397, trip_margin_v=0.14038, ok_novdd_v=0.063094, rst_novdd_v=3, rst_novdd_min_v=1.5132, rst_up_v=7.665e-12
-Figures: trip_up_v=0.83472, trip_down_v=0.40969, iqs=-3.4371e-08, iq_ua=0.034371, fa=0.69024, fb=0.69016, lvl_follow_v=0.69024, trip_margin_v=0.14448, ok_novdd_v=0.060001, rst_novdd_v=3, rst_novdd_min_v=1.5071, rst_up_v=1.7855e-07
+Figures (ss_bcs): trip_up_v=8.347076e-01, trip_down_v=4.096882e-01, iqs=-3.437092e-08, iq_ua=3.43709e-02, fa=6.902429e-01, fb=6.901647e-01, lvl_follow_v=6.90243e-01, trip_margin_v=1.44465e-01, ok_novdd_v=5.984871e-02, rst_novdd_v=3.000000e+00, rst_novdd_min_v=1.514046e+00, rst_up_v=2.635418e-07
+Figures (ss_bcs_temp_-40): trip_up_v=9.643385e-01, trip_down_v=6.197757e-01, iqs=-5.317624e-08, iq_ua=5.31762e-02, fa=8.247571e-01, fb=8.247065e-01, lvl_follow_v=8.24757e-01, trip_margin_v=1.39581e-01, ok_novdd_v=6.256527e-02, rst_novdd_v=3.000000e+00, rst_novdd_min_v=1.522983e+00, rst_up_v=1.133730e-11
+Figures (ss_bcs_temp_125): trip_up_v=8.347076e-01, trip_down_v=4.096882e-01, iqs=-3.437092e-08, iq_ua=3.43709e-02, fa=6.902429e-01, fb=6.901647e-01, lvl_follow_v=6.90243e-01, trip_margin_v=1.44465e-01, ok_novdd_v=5.984871e-02, rst_novdd_v=3.000000e+00, rst_novdd_min_v=1.514046e+00, rst_up_v=2.635418e-07
 
 ### drv (pre-drivers, out_stage, leg_gate), ss with bcs passives
 
@@ -268,17 +337,45 @@ Figures: trip_up_v=0.83472, trip_down_v=0.40969, iqs=-3.4371e-08, iq_ua=0.034371
 
 - driver_crowbar, met on the schematic: 0.719654 pC (at most 3) at ss_bcs temp=125; 2 values from 0.70922 to 0.71965
 
-Figures: tf80=5.6026e-08, tf20=5.7477e-08, tr20=1.06e-07, tr80=1.0762e-07, slew_fall_vns=1.2401, slew_rise_vns=1.1134, qf_io=-1.8333e-13, qr_io=3.0703e-11, qr_pad=2.9994e-11, crowbar_pc=0.70922, v1=3.0001, v2=3, v3=3.014, v4=-0.0056689, v5=3.0139, v6=-4.3319e-07, v7=-8.8181e-08, v8=-0.0056688, v9=3.0139, v10=-0.0056689, v11=3.0001, vone=3, vzero=-8.8181e-08, tgu=1.5489e-10, tgd=2.3888e-10, leg_gate_tpd_ps=238.88, swing_pct=100
-Figures: tf80=5.6318e-08, tf20=5.8278e-08, tr20=1.063e-07, tr80=1.0837e-07, slew_fall_vns=0.91825, slew_rise_vns=0.86793, qf_io=-1.8421e-13, qr_io=3.0667e-11, qr_pad=2.9947e-11, crowbar_pc=0.71965, v1=2.9999, v2=3, v3=3.0156, v4=-0.0061496, v5=3.0152, v6=4.746e-06, v7=1.5678e-07, v8=-0.0061773, v9=3.0152, v10=-0.0061496, v11=2.9999, vone=2.9999, vzero=4.746e-06, tgu=1.476e-10, tgd=2.3178e-10, leg_gate_tpd_ps=231.78, swing_pct=99.998
+Figures (ss_bcs_temp_-40): tf80=5.60259e-08, tf20=5.74773e-08, tr20=1.06000e-07, tr80=1.07616e-07, slew_fall_vns=1.24014e+00, slew_rise_vns=1.11341e+00, qf_io=-1.83325e-13, qr_io=3.07031e-11, qr_pad=2.99939e-11, crowbar_pc=7.09217e-01, v1=3.000108e+00, v2=3.000034e+00, v3=3.013991e+00, v4=-5.668884e-03, v5=3.013891e+00, v6=-4.331948e-07, v7=-8.818082e-08, v8=-5.668826e-03, v9=3.013891e+00, v10=-5.668888e-03, v11=3.000109e+00, vone=3.00003e+00, vzero=-8.81808e-08, leg_gate_tpd_ps=2.38876e+02, swing_pct=1.00000e+02
+Figures (ss_bcs_temp_125): tf80=5.63180e-08, tf20=5.82783e-08, tr20=1.06299e-07, tr80=1.08373e-07, slew_fall_vns=9.18250e-01, slew_rise_vns=8.67930e-01, qf_io=-1.84212e-13, qr_io=3.06669e-11, qr_pad=2.99473e-11, crowbar_pc=7.19654e-01, v1=2.999940e+00, v2=3.000001e+00, v3=3.015613e+00, v4=-6.149621e-03, v5=3.015229e+00, v6=4.745985e-06, v7=1.567831e-07, v8=-6.177270e-03, v9=3.015217e+00, v10=-6.149639e-03, v11=2.999941e+00, vone=2.99994e+00, vzero=4.74598e-06, leg_gate_tpd_ps=2.31777e+02, swing_pct=9.99980e+01
+
+### viook (vddio_ok, rst_hold), ss with bcs passives
+
+    signoff sim benches/crossings.toml viook --corner ss_bcs --samples 0 -j 1
+
+- vddio_ok_trip, met on the schematic: 2.493689 V (at most 2.7) at ss_bcs temp=-40; 2 values from 2.0009 to 2.4937
+- vddio_ok_floor, met on the schematic: 2.005568 V (at least 1.3) at ss_bcs temp=125; 2 values from 2.0056 to 2.5031
+- vddio_ok_idle_current, met on the schematic: 7.11555e-05 uA (at most 0.01) at ss_bcs temp=125; 2 values from 2.0326e-05 to 7.1155e-05
+- vddio_ok_held_current, met on the schematic: 0.000107262 uA (at most 0.01) at ss_bcs temp=125; 2 values from 2.9794e-05 to 0.00010726
+
+Figures (ss_bcs_temp_-40): trip_up_v=2.493689e+00, trip_down_v=2.503057e+00, ok_low_v=1.003944e-01, sample_delay_ns=1.97437e+00, rst_delay_ns=2.15550e+00, qs=-1.74104e-13, ih=-2.979418e-11, ii=-2.032549e-11, q_sample_fc=1.74104e+02, iq_held_ua=2.97942e-05, iq_idle_ua=2.03255e-05
+Figures (ss_bcs_temp_125): trip_up_v=2.000941e+00, trip_down_v=2.005568e+00, ok_low_v=8.181951e-02, sample_delay_ns=2.40455e+00, rst_delay_ns=2.68874e+00, qs=-1.74822e-13, ih=-1.072618e-10, ii=-7.115548e-11, q_sample_fc=1.74822e+02, iq_held_ua=1.07262e-04, iq_idle_ua=7.11555e-05
+
+### viocmp (vio_div, cmp, lvl_down), ss with bcs passives
+
+    signoff sim benches/crossings.toml viocmp --corner ss_bcs --samples 0 -j 1
+
+- vio_trip, met on the schematic: 3.26307 V (at least 3.22, at most 3.28) at ss_bcs temp=125 vddio=3.0; 4 values from 3.2565 to 3.2631
+- vio_trip_tt, met on the schematic: 3.26307 V (at least 3.22, at most 3.28) at ss_bcs
+- vio_drift, met on the schematic: -0.0532825 mV (at least -1, at most 1) at ss_bcs temp=125 vddio=3.6; 4 values from -0.053282 to -0.04272
+
+Figures (ss_bcs): vd0=1.005113e+00, vio_beta=3.35038e-01, vda=1.006313e+00, vdb=1.006267e+00, vrb=1.093334e+00, vio_drift_mv=-4.54212e-02, vfl=1.005198e+00, vflip=1.00488e+00, vio_trip_v=3.26307e+00, vio_margin_mv=1.69266e+01, vlo=3.000000e+00, vio_lo=1.00000e+00
+Figures (ss_bcs_temp_-40_vddio_3.0): vd0=1.005404e+00, vio_beta=3.35135e-01, vda=1.006644e+00, vdb=1.006599e+00, vrb=1.093329e+00, vio_drift_mv=-4.51797e-02, vfl=1.005928e+00, vflip=1.00561e+00, vio_trip_v=3.26071e+00, vio_margin_mv=1.92949e+01, vlo=3.000000e+00, vio_lo=1.00000e+00
+Figures (ss_bcs_temp_-40_vddio_3.6): vd0=1.207565e+00, vio_beta=3.35435e-01, vda=1.208866e+00, vdb=1.208823e+00, vrb=1.094154e+00, vio_drift_mv=-4.27203e-02, vfl=1.208686e+00, vflip=1.20831e+00, vio_trip_v=3.25646e+00, vio_margin_mv=2.35387e+01, vlo=1.233852e-11, vio_lo=0.00000e+00
+Figures (ss_bcs_temp_125_vddio_3.0): vd0=1.005113e+00, vio_beta=3.35038e-01, vda=1.006313e+00, vdb=1.006267e+00, vrb=1.093334e+00, vio_drift_mv=-4.54212e-02, vfl=1.005198e+00, vflip=1.00488e+00, vio_trip_v=3.26307e+00, vio_margin_mv=1.69266e+01, vlo=3.000000e+00, vio_lo=1.00000e+00
+Figures (ss_bcs_temp_125_vddio_3.6): vd0=1.207209e+00, vio_beta=3.35336e-01, vda=1.208450e+00, vdb=1.208397e+00, vrb=1.093939e+00, vio_drift_mv=-5.32825e-02, vfl=1.207774e+00, vflip=1.20739e+00, vio_trip_v=3.25892e+00, vio_margin_mv=2.10783e+01, vlo=1.807115e-07, vio_lo=0.00000e+00
 
 ### det (det_n, det_p, nol_gen), ff with wcs passives
 
     signoff sim benches/crossings.toml det --corner ff_wcs --samples 0 -j 1
 
-- det_level_n, met on the schematic: 1.29159 V (at least 0, at most 3.3) at ff_wcs temp=27 vddio=3.3
-- det_level_p, met on the schematic: 1.73615 V (at least 0, at most 3.3) at ff_wcs temp=27 vddio=3.3
+- det_level_n, met on the schematic: 1.28871 V (at least 0, at most 3.3) at ff_wcs temp=27 vddio=3.3
+- det_level_p, met on the schematic: 1.73262 V (at least 0, at most 3.3) at ff_wcs temp=27 vddio=3.3
+- det_share_n, met on the schematic: 0.2551 (at least 0.241, at most 0.267) at ff_wcs temp=27 vddio=3.3
+- det_share_p, met on the schematic: 0.217922 (at least 0.205, at most 0.227) at ff_wcs temp=27 vddio=3.3
 
-Figures: vn1=0.33585, vn2=0.58514, vn3=0.76804, vn4=0.90359, vn5=1.0052, vn6=1.0825, vn7=1.1421, vn8=1.1889, vn9=1.2264, vn10=1.2569, vn11=1.282, vn12=1.303, vn13=1.3209, vn14=1.3362, vn15=1.3496, vn16=1.3614, vn17=1.3718, vn18=1.3812, vn19=1.3896, vn20=1.3973, vp1=0.38758, vp2=0.68859, vp3=0.92081, vp4=1.1015, vp5=1.2436, vp6=1.3565, vp7=1.4471, vp8=1.521, vp9=1.582, vp10=1.6331 and 28 more
+Figures (ff_wcs_temp_27_vddio_3.3): vn1=3.276774e-01, vn2=5.743052e-01, vn3=7.565491e-01, vn4=8.923026e-01, vn5=9.944982e-01, vn6=1.072261e+00, vn7=1.132492e+00, vn8=1.180064e+00, vn9=1.218141e+00, vn10=1.249109e+00, vn11=1.274701e+00, vn12=1.296151e+00, vn13=1.314378e+00, vn14=1.330059e+00, vn15=1.343720e+00, vn16=1.355728e+00, vn17=1.366385e+00, vn18=1.375926e+00, vn19=1.384535e+00, vn20=1.392352e+00, vp1=3.771318e-01, vp2=6.742875e-01, vp3=9.049218e-01, vp4=1.085296e+00, vp5=1.227701e+00, vp6=1.341177e+00, vp7=1.432270e+00, vp8=1.506909e+00, vp9=1.568677e+00, vp10=1.620468e+00, vp11=1.664416e+00, vp12=1.702097e+00, vp13=1.734754e+00, vp14=1.763341e+00, vp15=1.788582e+00, vp16=1.811049e+00, vp17=1.831193e+00, vp18=1.849383e+00, vp19=1.865904e+00, vp20=1.880996e+00, a_n=2.55100e-01, a_p=2.17922e-01, amp_n=1.28871e+00, amp_p=1.73262e+00, cptop_n=1.425119e+00, cptop_p=1.942668e+00, vn_step1_mv=3.27677e+02, vp_step1_mv=3.77132e+02, tx_n=5.83147e-07, tx_p=6.32369e-07, n_count=6.00000e+00, p_count=7.00000e+00, adc_n=1.397836e+00, adc_p=1.931187e+00, vrefn_v=1.040923e+00, vrefp_v=1.353088e+00, i_io=-4.065847e-05, det_power_uw=1.34173e+02
 
 ### nol (nol_gen), ff with wcs passives
 
@@ -289,9 +386,9 @@ Figures: vn1=0.33585, vn2=0.58514, vn3=0.76804, vn4=0.90359, vn5=1.0052, vn6=1.0
 - nol_gap_min, met on the schematic: 1.26674 ns (at least 1) at ff_wcs temp=-40; 2 values from 1.2667 to 2.0683
 - nol_gap_max, met on the schematic: 2.17461 ns (at most 3.5) at ff_wcs temp=125; 2 values from 1.3431 to 2.1746
 
-Figures: t1r=2.0674e-07, t1f=2.3049e-07, t2r=2.3176e-07, t2f=2.0539e-07, tkr=2.0675e-07, tkf=2.3051e-07, gap12_ns=1.2667, gap21_ns=1.3431, gap_min_ns=1.2667, gap_max_ns=1.3431, phi1_ns=23.756, window_ns=23.756, cmp_clk_lead_ns=-0.012037, i_run=-1.2579e-05, run_current_ua=12.579, i_hi=-1.5797e-10, stop_high_current_ua=0.00015797, phi1_hi=9.9356e-08, phi2_hi=-4.0683e-09, phi1b_hi=3.6, phi2b_hi=3.6, cmp_clk_hi=6.7854e-08, i_lo=-1.7882e-10, stop_low_current_ua=0.00017882, phi1_lo=3.7324e-09, phi2_lo=3.7323e-09, phi1b_lo=3.6, phi2b_lo=3.6, cmp_clk_lo=3.6403e-09
-Figures: t1r=2.0674e-07, t1f=2.3049e-07, t2r=2.3176e-07, t2f=2.0539e-07, tkr=2.0675e-07, tkf=2.3051e-07, gap12_ns=1.2667, gap21_ns=1.3431, gap_min_ns=1.2667, gap_max_ns=1.3431, phi1_ns=23.756, window_ns=23.756, cmp_clk_lead_ns=-0.012037, i_run=-1.2579e-05, run_current_ua=12.579, i_hi=-1.5797e-10, stop_high_current_ua=0.00015797, phi1_hi=9.9356e-08, phi2_hi=-4.0683e-09, phi1b_hi=3.6, phi2b_hi=3.6, cmp_clk_hi=6.7854e-08, i_lo=-1.7882e-10, stop_low_current_ua=0.00017882, phi1_lo=3.7324e-09, phi2_lo=3.7323e-09, phi1b_lo=3.6, phi2b_lo=3.6, cmp_clk_lo=3.6403e-09
-Figures: t1r=2.0764e-07, t1f=2.3059e-07, t2r=2.3266e-07, t2f=2.0547e-07, tkr=2.0766e-07, tkf=2.3061e-07, gap12_ns=2.0683, gap21_ns=2.1746, gap_min_ns=2.0683, gap_max_ns=2.1746, phi1_ns=22.949, window_ns=22.945, cmp_clk_lead_ns=-0.018383, i_run=-1.2909e-05, run_current_ua=12.909, i_hi=-2.98e-09, stop_high_current_ua=0.00298, phi1_hi=-1.1363e-07, phi2_hi=9.988e-07, phi1b_hi=3.6, phi2b_hi=3.6, cmp_clk_hi=1.0654e-06, i_lo=-2.8763e-09, stop_low_current_ua=0.0028763, phi1_lo=7.0528e-07, phi2_lo=7.0528e-07, phi1b_lo=3.6, phi2b_lo=3.6, cmp_clk_lo=5.9341e-07
+Figures (ff_wcs): t1r=2.06738e-07, t1f=2.30494e-07, t2r=2.31761e-07, t2f=2.05395e-07, tkr=2.06750e-07, tkf=2.30506e-07, gap12_ns=1.26674e+00, gap21_ns=1.34312e+00, gap_min_ns=1.26674e+00, gap_max_ns=1.34312e+00, phi1_ns=2.37562e+01, window_ns=2.37558e+01, cmp_clk_lead_ns=-1.20375e-02, i_run=-1.257859e-05, run_current_ua=1.25786e+01, i_hi=-1.579657e-10, stop_high_current_ua=1.57966e-04, phi1_hi=9.935604e-08, phi2_hi=-4.068347e-09, phi1b_hi=3.600000e+00, phi2b_hi=3.600000e+00, cmp_clk_hi=6.785358e-08, i_lo=-1.788202e-10, stop_low_current_ua=1.78820e-04, phi1_lo=3.732397e-09, phi2_lo=3.732266e-09, phi1b_lo=3.600000e+00, phi2b_lo=3.600000e+00, cmp_clk_lo=3.640281e-09
+Figures (ff_wcs_temp_-40): t1r=2.06738e-07, t1f=2.30494e-07, t2r=2.31761e-07, t2f=2.05395e-07, tkr=2.06750e-07, tkf=2.30506e-07, gap12_ns=1.26674e+00, gap21_ns=1.34312e+00, gap_min_ns=1.26674e+00, gap_max_ns=1.34312e+00, phi1_ns=2.37562e+01, window_ns=2.37558e+01, cmp_clk_lead_ns=-1.20375e-02, i_run=-1.257859e-05, run_current_ua=1.25786e+01, i_hi=-1.579657e-10, stop_high_current_ua=1.57966e-04, phi1_hi=9.935604e-08, phi2_hi=-4.068347e-09, phi1b_hi=3.600000e+00, phi2b_hi=3.600000e+00, cmp_clk_hi=6.785358e-08, i_lo=-1.788202e-10, stop_low_current_ua=1.78820e-04, phi1_lo=3.732397e-09, phi2_lo=3.732266e-09, phi1b_lo=3.600000e+00, phi2b_lo=3.600000e+00, cmp_clk_lo=3.640281e-09
+Figures (ff_wcs_temp_125): t1r=2.07643e-07, t1f=2.30592e-07, t2r=2.32661e-07, t2f=2.05469e-07, tkr=2.07662e-07, tkf=2.30607e-07, gap12_ns=2.06834e+00, gap21_ns=2.17461e+00, gap_min_ns=2.06834e+00, gap_max_ns=2.17461e+00, phi1_ns=2.29489e+01, window_ns=2.29450e+01, cmp_clk_lead_ns=-1.83833e-02, i_run=-1.290870e-05, run_current_ua=1.29087e+01, i_hi=-2.979999e-09, stop_high_current_ua=2.98000e-03, phi1_hi=-1.136304e-07, phi2_hi=9.987981e-07, phi1b_hi=3.599995e+00, phi2b_hi=3.600000e+00, cmp_clk_hi=1.065445e-06, i_lo=-2.876313e-09, stop_low_current_ua=2.87631e-03, phi1_lo=7.052809e-07, phi2_lo=7.052804e-07, phi1b_lo=3.600000e+00, phi2b_lo=3.600000e+00, cmp_clk_lo=5.934088e-07
 
 ### cmp (cmp, lvl_down, nol_gen), ff with wcs passives
 
@@ -299,19 +396,19 @@ Figures: t1r=2.0764e-07, t1f=2.3059e-07, t2r=2.3266e-07, t2f=2.0547e-07, tkr=2.0
 
 Runs finished; 2 row(s) missed at this point (below).
 
-- cmp_delay, met on the schematic: 4.95747 ns (at most 25) at ff_wcs temp=125 vcmsel=1; 4 values from 2.0699 to 4.9575
-- cmp_decide, met on the schematic: 22.6762 % (at most 50) at ff_wcs temp=125 vcmsel=1; 4 values from 9.2141 to 22.676
-- cmp_kick_dec, missed on the schematic: 2.1256 mV (at most 1.5) at ff_wcs temp=125 vcmsel=0; 4 values from 1.2895 to 2.1256, 2 outside
-- cmp_idle_decided, met on the schematic: 4.13933 nA (at most 10) at ff_wcs vcmsel=1; 2 values from 3.3675 to 4.1393
-- cmp_idle_precharge, met on the schematic: 2.94393 nA (at most 10) at ff_wcs vcmsel=1; 2 values from 2.8402 to 2.9439
-- cmp_power, missed on the schematic: 36.7033 uW (at most 25) at ff_wcs vcmsel=0; 2 values from 31.402 to 36.703, 2 outside
+- cmp_delay, met on the schematic: 5.53949 ns (at most 25) at ff_wcs temp=125 vcmsel=1; 4 values from 2.4133 to 5.5395
+- cmp_decide, met on the schematic: 25.054 % (at most 50) at ff_wcs temp=125 vcmsel=1; 4 values from 10.642 to 25.054
+- cmp_kick_dec, missed on the schematic: 1.99989 mV (at most 1.5) at ff_wcs temp=125 vcmsel=0; 4 values from 1.8636 to 1.9999, 4 outside
+- cmp_idle_decided, met on the schematic: 6.1511 nA (at most 10) at ff_wcs vcmsel=1; 2 values from 5.2275 to 6.1511
+- cmp_idle_precharge, met on the schematic: 3.8722 nA (at most 10) at ff_wcs vcmsel=1; 2 values from 3.6452 to 3.8722
+- cmp_power, missed on the schematic: 38.6498 uW (at most 25) at ff_wcs vcmsel=0; 2 values from 31.463 to 38.65, 2 outside
 
-Figures: vpup=0.6006, vnup=0.6, vpdn=0.59914, vndn=0.6, offset_mv=-0.13092, hyst_mv=1.4616, vtrip=-0.00013126, trip_err_uv=-0.34063, tr10=2.0699e-09, or10=2.339e-09, tf10=2.0077e-09, of10=3.6, tr1=2.1882e-09, or1=2.3404e-09, tf1=2.1157e-09, of1=3.6, dr10=2.0699, df10=2.0077, dr1=2.1882, df1=2.1157, delay_ns=2.0699, delay_1mv_ns=2.1882, twin=2.3748e-08, window_ns=23.748, decide_pct=9.2141, innmax=0.60167, innmin=0.58557, kick_mv=14.426, kr10=0.60075, kf10=0.59906 and 9 more
-Figures: vpup=2.3999, vnup=2.4, vpdn=2.3991, vndn=2.4, offset_mv=-0.47361, hyst_mv=0.7698, vtrip=-0.00047366, trip_err_uv=-0.053087, tr10=3.6132e-09, or10=2.3335e-09, tf10=3.5192e-09, of10=3.6, tr1=3.7557e-09, or1=2.3347e-09, tf1=3.6712e-09, of1=3.6, dr10=3.6132, df10=3.5192, dr1=3.7557, df1=3.6712, delay_ns=3.6132, delay_1mv_ns=3.7557, twin=2.3748e-08, window_ns=23.748, decide_pct=15.815, innmax=2.401, innmin=2.3909, kick_mv=9.1329, kr10=2.3997, kf10=2.3984 and 9 more
-Figures: vpup=0.60064, vnup=0.6, vpdn=0.59986, vndn=0.6, offset_mv=0.24612, hyst_mv=0.77981, vtrip=0.00024576, trip_err_uv=-0.35245, tr10=3.2732e-09, or10=1.3143e-06, tf10=3.1866e-09, of10=3.6, tr1=3.4848e-09, or1=1.3143e-06, tf1=3.3734e-09, of1=3.6, dr10=3.2732, df10=3.1866, dr1=3.4848, df1=3.3734, delay_ns=3.2732, delay_1mv_ns=3.4848, twin=2.2933e-08, window_ns=22.933, decide_pct=15.196, innmax=0.60162, innmin=0.5852, kick_mv=14.8, kr10=0.60094, kf10=0.59892 and 9 more
-Figures: vpup=2.4007, vnup=2.4, vpdn=2.3991, vndn=2.4, offset_mv=-0.10231, hyst_mv=1.5177, vtrip=-0.00010265, trip_err_uv=-0.33774, tr10=4.9575e-09, or10=1.3143e-06, tf10=4.8399e-09, of10=3.6, tr1=5.2003e-09, or1=1.3143e-06, tf1=5.0808e-09, of1=3.6, dr10=4.9575, df10=4.8399, dr1=5.2003, df1=5.0808, delay_ns=4.9575, delay_1mv_ns=5.2003, twin=2.2933e-08, window_ns=22.933, decide_pct=22.676, innmax=2.4009, innmin=2.3903, kick_mv=9.6925, kr10=2.4, kf10=2.3987 and 9 more
-Figures: vpup=0.6006, vnup=0.6, vpdn=0.59914, vndn=0.6, offset_mv=-0.13092, hyst_mv=1.4616, vtrip=-0.00013126, trip_err_uv=-0.34063, tr10=2.0699e-09, or10=2.339e-09, tf10=2.0077e-09, of10=3.6, tr1=2.1882e-09, or1=2.3404e-09, tf1=2.1157e-09, of1=3.6, dr10=2.0699, df10=2.0077, dr1=2.1882, df1=2.1157, delay_ns=2.0699, delay_1mv_ns=2.1882, twin=2.3748e-08, window_ns=23.748, decide_pct=9.2141, innmax=0.60167, innmin=0.58557, kick_mv=14.426, kr10=0.60075, kf10=0.59906 and 9 more
-Figures: vpup=2.3999, vnup=2.4, vpdn=2.3991, vndn=2.4, offset_mv=-0.47361, hyst_mv=0.7698, vtrip=-0.00047366, trip_err_uv=-0.053087, tr10=3.6132e-09, or10=2.3335e-09, tf10=3.5192e-09, of10=3.6, tr1=3.7557e-09, or1=2.3347e-09, tf1=3.6712e-09, of1=3.6, dr10=3.6132, df10=3.5192, dr1=3.7557, df1=3.6712, delay_ns=3.6132, delay_1mv_ns=3.7557, twin=2.3748e-08, window_ns=23.748, decide_pct=15.815, innmax=2.401, innmin=2.3909, kick_mv=9.1329, kr10=2.3997, kf10=2.3984 and 9 more
+Figures (ff_wcs_temp_-40_vcmsel_0): vpup=6.006047e-01, vnup=6.000000e-01, vpdn=5.991382e-01, vndn=6.000000e-01, offset_mv=-1.28516e-01, hyst_mv=1.46649e+00, vtrip=-1.288706e-04, trip_err_uv=-3.55029e-01, or10=2.346044e-09, of10=3.600000e+00, or1=2.348154e-09, of1=3.600000e+00, dr10=2.41329e+00, df10=2.34950e+00, dr1=2.52722e+00, df1=2.45538e+00, delay_ns=2.41329e+00, delay_1mv_ns=2.52722e+00, window_ns=2.37470e+01, decide_pct=1.06423e+01, innmax=6.022401e-01, innmin=5.821772e-01, kick_mv=1.78228e+01, kr10=6.016764e-01, kf10=5.994269e-01, kr1=6.019457e-01, kf1=6.008489e-01, kick_dec_mv=1.94571e+00, iavg=-1.073605e-05, power_uw=3.86498e+01, idec=-5.227450e-09, ipre=-3.645194e-09, iq_dec_na=5.22745e+00, iq_pre_na=3.64519e+00
+Figures (ff_wcs_temp_-40_vcmsel_1): vpup=2.400628e+00, vnup=2.400000e+00, vpdn=2.399138e+00, vndn=2.400000e+00, offset_mv=-1.16964e-01, hyst_mv=1.49055e+00, vtrip=-1.172918e-04, trip_err_uv=-3.27340e-01, or10=2.334521e-09, of10=3.600000e+00, or1=2.336367e-09, of1=3.600000e+00, dr10=4.05083e+00, df10=3.95657e+00, dr1=4.18335e+00, df1=4.12917e+00, delay_ns=4.05083e+00, delay_1mv_ns=4.18335e+00, window_ns=2.37470e+01, decide_pct=1.76163e+01, innmax=2.402101e+00, innmin=2.391194e+00, kick_mv=8.80636e+00, kr10=2.401864e+00, kf10=2.400320e+00, kr1=2.401570e+00, kf1=2.400638e+00, kick_dec_mv=1.86358e+00, iavg=-8.739803e-06, power_uw=3.14633e+01, idec=-6.151103e-09, ipre=-3.872204e-09, iq_dec_na=6.15110e+00, iq_pre_na=3.87220e+00
+Figures (ff_wcs_temp_125_vcmsel_0): vpup=6.006404e-01, vnup=6.000000e-01, vpdn=5.998527e-01, vndn=6.000000e-01, offset_mv=2.46565e-01, hyst_mv=7.87705e-01, vtrip=2.462149e-04, trip_err_uv=-3.49656e-01, or10=1.314339e-06, of10=3.599997e+00, or1=1.314344e-06, of1=3.599997e+00, dr10=3.76471e+00, df10=3.67770e+00, dr1=3.96426e+00, df1=3.87689e+00, delay_ns=3.76471e+00, delay_1mv_ns=3.96426e+00, window_ns=2.29339e+01, decide_pct=1.72855e+01, innmax=6.022242e-01, innmin=5.814994e-01, kick_mv=1.85006e+01, kr10=6.012009e-01, kf10=5.984961e-01, kr1=6.019999e-01, kf1=6.007521e-01, kick_dec_mv=1.99989e+00, iavg=-1.127618e-05, power_uw=4.05942e+01, idec=-1.340167e-08, ipre=-9.496709e-09, iq_dec_na=1.34017e+01, iq_pre_na=9.49671e+00
+Figures (ff_wcs_temp_125_vcmsel_1): vpup=2.400665e+00, vnup=2.400000e+00, vpdn=2.399845e+00, vndn=2.400000e+00, offset_mv=2.55196e-01, hyst_mv=8.19597e-01, vtrip=2.548308e-04, trip_err_uv=-3.65102e-01, or10=1.314312e-06, of10=3.599997e+00, or1=1.314317e-06, of1=3.599997e+00, dr10=5.53949e+00, df10=5.42556e+00, dr1=5.74547e+00, df1=5.69885e+00, delay_ns=5.53949e+00, delay_1mv_ns=5.74547e+00, window_ns=2.29324e+01, decide_pct=2.50540e+01, innmax=2.402025e+00, innmin=2.390425e+00, kick_mv=9.57483e+00, kr10=2.401905e+00, kf10=2.400458e+00, kr1=2.401795e+00, kf1=2.400910e+00, kick_dec_mv=1.90522e+00, iavg=-9.413336e-06, power_uw=3.38880e+01, idec=-3.168585e-08, ipre=-9.635977e-09, iq_dec_na=3.16858e+01, iq_pre_na=9.63598e+00
+Figures (ff_wcs_vcmsel_0): vpup=6.006047e-01, vnup=6.000000e-01, vpdn=5.991382e-01, vndn=6.000000e-01, offset_mv=-1.28516e-01, hyst_mv=1.46649e+00, vtrip=-1.288706e-04, trip_err_uv=-3.55029e-01, or10=2.346044e-09, of10=3.600000e+00, or1=2.348154e-09, of1=3.600000e+00, dr10=2.41329e+00, df10=2.34950e+00, dr1=2.52722e+00, df1=2.45538e+00, delay_ns=2.41329e+00, delay_1mv_ns=2.52722e+00, window_ns=2.37470e+01, decide_pct=1.06423e+01, innmax=6.022401e-01, innmin=5.821772e-01, kick_mv=1.78228e+01, kr10=6.016764e-01, kf10=5.994269e-01, kr1=6.019457e-01, kf1=6.008489e-01, kick_dec_mv=1.94571e+00, iavg=-1.073605e-05, power_uw=3.86498e+01, idec=-5.227450e-09, ipre=-3.645194e-09, iq_dec_na=5.22745e+00, iq_pre_na=3.64519e+00
+Figures (ff_wcs_vcmsel_1): vpup=2.400628e+00, vnup=2.400000e+00, vpdn=2.399138e+00, vndn=2.400000e+00, offset_mv=-1.16964e-01, hyst_mv=1.49055e+00, vtrip=-1.172918e-04, trip_err_uv=-3.27340e-01, or10=2.334521e-09, of10=3.600000e+00, or1=2.336367e-09, of1=3.600000e+00, dr10=4.05083e+00, df10=3.95657e+00, dr1=4.18335e+00, df1=4.12917e+00, delay_ns=4.05083e+00, delay_1mv_ns=4.18335e+00, window_ns=2.37470e+01, decide_pct=1.76163e+01, innmax=2.402101e+00, innmin=2.391194e+00, kick_mv=8.80636e+00, kr10=2.401864e+00, kf10=2.400320e+00, kr1=2.401570e+00, kf1=2.400638e+00, kick_dec_mv=1.86358e+00, iavg=-8.739803e-06, power_uw=3.14633e+01, idec=-6.151103e-09, ipre=-3.872204e-09, iq_dec_na=6.15110e+00, iq_pre_na=3.87220e+00
 
 ### lvl (lvl_up), ff with wcs passives
 
@@ -320,19 +417,19 @@ Figures: vpup=2.3999, vnup=2.4, vpdn=2.3991, vndn=2.4, offset_mv=-0.47361, hyst_
 - lvl_up_delay, met on the schematic: 0.483525 ns (at most 1) at ff_wcs temp=-40 vdd=1.08 vddio=3.6
 - lvl_up_duty, met on the schematic: 0.0448167 ns (at most 0.3) at ff_wcs temp=-40 vdd=1.08 vddio=3.6
 
-Figures: ur1=4.3871e-10, ur2=4.3871e-10, uf1=4.8352e-10, uf2=4.8352e-10, ubr=6.174e-10, ubf=2.8151e-10, up_rise_ns=0.43871, up_fall_ns=0.48352, up_delay_ns=0.48352, up_duty_err_ns=0.044817, upb_delay_ns=0.6174, dr=4.0564e-11, df=3.3706e-10, down_delay_ns=0.33706, down_duty_err_ns=0.2965
+Figures (ff_wcs_temp_-40_vdd_1.08_vddio_3.6): up_rise_ns=4.38708e-01, up_fall_ns=4.83525e-01, up_delay_ns=4.83525e-01, up_duty_err_ns=4.48167e-02, upb_delay_ns=6.17405e-01, down_delay_ns=3.37064e-01, down_duty_err_ns=2.96500e-01
 
 ### supok (supply_ok, lvl_up, rst_hold), ff with wcs passives
 
     signoff sim benches/crossings.toml supok --corner ff_wcs --samples 0 -j 1
 
 - supply_ok_current, met on the schematic: 0.108535 uA (at most 0.2) at ff_wcs
-- supply_ok_trip, met on the schematic: 0.9393443 V (at most 1.08) at ff_wcs temp=-40; 2 values from 0.82503 to 0.93934
-- supply_ok_margin, met on the schematic: 0.242254 V (at least 0.05) at ff_wcs temp=-40; 2 values from 0.24225 to 0.28349
+- supply_ok_trip, met on the schematic: 0.9393446 V (at most 1.08) at ff_wcs temp=-40; 2 values from 0.82503 to 0.93934
+- supply_ok_margin, met on the schematic: 0.242254 V (at least 0.05) at ff_wcs temp=-40; 2 values from 0.24225 to 0.2835
 
-Figures: trip_up_v=0.93934, trip_down_v=0.57979, iqs=-1.0853e-07, iq_ua=0.10854, fa=0.69709, fb=0.69702, lvl_follow_v=0.69709, trip_margin_v=0.24225, ok_novdd_v=0.056341, rst_novdd_v=3.6, rst_novdd_min_v=1.8286, rst_up_v=7.2854e-09
-Figures: trip_up_v=0.93934, trip_down_v=0.57979, iqs=-1.0853e-07, iq_ua=0.10854, fa=0.69709, fb=0.69702, lvl_follow_v=0.69709, trip_margin_v=0.24225, ok_novdd_v=0.056341, rst_novdd_v=3.6, rst_novdd_min_v=1.8286, rst_up_v=7.2854e-09
-Figures: trip_up_v=0.82503, trip_down_v=0.38334, iqs=-6.6643e-08, iq_ua=0.066643, fa=0.54154, fb=0.54113, lvl_follow_v=0.54154, trip_margin_v=0.28349, ok_novdd_v=0.052449, rst_novdd_v=3.6, rst_novdd_min_v=1.8196, rst_up_v=1.3742e-06
+Figures (ff_wcs): trip_up_v=9.393446e-01, trip_down_v=5.797858e-01, iqs=-1.085350e-07, iq_ua=1.08535e-01, fa=6.970901e-01, fb=6.970169e-01, lvl_follow_v=6.97090e-01, trip_margin_v=2.42254e-01, ok_novdd_v=5.578418e-02, rst_novdd_v=3.600000e+00, rst_novdd_min_v=1.827739e+00, rst_up_v=1.079462e-08
+Figures (ff_wcs_temp_-40): trip_up_v=9.393446e-01, trip_down_v=5.797858e-01, iqs=-1.085350e-07, iq_ua=1.08535e-01, fa=6.970901e-01, fb=6.970169e-01, lvl_follow_v=6.97090e-01, trip_margin_v=2.42254e-01, ok_novdd_v=5.578418e-02, rst_novdd_v=3.600000e+00, rst_novdd_min_v=1.827739e+00, rst_up_v=1.079462e-08
+Figures (ff_wcs_temp_125): trip_up_v=8.250296e-01, trip_down_v=3.833417e-01, iqs=-6.664331e-08, iq_ua=6.66433e-02, fa=5.415278e-01, fb=5.411139e-01, lvl_follow_v=5.41528e-01, trip_margin_v=2.83502e-01, ok_novdd_v=5.243793e-02, rst_novdd_v=3.600000e+00, rst_novdd_min_v=1.800193e+00, rst_up_v=2.031169e-06
 
 ### drv (pre-drivers, out_stage, leg_gate), ff with wcs passives
 
@@ -340,8 +437,34 @@ Figures: trip_up_v=0.82503, trip_down_v=0.38334, iqs=-6.6643e-08, iq_ua=0.066643
 
 - driver_crowbar, met on the schematic: 0.960275 pC (at most 3) at ff_wcs temp=125; 2 values from 0.95088 to 0.96027
 
-Figures: tf80=5.5744e-08, tf20=5.6798e-08, tr20=1.057e-07, tr80=1.0664e-07, slew_fall_vns=2.0486, slew_rise_vns=2.2973, qf_io=-2.6244e-13, qr_io=3.6945e-11, qr_pad=3.5994e-11, crowbar_pc=0.95088, v1=3.6132, v2=3.6002, v3=3.6182, v4=-0.0063018, v5=3.6177, v6=-7.707e-07, v7=-5.8294e-08, v8=-0.0063019, v9=3.6177, v10=-0.0063019, v11=3.6132, vone=3.6002, vzero=-5.8294e-08, tgu=7.8493e-11, tgd=1.1913e-10, leg_gate_tpd_ps=119.13, swing_pct=100
-Figures: tf80=5.5952e-08, tf20=5.7362e-08, tr20=1.0592e-07, tr80=1.0716e-07, slew_fall_vns=1.5327, slew_rise_vns=1.7406, qf_io=-2.6269e-13, qr_io=3.695e-11, qr_pad=3.599e-11, crowbar_pc=0.96027, v1=3.6024, v2=3.6001, v3=3.6212, v4=-0.0078034, v5=3.621, v6=9.8328e-07, v7=1.016e-06, v8=-0.0078042, v9=3.621, v10=-0.0078034, v11=3.6024, vone=3.6001, vzero=1.016e-06, tgu=7.918e-11, tgd=1.2023e-10, leg_gate_tpd_ps=120.23, swing_pct=100
+Figures (ff_wcs_temp_-40): tf80=5.57438e-08, tf20=5.67982e-08, tr20=1.05700e-07, tr80=1.06640e-07, slew_fall_vns=2.04855e+00, slew_rise_vns=2.29728e+00, qf_io=-2.62439e-13, qr_io=3.69449e-11, qr_pad=3.59940e-11, crowbar_pc=9.50883e-01, v1=3.613242e+00, v2=3.600229e+00, v3=3.618209e+00, v4=-6.301843e-03, v5=3.617655e+00, v6=-7.707005e-07, v7=-5.829379e-08, v8=-6.301861e-03, v9=3.617655e+00, v10=-6.301863e-03, v11=3.613248e+00, vone=3.60023e+00, vzero=-5.82938e-08, leg_gate_tpd_ps=1.19134e+02, swing_pct=1.00000e+02
+Figures (ff_wcs_temp_125): tf80=5.59525e-08, tf20=5.73617e-08, tr20=1.05922e-07, tr80=1.07163e-07, slew_fall_vns=1.53269e+00, slew_rise_vns=1.74058e+00, qf_io=-2.62689e-13, qr_io=3.69501e-11, qr_pad=3.59899e-11, crowbar_pc=9.60275e-01, v1=3.602403e+00, v2=3.600116e+00, v3=3.621176e+00, v4=-7.803422e-03, v5=3.620998e+00, v6=9.832760e-07, v7=1.015993e-06, v8=-7.804218e-03, v9=3.620998e+00, v10=-7.803419e-03, v11=3.602404e+00, vone=3.60012e+00, vzero=1.01599e-06, leg_gate_tpd_ps=1.20228e+02, swing_pct=1.00000e+02
+
+### viook (vddio_ok, rst_hold), ff with wcs passives
+
+    signoff sim benches/crossings.toml viook --corner ff_wcs --samples 0 -j 1
+
+- vddio_ok_trip, met on the schematic: 2.073704 V (at most 2.7) at ff_wcs temp=-40; 2 values from 1.5538 to 2.0737
+- vddio_ok_floor, met on the schematic: 1.540831 V (at least 1.3) at ff_wcs temp=125; 2 values from 1.5408 to 2.0859
+- vddio_ok_idle_current, met on the schematic: 0.000635254 uA (at most 0.01) at ff_wcs temp=125; 2 values from 2.2236e-05 to 0.00063525
+- vddio_ok_held_current, met on the schematic: 0.0010447 uA (at most 0.01) at ff_wcs temp=125; 2 values from 3.1133e-05 to 0.0010447
+
+Figures (ff_wcs_temp_-40): trip_up_v=2.073704e+00, trip_down_v=2.085857e+00, ok_low_v=8.750463e-02, sample_delay_ns=9.40567e-01, rst_delay_ns=1.05811e+00, qs=-2.36572e-13, ih=-3.113294e-11, ii=-2.223650e-11, q_sample_fc=2.36572e+02, iq_held_ua=3.11329e-05, iq_idle_ua=2.22365e-05
+Figures (ff_wcs_temp_125): trip_up_v=1.553835e+00, trip_down_v=1.540831e+00, ok_low_v=4.818510e-02, sample_delay_ns=1.38209e+00, rst_delay_ns=1.56493e+00, qs=-2.58226e-13, ih=-1.044696e-09, ii=-6.352537e-10, q_sample_fc=2.58226e+02, iq_held_ua=1.04470e-03, iq_idle_ua=6.35254e-04
+
+### viocmp (vio_div, cmp, lvl_down), ff with wcs passives
+
+    signoff sim benches/crossings.toml viocmp --corner ff_wcs --samples 0 -j 1
+
+- vio_trip, met on the schematic: 3.23755 V (at least 3.22, at most 3.28) at ff_wcs temp=-40 vddio=3.6; 4 values from 3.2376 to 3.2425
+- vio_trip_tt, met on the schematic: 3.23755 V (at least 3.22, at most 3.28) at ff_wcs
+- vio_drift, met on the schematic: -0.0673326 mV (at least -1, at most 1) at ff_wcs temp=125 vddio=3.6; 4 values from -0.067333 to -0.031648
+
+Figures (ff_wcs): vd0=1.214233e+00, vio_beta=3.37287e-01, vda=1.215370e+00, vdb=1.215331e+00, vrb=1.093809e+00, vio_drift_mv=-3.86411e-02, vfl=1.215745e+00, vflip=1.21536e+00, vio_trip_v=3.23755e+00, vio_margin_mv=1.75476e+01, vlo=2.331887e-09, vio_lo=0.00000e+00
+Figures (ff_wcs_temp_-40_vddio_3.0): vd0=1.011110e+00, vio_beta=3.37037e-01, vda=1.012208e+00, vdb=1.012176e+00, vrb=1.093316e+00, vio_drift_mv=-3.16479e-02, vfl=1.012390e+00, vflip=1.01207e+00, vio_trip_v=3.23989e+00, vio_margin_mv=1.98855e+01, vlo=3.000000e+00, vio_lo=1.00000e+00
+Figures (ff_wcs_temp_-40_vddio_3.6): vd0=1.214233e+00, vio_beta=3.37287e-01, vda=1.215370e+00, vdb=1.215331e+00, vrb=1.093809e+00, vio_drift_mv=-3.86411e-02, vfl=1.215745e+00, vflip=1.21536e+00, vio_trip_v=3.23755e+00, vio_margin_mv=1.75476e+01, vlo=2.331887e-09, vio_lo=0.00000e+00
+Figures (ff_wcs_temp_125_vddio_3.0): vd0=1.010942e+00, vio_beta=3.36981e-01, vda=1.012010e+00, vdb=1.011948e+00, vrb=1.093408e+00, vio_drift_mv=-6.18075e-02, vfl=1.011581e+00, vflip=1.01126e+00, vio_trip_v=3.24248e+00, vio_margin_mv=2.24778e+01, vlo=2.999998e+00, vio_lo=1.00000e+00
+Figures (ff_wcs_temp_125_vddio_3.6): vd0=1.213994e+00, vio_beta=3.37221e-01, vda=1.215089e+00, vdb=1.215021e+00, vrb=1.094041e+00, vio_drift_mv=-6.73326e-02, vfl=1.215496e+00, vflip=1.21512e+00, vio_trip_v=3.23821e+00, vio_margin_mv=1.82101e+01, vlo=1.314302e-06, vio_lo=0.00000e+00
 
 ### monitor (monitor, logic, clock gates (R1 point, 27 C, 1.2 V, 3.3 V)), ss with bcs passives
 
@@ -349,78 +472,103 @@ Figures: tf80=5.5952e-08, tf20=5.7362e-08, tr20=1.0592e-07, tr80=1.0716e-07, sle
 
 Runs finished; 2 row(s) missed at this point (below).
 
-- n_count_ss, met on the schematic: 10 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_ff, met on the schematic: 10 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_ss, met on the schematic: 10 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_ff, met on the schematic: 10 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_ss, met on the schematic: 9 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_ff, met on the schematic: 9 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_ss, met on the schematic: 9 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_ff, met on the schematic: 9 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - ncode_tt, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - ncode_sf, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - ncode_fs, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - pcode_tt, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - pcode_sf, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - pcode_fs, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- latch, met on the schematic: 12 cycles (at most 16) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- detect_power, met on the schematic: 0.138943 mW (at most 0.3) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- idle_current, met on the schematic: 0.480087 uA (at most 1) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_tt, missed on the schematic: 10 (at least 6, at most 8) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_tt, missed on the schematic: 10 (at least 6, at most 8) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- latch_margin, met on the schematic: 12 cycles (at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- latch, met on the schematic: 11 cycles (at most 16) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- detect_power, met on the schematic: 0.19317 mW (at most 0.3) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- idle_current, met on the schematic: 0.514753 uA (at most 1) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_tt, missed on the schematic: 9 (at least 6, at most 8) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_tt, missed on the schematic: 9 (at least 6, at most 8) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_ncode_tt, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_pcode_tt, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_n_analog_tt, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_p_analog_tt, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_ncode_ff_hot_low, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_pcode_ff_hot_low, met on the schematic: 4 (at least 0, at most 7) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_n_analog_ff_hot_low, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_p_analog_ff_hot_low, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- latch_margin, met on the schematic: 11 cycles (at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - latch_offset, met on the schematic: 12 cycles (at most 16) at ss_bcs dvref=0.0042 temp=27.0 vdd=1.2 vddio=3.3
-- firing_step, met on the schematic: 27.1979 mV (at least 17.1) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_range, met on the schematic: 10 (at least 3, at most 13) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_range, met on the schematic: 10 (at least 3, at most 13) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_ss, met on the schematic: 9.35682 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_ff, met on the schematic: 9.35682 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_tt, met on the schematic: 9.35682 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_sf, met on the schematic: 9.35682 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_fs, met on the schematic: 9.35682 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_ss, met on the schematic: 9.18335 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_ff, met on the schematic: 9.18335 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_tt, met on the schematic: 9.18335 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_sf, met on the schematic: 9.18335 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_fs, met on the schematic: 9.18335 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- firing_step, met on the schematic: 34.159 mV (at least 17.1) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_range, met on the schematic: 9 (at least 3, at most 13) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_range, met on the schematic: 9 (at least 3, at most 13) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_ss, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_ff, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_tt, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_sf, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_fs, met on the schematic: 7.98444 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_ss, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_ff, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_tt, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_sf, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_fs, met on the schematic: 8.88855 (at least 0, at most 15) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 - clock_edges_after_done, met on the schematic: 0 (at most 0) at ss_bcs temp=27.0 vdd=1.2 vddio=3.3
 
-Figures: tl_vdd=1.2, tl_vddio=3.3, tl_rst2=5.85e-07, tl_read=1.45e-06, tl_idle0=1.55e-06, tl_idle1=1.75e-06, n_count=10, ncode=4, p_count=10, pcode=4, latch_cycles=12, n_count_analog=9.3568, vn_step_mv=27.198, vn_over_mv=17.493, vn_under_mv=9.7048, p_count_analog=9.1834, vp_step_mv=45.978, vp_over_mv=37.548, vp_under_mv=8.43, firing_step_mv=27.198, detect_power_mw=0.13894, idle_current_ua=0.48009, vn_fire_mv=1110.6, vp_fire_mv=1419.1, clock_edges_after_done=0
-Figures: tl_vdd=1.2, tl_vddio=3.3, tl_rst2=5.85e-07, tl_read=1.45e-06, tl_idle0=1.55e-06, tl_idle1=1.75e-06, n_count=10, ncode=4, p_count=10, pcode=4, latch_cycles=12, n_count_analog=9.5109, vn_step_mv=27.217, vn_over_mv=13.313, vn_under_mv=13.904, p_count_analog=9.2746, vp_step_mv=45.999, vp_over_mv=33.367, vp_under_mv=12.632, firing_step_mv=27.217, detect_power_mw=0.13889, idle_current_ua=0.48008, vn_fire_mv=1110.7, vp_fire_mv=1419.2, clock_edges_after_done=0
+Figures (ss_bcs_dvref_0.0042_temp_27.0_vdd_1.2_vddio_3.3): tl_vdd=1.20000e+00, tl_vddio=3.30000e+00, tl_rst2=4.35000e-07, tl_read=1.30000e-06, tl_idle0=1.40000e-06, tl_idle1=1.60000e-06, n_count=9, ncode=4, p_count=10, pcode=5, vio_lo=0, latch_cycles=12, n_count_analog=8.10147, vn_step_mv=34.1605, vn_over_mv=30.6943, vn_under_mv=3.46618, p_count_analog=8.96409, vp_step_mv=46.8493, vp_over_mv=48.9157, vp_under_mv=-2.06641, firing_step_mv=34.1605, detect_power_mw=0.189797, idle_current_ua=0.516336, vn_fire_mv=1075.34, vp_fire_mv=1405.75, clock_edges_after_done=0
+Figures (ss_bcs_temp_27.0_vdd_1.2_vddio_3.3): tl_vdd=1.20000e+00, tl_vddio=3.30000e+00, tl_rst2=4.35000e-07, tl_read=1.30000e-06, tl_idle0=1.40000e-06, tl_idle1=1.60000e-06, n_count=9, ncode=4, p_count=9, pcode=4, vio_lo=0, latch_cycles=11, n_count_analog=7.98444, vn_step_mv=34.159, vn_over_mv=34.8886, vn_under_mv=-0.729611, p_count_analog=8.88855, vp_step_mv=55.54, vp_over_mv=6.18986, vp_under_mv=49.3501, firing_step_mv=34.159, detect_power_mw=0.19317, idle_current_ua=0.514753, vn_fire_mv=1075.19, vp_fire_mv=1360.55, clock_edges_after_done=0
 
 ### monitor (monitor, logic, clock gates (R1 point, 27 C, 1.2 V, 3.3 V)), ff with wcs passives
 
     signoff sim benches/crossings.toml monitor --corner ff_wcs --at temp=27 --at vdd=1.2 --at vddio=3.3 --samples 0 -j 1
 
-- n_count_ss, met on the schematic: 7 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_ff, met on the schematic: 7 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_ss, met on the schematic: 6 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_ff, met on the schematic: 6 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - p_count_ss, met on the schematic: 7 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - p_count_ff, met on the schematic: 7 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- ncode_tt, met on the schematic: 1 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- ncode_sf, met on the schematic: 1 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- ncode_fs, met on the schematic: 1 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- pcode_tt, met on the schematic: 1 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- pcode_sf, met on the schematic: 1 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- pcode_fs, met on the schematic: 1 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- ncode_tt, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- ncode_sf, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- ncode_fs, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- pcode_tt, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- pcode_sf, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- pcode_fs, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - latch, met on the schematic: 9 cycles (at most 16) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- detect_power, met on the schematic: 0.168654 mW (at most 0.3) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- idle_current, met on the schematic: 0.59893 uA (at most 1) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_tt, met on the schematic: 7 (at least 6, at most 8) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- detect_power, met on the schematic: 0.231321 mW (at most 0.3) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- idle_current, met on the schematic: 0.620206 uA (at most 1) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_tt, met on the schematic: 6 (at least 6, at most 8) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - p_count_tt, met on the schematic: 7 (at least 6, at most 8) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_ncode_tt, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_pcode_tt, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_n_analog_tt, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_p_analog_tt, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_ncode_ff_hot_low, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_pcode_ff_hot_low, met on the schematic: 2 (at least 0, at most 7) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_n_analog_ff_hot_low, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- e3_monitor_p_analog_ff_hot_low, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - latch_margin, met on the schematic: 9 cycles (at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - latch_offset, met on the schematic: 9 cycles (at most 16) at ff_wcs dvref=0.0042 temp=27.0 vdd=1.2 vddio=3.3
-- firing_step, met on the schematic: 59.4526 mV (at least 17.1) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_range, met on the schematic: 7 (at least 3, at most 13) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- firing_step, met on the schematic: 77.9968 mV (at least 17.1) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_range, met on the schematic: 6 (at least 3, at most 13) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - p_count_range, met on the schematic: 7 (at least 3, at most 13) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_ss, met on the schematic: 6.08848 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_ff, met on the schematic: 6.08848 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_tt, met on the schematic: 6.08848 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_sf, met on the schematic: 6.08848 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- n_count_analog_fs, met on the schematic: 6.08848 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_ss, met on the schematic: 6.22066 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_ff, met on the schematic: 6.22066 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_tt, met on the schematic: 6.22066 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_sf, met on the schematic: 6.22066 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
-- p_count_analog_fs, met on the schematic: 6.22066 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_ss, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_ff, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_tt, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_sf, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- n_count_analog_fs, met on the schematic: 5.5266 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_ss, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_ff, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_tt, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_sf, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
+- p_count_analog_fs, met on the schematic: 6.08438 (at least 0, at most 15) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 - clock_edges_after_done, met on the schematic: 0 (at most 0) at ff_wcs temp=27.0 vdd=1.2 vddio=3.3
 
-Figures: tl_vdd=1.2, tl_vddio=3.3, tl_rst2=5.85e-07, tl_read=1.45e-06, tl_idle0=1.55e-06, tl_idle1=1.75e-06, n_count=7, ncode=1, p_count=7, pcode=1, latch_cycles=9, n_count_analog=6.0885, vn_step_mv=59.453, vn_over_mv=54.192, vn_under_mv=5.2606, p_count_analog=6.2207, vp_step_mv=90.534, vp_over_mv=70.557, vp_under_mv=19.977, firing_step_mv=59.453, detect_power_mw=0.16865, idle_current_ua=0.59893, vn_fire_mv=1147.6, vp_fire_mv=1452.6, clock_edges_after_done=0
-Figures: tl_vdd=1.2, tl_vddio=3.3, tl_rst2=5.85e-07, tl_read=1.45e-06, tl_idle0=1.55e-06, tl_idle1=1.75e-06, n_count=7, ncode=1, p_count=7, pcode=1, latch_cycles=9, n_count_analog=6.1592, vn_step_mv=59.456, vn_over_mv=49.993, vn_under_mv=9.4638, p_count_analog=6.2671, vp_step_mv=90.538, vp_over_mv=66.357, vp_under_mv=24.181, firing_step_mv=59.456, detect_power_mw=0.1686, idle_current_ua=0.59893, vn_fire_mv=1147.6, vp_fire_mv=1452.7, clock_edges_after_done=0
+Figures (ff_wcs_dvref_0.0042_temp_27.0_vdd_1.2_vddio_3.3): tl_vdd=1.20000e+00, tl_vddio=3.30000e+00, tl_rst2=4.35000e-07, tl_read=1.30000e-06, tl_idle0=1.40000e-06, tl_idle1=1.60000e-06, n_count=6, ncode=2, p_count=7, pcode=2, vio_lo=0, latch_cycles=9, n_count_analog=5.58043, vn_step_mv=77.9981, vn_over_mv=32.7256, vn_under_mv=45.2725, p_count_analog=6.13026, vp_step_mv=91.5523, vp_over_mv=79.6267, vp_under_mv=11.9256, firing_step_mv=77.9981, detect_power_mw=0.231266, idle_current_ua=0.620534, vn_fire_mv=1078.57, vp_fire_mv=1436.67, clock_edges_after_done=0
+Figures (ff_wcs_temp_27.0_vdd_1.2_vddio_3.3): tl_vdd=1.20000e+00, tl_vddio=3.30000e+00, tl_rst2=4.35000e-07, tl_read=1.30000e-06, tl_idle0=1.40000e-06, tl_idle1=1.60000e-06, n_count=6, ncode=2, p_count=7, pcode=2, vio_lo=0, latch_cycles=9, n_count_analog=5.5266, vn_step_mv=77.9968, vn_over_mv=36.9236, vn_under_mv=41.0732, p_count_analog=6.08438, vp_step_mv=91.5457, vp_over_mv=83.8213, vp_under_mv=7.72437, firing_step_mv=77.9968, detect_power_mw=0.231321, idle_current_ua=0.620206, vn_fire_mv=1078.42, vp_fire_mv=1436.51, clock_edges_after_done=0
 
-Runs: 32; failed or without figures: 0.
+## Benches with corners not run at the crossings
+
+- top: the whole circuit (7 to 10 minutes a run); its blocks run here in their own benches, and the model's worst points run it (doc/worst_points.md).
+- monitor: run at the passives crossings (below) for R1; its other blocks run here in det, cmp, nol, lvl.
+- powerup: supply ramps of the whole circuit; supply_ok, vddio_ok and the driver run here in supok, viook, drv.
+- cmp_offset: a mismatch run at tt; the comparator runs here in cmp.
+- model: the model bench (transistors against the model); the grid runs its characterisation over every process, temperature and supply (doc/pvt_grid.md).
+- model_char: the same characterisation, run over the grid.
+
+Runs: 42; failed or without figures: 1.
