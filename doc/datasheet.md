@@ -290,6 +290,8 @@ characterisation there (`make pvt-grid`, `make mismatch`, `make search`):
 | The same between the characterised VDDIO points (10 mV steps on the parabola through them), with the VDDIO step's either decision within 30 mV of its 3.25 V trip | 1.239 to 1.721 V/ns, ratio **1.389** (at most 1.45 asked; the stretch 1.3 not reached) | doc/pvt_grid.md |
 | The same with the codes held at the typical 3 and 3 (uncompensated) | 0.869 to 2.335 V/ns, ratio 2.688 | doc/pvt_grid.md |
 | The four worst of those points, run as the whole circuit (bench top) | 1.427 to 1.724 V/ns on transistors, ratio 1.208 | doc/worst_points.md |
+| Codes over 200 fixed-seed mismatch draws at tt (`make mismatch`, this design) | 3 and 3 in all 200; analog count sigma 0.044 (N) and 0.022 (P) | doc/mismatch.md |
+| Comparator trip point above its reference in the monitor's loading, 200 draws | N 2.92 mV mean, sigma 1.03 mV; P 2.39 mV, sigma 1.03 mV | doc/mismatch.md |
 | The search's law and thresholds with every budget held | VREF0 1.042 and 1.354 V, c 0.60 and 0.70, k 1.25 and 2.5 mV/K; thresholds 5 6 7 8 10 12 13 and 6 7 8 9 10 12 13 | doc/threshold_search.md |
 | Its alternatives, not taken | the law and thresholds alone (no VDDIO step) 1.542; the VDDIO step's trip within 60 mV 1.457; any code at each point (the legs' own limit) 1.165 | doc/threshold_search.md, doc/gain_analysis.md |
 

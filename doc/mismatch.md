@@ -8,11 +8,10 @@ The specification's R3 (on 20 transistor runs in CI) asks that no code land more
 one step from nominal; here the nominal is tt's code without mismatch (the typical code
 that the search wrote with the thresholds).
 
-Draws: 200, characterised 199, failed runs 1.
+Draws: 200, characterised 200, failed runs 0.
 Draws with a code more than one step from nominal: **0**.
 
-- Miss: draw with seed 2 failed (build/mismatch; no figures).
-- N: codes 3: 199 (nominal 3); analog count 6.601, sigma 0.046, range 6.50 to 6.73.
-- P: codes 3: 199 (nominal 3); analog count 7.257, sigma 0.024, range 7.20 to 7.32.
-- Comparator trip point above the reference, N: mean 2.62 mV, sigma 1.05 mV.
-- Comparator trip point above the reference, P: mean 2.13 mV, sigma 1.12 mV.
+- N: codes 3: 200 (nominal 3); analog count 6.610, sigma 0.044, range 6.47 to 6.71.
+- P: codes 3: 200 (nominal 3); analog count 7.265, sigma 0.022, range 7.22 to 7.34.
+- Comparator trip point above the reference, N: mean 2.92 mV, sigma 1.03 mV.
+- Comparator trip point above the reference, P: mean 2.39 mV, sigma 1.03 mV.
