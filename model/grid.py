@@ -292,10 +292,10 @@ def evaluate(rows, laws, thresholds, typical=None):
     for row in rows:
         if row["status"] != "ok":
             continue
+        counts = {side: count(row, side, laws[side]) for side in "np"}
         for low in vio_bits(row["vddio"]):
             point = {"row": row, "low": low}
-            for side in "np":
-                whole, analog, margin = count(row, side, laws[side])
+            for side, (whole, analog, margin) in counts.items():
                 point[side] = {"count": min(whole, 15) if whole != MISS else MISS, "analog": analog, "margin": margin,
                                "code": code(whole if whole != MISS else 16, thresholds[side], low)}
             point["rise"] = slew(row, "sr", point["p"]["code"])
