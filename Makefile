@@ -26,6 +26,7 @@
 
 PYTHON ?= python3
 JOBS   ?= 4
+SETTINGS ?=
 COSIM  := build/cosim/ustslew_cosim.so
 RTL    := rtl/ustslew_cosim.v rtl/ustslew_logic.sv
 
@@ -161,11 +162,12 @@ predict: cosim layout check-kit
 
 # The solver study (the note "Solver setting"): bench solver_study at tt and at
 # the slow corner, JOBS settings at a time; each corner's figures are printed
-# from its command's log (signoff sim's own line is shortened).
+# from its command's log (signoff sim's own line is shortened). SETTINGS="reference
+# bench" runs those settings alone (default: every setting of the script).
 solver-study: layout check-kit
 	@mkdir -p build
 	@for c in tt slow; do \
-	  STUDY_JOBS=$(JOBS) signoff sim signoff/ustslew.toml solver_study -j 1 --corner $$c --out build/solver_study/$$c > build/solver_study_$$c.log 2>&1 \
+	  STUDY_JOBS=$(JOBS) STUDY_SETTINGS="$(SETTINGS)" signoff sim signoff/ustslew.toml solver_study -j 1 --corner $$c --out build/solver_study/$$c > build/solver_study_$$c.log 2>&1 \
 	    || { cat build/solver_study_$$c.log; exit 1; }; \
 	  echo "== $$c"; cat build/solver_study/$$c/spec/solver_study/*/command.log; \
 	done

@@ -83,8 +83,12 @@ XCW6 pcode0 vss cparasitic c=10f
 * detectors' outputs after each share and the comparators' trip points lie
 * within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
 * the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
-* stopped ("timestep too small") in three of about thirty runs.
-.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
+* stopped ("timestep too small") in three of about thirty runs. minbreak 1 ps:
+* a breakpoint (a source's corner) less than 1 ps ahead is passed over, not
+* stepped to; ngspice's own limit with XSPICE devices is 1e-10 of the step
+* limit, and a step of a few fs there left the solve ill-conditioned and
+* stopped 4 of 41 CI runs ("timestep too small", the note "Solver setting").
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu minbreak=1p
 .tran 20p {tstop} 0 1n
 .save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(n_ok) v(p_ok) v(vio_lo) v(n_cnt0) v(n_cnt1) v(n_cnt2) v(n_cnt3) v(p_cnt0) v(p_cnt1) v(p_cnt2) v(p_cnt3)

@@ -6,7 +6,9 @@ Runs under signoff as bench solver_study, at the corner that signoff sets
 (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDDIO):
 
     signoff sim signoff/ustslew.toml solver_study --corner tt --out build/solver_study/tt
-    (STUDY_JOBS=N runs N settings at a time, each on one thread; default 1)
+    (STUDY_JOBS=N runs N settings at a time, each on one thread; default 1;
+    STUDY_SETTINGS="reference bench" runs those settings alone, the reference
+    always among them; default all of SETTINGS)
 
 For each solver setting in SETTINGS it runs two decks with that setting in
 place of their own .options line and step limit:
@@ -185,7 +187,7 @@ def report(results):
 
 def main(argv):
     jobs = int(os.environ.get("STUDY_JOBS", "1"))
-    names = argv[1:] or list(SETTINGS)
+    names = argv[1:] or os.environ.get("STUDY_SETTINGS", "").split() or list(SETTINGS)
     unknown = [name for name in names if name not in SETTINGS]
     if unknown or "reference" not in names:
         print(f"usage: solver_study.py [reference {' '.join(n for n in SETTINGS if n != 'reference')}] "

@@ -66,8 +66,12 @@ Cload pad 0 10p
 * detectors' outputs after each share and the comparators' trip points lie
 * within 0.5 mV at tt and at the slow corner; with the default chgtol (10 fC)
 * the shares at the slow corner were 3.3 mV off, and gear with reltol 1e-3
-* stopped ("timestep too small") in three of about thirty runs.
-.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu
+* stopped ("timestep too small") in three of about thirty runs. minbreak 1 ps:
+* a breakpoint (a source's corner) less than 1 ps ahead is passed over, not
+* stepped to; ngspice's own limit with XSPICE devices is 1e-10 of the step
+* limit, and a step of a few fs there left the solve ill-conditioned and
+* stopped 4 of 41 CI runs ("timestep too small", the note "Solver setting").
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu minbreak=1p
 .tran 20p {tstop} 0 1n
 .save v(clk) v(dout) v(pad) v(done) v(miss) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
 + v(xdut.n_ok) v(xdut.p_ok) v(xdut.n_cnt0) v(xdut.n_cnt1) v(xdut.n_cnt2) v(xdut.n_cnt3)

@@ -92,3 +92,23 @@ def test_a_stop_of_the_reference_or_the_bench_fails(monkeypatch):
     for name in ("reference", "bench"):
         with pytest.raises(study.StudyError):
             study.one(name, "", "", "", 3.3, None)
+
+
+def test_settings_from_the_environment(monkeypatch, capsys):
+    seen = {}
+    monkeypatch.setattr(study, "study", lambda top, header, netlist, vddio, names, jobs: seen.setdefault("names", names))
+    monkeypatch.setattr(study, "report", lambda results: ["done = 1"])
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "x")
+    monkeypatch.setenv("SIGNOFF_VDDIO", "3.3")
+    monkeypatch.setenv("STUDY_SETTINGS", "reference bench")
+    assert study.main(["solver_study.py"]) == 0
+    assert seen["names"] == ["reference", "bench"]
+    # the reference is always needed, and an unknown setting is refused
+    for settings in ("bench", "reference nokit_setting"):
+        monkeypatch.setenv("STUDY_SETTINGS", settings)
+        assert study.main(["solver_study.py"]) == 2
+    monkeypatch.delenv("STUDY_SETTINGS")
+    seen.clear()
+    assert study.main(["solver_study.py"]) == 0
+    assert seen["names"] == list(study.SETTINGS)

@@ -89,7 +89,8 @@ script, it agreed with the trap reference within 0.005 mV at every share.
 The setting of every deck that counts (benches/top.sp, monitor.sp, det.sp,
 model_mon.sp, model_top.sp, model_drv.sp) is now one line and one step limit:
 
-    .options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu      (trapezoidal)
+    .options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu minbreak=1p   (trapezoidal;
+                                                      minbreak since the stops below)
     .tran ... 0 1n                                          (at most 1 ns a step)
 
 - chgtol: ngspice's default charge tolerance, 10 fC, is larger than the
@@ -175,11 +176,50 @@ edges alike, and sample 13 again). So the clock pin's node is not the cause,
 or not the only one; the capacitance was taken out again, and the decks are
 those of ce269d2.
 
-Cause: not found. Every stop lies 0.1 ns into a core clock edge, rising or
-falling, also after done (1160.3 and 1310.3 ns, when only the clock gates'
-latches and the logic's bridges see the clock) and before the first
-detection (110.3 ns); ngspice records no node. The design's change adds
-devices whose mismatch draws reshuffle every sample's circuit, a third
-comparator and the VDDIO divider on the monitor, and the logic's output
-vio_lo through one more dig_out; which node fails was not found in the time.
-Open (the review table, E7): CI is red on it.
+Cause (found after the CI run): a step of a few femtoseconds that the
+solver cannot take. The stopped decks of the CI run were run again on their
+own (ngspice-45, the CI run's folders of samples 9, 11 and 13, each stop
+reproduced at the same time point), with every node saved and the time points
+printed to 16 digits:
+
+- Sample 13 accepted 110.29999683 ns, 3.17 fs before the corner of the clock
+  source (its rising ramp ends at 110.3 ns, a breakpoint): the step chosen by
+  the truncation error from 110.29508 ns had come to 99.94% of the distance.
+  The solver must then land on the breakpoint, a 3.17 fs step; it failed to
+  converge, was cut by 8 each time, accepted two points 4e-16 and 1e-16 s long,
+  and at delmin (1e-11 of the 1 ns step limit, 1e-20 s) stopped. Between those
+  last two accepted points, 1e-16 s apart, every node of the die moved by the
+  same 0.657 mV (vss, vdd, vddio and the references alike) and each supply's
+  current by about 3 mA: the die's common mode, held only by the 0.2 ohm
+  package resistors, was no longer resolved at that step (est.: against
+  capacitor conductances of C/dt, Newton's 1 uV test on the nodes near 0 V
+  then fails at any smaller step; ngspice records no node for it).
+- Sample 9 did the same at 1160.3 ns: 2.3e-16 s before the corner.
+- Sample 11 stopped 30 ps after the corner of 460.3 ns, which it had hit
+  cleanly; the failing step began at 6 ps and was cut to delmin. Its trigger
+  was not found (est.: one of the bridges' event times, which the solver also
+  steps to, just ahead).
+
+ngspice merges or passes over breakpoints that lie less than its minbreak
+ahead; with XSPICE devices in the deck (the logic's bridges) its default is
+10 times delmin, 1e-19 s, so nothing protects a landing a few fs short.
+
+Fix: `minbreak=1p` in the one setting of every deck that counts (top,
+monitor, det and the model's three decks): a breakpoint or bridge event less
+than 1 ps ahead is passed over within the step, which moves a 0.3 ns clock
+corner by at most 1 ps. Samples 9, 11 and 13 as the CI run drew them ran
+through with it alone (sample 13's first 120 ns with minbreak 1p and 0.1p
+alike). On the whole circuit (`signoff sim`, commit of this fix):
+
+- the monitor bench's 20 mismatch samples at tt all ran (codes 3 and 3 in
+  every one), with samples 8 and 15 of attempt 1 among them;
+- top at sf, -40 C, VDDIO 3.0 V ran: function 1, 1.330 to 1.472 V/ns, codes 4
+  and 2, vio_lo 1;
+- what it moved: the monitor bench at tt, at -40 C and at 125 C gives the
+  same analog counts as the CI run of ce269d2 within 0.00004 of a count
+  (6.55703 and 7.23298 at tt, against 6.55702 and 7.23296) and the firing
+  points within 0.01 mV; samples 1, 9 and 13 likewise.
+
+Other options that also ran sample 13's first 120 ns (gear; abstol 1e-13;
+vntol 1e-7) only move the time points, so that the landing does not happen
+there; itl4 50 or 200 did not help. They were not taken.
