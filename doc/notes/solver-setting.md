@@ -223,3 +223,17 @@ alike). On the whole circuit (`signoff sim`, commit of this fix):
 Other options that also ran sample 13's first 120 ns (gear; abstol 1e-13;
 vntol 1e-7) only move the time points, so that the landing does not happen
 there; itl4 50 or 200 did not help. They were not taken.
+
+Not run again: the solver study on the setting with minbreak. `make
+solver-study SETTINGS="reference bench"` (commit a831141, tt and the slow
+corner) stopped in the reference itself: its trip deck (benches/model_mon.sp
+under trapezoidal integration, reltol 1e-5, at most 20 ps a step) stopped at
+105 ns, the clock's third rising edge, with "timestep too small" at node
+rst2, at both corners, with minbreak 1p as without it, and with gear or vntol
+1e-7 too (the first 200 ns run on their own). The deck has changed since
+the study (the 20 fF on its clock inputs, the VDDIO comparison in part 1);
+which change the reference trips on was not found (a run without the 20 fF
+ended without a figure or a message and was not repeated), and no reference
+figure of this setting was made. What stands instead is the comparison of the two settings on the whole
+circuit above (within 0.00004 of a count and 0.01 mV), and the study of
+82b98dc for the setting without minbreak. Open in the review table (E7).
