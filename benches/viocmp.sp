@@ -49,6 +49,14 @@ viocmp bench: the VDDIO comparison: divider ratio, trip level, decision at the c
 * release with the comparator clocking.
 * vio_margin_mv: the distance of the trip inside 3.25 V +- 30 mV (negative
 * outside).
+* vio_rearm_mv: a second reading after a short reset: rst high again from
+* 2.46 to 2.56 us (100 ns, as the monitor bench's reset mid-count gives rst_d
+* about 130 ns), vdiv read at 2.645 us (85 ns after the second release, 5 ns
+* before a source clock edge) less vdiv at 0.445 us (vda: the same phase, the
+* comparator clocking; vd0, before the first clock, reads about 1 mV lower,
+* the comparator's kicks being absent). The divider must be back at rest (top
+* plate and vdiv at vss) by the release; a top plate still falling leaves
+* vdiv low by its remaining share (the design review, E6).
 .include ../cells/vio_div.spice
 .include ../cells/cmp.spice
 .include ../cells/nol_gen.spice
@@ -76,7 +84,8 @@ Vvddio vddio 0 pwl(0 0 0.2u {vddio})
 Vvdd vdd 0 pwl(0 0 0.2u {vdd})
 
 * one reset source: high until 0.3 us
-Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0)
+* and high again for 100 ns from 2.46 us (vio_rearm_mv)
+Vrst rst 0 pwl(0 0 0.2u {vddio} 0.3u {vddio} 0.3003u 0 2.46u 0 2.4603u {vddio} 2.56u {vddio} 2.5603u 0)
 
 * 20 MHz clock, first rising edge at 0.4 us, behind 200 ohm
 Vckp cks 0 pulse(0 {vddio} 0.4u 0.3n 0.3n 24.7n 50n)
@@ -117,7 +126,7 @@ CLD cv_c 0 5f
 * gear, reltol 1e-4, at most 1 ns a step, KLU: the comparator bench's setting
 * (benches/cmp.sp)
 .options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 klu
-.tran 0.1n 2.46u 0 1n
+.tran 0.1n 2.66u 0 1n
 .save v(vdiv) v(vrefv) v(cv_io) v(cv_c) v(cmp_clk) v(rst) v(xdiv.top)
 
 .meas tran vd0 find v(vdiv) at=0.39u
@@ -132,4 +141,6 @@ CLD cv_c 0 5f
 .meas tran vio_margin_mv param='1000*(0.03 - abs(vio_trip_v - 3.25))'
 .meas tran vlo find v(cv_io) at=0.445u
 .meas tran vio_lo param='vlo > vddio/2 ? 1 : 0'
+.meas tran vd2 find v(vdiv) at=2.645u
+.meas tran vio_rearm_mv param='1000*(vd2 - vda)'
 .end

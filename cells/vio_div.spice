@@ -10,9 +10,11 @@
 *   vdiv = VDDIO x C1 / (C1 + C2 + Cpar)
 * (charge conservation; Cpar: the comparator's input, XSW's junction, wire)
 * and follows VDDIO while rst stays low. When rst rises, XSW closes first and
-* top falls after the chain's delay, slowly (XN3 is small), so XSW carries
-* the top plate's coupled current with vdiv a few mV under vss. No static
-* current in either state: every node is a CMOS level or a floating plate.
+* top falls after the chain's delay through XN3, with XSW carrying the top
+* plate's coupled current (vdiv a little under vss meanwhile); both are
+* back at vss well within a 100 ns reset, so that the next release reads the
+* same ratio (row vio_rearm). No static current in either state: every node
+* is a CMOS level or a floating plate.
 *
 * Ratio: C1 8 units, C2 15 units (cmim 10.5u x 10.5u, about 165 fF each at
 * typical, as in det_n and det_p): 8/23 = 0.348 without Cpar, 0.3363 at tt
@@ -31,13 +33,15 @@
 * Ports: vddio vss rst vdiv
 .subckt vio_div vddio vss rst vdiv
 * ---- release switch ----
-* XSW: 0.5u/0.45u hv NMOS, gate on rst. Small, so its channel charge (about
-* 1.5 fC, half of it onto vdiv as it opens) and its overlap move vdiv by well
-* under a mV; still a few kohm on, ample to hold vdiv while top falls through
-* the weak XN3. Off at vdiv about 1.1 V its leakage (drain junction and
+* XSW: 2u/0.45u hv NMOS, gate on rst. About 1 kohm on: it holds vdiv within
+* about 0.15 V of vss against XN3's discharge of C1 (est. 150 uA) and brings
+* it back in a few ns (3.8 pF); its channel charge (about 6 fC, half of it
+* onto vdiv as it opens) moves vdiv by under 1 mV, a constant that vio_beta
+* includes. Off at vdiv about 1.1 V its leakage (drain junction and
 * subthreshold) and the comparator's clocking drift vdiv by under 0.1 mV over
-* 2 us at every corner, -40 and 125 C (bench viocmp).
-XSW vdiv rst vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 2 us at every corner, -40 and 125 C (bench viocmp). It was 0.5u/0.45u, a
+* few kohm, beside an XN3 of 0.3u/1u: see XN3.
+XSW vdiv rst vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 *
 * ---- top-plate driver: top = NOT rst, delayed ----
 * XP1/XN1: a small inverter, rst's only other load beside XSW
@@ -50,10 +54,15 @@ XP2 b a vddio vddio sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u
 XN2 b a vss vss sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * XP3: drives C1 (about 1.3 pF) to VDDIO in a few ns (the count starts
 * about 100 ns after the release), then holds it there with no current.
-* XN3: small, 0.3u/1u, so top falls slowly when rst rises and XSW (already
-* on) holds vdiv near vss against C1's coupled current
+* XN3: 0.6u/0.45u: top falls from VDDIO within a 100 ns reset at every
+* corner and temperature end, with XSW (already on) holding vdiv near vss
+* against C1's coupled current. It was 0.3u/1u, slow on purpose so that
+* XSW's few kohm held vdiv within mV; top then took over 130 ns to fall, and
+* after a 100 ns reset (the monitor bench's reset mid-count) the divider
+* read 43 mV (tt, 125 C) to 76 mV (slow, 125 C) low at 3.3 V: the whole
+* circuit took the VDDIO step there (the design review, E6)
 XP3 top b vddio vddio sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XN3 top b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN3 top b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 *
 * ---- C1: 8 units, top plate to vdiv, bottom plate on the driven node top ----
 XC1A vdiv top cap_cmim w=10.5u l=10.5u

@@ -180,3 +180,61 @@ decision is clear, and its edges stayed inside the window. The worst-points
 run took the step at ff, -40 C, 3.28 V and gave 1.724 V/ns, the fastest of
 the four, with the ratio over the four 1.208 on transistors. It stands open in
 the review table (E6).
+
+## A short reset leaves the divider reading low (the cause at 125 C)
+
+Failure: in the clean-clone CI runs of ce269d2 and a831141 the monitor bench
+at tt, sf and fs, 125 C, VDDIO 3.3 V took the VDDIO step (vio_lo 1), 50 mV
+or more above bench viocmp's trip.
+
+Cause, found on the monitor bench at tt, 125 C, 3.3 V (commit a831141, vdiv,
+VREFV and rst_d saved): after the first release (185 ns) vdiv read 1.1103 V,
+0.3365 of VDDIO, as bench viocmp reads; after the bench's reset mid-count
+(rst_n low from 335 to 435 ns, rst_d high about 130 ns) it read 1.0923 V,
+0.3310 of VDDIO, 18 mV low, so that vdiv lay 1.4 to 2.3 mV under VREFV at
+every decision. When rst_d rose at 335 ns XSW closed and the top plate fell
+through XN3 (0.3u/1u, weak on purpose so that XSW's few kohm held vdiv near
+vss): vdiv was pulled to -128 mV at 370 ns and was still at -11 mV when rst_d
+fell again at about 465 ns, with the top plate not yet at vss. The
+charge left on the plates at the release is the error. The block bench
+released the divider once, after a long reset, so it never saw it.
+
+Fix: XN3 0.6u/0.45u (top falls well within 100 ns) and XSW 2u/0.45u (about
+1 kohm: vdiv held within about 0.15 V of vss while top falls, back at vss in
+a few ns). A new row guards it: bench viocmp resets the divider again for
+100 ns at 2.46 us and reads vdiv 85 ns after the second release, against the
+first reading at the same clock phase (vio_rearm, within 1 mV, at every
+corner, both temperature ends and both VDDIO ends).
+
+| viocmp, 125 C, VDDIO 3.3 V | before: second reading less vd0 (mV) | after: vio_rearm (mV) | trip after (V) |
+|---|---|---|---|
+| tt | -43.0 | -0.12 | 3.255 |
+| slow | -75.6 | -0.14 | 3.245 |
+
+| viocmp, new sizes (signoff sim on the fix) | vd2 less vda (mV) | trip (V) |
+|---|---|---|
+| slow, -40 C, 3.0 / 3.6 V | -0.05 / -0.05 | 3.244 / 3.240 |
+| slow, 125 C, 3.0 / 3.6 V | -0.17 / -0.14 | 3.247 / 3.243 |
+| fast, -40 C, 3.0 / 3.6 V | -0.04 / -0.04 | 3.266 / 3.262 |
+
+(vd0, read before the first comparator clock, lies about 1 mV under vda, the
+reading with the comparator clocking; the row compares readings at the same
+phase. A second sizing, XN3 1u/0.45u with XSW 3u/0.45u, gave the same
+rearm figures and trips 2 to 4 mV higher; not taken.)
+
+What it costs: XSW's larger channel charge lowers vdiv by about 1.5 mV at the
+release, so every trip rises by about 5 mV (fast, -40 C, 3.0 V: 3.260 V
+before, 3.266 V after), still inside row vio_trip's 3.22 to 3.28 V. VREFV was
+not moved. The model's records (doc/pvt_grid.md and the records that read the
+grid) were characterised on the divider before the fix: their vio_beta is
+about 0.13% high, a trip about 4 mV low; the grid's figures take either
+decision within 30 mV of 3.25 V, so they stand, and the grid was not run
+again.
+
+What remains of the review's E6: the top bench releases reset 85 ns after the
+supply ramp, while VREFV is still settling from a kick during the ramp
+(9.5 mV high in reset, 7 mV at the sampled decision at ff, -40 C): the
+datasheet's procedure holds rst_n low until the references are in range,
+and the bench does not give them that time. At the top bench's VDDIO of 3.0
+and 3.6 V the decision is 250 mV or more from the trip, so its figures do not
+depend on it; the worst-points run at 3.28 V (outside CI) does.
