@@ -524,15 +524,12 @@ The review of the second landing (E1 to E5)
        1.398 in the search, and the grid table 1.373 at the characterised
        points and 1.389 between them (slowest 1.239 V/ns). Finer resolution
        (about 1.32 estimated) was not built.
-     - The clean-clone ``.ci/run`` of ce269d2: at 20 of the 21 top points
-       (sf, -40 C, 3.0 V stopped, "timestep too small" at a clock edge)
-       1.251 to 1.720 V/ns, ratio 1.375 (14% inside 1.6), every point over
+     - The clean-clone ``.ci/run`` of 9eeb0f0: at all 21 top points
+       1.251 to 1.720 V/ns, ratio 1.374 (14% inside 1.6), every point over
        1.0 V/ns by 25% or more; the grid's four worst points on transistors
        1.427 to 1.724 V/ns (doc/worst_points.md); the VDDIO sweep
        (doc/vddio_sweep.md).
-     - fixed on the model and at 20 of 21 transistor points in CI; the 21st
-       stopped there (E7) and ran outside CI on decks with 20 fF on the
-       clock pins (1.330 to 1.471 V/ns)
+     - fixed (on the model and at all 21 transistor points in CI)
    * - E2
      - The model's agreement was fitted, not predicted: a and A went through
        the two shares that bracket the threshold, so at the committed law
@@ -610,40 +607,57 @@ The review of the second landing (E1 to E5)
        earlier (7% of the time points); the powerup runs keep their 1 ns step (a 2 ns step saved about 14% but stopped 1 of 20 shifted fast, order 1 ramps) and order 3 ends once its detection has ended (about 5% of the 16 runs' time).
        The one solver setting doubles the top bench's time (450 s against 226 s at tt on a loaded machine) and the extended rows add ten top runs: the signoff run of signoff/ustslew.toml took 49.7 minutes and 311 CPU minutes on this machine beside other work, and the clean-clone ``.ci/run`` of 14291c9 3176 s (52.9 minutes) and 362.1 CPU minutes, green. Not met: within 25 minutes (pending item ci_time_25_minutes). On a machine of 2 cores the same work would pass CI's 120 minutes.
        The clean-clone ``.ci/run`` of ce269d2 (with bench viocmp's 41 runs)
-       took 4754 s and 536.1 CPU minutes.
+       took 4754 s and 536.1 CPU minutes; of a831141 5523 s and 590.0 CPU
+       minutes beside other runs; of 9eeb0f0 4845 s and 546.8 CPU minutes.
      - ``.ci/run``'s last line.
      - open (over the budget)
    * - E6
      - The VDDIO comparison in the whole circuit trips above 3.28 V at the
        fast corner, -40 C (the logic took the VDDIO step at 3.28 V on bench
-       top, doc/worst_points.md), and above 3.30 V at 125 C: in the CI run
-       the monitor bench at tt, sf and fs, 125 C, VDDIO 3.3 V took the step
-       (vio_lo 1). Its block bench puts it at 3.24 to 3.26 V there: 22 to
-       50 mV or more off, against the 30 mV band the search holds. Two causes: VREFV still settles (9.5 mV high in reset,
-       7 mV at the sampled decision; its 10 kohm and 10 pF filter, 100 ns)
-       when the bench releases reset 85 ns after the supply ramp, and the
-       comparator's trip between the divider and VREFV is not det_n's,
-       which the model takes for it (about 5 mV at the comparator).
+       top, doc/worst_points.md), and above 3.30 V at 125 C: in the CI runs
+       of ce269d2 and a831141 the monitor bench at tt, sf and fs, 125 C,
+       VDDIO 3.3 V took the step (vio_lo 1), where its block bench trips at
+       3.24 to 3.26 V. Two causes: after a short reset (the monitor bench's
+       100 ns reset mid-count) the divider's top plate was still falling
+       through its weak discharge device, so the next release read VDDIO
+       1.6% low (vdiv 18 mV low at tt, 125 C; 43 to 76 mV low in bench
+       viocmp after a 100 ns reset); and on bench top, reset is released
+       85 ns after the supply ramp while VREFV still settles from a kick
+       during the ramp (7 mV high at the sampled decision, 21 mV of trip).
      - high (the model's grid and the whole circuit disagree on the code
        at 3.3 V and 125 C; the edges there stayed inside the CI run's window,
-       1.251 to 1.720 V/ns, since one step is at most 25% of drive)
-     - None built in this design: the bench's release after VREFV has
-       settled (as the datasheet's trim procedure asks of the references)
-       and the model bench measuring the VDDIO comparator's own trip would
-       mend it; the note "vio_div" has the measurements.
-     - doc/worst_points.md; the note "vio_div".
-     - open
+       since one step is at most 25% of drive)
+     - The first fixed: vio_div's XN3 0.6u/0.45u and XSW 2u/0.45u, so the
+       divider is at rest within a 100 ns reset; new row vio_rearm (bench
+       viocmp reads the divider again after a 100 ns reset: within 1 mV at
+       every corner, both temperature ends and VDDIO ends). XSW's larger
+       channel charge raises every trip by about 5 mV, still inside
+       vio_trip. The second not built: the datasheet holds rst_n low until
+       the references are in range, and bench top does not give VREFV that
+       time; at its VDDIO of 3.0 and 3.6 V no decision depends on it.
+     - Rows vio_rearm and vio_trip; the monitor bench at 125 C, 3.3 V in the
+       clean-clone ``.ci/run`` of 9eeb0f0 (tt, sf and fs: vio_lo 0, codes 4/4, 5/3 and 4/5); the note "vio_div".
+     - fixed for the short reset; open for bench top's early release
    * - E7
      - The clean-clone ``.ci/run`` of ce269d2 is red: 4 of its 41 top and
-       monitor-mismatch runs stopped with "timestep too small" 0.1 ns into a
-       core clock edge (top at sf, -40 C, 3.0 V; mismatch samples 9, 11 and
-       13), so ``function`` there and R3 went unmeasured.
+       monitor-mismatch runs stopped with "timestep too small" at a core
+       clock edge (top at sf, -40 C, 3.0 V; mismatch samples 9, 11 and 13),
+       so ``function`` there and R3 went unmeasured.
      - high (CI red; R3 unmeasured)
-     - Attempt 1, 20 fF on the benches' clock and reset pins: the top point
-       ran, 3 of 20 mismatch samples still stopped, at rising and falling
-       edges; not kept. Cause not found (the note "Solver setting").
-     - signoff run; the note "Solver setting".
-     - open
+     - Attempt 1, 20 fF on the benches' clock and reset pins: not kept (3 of
+       20 samples still stopped). Cause: the solver landed a few fs short of
+       the clock source's corner (samples 13 and 9: 3.17 fs and 0.23 fs) and
+       could not take the step left; ngspice's breakpoint limit with XSPICE
+       devices is 1e-19 s. Fix: ``minbreak=1p`` in the one setting of every
+       deck that counts. Samples 9, 11 and 13 of the CI run then ran through;
+       the monitor's analog counts moved by under 0.0001 (the note "Solver
+       setting"). Left open: the solver study's reference (reltol 1e-5,
+       20 ps) now stops on the model bench's deck at 105 ns (node rst2), so
+       the setting with minbreak has no reference figure of its own.
+     - The clean-clone ``.ci/run`` of a831141 and of 9eeb0f0: every top and
+       monitor run ran (21 top points, 20 mismatch samples with codes 3 and
+       3); the note "Solver setting".
+     - fixed (the study's reference: open)
    * - E8
      - R6 with the logic: the monitor draws 0.210 mW detecting (the third
        comparator and the divider add 0.052 mW to 0.158 mW), and the logic's

@@ -20,8 +20,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+# the monitor bench's points (latch cycles): each corner at both temperature ends
 POINTS = ["fast temp=-40", "fast temp=125", "tt temp=-40", "tt temp=125", "fs temp=-40", "fs temp=125",
           "sf temp=-40", "sf temp=125", "slow temp=-40", "slow temp=125"]
+# the top bench's points (slew): each of those at both VDDIO ends
+TOP_POINTS = [f"{point} vddio={vddio}" for point in POINTS for vddio in ("3.0", "3.6")]
 
 
 def read(path):
@@ -33,28 +36,29 @@ def read(path):
 
 
 def label(point):
-    corner, temp = point.split(" temp=")
-    return f"{corner}\n{temp} C"
+    corner, rest = point.split(" temp=")
+    temp, _, vddio = rest.partition(" vddio=")
+    return f"{corner}\n{temp} C" + (f"\n{vddio} V" if vddio else "")
 
 
 def main(path, run):
     values = read(path)
     missing = [row for row in ("slowest_edge", "fastest_edge", "uncompensated_slowest_edge",
-                               "uncompensated_fastest_edge") if set(POINTS) - set(values[row])]
+                               "uncompensated_fastest_edge") if set(TOP_POINTS) - set(values[row])]
     if missing:
         raise SystemExit(f"Error: {path} lacks {', '.join(missing)} at some corner")
     caption = (f"signoff run of signoff/ustslew.toml ({run}), bench top;\n"
                "det_n, det_p, cmp extracted, other blocks schematic with estimated wire loads")
-    x = range(len(POINTS))
-    fig, ax = plt.subplots(figsize=(8, 3.6), dpi=90)
+    x = range(len(TOP_POINTS))
+    fig, ax = plt.subplots(figsize=(9, 3.8), dpi=90)
     for (low, high, name, colour, shift) in (("slowest_edge", "fastest_edge", "compensated", "tab:blue", -0.12),
                                             ("uncompensated_slowest_edge", "uncompensated_fastest_edge",
-                                             "codes held at typical (2, 2)", "tab:gray", 0.12)):
-        lows = [values[low][p] for p in POINTS]
-        highs = [values[high][p] for p in POINTS]
+                                             "codes held at typical (3, 3)", "tab:gray", 0.12)):
+        lows = [values[low][p] for p in TOP_POINTS]
+        highs = [values[high][p] for p in TOP_POINTS]
         ax.vlines([i + shift for i in x], lows, highs, colors=colour, linewidth=5, label=name)
     ax.axhline(1.0, color="tab:red", linestyle="--", linewidth=1, label="R5: slowest edge 1.0 V/ns")
-    ax.set_xticks(list(x), [label(p) for p in POINTS], fontsize=7)
+    ax.set_xticks(list(x), [label(p) for p in TOP_POINTS], fontsize=6)
     ax.set_ylabel("20-80% slew into 10 pF (V/ns)")
     ax.set_title("Rise and fall slew, each bar from the slower to the faster edge", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")

@@ -37,17 +37,12 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit ce269d2 (the
-design with the VDDIO comparison), which ended **red**: `signoff run
-signoff/ustslew.toml` ended SIGNOFF FAIL because 4 of its runs stopped with
-"timestep too small" at a clock edge (top at sf, -40 C, VDDIO 3.0 V, and the
-monitor's mismatch samples 9, 11 and 13 at tt), so `function`, R5, the
-swings and R3 went unmeasured at those runs; every measured row other than
-the two pending comparator rows was met, and its four planted faults were
-caught. Every stop lies 0.1 ns into a core clock edge; the cause was not
-found (the note "Solver setting", review row E7), and 20 fF on the benches'
-clock and reset pins did not cure it (3 of 20 mismatch samples still stopped),
-so it was not kept. The
+Every figure below is from the clean-clone `.ci/run` of commit 9eeb0f0 (the
+design with the VDDIO comparison, the divider resized so that a short reset
+leaves it at rest, and the solver setting with minbreak 1 ps), which passed:
+`signoff run signoff/ustslew.toml` ended SIGNOFF OPEN, every failure on the
+pending list (the two comparator rows), its four planted faults caught, and
+det_n, det_p and cmp SIGNOFF PASS. The
 figures are on the **extracted layout** of det_n, det_p and cmp (layout/draw.py,
 `make layout`) and the schematic of every other block with its junction
 areas and estimated wire loads (the kit's `cparasitic`); signoff's table
@@ -60,7 +55,7 @@ beside each whole count, and the margin to the limit beside each figure.
 
 | Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
-| function_tt / function | 1 | 1 at 20 of the 21 points (tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V); **sf, -40 C, 3.0 V not measured** (the run stopped) | all | top, extracted det/cmp |
+| function_tt / function | 1 | 1 at all 21 points (tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V) | all | top, extracted det/cmp |
 | R1 ss minus ff count, N | at least 2 | 9 (8.59) - 6 (5.26) = 3, analog 3.33 (met; goal 2.5 analog met, 33% inside) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R1 ss minus ff count, P | at least 2 | 10 (9.54) - 6 (5.81) = 4, analog 3.73 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
 | R1 Ncode sf / tt / fs | sf above tt above fs | 4 / 3 / 2, counts 8 (7.31) / 7 (6.56) / 6 (5.90) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
@@ -68,12 +63,12 @@ beside each whole count, and the margin to the limit beside each figure.
 | R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
 | D1 latch cycles, both references raised by 4.2 mV | at most 16 | 15 (one cycle inside) | slow, 125 C | monitor, extracted det/cmp |
-| R3 codes over 20 mismatch samples | at most one step from nominal | **not measured** (samples 9, 11 and 13 stopped) | tt | monitor, extracted det/cmp |
+| R3 codes over 20 mismatch samples | at most one step from nominal | 3 and 3 in every sample, no step from nominal (one step inside); analog counts 6.47 to 6.61 and 7.20 to 7.27 | tt | monitor, extracted det/cmp |
 | D2 smallest firing step | at least 17.1 mV | 21.76 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.720 / 1.251 V/ns = **1.375** (14% inside) at the 20 points that ran; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted det/cmp |
-| R4 (printed) uncompensated | none | 2.354 / 0.873 V/ns = 2.70 | fast -40 C 3.6 V / slow 125 C 3.0 V | top |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.251 V/ns (25% inside) at the 20 points | tt, 125 C, 3.0 V | top |
-| R5 100 Mb/s, worst bit | at least 90% | 100% | all 20 | top |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.720 / 1.251 V/ns = **1.374** (14% inside) at the 21 points; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted det/cmp |
+| R4 (printed) uncompensated | none | 2.353 / 0.873 V/ns = 2.69 | fast -40 C 3.6 V / slow 125 C 3.0 V | top |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.251 V/ns (25% inside) at the 21 points | tt, 125 C, 3.0 V | top |
+| R5 100 Mb/s, worst bit | at least 90% | 100% | all 21 | top |
 | Stretch: 150 Mb/s, worst bit | at least 90% | 99.985% | sf, 125 C, 3.6 V | top |
 | Stretch: fastest compensated edge | at most 1.6 V/ns | 1.720 V/ns (7.5% over, stretch) | fs, -40 C, 3.6 V | top |
 | R6 monitor power detecting | at most 0.3 mW | 0.210 mW (30% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic's own, from the flow, 0.094 mW beside it: 0.304 mW together, over 0.3 mW (review row E8) | tt | monitor, extracted det/cmp; flow |
@@ -84,7 +79,8 @@ beside each whole count, and the margin to the limit beside each figure.
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | flow, ORFS |
 | flow setup slack, slow and fast, 5% derate | at least 0 | 28.87 ns | slow | flow, ORFS |
 | flow hold slack, slow and fast, 5% derate | at least 0 | 0.106 ns (the flow's hold margin 0.1 ns) | fast | flow, ORFS |
-| VDDIO comparison trip (project row, E1) | 3.22 to 3.28 V | 3.236 to 3.263 V at every corner, both temperature ends and VDDIO ends (16.2 mV inside); 20 mismatch samples inside; drift over 2 us under 0.09 mV | slow -40 C 3.6 V / fast 125 C 3.0 V | viocmp, schematic |
+| VDDIO comparison trip (project row, E1) | 3.22 to 3.28 V | 3.240 to 3.269 V at every corner, both temperature ends and VDDIO ends (10.9 mV inside); 20 mismatch samples 3.248 to 3.258 V; drift over 2 us under 0.14 mV | slow -40 C 3.6 V / fast 125 C 3.0 V | viocmp, schematic |
+| VDDIO divider read again after a 100 ns reset (project row, E6) | within 1 mV | -0.15 to -0.03 mV (85% inside) | slow 125 C 3.0 V | viocmp, schematic |
 
 The project's own rows (budgets of the architecture plan), same run:
 
@@ -115,16 +111,15 @@ The project's own rows (budgets of the architecture plan), same run:
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
 The block rows above (comparator, nol_gen, level shifter, supply_ok,
-vddio_ok, driver, power-up) are from the same run, ce269d2's `.ci/run` (exit 1,
-4754 s wall and 536.1 CPU minutes on 8 cores; det_n, det_p and cmp SIGNOFF
-PASS, the comparator's layout fault caught; signoff/ustslew.toml SIGNOFF FAIL
-on the four stopped runs, its four planted faults caught). On decks with
-20 fF on the clock and reset pins (an attempt not kept), top at sf, -40 C,
-3.0 V ran: function 1, 1.330 to 1.471 V/ns, codes 4 and 2 with the VDDIO
-step, inside the range above.
+vddio_ok, driver, power-up) are from the same run, 9eeb0f0's `.ci/run` (exit 0,
+4845 s wall and 546.8 CPU minutes on 8 cores; det_n, det_p and cmp SIGNOFF
+PASS, the comparator's layout fault caught; signoff/ustslew.toml SIGNOFF
+OPEN, its four planted faults caught).
 Every deck that counts (top, monitor, det and the model's decks) solves with
 one setting, checked against a tight reference (the note "Solver setting";
-`make solver-study`), and the detectors are sampled at rest, 0.5 ns before
+`make solver-study`, run on the setting before minbreak 1 ps was added; the
+setting with it moves the monitor's analog counts by under 0.0001, and the
+study's reference now stops on the model bench's deck, review row E7), and the detectors are sampled at rest, 0.5 ns before
 each comparator clock edge. The model's records outside CI: doc/gain_analysis.md
 (`make gains`), doc/threshold_search.md (`make search`), doc/pvt_grid.md
 (`make pvt-grid`, on the one setting), doc/worst_points.md (`make
@@ -142,9 +137,9 @@ The project needs the `signoff` command: it is the project's sign-off, and
 only its last line SIGNOFF PASS means signed off. signoff/det_n.toml,
 signoff/det_p.toml and signoff/cmp.toml each end in SIGNOFF PASS (DRC, LVS,
 extraction, their row and, for cmp, the planted layout fault).
-signoff/ustslew.toml ended SIGNOFF FAIL in the last CI run (four runs
-stopped at a core clock edge, cause not found, review row E7); at best it ends SIGNOFF OPEN, with every failure on the pending list (two
-comparator rows out of reach after three attempts each). Its planted faults
+signoff/ustslew.toml ends SIGNOFF OPEN (the last CI run, of 9eeb0f0): every
+failure is on the pending list (two comparator rows out of reach after three
+attempts each), so it is not signed off. Its planted faults
 (det_n with one diode, det_p with a Co unit left a dummy, the encoder's >= as
 >, vio_div's C2 one unit short, and in signoff/cmp.toml the comparator's
 input unit swapped) are each caught by a row: the review table's list of
@@ -271,15 +266,18 @@ Run for this version: `make pvt-grid` on the one solver setting (92 points;
 two run again on their own after a stop, the note "Solver setting"), `make
 gains`, `make search`, `make worst-points` (four points, bench top), `make
 vddio-sweep`, `make crossings` (41 of 42 runs; viook at one crossing refused,
-script mended after, not run again) and `make mismatch` on this design (their
-records in doc/ say what ran and what missed); bench viocmp at every corner,
-both temperature ends and VDDIO ends, and 20 mismatch samples; the model bench
-at tt; `make sim`, `make test`, `make logic`, `make flow`; the clean-clone
-`.ci/run` of ce269d2 with ../shared beside it (red, above); after it, on
-decks with 20 fF on the clock and reset pins (not kept), top at sf, -40 C,
-3.0 V (ran) and the monitor's 20 mismatch samples at tt (3 stopped).
+script mended after, not run again) and `make mismatch` (their records in doc/
+say what ran and what missed), all on the divider before its resizing and the
+setting before minbreak; bench viocmp at every corner, both temperature ends
+and VDDIO ends, and 20 mismatch samples; the model bench at tt; `make sim`,
+`make test`, `make logic`, `make flow`; the clean-clone `.ci/run` of ce269d2
+(red: four stops at clock edges, review row E7), of a831141 (minbreak 1 ps;
+green, 5523 s on a machine loaded with other runs) and of 9eeb0f0 (the
+divider resized; green, above), each with a read-only ../shared beside it;
+`make det-samples` on 9eeb0f0 (47 det runs: no whole count moved, analog counts by at most 0.03; doc/count_table.md).
 
-Not run: a green `.ci/run` (the stops at the clock's edges are open); `make det-samples` (the detectors
-did not change; the count table is remade from the samples of the one
-setting with this law); `make predict`; the VDDIO comparison's layout (the
-divider is a schematic, pending vio_div_layout).
+Not run: `make predict`; `make solver-study` on the setting with minbreak
+(its reference stops, review row E7); the model's grid and the records that
+read it on the resized divider (its ratio moved by 0.13%, inside the 30 mV
+band the grid takes either decision in; the note "vio_div"); the VDDIO
+comparison's layout (the divider is a schematic, pending vio_div_layout).

@@ -65,17 +65,18 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 | fast (ff, 1.32 V, 3.6 V), -40 C / 125 C | 5 (4.66) / 1, 7 (6.36) / 3 | 5 (4.96) / 0, 7 (6.40) / 2 | 0, 0 | 116.1 / 74.7 mV |
 | fast, 125 C, VDDIO 3.0 V | 7 (6.43) / 4 | 8 (6.96) / 4 | 1 | 57.9 mV |
 | tt, 27 C | 7 (6.56) / 3 | 8 (7.23) / 3 | 0 | 57.0 mV |
-| tt, -40 C / 125 C | 6 (5.54) / 2, 9 (8.20) / 5 | 7 (6.26) / 2, 9 (8.21) / 5 | 0, **1** | 70.0 / 41.3 mV |
-| sf, 27 C / -40 C / 125 C | 8 (7.31) / 4, 7 (6.11) / 3, 10 (9.21) / 6 | 7 (6.57) / 2, 6 (5.67) / 1, 8 (7.55) / 4 | 0, 0, **1** | 43.9 / 52.1 / 33.6 mV |
-| fs, 27 C / -40 C / 125 C | 6 (5.90) / 2, 6 (5.01) / 2, 8 (7.36) / 5 | 9 (8.05) / 4, 8 (6.99) / 3, 10 (8.99) / 6 | 0, 0, **1** | 57.0 / 60.6 / 51.8 mV |
+| tt, -40 C / 125 C | 6 (5.54) / 2, 9 (8.20) / 4 | 7 (6.26) / 2, 9 (8.21) / 4 | 0, 0 | 70.0 / 41.3 mV |
+| sf, 27 C / -40 C / 125 C | 8 (7.31) / 4, 7 (6.11) / 3, 10 (9.21) / 5 | 7 (6.57) / 2, 6 (5.67) / 1, 8 (7.55) / 3 | 0, 0, 0 | 43.9 / 52.1 / 33.6 mV |
+| fs, 27 C / -40 C / 125 C | 6 (5.90) / 2, 6 (5.01) / 2, 8 (7.36) / 4 | 9 (8.05) / 4, 8 (6.99) / 3, 10 (8.99) / 5 | 0, 0, 0 | 57.0 / 60.6 / 51.8 mV |
 | ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 9 (8.59) / 6 (5.26) | 10 (9.54) / 6 (5.81) | 0 / 0 | 34.7 / 78.4 mV |
 | slow (ss, 1.08 V, 3.0 V), -40 C | 8 (7.17) / 5 | 10 (9.42) / 6 | 1 | 33.8 mV |
 | slow, 125 C | 12 (11.64) / 7 | 12 (11.86) / 7 | 1 | 21.8 mV |
 
-(Monitor bench, the clean-clone `.ci/run` of commit ce269d2; red, the review
-table's E7. At 125 C with VDDIO 3.3 V the whole circuit took the VDDIO step,
-in bold, where the comparison's block bench trips at 3.24 to 3.26 V: the
-review table's E6.)
+(Monitor bench, the clean-clone `.ci/run` of commit 9eeb0f0. At 125 C with
+VDDIO 3.3 V the whole circuit no longer takes the VDDIO step: in the runs
+before the divider's resizing (ce269d2, a831141) it did there at tt, sf and
+fs, one code step up on both codes, because the bench's 100 ns reset
+mid-count left the divider reading VDDIO 1.6% low; the review table's E6.)
 
 ## Reference law
 
@@ -150,45 +151,43 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves above are of the design before the VDDIO step, from the `.ci/run`
-of commit 14096e2, and were not redrawn: the last CI run's values lack one
-point, which `make plots` refuses. The figures below are of this design.)
+(The curves above are from the clean-clone `.ci/run` of commit 9eeb0f0, bench
+top at each corner, both temperature ends and both VDDIO ends, `make plots
+RUN=...` on that run's values.)
 
 | Figure | Value | Where |
 |---|---|---|
-| Compensated 20-80% slew into 10 pF, 21 points | 1.251 to 1.720 V/ns (ratio 1.375; specification 1.6, stretch 1.3) | tt 125 C 3.0 V to fs -40 C 3.6 V |
-| Uncompensated (codes held at 3, 3), 20 points of CI | 0.873 to 2.354 V/ns (ratio 2.70) | slow 125 C 3.0 V to fast -40 C 3.6 V |
+| Compensated 20-80% slew into 10 pF, 21 points | 1.251 to 1.720 V/ns (ratio 1.374; specification 1.6, stretch 1.3) | tt 125 C 3.0 V to fs -40 C 3.6 V |
+| Uncompensated (codes held at 3, 3), 20 points of CI | 0.873 to 2.353 V/ns (ratio 2.69) | slow 125 C 3.0 V to fast -40 C 3.6 V |
 | Compensated over the whole PVT grid (model) | 1.239 to 1.721 V/ns (ratio 1.389, between the VDDIO points too) | ff 125 C 3.22 V to ff -40 C 3.28 V |
-| 100 Mb/s, worst bit | 100% of VDDIO | all 20 points of CI |
+| 100 Mb/s, worst bit | 100% of VDDIO | all 21 points of CI |
 | 150 Mb/s, worst bit | 99.985% of VDDIO | sf 125 C 3.6 V |
 
 At every corner, both temperature ends and both VDDIO ends (the locked
-limits' extended points; top bench in the clean-clone `.ci/run` of ce269d2,
+limits' extended points; top bench in the clean-clone `.ci/run` of 9eeb0f0,
 on the extracted det_n, det_p and cmp and the schematic of every other block;
 codes N / P with the VDDIO step the logic took, counts with the analog count
 in brackets, the slower and the faster compensated edge, and the same with
-the codes held at 3 and 3). *: sf, -40 C, 3.0 V stopped in that run (review
-row E7); its figures are from a run outside CI on decks with 20 fF on the
-clock and reset pins.
+the codes held at 3 and 3).
 
 | Point | codes N / P (VDDIO step) | counts N / P | compensated, V/ns | uncompensated, V/ns |
 |---|---|---|---|---|
 | tt 27 C 3.3 V | 3 / 3 (0) | 7 (6.56) / 8 (7.24) | 1.455 to 1.487 | 1.455 to 1.486 |
-| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.390 to 1.413, 1.625 to 1.691 | 1.392 to 1.413, 1.828 to 1.945 |
-| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.251 to 1.342, 1.491 to 1.537 | 1.025 to 1.065, 1.384 to 1.490 |
-| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.512 to 1.565, 1.511 to 1.606 | 1.126 to 1.238, 1.511 to 1.605 |
-| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.320 to 1.333, 1.492 to 1.514 | 0.873 to 0.917, 1.179 to 1.240 |
-| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.415 to 1.451, 1.429 to 1.599 | 1.592 to 1.668, 2.057 to 2.354 |
-| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.267 to 1.420, 1.537 to 1.548 | 1.140 to 1.256, 1.538 to 1.777 |
-| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1)*, 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.330 to 1.471, 1.595 to 1.716 | 1.324 to 1.530, 1.716 to 2.154 |
-| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.14) | 1.295 to 1.461, 1.458 to 1.637 | 0.971 to 1.162, 1.312 to 1.636 |
-| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.331 to 1.427, 1.510 to 1.720 | 1.262 to 1.497, 1.736 to 1.935 |
+| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.391 to 1.412, 1.626 to 1.691 | 1.390 to 1.412, 1.828 to 1.945 |
+| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.251 to 1.341, 1.490 to 1.537 | 1.025 to 1.065, 1.384 to 1.490 |
+| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.512 to 1.565, 1.511 to 1.606 | 1.126 to 1.238, 1.511 to 1.606 |
+| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.320 to 1.333, 1.492 to 1.514 | 0.873 to 0.917, 1.180 to 1.241 |
+| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.415 to 1.451, 1.429 to 1.599 | 1.592 to 1.668, 2.057 to 2.353 |
+| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.267 to 1.420, 1.537 to 1.547 | 1.140 to 1.256, 1.538 to 1.777 |
+| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1), 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.330 to 1.471, 1.594 to 1.715 | 1.324 to 1.529, 1.716 to 2.154 |
+| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.14) | 1.295 to 1.461, 1.458 to 1.638 | 0.971 to 1.162, 1.312 to 1.636 |
+| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.332 to 1.427, 1.510 to 1.720 | 1.263 to 1.497, 1.736 to 1.935 |
 | fs 125 C 3.0 V / 3.6 V | 5 / 6 (1), 4 / 4 (0) | 8 (7.47) / 10 (9.87), 8 (7.22) / 9 (8.35) | 1.318 to 1.356, 1.522 to 1.618 | 0.972 to 1.079, 1.344 to 1.455 |
 
-Over these 21 points the compensated edge spans 1.251 to 1.720 V/ns, 1.375
+Over these 21 points the compensated edge spans 1.251 to 1.720 V/ns, 1.374
 to 1: R5 (at least 1.0 V/ns) holds by 25% and R4's ratio (at most 1.6) by
 14%. The stretch window's fastest edge (1.6 V/ns) is passed at six points
-(1.606 to 1.720 V/ns). The uncompensated span is 0.873 to 2.354 V/ns. Every
+(1.606 to 1.720 V/ns). The uncompensated span is 0.873 to 2.353 V/ns. Every
 point works (function 1) and every bit of the 100 Mb/s pattern reaches its
 rail.
 | Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
@@ -205,8 +204,8 @@ and the edge drops by one code step (the counts stay 6 and 7):
 
 ![Latch cycles at each corner](latch_corners.png)
 
-(The design before the VDDIO step, from the `.ci/run` of commit 14096e2, not
-redrawn; this design's latch cycles are in the counts table above: 7 to 14.)
+(Monitor bench, the clean-clone `.ci/run` of commit 9eeb0f0: 7 to 14 cycles;
+with both references raised by 4.2 mV, 15 at the slow corner, 125 C.)
 
 ## Comparator
 
@@ -323,10 +322,11 @@ after release (count 1), the first edge at which a whole comparison made with
 the phases running is in the VDDIO comparator's latch and one edge before the
 first code can latch; it is held until reset and shown as vio_lo. Each code
 then latches min(7, code + 1) when it was high: a miss still gives 7 and the
-override is not stepped. In the whole IP (cells/ustslew.spice) and bench
-monitor, vlo is tied low until the monitor's VDDIO comparator drives it, so no
-figure on transistors above includes the step. Through d_cosim the step was
-run once: bench monitor's deck at tt, 27 C, 1.2 V, 3.3 V with vlo tied to VDD
+override is not stepped. In the whole IP (cells/ustslew.spice) and benches
+monitor and top, the monitor's VDDIO comparator drives vlo (through a
+level-down), and the figures on transistors above include the step wherever
+vio_lo reads 1. Before that comparator was built, the step was run once
+through d_cosim: bench monitor's deck at tt, 27 C, 1.2 V, 3.3 V with vlo tied to VDD
 instead gave counts 8 and 8 and codes 3 and 3 (2 and 2 with vlo low), vio_lo
 rising 0.15 ns after the third gated edge after each release. The stock OpenROAD flow
 (flow/run_flow.py, ORFS on ihp-sg13g2, the kit's slow 1.08 V 125 C and fast

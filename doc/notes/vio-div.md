@@ -222,6 +222,11 @@ reading with the comparator clocking; the row compares readings at the same
 phase. A second sizing, XN3 1u/0.45u with XSW 3u/0.45u, gave the same
 rearm figures and trips 2 to 4 mV higher; not taken.)
 
+On the whole circuit (the clean-clone `.ci/run` of 9eeb0f0): the monitor
+bench at 125 C, VDDIO 3.3 V no longer takes the step at tt, sf or fs (vio_lo
+0; codes 4 and 4, 5 and 3, 4 and 5, one step under the runs before); the
+counts did not move.
+
 What it costs: XSW's larger channel charge lowers vdiv by about 1.5 mV at the
 release, so every trip rises by about 5 mV (fast, -40 C, 3.0 V: 3.260 V
 before, 3.266 V after), still inside row vio_trip's 3.22 to 3.28 V. VREFV was
