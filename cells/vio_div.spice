@@ -23,7 +23,8 @@
 * input common-mode range"). 23 units, about 3.8 pF: the comparator's input
 * (about 0.1 pF, most of Cpar) is a few percent of the total, so the MIM
 * corner (+-10%) and the input's own spread move the ratio by a few tenths of
-* a percent (trip 3.236 to 3.263 V over the corners, bench viocmp); its kick at the decision (about 2 fC) moves vdiv by about
+* a percent (trip 3.240 to 3.269 V over the corners with XSW and XN3 as now,
+* 3.236 to 3.263 V before; bench viocmp); its kick at the decision (about 2 fC) moves vdiv by about
 * 0.5 mV.
 * Plates: vdiv is on both capacitors' top plates (TopMetal1, PLUS), which
 * see little substrate; C1's bottom plate (Metal5, MINUS, with the larger

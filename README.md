@@ -221,7 +221,7 @@ The top, monitor, powerup, model, det and cmp times are from the `make signoff` 
 | cmp | comparator delay, kick, power, idle | 31 s at tt |
 | cmp_offset | comparator offset, one mismatch sample | 20 s at tt |
 | viook | vddio_ok, 20 us of VDDIO ramps | about 45 s |
-| viocmp | vio_div and its comparator, a reference ramp, 2.5 us | 45 to 50 s at tt (one run alone) |
+| viocmp | vio_div and its comparator, a reference ramp, a second reading after a short reset, 2.66 us | 45 to 50 s at tt (one run alone, before the second reading was added; not timed again) |
 | det, nol, lvl, supok, drv | block benches | 24 (det, on the one setting), 10 to 27, 26, 5 to 13, 23 to 80 s (the higher figure measured beside other runs) |
 | model | the model bench at one corner: model_mon, model_drv, the model in Icarus, model_top | 277 to 305 s in the `make signoff` run (the architecture plan's budget 6 min) |
 | logic | the logic bench and reset test in Icarus | seconds |

@@ -76,7 +76,10 @@ vio_trip_v in V, margin inside 3.25 V +- 30 mV in mV, drift over 2 us in mV.
 | fs | 125 | 3.6 | 0.33640 | 3.2467 | 26.7 | -0.06 | 0 |
 
 Trips 3.2362 to 3.2630 V over every corner, both temperature ends and both
-VDDIO ends (worst margin 16.2 mV, slow, -40 C, 3.6 V). The spread is the
+VDDIO ends (worst margin 16.2 mV, slow, -40 C, 3.6 V). (The table is of the
+divider before its resizing, below; in the clean-clone `.ci/run` of 9eeb0f0 the
+trips are 3.240 to 3.269 V, worst margin 10.9 mV at fast, 125 C, 3.0 V, the 20
+mismatch samples 3.248 to 3.258 V, and vio_rearm -0.15 to -0.03 mV.) The spread is the
 capacitor corner: the slow corner's MIM is 10% larger (wcs), Cpar a smaller
 share, the ratio higher and the trip lower; the fast corner's the other way.
 Temperature moves the trip by under 3 mV. The same corner measured at 3.0
