@@ -86,8 +86,9 @@ XCW6 pcode0 vss cparasitic c=10f
 * stopped ("timestep too small") in three of about thirty runs. minbreak 1 ps:
 * a breakpoint (a source's corner) less than 1 ps ahead is passed over, not
 * stepped to; ngspice's own limit with XSPICE devices is 1e-10 of the step
-* limit, and a step of a few fs there left the solve ill-conditioned and
-* stopped 4 of 41 CI runs ("timestep too small", the note "Solver setting").
+* limit, and a landing a few fs short of a corner left a step the solver
+* could not take: 4 of 41 CI runs stopped ("timestep too small", the note
+* "Solver setting").
 .options reltol=1e-3 chgtol=1e-16 rshunt=1e12 klu minbreak=1p
 .tran 20p {tstop} 0 1n
 .save v(clk) v(gclk) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
