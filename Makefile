@@ -63,13 +63,18 @@ $(COSIM): $(RTL)
 LAYOUT_GDS := build/layout/det_n.gds build/layout/det_p.gds build/layout/cmp.gds
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/draw.py
+# One script a drawing: klayout runs it with the kit's PCell library. The kit's
+# PCell library writes its preprocessed modules under TMPDIR by fixed names, so
+# two builds at once (signoff's fault copies, make -j) take one each.
+define klayout_run
 	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
 	@command -v klayout >/dev/null || { echo "Error: klayout is not on PATH" >&2; exit 1; }
-	@# the kit's PCell library writes its preprocessed modules under TMPDIR by
-	@# fixed names, so two builds at once (signoff's fault copies) take one each
-	tmp=$$(mktemp -d) && KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp klayout -zz -r layout/draw.py; \
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp klayout -zz -r $(1); \
 	  status=$$?; rm -rf "$$tmp"; exit $$status
+endef
+
+build/layout/det_n.gds build/layout/det_p.gds build/layout/cmp.gds &: layout/draw.py layout/kit.py
+	$(call klayout_run,layout/draw.py)
 
 check-kit:
 	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
