@@ -8,35 +8,34 @@
 * high through rsil (about 300 ohm, near a quarter of the gate's RC: the
 * detectors do not see rsil); turn-off pulls out to vss with no resistor.
 * Gate load: about 6.7 fF a unit of 3.4 um, 40 fF here, plus wire.
+* Fingers (ng) and junction areas (ad, as, pd, ps) are those drawn by
+* layout/predrv.py: fingers of at most 2 um with the sources on the outer
+* stripes; stage 1's devices share their inner stripes (a, s1x).
 .subckt predrv_nm vddio vss in en out
 * stage 1: NAND2(in, en), identical in all eight pre-drivers so that every
-* level shifter sees the same load (about 7 fF). Its rise (parallel PMOS) is
+* level shifter sees the same load (about 7 fF, and 5.6 fF of drawn wire on in:
+* the in and en tracks are equally long in all eight). Its rise (parallel PMOS) is
 * the turn-off path and is the strong one; its fall (series NMOS) is turn-on.
 * in sits next to the output, en (static) next to vss.
-XS1P1 a in vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1P2 a en vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1N1 a in s1x vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1N2 s1x en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1P1 a in vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u
+XS1P2 a en vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u
+XS1N1 a in s1x vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
+XS1N2 s1x en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u
 * stage 2: inverter; its fall (NMOS 3.6 um) drives turn-off, its rise
 * (PMOS 3.6 um, about 2.5x weaker) drives turn-on.
-XS2P b a vddio vddio sg13_hv_pmos w=3.6u l=0.4u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
-XS2N b a vss vss sg13_hv_nmos w=3.6u l=0.45u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
+XS2P b a vddio vddio sg13_hv_pmos w=3.6u l=0.4u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u
+XS2N b a vss vss sg13_hv_nmos w=3.6u l=0.45u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u
 * stage 3: inverter; its rise (PMOS 6 um) drives turn-off, its fall
 * (NMOS 3 um) drives turn-on.
-XS3P c b vddio vddio sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XS3N c b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XS3P c b vddio vddio sg13_hv_pmos w=6u l=0.4u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+XS3N c b vss vss sg13_hv_nmos w=3u l=0.45u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 * stage 4, output: NMOS 6 um pulls gn to vss with no resistor (turn-off,
 * estimated tau near 25 ps); PMOS 9 um in series with rsil pulls gn high (turn-on,
 * estimated tau near 60 ps, rsil about a quarter of it).
-XS4N out c vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XS4P d c vddio vddio sg13_hv_pmos w=9u l=0.4u ng=1 ad=3.06p as=3.06p pd=18.7u ps=18.7u
+XS4N out c vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+XS4P d c vddio vddio sg13_hv_pmos w=9u l=0.4u ng=5 ad=1.98p as=1.98p pd=13u ps=13u
 * rsil 3 um x 130 um: 7 ohm/sq x 255 sq = about 300 ohm; width scales with the
-* leg so the current density is the same in every leg (fold it in layout)
+* leg so the current density is the same in every leg; drawn folded once,
+* two segments of 65 um in series (the fold's contact pair adds about 1%)
 XR1 d out vss rsil w=3u l=130u b=0
-* estimated wire loads: short hops inside the cell, and the gate route to
-* out_stage (about 40 um)
-XCW1 a vss cparasitic c=1f
-XCW2 b vss cparasitic c=1f
-XCW3 c vss cparasitic c=1f
-XCW4 out vss cparasitic c=5f
 .ends predrv_nm

@@ -7,30 +7,30 @@
 * out low through rsil (about 300 ohm, near a quarter of the gate's RC: the
 * detectors do not see rsil); turn-off pulls out to vddio with no resistor.
 * Gate load: about 16 fF a unit, 64 fF here, plus wire.
+* Fingers (ng) and junction areas (ad, as, pd, ps) are those drawn by
+* layout/predrv.py: fingers of at most 2 um with the sources on the outer
+* stripes; stage 1's devices share their inner stripes (a, s1x).
 .subckt predrv_p4 vddio vss in en out
 * stage 1: NAND2(in, en), identical in all eight pre-drivers so that every
-* level shifter sees the same load (about 7 fF). Its rise (parallel PMOS) is
+* level shifter sees the same load (about 7 fF, and 5.6 fF of drawn wire on in:
+* the in and en tracks are equally long in all eight). Its rise (parallel PMOS) is
 * the turn-off path and is the strong one; its fall (series NMOS) is turn-on.
 * in sits next to the output, en (static) next to vss.
-XS1P1 a in vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1P2 a en vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1N1 a in s1x vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS1N2 s1x en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1P1 a in vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u
+XS1P2 a en vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u
+XS1N1 a in s1x vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
+XS1N2 s1x en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.38p as=0.68p pd=2.38u ps=4.68u
 * stage 2: inverter; its fall (NMOS 8 um) drives turn-off, its rise
 * (PMOS 6 um, about 3x weaker) drives turn-on.
-XS2P b a vddio vddio sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XS2N b a vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XS2P b a vddio vddio sg13_hv_pmos w=6u l=0.4u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+XS2N b a vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 * stage 3, output: PMOS 20 um pulls gp to vddio with no resistor (turn-off,
 * estimated tau near 30 ps); NMOS 4 um in series with rsil pulls gp low (turn-on,
 * estimated tau near 90 ps, rsil about a quarter of it).
-XS3P out b vddio vddio sg13_hv_pmos w=20u l=0.4u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
-XS3N c b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS3P out b vddio vddio sg13_hv_pmos w=20u l=0.4u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
+XS3N c b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * rsil 2 um x 86 um: 7 ohm/sq x 169 sq = about 300 ohm; width scales with the
-* leg so the current density is the same in every leg (fold it in layout)
+* leg so the current density is the same in every leg; drawn folded once,
+* two segments of 43 um in series (the fold's contact pair adds about 1.5%)
 XR1 out c vss rsil w=2u l=86u b=0
-* estimated wire loads: short hops inside the cell, and the gate route to
-* out_stage (about 40 um)
-XCW1 a vss cparasitic c=1f
-XCW2 b vss cparasitic c=1f
-XCW3 out vss cparasitic c=5f
 .ends predrv_p4
