@@ -37,9 +37,4 @@ XMPO out nb vddio vddio sg13_hv_pmos w=1.2u l=0.4u ng=1 ad=0.408p as=0.408p pd=3
 XMNO out nb vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMPOB outb na vddio vddio sg13_hv_pmos w=1.2u l=0.4u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMNOB outb na vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-* estimated wire loads inside the cell (a few um each)
-XCW1 na vss cparasitic c=1f
-XCW2 nb vss cparasitic c=1f
-XCW3 inb vss cparasitic c=0.5f
-XCW4 int vss cparasitic c=0.5f
 .ends lvl_up
