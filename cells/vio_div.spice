@@ -90,13 +90,4 @@ XC2L vdiv vss cap_cmim w=10.5u l=10.5u
 XC2M vdiv vss cap_cmim w=10.5u l=10.5u
 XC2N vdiv vss cap_cmim w=10.5u l=10.5u
 XC2O vdiv vss cap_cmim w=10.5u l=10.5u
-*
-* estimated wire loads: an array of 23 units about 60 um x 70 um; the top
-* plate's strap runs over 8 units (~80 um), vdiv's over all 23 and out to
-* the comparator (~150 um of TopMetal1/Metal2 at about 0.05 to 0.1 fF/um),
-* the inverters a few um each
-XCW1 a vss cparasitic c=0.5f
-XCW2 b vss cparasitic c=0.5f
-XCW3 top vss cparasitic c=8f
-XCW4 vdiv vss cparasitic c=10f
 .ends vio_div
