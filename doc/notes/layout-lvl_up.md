@@ -51,3 +51,14 @@ now: na to nb 0.54 fF; na 3.3 fF and nb 3.5 fF in all.
 
 Area (lvl_up.area_um2) 370.1 um2; extracted wiring (lvl_up.wiring_fF)
 16.9 fF.
+
+## In the whole circuit's benches (signoff/ustslew.toml, signoff sim)
+
+- Bench lvl (row lvl_up_delay's point: slow, -40 C, 1.08 V core, 3.6 V
+  VDDIO), the extracted block against the schematic with its estimated wire
+  loads: up_delay_ns 0.728 against 0.729 ns, up_duty_err_ns 0.0093 against
+  0.0097 ns, upb_delay_ns 0.961 against 0.963 ns.
+- Bench drv (tt, -40 and 125 C) does not instantiate lvl_up (it drives the
+  pre-drivers from VDDIO-level sources): slews 1.6212 / 1.6327 V/ns (-40 C)
+  and 1.2036 / 1.2552 V/ns (125 C), crowbar 0.826 and 0.836 pC, swing 100%,
+  the same to the last digit before and after.
