@@ -18,8 +18,9 @@
 * reference raised by the comparator's 3-sigma offset (the design review, D1)
 * is run as at = {dvref = ...}
 * VREFV, the VDDIO comparison's reference: a constant, vio_div's ratio at tt,
-* 27 C (0.3363, bench viocmp) times the VDDIO trip 3.25 V; not raised by dvr.
-.param vrefv0=1.093
+* 27 C (0.3351 on the extracted divider, bench viocmp) times the VDDIO trip
+* 3.25 V; not raised by dvr.
+.param vrefv0=1.089
 .subckt refs vss vrefn vrefp vrefv dvr=0
 Blawn lawn vss V = {vref0n + dvr} + {cvn}*({vddio}-3.3) + {kvn}*(temper-27)
 Blawp lawp vss V = {vref0p + dvr} + {cvp}*({vddio}-3.3) + {kvp}*(temper-27)

@@ -62,8 +62,9 @@ viocmp bench: the VDDIO comparison: divider ratio, trip level, decision at the c
 .include ../cells/nol_gen.spice
 .include ../cells/lvl_down.spice
 * vrefv: beta_eff x 3.25 V, beta_eff the divider's ratio at tt, 27 C, VDDIO
-* 3.3 V (vio_beta of this bench)
-.param vrefv=1.093
+* 3.3 V (vio_beta of this bench: 0.33507 on the extracted divider, 0.33581
+* on its schematic, for which vrefv was 1.093 V)
+.param vrefv=1.089
 .param beta0={vrefv/3.25}
 * the ramp's half span: wpct of beta0 x VDDIO, the same trip window at every
 * VDDIO (a wider window for a look outside the row: --at wpct=0.03)
