@@ -151,3 +151,31 @@ schematics and estimated wire loads before, the extracted pre-drivers after:
 | swing_pct | 100 | 100 | 100 | 100 |
 
 The pad's edges come about 5 ps earlier (tf80 55.859 to 55.812 ns at -40 C).
+
+## The bench's input edge
+
+The first bench stepped every input from an ideal source in 10 ps. It now
+drives each pre-driver's input through 1 kohm of its own from a source with
+a 0.15 ns edge (about what lvl_up's output buffer gives), and the delay is
+taken from that source's 50% point. `signoff sim` of bench predrv_alone at
+the five corners, the schematic (the configuration with `layout = ""`) and
+the drawn blocks (ps, fast / tt / slow / sf / fs):
+
+| block | schematic | drawn | drawn / schematic at slow |
+|---|---|---|---|
+| predrv_pm | 281 / 365 / 522 / 370 / 361 | 265 / 343 / 490 / 349 / 340 | -6.2% |
+| predrv_p4 | 277 / 360 / 515 / 365 / 357 | 262 / 338 / 483 / 344 / 335 | -6.2% |
+| predrv_p2 | 239 / 312 / 448 / 315 / 310 | 226 / 295 / 422 / 299 / 293 | -5.8% |
+| predrv_p1 | 226 / 299 / 434 / 302 / 299 | 221 / 293 / 425 / 296 / 292 | -2.2% |
+| predrv_nm | 245 / 325 / 469 / 320 / 332 | 236 / 313 / 452 / 307 / 321 | -3.8% |
+| predrv_n4 | 234 / 311 / 452 / 306 / 319 | 226 / 302 / 438 / 296 / 311 | -3.0% |
+| predrv_n2 | 228 / 309 / 455 / 303 / 319 | 228 / 310 / 456 / 302 / 320 | +0.3% |
+| predrv_n1 | 230 / 317 / 471 / 308 / 328 | 248 / 342 / 512 / 332 / 356 | +8.6% |
+
+The rows' bounds are the schematic's ends widened by 10%. predrv_n1, the
+smallest NMOS leg (0.5 um rsil, 1 um output devices), is the one drawn block
+slower than its schematic: 512 ps at slow against a bound of 519 ps (1.4%
+inside). Its output net carries 1.1 fF of wire (5 fF was estimated), so the
+cause is not the output's wiring; it was not found in this cut (the folded
+rsil's second contact pair adds about 1%). It stands in the design review's
+table as a move of more than 5%.
