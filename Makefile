@@ -3,7 +3,8 @@
 #   make model   the real-number model (model/, with rtl/) built in Icarus
 #   make sim     the whole circuit at typical (bench top at tt): counts, codes, slews
 #   make logic   the logic's self-checking bench and reset test in Icarus (bench logic)
-#   make layout  the drawn blocks' GDS (det_n, det_p, cmp) from layout/draw.py
+#   make layout  the drawn blocks' GDS (det_n, det_p, cmp) from layout/draw.py,
+#                out_stage from layout/out_stage.py
 #   make test    the project's own tests
 #   make flow    the logic through the stock OpenROAD flow (bench flow's figures)
 #   make signoff every check of signoff/ustslew.toml (tens of minutes)
@@ -60,7 +61,7 @@ $(COSIM): $(RTL)
 
 # The drawn blocks (the architecture plan, Layout): KLayout runs the kit's
 # PCells of SG13_dev, which it finds through KLAYOUT_PATH.
-LAYOUT_GDS := build/layout/det_n.gds build/layout/det_p.gds build/layout/cmp.gds
+LAYOUT_GDS := build/layout/det_n.gds build/layout/det_p.gds build/layout/cmp.gds build/layout/out_stage.gds
 layout: $(LAYOUT_GDS)
 
 # One script a drawing: klayout runs it with the kit's PCell library. The kit's
@@ -75,6 +76,9 @@ endef
 
 build/layout/det_n.gds build/layout/det_p.gds build/layout/cmp.gds &: layout/draw.py layout/kit.py
 	$(call klayout_run,layout/draw.py)
+
+build/layout/out_stage.gds: layout/out_stage.py layout/kit.py
+	$(call klayout_run,layout/out_stage.py)
 
 check-kit:
 	@test -n "$$PDK_ROOT" || { echo "Error: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
