@@ -56,15 +56,4 @@ XNT1_0 pad gn1 vss vss sg13_hv_nmos w=3.4u l=0.45u ng=1 ad=1.156p as=1.156p pd=7
 XNT1_1 pad gn1 vss vss sg13_hv_nmos w=3.4u l=0.45u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
 * NMOS T0: 1 unit(s) of 3.4 um (l = 0.45 um, the hv NMOS minimum). trim bit 0, 1L
 XNT0_0 pad gn0 vss vss sg13_hv_nmos w=3.4u l=0.45u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
-* estimated wire loads: the pad bus along 30 unit drains (about 150 um of wide
-* metal) and each gate line along its leg's units (10 to 60 um)
-XCW_pad pad vss cparasitic c=30f
-XCW_gpm gp_main vss cparasitic c=6f
-XCW_gp2 gp2 vss cparasitic c=6f
-XCW_gp1 gp1 vss cparasitic c=3f
-XCW_gp0 gp0 vss cparasitic c=2f
-XCW_gnm gn_main vss cparasitic c=4f
-XCW_gn2 gn2 vss cparasitic c=3f
-XCW_gn1 gn1 vss cparasitic c=2f
-XCW_gn0 gn0 vss cparasitic c=1f
 .ends out_stage
