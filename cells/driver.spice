@@ -32,4 +32,17 @@ XCW5 dnm vss cparasitic c=3f
 XCW6 dn2 vss cparasitic c=3f
 XCW7 dn1 vss cparasitic c=3f
 XCW8 dn0 vss cparasitic c=3f
+* Gate routes, estimated: each pre-driver's out to its gate line's feed at
+* out_stage's left edge. The eight pre-drivers (16 to 21 um tall, 144 um in
+* all) stack beside out_stage (49 um tall), so a route is about 50 um of
+* Metal2 (~0.1 fF/um): 5 fF each. The drawn blocks carry their own wiring;
+* these routes between them are not drawn.
+XCW9 gp_main vssio cparasitic c=5f
+XCW10 gp2 vssio cparasitic c=5f
+XCW11 gp1 vssio cparasitic c=5f
+XCW12 gp0 vssio cparasitic c=5f
+XCW13 gn_main vssio cparasitic c=5f
+XCW14 gn2 vssio cparasitic c=5f
+XCW15 gn1 vssio cparasitic c=5f
+XCW16 gn0 vssio cparasitic c=5f
 .ends driver
