@@ -670,6 +670,109 @@ The review of the second landing (E1 to E5)
      - the monitor bench's detect_power; the flow's power.
      - open
 
+The review of the drawn driver (L1 to L7)
+-----------------------------------------
+
+Moves of more than 5% between a block's schematic and its extracted layout,
+and the faults met in drawing the driver's blocks (layout/out_stage.py,
+layout/predrv.py, layout/lvl_up.py, layout/vio_div.py). The block rows are
+the blocks' own configurations (signoff/out_stage.toml, signoff/predrv.toml,
+signoff/lvl_up.toml, signoff/vio_div.toml); the schematic figures are the
+same benches run with ``signoff sim --schematic`` or a copy of the
+configuration with no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 24 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - predrv_n1, the smallest NMOS leg's pre-driver, is 8.6% slower drawn
+       than on its schematic: turn-on 512 against 471 ps at slow, 342
+       against 317 ps at tt; its row's bound (the schematic's ends widened
+       by 10%) is 519 ps, 1.4% away. Its output carries 1.1 fF of drawn
+       wire where 5 fF was estimated, so the output's wiring is not the
+       cause; the folded rsil's second contact pair adds about 1%.
+     - low (the smallest leg, one trim unit in 13; the edge-rate rows on
+       the whole circuit carry it)
+     - None yet: the cause was not found.
+     - signoff/predrv.toml, ``predrv_n1_ton``
+     - open
+   * - L2
+     - predrv_pm, predrv_p4 and predrv_p2 are 5.8 to 6.2% faster drawn
+       than on their schematics at slow (490 against 522 ps for predrv_pm).
+       The first cut's gap was up to 12%: the schematics gave each finger
+       its own junctions where the layout shares them, and the kit's MOS
+       models add an overlap and fringe estimate on a schematic
+       (pre_layout=1) that the extracted devices (pre_layout=0) do not.
+     - low
+     - The schematics carry the drawn fingers and junction areas; the rest
+       is the kit's pre-layout estimate, larger than the drawn wiring.
+     - signoff/predrv.toml, the ``predrv_*_ton`` rows; the note "Pre-driver
+       layout"
+     - fixed (the junctions); the rest stands as drawn
+   * - L3
+     - lvl_up is 4.5 to 6.2% slower drawn than on its schematic at 1.08 V
+       core and 3.6 V VDDIO (0.815 against 0.767 ns at slow). The first cut
+       was 10.5% slower: na and nb ran side by side (1.33 fF between them).
+     - low (the pre-drivers' turn-on and the break-before-make windows
+       are measured on the drawn blocks)
+     - The out buffer left of the cross-coupled pair and the outb buffer
+       right of it, so na and nb leave the pair apart.
+     - signoff/lvl_up.toml, ``lvl_up_alone_delay``
+     - fixed (10.5% to 6.2%)
+   * - L4
+     - The driver's crowbar charge falls 11 to 13% with out_stage drawn
+       (0.842 to 0.735 pC at fast, 125 C, the worst; bench drv at the five
+       corners and both temperature ends, schematic against extracted).
+       The schematic's 30 fF from pad to vss was an estimate; the drawn
+       pad bus carries 73.8 fF, in part to vddio, so the charge that vddio
+       sends beyond the pad's own is counted differently. The slews moved
+       by under 0.6%.
+     - low (the row's limit is 3 pC)
+     - None needed: a move in the figure's favour, from the wiring's
+       split between the rails.
+     - ``driver_crowbar`` (bench drv) in signoff/ustslew.toml
+     - closed
+   * - L5
+     - vio_div drawn reads its ratio 0.48% under the schematic (vio_beta
+       0.33507 against 0.33581 at tt, bench viocmp), which moved the VDDIO
+       comparison's trip 8 mV up (3.261 V at tt with vrefv 1.093 V); at the
+       worst corner it would have come within about 3 mV of 3.28 V.
+     - medium (the trip band is 30 mV each side)
+     - vrefv 1.089 V: 3.25 V times the drawn divider's ratio at tt; the trip
+       at tt 3.248 V (bench viocmp at tt, -40 and 125 C, VDDIO 3.0 and
+       3.6 V: 3.246 to 3.251 V).
+     - ``vio_trip``, ``vio_trip_tt`` and ``vio_rearm`` (bench viocmp);
+       signoff/vio_div.toml, ``vio_div_alone_ratio``
+     - fixed
+   * - L6
+     - out_stage's PMOS main units' drain via stacks (6 Via1 and 6 Via2,
+       2.4 mA at the kit's 0.4 mA a via) carry 4.2 mA at the driver's peak
+       (fast, -40 C, code 7, 43.4 mA out of vddio); the units' own Metal1
+       stripes, from the kit's PCell, are over the DC figure at the peak
+       too. The rule is a DC (average) limit; the average is about 0.17 mA
+       a unit at 50 MHz into 10 pF.
+     - low (under the rule on the average by a wide margin)
+     - None yet: taller drain stacks (12 vias a level) would meet the DC
+       figure at the peak too.
+     - the current-density table in layout/out_stage.py's header
+     - open
+   * - L7
+     - out_stage's first cut extracted with every PMOS source diffusion on a
+       net of its own, and Magic's ext2spice did not end: the PMOS well's
+       ring was made of the kit's ntap1 PCells.
+     - high (no LVS, no extraction)
+     - The n-type rings drawn without the PCell (Activ, contacts, Metal1);
+       why the PCell ring fails was not found.
+     - signoff/out_stage.toml (LVS, extraction); the note "out_stage layout"
+     - fixed
+
 Planted faults
 --------------
 
@@ -702,10 +805,18 @@ lines say it is a deliberate test bug.
        to a threshold no longer reaches it, one code step low
      - signoff/ustslew.toml, ``logic_bench`` (failures 53 of 1354 checks on
        a patched copy run outside CI)
+   * - tests/faults/out_stage_main_unit_on_trim.patch
+     - one main NMOS unit of out_stage with its gate on the bit-0 trim line,
+       in the layout script and the schematic alike (LVS still matches):
+       code 0 switches 5 units instead of 6
+     - signoff/out_stage.toml, ``out_stage_trim_range`` (2.598 against at
+       most 2.38 at every corner)
    * - tests/faults/vio_div_c2_unit_short.patch
      - one of vio_div's fifteen C2 units left with its top plate on vss: the
        divider's ratio rises about 4% and the VDDIO comparison trips about
        135 mV low (3.11 V)
-     - signoff/ustslew.toml, ``vio_trip_tt`` (bench viocmp's reference ramp
-       finds no crossing and the run fails; a patched copy run with signoff
-       sim outside CI: ratio 0.3510 against 0.3363)
+     - signoff/ustslew.toml, ``vio_trip_tt`` (the layout script and the
+       schematic alike; bench viocmp's reference ramp holds no decision and
+       vio_trip_v reads 3.303 V, the comparator's rise after the ramp; a
+       patched copy of the drawn divider run with signoff sim outside CI at
+       tt: ratio 0.3498 against 0.3351)
