@@ -33,7 +33,7 @@ search`, outside CI); the logic's from Icarus and the OpenROAD flow.
 | rst_n | in | core | asynchronous reset, active low; release is synchronised. **Keep rst_n low until VDD, VDDIO, VREFN, VREFP and VREFV are all in range**: the logic cannot see VDDIO or the references, and a detection run without them ends with the codes at 7 and miss high |
 | dout | in | core | data to drive |
 | vrefn, vrefp | in | analog | the detectors' references, from the reference law below (high impedance inputs of two comparators) |
-| vrefv | in | analog | the VDDIO comparison's reference, a constant 1.093 V (3.25 V times the divider's ratio, 0.3363 at tt; a high impedance comparator input) |
+| vrefv | in | analog | the VDDIO comparison's reference, a constant 1.089 V (3.25 V times the drawn divider's ratio, 0.3351 at tt; a high impedance comparator input) |
 | thr_n[27:0], thr_p[27:0] | in | core | seven 4-bit count thresholds for each code (threshold i is bits 4i+3..4i); strapped for production trim |
 | ovr, novr[2:0], povr[2:0] | in | core | override: with ovr high the codes are novr/povr |
 | pad | out | I/O | the output; high impedance while VDD is absent |
@@ -90,7 +90,7 @@ lands on the 10 pF):
 |---|---|---|---|
 | VREFN | 1.042 V | 0.60 V/V | +1.25 mV/K |
 | VREFP | 1.354 V | 0.70 V/V | +2.5 mV/K |
-| VREFV | 1.093 V | 0 | 0 |
+| VREFV | 1.089 V | 0 | 0 |
 
 k is positive so that hot silicon, whose thresholds drop while its drive
 weakens, counts more and selects more legs. The law and the thresholds are
@@ -349,12 +349,56 @@ and the logic draws leakage only.
 
 ## Layout
 
-The monitor's core is drawn by layout/draw.py from the kit's PCells (`make
-layout`): det_n 115.6 x 72.9 um (8427 um2), det_p 91.6 x 92.4 um (8462 um2),
-each comparator 54.1 x 47.6 um (2574 um2); the two detectors and two
-comparators take 22,037 um2 (bounding boxes of the GDS that `make layout`
-writes at this commit). The other blocks are schematics with estimated wire
-loads and are not drawn.
+Drawn from the kit's PCells by short KLayout scripts (`make layout`; GDS is
+not committed), each block checked alone by signoff (zero DRC errors, LVS
+match, extraction, one row on the extracted block at the five corners) and
+simulated extracted in every bench. Bounding boxes of the GDS that `make
+layout` writes at this commit:
+
+| Block | Script | Size (um) | Area (um2) | Instances |
+|---|---|---|---|---|
+| det_n | layout/draw.py | 115.6 x 72.9 | 8427 | 1 |
+| det_p | layout/draw.py | 91.6 x 92.4 | 8462 | 1 |
+| cmp | layout/draw.py | 54.1 x 47.6 | 2574 | 3 |
+| vio_div | layout/vio_div.py | 99.4 x 110.9 | 11015 | 1 |
+| lvl_up | layout/lvl_up.py | 19.9 x 18.6 | 370 | 10 (8 in the driver, 2 in the monitor) |
+| out_stage | layout/out_stage.py | 45.9 x 48.9 | 2242 | 1 |
+| predrv_pm, predrv_p4 | layout/predrv.py | 77.1 x 19.0 | 1465 each | 1 each |
+| predrv_p2, predrv_p1 | layout/predrv.py | 71.5 x 17.0, 69.9 x 16.0 | 1216, 1119 | 1 each |
+| predrv_nm, predrv_n4 | layout/predrv.py | 74.9 x 21.0, 72.5 x 19.0 | 1572, 1378 | 1 each |
+| predrv_n2, predrv_n1 | layout/predrv.py | 70.2 x 17.0, 69.5 x 16.0 | 1193, 1111 | 1 each |
+
+The monitor's drawn core (two detectors, three comparators and the divider)
+takes 35,626 um2; the driver's drawn blocks (out_stage, the eight
+pre-drivers and eight level shifters) 15,721 um2. These are the blocks'
+areas added up, not a floorplan: the blocks are drawn one by one and not
+assembled. Not drawn (schematics with estimated wire loads): nol_gen,
+lvl_down, supply_ok, vddio_ok, rst_hold, dig_out, leg_gate and the routes
+between blocks (cells/monitor.spice and cells/driver.spice carry them as
+estimated wire loads).
+
+out_stage: every leg's units interleaved along one pad bus in common
+centroid (NMOS M A M B A M C M A B M A M, PMOS M A B A M C M A B A M; M the
+main leg, A, B, C the trim legs 4L, 2L, 1L), so that every leg sees the same
+bus and gradient; a substrate ring round the NMOS row, an n-well collector
+ring (on VDDIO) round that, and the PMOS well's own ring: the pad can be
+pulled beyond either rail on the harness, and the rings collect the carriers
+it injects before they reach the other array. The pad bus (Metal2 and
+Metal3, 11 um) and the vss and vddio straps (TopMetal1, 4 um, 38 TopVia1
+each) carry the peak edge current, 43 mA at fast, -40 C, code 7, within the
+kit's DC current-density rule (the SG13G2 process specification, Maximum
+Current Densities).
+
+What connects where: the IP ends at out_stage's pad port (Metal3, on the pad
+bus) and at its vddio and vss straps (TopMetal1). The bond pad, its ESD
+protection (the diodes or clamps on PAD and across VDDIO and VSSIO) and the
+supply rails belong to the I/O ring that the integrator supplies; PAD joins
+the bond pad by the shortest wire the ring allows, sized for 43 mA peak, and
+the ring's ESD must hold the pad within the rails' limits for the sg13_hv
+devices. The benches load PAD with 10 pF and no ESD capacitance; the ring's
+pad and ESD capacitance add to the load and slow the edges in proportion.
+
+![out_stage](out_stage_layout.png) ![predrv_n4](predrv_n4_layout.png)
 
 ## Power
 

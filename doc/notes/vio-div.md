@@ -246,3 +246,17 @@ datasheet's procedure holds rst_n low until the references are in range,
 and the bench does not give them that time. At the top bench's VDDIO of 3.0
 and 3.6 V the decision is 250 mV or more from the trip, so its figures do not
 depend on it; the worst-points run at 3.28 V (outside CI) does.
+
+## The drawn divider and vrefv
+
+Drawn (layout/vio_div.py; the note "vio_div layout"), the divider reads its
+ratio 0.48% under the schematic: bench viocmp at tt gave vio_beta 0.33507
+against 0.33581, and with vrefv at 1.093 V the trip rose 8 mV, to 3.261 V at
+tt (3.258 to 3.263 V at tt over -40 and 125 C and VDDIO 3.0 and 3.6 V). At
+the worst corner of the last table (fast, 125 C, 3.269 V) that would have
+come within about 3 mV of 3.28 V. vrefv is now 3.25 V times the drawn
+divider's ratio at tt, 0.33507 x 3.25 = 1.089 V (benches/refs.spice,
+benches/viocmp.sp): the trip at tt is 3.248 V, 3.246 to 3.251 V over the
+same four points (`signoff sim signoff/ustslew.toml viocmp --corner tt
+--samples 0`); vio_rearm -0.13 to -0.03 mV, as before. The tables above are
+from the schematic with 1.093 V.
