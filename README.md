@@ -247,18 +247,38 @@ configurations, the copies of the locked limits and the pending list;
 count table, grid, mismatch and search records, review table, design notes
 and plots.
 
-## Layout of the monitor's core
+## Layout
 
-det_n, det_p and cmp are drawn by one short KLayout script,
-layout/draw.py, from the kit's device PCells with explicit placement and
-wires (Cp and Co units common-centroid with dummy units, the diode pairs side
-by side, the comparator's input pair interdigitated and each cross-coupled
-pair common-centroid with dummies, taps around each block, ports labelled in
-the top cell). `make layout` writes build/layout/*.gds; GDS is not committed.
-Pictures (layout/png.py): doc/det_n_layout.png, doc/det_p_layout.png,
-doc/cmp_layout.png.
+Short KLayout scripts draw the monitor's core and the driver from the kit's
+device PCells with explicit placement and wires (layout/kit.py holds the
+drawing helpers they share): layout/draw.py det_n, det_p and cmp (Cp and Co
+units common-centroid with dummy units, the diode pairs side by side, the
+comparator's input pair interdigitated and each cross-coupled pair
+common-centroid with dummies); layout/vio_div.py the VDDIO divider (23 MIM
+units point-symmetric inside a ring of dummies); layout/out_stage.py the
+output stage (every leg's units interleaved along one pad bus in common
+centroid, guard rings round the NMOS and PMOS rows and a collector ring
+between them, the pad bus and straps sized for the 43 mA peak by the kit's
+current-density rule); layout/predrv.py the eight pre-drivers from one
+drawing function sized by the leg's weight, each rsil folded once;
+layout/lvl_up.py the level shifter (pull-down pair and cross-coupled pair
+each matched with dummies). `make layout` writes build/layout/*.gds; GDS is
+not committed. Each drawn block has its own configuration of kind analog
+(signoff/det_n.toml, det_p.toml, cmp.toml, vio_div.toml, out_stage.toml,
+lvl_up.toml, and predrv.toml for the eight pre-drivers, one row each) with
+DRC, LVS and extraction; the benches of signoff/ustslew.toml simulate the
+extracted netlists.
+
+Areas (bounding boxes, the datasheet's Layout section): the monitor's drawn
+core (det_n, det_p, three comparators, vio_div) 35,626 um2; the driver's
+drawn blocks (out_stage 2,242 um2, the eight pre-drivers 10,519 um2, eight
+lvl_up of 370 um2) 15,721 um2. The blocks are not assembled; nol_gen,
+lvl_down, supply_ok, vddio_ok, rst_hold, dig_out and leg_gate are schematics
+with estimated wire loads, and so are the routes between blocks.
 
 ![det_n](doc/det_n_layout.png) ![det_p](doc/det_p_layout.png) ![cmp](doc/cmp_layout.png)
+![out_stage](doc/out_stage_layout.png) ![predrv_n4](doc/predrv_n4_layout.png)
+![lvl_up](doc/lvl_up_layout.png) ![vio_div](doc/vio_div_layout.png)
 
 ## What was run and what was not
 
