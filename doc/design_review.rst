@@ -608,7 +608,9 @@ The review of the second landing (E1 to E5)
        The one solver setting doubles the top bench's time (450 s against 226 s at tt on a loaded machine) and the extended rows add ten top runs: the signoff run of signoff/ustslew.toml took 49.7 minutes and 311 CPU minutes on this machine beside other work, and the clean-clone ``.ci/run`` of 14291c9 3176 s (52.9 minutes) and 362.1 CPU minutes, green. Not met: within 25 minutes (pending item ci_time_25_minutes). On a machine of 2 cores the same work would pass CI's 120 minutes.
        The clean-clone ``.ci/run`` of ce269d2 (with bench viocmp's 41 runs)
        took 4754 s and 536.1 CPU minutes; of a831141 5523 s and 590.0 CPU
-       minutes beside other runs; of 9eeb0f0 4845 s and 546.8 CPU minutes.
+       minutes beside other runs; of 9eeb0f0 4845 s and 546.8 CPU minutes; of
+       998db3a (the driver and divider drawn, seven drawn blocks'
+       configurations) 4667 s and 531.1 CPU minutes.
      - ``.ci/run``'s last line.
      - open (over the budget)
    * - E6
@@ -670,7 +672,7 @@ The review of the second landing (E1 to E5)
      - the monitor bench's detect_power; the flow's power.
      - open
 
-The review of the drawn driver (L1 to L7)
+The review of the drawn driver (L1 to L8)
 -----------------------------------------
 
 Moves of more than 5% between a block's schematic and its extracted layout,
@@ -729,7 +731,10 @@ configuration with no layout.
    * - L4
      - The driver's crowbar charge falls 11 to 13% with out_stage drawn
        (0.842 to 0.735 pC at fast, 125 C, the worst; bench drv at the five
-       corners and both temperature ends, schematic against extracted).
+       corners and both temperature ends, schematic against extracted), and
+       22% against the last CI on the schematic with its estimated pad load
+       (0.94 pC in the clean-clone ``.ci/run`` of 9eeb0f0, 0.735 pC in that
+       of 998db3a).
        The schematic's 30 fF from pad to vss was an estimate; the drawn
        pad bus carries 73.8 fF, in part to vddio, so the charge that vddio
        sends beyond the pad's own is counted differently. The slews moved
@@ -772,6 +777,19 @@ configuration with no layout.
        why the PCell ring fails was not found.
      - signoff/out_stage.toml (LVS, extraction); the note "out_stage layout"
      - fixed
+   * - L8
+     - vio_div_alone_ratio, the drawn divider's ratio alone, reads 0.33556
+       at fast against its lower bound 0.3353 (0.08% inside): the bounds
+       are the schematic's ends widened by 0.6%, and the drawn divider
+       reads 0.5% under its schematic (row L5). A row met at its limit.
+     - low (the row guards the drawing against a slip of a unit, 4% of the
+       ratio; the VDDIO comparison's own rows hold 14.1 mV inside the trip
+       band on the drawn divider)
+     - None yet, and the bounds are not widened: raising the drawn ratio by
+       0.5% needs about 19 fF less on vdiv (40.7 fF of drawn wiring to vss)
+       or the schematic's estimate of it.
+     - signoff/vio_div.toml, ``vio_div_alone_ratio``
+     - open
 
 Planted faults
 --------------

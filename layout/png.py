@@ -1,6 +1,7 @@
-# Pictures of the drawn blocks for the documents: doc/det_n_layout.png,
-# doc/det_p_layout.png and doc/cmp_layout.png from build/layout/*.gds
-# (layout/draw.py), with the kit's layer colours. Run from the project's root:
+# Pictures of the drawn blocks for the documents: doc/NAME_layout.png for
+# det_n, det_p, cmp, out_stage, predrv_n4 (one pre-driver for all eight),
+# lvl_up and vio_div from build/layout/*.gds (`make layout`), with the kit's
+# layer colours. Run from the project's root:
 #   klayout -zz -r layout/png.py
 # With -rd cell=NAME -rd out=FILE -rd width=PIXELS it draws one block.
 import os
@@ -34,5 +35,5 @@ cell = globals().get("cell")
 if cell:
     picture(cell, out, int(globals().get("width", 760)))
 else:
-    for name in ("det_n", "det_p", "cmp"):
+    for name in ("det_n", "det_p", "cmp", "out_stage", "predrv_n4", "lvl_up", "vio_div"):
         picture(name, f"doc/{name}_layout.png")

@@ -37,16 +37,20 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 9eeb0f0 (the
-design with the VDDIO comparison, the divider resized so that a short reset
-leaves it at rest, and the solver setting with minbreak 1 ps), which passed:
+Every figure below is from the clean-clone `.ci/run` of commit 998db3a (the
+driver drawn: out_stage, the eight pre-drivers and lvl_up, and the VDDIO
+divider, with vrefv 1.089 V for the drawn divider), which passed:
 `signoff run signoff/ustslew.toml` ended SIGNOFF OPEN, every failure on the
 pending list (the two comparator rows), its four planted faults caught, and
-det_n, det_p and cmp SIGNOFF PASS. The
-figures are on the **extracted layout** of det_n, det_p and cmp (layout/draw.py,
-`make layout`) and the schematic of every other block with its junction
-areas and estimated wire loads (the kit's `cparasitic`); signoff's table
-labels a run with any schematic block "on the schematic". R7's figure
+every drawn block's configuration (det_n, det_p, cmp, vio_div, out_stage,
+predrv, lvl_up) SIGNOFF PASS. "Extracted layout" in the table's last column
+means that every drawn block runs from its extracted netlist: det_n, det_p,
+the three comparators and vio_div in the monitor, and out_stage, the eight
+pre-drivers and the ten lvl_up (the layout section below); the blocks not
+drawn (nol_gen, lvl_down, supply_ok, vddio_ok, rst_hold, dig_out, leg_gate)
+and the routes between blocks are schematics with junction areas and
+estimated wire loads (the kit's `cparasitic`), so signoff's table labels
+every whole-circuit run "on the schematic". R7's figure
 compares the real-number model (model/) with the whole circuit on
 transistors at each corner; the logic rows come from Icarus and the OpenROAD
 flow. Each is the worst over the five locked corners and, where the row asks,
@@ -55,32 +59,32 @@ beside each whole count, and the margin to the limit beside each figure.
 
 | Row | Limit | Result (margin) | Where (worst) | Bench, netlist |
 |---|---|---|---|---|
-| function_tt / function | 1 | 1 at all 21 points (tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V) | all | top, extracted det/cmp |
-| R1 ss minus ff count, N | at least 2 | 9 (8.59) - 6 (5.26) = 3, analog 3.33 (met; goal 2.5 analog met, 33% inside) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 ss minus ff count, P | at least 2 | 10 (9.54) - 6 (5.81) = 4, analog 3.73 (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Ncode sf / tt / fs | sf above tt above fs | 4 / 3 / 2, counts 8 (7.31) / 7 (6.56) / 6 (5.90) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R1 Pcode sf / tt / fs | sf below tt below fs | 2 / 3 / 4, counts 7 (6.57) / 8 (7.23) / 9 (8.05) (met) | 27 C, 3.3 V | monitor, extracted det/cmp |
-| R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted det/cmp |
-| D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted det/cmp |
-| D1 latch cycles, both references raised by 4.2 mV | at most 16 | 15 (one cycle inside) | slow, 125 C | monitor, extracted det/cmp |
-| R3 codes over 20 mismatch samples | at most one step from nominal | 3 and 3 in every sample, no step from nominal (one step inside); analog counts 6.47 to 6.61 and 7.20 to 7.27 | tt | monitor, extracted det/cmp |
-| D2 smallest firing step | at least 17.1 mV | 21.76 mV (27% inside) | slow, 125 C | monitor, extracted det/cmp |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.720 / 1.251 V/ns = **1.374** (14% inside) at the 21 points; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted det/cmp |
-| R4 (printed) uncompensated | none | 2.353 / 0.873 V/ns = 2.69 | fast -40 C 3.6 V / slow 125 C 3.0 V | top |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.251 V/ns (25% inside) at the 21 points | tt, 125 C, 3.0 V | top |
-| R5 100 Mb/s, worst bit | at least 90% | 100% | all 21 | top |
-| Stretch: 150 Mb/s, worst bit | at least 90% | 99.985% | sf, 125 C, 3.6 V | top |
-| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.720 V/ns (7.5% over, stretch) | fs, -40 C, 3.6 V | top |
-| R6 monitor power detecting | at most 0.3 mW | 0.210 mW (30% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic's own, from the flow, 0.094 mW beside it: 0.304 mW together, over 0.3 mW (review row E8) | tt | monitor, extracted det/cmp; flow |
-| R6 monitor current after latch | at most 1 uA | 0.55 uA | tt | monitor, extracted det/cmp |
-| R7 model against transistors, compensated slew | at most 10% | 1.36% (86% inside; slow 0.25%); the codes agree at all five corners | tt | model bench, extracted det/cmp |
+| function_tt / function | 1 | 1 at all 21 points (tt, and each corner at -40 and 125 C with VDDIO 3.0 and 3.6 V) | all | top, extracted layout |
+| R1 ss minus ff count, N | at least 2 | 9 (8.59) - 6 (5.26) = 3, analog 3.33 (met; goal 2.5 analog met, 33% inside) | 27 C, 3.3 V | monitor, extracted layout |
+| R1 ss minus ff count, P | at least 2 | 10 (9.54) - 6 (5.81) = 4, analog 3.73 (met) | 27 C, 3.3 V | monitor, extracted layout |
+| R1 Ncode sf / tt / fs | sf above tt above fs | 4 / 3 / 2, counts 8 (7.31) / 7 (6.56) / 6 (5.90) (met) | 27 C, 3.3 V | monitor, extracted layout |
+| R1 Pcode sf / tt / fs | sf below tt below fs | 2 / 3 / 4, counts 7 (6.57) / 8 (7.23) / 9 (8.05) (met) | 27 C, 3.3 V | monitor, extracted layout |
+| R2 latch cycles | at most 16 | 14 (2 cycles inside) | slow, 125 C | monitor, extracted layout |
+| D1 latch cycles (project row) | at most 15 | 14 | slow, 125 C | monitor, extracted layout |
+| D1 latch cycles, both references raised by 4.2 mV | at most 16 | 15 (one cycle inside) | slow, 125 C | monitor, extracted layout |
+| R3 codes over 20 mismatch samples | at most one step from nominal | 3 and 3 in every sample, no step from nominal (one step inside); analog counts 6.50 to 6.65 and 7.19 to 7.26 | tt | monitor, extracted layout |
+| D2 smallest firing step | at least 17.1 mV | 21.76 mV (27% inside) | slow, 125 C | monitor, extracted layout |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.720 / 1.251 V/ns = **1.374** (14% inside) at the 21 points; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted layout |
+| R4 (printed) uncompensated | none | 2.359 / 0.874 V/ns = 2.70 | fast -40 C 3.6 V / slow 125 C 3.0 V | top, extracted layout |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.251 V/ns (25% inside) at the 21 points | tt, 125 C, 3.0 V | top, extracted layout |
+| R5 100 Mb/s, worst bit | at least 90% | 100% | all 21 | top, extracted layout |
+| Stretch: 150 Mb/s, worst bit | at least 90% | 99.985% | slow, -40 C, 3.6 V | top, extracted layout |
+| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.720 V/ns (7.5% over, stretch) | fs, -40 C, 3.6 V | top, extracted layout |
+| R6 monitor power detecting | at most 0.3 mW | 0.212 mW (29% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic's own, from the flow, 0.094 mW beside it: 0.306 mW together, over 0.3 mW (review row E8) | tt | monitor, extracted layout; flow |
+| R6 monitor current after latch | at most 1 uA | 0.55 uA | tt | monitor, extracted layout |
+| R7 model against transistors, compensated slew | at most 10% | 0.88% (91% inside; tt 0.39%, slow 0.28%); the codes agree at all five corners | fs | model bench, extracted layout |
 | logic bench, failed checks | 0 | 0 | | logic, Icarus |
 | reset test, unknown outputs | 0 | 0 | | logic, Icarus |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | flow, ORFS |
 | flow setup slack, slow and fast, 5% derate | at least 0 | 28.87 ns | slow | flow, ORFS |
 | flow hold slack, slow and fast, 5% derate | at least 0 | 0.106 ns (the flow's hold margin 0.1 ns) | fast | flow, ORFS |
-| VDDIO comparison trip (project row, E1) | 3.22 to 3.28 V | 3.240 to 3.269 V at every corner, both temperature ends and VDDIO ends (10.9 mV inside); 20 mismatch samples 3.248 to 3.258 V; drift over 2 us under 0.14 mV | slow -40 C 3.6 V / fast 125 C 3.0 V | viocmp, schematic |
-| VDDIO divider read again after a 100 ns reset (project row, E6) | within 1 mV | -0.15 to -0.03 mV (85% inside) | slow 125 C 3.0 V | viocmp, schematic |
+| VDDIO comparison trip (project row, E1) | 3.22 to 3.28 V | 3.234 to 3.265 V at every corner, both temperature ends and VDDIO ends (14.1 mV inside); 20 mismatch samples 3.242 to 3.252 V; drift over 2 us under 0.14 mV | slow -40 C 3.6 V / fast 125 C 3.0 V | viocmp, extracted vio_div and cmp |
+| VDDIO divider read again after a 100 ns reset (project row, E6) | within 1 mV | -0.16 to -0.03 mV (84% inside) | slow 125 C 3.0 V | viocmp, extracted vio_div and cmp |
 
 The project's own rows (budgets of the architecture plan), same run:
 
@@ -100,21 +104,29 @@ The project's own rows (budgets of the architecture plan), same run:
 | comparator idle current, decided / precharge | at most 10 nA | 8.3 / 5.0 nA (17% inside) | tt, Vcm VDDIO - 1.2 V |
 | nol_gen current stopped high / low | at most 0.01 uA | 0.6 nA | slow |
 | clock edges after done | 0 | 0 | tt |
-| level shifter delay / duty error | 1 / 0.3 ns | 0.729 / 0.010 ns | ss -40 C, 1.08 V, 3.6 V |
+| level shifter delay / duty error (extracted lvl_up) | 1 / 0.3 ns | 0.728 / 0.009 ns | ss -40 C, 1.08 V, 3.6 V |
 | supply_ok current / trip / margin | 0.2 uA / 1.08 V / 0.05 V | 0.109 uA / 0.985 V / 0.140 V | fast / sf -40 C / slow -40 C |
 | vddio_ok rising trip / falling trip | at most 2.7 V / at least 1.3 V | 1.55 to 2.49 V (7.6% inside: under the 10% habit, review row B11) / 1.54 to 2.50 V (18% inside) | slow -40 C / fast 125 C |
 | vddio_ok current, idle / latched | at most 0.01 uA | 0.64 / 1.04 nA (90% inside) | fast 125 C |
-| shoot-through per edge | at most 3.0 pC | 0.94 pC | fast 125 C |
-| power-up, both orders: pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 6.7 mV / 131 pC (56% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
-| power-down (VDD falls, VDDIO up, DOUT 5 MHz): both main legs on | at most 0.2 ns a period | 0.037 to 0.055 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
-| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.23 pC (26% inside) / 0.40% | fast / fast |
+| shoot-through per edge (drv bench, extracted layout) | at most 3.0 pC | 0.735 pC (75% inside; 0.94 pC on the schematic with its estimated pad load, review row L4) | fast 125 C |
+| power-up, both orders (extracted layout): pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 7.6 mV / 128 pC (57% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
+| power-down (VDD falls, VDDIO up, DOUT 5 MHz; extracted layout): both main legs on | at most 0.2 ns a period | 0.039 to 0.053 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
+| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.24 pC (25% inside) / 0.27% | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
 The block rows above (comparator, nol_gen, level shifter, supply_ok,
-vddio_ok, driver, power-up) are from the same run, 9eeb0f0's `.ci/run` (exit 0,
-4845 s wall and 546.8 CPU minutes on 8 cores; det_n, det_p and cmp SIGNOFF
-PASS, the comparator's layout fault caught; signoff/ustslew.toml SIGNOFF
-OPEN, its four planted faults caught).
+vddio_ok, driver, power-up) are from the same run, 998db3a's `.ci/run` (exit 0,
+4667 s wall and 531.1 CPU minutes on 8 cores; every drawn block's
+configuration SIGNOFF PASS, the comparator's and out_stage's layout faults
+caught; signoff/ustslew.toml SIGNOFF OPEN, its four planted faults caught).
+The drawn blocks alone (their own configurations, extracted layout, five
+corners): out_stage's trim range (code-7 over code-0 fall rate) 2.1652 to
+2.1654 against 1.95 to 2.38; the pre-drivers' turn-on 221 to 512 ps, each
+inside its bounds (predrv_n1 at slow 1.4% inside, review row L1); lvl_up
+0.43 to 0.81 ns at 1.08 V core and 3.6 V VDDIO against 0.37 to 0.84 ns (3%
+inside at slow);
+vio_div's ratio 0.3356 to 0.3377 against 0.3353 to 0.3413, 0.08% inside
+its lower bound at fast (review row L8).
 Every deck that counts (top, monitor, det and the model's decks) solves with
 one setting, checked against a tight reference (the note "Solver setting";
 `make solver-study`, run on the setting before minbreak 1 ps was added; the
@@ -134,15 +146,19 @@ doc/design_review.rst.
 ## Sign-off
 
 The project needs the `signoff` command: it is the project's sign-off, and
-only its last line SIGNOFF PASS means signed off. signoff/det_n.toml,
-signoff/det_p.toml and signoff/cmp.toml each end in SIGNOFF PASS (DRC, LVS,
-extraction, their row and, for cmp, the planted layout fault).
-signoff/ustslew.toml ends SIGNOFF OPEN (the last CI run, of 9eeb0f0): every
-failure is on the pending list (two comparator rows out of reach after three
-attempts each), so it is not signed off. Its planted faults
-(det_n with one diode, det_p with a Co unit left a dummy, the encoder's >= as
->, vio_div's C2 one unit short, and in signoff/cmp.toml the comparator's
-input unit swapped) are each caught by a row: the review table's list of
+only its last line SIGNOFF PASS means signed off. Each drawn block's
+configuration ends in SIGNOFF PASS (DRC, LVS, extraction, its row and, for
+cmp and out_stage, the planted layout fault): signoff/det_n.toml,
+det_p.toml, cmp.toml, vio_div.toml, out_stage.toml, lvl_up.toml and
+predrv.toml (the eight pre-drivers, one row each). signoff/ustslew.toml ends
+SIGNOFF OPEN (the last CI run, of 998db3a): every failure is on the pending
+list (two comparator rows out of reach after three attempts each), so it is
+not signed off. Its planted faults (det_n with one diode, det_p with a Co
+unit left a dummy, the encoder's >= as >, vio_div's C2 one unit short, each
+in the layout script and the schematic alike where the block is drawn) and
+the drawn blocks' (the comparator's input unit swapped in signoff/cmp.toml,
+one main NMOS unit of out_stage on the bit-0 trim line in
+signoff/out_stage.toml) are each caught by a row: the review table's list of
 planted faults says which.
 
 ## Stability and start-up
@@ -282,22 +298,29 @@ with estimated wire loads, and so are the routes between blocks.
 
 ## What was run and what was not
 
-Run for this version: `make pvt-grid` on the one solver setting (92 points;
-two run again on their own after a stop, the note "Solver setting"), `make
-gains`, `make search`, `make worst-points` (four points, bench top), `make
-vddio-sweep`, `make crossings` (41 of 42 runs; viook at one crossing refused,
-script mended after, not run again) and `make mismatch` (their records in doc/
-say what ran and what missed), all on the divider before its resizing and the
-setting before minbreak; bench viocmp at every corner, both temperature ends
-and VDDIO ends, and 20 mismatch samples; the model bench at tt; `make sim`,
-`make test`, `make logic`, `make flow`; the clean-clone `.ci/run` of ce269d2
-(red: four stops at clock edges, review row E7), of a831141 (minbreak 1 ps;
-green, 5523 s on a machine loaded with other runs) and of 9eeb0f0 (the
-divider resized; green, above), each with a read-only ../shared beside it;
-`make det-samples` on 9eeb0f0 (47 det runs: no whole count moved, analog counts by at most 0.03; doc/count_table.md).
+Run for this version: the clean-clone `.ci/run` of 998db3a (the driver and
+the divider drawn; green, 4667 s and 531.1 CPU minutes, with a read-only
+../shared beside it; the figures above), after each drawn block's own
+configuration while it was drawn; bench viocmp at tt (-40 and 125 C, VDDIO
+3.0 and 3.6 V) before and after vrefv moved to 1.089 V, and on a patched
+copy with the divider's planted fault; bench drv at the five corners on the
+schematic (`signoff sim --schematic`) and extracted (review row L4); bench
+predrv_alone at the five corners on the schematic and drawn (the note
+"Pre-driver layout"); `make test`. Earlier, on the schematic driver and
+divider: `make pvt-grid` on the one solver setting (92 points; two run again
+on their own after a stop, the note "Solver setting"), `make gains`, `make
+search`, `make worst-points` (four points, bench top), `make vddio-sweep`,
+`make crossings` (41 of 42 runs; viook at one crossing refused, script
+mended after, not run again) and `make mismatch` (their records in doc/ say
+what ran and what missed), all on the divider before its resizing and the
+setting before minbreak; the clean-clone `.ci/run` of ce269d2 (red: four
+stops at clock edges, review row E7), of a831141 and of 9eeb0f0 (green);
+`make det-samples` on 9eeb0f0 (47 det runs; doc/count_table.md).
 
 Not run: `make predict`; `make solver-study` on the setting with minbreak
 (its reference stops, review row E7); the model's grid and the records that
-read it on the resized divider (its ratio moved by 0.13%, inside the 30 mV
-band the grid takes either decision in; the note "vio_div"); the VDDIO
-comparison's layout (the divider is a schematic, pending vio_div_layout).
+read it (doc/pvt_grid.md, doc/worst_points.md, doc/vddio_sweep.md,
+doc/crossings.md, doc/mismatch.md, doc/count_table.md) on the drawn driver
+and divider and on vrefv 1.089 V: their figures are from the schematic
+blocks; the driver's blocks not drawn (leg_gate, dig_out) and the driver's
+blocks assembled with their routes.

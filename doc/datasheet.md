@@ -7,8 +7,10 @@ within 1.6:1 over process, supply and temperature.
 
 Where the figures come from: unless a line says otherwise, from the run
 `signoff run signoff/ustslew.toml` named in the README (CI), on the extracted
-layout of det_n, det_p and cmp and the schematic (with junction areas and
-estimated wire loads) of every other block. Figures marked "model" are the
+layout of every drawn block (det_n, det_p, the comparators, vio_div,
+out_stage, the eight pre-drivers and lvl_up; the Layout section) and the
+schematic (with junction areas and estimated wire loads) of every other
+block and of the routes between blocks. Figures marked "model" are the
 real-number model's (model/ustslew_model.sv), with parameters from the model
 bench's block runs at each point (`make pvt-grid`, `make mismatch`, `make
 search`, outside CI); the logic's from Icarus and the OpenROAD flow.
@@ -70,9 +72,9 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 | fs, 27 C / -40 C / 125 C | 6 (5.90) / 2, 6 (5.01) / 2, 8 (7.36) / 4 | 9 (8.05) / 4, 8 (6.99) / 3, 10 (8.99) / 5 | 0, 0, 0 | 57.0 / 60.6 / 51.8 mV |
 | ss, 27 C, 3.3 V / ff, 27 C, 3.3 V | 9 (8.59) / 6 (5.26) | 10 (9.54) / 6 (5.81) | 0 / 0 | 34.7 / 78.4 mV |
 | slow (ss, 1.08 V, 3.0 V), -40 C | 8 (7.17) / 5 | 10 (9.42) / 6 | 1 | 33.8 mV |
-| slow, 125 C | 12 (11.64) / 7 | 12 (11.86) / 7 | 1 | 21.8 mV |
+| slow, 125 C | 12 (11.65) / 7 | 12 (11.86) / 7 | 1 | 21.8 mV |
 
-(Monitor bench, the clean-clone `.ci/run` of commit 9eeb0f0. At 125 C with
+(Monitor bench, the clean-clone `.ci/run` of commit 998db3a. At 125 C with
 VDDIO 3.3 V the whole circuit no longer takes the VDDIO step: in the runs
 before the divider's resizing (ce269d2, a831141) it did there at tt, sf and
 fs, one code step up on both codes, because the bench's 100 ns reset
@@ -151,20 +153,20 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves above are from the clean-clone `.ci/run` of commit 9eeb0f0, bench
+(The curves above are from the clean-clone `.ci/run` of commit 998db3a, bench
 top at each corner, both temperature ends and both VDDIO ends, `make plots
 RUN=...` on that run's values.)
 
 | Figure | Value | Where |
 |---|---|---|
 | Compensated 20-80% slew into 10 pF, 21 points | 1.251 to 1.720 V/ns (ratio 1.374; specification 1.6, stretch 1.3) | tt 125 C 3.0 V to fs -40 C 3.6 V |
-| Uncompensated (codes held at 3, 3), 20 points of CI | 0.873 to 2.353 V/ns (ratio 2.69) | slow 125 C 3.0 V to fast -40 C 3.6 V |
+| Uncompensated (codes held at 3, 3), 20 points of CI | 0.874 to 2.359 V/ns (ratio 2.70) | slow 125 C 3.0 V to fast -40 C 3.6 V |
 | Compensated over the whole PVT grid (model) | 1.239 to 1.721 V/ns (ratio 1.389, between the VDDIO points too) | ff 125 C 3.22 V to ff -40 C 3.28 V |
 | 100 Mb/s, worst bit | 100% of VDDIO | all 21 points of CI |
-| 150 Mb/s, worst bit | 99.985% of VDDIO | sf 125 C 3.6 V |
+| 150 Mb/s, worst bit | 99.985% of VDDIO | slow -40 C 3.6 V |
 
 At every corner, both temperature ends and both VDDIO ends (the locked
-limits' extended points; top bench in the clean-clone `.ci/run` of 9eeb0f0,
+limits' extended points; top bench in the clean-clone `.ci/run` of 998db3a,
 on the extracted det_n, det_p and cmp and the schematic of every other block;
 codes N / P with the VDDIO step the logic took, counts with the analog count
 in brackets, the slower and the faster compensated edge, and the same with
@@ -172,25 +174,25 @@ the codes held at 3 and 3).
 
 | Point | codes N / P (VDDIO step) | counts N / P | compensated, V/ns | uncompensated, V/ns |
 |---|---|---|---|---|
-| tt 27 C 3.3 V | 3 / 3 (0) | 7 (6.56) / 8 (7.24) | 1.455 to 1.487 | 1.455 to 1.486 |
-| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.391 to 1.412, 1.626 to 1.691 | 1.390 to 1.412, 1.828 to 1.945 |
-| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.251 to 1.341, 1.490 to 1.537 | 1.025 to 1.065, 1.384 to 1.490 |
-| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.512 to 1.565, 1.511 to 1.606 | 1.126 to 1.238, 1.511 to 1.606 |
-| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.320 to 1.333, 1.492 to 1.514 | 0.873 to 0.917, 1.180 to 1.241 |
-| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.415 to 1.451, 1.429 to 1.599 | 1.592 to 1.668, 2.057 to 2.353 |
-| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.267 to 1.420, 1.537 to 1.547 | 1.140 to 1.256, 1.538 to 1.777 |
-| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1), 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.330 to 1.471, 1.594 to 1.715 | 1.324 to 1.529, 1.716 to 2.154 |
-| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.14) | 1.295 to 1.461, 1.458 to 1.638 | 0.971 to 1.162, 1.312 to 1.636 |
-| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.332 to 1.427, 1.510 to 1.720 | 1.263 to 1.497, 1.736 to 1.935 |
-| fs 125 C 3.0 V / 3.6 V | 5 / 6 (1), 4 / 4 (0) | 8 (7.47) / 10 (9.87), 8 (7.22) / 9 (8.35) | 1.318 to 1.356, 1.522 to 1.618 | 0.972 to 1.079, 1.344 to 1.455 |
+| tt 27 C 3.3 V | 3 / 3 (0) | 7 (6.56) / 8 (7.24) | 1.454 to 1.491 | 1.454 to 1.490 |
+| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.396 to 1.412, 1.623 to 1.693 | 1.396 to 1.412, 1.826 to 1.947 |
+| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.251 to 1.347, 1.495 to 1.536 | 1.025 to 1.068, 1.382 to 1.493 |
+| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.511 to 1.567, 1.513 to 1.605 | 1.126 to 1.238, 1.513 to 1.605 |
+| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.319 to 1.340, 1.496 to 1.514 | 0.874 to 0.916, 1.181 to 1.240 |
+| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.413 to 1.453, 1.430 to 1.596 | 1.590 to 1.672, 2.053 to 2.359 |
+| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.266 to 1.425, 1.536 to 1.552 | 1.140 to 1.261, 1.536 to 1.785 |
+| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1), 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.336 to 1.470, 1.596 to 1.713 | 1.323 to 1.536, 1.714 to 2.159 |
+| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.15) | 1.293 to 1.468, 1.457 to 1.643 | 0.970 to 1.166, 1.311 to 1.645 |
+| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.330 to 1.429, 1.510 to 1.720 | 1.265 to 1.496, 1.739 to 1.934 |
+| fs 125 C 3.0 V / 3.6 V | 5 / 6 (1), 4 / 4 (0) | 8 (7.47) / 10 (9.87), 8 (7.22) / 9 (8.35) | 1.316 to 1.359, 1.524 to 1.617 | 0.974 to 1.078, 1.347 to 1.454 |
 
 Over these 21 points the compensated edge spans 1.251 to 1.720 V/ns, 1.374
 to 1: R5 (at least 1.0 V/ns) holds by 25% and R4's ratio (at most 1.6) by
 14%. The stretch window's fastest edge (1.6 V/ns) is passed at six points
-(1.606 to 1.720 V/ns). The uncompensated span is 0.873 to 2.353 V/ns. Every
+(1.605 to 1.720 V/ns). The uncompensated span is 0.874 to 2.359 V/ns. Every
 point works (function 1) and every bit of the 100 Mb/s pattern reaches its
 rail.
-| Shoot-through charge per edge (driver bench, typical code) | at most 0.94 pC | fast 125 C |
+| Shoot-through charge per edge (driver bench, typical code, extracted out_stage) | at most 0.735 pC | fast 125 C |
 
 Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` on
 this design, outside CI; doc/vddio_sweep.md): the VDDIO step is taken at 3.0
@@ -204,7 +206,7 @@ and the edge drops by one code step (the counts stay 6 and 7):
 
 ![Latch cycles at each corner](latch_corners.png)
 
-(Monitor bench, the clean-clone `.ci/run` of commit 9eeb0f0: 7 to 14 cycles;
+(Monitor bench, the clean-clone `.ci/run` of commit 998db3a: 7 to 14 cycles;
 with both references raised by 4.2 mV, 15 at the slow corner, 125 C.)
 
 ## Comparator
@@ -247,12 +249,15 @@ bench", sections 5 and 6). Every deck solves with the one setting of the
 note "Solver setting", and the detector outputs and the trip points are read
 0.5 ns before each comparator clock edge, at rest.
 
-Model bench at the five corners (the `make signoff` run of this design,
-SIGNOFF OPEN with only pending items failing, the same design as the
-clean-clone `.ci/run` that the README names; the model's parameters fitted
-from that run's model_mon and model_drv on the extracted det_n, det_p and
-cmp; the transistors are model_top, whole circuit, the other blocks
-schematic):
+Model bench at the five corners in the clean-clone `.ci/run` of commit
+998db3a, on the drawn blocks extracted: slew_error_pct tt 0.39%, slow 0.28%,
+fast 0.40%, sf 0.76%, fs 0.88% (the worst), the codes agreeing at all five
+(at tt, model 3 / 3 with rise / fall 1.496 / 1.449 V/ns against the whole
+circuit's 1.490 / 1.454 V/ns). The tables below are from an earlier `make
+signoff` run, on the extracted det_n, det_p and cmp and the schematic of
+every other block, of an earlier design (its codes at tt were 2 and 2,
+against 3 and 3 now) (the model's parameters fitted from that run's model_mon and model_drv; the
+transistors are model_top, whole circuit):
 
 | Corner | model counts N / P (codes) | transistors counts N / P (codes) | model rise / fall (V/ns) | transistors rise / fall (V/ns) | slew_error_pct |
 |---|---|---|---|---|---|
@@ -270,7 +275,7 @@ schematic):
 | sf | 0.279 / 1.352 V / 340 mV | 0.250 / 2.017 V / 709 mV | +3.02 / +3.09 | 0.12 / 0.15 | 3.7 / 3.9 | 0.984, 1.197, 1.410, 1.826 | 0.910, 1.062, 1.210, 1.517 |
 | fs | 0.277 / 1.433 V / 311 mV | 0.255 / 1.898 V / 792 mV | +2.86 / +2.93 | 0.06 / 0.19 | 3.9 / 4.1 | 0.798, 0.979, 1.165, 1.505 | 1.020, 1.190, 1.351, 1.688 |
 
-R7 asks for at most 10%; the worst corner is tt at 1.24%, where the codes
+R7 asks for at most 10%; in that earlier run the worst corner was tt at 1.24%, where the codes
 agree and the difference is the driver's own characterisation (model_drv's
 code-2 slews 1.281 / 1.277 V/ns against the whole circuit's 1.291 / 1.293).
 The codes agree at all five corners. Out of sample, `make predict` moves both
@@ -404,7 +409,7 @@ pad and ESD capacitance add to the load and slow the edges in proportion.
 
 | Figure | Value | Where |
 |---|---|---|
-| Monitor power while detecting (both supplies) | 0.210 mW (the third comparator and the divider included; with the logic's 0.094 mW, 0.304 mW: review row E8) | tt |
+| Monitor power while detecting (both supplies) | 0.212 mW (the third comparator and the divider included; with the logic's 0.094 mW, 0.306 mW: review row E8) | tt |
 | Monitor current after latch | 0.55 uA | tt |
 | supply_ok static current | at most 0.109 uA | all corners |
 | vddio_ok current, idle or latched | at most 1.04 nA | all corners (viook bench) |
@@ -427,15 +432,15 @@ detectors, comparators and phases in reset until VDDIO has passed 1.55 to
 2.50 V); once latched it draws only leakage (viook bench). The trip lies at
 least 0.14 V above the VDD at which the level shifters follow their inputs.
 In both supply orders (bench powerup, VDD or VDDIO ramped over 4 us, the
-driver's main shifters started in opposed states) the pad stays under 7 mV
-until both supplies are up, the VDDIO pin takes at most 131 pC over the
+driver's main shifters started in opposed states) the pad stays under 8 mV
+until both supplies are up, the VDDIO pin takes at most 128 pC over the
 ramps (fast, VDDIO first), and the first detection is valid. With VDD falling
 to 0 V over 4 us while VDDIO stays up and DOUT toggles at 5 MHz, the two main
-legs conduct together for 0.036 to 0.055 ns a period (ordinary edges: 0.24 to
-0.38 ns), VDDIO delivers at most 2.23 pC a period beyond the pad's charge,
-and the pad keeps a rail level (within 0.4% of VDDIO) once VDD is gone.
+legs conduct together for 0.039 to 0.053 ns a period (ordinary edges: 0.24 to
+0.38 ns), VDDIO delivers at most 2.24 pC a period beyond the pad's charge,
+and the pad keeps a rail level (within 0.27% of VDDIO) once VDD is gone.
 With rst_n released at 0.44 V of a rising VDDIO (forbidden), done rises with
-miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the `.ci/run` of commit 14096e2, and the
+miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the clean-clone `.ci/run` of commit 998db3a, on the extracted driver; before it, the `.ci/run` of commit 14096e2 and the
 20 runs of `signoff sim signoff/ustslew.toml powerup --corner
 tt,slow,fast,sf,fs --at order=1,2,3,4` on the same deck, which put order 3
 at every corner: miss 1 with codes 7 and 7 at all five.)
