@@ -1,7 +1,8 @@
 # Drawing helpers for ustslew's layout scripts (layout/draw.py, layout/out_stage.py,
 # layout/predrv.py, layout/lvl_up.py, layout/vio_div.py): a top cell written to
 # build/layout, boxes, wires, ports, the kit's PCells of SG13_dev, vias, taps, MOS
-# with contacted gates, and the unit MIM arrays of the detectors.
+# with contacted gates, CMOS pairs joined across a channel (gate and drain nets
+# and their Metal2 tracks), and the unit MIM arrays of the detectors.
 # Units are um; the PCells take their parameters as strings ('4u').
 import os
 
@@ -285,3 +286,45 @@ def sheet(b, box, pads):
     """The vss Metal5 sheet over box, cleared 0.4 around the pads, which it keeps."""
     whole = pya.Region(box.to_itype(b.ly.dbu))
     b.region("Metal5", whole - pads.sized(int(0.4 / b.ly.dbu)) + pads)
+
+
+# ---------------------------------------------------------------- CMOS pairs
+# A PMOS row above an NMOS row, gates contacted into the channel between them
+# (the comparator's digital part, the level shifter): one gate net joined
+# across the channel, one drain net joined on Metal3, and the Metal2 tracks in
+# the channel that they reach.
+
+def grid(v):
+    """v on the 5 nm drawing grid."""
+    return round(v / 0.005) * 0.005
+
+
+class Tracks(dict):
+    """Metal2 tracks in a channel: (y, net) -> [x1, x2], the span its vias reach."""
+
+    def touch(self, y, net, *xs):
+        t = self.setdefault((round(y, 3), net), [min(xs), max(xs)])
+        t[0], t[1] = min(t[0], *xs), max(t[1], *xs)
+
+
+def link(b, tracks, pm, kp, nm, kn, net=None, y=None):
+    """One gate net on a PMOS pad above and an NMOS pad below: a Metal1 line
+    across the channel, with a via to the net's track at y."""
+    xp, xn = pm.gx[kp], nm.gx[kn]
+    b.box("Metal1", min(xp, xn) - 0.1, nm.gy, max(xp, xn) + 0.1, pm.gy)
+    if y is not None:
+        b.via("Metal1", "Metal2", grid((xp + xn) / 2), y)
+        tracks.touch(y, net, grid((xp + xn) / 2))
+
+
+def drain(b, tracks, pm, ip, nm, jn, net=None, ys=()):
+    """One drain net on a PMOS stripe and an NMOS stripe: a Metal3 line between
+    via stacks on the two stripes, with vias to the net's tracks at ys.
+    Returns the two stacks' places, PMOS first."""
+    xp, yp = pm.stack(ip, "Metal3")
+    xn, yn = nm.stack(jn, "Metal3")
+    b.box("Metal3", min(xp, xn) - 0.14, yn, max(xp, xn) + 0.14, yp)
+    for y in ys:
+        b.via("Metal2", "Metal3", grid((xp + xn) / 2), y)
+        tracks.touch(y, net, grid((xp + xn) / 2))
+    return (xp, yp), (xn, yn)

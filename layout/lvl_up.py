@@ -23,24 +23,16 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METALS, Block  # noqa: E402
+import kit  # noqa: E402
+from kit import METALS, Block, Tracks, grid  # noqa: E402
 
 M1, M2, M3 = METALS[:3]
 
 b = Block("lvl_up")
 
 
-def grid(v):
-    """v on the 5 nm drawing grid."""
-    return round(v / 0.005) * 0.005
-
-
-tracks = {}                             # (y, net): [x1, x2] of a Metal2 track
-
-
-def touch(y, net, *xs):
-    t = tracks.setdefault((round(y, 3), net), [min(xs), max(xs)])
-    t[0], t[1] = min(t[0], *xs), max(t[1], *xs)
+tracks = Tracks()                       # (y, net): [x1, x2] of a Metal2 track
+touch = tracks.touch
 
 
 # ---- heights
@@ -68,26 +60,12 @@ def lv(kind, w, x, y, gate):
 
 
 def link(pm, kp, nm, kn, net=None, y=None):
-    """One gate net on a PMOS pad above and an NMOS pad below: a Metal1 line
-    across the channel, with a via to the net's track at y."""
-    xp, xn = pm.gx[kp], nm.gx[kn]
-    b.box(M1, min(xp, xn) - 0.1, nm.gy, max(xp, xn) + 0.1, pm.gy)
-    if y is not None:
-        b.via(M1, M2, grid((xp + xn) / 2), y)
-        touch(y, net, grid((xp + xn) / 2))
+    kit.link(b, tracks, pm, kp, nm, kn, net, y)
 
 
 def drain(pm, ip, nm, jn, net=None, ys=()):
-    """One drain net on a PMOS stripe and an NMOS stripe: a Metal3 line between
-    via stacks on the two stripes, with vias to the net's tracks at ys."""
-    xp, yp = pm.stack(ip, M3)
-    xn, yn = nm.stack(jn, M3)
-    b.box(M3, min(xp, xn) - 0.14, yn, max(xp, xn) + 0.14, yp)
-    for y in ys:
-        x = grid((xp + xn) / 2)
-        b.via(M2, M3, x, y)
-        touch(y, net, x)
-    return xn, yn
+    """The drain's NMOS stack (x, y)."""
+    return kit.drain(b, tracks, pm, ip, nm, jn, net, ys)[1]
 
 
 def vss(m, *stripes):
