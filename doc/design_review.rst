@@ -697,12 +697,17 @@ configuration with no layout.
      - predrv_n1, the smallest NMOS leg's pre-driver, is 8.6% slower drawn
        than on its schematic: turn-on 512 against 471 ps at slow, 342
        against 317 ps at tt; its row's bound (the schematic's ends widened
-       by 10%) is 519 ps, 1.4% away. Its output carries 1.1 fF of drawn
-       wire where 5 fF was estimated, so the output's wiring is not the
-       cause; the folded rsil's second contact pair adds about 1%.
+       by 10%) is 519 ps, 1.4% away. Cause: its schematic carries no wire
+       (the estimates left with the drawing) while its drawn internal nodes
+       carry 0.8 to 1.1 fF each (a 0.92, c 0.79, out 1.08 fF to vss),
+       against stage gates of 0.5 to 1.5 um, a few fF: the schematic with
+       those three loads added gives 501 ps at slow (a scratch copy, bench
+       predrv_alone), most of the 41 ps. The larger pre-drivers' gates
+       outweigh their wiring and the kit's pre-layout estimate exceeds it
+       (row L2). The folded rsil's second contact pair adds about 1%.
      - low (the smallest leg, one trim unit in 13; the edge-rate rows on
        the whole circuit carry it)
-     - None yet: the cause was not found.
+     - None yet: the bound is the bare schematic's; the drawn wiring stands.
      - signoff/predrv.toml, ``predrv_n1_ton``
      - open
    * - L2

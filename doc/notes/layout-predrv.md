@@ -175,7 +175,10 @@ the drawn blocks (ps, fast / tt / slow / sf / fs):
 The rows' bounds are the schematic's ends widened by 10%. predrv_n1, the
 smallest NMOS leg (0.5 um rsil, 1 um output devices), is the one drawn block
 slower than its schematic: 512 ps at slow against a bound of 519 ps (1.4%
-inside). Its output net carries 1.1 fF of wire (5 fF was estimated), so the
-cause is not the output's wiring; it was not found in this cut (the folded
-rsil's second contact pair adds about 1%). It stands in the design review's
-table as a move of more than 5%.
+inside). Cause: its drawn internal nodes carry 0.8 to 1.1 fF each (a 0.92,
+c 0.79, out 1.08 fF to vss in the extraction) where its schematic, its wire
+estimates gone with the drawing, carries none; its stage gates are 0.5 to
+1.5 um, a few fF, so the wiring is a large share. The schematic with those
+three loads added (a scratch copy, bench predrv_alone at slow) gives 501 ps,
+most of the 41 ps; the folded rsil's second contact pair adds about 1%. It
+stands in the design review's table as a move of more than 5%.
