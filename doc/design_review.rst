@@ -762,17 +762,23 @@ configuration with no layout.
        signoff/vio_div.toml, ``vio_div_alone_ratio``
      - fixed
    * - L6
-     - out_stage's PMOS main units' drain via stacks (6 Via1 and 6 Via2,
-       2.4 mA at the kit's 0.4 mA a via) carry 4.2 mA at the driver's peak
-       (fast, -40 C, code 7, 43.4 mA out of vddio); the units' own Metal1
-       stripes, from the kit's PCell, are over the DC figure at the peak
-       too. The rule is a DC (average) limit; the average is about 0.17 mA
-       a unit at 50 MHz into 10 pF.
-     - low (under the rule on the average by a wide margin)
-     - None yet: taller drain stacks (12 vias a level) would meet the DC
-       figure at the peak too.
-     - the current-density table in layout/out_stage.py's header
-     - open
+     - out_stage's first cut: the drain via stacks (6 Via1 and 6 Via2, 2.4
+       mA at the kit's 0.4 mA a via) carried 4.2 mA (PMOS main unit) and 2.5
+       mA (NMOS unit) at the driver's peak (fast, -40 C, code 7, 43.4 mA out
+       of vddio), and the PMOS risers (1.0 um of Metal2 and Metal3, 4.0 mA)
+       4.2 mA. The units' own Metal1 stripes, from the kit's PCell, are over
+       the DC figure at the peak and under it on the average (about 0.17 mA
+       a unit at 50 MHz into 10 pF).
+     - low (the rule is a DC limit; under it on the average by a wide margin)
+     - Taller stacks reaching over the Activ's edge (NMOS 2 x 5, 4.0 mA; PMOS
+       2 x 6, 4.8 mA) and PMOS risers of 1.1 um (4.4 mA). DRC and LVS clean
+       at the first run; out_stage's wiring 135 to 140 fF, the trim range
+       2.1653 to 2.1654; bench drv at the five corners, both temperature
+       ends: slews moved by under 0.1%, the crowbar charge by +1% (0.743 pC
+       at fast, 125 C). The PCell's stripes stand as the kit draws them.
+     - the current-density table in layout/out_stage.py's header;
+       signoff/out_stage.toml
+     - fixed (the stacks and risers)
    * - L7
      - out_stage's first cut extracted with every PMOS source diffusion on a
        net of its own, and Magic's ext2spice did not end: the PMOS well's

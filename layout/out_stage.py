@@ -43,12 +43,11 @@
 #     a level (45 mA) from the ptap strip
 #   vddio strap: TopMetal1 4 um (60 mA), 38 TopVia1 (53 mA), 12 stacks of 12
 #     vias a level (58 mA)
-#   drain risers: Metal2 and Metal3, 0.9 um (NMOS, 3.6 mA) and 1.0 um (PMOS,
-#     4 mA) against a unit's peak share (NMOS 32/13 = 2.5 mA; PMOS main unit
-#     43.4 x 12.1/125.4 = 4.2 mA), each from a stack of 6 Via1 and 6 Via2
-#     (2.4 mA; the PMOS main unit's is over the DC figure at the peak and
-#     under it by far on the average, 10 pF x 3.6 V x 50 MHz = 1.8 mA for the
-#     whole leg set)
+#   drain risers: Metal2 and Metal3, 0.9 um (NMOS, 3.6 mA) and 1.1 um (PMOS,
+#     4.4 mA) against a unit's peak share (NMOS 32/13 = 2.5 mA; PMOS main unit
+#     43.4 x 12.1/125.4 = 4.2 mA), each from a stack of 10 Via1 and 10 Via2
+#     (NMOS, 4.0 mA) or 12 and 12 (PMOS, 4.8 mA); on the average, 10 pF x
+#     3.6 V x 50 MHz = 1.8 mA for the whole leg set
 #   the units' own Metal1 stripes (0.16 um, 0.36 mA) and contacts are the
 #     PCell's: at the peak a stripe carries one unit's share, above the DC
 #     figure; on the average (1.8 mA for the leg set) about 0.14 mA a unit
@@ -77,8 +76,8 @@ P_GATE = {"M": "gp_main", "A": "gp2", "B": "gp1", "C": "gp0"}
 N_W, N_L = 3.4, 0.45               # NMOS unit: one finger (cells/out_stage.spice)
 P_WM, P_WT, P_L = 12.1, 11.0, 0.4  # PMOS units: two fingers each
 N_PITCH = 2.4                      # NMOS unit pitch: 1.13 Activ, riser 0.9 and a vss stack between
-P_PITCH = 2.8                      # PMOS unit pitch: 1.86 Activ, riser 1.0 and a vddio stack between
-N_RISER, P_RISER = 0.9, 1.0        # drain risers on Metal2 and Metal3 (see the header)
+P_PITCH = 2.8                      # PMOS unit pitch: 1.86 Activ, riser 1.1 and a vddio stack between
+N_RISER, P_RISER = 0.9, 1.1        # drain risers on Metal2 and Metal3 (see the header)
 TRACK_W = 0.4                      # gate lines: Metal2, 0.8 apart
 
 # ---------------------------------------------------------------- heights
@@ -197,11 +196,13 @@ def out_stage():
         n_gx.setdefault(net, []).append(m.gstub(0, N_TRACKS[net], "Metal2"))
         # source: stripe 0 widened to 0.5 on Metal1 up into the ring's top side
         b.box("Metal1", x - 0.27, Y_N + N_W - 0.1, x + 0.23, Y_R2T + 0.5)
-        # drain: stripe 1 up to a stack of 2 x 3 Via1 and Via2, riser above it
+        # drain: stripe 1 up to a stack of 2 x 5 Via1 and Via2 (4.0 mA at the
+        # rule against the unit's 2.5 mA peak) reaching down over the Activ's
+        # top, riser above it
         xd = m.stub(1, Y_ND)
-        b.via("Metal1", "Metal3", xd, Y_ND, cols=2, rows=3)
+        b.via("Metal1", "Metal3", xd, Y_ND - 0.4, cols=2, rows=5)
         for metal in ("Metal2", "Metal3"):
-            b.box(metal, xd - N_RISER / 2, Y_ND - 0.4, xd + N_RISER / 2, BUS[0] + 0.5)
+            b.box(metal, xd - N_RISER / 2, Y_ND - 1.4, xd + N_RISER / 2, BUS[0] + 0.5)
         n_risers.append(xd)
     # one ThickGateOx over the row and its gate contacts (TGO.e: the units'
     # own boxes would lie 0.73 apart)
@@ -228,10 +229,13 @@ def out_stage():
         for k, dx in ((0, -0.27), (2, 1.63)):
             m.stub(k, Y_R3 + 1.9)
             b.box("Metal1", x + dx, Y_R3 + 1.9, x + dx + 0.5, Y_P - 0.3)
+        # drain: stripe 1 down to a stack of 2 x 6 Via1 and Via2 (4.8 mA at
+        # the rule against the main unit's 4.2 mA peak) reaching up over the
+        # Activ's bottom, riser below it
         xd = m.stub(1, Y_PD)
-        b.via("Metal1", "Metal3", xd, Y_PD, cols=2, rows=3)
+        b.via("Metal1", "Metal3", xd, Y_PD + 0.6, cols=2, rows=6)
         for metal in ("Metal2", "Metal3"):
-            b.box(metal, xd - P_RISER / 2, BUS[1] - 0.5, xd + P_RISER / 2, Y_PD + 0.4)
+            b.box(metal, xd - P_RISER / 2, BUS[1] - 0.5, xd + P_RISER / 2, Y_PD + 1.85)
         p_risers.append(xd)
     # one ThickGateOx over the row (the trim units' boxes are shorter than the
     # main units', which would leave notches)

@@ -61,3 +61,21 @@ Fix: the count and the first via's place take the via's width into account
   vddio sends into the block beside the pad's: the schematic's 30 fF estimate
   to vss on pad (about 0.1 pC at 3.3 V) is gone, and the extracted pad's
   capacitance is in part to vddio.
+
+## Drain stacks at the peak current
+
+Failure: the first cut's drain via stacks (2 x 3 Via1 and Via2, 2.4 mA at
+the rule's 0.4 mA a via) were under the peak share of a PMOS main unit (4.2
+mA) and of an NMOS unit (2.5 mA), and the PMOS risers (1.0 um, 4.0 mA) under
+4.2 mA.
+
+Cause: the stacks were sized to fit between the ring and the Activ, not
+from the current.
+
+Fix: the stacks reach over the Activ's edge on the drain stripe (NMOS 2 x 5,
+4.0 mA; PMOS 2 x 6, 4.8 mA) and the PMOS risers are 1.1 um (4.4 mA).
+`signoff run signoff/out_stage.toml`: SIGNOFF PASS at the first run (DRC,
+LVS, the fault caught), wiring 140.3 fF (135.0 before; pad 79.2 fF to vss
+and vddio), trim range 2.1653 to 2.1654. Bench drv at the five corners and
+both temperature ends against the first cut: slews within 0.1%, crowbar
+charge +1% (0.743 against 0.735 pC at fast, 125 C).
