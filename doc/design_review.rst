@@ -724,9 +724,11 @@ configuration with no layout.
        layout"
      - fixed (the junctions); the rest stands as drawn
    * - L3
-     - lvl_up is 4.5 to 6.2% slower drawn than on its schematic at 1.08 V
-       core and 3.6 V VDDIO (0.815 against 0.767 ns at slow). The first cut
-       was 10.5% slower: na and nb ran side by side (1.33 fF between them).
+     - lvl_up is 3.9 to 5.9% slower drawn than on its schematic at 1.08 V
+       core and 3.6 V VDDIO (0.842 against 0.795 ns at slow, its input fed
+       through 1 kohm with 0.1 ns edges; 4.5 to 6.2% from an ideal 20 ps
+       step). The first cut was 10.5% slower: na and nb ran side by side
+       (1.33 fF between them).
      - low (the pre-drivers' turn-on and the break-before-make windows
        are measured on the drawn blocks)
      - The out buffer left of the cross-coupled pair and the outb buffer

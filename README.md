@@ -123,7 +123,7 @@ The drawn blocks alone (their own configurations, extracted layout, five
 corners): out_stage's trim range (code-7 over code-0 fall rate) 2.1652 to
 2.1654 against 1.95 to 2.38; the pre-drivers' turn-on 221 to 512 ps, each
 inside its bounds (predrv_n1 at slow 1.4% inside, review row L1); lvl_up
-0.43 to 0.81 ns at 1.08 V core and 3.6 V VDDIO against 0.37 to 0.84 ns (3%
+0.46 to 0.84 ns at 1.08 V core and 3.6 V VDDIO against 0.39 to 0.88 ns (4%
 inside at slow);
 vio_div's ratio 0.3356 to 0.3377 against 0.3353 to 0.3413, 0.08% inside
 its lower bound at fast (review row L8).

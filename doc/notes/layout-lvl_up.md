@@ -62,3 +62,15 @@ Area (lvl_up.area_um2) 370.1 um2; extracted wiring (lvl_up.wiring_fF)
   pre-drivers from VDDIO-level sources): slews 1.6212 / 1.6327 V/ns (-40 C)
   and 1.2036 / 1.2552 V/ns (125 C), crowbar 0.826 and 0.836 pC, swing 100%,
   the same to the last digit before and after.
+
+## The bench's input edge
+
+The first bench stepped in from an ideal source in 20 ps. It now feeds in
+through 1 kohm (about leg_gate's output stage) from a source with 0.1 ns
+edges, and takes the delay from that source's VDD/2. `signoff sim` of bench
+lvl_up_alone at the five corners at 1.08 V core and 3.6 V VDDIO (ns, fast /
+tt / slow / sf / fs): schematic 0.441 / 0.577 / 0.795 / 0.582 / 0.583,
+drawn 0.458 / 0.603 / 0.842 / 0.608 / 0.612 (+3.9 to +5.9%). The row's
+bounds, the schematic's ends widened by 10% as before, moved with the
+figure from 0.37 to 0.84 ns to 0.39 to 0.88 ns; the drawn block is 4.3%
+inside the upper one.

@@ -73,3 +73,10 @@ vio_beta; the extracted block's gives 1.089 V.
 Area (vio_div.area_um2) 11015 um2; extracted wiring (vio_div.wiring_fF)
 135.9 fF, of which 75 fF is node top to vss (its Metal4 lines run under
 C2's plates; top is driven by XP3, so it costs only drive).
+
+## The bench's reset edge
+
+rst now reaches the divider through 200 ohm (the monitor's rst_d comes from
+a buffer), where it was an ideal source. The ratio did not move at the
+printed precision: schematic 0.33733 to 0.33922, drawn 0.33556 to 0.33774
+over the five corners (`signoff sim` of bench vio_div_alone).
