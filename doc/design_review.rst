@@ -610,7 +610,8 @@ The review of the second landing (E1 to E5)
        took 4754 s and 536.1 CPU minutes; of a831141 5523 s and 590.0 CPU
        minutes beside other runs; of 9eeb0f0 4845 s and 546.8 CPU minutes; of
        998db3a (the driver and divider drawn, seven drawn blocks'
-       configurations) 4667 s and 531.1 CPU minutes.
+       configurations) 4667 s and 531.1 CPU minutes; of 156f6c6 5101 s and
+       584.4 CPU minutes.
      - ``.ci/run``'s last line.
      - open (over the budget)
    * - E6
@@ -741,7 +742,8 @@ configuration with no layout.
        corners and both temperature ends, schematic against extracted), and
        22% against the last CI on the schematic with its estimated pad load
        (0.94 pC in the clean-clone ``.ci/run`` of 9eeb0f0, 0.735 pC in that
-       of 998db3a).
+       of 998db3a, 0.743 pC in that of 156f6c6 with the drain stacks of row
+       L6).
        The schematic's 30 fF from pad to vss was an estimate; the drawn
        pad bus carries 73.8 fF, in part to vddio, so the charge that vddio
        sends beyond the pad's own is counted differently. The slews moved

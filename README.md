@@ -37,7 +37,7 @@ Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 998db3a (the
+Every figure below is from the clean-clone `.ci/run` of commit 156f6c6 (the
 driver drawn: out_stage, the eight pre-drivers and lvl_up, and the VDDIO
 divider, with vrefv 1.089 V for the drawn divider), which passed:
 `signoff run signoff/ustslew.toml` ended SIGNOFF OPEN, every failure on the
@@ -69,15 +69,15 @@ beside each whole count, and the margin to the limit beside each figure.
 | D1 latch cycles, both references raised by 4.2 mV | at most 16 | 15 (one cycle inside) | slow, 125 C | monitor, extracted layout |
 | R3 codes over 20 mismatch samples | at most one step from nominal | 3 and 3 in every sample, no step from nominal (one step inside); analog counts 6.50 to 6.65 and 7.19 to 7.26 | tt | monitor, extracted layout |
 | D2 smallest firing step | at least 17.1 mV | 21.76 mV (27% inside) | slow, 125 C | monitor, extracted layout |
-| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.720 / 1.251 V/ns = **1.374** (14% inside) at the 21 points; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted layout |
-| R4 (printed) uncompensated | none | 2.359 / 0.874 V/ns = 2.70 | fast -40 C 3.6 V / slow 125 C 3.0 V | top, extracted layout |
-| R5 slowest compensated edge | at least 1.0 V/ns | 1.251 V/ns (25% inside) at the 21 points | tt, 125 C, 3.0 V | top, extracted layout |
+| R4 compensated slew, fastest / slowest | ratio at most 1.6 | 1.718 / 1.250 V/ns = **1.374** (14% inside) at the 21 points; the model's PVT grid 1.373 at its points, 1.389 between them | fs -40 C 3.6 V / tt 125 C 3.0 V | top, extracted layout |
+| R4 (printed) uncompensated | none | 2.358 / 0.874 V/ns = 2.70 | fast -40 C 3.6 V / slow 125 C 3.0 V | top, extracted layout |
+| R5 slowest compensated edge | at least 1.0 V/ns | 1.250 V/ns (25% inside) at the 21 points | tt, 125 C, 3.0 V | top, extracted layout |
 | R5 100 Mb/s, worst bit | at least 90% | 100% | all 21 | top, extracted layout |
 | Stretch: 150 Mb/s, worst bit | at least 90% | 99.985% | slow, -40 C, 3.6 V | top, extracted layout |
-| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.720 V/ns (7.5% over, stretch) | fs, -40 C, 3.6 V | top, extracted layout |
+| Stretch: fastest compensated edge | at most 1.6 V/ns | 1.718 V/ns (7.4% over, stretch) | fs, -40 C, 3.6 V | top, extracted layout |
 | R6 monitor power detecting | at most 0.3 mW | 0.212 mW (29% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic's own, from the flow, 0.094 mW beside it: 0.306 mW together, over 0.3 mW (review row E8) | tt | monitor, extracted layout; flow |
 | R6 monitor current after latch | at most 1 uA | 0.55 uA | tt | monitor, extracted layout |
-| R7 model against transistors, compensated slew | at most 10% | 0.88% (91% inside; tt 0.39%, slow 0.28%); the codes agree at all five corners | fs | model bench, extracted layout |
+| R7 model against transistors, compensated slew | at most 10% | 1.10% (89% inside; tt 0.66%, slow 0.45%); the codes agree at all five corners | sf | model bench, extracted layout |
 | logic bench, failed checks | 0 | 0 | | logic, Icarus |
 | reset test, unknown outputs | 0 | 0 | | logic, Icarus |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | flow, ORFS |
@@ -108,19 +108,19 @@ The project's own rows (budgets of the architecture plan), same run:
 | supply_ok current / trip / margin | 0.2 uA / 1.08 V / 0.05 V | 0.109 uA / 0.985 V / 0.140 V | fast / sf -40 C / slow -40 C |
 | vddio_ok rising trip / falling trip | at most 2.7 V / at least 1.3 V | 1.55 to 2.49 V (7.6% inside: under the 10% habit, review row B11) / 1.54 to 2.50 V (18% inside) | slow -40 C / fast 125 C |
 | vddio_ok current, idle / latched | at most 0.01 uA | 0.64 / 1.04 nA (90% inside) | fast 125 C |
-| shoot-through per edge (drv bench, extracted layout) | at most 3.0 pC | 0.735 pC (75% inside; 0.94 pC on the schematic with its estimated pad load, review row L4) | fast 125 C |
-| power-up, both orders (extracted layout): pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 7.6 mV / 128 pC (57% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
-| power-down (VDD falls, VDDIO up, DOUT 5 MHz; extracted layout): both main legs on | at most 0.2 ns a period | 0.039 to 0.053 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
-| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.24 pC (25% inside) / 0.27% | fast / fast |
+| shoot-through per edge (drv bench, extracted layout) | at most 3.0 pC | 0.743 pC (75% inside; 0.94 pC on the schematic with its estimated pad load, review row L4) | fast 125 C |
+| power-up, both orders (extracted layout): pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 7.9 mV / 128 pC (57% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
+| power-down (VDD falls, VDDIO up, DOUT 5 MHz; extracted layout): both main legs on | at most 0.2 ns a period | 0.039 to 0.054 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
+| power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.25 pC (25% inside) / 0.27% | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
 
 The block rows above (comparator, nol_gen, level shifter, supply_ok,
-vddio_ok, driver, power-up) are from the same run, 998db3a's `.ci/run` (exit 0,
-4667 s wall and 531.1 CPU minutes on 8 cores; every drawn block's
+vddio_ok, driver, power-up) are from the same run, 156f6c6's `.ci/run` (exit 0,
+5101 s wall and 584.4 CPU minutes on 8 cores; every drawn block's
 configuration SIGNOFF PASS, the comparator's and out_stage's layout faults
 caught; signoff/ustslew.toml SIGNOFF OPEN, its four planted faults caught).
 The drawn blocks alone (their own configurations, extracted layout, five
-corners): out_stage's trim range (code-7 over code-0 fall rate) 2.1652 to
+corners): out_stage's trim range (code-7 over code-0 fall rate) 2.1653 to
 2.1654 against 1.95 to 2.38; the pre-drivers' turn-on 221 to 512 ps, each
 inside its bounds (predrv_n1 at slow 1.4% inside, review row L1); lvl_up
 0.46 to 0.84 ns at 1.08 V core and 3.6 V VDDIO against 0.39 to 0.88 ns (4%
@@ -151,7 +151,7 @@ configuration ends in SIGNOFF PASS (DRC, LVS, extraction, its row and, for
 cmp and out_stage, the planted layout fault): signoff/det_n.toml,
 det_p.toml, cmp.toml, vio_div.toml, out_stage.toml, lvl_up.toml and
 predrv.toml (the eight pre-drivers, one row each). signoff/ustslew.toml ends
-SIGNOFF OPEN (the last CI run, of 998db3a): every failure is on the pending
+SIGNOFF OPEN (the last CI run, of 156f6c6): every failure is on the pending
 list (two comparator rows out of reach after three attempts each), so it is
 not signed off. Its planted faults (det_n with one diode, det_p with a Co
 unit left a dummy, the encoder's >= as >, vio_div's C2 one unit short, each
@@ -298,9 +298,10 @@ with estimated wire loads, and so are the routes between blocks.
 
 ## What was run and what was not
 
-Run for this version: the clean-clone `.ci/run` of 998db3a (the driver and
-the divider drawn; green, 4667 s and 531.1 CPU minutes, with a read-only
-../shared beside it; the figures above), after each drawn block's own
+Run for this version: the clean-clone `.ci/run` of 156f6c6 (the driver and
+the divider drawn; green, 5101 s and 584.4 CPU minutes, with a read-only
+../shared beside it; the figures above) and of 998db3a (before the drain
+stacks of review row L6; green, 4667 s and 531.1 CPU minutes), after each drawn block's own
 configuration while it was drawn; bench viocmp at tt (-40 and 125 C, VDDIO
 3.0 and 3.6 V) before and after vrefv moved to 1.089 V, and on a patched
 copy with the divider's planted fault; bench drv at the five corners on the

@@ -74,7 +74,7 @@ more legs. Counts (bench monitor; analog count in brackets where printed):
 | slow (ss, 1.08 V, 3.0 V), -40 C | 8 (7.17) / 5 | 10 (9.42) / 6 | 1 | 33.8 mV |
 | slow, 125 C | 12 (11.65) / 7 | 12 (11.86) / 7 | 1 | 21.8 mV |
 
-(Monitor bench, the clean-clone `.ci/run` of commit 998db3a. At 125 C with
+(Monitor bench, the clean-clone `.ci/run` of commit 156f6c6. At 125 C with
 VDDIO 3.3 V the whole circuit no longer takes the VDDIO step: in the runs
 before the divider's resizing (ce269d2, a831141) it did there at tt, sf and
 fs, one code step up on both codes, because the bench's 100 ns reset
@@ -153,20 +153,20 @@ M = 6 L ((M + 7L)/M = 2.17).
 
 ![Slew at each corner](slew_corners.png)
 
-(The curves above are from the clean-clone `.ci/run` of commit 998db3a, bench
+(The curves above are from the clean-clone `.ci/run` of commit 156f6c6, bench
 top at each corner, both temperature ends and both VDDIO ends, `make plots
 RUN=...` on that run's values.)
 
 | Figure | Value | Where |
 |---|---|---|
-| Compensated 20-80% slew into 10 pF, 21 points | 1.251 to 1.720 V/ns (ratio 1.374; specification 1.6, stretch 1.3) | tt 125 C 3.0 V to fs -40 C 3.6 V |
-| Uncompensated (codes held at 3, 3), 20 points of CI | 0.874 to 2.359 V/ns (ratio 2.70) | slow 125 C 3.0 V to fast -40 C 3.6 V |
+| Compensated 20-80% slew into 10 pF, 21 points | 1.250 to 1.718 V/ns (ratio 1.374; specification 1.6, stretch 1.3) | tt 125 C 3.0 V to fs -40 C 3.6 V |
+| Uncompensated (codes held at 3, 3), 20 points of CI | 0.874 to 2.358 V/ns (ratio 2.70) | slow 125 C 3.0 V to fast -40 C 3.6 V |
 | Compensated over the whole PVT grid (model) | 1.239 to 1.721 V/ns (ratio 1.389, between the VDDIO points too) | ff 125 C 3.22 V to ff -40 C 3.28 V |
 | 100 Mb/s, worst bit | 100% of VDDIO | all 21 points of CI |
 | 150 Mb/s, worst bit | 99.985% of VDDIO | slow -40 C 3.6 V |
 
 At every corner, both temperature ends and both VDDIO ends (the locked
-limits' extended points; top bench in the clean-clone `.ci/run` of 998db3a,
+limits' extended points; top bench in the clean-clone `.ci/run` of 156f6c6,
 on the extracted det_n, det_p and cmp and the schematic of every other block;
 codes N / P with the VDDIO step the logic took, counts with the analog count
 in brackets, the slower and the faster compensated edge, and the same with
@@ -174,25 +174,25 @@ the codes held at 3 and 3).
 
 | Point | codes N / P (VDDIO step) | counts N / P | compensated, V/ns | uncompensated, V/ns |
 |---|---|---|---|---|
-| tt 27 C 3.3 V | 3 / 3 (0) | 7 (6.56) / 8 (7.24) | 1.454 to 1.491 | 1.454 to 1.490 |
-| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.396 to 1.412, 1.623 to 1.693 | 1.396 to 1.412, 1.826 to 1.947 |
-| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.251 to 1.347, 1.495 to 1.536 | 1.025 to 1.068, 1.382 to 1.493 |
-| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.511 to 1.567, 1.513 to 1.605 | 1.126 to 1.238, 1.513 to 1.605 |
-| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.319 to 1.340, 1.496 to 1.514 | 0.874 to 0.916, 1.181 to 1.240 |
-| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.413 to 1.453, 1.430 to 1.596 | 1.590 to 1.672, 2.053 to 2.359 |
-| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.266 to 1.425, 1.536 to 1.552 | 1.140 to 1.261, 1.536 to 1.785 |
-| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1), 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.336 to 1.470, 1.596 to 1.713 | 1.323 to 1.536, 1.714 to 2.159 |
-| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.15) | 1.293 to 1.468, 1.457 to 1.643 | 0.970 to 1.166, 1.311 to 1.645 |
-| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.330 to 1.429, 1.510 to 1.720 | 1.265 to 1.496, 1.739 to 1.934 |
-| fs 125 C 3.0 V / 3.6 V | 5 / 6 (1), 4 / 4 (0) | 8 (7.47) / 10 (9.87), 8 (7.22) / 9 (8.35) | 1.316 to 1.359, 1.524 to 1.617 | 0.974 to 1.078, 1.347 to 1.454 |
+| tt 27 C 3.3 V | 3 / 3 (0) | 7 (6.56) / 8 (7.24) | 1.453 to 1.490 | 1.453 to 1.490 |
+| tt -40 C 3.0 V / 3.6 V | 3 / 3 (1), 2 / 2 (0) | 6 (5.45) / 7 (6.65), 6 (5.58) / 7 (5.97) | 1.396 to 1.411, 1.622 to 1.693 | 1.396 to 1.411, 1.825 to 1.946 |
+| tt 125 C 3.0 V / 3.6 V | 5 / 5 (1), 4 / 3 (0) | 9 (8.41) / 9 (8.87), 9 (7.96) / 8 (7.71) | 1.250 to 1.346, 1.494 to 1.535 | 1.024 to 1.067, 1.383 to 1.492 |
+| slow -40 C 3.0 V / 3.6 V | 5 / 6 (1), 3 / 3 (0) | 8 (7.17) / 10 (9.42), 7 (6.92) / 8 (7.55) | 1.511 to 1.567, 1.512 to 1.604 | 1.126 to 1.237, 1.512 to 1.604 |
+| slow 125 C 3.0 V / 3.6 V | 7 / 7 (1), 5 / 5 (0) | 12 (11.65) / 12 (11.86), 11 (10.48) / 10 (9.61) | 1.318 to 1.337, 1.495 to 1.512 | 0.874 to 0.916, 1.180 to 1.239 |
+| fast -40 C 3.0 V / 3.6 V | 2 / 2 (1), 1 / 0 (0) | 5 (4.36) / 6 (5.11), 5 (4.66) / 5 (4.96) | 1.412 to 1.453, 1.429 to 1.595 | 1.589 to 1.671, 2.052 to 2.358 |
+| fast 125 C 3.0 V / 3.6 V | 4 / 4 (1), 3 / 2 (0) | 7 (6.44) / 8 (6.97), 7 (6.37) / 7 (6.40) | 1.266 to 1.423, 1.535 to 1.551 | 1.139 to 1.260, 1.536 to 1.784 |
+| sf -40 C 3.0 V / 3.6 V | 4 / 2 (1), 3 / 1 (0) | 7 (6.08) / 6 (5.87), 7 (6.09) / 6 (5.51) | 1.335 to 1.469, 1.595 to 1.712 | 1.322 to 1.535, 1.713 to 2.158 |
+| sf 125 C 3.0 V / 3.6 V | 6 / 5 (1), 4 / 3 (0) | 10 (9.56) / 9 (8.04), 9 (8.86) / 8 (7.15) | 1.292 to 1.467, 1.456 to 1.642 | 0.969 to 1.165, 1.311 to 1.644 |
+| fs -40 C 3.0 V / 3.6 V | 2 / 4 (1), 2 / 2 (0) | 5 (4.89) / 8 (7.66), 6 (5.11) / 7 (6.58) | 1.330 to 1.427, 1.509 to 1.718 | 1.264 to 1.495, 1.738 to 1.932 |
+| fs 125 C 3.0 V / 3.6 V | 5 / 6 (1), 4 / 4 (0) | 8 (7.47) / 10 (9.87), 8 (7.22) / 9 (8.35) | 1.315 to 1.358, 1.523 to 1.616 | 0.973 to 1.078, 1.346 to 1.453 |
 
-Over these 21 points the compensated edge spans 1.251 to 1.720 V/ns, 1.374
+Over these 21 points the compensated edge spans 1.250 to 1.718 V/ns, 1.374
 to 1: R5 (at least 1.0 V/ns) holds by 25% and R4's ratio (at most 1.6) by
 14%. The stretch window's fastest edge (1.6 V/ns) is passed at six points
-(1.605 to 1.720 V/ns). The uncompensated span is 0.874 to 2.359 V/ns. Every
+(1.604 to 1.718 V/ns). The uncompensated span is 0.874 to 2.358 V/ns. Every
 point works (function 1) and every bit of the 100 Mb/s pattern reaches its
 rail.
-| Shoot-through charge per edge (driver bench, typical code, extracted out_stage) | at most 0.735 pC | fast 125 C |
+| Shoot-through charge per edge (driver bench, typical code, extracted out_stage) | at most 0.743 pC | fast 125 C |
 
 Against VDDIO at tt, -40 C (whole circuit, top bench; `make vddio-sweep` on
 this design, outside CI; doc/vddio_sweep.md): the VDDIO step is taken at 3.0
@@ -206,7 +206,7 @@ and the edge drops by one code step (the counts stay 6 and 7):
 
 ![Latch cycles at each corner](latch_corners.png)
 
-(Monitor bench, the clean-clone `.ci/run` of commit 998db3a: 7 to 14 cycles;
+(Monitor bench, the clean-clone `.ci/run` of commit 156f6c6: 7 to 14 cycles;
 with both references raised by 4.2 mV, 15 at the slow corner, 125 C.)
 
 ## Comparator
@@ -250,10 +250,10 @@ note "Solver setting", and the detector outputs and the trip points are read
 0.5 ns before each comparator clock edge, at rest.
 
 Model bench at the five corners in the clean-clone `.ci/run` of commit
-998db3a, on the drawn blocks extracted: slew_error_pct tt 0.39%, slow 0.28%,
-fast 0.40%, sf 0.76%, fs 0.88% (the worst), the codes agreeing at all five
-(at tt, model 3 / 3 with rise / fall 1.496 / 1.449 V/ns against the whole
-circuit's 1.490 / 1.454 V/ns). The tables below are from an earlier `make
+156f6c6, on the drawn blocks extracted: slew_error_pct tt 0.66%, slow 0.45%,
+fast 0.48%, sf 1.10% (the worst), fs 1.07%, the codes agreeing at all five
+(at tt, model 3 / 3 with rise / fall 1.493 / 1.444 V/ns against the whole
+circuit's 1.490 / 1.453 V/ns). The tables below are from an earlier `make
 signoff` run, on the extracted det_n, det_p and cmp and the schematic of
 every other block, of an earlier design (its codes at tt were 2 and 2,
 against 3 and 3 now) (the model's parameters fitted from that run's model_mon and model_drv; the
@@ -436,11 +436,11 @@ driver's main shifters started in opposed states) the pad stays under 8 mV
 until both supplies are up, the VDDIO pin takes at most 128 pC over the
 ramps (fast, VDDIO first), and the first detection is valid. With VDD falling
 to 0 V over 4 us while VDDIO stays up and DOUT toggles at 5 MHz, the two main
-legs conduct together for 0.039 to 0.053 ns a period (ordinary edges: 0.24 to
-0.38 ns), VDDIO delivers at most 2.24 pC a period beyond the pad's charge,
+legs conduct together for 0.039 to 0.054 ns a period (ordinary edges: 0.24 to
+0.38 ns), VDDIO delivers at most 2.25 pC a period beyond the pad's charge,
 and the pad keeps a rail level (within 0.27% of VDDIO) once VDD is gone.
 With rst_n released at 0.44 V of a rising VDDIO (forbidden), done rises with
-miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the clean-clone `.ci/run` of commit 998db3a, on the extracted driver; before it, the `.ci/run` of commit 14096e2 and the
+miss high and codes 7 and 7 (tt). (Power-up and power-down figures: the clean-clone `.ci/run` of commit 156f6c6, on the extracted driver; before it, the `.ci/run` of commit 14096e2 and the
 20 runs of `signoff sim signoff/ustslew.toml powerup --corner
 tt,slow,fast,sf,fs --at order=1,2,3,4` on the same deck, which put order 3
 at every corner: miss 1 with codes 7 and 7 at all five.)
