@@ -56,7 +56,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Block  # noqa: E402
+from kit import Block, grid  # noqa: E402
 
 import pya  # noqa: E402
 
@@ -103,11 +103,6 @@ W = 2 * MARGIN + N_ARRAY           # block width
 XC = W / 2
 
 
-def g(v):
-    """v on the 5 nm drawing grid."""
-    return round(v / 0.005) * 0.005
-
-
 def r10(v):
     """v on a 10 nm step (the tap PCells' sizes)."""
     return round(v / 0.01) * 0.01
@@ -124,11 +119,11 @@ def ntap(b, x1, y1, x2, y2):
     b.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
     nx = int((x2 - x1 - 0.3) / 0.36) + 1
     ny = int((y2 - y1 - 0.3) / 0.36) + 1
-    cx0 = g((x1 + x2) / 2 - (nx - 1) * 0.18)
-    cy0 = g((y1 + y2) / 2 - (ny - 1) * 0.18)
+    cx0 = grid((x1 + x2) / 2 - (nx - 1) * 0.18)
+    cy0 = grid((y1 + y2) / 2 - (ny - 1) * 0.18)
     for i in range(nx):
         for j in range(ny):
-            cx, cy = g(cx0 + i * 0.36), g(cy0 + j * 0.36)
+            cx, cy = grid(cx0 + i * 0.36), grid(cy0 + j * 0.36)
             b.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 
@@ -165,9 +160,9 @@ def strap(b, x1, x2, yc, tm_w=4.0):
     b.box("TopMetal1", x1 - 0.4, yc - tm_w / 2, x2 + 0.4, yc + tm_w / 2)
     room = x2 - x1 - 0.2                       # Metal5 less its enclosure at both ends
     n = int((room - 0.42) / 0.84) + 1
-    x0 = g(x1 + 0.1 + (room - (n - 1) * 0.84 - 0.42) / 2 + 0.21)
+    x0 = grid(x1 + 0.1 + (room - (n - 1) * 0.84 - 0.42) / 2 + 0.21)
     for k in range(n):
-        x = g(x0 + k * 0.84)
+        x = grid(x0 + k * 0.84)
         b.box("TopVia1", x - 0.21, yc - 0.21, x + 0.21, yc + 0.21)
     return n
 
@@ -187,10 +182,10 @@ def out_stage():
 
     # ---- NMOS row: gates contacted below onto the lines gn_*, sources up to
     # the ring's top side, drains up a riser to the pad bus
-    xn0 = g(XC - N_ARRAY / 2)
+    xn0 = grid(XC - N_ARRAY / 2)
     n_risers, n_gx = [], {}
     for i, leg in enumerate(N_ORDER):
-        x = g(xn0 + i * N_PITCH)
+        x = grid(xn0 + i * N_PITCH)
         m = b.mos("nmosHV", N_W, N_L, 1, x, Y_N, gate="bottom")
         net = N_GATE[leg]
         n_gx.setdefault(net, []).append(m.gstub(0, N_TRACKS[net], "Metal2"))
@@ -212,15 +207,15 @@ def out_stage():
     yv = Y_R2T + 1.0
     xs = [n_risers[0] - N_PITCH / 2] + [(a + c) / 2 for a, c in zip(n_risers, n_risers[1:])] + [n_risers[-1] + N_PITCH / 2]
     for x in xs:
-        b.via("Metal1", "Metal5", g(x), yv, cols=2, rows=4)
+        b.via("Metal1", "Metal5", grid(x), yv, cols=2, rows=4)
     n_vss = strap(b, xs[0] - 0.6, xs[-1] + 0.6, yv)
 
     # ---- PMOS row: gates contacted above onto the lines gp_*, sources down to
     # the ring's bottom side, drains down a riser to the pad bus
-    xp0 = g(XC - P_ARRAY / 2)
+    xp0 = grid(XC - P_ARRAY / 2)
     p_risers, p_gx = [], {}
     for i, leg in enumerate(P_ORDER):
-        x = g(xp0 + i * P_PITCH)
+        x = grid(xp0 + i * P_PITCH)
         m = b.mos("pmosHV", P_WM if leg == "M" else P_WT, P_L, 2, x, Y_P, gate="top")
         net = P_GATE[leg]
         p_gx.setdefault(net, []).append(m.gstub(0, P_TRACKS[net], "Metal2"))
@@ -244,7 +239,7 @@ def out_stage():
     yv = Y_R3 + 1.0
     xs = [p_risers[0] - P_PITCH / 2] + [(a + c) / 2 for a, c in zip(p_risers, p_risers[1:])] + [p_risers[-1] + P_PITCH / 2]
     for x in xs:
-        b.via("Metal1", "Metal5", g(x), yv, cols=3, rows=4)
+        b.via("Metal1", "Metal5", grid(x), yv, cols=3, rows=4)
     n_vdd = strap(b, xs[0] - 0.6, xs[-1] + 0.6, yv)
 
     # ---- the pad bus: Metal2 and Metal3 over every riser's end
@@ -263,7 +258,7 @@ def out_stage():
     # collector ring's bottom side; the collector ring to the PMOS well's ring
     # (vddio) on Metal1 up both sides
     for k in range(6):
-        x = g(Y_R2 + 2.0 + k * (W - 2 * Y_R2 - 4.0) / 5)
+        x = grid(Y_R2 + 2.0 + k * (W - 2 * Y_R2 - 4.0) / 5)
         for y in (0.5, Y_R2 + 0.5):
             b.via("Metal1", "Metal2", x, y, cols=2)
         b.box("Metal2", x - 0.35, 0.35, x + 0.35, Y_R2 + 0.65)

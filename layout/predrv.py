@@ -13,7 +13,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METALS, Block  # noqa: E402
+from kit import METALS, Block, grid  # noqa: E402
 
 import pya  # noqa: E402
 
@@ -62,11 +62,6 @@ PT_Y = Y_NT - WF - 1.7   # ptap strip (1 um) 0.7 under the tallest NMOS
 VDD_Y, VSS_Y = NT_Y + 0.5, PT_Y + 0.5   # source stubs end in the strips' Metal1
 RGAP = 1.0            # rsil: poly to poly between its two segments
 M1, M2, M3 = METALS[:3]
-
-
-def grid(v):
-    """v on the 5 nm drawing grid."""
-    return round(v / 0.005) * 0.005
 
 
 def fingers(w):

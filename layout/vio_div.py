@@ -23,18 +23,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METALS, Block  # noqa: E402
+import kit  # noqa: E402
+from kit import METALS, Block, Tracks, grid  # noqa: E402
 
 import pya  # noqa: E402
 
 M1, M2, M3, M4, M5, TM1 = METALS
 
 b = Block("vio_div")
-
-
-def grid(v):
-    """v on the 5 nm drawing grid."""
-    return round(v / 0.005) * 0.005
 
 
 # ---------------------------------------------------------------- the array
@@ -182,25 +178,17 @@ VSS_Y, VDD_Y = 0.6, NT_Y + 0.5
 Y_BUS = 12.2                            # node top's Metal3 line
 GAPD = 1.0                              # Activ between columns
 
-tracks = {}
-
-
-def touch(y, net, *xx):
-    t = tracks.setdefault((round(y, 3), net), [min(xx), max(xx)])
-    t[0], t[1] = min(t[0], *xx), max(t[1], *xx)
+tracks = Tracks()
+touch = tracks.touch
 
 
 def link(pm, nm, net, y):
-    xp, xn = pm.gx[0], nm.gx[0]
-    b.box(M1, min(xp, xn) - 0.1, nm.gy, max(xp, xn) + 0.1, pm.gy)
-    b.via(M1, M2, grid((xp + xn) / 2), y)
-    touch(y, net, grid((xp + xn) / 2))
+    kit.link(b, tracks, pm, 0, nm, 0, net, y)
 
 
 def drain(pm, ip, nm, jn):
-    xp, yp = pm.stack(ip, M3)
-    xn, yn = nm.stack(jn, M3)
-    b.box(M3, min(xp, xn) - 0.14, yn, max(xp, xn) + 0.14, yp)
+    """The drain line's middle x and the PMOS stack's y."""
+    (xp, yp), (xn, _) = kit.drain(b, tracks, pm, ip, nm, jn)
     return grid((xp + xn) / 2), yp
 
 
