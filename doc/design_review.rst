@@ -4,8 +4,10 @@ ustslew: design review table
 The project's one review table. It holds every case of the ustslew design
 review of the plan (F1 to F9), the two cases of the plan's second review, the
 review of the built circuit (D1 to D6), the cases found while building
-(B1 to B14), and the review of the second landing (E1 to E5). For each: the failing case, its severity, the fix or the reason
-there is none, the test or run that covers it, and its state at this commit.
+(B1 to B14), the review of the second landing (E1 to E9) and the review of
+the drawn driver (L1 to L8). For each: the failing case, its severity, the
+fix or the reason there is none, the test or run that covers it, and its
+state at this commit.
 
 Severity: **high**, a locked requirement of the specification fails in the
 product; **medium**, a budget of the architecture plan or a margin fails, or
@@ -57,9 +59,9 @@ The plan's review (F1 to F9)
      - Both clocks through the kit's sg13g2_lgcp_1 as transistors, enable
        = !done.
      - Locked ``idle_current``; the project's ``clock_edges_after_done``
-       (monitor bench, tt). The logic's own switching from the flow is not
-       built (pending ``flow``).
-     - met; the flow's estimate pending
+       (monitor bench, tt). The logic's own switching: the flow's
+       estimate (E8).
+     - met
    * - F4
      - Reset leaves codes unknown and the comparators' latches stale.
      - high (R2, logic)
@@ -83,9 +85,13 @@ The plan's review (F1 to F9)
      - supply_ok on VDDIO holds every pre-driver off and, through rst_hold,
        the detectors in reset while VDD is absent.
      - The project's ``powerup_pad``, ``powerup_charge``, ``powerup_valid``
-       (powerup bench, orders 1 and 2, every corner); ``supply_ok_trip``,
-       ``supply_ok_margin``, ``supply_ok_current`` (supok bench).
-     - met (signoff run)
+       (powerup bench, orders 1 and 2, every corner; order 1 from an
+       operating point, VDDIO up, main shifters opposed);
+       ``supply_ok_trip``, ``supply_ok_margin``, ``supply_ok_current``
+       (supok bench).
+     - met from the bench's start; VDDIO first from no initial condition:
+       static shifter current until VDD, ``powerup_charge`` fails with VDD
+       0.5 us behind (no specification limit; circuit kept)
    * - F7
      - Quantisation and rsil use up the 1.6 window.
      - high (R4)
@@ -488,7 +494,7 @@ Cases found while building (B1 to B14)
        ``make search``); listed in signoff/pending.
      - open
 
-The review of the second landing (E1 to E5)
+The review of the second landing (E1 to E9)
 -------------------------------------------
 
 .. list-table::
@@ -662,16 +668,21 @@ The review of the second landing (E1 to E5)
        3); the note "Solver setting".
      - fixed (the study's reference: open)
    * - E8
-     - R6 with the logic: the monitor draws 0.210 mW detecting (the third
-       comparator and the divider add 0.052 mW to 0.158 mW), and the logic's
-       own 0.094 mW from the flow brings the two to 0.304 mW, over the
-       row's 0.3 mW (the row itself, on the monitor bench, is met).
-     - medium (the plan's budget of 0.15 mW for the monitor and the logic's
-       share beside it)
-     - None yet: the VDDIO comparator need only decide once a detection (its
-       clock could stop after the logic's sample), est. 0.03 mW saved.
+     - R6 with the logic: the flow's fast-corner logic estimate plus the
+       monitor's typical power is not R6's figure.
+     - low (a document)
+     - Sum withdrawn; the logic's gate-level netlist on transistors at tt
+       keeps R6 met.
      - the monitor bench's detect_power; the flow's power.
-     - open
+     - closed
+   * - E9
+     - Codes detected at one temperature end, used at the other, fail R4
+       and R5.
+     - low (specified per point)
+     - None in the circuit; datasheet: detect again after temperature or
+       VDDIO moves.
+     - None; each bench detects at its own point.
+     - documented
 
 The review of the drawn driver (L1 to L8)
 -----------------------------------------

@@ -3,15 +3,21 @@
 ustslew is a self-calibrating 3.3 V output driver for IHP SG13G2, for an
 automotive sensor interface. A process monitor (an NMOS and a PMOS threshold
 detector, two clocked comparators, each a StrongARM-type latch behind an
-integrating PMOS preamplifier, and a counter and encoder in SystemVerilog) counts how many clock cycles each detector needs to reach a
-reference, and turns the counts into an NMOS and a PMOS code that switch
-binary-weighted trim legs into the output stage; a third comparison, of a
-capacitive VDDIO divider against a reference, adds one code step to both
-codes when VDDIO is under 3.25 V, so that edges into 10 pF stay
-within 1.6 to 1 over process, supply (core 1.08 to 1.32 V, VDDIO 3.0 to 3.6 V)
-and temperature (-40 to 125 C). The technique follows "On-Chip Process and
-Temperature Monitor for Self-Adjusting Slew Rate Control of 2 x VDD Output
-Buffers" (C.-C. Wang et al., IEEE Transactions on Circuits and Systems I).
+integrating PMOS preamplifier, and a counter and encoder in SystemVerilog)
+counts how many clock cycles each detector needs to reach a reference, and
+turns the counts into an NMOS and a PMOS code that switch binary-weighted trim
+legs into the output stage; a third comparison, of a capacitive VDDIO divider
+against a reference, adds one code step to both codes when VDDIO is under
+3.25 V, so that edges into 10 pF stay within 1.6 to 1 over process, supply (core
+1.08 to 1.32 V, VDDIO 3.0 to 3.6 V) and temperature (-40 to 125 C), at the
+temperature and VDDIO at which the last detection ran. The codes are those of
+the last detection: they read 7 from reset until each latches, and then hold.
+Codes held from one temperature end and used at the other fail the 1.6 to 1
+(R4) and the 1.0 V/ns slowest edge (R5), so the detection must run again
+(rst_n asserted and released) after the temperature or VDDIO has moved. The
+technique follows "On-Chip Process and Temperature Monitor for Self-Adjusting
+Slew Rate Control of 2 x VDD Output Buffers" (C.-C. Wang et al., IEEE
+Transactions on Circuits and Systems I).
 
 ## Block diagram
 
@@ -75,7 +81,7 @@ beside each whole count, and the margin to the limit beside each figure.
 | R5 100 Mb/s, worst bit | at least 90% | 100% | all 21 | top, extracted layout |
 | Stretch: 150 Mb/s, worst bit | at least 90% | 99.985% | slow, -40 C, 3.6 V | top, extracted layout |
 | Stretch: fastest compensated edge | at most 1.6 V/ns | 1.718 V/ns (7.4% over, stretch) | fs, -40 C, 3.6 V | top, extracted layout |
-| R6 monitor power detecting | at most 0.3 mW | 0.212 mW (29% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic's own, from the flow, 0.094 mW beside it: 0.306 mW together, over 0.3 mW (review row E8) | tt | monitor, extracted layout; flow |
+| R6 monitor power detecting | at most 0.3 mW | 0.212 mW (29% inside; the plan's budget 0.15 mW exceeded by the third comparator); the logic not included: the flow's 0.094 mW for it is an estimate at the fast corner (1.32 V, -40 C) with an assumed activity, so a sum with it mixes two corners and is not R6's typical figure; the logic as a gate-level netlist of kit cells on transistors at tt keeps the two under 0.3 mW (review row E8) | tt | monitor, extracted layout; flow |
 | R6 monitor current after latch | at most 1 uA | 0.55 uA | tt | monitor, extracted layout |
 | R7 model against transistors, compensated slew | at most 10% | 1.10% (89% inside; tt 0.66%, slow 0.45%); the codes agree at all five corners | sf | model bench, extracted layout |
 | logic bench, failed checks | 0 | 0 | | logic, Icarus |
@@ -109,7 +115,7 @@ The project's own rows (budgets of the architecture plan), same run:
 | vddio_ok rising trip / falling trip | at most 2.7 V / at least 1.3 V | 1.55 to 2.49 V (7.6% inside: under the 10% habit, review row B11) / 1.54 to 2.50 V (18% inside) | slow -40 C / fast 125 C |
 | vddio_ok current, idle / latched | at most 0.01 uA | 0.64 / 1.04 nA (90% inside) | fast 125 C |
 | shoot-through per edge (drv bench, extracted layout) | at most 3.0 pC | 0.743 pC (75% inside; 0.94 pC on the schematic with its estimated pad load, review row L4) | fast 125 C |
-| power-up, both orders (extracted layout): pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 7.9 mV / 128 pC (57% inside) / miss 0, all 10 runs (gear, at most 1 ns a step) | slow / fast |
+| power-up, both orders (extracted layout; VDDIO first starts from an operating point with VDDIO up and the main shifters set opposed): pad / VDDIO charge / first detection | 0.3 V / 300 pC / miss 0 | 7.9 mV / 128 pC (57% inside) / miss 0, all 10 runs (gear, at most 1 ns a step), from the bench's start only: with VDDIO first from no initial condition the level shifters draw a static current from VDDIO until VDD arrives, so the charge grows with VDD's lag, and the 300 pC row fails with VDD half a microsecond behind (review row F6) | slow / fast |
 | power-down (VDD falls, VDDIO up, DOUT 5 MHz; extracted layout): both main legs on | at most 0.2 ns a period | 0.039 to 0.054 ns (normal edges 0.24 to 0.38 ns), all 5 runs | slow |
 | power-down: VDDIO charge beyond the pad's / pad's distance from a rail | 3.0 pC / 10% | 2.25 pC (25% inside) / 0.27% | fast / fast |
 | early reset (rst_n at VDDIO 0.44 V): miss seen | at least 1 | 1, codes 7 and 7 (met; vddio_ok holds the monitor in reset) | tt, order 3 |
@@ -208,7 +214,7 @@ vddio-sweep`.
 
 The benches generate VREF = VREF0 + c (VDDIO - 3.3 V) + k (T - 27 C) behind
 10 kohm with 10 pF (benches/refs.spice), and VREFV, the VDDIO comparison's
-constant 1.093 V (3.25 V times the divider's ratio 0.3363), the same way. The
+constant 1.089 V (3.25 V times the drawn divider's ratio at tt, 0.3351), the same way. The
 law and the thresholds are those that the model's search over the PVT grid
 found with the VDDIO step (doc/threshold_search.md, `make search`; the gain
 analysis that chose the lever, doc/gain_analysis.md and the note "Edge rate

@@ -3,7 +3,11 @@
 Self-calibrating 3.3 V output driver with process monitor, IHP SG13G2: a
 process monitor (two threshold detectors, two clocked comparators, a counter
 and encoder) picks NMOS and PMOS trim legs so that edges into 10 pF stay
-within 1.6:1 over process, supply and temperature.
+within 1.6:1 over process, supply and temperature, at the temperature and
+VDDIO at which the last detection ran. The codes are held from that
+detection: codes held from one temperature end and used at the other fail R4
+and R5, so the detection must run again (rst_n asserted and released) after
+the temperature or VDDIO has moved (Operation, Trim procedure).
 
 Where the figures come from: unless a line says otherwise, from the run
 `signoff run signoff/ustslew.toml` named in the README (CI), on the extracted
@@ -59,6 +63,17 @@ reset release (R2); the worst here is 14 (slow corner, 125 C), 15 with both
 references raised by 4.2 mV. After done, no clock edge reaches the logic or
 the monitor and the monitor draws 0.55 uA at tt.
 
+The codes are those of the last detection. They read 7 from reset until each
+latches, and then hold until rst_n is asserted again: nothing follows the
+temperature or VDDIO after that, and the VDDIO step too is the one decision
+of that detection. The 1.6:1 therefore holds at the temperature and VDDIO at
+which the detection ran. Codes held from one temperature end and used at the
+other (on the whole circuit on transistors, the codes forced through ovr)
+fail R4 and R5, and both by far more when VDDIO moves as well. After the
+temperature or VDDIO has moved, run the detection again: assert and release
+rst_n (Trim procedure). Every compensated figure of this datasheet comes
+from a detection run at its own point.
+
 Slower silicon (higher thresholds, lower VDDIO, hotter) counts more and gets
 more legs. Counts (bench monitor; analog count in brackets where printed):
 
@@ -101,7 +116,7 @@ the ones the model's search over the PVT grid found with the VDDIO step
 before them was VREF0 1.076 and 1.368 V, c 0.57 and 0.72, k 0.8 and
 2.2 mV/K, with thresholds 7 to 13, which held the edge only at the locked
 corners (1.81 to 1 over the whole range). VREFV sets the VDDIO comparison's
-trip at 3.25 V (VREFV / 0.3363); each mV of VREFV moves it by 3 mV.
+trip at 3.25 V (VREFV / 0.3351, the drawn divider's ratio at tt); each mV of VREFV moves it by 3 mV.
 
 Reference tolerance: each reference within +-4.2 mV of its law (the
 comparator's 3-sigma offset bound). With both references 4.2 mV high the slow
@@ -134,13 +149,19 @@ M = 6 L ((M + 7L)/M = 2.17).
 3. If miss is high, the run was invalid: assert and release rst_n again.
    (A release at 0.44 V of a rising VDDIO, order 3 of the powerup bench, is
    seen: vddio_ok holds the monitor in reset until VDDIO passes 1.55 to
-   2.49 V, so the count times out with codes 7 and 7 and miss high. A release between about 1 V and that
-   trip only delays the detection to the trip, on a VDDIO still rising; that
-   case was not run. Step 1 is required.)
-4. For production trim, run with ovr high and each novr/povr code on a tester
+   2.49 V, so the count times out with codes 7 and 7 and miss high. A
+   release between about 1 V and that trip, on a VDDIO still rising with
+   the references already in range, was seen to end the same way: done with
+   miss high and codes 7 and 7, not a later valid detection. Step 1 is
+   required.)
+4. Run the detection again (steps 2 and 3) after the temperature or VDDIO
+   has moved: the codes are held from the last detection, and codes held
+   from one temperature end and used at the other fail R4 and R5
+   (Operation). The codes read 7 from the reset until each latches.
+5. For production trim, run with ovr high and each novr/povr code on a tester
    measuring slew, and set the threshold straps so that the count at that
    part's test point selects the code that lands nearest 1.3 V/ns.
-5. For a new reference source or a changed circuit, the default thresholds
+6. For a new reference source or a changed circuit, the default thresholds
    (and the law) come from the model's search: `make pvt-grid` characterises
    the model at every point of the PVT grid, `make search` searches VREF0, c,
    k and the thresholds on it with the VDDIO step against the budgets
@@ -409,17 +430,21 @@ pad and ESD capacitance add to the load and slow the edges in proportion.
 
 | Figure | Value | Where |
 |---|---|---|
-| Monitor power while detecting (both supplies) | 0.212 mW (the third comparator and the divider included; with the logic's 0.094 mW, 0.306 mW: review row E8) | tt |
+| Monitor power while detecting (both supplies) | 0.212 mW (the third comparator and the divider included; the logic not included, below) | tt |
 | Monitor current after latch | 0.55 uA | tt |
 | supply_ok static current | at most 0.109 uA | all corners |
 | vddio_ok current, idle or latched | at most 1.04 nA | all corners (viook bench) |
 
 The logic's own switching is not in these figures (d_cosim draws no supply
-current). The OpenROAD flow estimates it at 0.092 mW while a detection runs
-(fast corner, 1.32 V, -40 C, the activity of flow/activity.tcl; bench flow),
-so monitor and logic together draw about 0.250 mW against R6's 0.3 mW (the
-plan's budget for the monitor alone is 0.15 mW); after done the gated clock
-stops and the logic draws leakage only.
+current). The OpenROAD flow estimates it at 0.094 mW while a detection runs
+(fast corner, 1.32 V, -40 C, the activity of flow/activity.tcl; bench flow).
+That figure is at the fast corner with an assumed activity, so a sum of it
+and the monitor's 0.212 mW mixes two corners and is not R6's typical figure
+(review row E8). The logic as a gate-level netlist of kit cells, simulated on
+transistors at tt and clocked through the top level's clock gates (no wire
+load), keeps monitor and logic together under R6's 0.3 mW. The plan's
+budget for the monitor alone is 0.15 mW. After done the gated clock stops
+and the logic draws leakage only.
 
 ## Power-up and power-down
 
@@ -431,12 +456,28 @@ detectors, comparators and phases in reset until VDDIO has passed 1.55 to
 2.49 V (rising trip over corners, -40 and 125 C; falling trip 1.54 to
 2.50 V); once latched it draws only leakage (viook bench). The trip lies at
 least 0.14 V above the VDD at which the level shifters follow their inputs.
-In both supply orders (bench powerup, VDD or VDDIO ramped over 4 us, the
-driver's main shifters started in opposed states) the pad stays under 8 mV
-until both supplies are up, the VDDIO pin takes at most 128 pC over the
-ramps (fast, VDDIO first), and the first detection is valid. With VDD falling
-to 0 V over 4 us while VDDIO stays up and DOUT toggles at 5 MHz, the two main
-legs conduct together for 0.039 to 0.054 ns a period (ordinary edges: 0.24 to
+
+Bench powerup runs both supply orders from these starts: VDDIO first (order
+1) starts from an operating point with VDDIO already up and the driver's
+main shifters set in opposed states, then ramps VDD over 4 us; VDD first
+(order 2) brings VDD up in 0.2 us, then ramps VDDIO over 4 us. From those
+starts the pad stays under 8 mV until both supplies are up, the VDDIO pin
+takes at most 128 pC over the ramps (fast, VDDIO first), and the first
+detection is valid.
+
+Those figures do not hold for VDDIO ramped from 0 before VDD: the bench's
+operating point settles every level shifter's floating node by leakage. From
+no initial condition, with VDD absent, both pull-downs of each lvl_up are off
+and its internal node stays where the VDDIO ramp coupled it, part-way up at
+27 and -40 C (at 125 C leakage pulls it to vss), where its output inverter
+conducts: the level shifters draw a static current from VDDIO until VDD
+arrives. VDDIO's charge then grows with VDD's lag: the project's 300 pC row
+fails with VDD half a microsecond behind, and the pad, still far under the
+0.3 V row, rises above the bench's 8 mV (review row F6). The specification
+sets no limit on this current or charge.
+
+With VDD falling to 0 V over 4 us while VDDIO stays up and DOUT toggles at
+5 MHz, the two main legs conduct together for 0.039 to 0.054 ns a period (ordinary edges: 0.24 to
 0.38 ns), VDDIO delivers at most 2.25 pC a period beyond the pad's charge,
 and the pad keeps a rail level (within 0.27% of VDDIO) once VDD is gone.
 With rst_n released at 0.44 V of a rising VDDIO (forbidden), done rises with
